@@ -1,0 +1,44 @@
+# ============================================================================
+# Makefile      Lock, tests, sign-off and plots of quelldrift
+# ============================================================================
+
+SHELL  := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/quelldrift.toml
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all lock test signoff loop-full swaps plots clean
+
+# typical lock on transistors
+all: lock
+
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+
+# unit tests, then the whole sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@mkdir -p build
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
+
+signoff:
+	signoff run $(CONFIG)
+
+# full transistor loop, over 30 minutes a corner
+loop-full:
+	signoff sim $(CONFIG) loop_full --corner tt
+
+# behavioural loop, then one block swapped for transistors at a time
+swaps:
+	signoff sim $(CONFIG) loop_swaps --corner tt
+
+# tuning curves and lock transient, from fresh runs at tt
+plots:
+	signoff sim $(CONFIG) tuning --corner tt
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m quelldrift.plots
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+quelldrift startup bench
+* ============================================================================
+* startup.sp      Oscillator start from rest as the bias powers up
+* ============================================================================
+
+.include ../circuits/qd_vco_core.sp
+.include ../circuits/qd_coils.sp
+.include ../circuits/qd_bias.sp
+.include lib/codes.sp
+
+.param band = 16
+.param fine = 8
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vvss  vss  0   0
+vvdd  vdd  vss {vdd}
+vvosc vosc vss {vosc}
+
+* bias enable rises 1 ns after the rails, from the logic through 200 Ohm
+vbias_en bias_drive vss pwl(0 0 1n 0 1.1n {vdd})
+rbias_en bias_drive bias_en 200
+xbias    bias_en vg iref vbn vmid vref_hi vref_lo vdd vss qd_bias
+xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* vtune held at mid window through R3 and C3
+vvcp  vcp  vss {0.5*vdd}
+rr3   vcp  vtune 2.7k
+cc3   vtune vss 1.1p
+
+* ----------------------------------------------------------------------------
+* Oscillator
+* ----------------------------------------------------------------------------
+xcore ip in qp qn gip gin gqp gqn vtune vdd vss band0 band1 band2
++ band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
++ band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25
++ band26 band27 band28 band29 band30 fine0 fine1 fine2 fine3 fine4 fine5 fine6
++ fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 qd_vco_core
+xcoils ip in qp qn gip gin gqp gqn vg vosc vss qd_coils
+
+* input of the output slices on each tank node
+cbuf_ip ip vss 36f
+cbuf_in in vss 36f
+cbuf_qp qp vss 36f
+cbuf_qn qn vss 36f
+
+* ----------------------------------------------------------------------------
+* Seed
+* ----------------------------------------------------------------------------
+* A tiny imbalance, 0.2 fC across each tank, stands for the noise that starts
+* a real oscillator. The tanks are otherwise at rest in the operating point.
+iseedi ip in pwl(0 0 2n 0 2.01n 10u 2.03n 10u 2.04n 0)
+iseedq qp qn pwl(0 0 2.05n 0 2.06n 10u 2.08n 10u 2.09n 0)
+
+.options method=trap
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+* 4 ps steps keep 50 points a cycle, which serves amplitude and order.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 4p 400n 0 4p
+wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(vg)
+.endc
+
+.end

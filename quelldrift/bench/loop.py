@@ -1,0 +1,339 @@
+# ============================================================================
+# loop.py      Closed-loop lock bench, settling and transistor runs
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quelldrift import measure, spice
+from quelldrift.bench import oscfit
+from quelldrift.measure import MeasureError
+from quelldrift.spice import ROOT, SpiceError
+
+FREF = 156.25e6
+TREF = 1 / FREF
+NDIV = 32
+LOCK_CYCLES = 20
+LOCK_SHARE = 0.02
+FIRST_FDIV = 2e-9           # first fdiv edge of the behavioural divider
+REF_LATE = 1e-9             # the reference's first edge after it
+PRESET_RELEASE = 0.5e-9
+FIND_STOP = 10e-9
+LOAD = "100f"               # serializer clock input and wire
+
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+BLOCKS = ["pfd", "cp", "filter", "bias"]
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def supplies(c, preset_release=None):
+    """Rails, bias enable, icp_trim at its nominal code 01, and the preset."""
+    if preset_release is None:
+        preset = "0"
+    else:
+        preset = f"pwl(0 {c['vdd']} {preset_release} {c['vdd']} {preset_release + 0.1e-9} 0)"
+    return f"""vdd      vdd      0 {c['vdd']}
+vosc     vosc     0 {c['vosc']}
+vbias_en bias_en  0 {c['vdd']}
+vpreset  preset   0 {preset}
+vtrim0   trim0    0 {c['vdd']}
+vtrim1   trim1    0 0
+"""
+
+
+def reference(c, first_edge):
+    # 100 ps from 20 to 80% is 167 ps from rail to rail
+    high = TREF / 2 - 167e-12
+    return f"""vref ref_src 0 pulse(0 {c['vdd']} {first_edge:.6e} 167p 167p {high:.6e} {TREF:.6e})
+rref ref_src ref_in 50
+"""
+
+
+def loop_blocks(beh):
+    """Detector, pump, filter and bias, each as transistors or behavioural."""
+    name = {block: f"qd_{block}_beh" if block in beh else f"qd_{block}" for block in BLOCKS}
+    return f"""xpfd    ref_in fdiv up upb dn dnb clk_ctrl vdd 0 {name['pfd']}
+xcp     up upb dn dnb vcp vtune iref vmid vref_hi vref_lo preset trim0 trim1
++       vt_hi vt_lo vdd 0 {name['cp']}
+xfilter vcp vtune 0 {name['filter']}
+xbias   bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 {name['bias']}
+
+* logic inputs
+cclk_ctrl clk_ctrl 0 5f
+cvt_hi    vt_hi    0 2f
+cvt_lo    vt_lo    0 2f
+"""
+
+
+def behavioural_includes(beh):
+    files = [f"qd_{block}_beh.sp" for block in BLOCKS if block in beh] + ["qd_osc_beh.sp"]
+    return "".join(f".include {BEHAVIOURAL / name}\n" for name in files)
+
+
+# ----------------------------------------------------------------------------
+# Settling run, behavioural oscillator and dividers
+# ----------------------------------------------------------------------------
+
+def settle_deck(c, fit, stop, beh=()):
+    f_start = fit["f0"] + fit["kvco"] * (c["vdd"] / 2 - fit["v0"])
+    phase0 = 1 - f_start / NDIV * FIRST_FDIV
+    return f"""* quelldrift loop settling, behavioural oscillator and dividers
+.include {c['header']}
+.include {c['netlist']}
+{behavioural_includes(beh)}
+{supplies(c, PRESET_RELEASE)}
+{reference(c, FIRST_FDIV + REF_LATE)}
+{loop_blocks(beh)}
+* oscillator and divide-by-32, fitted at this corner
+xosc vtune fdiv vdd 0 qd_osc_beh f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} v0={fit['v0']:.6f}
++ cvt={fit['cvt']:.4e} ndiv={NDIV}
+.ic v(xosc.phase)={phase0:.6f} v(xpfd.yu)={c['vdd']} v(xpfd.yd)={c['vdd']}
+
+* oscillator gate and divider tail loads on the bias
+cvg vg  0 {fit['cvg']:.4e}
+cvbn vbn 0 50f
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p {stop:.4e} 0 50p
+wrdata settle.txt v(ref_in) v(fdiv) v(vtune) v(up) v(dn)
+.endc
+.end
+"""
+
+
+def lock_figures(t, ref, fdiv, vdd, start=0.0):
+    """Phase error at the detector and the lock decision over the last cycles."""
+    level = vdd / 2
+    ref_edges = measure.crossings(t, ref, level, "rise")
+    ref_edges = ref_edges[ref_edges >= start]
+    if ref_edges.size < LOCK_CYCLES + 1:
+        raise MeasureError(f"only {ref_edges.size} reference edges")
+    div_edges = measure.crossings(t, fdiv, level, "rise")
+    errors = measure.edge_errors(ref_edges, div_edges)
+
+    window = ref_edges[-LOCK_CYCLES - 1:]
+    t0, t1 = window[0] - TREF / 2, window[-1] - TREF / 2
+    counted_ref = measure.count_edges(t, ref, level, t0, t1)
+    counted_div = measure.count_edges(t, fdiv, level, t0, t1)
+    last = errors[-LOCK_CYCLES:]
+    held = bool(np.all(np.abs(last) <= LOCK_SHARE * TREF)) and counted_ref == counted_div
+
+    outside = np.nonzero(np.abs(errors) > LOCK_SHARE * TREF)[0]
+    settled_at = ref_edges[outside[-1] + 1] if outside.size else ref_edges[0]
+    return {
+        "locked": held,
+        "settle_us": (settled_at - ref_edges[0]) * 1e6,
+        "error_ps": float(np.mean(last)) * 1e12,
+        "error_max_ps": float(np.max(np.abs(last))) * 1e12,
+        "ref_edges": counted_ref,
+        "fdiv_edges": counted_div,
+    }
+
+
+def settle(c, fit, folder, stop, beh=()):
+    spice.run(settle_deck(c, fit, stop, beh), folder, "settle")
+    table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
+    figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
+    figures["vtune_v"] = float(table["v(vtune)"][-1])
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Transistor run, started in lock
+# ----------------------------------------------------------------------------
+
+def transistor_deck(c, fit, first_ref, stop, v_lock=None, preset_release=None, step="2p"):
+    """Whole loop on transistors, from a lock voltage or from the preset."""
+    if v_lock is not None:
+        nodes = spice.subckt_nodes(ROOT / "circuits/qd_filter.sp", "qd_filter")
+        start = f".ic v(xq.vcp)={v_lock:.5f} v(xq.vtune)={v_lock:.5f} " + " ".join(
+            f"v(xq.xfilter.{node})={v_lock:.5f}" for node in nodes)
+    else:
+        start = "* vtune from the preset, released before the first edge"
+    ref = reference(c, first_ref) if first_ref is not None else "vref ref_in 0 0\n"
+    return f"""* quelldrift loop on transistors
+.include {c['header']}
+.include {c['netlist']}
+.include {ROOT / 'circuits/quelldrift.sp'}
+{oscfit.code_sources(c, fit['band'], fit['fine'])}
+{supplies(c, preset_release)}
+vbuf_en  buf_en   0 {c['vdd']}
+vq_inv   q_invert 0 0
+{ref}
+xq vdd vosc 0 ref_in clk0 clk90 clk180 clk270 clk_ctrl fdiv order vt_hi vt_lo
++ bias_en buf_en q_invert preset trim0 trim1
++ {' '.join(f'band{k}' for k in range(31))}
++ {' '.join(f'fine{k}' for k in range(15))}
++ quelldrift
+
+* serializer loads and logic inputs
+cl0   clk0   0 {LOAD}
+cl90  clk90  0 {LOAD}
+cl180 clk180 0 {LOAD}
+cl270 clk270 0 {LOAD}
+cclk_ctrl clk_ctrl 0 5f
+corder order 0 2f
+cvt_hi vt_hi 0 2f
+cvt_lo vt_lo 0 2f
+
+{oscfit.tank_kick('xq.')}
+{start}
+.ic v(xq.xpfd.yu)={c['vdd']} v(xq.xpfd.yd)={c['vdd']}
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop:.4e} 0 {step}
+wrdata loop.txt v(ref_in) v(fdiv) v(clk0) v(xq.vtune) v(xq.up) v(xq.dn) i(vdd) i(vosc)
+.endc
+.end
+"""
+
+
+def first_fdiv_edge(c, fit, folder, **start):
+    """The divider's first rising edge, from a run without the reference.
+
+    The run matches the loop's own until the reference's first edge, so
+    that edge can be placed against fdiv.
+    """
+    spice.run(transistor_deck(c, fit, None, FIND_STOP, **start), folder, "find_edge")
+    table = measure.read_wrdata(folder / "loop.txt", ["v(fdiv)"])
+    edges = measure.crossings(table["time"], table["v(fdiv)"], c["vdd"] / 2, "rise")
+    edges = edges[edges > 1e-9]
+    if edges.size == 0:
+        raise MeasureError(f"fdiv gave no rising edge in the first {FIND_STOP * 1e9:.0f} ns")
+    return edges[0]
+
+
+def mean_over(t, values, t0, t1):
+    """Time average of a waveform over [t0, t1]."""
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples to average")
+    return np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+
+
+def transistor(c, fit, v_lock, folder, cycles):
+    # reference late by 1% of its period, so the loop must pull the oscillator back
+    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + LOCK_SHARE * TREF / 2
+    stop = first_ref + cycles * TREF + TREF / 4
+    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock), folder, "transistor")
+    table = measure.read_wrdata(folder / "loop.txt")
+    t = table["time"]
+    level = c["vdd"] / 2
+
+    ref_edges = measure.crossings(t, table["v(ref_in)"], level)
+    div_edges = measure.crossings(t, table["v(fdiv)"], level)
+    t0, t1 = ref_edges[0] - TREF / 2, ref_edges[-1] + TREF / 4
+    div_edges = div_edges[(div_edges >= t0) & (div_edges < t1)]
+    if div_edges.size < 2:
+        raise MeasureError("fdiv has fewer than two edges beside the reference's")
+    count_clk = measure.count_edges(t, table["v(clk0)"], level, div_edges[0], div_edges[-1])
+
+    up = np.trapezoid(table["v(xq.up)"] > level, t)
+    dn = np.trapezoid(table["v(xq.dn)"] > level, t)
+    vtune = table["v(xq.vtune)"]
+    vtune_start = np.interp(ref_edges[0], t, vtune)
+    current = c["vdd"] * mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
+        + c["vosc"] * mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
+    errors = measure.edge_errors(ref_edges, div_edges)
+    counted = ref_edges.size == div_edges.size == cycles + 1 and count_clk == NDIV * (div_edges.size - 1)
+    return {
+        "tr_ref_edges": ref_edges.size,
+        "tr_fdiv_edges": div_edges.size,
+        "tr_clk0_per_fdiv": count_clk / (div_edges.size - 1),
+        "tr_count_ok": int(counted),
+        "tr_net_pulse_ps": (up - dn) * 1e12,
+        "tr_vtune_step_mv": (vtune[-1] - vtune_start) * 1e3,
+        "tr_correction_ok": int(up - dn < 0 and vtune[-1] < vtune_start),
+        "tr_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
+        "power_mw": -current * 1e3,
+    }
+
+
+def full(c, fit, folder, stop):
+    """The whole loop on transistors from the preset, run until it settles."""
+    first_ref = first_fdiv_edge(c, fit, folder, preset_release=PRESET_RELEASE) + REF_LATE
+    spice.run(transistor_deck(c, fit, first_ref, stop, preset_release=PRESET_RELEASE),
+              folder, "full")
+    table = measure.read_wrdata(folder / "loop.txt", ["v(ref_in)", "v(fdiv)", "v(xq.vtune)"])
+    figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
+    figures["vtune_v"] = float(table["v(xq.vtune)"][-1])
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def fit_figures(fit):
+    return {
+        "osc_f0_ghz": fit["f0"] / 1e9,
+        "osc_kvco_mhz_v": fit["kvco"] / 1e6,
+        "osc_cvt_ff": fit["cvt"] * 1e15,
+        "osc_band": fit["band"],
+    }
+
+
+def settle_figures(settled, prefix="settle_"):
+    return {
+        f"{prefix}locked": int(settled["locked"]),
+        f"{prefix}time_us": settled["settle_us"],
+        f"{prefix}error_ps": settled["error_ps"],
+        f"{prefix}error_max_ps": settled["error_max_ps"],
+        f"{prefix}vtune_v": settled["vtune_v"],
+    }
+
+
+# behavioural first, then one block at a time on transistors
+SWAPS = [BLOCKS, ["pfd", "cp", "bias"], ["pfd", "bias"], ["bias"], []]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="closed-loop lock bench")
+    parser.add_argument("--settle-us", type=float, default=3.0)
+    parser.add_argument("--cycles", type=int, default=10)
+    parser.add_argument("--swaps", action="store_true",
+                        help="settling runs with the blocks swapped in one at a time")
+    parser.add_argument("--full", action="store_true",
+                        help="the whole loop on transistors from the preset")
+    args = parser.parse_args(argv)
+
+    try:
+        c = spice.corner()
+        folder = c["folder"]
+        fit = oscfit.fit(c, folder / "fit")
+        figures = fit_figures(fit)
+
+        if args.full:
+            figures.update(settle_figures(full(c, fit, folder / "full", args.settle_us * 1e-6), "full_"))
+        elif args.swaps:
+            for k, beh in enumerate(SWAPS):
+                settled = settle(c, fit, folder / f"swap{k}", args.settle_us * 1e-6, beh)
+                figures.update(settle_figures(settled, f"swap{k}_"))
+        else:
+            settled = settle(c, fit, folder / "settle", args.settle_us * 1e-6)
+            figures.update(settle_figures(settled))
+            on_transistors = transistor(c, fit, settled["vtune_v"], folder / "transistor", args.cycles)
+            figures.update(on_transistors)
+            figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
+                                    and on_transistors["tr_correction_ok"])
+        measure.print_figures(figures)
+    except (SpiceError, MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+# ============================================================================
+# tuning.py      Band coverage and tuning gain of the oscillator
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from quelldrift import measure
+from quelldrift.measure import MeasureError
+
+BANDS = 32
+ENDS = ("low", "high")
+CENTRE_HZ = 5.0e9
+
+# code timing of the deck: code B ends at START + B * DWELL and its last
+# MEASURED seconds are settled
+START = 6e-9
+DWELL = 2.5e-9
+MEASURED = 1.5e-9
+
+# a cell below this differential amplitude is taken as stopped
+MIN_AMPLITUDE_V = 0.3
+
+# I and Q must run at one frequency, or the cells have not locked
+LOCK_TOLERANCE = 1e-3
+
+
+# ----------------------------------------------------------------------------
+# One band
+# ----------------------------------------------------------------------------
+
+def band_point(table, t0, t1, name):
+    """Frequency (Hz) and mean vtune (V) of the run in [t0, t1)."""
+    t = table["time"]
+    inside = (t >= t0) & (t < t1)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"{name}: no samples")
+    t = t[inside]
+    cell_i = table["v(ip)"][inside] - table["v(in)"][inside]
+    cell_q = table["v(qp)"][inside] - table["v(qn)"][inside]
+
+    for cell, wave in (("I", cell_i), ("Q", cell_q)):
+        if measure.amplitude(t, wave) < MIN_AMPLITUDE_V:
+            raise MeasureError(f"{name}: cell {cell} is not oscillating")
+
+    f_i = measure.frequency(t, cell_i, 0.0)
+    f_q = measure.frequency(t, cell_q, 0.0)
+    if abs(f_q - f_i) > LOCK_TOLERANCE * f_i:
+        raise MeasureError(f"{name}: cells I and Q run at {f_i:.6g} and {f_q:.6g} Hz")
+    vtune = table["v(vtune)"][inside]
+    return f_i, float(np.trapezoid(vtune, t) / (t[-1] - t[0]))
+
+
+def sweep(path):
+    """Frequency and vtune of every band code from one window end's run."""
+    table = measure.read_wrdata(path, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vtune)"])
+    if table["time"][-1] < START + (BANDS - 1) * DWELL - 0.01 * DWELL:
+        raise MeasureError(f"{path}: the run ends at {table['time'][-1]:.4g} s, before the last code")
+    points = []
+    for code in range(BANDS):
+        end = START + code * DWELL
+        points.append(band_point(table, end - MEASURED, end, f"{path} band {code}"))
+    return points
+
+
+# ----------------------------------------------------------------------------
+# Band plan
+# ----------------------------------------------------------------------------
+
+def band_plan(low, high, vtune_low, vtune_high, centre=CENTRE_HZ):
+    """Coverage, overlaps and gains of bands given at both window ends.
+
+    low and high hold each band's frequency at the low and high end of the
+    window, ordered by band code, with frequency rising with the code.
+    """
+    low = np.asarray(low, dtype=float)
+    high = np.asarray(high, dtype=float)
+    vtune_low = np.asarray(vtune_low, dtype=float)
+    vtune_high = np.asarray(vtune_high, dtype=float)
+    if low.size < 2 or not (low.shape == high.shape == vtune_low.shape == vtune_high.shape):
+        raise MeasureError("band plan needs at least two bands, each with both ends")
+    if np.any(vtune_high <= vtune_low):
+        raise MeasureError("a band's high window end is not above its low end")
+
+    gain = (high - low) / (vtune_high - vtune_low)
+    if np.any(gain <= 0):
+        band = int(np.nonzero(gain <= 0)[0][0])
+        raise MeasureError(f"band {band} does not rise with vtune")
+
+    overlap = high[:-1] - low[1:]
+    step = np.diff(0.5 * (low + high))
+    if np.any(step <= 0):
+        band = int(np.nonzero(step <= 0)[0][0])
+        raise MeasureError(f"band {band + 1} is not above band {band}")
+
+    # the covered range is the run of overlapping bands that holds the centre
+    first, runs = 0, []
+    for k in range(1, low.size):
+        if overlap[k - 1] < 0:
+            runs.append((first, k - 1))
+            first = k
+    runs.append((first, low.size - 1))
+    held = [(a, b) for a, b in runs if low[a] <= centre <= high[b]]
+    a, b = held[0] if held else max(runs, key=lambda run: high[run[1]] - low[run[0]])
+
+    return {
+        "f_low": low[a],
+        "f_high": high[b],
+        "overlap_min": overlap.min(),
+        "gain_min": gain.min(),
+        "gain_max": gain.max(),
+        "step_max": step.max(),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figures(folder):
+    points = {end: sweep(Path(folder) / f"tuning_{end}.txt") for end in ENDS}
+    plan = band_plan([f for f, _ in points["low"]], [f for f, _ in points["high"]],
+                     [v for _, v in points["low"]], [v for _, v in points["high"]])
+    return {
+        "f_low_ghz": plan["f_low"] / 1e9,
+        "f_high_ghz": plan["f_high"] / 1e9,
+        "overlap_min_mhz": plan["overlap_min"] / 1e6,
+        "kvco_min_mhz_v": plan["gain_min"] / 1e6,
+        "kvco_max_mhz_v": plan["gain_max"] / 1e6,
+        "step_max_mhz": plan["step_max"] / 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("tuning: SIGNOFF_DIR is not set")
+    try:
+        measure.print_figures(figures(folder))
+    except MeasureError as error:
+        sys.exit(f"tuning: {error}")
+
+
+if __name__ == "__main__":
+    main()

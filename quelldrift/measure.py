@@ -1,0 +1,156 @@
+# ============================================================================
+# measure.py      Figures from ngspice waveform tables
+# ============================================================================
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform is missing, garbled, or lacks the event asked for."""
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, names=None):
+    """Read a table written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: header does not start with 'time'")
+    try:
+        rows = [[float(x) for x in line.split()] for line in lines[1:] if line.strip()]
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    if any(len(row) != len(header) for row in rows):
+        raise MeasureError(f"{path}: a row does not have {len(header)} columns")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {name: table[:, k] for k, name in enumerate(header)}
+
+    for name in names or []:
+        if name not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+    return columns
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value differ in length or are too short")
+    if edge == "rise":
+        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
+    else:
+        raise MeasureError(f"unknown edge {edge!r}")
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (t1 - t0) * (-v0) / (v1 - v0)
+
+
+def count_edges(t, v, level, t0, t1, edge="rise"):
+    """Number of crossings in [t0, t1)."""
+    times = crossings(t, v, level, edge)
+    return int(np.count_nonzero((times >= t0) & (times < t1)))
+
+
+def frequency(t, v, level, t_from=0.0):
+    """Mean frequency over whole periods between rising crossings after t_from."""
+    times = crossings(t, v, level, "rise")
+    times = times[times >= t_from]
+    if times.size < 3:
+        raise MeasureError(f"only {times.size} rising crossings of {level} after {t_from}")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def lag_deg(t, a, b, level_a, level_b, t_from=0.0):
+    """Mean angle in degrees, in (-180, 180], by which b lags a."""
+    edges_a = crossings(t, a, level_a, "rise")
+    edges_a = edges_a[edges_a >= t_from]
+    edges_b = crossings(t, b, level_b, "rise")
+    if edges_a.size < 3:
+        raise MeasureError(f"only {edges_a.size} rising edges of the reference after {t_from}")
+    period = (edges_a[-1] - edges_a[0]) / (edges_a.size - 1)
+
+    angles = []
+    for edge in edges_a[:-1]:
+        later = edges_b[edges_b >= edge]
+        if later.size == 0:
+            break
+        angles.append(360.0 * (later[0] - edge) / period)
+    if not angles:
+        raise MeasureError("no edge of the second signal follows the reference")
+
+    # mean on the circle, so that angles near +-180 do not cancel
+    radians = np.radians(angles)
+    mean = math.degrees(math.atan2(np.mean(np.sin(radians)), np.mean(np.cos(radians))))
+    return 180.0 if mean <= -180.0 else mean
+
+
+def amplitude(t, v, t_from=0.0):
+    """Half of the peak-to-peak value after t_from."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    window = v[t >= t_from]
+    if window.size < 2:
+        raise MeasureError(f"no samples after {t_from}")
+    return 0.5 * (window.max() - window.min())
+
+
+def cycle_amplitudes(t, v, level):
+    """Start time and half peak-to-peak of each whole cycle between rising crossings."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"fewer than two rising crossings of {level}")
+    place = np.searchsorted(t, edges)
+    amplitudes = [0.5 * np.ptp(v[a:b]) if b > a else 0.0 for a, b in zip(place[:-1], place[1:])]
+    return edges[:-1], np.array(amplitudes)
+
+
+def edge_errors(ref_edges, other_edges):
+    """For each reference edge, the nearest other edge minus it, in seconds."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    other_edges = np.sort(np.asarray(other_edges, dtype=float))
+    if ref_edges.size == 0 or other_edges.size == 0:
+        raise MeasureError("no edges to compare")
+    place = np.searchsorted(other_edges, ref_edges)
+    before = other_edges[np.clip(place - 1, 0, other_edges.size - 1)]
+    after = other_edges[np.clip(place, 0, other_edges.size - 1)]
+    nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
+    return nearest - ref_edges
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def print_figures(figures):
+    """Print figures as 'name = number' lines, refusing a value that is not finite."""
+    for name, value in figures.items():
+        value = float(value)
+        if not math.isfinite(value):
+            raise MeasureError(f"figure {name} is not finite")
+        print(f"{name} = {value:.6g}")

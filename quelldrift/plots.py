@@ -1,0 +1,79 @@
+# ============================================================================
+# plots.py      Tuning curves and lock transient for the docs
+# ============================================================================
+# Reads the run folders that `signoff sim` leaves under build/ and writes
+# small PNGs to doc/plots. Run by `make plots`, which runs the benches first.
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from quelldrift import measure
+from quelldrift.bench import loop, tuning
+from quelldrift.measure import MeasureError
+from quelldrift.spice import ROOT
+
+BUILD = ROOT / "build" / "signoff"
+PLOTS = ROOT / "doc" / "plots"
+
+
+def tuning_curves(out):
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for temp, style in (("-40", "-"), ("125", "--")):
+        folder = BUILD / "quelldrift.sim.tuning" / "spec" / "tuning" / f"tt_temp_{temp}"
+        for end, colour in (("low", "tab:blue"), ("high", "tab:red")):
+            points = tuning.sweep(folder / f"tuning_{end}.txt")
+            axis.plot(range(len(points)), [f / 1e9 for f, _ in points], style, color=colour,
+                      label=f"vtune at window {end}, {temp} C")
+    axis.axhspan(4.88, 5.12, color="0.9", label="specified range")
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("Tuning curves, schematic, tuning bench at tt, fine code 8")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def lock_transient(out):
+    folder = BUILD / "quelldrift.sim.loop" / "spec" / "loop" / "tt" / "settle"
+    table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
+    t = table["time"]
+    level = table["v(ref_in)"].max() / 2
+    ref_edges = measure.crossings(t, table["v(ref_in)"], level)
+    errors = measure.edge_errors(ref_edges, measure.crossings(t, table["v(fdiv)"], level))
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    top.plot(ref_edges * 1e6, errors * 1e12, ".", markersize=2)
+    top.axhspan(-loop.LOCK_SHARE * loop.TREF * 1e12, loop.LOCK_SHARE * loop.TREF * 1e12,
+                color="0.9", label="lock band, 2% of a reference period")
+    top.set_ylabel("fdiv - ref (ps)")
+    top.legend(fontsize=7)
+    top.set_title("Lock transient, settling run of the loop bench at tt")
+    bottom.plot(t * 1e6, table["v(vtune)"])
+    bottom.set_ylabel("vtune (V)")
+    bottom.set_xlabel("time (us)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+def main():
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    try:
+        tuning_curves(PLOTS / "tuning.png")
+        lock_transient(PLOTS / "lock.png")
+    except MeasureError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

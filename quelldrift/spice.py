@@ -1,0 +1,95 @@
+# ============================================================================
+# spice.py      Running ngspice decks from the bench scripts
+# ============================================================================
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class SpiceError(Exception):
+    """A simulation failed or the corner is not set."""
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def corner():
+    """The corner that signoff set for this run."""
+    names = ["SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+             "SIGNOFF_VDD", "SIGNOFF_VOSC", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vosc": float(os.environ["SIGNOFF_VOSC"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+    }
+
+
+def write_spiceinit(folder):
+    """ngspice start-up file beside the decks: one thread, the kit's models."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (models / name).is_file():
+            raise SpiceError(f"kit model {models / name} is missing")
+        lines.append(f"osdi {models / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def run(deck, folder, name):
+    """Write deck as NAME.sp in folder, run it, and return its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    problems = [line for line in text.splitlines()
+                if re.search(r"^\s*(Error|ERROR)|doAnalyses: |simulation\(s\) aborted|"
+                             r"Timestep too small|singular matrix", line)]
+    if result.returncode != 0 or problems:
+        detail = problems[0] if problems else f"exit code {result.returncode}"
+        raise SpiceError(f"{path}: {detail}")
+    return text
+
+
+def subckt_nodes(path, name):
+    """Internal nodes of a passive subcircuit, for .ic lines of a preset state."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\.subckt\s+{name}\s+(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise SpiceError(f"{path}: no subcircuit {name}")
+    lines = re.sub(r"\n\+", " ", body.group(1)).splitlines()
+    ports = lines[0].split()
+    nodes = set()
+    for line in lines[1:]:
+        words = re.split(r";|\s\$\s", line)[0].split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0].lower() in "rcl":
+            nodes.update(words[1:3])
+        elif words[0][0].lower() == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            nodes.update(plain[:-1])
+    return sorted(nodes - set(ports) - {"0"})

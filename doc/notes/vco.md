@@ -1,0 +1,89 @@
+# Oscillator core and coils
+
+qd_vco_core holds two class-D cells on a 0.4 V rail, each with two 168/0.13 µm switches whose gates hang on the secondary of a 1:1 transformer. The floating tank of each cell is a 31-cell coarse bank, a 15-cell fine bank, two inversion-mode varactors on vtune and a small fixed cap_cmim. qd_coils models the two transformers and the 2.4 nH top inductor that joins both primary centre taps and pulls the cells into quadrature. Every figure below is from the schematic.
+
+## 1. Hand analysis
+
+The sizes were set from the numbers in this table, for a 1.2 nH primary (1.27 nH at 5 GHz with its winding capacitance) and Q = 11.
+
+| Quantity | Estimate | Size it set |
+|---|---|---|
+| tank capacitance at 5 GHz | 1/(ω²L) = 0.80 pF | bank and fixed capacitance |
+| parallel loss Rp | Q·ωL = 440 Ω differential | 2Rp/π² = 89 Ω per cell, 4.5 mA a cell at 0.4 V |
+| switch Cgs limit | C/5 = 160 fF | Cgs is 0.8 fF/µm at Vgs = vdd, so W ≤ 200 µm. 168 µm keeps about 9% margin at the fast corner, where the tank is 780 fF |
+| switch current | peak ωCÂ ≈ 25 mA, the whole tank current | see below |
+| swing | Â ≈ π·V(centre tap)/(1 + ωC·Reff) | Reff is about three times the 3.6 Ω of a fully driven switch, because the gate drive is a sine, so the ratio is near 0.8 |
+| varactor slope | 2C·Kvco/f = 48 fF/V differential for 150 MHz/V | about 0.1 pF/V for each of the four, 52/0.5 µm |
+| coarse cell | C1/2 less the off capacitance ≈ 12 fF | 31 fF capacitors and a 16 µm switch (40 Ω, cell Q near 50), 30 to 40 MHz a cell |
+| fine cell | one third of a coarse cell | 10.6 fF and 5.4 µm |
+| bank inner nodes | at vss through 50 kΩ rppd | the off cell swings −0.25 to +0.4 V, under threshold and inside the junction's forward voltage |
+| coil loss | ωL/Q at 5 GHz in the series branch | 1.7 Ω per primary half at 5 GHz and 0.4 Ω at DC. The top inductor has 6.9 Ω and 1.2 Ω. The skin branch corner is at 1.7 GHz |
+| self-resonance | winding capacitance 40 fF per primary end, 30 fF per secondary end, 20 fF per top end | 26 GHz for the primary |
+| oxide stress | gate peak ≈ vg + k·Â/2 ≈ 1.3 V against a drain at 0 V | vg must stay under about 0.8 V |
+
+Note that the swing estimate of the quelldrift architecture, section 4 (A ≈ π(vosc − I·Ron − 2I·Rtop) with I the DC current of a cell) leaves out that each switch carries the whole circulating tank current. Ron is then worth ωC·Ron of the swing, and only the Cgs rule bounds the width.
+
+The gate bias must sit about 0.3 V above threshold. The benches make vg from one diode-connected finger of the switch (8.4/0.13 µm) at 70 µA/µm (588 µA), which gives 0.71 V at tt, 0.73 V at slow and 0.68 V at fast. The cgs_ratio figure is Cgs of a copy of the switch in the vco bench, from an AC run at 5 GHz with the gate at vdd, drain at 0 V and the source driven, over the tank capacitance 1/(ω²Lp). Here ω is the oscillation frequency and Lp the primary inductance from the AC run of qd_coils at 5 GHz, so the tank includes the reflected gate load. The total gate load (Cgg with the drain swinging against it) is about twice Cgs.
+
+## 2. Measured figures
+
+The vco bench runs band 16, fine code 8 and vtune at vdd/2. The table lists its figures (schematic) at each corner.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| f_ghz | 4.988 | 4.945 | 5.049 |
+| swing_ratio | 0.807 | 0.777 | 0.817 |
+| cgs_ratio | 0.169 | 0.158 | 0.183 |
+| stress_v | 1.341 | 1.304 | 1.357 |
+| coil_q | 11.13 | 10.15 | 12.11 |
+| coil_dc_drop_mv | 12.3 | 15.5 | 11.2 |
+| vtune_cap_ff | 397 | 371 | 430 |
+| kvco_mhz_v (mid window) | 164 | 107 | 232 |
+| power_mw (vosc rail) | 4.12 | 4.89 | 3.94 |
+| tank_cap_ff | 798 | 809 | 780 |
+
+The tuning bench runs every band at both window ends with fine code 8. Its figures (schematic) at each corner and temperature are in the next table.
+
+| Run | f_low_ghz | f_high_ghz | overlap_min_mhz | kvco_min_mhz_v | kvco_max_mhz_v | step_max_mhz |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 4.5145 | 5.4594 | 43.5 | 123.7 | 187.5 | 36.0 |
+| tt, 125 °C | 4.5618 | 5.5313 | 48.6 | 136.3 | 189.1 | 37.4 |
+| slow, −40 °C | 4.4384 | 5.4093 | 18.6 | 81.6 | 137.4 | 39.9 |
+| slow, 125 °C | 4.4804 | 5.4893 | 25.1 | 97.8 | 149.2 | 41.3 |
+| fast, −40 °C | 4.5966 | 5.5063 | 75.8 | 179.7 | 232.8 | 32.0 |
+| fast, 125 °C | 4.6521 | 5.5621 | 74.6 | 179.1 | 219.7 | 33.1 |
+
+Across the tuning runs the swing ratio stays between 0.73 (125 °C, low window end) and 0.83, and Q lags I by 90.0° to 90.5°. The frequency inside each measured window drifts by at most 3.4 MHz, and by 5.5 MHz at fast, 125 °C.
+
+Kvco at mid window moves from 107 to 232 MHz/V between slow and fast, which is far wider than the ±25% that the quelldrift architecture, section 5, allows for ICP·R1·Kvco. The inversion varactor only inverts near the crest of the half sine, so its slope follows threshold and amplitude. The measured vtune capacitance (371 to 430 fF) is below the 0.5 to 0.9 pF assumed there, and the benches make C3 up with 1.1 pF.
+
+## 3. Start-up and phase order
+
+Starts from rest were run at slow and at fast (−40 °C), band 16, with vosc up, vtune through R3 and C3, a 2 pF bias decoupling capacitor and vg ramping from 0 V within 0.5 ns. A 10 µA, 20 ps pulse across each tank seeds the start. The results are in this table.
+
+| Start | Oscillation visible | Within 1% of final amplitude | Order |
+|---|---|---|---|
+| slow, I seeded 50 ps before Q | 3 ns (1.19 V overshoot at 4 ns) | 8 ns, 0.918 V | I leads Q, 90.2° from 7 ns |
+| fast, I seeded 50 ps before Q | 3 ns (1.35 V overshoot at 4 ns) | 6 ns, 1.074 V | I leads Q, 90.2° from 6 ns |
+| fast, Q seeded 50 ps before I | 3 ns | 6 ns | Q leads I, 90.2° from 6 ns |
+| slow, I seeded 1 ps before Q | 3 ns | 10 ns | I leads Q, 89.9° from 11 ns |
+| slow, Q seeded 1 ps before I | 3 ns | 10 ns | Q leads I, 90.0° from 11 ns |
+| slow, both seeded at once | 3 ns | 7 ns, in phase | in phase at 4.81 GHz until 25 ns, then Q leads I |
+
+The order follows whichever cell starts first. The in-phase state is unstable, but an exactly symmetric start takes 25 ns to leave it. Both benches start with Q a quarter period behind I, and every bench run came up with I leading Q (90.2° in the vco bench at slow).
+
+## 4. Run times
+
+The tuning bench takes about 6 min for one corner and temperature (6 min 8 s to 6 min 21 s wall time a corner, with the two temperatures run side by side, one single-threaded ngspice process each). The vco bench takes 1 min 14 s a corner.
+
+## 5. Design failures
+
+- **.ic on the tank nodes.** The coils short the tank nodes at DC, so the operating point that holds a .ic forced about 6e9 A through a 1 nH test coil. Fix: each primary carries its peak current in the operating point from a current source across the tank, released at t = 0 for cell I and a quarter period later for cell Q.
+- **Gate bias at threshold.** With vg = 0.45 V and 80 µm switches, the kicked oscillation decayed from 0.58 V to 0.39 V in 5 ns. Fix: vg near 0.7 V and 168 µm switches.
+- **Swing 0.70 with 80 µm switches** (vg 0.65 V). Each switch carries the whole tank current, and its drain rose to 0.24 V during its on half. Fix: width up to the Cgs limit, with Cgs taken as the model's gate-source capacitance.
+- **Squegging at high bias.** At slow, 125 °C, a replica density of 80 µA/µm left the amplitude ringing for more than 10 ns, 90 µA/µm settled in a second state at 1.43 times π·vosc, and 100 µA/µm let the amplitude collapse and rebuild every few ns. A 4 nH top inductor made it worse. Fix: 70 µA/µm. Note that the bias window is narrow, because 60 µA/µm already cuts the slow swing to 0.74 at the low window end.
+- **Narrow-width replica.** A 1 µm replica sat 50 mV above an 8.4 µm finger at the same density. Fix: the replica is one finger of the switch.
+- **Slow bench settling.** A 2 pF bias capacitor on a weak replica and a restart for every band left 5 to 10 MHz of drift in a 1.5 ns window. Fix: a stiffer bias stand-in, and one run for each window end that steps the band code every 2.5 ns, so that one cell switches at a time.
+- **vtune capacitance from one ramp.** The slow settling current made the charge depend on the window (−68 to 1085 fF). Fix: vcp steps up and back down and the post solves for a constant drift.
+- **Trapezoidal frequency error.** A 4 ps step reads 5 MHz low against a 2 ps step at 4.8 GHz. The tuning bench keeps 4 ps, because the error is common to all bands, and the vco bench uses 2 ps.
+- **Bank cells at file level.** signoff placed the bank cell subcircuits both in its cell file and in the deck, and ngspice warned of redefinitions. Fix: the cells are defined inside qd_vco_core.
