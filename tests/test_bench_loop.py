@@ -92,3 +92,58 @@ def test_code_lines():
     lines = oscfit.code_sources({"vdd": VDD}, band=29, fine=8).splitlines()
     high = [line.split()[0] for line in lines if line.startswith("v") and line.split()[-1] == str(VDD)]
     assert high == ["vband0", "vband1"] + [f"vfine{k}" for k in range(7)]
+
+
+def transistor_table(fdiv_offset, up_width, dn_width, vtune_end, drop_clk=False):
+    ref_edges = 1e-9 + loop.TREF * np.arange(11)
+    t = np.arange(0, ref_edges[-1] + loop.TREF / 4, 2e-12)
+    clk_edges = ref_edges[0] + fdiv_offset + loop.TREF / 32 * np.arange(-5, 32 * 10 + 5)
+    if drop_clk:
+        clk_edges = np.delete(clk_edges, 100)
+    return {
+        "time": t,
+        "v(ref_in)": square(t, ref_edges, loop.TREF / 2),
+        "v(fdiv)": square(t, ref_edges + fdiv_offset, loop.TREF / 2),
+        "v(clk0)": square(t, clk_edges, loop.TREF / 64),
+        "v(xq.up)": square(t, ref_edges, up_width),
+        "v(xq.dn)": square(t, ref_edges, dn_width),
+        "v(xq.vtune)": np.linspace(0.6, vtune_end, t.size),
+        "i(vdd)": np.full(t.size, -10e-3),
+        "i(vosc)": np.full(t.size, -5e-3),
+    }
+
+
+CORNER = {"vdd": VDD, "vosc": 0.4}
+
+
+def test_transistor_run_early_fdiv():
+    figures = loop.transistor_figures(transistor_table(-50e-12, 10e-12, 60e-12, 0.59), CORNER, 10)
+    assert figures["tr_count_ok"] == 1
+    assert figures["tr_clk0_per_fdiv"] == 32
+    assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=1)
+    assert figures["tr_net_pulse_ps"] == pytest.approx(-50 * 11, rel=0.05)
+    assert figures["tr_correction_ok"] == 1
+    assert figures["power_mw"] == pytest.approx(1.2 * 10 + 0.4 * 5, rel=1e-6)
+
+
+def test_transistor_run_wrong_sign():
+    # fdiv late asks for up, so more dn and a falling vtune are wrong
+    figures = loop.transistor_figures(transistor_table(50e-12, 10e-12, 60e-12, 0.59), CORNER, 10)
+    assert figures["tr_correction_ok"] == 0
+    figures = loop.transistor_figures(transistor_table(50e-12, 60e-12, 10e-12, 0.61), CORNER, 10)
+    assert figures["tr_correction_ok"] == 1
+
+
+def test_transistor_run_miscount():
+    figures = loop.transistor_figures(transistor_table(-50e-12, 10e-12, 60e-12, 0.59, drop_clk=True),
+                                      CORNER, 10)
+    assert figures["tr_count_ok"] == 0
+    assert loop.transistor_figures(transistor_table(-50e-12, 10e-12, 60e-12, 0.59), CORNER, 9)[
+        "tr_count_ok"] == 0
+
+
+def test_transistor_run_missing_column():
+    table = transistor_table(-50e-12, 10e-12, 60e-12, 0.59)
+    del table["v(xq.dn)"]
+    with pytest.raises(KeyError):
+        loop.transistor_figures(table, CORNER, 10)

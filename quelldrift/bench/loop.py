@@ -20,8 +20,10 @@ LOCK_CYCLES = 20
 LOCK_SHARE = 0.02
 FIRST_FDIV = 2e-9           # first fdiv edge of the behavioural divider
 REF_LATE = 1e-9             # the reference's first edge after it
+REF_HALF_RAMP = 83.5e-12
 PRESET_RELEASE = 0.5e-9
 FIND_STOP = 10e-9
+SETTLE_FOR_FULL = 3e-6
 LOAD = "100f"               # serializer clock input and wire
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -224,48 +226,60 @@ def mean_over(t, values, t0, t1):
 
 
 def transistor(c, fit, v_lock, folder, cycles):
-    # reference late by 1% of its period, so the loop must pull the oscillator back
-    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + LOCK_SHARE * TREF / 2
+    # the reference crosses mid-rail half its ramp after the pulse starts, and
+    # comes 1% of its period after fdiv, so the loop must pull the oscillator back
+    late = LOCK_SHARE * TREF / 2
+    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + late - REF_HALF_RAMP
     stop = first_ref + cycles * TREF + TREF / 4
     spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock), folder, "transistor")
-    table = measure.read_wrdata(folder / "loop.txt")
+    return transistor_figures(measure.read_wrdata(folder / "loop.txt"), c, cycles)
+
+
+def transistor_figures(table, c, cycles):
+    """Count, correction and power of the run started in lock."""
     t = table["time"]
     level = c["vdd"] / 2
-
     ref_edges = measure.crossings(t, table["v(ref_in)"], level)
     div_edges = measure.crossings(t, table["v(fdiv)"], level)
+    if ref_edges.size < 2:
+        raise MeasureError("the reference has fewer than two edges")
     t0, t1 = ref_edges[0] - TREF / 2, ref_edges[-1] + TREF / 4
     div_edges = div_edges[(div_edges >= t0) & (div_edges < t1)]
     if div_edges.size < 2:
         raise MeasureError("fdiv has fewer than two edges beside the reference's")
     count_clk = measure.count_edges(t, table["v(clk0)"], level, div_edges[0], div_edges[-1])
 
-    up = np.trapezoid(table["v(xq.up)"] > level, t)
-    dn = np.trapezoid(table["v(xq.dn)"] > level, t)
+    # numpy adds booleans as a logical or, so the pulses are made float first
+    up = np.trapezoid((table["v(xq.up)"] > level).astype(float), t)
+    dn = np.trapezoid((table["v(xq.dn)"] > level).astype(float), t)
     vtune = table["v(xq.vtune)"]
     vtune_start = np.interp(ref_edges[0], t, vtune)
     current = c["vdd"] * mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
         + c["vosc"] * mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
     errors = measure.edge_errors(ref_edges, div_edges)
     counted = ref_edges.size == div_edges.size == cycles + 1 and count_clk == NDIV * (div_edges.size - 1)
+
+    # fdiv early asks for dn, which must lower vtune; fdiv late the opposite
+    sign = -1 if errors[0] < 0 else 1
+    corrected = sign * (up - dn) > 0 and sign * (vtune[-1] - vtune_start) > 0
     return {
         "tr_ref_edges": ref_edges.size,
         "tr_fdiv_edges": div_edges.size,
         "tr_clk0_per_fdiv": count_clk / (div_edges.size - 1),
         "tr_count_ok": int(counted),
+        "tr_first_error_ps": errors[0] * 1e12,
         "tr_net_pulse_ps": (up - dn) * 1e12,
         "tr_vtune_step_mv": (vtune[-1] - vtune_start) * 1e3,
-        "tr_correction_ok": int(up - dn < 0 and vtune[-1] < vtune_start),
+        "tr_correction_ok": int(corrected),
         "tr_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
         "power_mw": -current * 1e3,
     }
 
 
-def full(c, fit, folder, stop):
-    """The whole loop on transistors from the preset, run until it settles."""
-    first_ref = first_fdiv_edge(c, fit, folder, preset_release=PRESET_RELEASE) + REF_LATE
-    spice.run(transistor_deck(c, fit, first_ref, stop, preset_release=PRESET_RELEASE),
-              folder, "full")
+def full(c, fit, folder, v_lock, stop):
+    """The whole loop on transistors from the lock voltage, the reference 1 ns late."""
+    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + REF_LATE - REF_HALF_RAMP
+    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock, step="4p"), folder, "full")
     table = measure.read_wrdata(folder / "loop.txt", ["v(ref_in)", "v(fdiv)", "v(xq.vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(xq.vtune)"][-1])
@@ -316,7 +330,10 @@ def main(argv=None):
         figures = fit_figures(fit)
 
         if args.full:
-            figures.update(settle_figures(full(c, fit, folder / "full", args.settle_us * 1e-6), "full_"))
+            settled = settle(c, fit, folder / "settle", SETTLE_FOR_FULL)
+            figures.update(settle_figures(settled))
+            figures.update(settle_figures(
+                full(c, fit, folder / "full", settled["vtune_v"], args.settle_us * 1e-6), "full_"))
         elif args.swaps:
             for k, beh in enumerate(SWAPS):
                 settled = settle(c, fit, folder / f"swap{k}", args.settle_us * 1e-6, beh)
