@@ -9,7 +9,8 @@ Design review
 -----------
 
 The plan was reviewed by reading and arithmetic before any circuit was
-written. Each fault below was shown with a failing case, and the plan was
+written (DR-1 to DR-10), and a second reading added two cases (R2-1 and
+R2-2). Each fault below was shown with a failing case, and the plan was
 changed for it. The table gives the case, its severity, the fix, and the
 bench or run that covers it. Where that bench belongs to work not yet built,
 the row says so, and the bench stands in signoff/pending.
@@ -88,21 +89,27 @@ the row says so, and the bench stands in signoff/pending.
    * - DR-10
      - Benches on PSP devices at 5 GHz run over the 30-minute aim.
      - major
-     - Oscillator runs start from .ic, Kvco from window ends, the two-run
-       loop in CI, the full loop as a make target.
+     - Oscillator runs start near full amplitude from a current kick across
+       each tank (a .ic on the tank nodes forces amperes through the coils),
+       Kvco from window ends, the two-run loop in CI, the full loop as a make
+       target.
      - Run times of the first whole run in the notes on run time.
    * - R2-1
      - A restart with q_invert already set can end in the wrong order,
-       because the flop reads the corrected order after the mux.
+       because the flop sits after the polarity mux and reads the corrected
+       order.
      - major
      - The sequencer clears q_invert before each order read and requires a
-       0 after correction.
+       0 after correction. The rule stands in the logic's pending row.
      - Logic bench with both raw orders after a restart at q_invert = 1, not
        built yet (pending).
    * - R2-2
-     - No run starts the oscillator from rest, so a low VG at the slow corner
-       could pass every bench and never start.
+     - Every oscillator run started near full amplitude, so a gate bias too
+       low to start the core would pass every bench. It held: with vg from a
+       replica near threshold (0.50 V at tt) the core does not sustain.
      - major
-     - A start from rest, with the bias powering up and a small imbalance, at
-       every corner and at slow and cold.
-     - See section 2.
+     - The replica runs at 60 uA/um, which puts vg about 0.3 V above
+       threshold (0.717 V at tt). A start from rest is a row of its own.
+     - startup bench, row osc_start: qd_bias enabled after the rails and a
+       0.2 fC seed, to full amplitude in quadrature within the sequencer's
+       2 us, at every corner at -40 and 125 C.

@@ -31,7 +31,7 @@ The opened loop has about 40 dB of gain. An exploratory AC run outside the bench
 
 ### 2.2 Gate bias
 
-The replica is one 3 µm finger at L = 0.13 µm carrying 20 µA (6.7 µA/µm), which puts vg near 0.5 V at typical. Start-up needs a switch gm above 2/Rp, 5.3 mS at Rp = 377 Ω, so 53 µS/µm on the 100 µm switch. A DC sweep of the device showed 63 µS/µm at 5 µA/µm at the slow corner, which left too little room once iref falls 15% there. So 6.7 µA/µm was chosen. Decoupling is 4 pF of cap_cmim.
+The replica is one 2 µm finger at L = 0.13 µm carrying 120 µA (60 µA/µm, six copies of 20 µA), which puts vg at 0.717 V at typical, about 0.3 V above threshold. The oscillator needs this: with the first cut's replica (3 µm at 6.7 µA/µm, vg 0.50 V) the core does not sustain its swing (section 3). The oscillator's own benches found the working window between about 60 and 70 µA/µm on a full 8.4 µm finger, since a higher density lets the amplitude ring or settle in a second state. At 70 µA/µm the 2 µm replica gave 0.737 V at tt, 27 mV above the benches' 8.4 µm finger (0.71 V), so it runs at 60 µA/µm, which gives 0.717 V. Decoupling is 4 pF of cap_cmim.
 
 ### 2.3 Levels
 
@@ -51,6 +51,7 @@ The first cut failed in the ways listed below. Each was fixed as described.
 | vg and iref settled only with vmid, in about 1 µs | The 60 pF preset load on the shared ladder also pulled vref_lo | vmid on its own divider |
 | iref 19.58 µA at typical (−2.1%) | xmref runs at about 0.25 V more Vds than the diode it copies | xrref shortened from 17.5 kΩ to 17.1 kΩ |
 | vmid settling 1122 ns at slow | 10 kΩ divider with 5 kΩ halves | Divider cut to 8 kΩ |
+| The oscillator does not sustain on vg = 0.50 V | A replica near threshold gives the switches too little drive for the whole tank current they carry | Replica at 60 µA/µm on a 2 µm finger, vg 0.717 V at typical |
 
 ## 4. Measured figures
 
@@ -58,8 +59,8 @@ These figures are from the blk_bias testbench on the schematic. The testbench lo
 
 | Figure | tt | slow | fast | tt, −40 °C | tt, 125 °C |
 |---|---|---|---|---|---|
-| vg_v | 0.503 | 0.489 | 0.498 | 0.541 | 0.443 |
-| switch_gm_us_per_um | 102.5 | 80.5 | 126.1 | 109.4 | 90.9 |
+| vg_v | 0.717 | 0.717 | 0.709 | 0.744 | 0.681 |
+| switch_gm_us_per_um | 414.9 | 314.7 | 500.1 | 446.6 | 351.9 |
 | iref_ua | 20.00 | 16.99 | 23.43 | 20.14 | 19.63 |
 | icp_r1_norm | 1.000 | 1.003 | 0.995 | 0.998 | 1.001 |
 | vbn_v | 0.457 | 0.463 | 0.440 | 0.475 | 0.429 |
@@ -67,14 +68,14 @@ These figures are from the blk_bias testbench on the schematic. The testbench lo
 | vmid_v | 0.600 | 0.571 | 0.632 | 0.600 | 0.601 |
 | vref_hi_v | 0.849 | 0.807 | 0.892 | 0.849 | 0.849 |
 | vref_lo_v | 0.350 | 0.332 | 0.367 | 0.350 | 0.350 |
-| vg_settle_ns | 285 | 366 | 218 | 291 | 278 |
+| vg_settle_ns | 147 | 196 | 111 | 147 | 150 |
 | vmid_settle_ns | 780 | 966 | 635 | 847 | 745 |
-| power_uw | 320 | 257 | 397 | 323 | 314 |
-| power_off_nw | 8.7 | 76 | 5.4 | 2.8 | 286 |
+| power_uw | 438 | 351 | 542 | 441 | 430 |
+| power_off_nw | 8.8 | 84 | 5.5 | 2.8 | 302 |
 
 ## 5. Crossings and open points
 
-The same testbench was run at two crossings of the corner settings. These figures are also from the schematic.
+The same testbench was run at two crossings of the corner settings, with the first cut's replica (vg near 0.5 V). These figures are also from the schematic, and the vg rows have not been run again since the replica changed.
 
 | Figure | slow, −40 °C | fast, 125 °C, vdd 1.14 V |
 |---|---|---|

@@ -23,7 +23,7 @@ The sizes were set from the numbers in this table, for a 1.2 nH primary (1.27 nH
 
 Note that the swing estimate of the quelldrift architecture, section 4 (A ≈ π(vosc − I·Ron − 2I·Rtop) with I the DC current of a cell) leaves out that each switch carries the whole circulating tank current. Ron is then worth ωC·Ron of the swing, and only the Cgs rule bounds the width.
 
-The gate bias must sit about 0.3 V above threshold. The benches make vg from one diode-connected finger of the switch (8.4/0.13 µm) at 70 µA/µm (588 µA), which gives 0.71 V at tt, 0.73 V at slow and 0.68 V at fast. The cgs_ratio figure is Cgs of a copy of the switch in the vco bench, from an AC run at 5 GHz with the gate at vdd, drain at 0 V and the source driven, over the tank capacitance 1/(ω²Lp). Here ω is the oscillation frequency and Lp the primary inductance from the AC run of qd_coils at 5 GHz, so the tank includes the reflected gate load. The total gate load (Cgg with the drain swinging against it) is about twice Cgs.
+The gate bias must sit about 0.3 V above threshold. The figures of section 2 were taken with vg from one diode-connected finger of the switch (8.4/0.13 µm) at 70 µA/µm (588 µA) in the benches, which gives 0.71 V at tt, 0.73 V at slow and 0.68 V at fast. The vco, tuning and startup benches now take vg from qd_bias, whose replica gives 0.717 V at tt. With it the vco bench at tt gave swing_ratio 0.807, Kvco 158 MHz/V and 394 fF on vtune, and the tuning bench at tt gave the same coverage (4.514 to 5.451 GHz at −40 °C, 46.7 MHz least overlap). The cgs_ratio figure is Cgs of a copy of the switch in the vco bench, from an AC run at 5 GHz with the gate at vdd, drain at 0 V and the source driven, over the tank capacitance 1/(ω²Lp). Here ω is the oscillation frequency and Lp the primary inductance from the AC run of qd_coils at 5 GHz, so the tank includes the reflected gate load. The total gate load (Cgg with the drain swinging against it) is about twice Cgs.
 
 ## 2. Measured figures
 
