@@ -130,6 +130,21 @@ def cycle_amplitudes(t, v, level):
     return edges[:-1], np.array(amplitudes)
 
 
+def pulse_widths(t, v, level, t_from=0.0):
+    """Width of each high pulse that rises after t_from and falls again."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    widths = []
+    for rise in rises[rises >= t_from]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        widths.append(later[0] - rise)
+    if not widths:
+        raise MeasureError(f"no whole pulse above {level:.3g} V after {t_from:.3g} s")
+    return np.array(widths)
+
+
 def edge_errors(ref_edges, other_edges):
     """For each reference edge, the nearest other edge minus it, in seconds."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -141,6 +156,29 @@ def edge_errors(ref_edges, other_edges):
     after = other_edges[np.clip(place, 0, other_edges.size - 1)]
     nearest = np.where(np.abs(after - ref_edges) < np.abs(before - ref_edges), after, before)
     return nearest - ref_edges
+
+
+# ----------------------------------------------------------------------------
+# Averages
+# ----------------------------------------------------------------------------
+
+def integral(t, y, t0, t1):
+    """Trapezoidal integral of y over [t0, t1], interpolated at both ends."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not t0 < t1:
+        raise MeasureError(f"empty window [{t0}, {t1}]")
+    if t.size < 2 or t0 < t[0] or t1 > t[-1]:
+        raise MeasureError(f"window [{t0}, {t1}] lies outside the run")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def mean_over(t, y, t0, t1):
+    """Time average of y over [t0, t1]."""
+    return integral(t, y, t0, t1) / (t1 - t0)
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,8 @@
 import numpy as np
 import pytest
 
+from quelldrift import measure
+
 from quelldrift.bench import blk_cp
 from quelldrift.measure import MeasureError
 
@@ -20,21 +22,21 @@ def ramp():
 
 def test_window_integral_of_a_ramp():
     t, v = ramp()
-    assert blk_cp.window_integral(t, v, 0.25, 0.75) == pytest.approx(0.5, rel=1e-12)
-    assert blk_cp.window_mean(t, v, 0.25, 0.75) == pytest.approx(1.0, rel=1e-12)
+    assert measure.integral(t, v, 0.25, 0.75) == pytest.approx(0.5, rel=1e-12)
+    assert measure.mean_over(t, v, 0.25, 0.75) == pytest.approx(1.0, rel=1e-12)
 
 
 def test_window_integral_keeps_the_sign():
     t, v = ramp()
-    assert blk_cp.window_integral(t, -v, 0.0, 1.0) == pytest.approx(-1.0, rel=1e-12)
+    assert measure.integral(t, -v, 0.0, 1.0) == pytest.approx(-1.0, rel=1e-12)
 
 
 def test_window_outside_the_waveform():
     t, v = ramp()
     with pytest.raises(MeasureError, match="outside"):
-        blk_cp.window_mean(t, v, 0.5, 1.5)
+        measure.mean_over(t, v, 0.5, 1.5)
     with pytest.raises(MeasureError, match="empty"):
-        blk_cp.window_mean(t, v, 0.6, 0.6)
+        measure.mean_over(t, v, 0.6, 0.6)
 
 
 def test_value_at_interpolates():

@@ -36,7 +36,7 @@ def test_mean_over_a_step():
 
 def test_window_outside_the_run():
     t = np.linspace(0.0, 1.0, 11)
-    with pytest.raises(MeasureError, match="not inside"):
+    with pytest.raises(MeasureError, match="outside"):
         blk_div2.integral(t, t, 0.5, 1.5)
 
 

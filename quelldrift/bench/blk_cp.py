@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from quelldrift.measure import MeasureError, crossings, print_figures, read_wrdata
+from quelldrift.measure import MeasureError, crossings, integral, mean_over, print_figures, read_wrdata
 
 NS = 1e-9
 US = 1e-6
@@ -51,30 +51,6 @@ TRAN_COLUMNS = [
 # ----------------------------------------------------------------------------
 # Window measurements
 # ----------------------------------------------------------------------------
-
-def _window(t, v, t0, t1):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if not t0 < t1:
-        raise MeasureError(f"empty window [{t0}, {t1}]")
-    if t.size < 2 or t0 < t[0] or t1 > t[-1]:
-        raise MeasureError(f"window [{t0}, {t1}] lies outside the waveform")
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return times, values
-
-
-def window_integral(t, v, t0, t1):
-    """Integral of v over [t0, t1] by the trapezoid rule on the simulator's own steps."""
-    times, values = _window(t, v, t0, t1)
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
-
-
-def window_mean(t, v, t0, t1):
-    """Time-weighted mean of v over [t0, t1]."""
-    return window_integral(t, v, t0, t1) / (t1 - t0)
-
 
 def value_at(t, v, when):
     """v at one instant, linearly interpolated."""
@@ -163,15 +139,15 @@ def pump_figures(tran):
     into_vcp = tran["i(vhold_a)"]
     figures = {}
 
-    iref = window_mean(t, tran["i(viref_a)"], *IDLE_WINDOW)
+    iref = mean_over(t, tran["i(viref_a)"], *IDLE_WINDOW)
     figures["iref_ua"] = iref / 1e-6
 
     worst = 0.0
     idle_worst = 0.0
     for name, start in LEVELS.items():
-        up = window_mean(t, into_vcp, start + UP_WINDOW[0], start + UP_WINDOW[1])
-        dn = -window_mean(t, into_vcp, start + DN_WINDOW[0], start + DN_WINDOW[1])
-        idle = window_mean(t, into_vcp, start + IDLE_WINDOW[0], start + IDLE_WINDOW[1])
+        up = mean_over(t, into_vcp, start + UP_WINDOW[0], start + UP_WINDOW[1])
+        dn = -mean_over(t, into_vcp, start + DN_WINDOW[0], start + DN_WINDOW[1])
+        idle = mean_over(t, into_vcp, start + IDLE_WINDOW[0], start + IDLE_WINDOW[1])
         if up <= 0 or dn <= 0:
             raise MeasureError(f"no pump current at vcp {name}: up {up:.3g} A, dn {dn:.3g} A")
         mismatch = 100 * (up - dn) / (0.5 * (up + dn))
@@ -186,8 +162,8 @@ def pump_figures(tran):
 
     nominal = 0.5 * (figures["icp_up_ua_0p6"] + figures["icp_dn_ua_0p6"])
     for code, start in TRIMS.items():
-        up = window_mean(t, into_vcp, start + UP_WINDOW[0], start + UP_WINDOW[1]) / 1e-6
-        dn = -window_mean(t, into_vcp, start + DN_WINDOW[0], start + DN_WINDOW[1]) / 1e-6
+        up = mean_over(t, into_vcp, start + UP_WINDOW[0], start + UP_WINDOW[1]) / 1e-6
+        dn = -mean_over(t, into_vcp, start + DN_WINDOW[0], start + DN_WINDOW[1]) / 1e-6
         figures[f"icp_up_ua_trim{code}"] = up
         figures[f"icp_dn_ua_trim{code}"] = dn
     figures["trim_step_pct"] = 100 * (
@@ -198,13 +174,13 @@ def pump_figures(tran):
     charges = []
     for k in range(SETTLE_CYCLES, PULSE_CYCLES):
         start = PULSE_START + k * PULSE_PERIOD
-        charges.append(window_integral(t, into_vcp, start, start + PULSE_PERIOD))
+        charges.append(integral(t, into_vcp, start, start + PULSE_PERIOD))
     charge = float(np.mean(charges))
     figures["q_net_fc"] = charge / 1e-15
     figures["offset_ps"] = charge / (nominal * 1e-6) / 1e-12
 
-    vdd = window_mean(t, tran["v(vdd_a)"], PULSE_START, PULSE_START + PULSE_CYCLES * PULSE_PERIOD)
-    supply = -window_mean(
+    vdd = mean_over(t, tran["v(vdd_a)"], PULSE_START, PULSE_START + PULSE_CYCLES * PULSE_PERIOD)
+    supply = -mean_over(
         t, tran["i(vdd_a)"],
         PULSE_START + SETTLE_CYCLES * PULSE_PERIOD, PULSE_START + PULSE_CYCLES * PULSE_PERIOD,
     )
@@ -237,7 +213,7 @@ def comparator_figures(tran):
     figures["lo_hysteresis_mv"] = (lo_off - lo_on) / 1e-3
 
     # vtune_src delivers the charge out of its positive node
-    charge = -window_integral(t, tran["i(vtune_src)"], *CAP_STEP)
+    charge = -integral(t, tran["i(vtune_src)"], *CAP_STEP)
     step = value_at(t, vtune, CAP_STEP[1]) - value_at(t, vtune, CAP_STEP[0])
     if abs(step) < 0.05:
         raise MeasureError(f"vtune step of {step:.3g} V is too small for the capacitance")
@@ -247,8 +223,8 @@ def comparator_figures(tran):
 
 def preset_figures(tran):
     t = tran["time"]
-    settled = window_mean(t, tran["v(vcp_b)"], *PRESET_SETTLED)
-    vmid = window_mean(t, tran["v(vmid_b)"], *PRESET_SETTLED)
+    settled = mean_over(t, tran["v(vcp_b)"], *PRESET_SETTLED)
+    vmid = mean_over(t, tran["v(vmid_b)"], *PRESET_SETTLED)
     released = value_at(t, tran["v(vcp_b)"], PRESET_RELEASED)
     return {
         "preset_vcp_v": settled,

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, integral, mean_over
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 RATIO = 2
@@ -18,23 +18,6 @@ RATIO = 2
 # ----------------------------------------------------------------------------
 # Divider measurements
 # ----------------------------------------------------------------------------
-
-def integral(t, y, t0, t1):
-    """Trapezoidal integral of y over [t0, t1], interpolated at both ends."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(f"window [{t0}, {t1}] is not inside the run")
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
-
-
-def mean_over(t, y, t0, t1):
-    """Time average of y over [t0, t1]."""
-    return integral(t, y, t0, t1) / (t1 - t0)
-
 
 def duty_cycle(t, v, level, t_from=0.0):
     """Mean share of each period, rising edge to rising edge, spent above level."""

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, pulse_widths
 
 # ----------------------------------------------------------------------------
 # Bench timing
@@ -27,21 +27,6 @@ CASES = ("late", "early", "phase")
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def pulse_widths(t, v, level, t_from=0.0):
-    """Widths of the high pulses that rise after t_from and fall again."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    widths = []
-    for rise in rises[rises >= t_from]:
-        later = falls[falls > rise]
-        if later.size == 0:
-            break
-        widths.append(later[0] - rise)
-    if not widths:
-        raise MeasureError(f"no whole pulse above {level:.3g} V after {t_from:.3g} s")
-    return np.array(widths)
-
 
 def mean_between(t, v, t0, t1):
     """Time average of v over [t0, t1], trapezoidal on the simulator's steps."""

@@ -217,14 +217,6 @@ def first_fdiv_edge(c, fit, folder, **start):
     return edges[0]
 
 
-def mean_over(t, values, t0, t1):
-    """Time average of a waveform over [t0, t1]."""
-    inside = (t >= t0) & (t <= t1)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("no samples to average")
-    return np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-
-
 def transistor(c, fit, v_lock, folder, cycles):
     # the reference crosses mid-rail half its ramp after the pulse starts, and
     # comes 1% of its period after fdiv, so the loop must pull the oscillator back
@@ -254,8 +246,8 @@ def transistor_figures(table, c, cycles):
     dn = np.trapezoid((table["v(xq.dn)"] > level).astype(float), t)
     vtune = table["v(xq.vtune)"]
     vtune_start = np.interp(ref_edges[0], t, vtune)
-    current = c["vdd"] * mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
-        + c["vosc"] * mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
+    current = c["vdd"] * measure.mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
+        + c["vosc"] * measure.mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
     errors = measure.edge_errors(ref_edges, div_edges)
     counted = ref_edges.size == div_edges.size == cycles + 1 and count_clk == NDIV * (div_edges.size - 1)
 

@@ -109,9 +109,8 @@ def measure_band(table, c):
     v_low = float(np.mean(table["v(vtune)"][(t >= HOLD_LOW[0]) & (t < HOLD_LOW[1])]))
     v_high = float(np.mean(table["v(vtune)"][t >= HOLD_HIGH[0]]))
 
-    # charge drawn over the ramp, less its ends, over the ramp's swing
-    inside = (t >= RAMP[0] + 0.1e-9) & (t < RAMP[1] - 0.1e-9)
-    current = np.trapezoid(table["i(vmtune)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    # current drawn over the ramp, less its ends, over the ramp's slope
+    current = measure.mean_over(t, table["i(vmtune)"], RAMP[0] + 0.1e-9, RAMP[1] - 0.1e-9)
     slope = (v_high - v_low) / (RAMP[1] - RAMP[0])
     if v_high - v_low <= 0:
         raise MeasureError("vtune did not rise over the fit's ramp")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, integral, mean_over
 
 # Settled windows of the step run, which holds vcp low, ramps it up, holds it
 # high and ramps it back down (the deck's pwl). Each window ends where a ramp
@@ -69,18 +69,6 @@ def cycle_span(t, wave, t_from=0.0, t_to=math.inf):
 def window_frequency(t, wave, t0, t1):
     """Frequency from the whole cycles between rising crossings t0 and t1."""
     return measure.count_edges(t, wave, 0.0, t0, t1) / (t1 - t0)
-
-
-def integral(t, y, t0, t1):
-    """Integral of y over [t0, t1], interpolating at both ends."""
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
-
-
-def mean_over(t, y, t0, t1):
-    return integral(t, y, t0, t1) / (t1 - t0)
 
 
 # ----------------------------------------------------------------------------
