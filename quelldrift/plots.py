@@ -1,9 +1,11 @@
 # ============================================================================
 # plots.py      Tuning curves and lock transient for the docs
 # ============================================================================
-# Reads the run folders that `signoff sim` leaves under build/ and writes
-# small PNGs to doc/plots. Run by `make plots`, which runs the benches first.
+# Reads the run folders that `signoff sim` leaves under build/ (or, with
+# --run, those of a whole `signoff run`) and writes small PNGs to doc/plots.
+# `make plots` runs the two benches first.
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -22,10 +24,10 @@ BUILD = ROOT / "build" / "signoff"
 PLOTS = ROOT / "doc" / "plots"
 
 
-def tuning_curves(out):
+def tuning_curves(spec, out):
     figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
     for temp, style in (("-40", "-"), ("125", "--")):
-        folder = BUILD / "quelldrift.sim.tuning" / "spec" / "tuning" / f"tt_temp_{temp}"
+        folder = spec("tuning") / "tuning" / f"tt_temp_{temp}"
         for end, colour in (("low", "tab:blue"), ("high", "tab:red")):
             points = tuning.sweep(folder / f"tuning_{end}.txt")
             axis.plot(range(len(points)), [f / 1e9 for f, _ in points], style, color=colour,
@@ -33,15 +35,15 @@ def tuning_curves(out):
     axis.axhspan(4.88, 5.12, color="0.9", label="specified range")
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning curves, schematic, tuning bench at tt, fine code 8")
+    axis.set_title("Tuning curves, schematic, tuning bench at tt, fine code 8", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
 
 
-def lock_transient(out):
-    folder = BUILD / "quelldrift.sim.loop" / "spec" / "loop" / "tt" / "settle"
+def lock_transient(spec, out):
+    folder = spec("loop") / "loop" / "tt" / "settle"
     table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
     t = table["time"]
     level = table["v(ref_in)"].max() / 2
@@ -54,7 +56,7 @@ def lock_transient(out):
                 color="0.9", label="lock band, 2% of a reference period")
     top.set_ylabel("fdiv - ref (ps)")
     top.legend(fontsize=7)
-    top.set_title("Lock transient, settling run of the loop bench at tt")
+    top.set_title("Lock transient, settling run of the loop bench at tt, schematic", fontsize=9)
     bottom.plot(t * 1e6, table["v(vtune)"])
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
@@ -64,11 +66,19 @@ def lock_transient(out):
     figure.savefig(out)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="plots of the tuning and loop benches")
+    parser.add_argument("--run", type=Path, help="spec folder of a whole signoff run")
+    args = parser.parse_args(argv)
+    if args.run:
+        spec = lambda bench: args.run
+    else:
+        spec = lambda bench: BUILD / f"quelldrift.sim.{bench}" / "spec"
+
     PLOTS.mkdir(parents=True, exist_ok=True)
     try:
-        tuning_curves(PLOTS / "tuning.png")
-        lock_transient(PLOTS / "lock.png")
+        tuning_curves(spec, PLOTS / "tuning.png")
+        lock_transient(spec, PLOTS / "lock.png")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -17,12 +17,13 @@ blk_outbuf: four qd_outbuf slices on quadrature half sines, into their loads
 * Timing
 * ----------------------------------------------------------------------------
 
-.param fosc  = 5e9
-.param peak  = {3.14159265 * vosc}
-.param rtank = 80
-.param ten   = 3n
-.param tedge = {100p / 0.6}
-.param tstop = 8n
+.param fosc      = 5e9
+.param amplitude = 1
+.param peak      = {3.14159265 * vosc * amplitude}
+.param rtank     = 80
+.param ten       = 3n
+.param tedge     = {100p / 0.6}
+.param tstop     = 8n
 
 * ----------------------------------------------------------------------------
 * Supplies and controls
@@ -37,8 +38,10 @@ ven     en      0 pwl(0 0 {ten} 0 {ten + tedge} {vdd})
 * Tank nodes
 * ----------------------------------------------------------------------------
 * Each drain of a class-D cell is a half sine of peak pi times vosc, seen
-* through the 80 ohm of the tank. Q lags I by 90 degrees. A zero-volt source
-* in series with ip gives the current that the slices take from the tank.
+* through the 80 ohm of the tank. amplitude scales the peak (0.75 for the
+* weakest swing that the oscillator is held to). Q lags I by 90 degrees. A
+* zero-volt source in series with ip gives the current that the slices take
+* from the tank.
 
 bip ip_src 0 v = max(0,  peak * sin(2 * pi * fosc * time))
 bin in_src 0 v = max(0, -peak * sin(2 * pi * fosc * time))

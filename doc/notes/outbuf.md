@@ -88,7 +88,24 @@ The following receivers and chains were simulated on one slice at slow and did n
 | transmission-gate crossbar after the receiver for the select | The switch resistance and junctions cut the receiver swing below the rails. |
 | receiver 5 / 14 µm, then complementary rails with cross-coupled inverters, enable as a NAND and a NOR | Receiver edges improve, but the inner stages still have edges near 50 ps and the duty cycle moves by several percent at every stage. |
 
-Not fixed. A fix needs a receiver that works on the differential signal, whose zero crossing has a slope on both edges, and a chain in which every stage keeps 20 to 80 % edges near 30 ps at slow. The latter needs a stage fanout of about 1.3, which is about seven stages from a 20 fF receiver to the 140 fF load and an estimated 5 to 6 mW at tt. An AC-coupled NMOS pair with rppd loads and a mirror tail (about 1.2 mA) in front of the self-biased inverters has not been simulated. It is the nearest candidate, because its output is symmetric about its own mean. Select and enable should then sit on complementary rails with cross-coupled inverters, so that no single stage carries a stacked gate alone.
+Not fixed. A fix needs a receiver that works on the differential signal, whose zero crossing has a slope on both edges, and a chain in which every stage keeps 20 to 80 % edges near 30 ps at slow. The latter needs a stage fanout of about 1.3, which is about seven stages from a 20 fF receiver to the 140 fF load and an estimated 5 to 6 mW at tt. The AC-coupled NMOS pair in front of the self-biased inverters was tried next and did not switch at tt (below).
+
+**Differential-pair receiver.** The receiver was replaced by an NMOS pair (10 µm at 0.13 µm) on the tank nodes through 20 fF cap_cmim (3.6 × 3.6 µm), with its gates held at 0.9 vdd through 21 kΩ rppd, rppd loads near 600 Ω and a 40 µm tail at 0.26 µm mirrored from an rppd reference. Each pair output reached a self-biased inverter through 55 fF. The chain after it ran on complementary rails with cross-coupled inverters: a first rail stage, a transmission-gate swap for the select, a second rail stage, a NAND with the output of one enable flop clocked by the rails, two inverters and a 16 / 36 µm driver. Both slices (sel low and sel high) were run on the same tank nodes into 130 fF each, at tt, schematic.
+
+The tank load fell to 13.2 fF per slice, but the output did not switch. The sizes and results of the runs are given in the following table.
+
+| Tail, load | Receiver inverter (n / p, µm) | Pair output (V) | Receiver output (V), rise and fall (ps) | Rails, duty (%) | Result |
+|---|---|---|---|---|---|
+| 1.1 mA, 600 Ω | 2 / 4.5 | 0.53 to 1.16 | 0.26 to 0.96 | 56 | rails and NAND below the rails |
+| 1.1 mA, 600 Ω | 4 / 9, wider chain | 0.54 to 1.15 | 0.26 to 0.94 | 59 | NAND reaches 0.89 V |
+| 1.4 mA, 750 Ω | 3 / 6.75 | 0.36 to 0.99 | 0.23 to 1.01, 76 and 84 | 58 | pair high level falls to 0.99 V, NAND reaches 0.73 V |
+| 1.4 mA, 600 Ω | 3 / 6.75, 2 µm pass gates | 0.43 to 1.07 | 0.17 to 1.07, 56 and 65 | 59 | NAND reaches 0.69 V |
+| 1.4 mA, 600 Ω | 4 / 9, 6 µm pass gates | 0.44 to 1.07 | 0.16 to 1.08, 53 and 60 | 58 | NAND reaches 0.90 V |
+| as above, cross-coupled inverters at half strength | 4 / 9 | 0.44 to 1.07 | 0.14 to 1.06, 58 and 70 | static | second rail stage latches |
+
+Three causes were found. First, the gate common mode of the pair is the rectified sine of the tank, so it is lowest at every zero crossing, and the tail node moved from 0.18 to 0.36 V at twice the clock frequency. The tail current therefore dips when the pair switches, and each single-ended pair output is not symmetric (55 % duty at its mid level), although the differential output is. Second, a self-biased inverter fed with about 0.5 V peak to peak at 5 GHz works as a linear amplifier, not as a switch, so its output neither reaches the rails nor has fast edges, and the first rail stage starts from a partial swing. Third, cross-coupled inverters at a quarter of the main size did not hold the rails complementary (both rails near 58 % duty), and at half size they latched. A 2 µm transmission gate in front of the second rail stage also added an estimated time constant of 26 ps.
+
+The power was 3.1 to 4.9 mW per slice without a switching output. A further attempt needs a differential swing of 0.8 V or more at the first CMOS stage, for example a second gain stage with a PMOS mirror load, a tail that stays in saturation at the lowest gate common mode, and a receiver inverter at a fanout near 1. The slice in section 1 is kept until then.
 
 **Order flop read 1 in both orders.** The first flop made its inverted clock from clk0 with one inverter less than the clock, so the two overlapped by about 30 ps, and 0.5 µm pass gates could not overwrite the storage nodes in the remaining window. Its data input (0.5 / 1 µm) also loaded clk90 2.1 fF less than clk0. Fix: the clocks from clk0 and clk180 through equal buffers, stronger pass gates against 0.3 µm keepers, and equal input inverters on every pin.
 
