@@ -93,7 +93,8 @@ the row says so, and the bench stands in signoff/pending.
        each tank (a .ic on the tank nodes forces amperes through the coils),
        Kvco from window ends, the two-run loop in CI, the full loop as a make
        target.
-     - Run times of the first whole run in the notes on run time.
+     - The first whole run of CI took 42 minutes, the loop bench at tt 39 of
+       them; each bench's time is in the notes on run time.
    * - R2-1
      - A restart with q_invert already set can end in the wrong order,
        because the flop sits after the polarity mux and reads the corrected

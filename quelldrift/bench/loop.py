@@ -191,7 +191,9 @@ cvt_lo vt_lo 0 2f
 {start}
 .ic v(xq.xpfd.yu)={c['vdd']} v(xq.xpfd.yd)={c['vdd']}
 
-.options method=trap
+* 1 GOhm from every node to ground lets the operating point of the whole
+* loop converge at ff and -40 C, where gmin and source stepping both fail.
+.options method=trap rshunt=1e9
 .control
 set wr_singlescale
 set wr_vecnames

@@ -50,22 +50,29 @@ The loop bench (quelldrift.bench.loop) runs at each corner:
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
-The first loop run at tt gave these figures. The transistor run's figures were taken again from its waveforms with the corrected count and pulse measure (section 4).
+The loop bench gave these figures in the whole run of `.ci/run` at commit a21e59a.
 
-| Figure | Value | Run |
-|---|---|---|
-| osc_f0_ghz, osc_kvco_mhz_v, osc_cvt_ff | 4.9911, 131.9, 357.9 | fit, band 16 |
-| settle_locked, settle_time_us | 1, 1.33 | settling run |
-| settle_error_ps | 16.9 | settling run, last 20 cycles |
-| settle_vtune_v | 0.667 | settling run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −1513, −20.9 | transistor run, fdiv 148 ps early at the first edge |
-| power_mw | 21.4 | transistor run, both rails, outputs into 100 fF |
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| osc_band, osc_f0_ghz | 16, 4.9911 | not printed | not printed | fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 131.9, 358.5 | | | fit |
+| settle_locked, settle_time_us | 1, 1.33 | 1, 1.79 | 1, 0.52 | settling run |
+| settle_error_ps (mean of the last 20 cycles) | 16.9 | 9.0 | 9.6 | settling run |
+| settle_vtune_v | 0.667 | 0.636 | 0.626 | settling run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | no fdiv edge | no operating point | transistor run |
+| tr_first_error_ps | −64.4 | | | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −550, −2.68 | | | transistor run |
+| power_mw | 21.4 | | | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | error | error | both runs |
 
-The oscillator in the transistor run ran at 4.996 to 4.998 GHz at the settling run's 0.666 V, within 0.1% of the fit. Its first count judged 11 edges against ten cycles and printed `locked = 0`. Fix: ten cycles hold eleven edges, and the count compares with cycles + 1.
+The bench stops at the first failure and prints no figure, so the slow and fast values above were read from the settling runs' waveforms with the bench's own lock measure. At slow the output slices give no clock (notes on the output slice, section 3), so fdiv never toggles. At fast the operating point of the whole loop did not converge (section 4).
+
+In the transistor run at tt the oscillator ran at 4.997 to 4.999 GHz after its first fdiv period (4.976 GHz while the kicked tanks settle), from the settling run's final vtune, within 0.1% of the fit.
 
 ## 4. Design failures
 
 - **Reference late by more than meant.** The reference source's delay is the start of its ramp, so its mid-rail crossing came 84 ps later than placed, and the transistor run started 148 ps from lock instead of 64 ps. Fix: the placement subtracts half the ramp.
 - **Pulse widths halved.** numpy adds booleans as a logical or, so a trapezoid over a boolean pulse wave gave half its width. The unit test on a known pulse train caught it. Fix: the pulse wave is made float first.
+- **Count of the first transistor run.** The first loop run at tt counted 11 edges against ten cycles and printed `locked = 0`, although it counted 11 reference and 11 fdiv edges with 32 clk0 edges in each fdiv period. Fix: ten cycles hold eleven edges, and the count compares with cycles + 1.
+- **Whole-loop operating point at fast.** At ff and −40 °C the operating point of the whole loop failed in gmin stepping, source stepping and the transient start, so the transistor run stopped at time zero. The blocks' own benches converge at fast. Fix: `.options rshunt=1e9` in the transistor decks, 1 GΩ from every node to ground (1.3 nA at vdd), with which the operating point converged in a trial run of the same deck.
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.
