@@ -49,7 +49,7 @@ def test_pulse_widths_at_half_level():
 
 def test_pulse_widths_without_pulse():
     t = np.linspace(0.0, 1e-9, 101)
-    with pytest.raises(MeasureError, match="no whole high pulse"):
+    with pytest.raises(MeasureError, match="no whole pulse"):
         blk_outbuf.pulse_widths(t, np.ones_like(t), 0.5)
 
 

@@ -10,7 +10,7 @@ import numpy as np
 
 from quelldrift import measure
 from quelldrift.bench.blk_div2 import duty_cycle, mean_over
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, pulse_widths
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 SLICES_PER_NODE = 2         # each tank node feeds an own and an opposite slice
@@ -41,21 +41,6 @@ def transition_times(t, v, low, high, edge="rise", t_from=0.0):
     if not times:
         raise MeasureError(f"no whole {edge} edge from {low} to {high} after {t_from} s")
     return np.array(times)
-
-
-def pulse_widths(t, v, level, t_from=0.0):
-    """Width of each high pulse that starts after t_from, rising to falling crossing."""
-    rises = measure.crossings(t, v, level, "rise")
-    falls = measure.crossings(t, v, level, "fall")
-    widths = []
-    for start in rises[rises >= t_from]:
-        later = falls[falls > start]
-        if later.size == 0:
-            break
-        widths.append(later[0] - start)
-    if not widths:
-        raise MeasureError(f"no whole high pulse after {t_from} s")
-    return np.array(widths)
 
 
 def runts(t, v, low, high, t_from=0.0):
