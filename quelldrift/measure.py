@@ -48,6 +48,33 @@ def read_wrdata(path, names=None):
     return columns
 
 
+def read_ac(path, names):
+    """Complex vectors from a wrdata table of an AC run (real and imaginary columns)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such AC table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no rows")
+    header = lines[0].split()
+    if header[0] != "frequency":
+        raise MeasureError(f"{path}: header does not start with 'frequency'")
+    try:
+        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed row ({error})") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path}: a row does not have {len(header)} columns")
+
+    vectors = {"frequency": table[:, 0]}
+    for name in names:
+        where = [k for k, column in enumerate(header) if column == name]
+        if len(where) != 2 or where[1] != where[0] + 1:
+            raise MeasureError(f"{path}: no real and imaginary columns for {name}")
+        vectors[name] = table[:, where[0]] + 1j * table[:, where[1]]
+    return vectors
+
+
 # ----------------------------------------------------------------------------
 # Edges
 # ----------------------------------------------------------------------------

@@ -66,7 +66,7 @@ def test_read_ac_table(tmp_path):
         " 1e3 1.0 -2.0 3.0 4.0\n"
         " 1e4 0.5 -1.0 3.0 5.0\n"
     )
-    table = blk_cp.read_ac_table(path, ["v(a)", "v(b)"])
+    table = measure.read_ac(path, ["v(a)", "v(b)"])
     assert table["frequency"][1] == pytest.approx(1e4)
     assert table["v(a)"][0] == pytest.approx(1.0 - 2.0j)
     assert table["v(b)"][1] == pytest.approx(3.0 + 5.0j)
@@ -74,20 +74,20 @@ def test_read_ac_table(tmp_path):
 
 def test_read_ac_table_faults(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
-        blk_cp.read_ac_table(tmp_path / "none.txt", ["v(a)"])
+        measure.read_ac(tmp_path / "none.txt", ["v(a)"])
 
     path = tmp_path / "ac.txt"
     path.write_text(" frequency v(a) v(a)\n 1e3 1.0 -2.0\n 1e4 0.5 -1.0\n")
     with pytest.raises(MeasureError, match="v\\(b\\)"):
-        blk_cp.read_ac_table(path, ["v(b)"])
+        measure.read_ac(path, ["v(b)"])
 
     path.write_text(" frequency v(a) v(a)\n 1e3 1.0 x\n 1e4 0.5 -1.0\n")
     with pytest.raises(MeasureError, match="unparsed"):
-        blk_cp.read_ac_table(path, ["v(a)"])
+        measure.read_ac(path, ["v(a)"])
 
     path.write_text(" time v(a)\n 0 1.0\n 1 0.5\n")
     with pytest.raises(MeasureError, match="frequency"):
-        blk_cp.read_ac_table(path, ["v(a)"])
+        measure.read_ac(path, ["v(a)"])
 
 
 # ----------------------------------------------------------------------------

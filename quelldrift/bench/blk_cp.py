@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from quelldrift.measure import MeasureError, crossings, integral, mean_over, print_figures, read_wrdata
+from quelldrift.measure import (MeasureError, crossings, integral, mean_over, print_figures,
+                                 read_ac, read_wrdata)
 
 NS = 1e-9
 US = 1e-6
@@ -72,33 +73,6 @@ def first_crossing(t, v, level, edge, t0, t1):
 # ----------------------------------------------------------------------------
 # AC tables and the filter fit
 # ----------------------------------------------------------------------------
-
-def read_ac_table(path, names):
-    """Complex vectors from a wrdata table of an AC run (real and imaginary columns)."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such AC table")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows")
-    header = lines[0].split()
-    if header[0] != "frequency":
-        raise MeasureError(f"{path}: header does not start with 'frequency'")
-    try:
-        table = np.array([[float(x) for x in line.split()] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed row ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise MeasureError(f"{path}: a row does not have {len(header)} columns")
-
-    vectors = {"frequency": table[:, 0]}
-    for name in names:
-        where = [k for k, column in enumerate(header) if column == name]
-        if len(where) != 2 or where[1] != where[0] + 1:
-            raise MeasureError(f"{path}: no real and imaginary columns for {name}")
-        vectors[name] = table[:, where[0]] + 1j * table[:, where[1]]
-    return vectors
-
 
 def fit_filter(frequency, impedance, iterations=4):
     """Zero, poles and total capacitance of Z(s) = (b0 + b1 s) / (s (1 + a1 s + a2 s^2)).
@@ -249,7 +223,7 @@ def main():
         raise MeasureError("SIGNOFF_DIR is not set")
     folder = Path(folder)
     tran = read_wrdata(folder / "cp_tran.txt", TRAN_COLUMNS)
-    ac = read_ac_table(folder / "cp_filter.txt", ["v(vtune_f)"])
+    ac = read_ac(folder / "cp_filter.txt", ["v(vtune_f)"])
 
     figures = {}
     figures.update(pump_figures(tran))

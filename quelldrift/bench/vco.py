@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError, integral, mean_over
+from quelldrift.measure import MeasureError, integral, mean_over, read_ac
 
 # Settled windows of the step run, which holds vcp low, ramps it up, holds it
 # high and ramps it back down (the deck's pwl). Each window ends where a ramp
@@ -29,33 +29,6 @@ BANK_CELLS = (("band0", "xbi0"), ("band30", "xbi30"), ("fine0", "xfi0"), ("fine1
 # ----------------------------------------------------------------------------
 # Tables and cycle averages
 # ----------------------------------------------------------------------------
-
-def read_ac(path, names):
-    """Complex vectors from an AC table written by wrdata, keyed by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such AC table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2 or lines[0][0] != "frequency" or len(lines[0]) % 2 == 0:
-        raise MeasureError(f"{path}: not an AC table of real and imaginary pairs")
-    header = lines[0]
-    try:
-        table = np.array([[float(x) for x in row] for row in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: unparsed row ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
-        raise MeasureError(f"{path}: a row does not have {len(header)} columns")
-
-    vectors = {"frequency": table[:, 0]}
-    for k in range(1, len(header), 2):
-        if header[k] != header[k + 1]:
-            raise MeasureError(f"{path}: columns {header[k]} and {header[k + 1]} do not pair")
-        vectors[header[k]] = table[:, k] + 1j * table[:, k + 1]
-    for name in names:
-        if name not in vectors:
-            raise MeasureError(f"{path}: no column {name}")
-    return vectors
-
 
 def cycle_span(t, wave, t_from=0.0, t_to=math.inf):
     """First and last rising zero crossing of wave within [t_from, t_to]."""
