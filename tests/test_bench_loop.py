@@ -52,6 +52,16 @@ def test_error_outside_band_is_not_lock():
     assert not loop.lock_figures(t, ref, fdiv, VDD)["locked"]
 
 
+def test_error_ending_outside_has_no_settling_time():
+    errors = np.full(40, 20e-12)
+    errors[-1] = 300e-12
+    t, ref, fdiv = clocks(errors)
+    figures = loop.lock_figures(t, ref, fdiv, VDD)
+    assert not figures["locked"]
+    assert figures["settle_us"] is None
+    assert "settle_time_us" not in loop.settle_figures(dict(figures, vtune_v=0.6))
+
+
 def test_slipped_count_is_not_lock():
     errors = np.zeros(40)
     t, ref, fdiv = clocks(errors)

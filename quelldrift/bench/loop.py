@@ -4,7 +4,6 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -112,11 +111,10 @@ wrdata settle.txt v(ref_in) v(fdiv) v(vtune) v(up) v(dn)
 """
 
 
-def lock_figures(t, ref, fdiv, vdd, start=0.0):
+def lock_figures(t, ref, fdiv, vdd):
     """Phase error at the detector and the lock decision over the last cycles."""
     level = vdd / 2
     ref_edges = measure.crossings(t, ref, level, "rise")
-    ref_edges = ref_edges[ref_edges >= start]
     if ref_edges.size < LOCK_CYCLES + 1:
         raise MeasureError(f"only {ref_edges.size} reference edges")
     div_edges = measure.crossings(t, fdiv, level, "rise")
@@ -129,11 +127,17 @@ def lock_figures(t, ref, fdiv, vdd, start=0.0):
     last = errors[-LOCK_CYCLES:]
     held = bool(np.all(np.abs(last) <= LOCK_SHARE * TREF)) and counted_ref == counted_div
 
+    # settling time only where the error ends inside the band
     outside = np.nonzero(np.abs(errors) > LOCK_SHARE * TREF)[0]
-    settled_at = ref_edges[outside[-1] + 1] if outside.size else ref_edges[0]
+    if not outside.size:
+        settle_us = 0.0
+    elif outside[-1] + 1 < ref_edges.size:
+        settle_us = (ref_edges[outside[-1] + 1] - ref_edges[0]) * 1e6
+    else:
+        settle_us = None
     return {
         "locked": held,
-        "settle_us": (settled_at - ref_edges[0]) * 1e6,
+        "settle_us": settle_us,
         "error_ps": float(np.mean(last)) * 1e12,
         "error_max_ps": float(np.max(np.abs(last))) * 1e12,
         "ref_edges": counted_ref,
@@ -294,13 +298,15 @@ def fit_figures(fit):
 
 
 def settle_figures(settled, prefix="settle_"):
-    return {
+    figures = {
         f"{prefix}locked": int(settled["locked"]),
         f"{prefix}time_us": settled["settle_us"],
         f"{prefix}error_ps": settled["error_ps"],
         f"{prefix}error_max_ps": settled["error_max_ps"],
         f"{prefix}vtune_v": settled["vtune_v"],
     }
+    # a run that ends outside the lock band has no settling time
+    return {name: value for name, value in figures.items() if value is not None}
 
 
 # behavioural first, then one block at a time on transistors
