@@ -277,7 +277,7 @@ def transistor_figures(table, c, cycles):
 def full(c, fit, folder, v_lock, stop):
     """The whole loop on transistors from the lock voltage, the reference 1 ns late."""
     first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + REF_LATE - REF_HALF_RAMP
-    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock, step="4p"), folder, "full")
+    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock), folder, "full")
     table = measure.read_wrdata(folder / "loop.txt", ["v(ref_in)", "v(fdiv)", "v(xq.vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(xq.vtune)"][-1])

@@ -22,7 +22,7 @@ Each block is one SPICE subcircuit in circuits/, and circuits/quelldrift.sp only
 
 ## 2. Results
 
-Every figure below is from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout) and comes from the whole `signoff run` of `.ci/run` at commit a21e59a, unless the row says otherwise. The worst value over the corners that were run is given, with where it occurs. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors at their worst case) and fast (ff, 1.26 V, −40 °C, best case), with the oscillator rail at 0.40, 0.38 and 0.42 V and coil Q of 11, 10 and 12.
+Every figure below is from the schematic (SPICE netlists with junction areas and estimated wire loads, no layout) and comes from the whole `signoff run` of `.ci/run` at commit 97267a5, unless the row says otherwise. The worst value over the corners that were run is given, with where it occurs. The corners are tt (1.20 V, 27 °C), slow (ss, 1.14 V, 125 °C, resistors and capacitors at their worst case) and fast (ff, 1.26 V, −40 °C, best case), with the oscillator rail at 0.40, 0.38 and 0.42 V and coil Q of 11, 10 and 12.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below is from the schematic (SPICE netlists with junction areas and
 | cgs_share | ≤ 0.20 | 0.182 | fast | vco | met |
 | oxide_stress | ≤ 1.65 V | 1.386 V | fast | vco | met |
 | lock_typical | locked = 1 | 1 | tt | loop (settling run and transistor run) | met |
-| lock_corners | locked = 1 | 1 at tt; no value at slow and fast | slow, fast | loop | pending |
+| lock_corners | locked = 1 | 1 at tt and fast; no value at slow | slow | loop | pending |
 | power | ≤ 36 mW | 21.4 mW | tt | loop (transistor run, both rails, outputs into 100 fF) | met |
 | osc_start (own row) | ≤ 2000 ns | 165 ns | slow, −40 °C | startup | met |
 | iq_error, phase_order, order_exercised | | | | iq, order | not built yet |
@@ -42,9 +42,9 @@ Every figure below is from the schematic (SPICE netlists with junction areas and
 | model_agreement | ≤ 20% | | | loop with the model | not built yet |
 | logic and flow rows | | | | logic, flow | not built yet |
 
-At tt the loop bench fitted the oscillator at band 16 to 4.991 GHz at mid window with 132 MHz/V and 359 fF on vtune. Its settling run (detector, pump, filter and bias on transistors, oscillator and dividers behavioural) locked 1.33 µs after the preset with a static error of 17 ps. Its transistor run, the whole of circuits/quelldrift.sp started in lock with fdiv 64 ps early, counted 11 reference and 11 fdiv edges with 32 clk0 edges in every fdiv period, and corrected in the right direction (net dn of 550 ps, vtune down 2.7 mV). No figure here is a jitter figure: the runs are noiseless.
+At tt the loop bench fitted the oscillator at band 16 to 4.991 GHz at mid window with 132 MHz/V and 359 fF on vtune. Its settling run (detector, pump, filter and bias on transistors, oscillator and dividers behavioural) locked 1.33 µs after the preset with a static error of 17 ps. Its transistor run, the whole of circuits/quelldrift.sp started in lock with fdiv 64 ps early, counted 11 reference and 11 fdiv edges with 32 clk0 edges in every fdiv period, and corrected in the right direction (net dn of 896 ps, vtune down 13 mV). At fast the same two runs locked too (band 15, 200 MHz/V, 25.5 mW). No figure here is a jitter figure: the runs are noiseless.
 
-At slow the output slice gives no clock, so fdiv never toggles, and at fast the first run's operating point did not converge. Both settling runs locked (1.79 µs at slow, 0.52 µs at fast). The reasons stand in signoff/pending, and the design notes in doc/notes give each block's figures.
+At slow the output slice gives no clock, so fdiv never toggles in the transistor run, although the settling run locked (1.79 µs). The reasons stand in signoff/pending, and the design notes in doc/notes give each block's figures.
 
 The tuning curves and the lock transient of the tt runs are in doc/plots (tuning.png and lock.png), drawn by quelldrift.plots from the same run. `make plots` draws them from fresh runs.
 

@@ -50,29 +50,48 @@ The loop bench (quelldrift.bench.loop) runs at each corner:
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
-The loop bench gave these figures in the whole run of `.ci/run` at commit a21e59a.
+The loop bench gave these figures in the whole run of `.ci/run` at commit 97267a5.
 
-| Figure | tt | slow | fast | Run |
+| Figure | tt | fast | slow | Run |
 |---|---|---|---|---|
-| osc_band, osc_f0_ghz | 16, 4.9911 | not printed | not printed | fit |
-| osc_kvco_mhz_v, osc_cvt_ff | 131.9, 358.5 | | | fit |
-| settle_locked, settle_time_us | 1, 1.33 | 1, 1.79 | 1, 0.52 | settling run |
-| settle_error_ps (mean of the last 20 cycles) | 16.9 | 9.0 | 9.6 | settling run |
-| settle_vtune_v | 0.667 | 0.636 | 0.626 | settling run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | no fdiv edge | no operating point | transistor run |
-| tr_first_error_ps | −64.4 | | | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −550, −2.68 | | | transistor run |
-| power_mw | 21.4 | | | transistor run, both rails, outputs into 100 fF |
-| locked | 1 | error | error | both runs |
+| osc_band, osc_f0_ghz | 16, 4.9911 | 15, 5.0007 | not printed | fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 131.9, 358.5 | 199.9, 376.3 | | fit |
+| settle_locked, settle_time_us | 1, 1.33 | 1, 0.52 | 1, 1.79 | settling run |
+| settle_error_ps (mean of the last 20 cycles) | 16.9 | 9.6 | 9.0 | settling run |
+| settle_vtune_v | 0.667 | 0.626 | 0.636 | settling run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | no fdiv edge | transistor run |
+| tr_first_error_ps | −64.4 | −64.4 | | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −896, −13.0 | −960, −21.8 | | transistor run |
+| power_mw | 21.4 | 25.5 | | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | 1 | error | both runs |
 
-The bench stops at the first failure and prints no figure, so the slow and fast values above were read from the settling runs' waveforms with the bench's own lock measure. At slow the output slices give no clock (notes on the output slice, section 3), so fdiv never toggles. At fast the operating point of the whole loop did not converge (section 4).
+The bench stops at the first failure and prints no figure, so the slow values above were read from its settling run's waveforms with the bench's own lock measure. At slow the output slices give no clock (notes on the output slice, section 3), so fdiv never toggles. In the first whole run (commit a21e59a) the fast corner's transistor run also stopped, at its operating point (section 5).
 
-In the transistor run at tt the oscillator ran at 4.997 to 4.999 GHz after its first fdiv period (4.976 GHz while the kicked tanks settle), from the settling run's final vtune, within 0.1% of the fit.
+In the transistor run at tt the oscillator ran at 4.997 to 5.001 GHz from the settling run's final vtune, within 0.1% of the fit, and slowed as the pump lowered vtune.
 
-## 4. Design failures
+## 4. Full loop on transistors
+
+`make loop-full` runs the loop_full bench at tt: the fit and the settling run as in section 3, then circuits/quelldrift.sp whole from the settling run's final vtune, with the reference 1 ns after fdiv, for 0.6 µs.
+
+The first run (commit a8d299b, 4 ps steps) took 2 h 5 min for the 0.6 µs and did not lock. The phase error went from −998 ps through zero at about 210 ns and then grew again, to +553 ps at 580 ns, while vtune rose from 0.53 V to 0.76 V and was still rising. The bench then stopped on an index error in its lock measure, which has been mended (section 5), so the figures below were read from its waveforms.
+
+| Time (ns) | fdiv − ref (ps) | vtune (V) | Oscillator (GHz) |
+|---|---|---|---|
+| 4 | −998 | 0.665 | 4.989 |
+| 118 | −393 | 0.541 | 4.973 |
+| 234 | 59 | 0.621 | 4.988 |
+| 426 | 384 | 0.707 | 4.994 |
+| 580 | 553 | 0.757 | 4.995 |
+
+Two causes were found. First, the 4 ps step reads the oscillator about 7 MHz slow against the 2 ps step of the loop bench's transistor run (4.991 GHz against 4.998 GHz near 0.66 V), which the oscillator notes also found (5 MHz at 4.8 GHz). Second, the oscillator's gain falls steeply above mid window: about 210 MHz/V between 0.53 and 0.60 V but only 39 MHz/V between 0.66 and 0.76 V in this run. With the step's 7 MHz error on that flat part, the lock point moved far up the window, and the loop walked vtune towards it at about 0.3 V/µs. Fix: the full run now uses 2 ps steps, which doubles its run time to about 4 hours. It has not been run again.
+
+The flat upper window matters beyond this run. The tuning bench takes Kvco from the window ends (134 to 190 MHz/V at tt), and the fit at mid window gives 132 MHz/V, but the local gain ranges from about 40 to 210 MHz/V over the window at tt. The bandwidth of the loop follows it, so the model must take Kvco at the lock point, and a varactor with a flatter C(V) is the first change to study for the bandwidth rows.
+
+## 5. Design failures
 
 - **Reference late by more than meant.** The reference source's delay is the start of its ramp, so its mid-rail crossing came 84 ps later than placed, and the transistor run started 148 ps from lock instead of 64 ps. Fix: the placement subtracts half the ramp.
 - **Pulse widths halved.** numpy adds booleans as a logical or, so a trapezoid over a boolean pulse wave gave half its width. The unit test on a known pulse train caught it. Fix: the pulse wave is made float first.
+- **Lock measure at the end of a run outside the band.** The lock measure took the settling time from the edge after the last one outside the band, which does not exist when the run ends outside it, and the first full run stopped there. Fix: no settling time is printed for such a run, and a unit test holds the case.
 - **Count of the first transistor run.** The first loop run at tt counted 11 edges against ten cycles and printed `locked = 0`, although it counted 11 reference and 11 fdiv edges with 32 clk0 edges in each fdiv period. Fix: ten cycles hold eleven edges, and the count compares with cycles + 1.
 - **Whole-loop operating point at fast.** At ff and −40 °C the operating point of the whole loop failed in gmin stepping, source stepping and the transient start, so the transistor run stopped at time zero. The blocks' own benches converge at fast. Fix: `.options rshunt=1e9` in the transistor decks, 1 GΩ from every node to ground (1.3 nA at vdd), with which the operating point converged in a trial run of the same deck.
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.

@@ -8,9 +8,11 @@ The plan estimated 4 to 7 CPU-hours for the benches, over the 30-minute aim of C
 | tuning | 3 corners at −40 and 125 °C | 7 min 3 s to 7 min 30 s | 64 band settings a run, stepped in two transients |
 | startup | 3 corners at −40 and 125 °C | 12 min 4 s to 16 min 39 s | 400 ns from rest at 4 ps steps |
 | loop | tt | 38 min 31 s | fit 1 min 57 s, settling run 9 min 18 s, first-edge run 5 min 16 s, transistor run 21 min 58 s |
-| loop | slow, fast | 17 min 48 s, 15 min 43 s | both stopped at the first-edge run (lock_corners in signoff/pending) |
+| loop | slow, fast | 17 min 48 s, 15 min 43 s | both stopped at the first-edge run |
 | fault coil_loss_at_dc | vco at 3 corners | 64 s in all | |
 
-The loop bench at tt sets the length of CI. Its transistor run covers ten reference cycles (64 ns) of the whole loop at 2 ps steps, about 20 s per simulated ns. The first timed window of the whole loop, the first-edge run of the first loop bench at tt (14 ns, before CI), took 6 min 49 s, 29 s per ns, so a 20 ns window takes about 10 minutes and a full settling run of 1.5 µs from the preset would take 10 to 12 hours a corner. The loop bench therefore uses the two runs that the specification allows, and the full run is `make loop-full` (notes on the loop, section 5).
+The loop bench at tt sets the length of CI. Its transistor run covers ten reference cycles (64 ns) of the whole loop at 2 ps steps, about 20 s per simulated ns. The first timed window of the whole loop, the first-edge run of the first loop bench at tt (14 ns, before CI), took 6 min 49 s, 29 s per ns, so a 20 ns window takes about 10 minutes and a full settling run of 1.5 µs from the preset would take 10 to 12 hours a corner. The loop bench therefore uses the two runs that the specification allows, and the full run is `make loop-full` (notes on the loop, section 4).
 
-Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench. Once the slow and fast corners run their transistor loops too, their 64 ns runs will add about 20 minutes each in parallel, not to the critical path.
+A second whole run (commit 97267a5), in which the fast corner's transistor run no longer stops at its operating point, took 47 min 9 s. Its loop bench took 36 min 10 s at tt, 38 min 34 s at fast and 15 min 43 s at slow, where it still stops at the first-edge run (lock_corners in signoff/pending).
+
+Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
