@@ -88,14 +88,14 @@ def test_oscillator_fit_known_answer():
                        c_vt * (v_high - v_low) / (oscfit.RAMP[1] - oscfit.RAMP[0]), 0.0)
     table = {"time": t, "v(ip)": 0.6 + 0.6 * np.sin(phase), "v(in)": 0.6 - 0.6 * np.sin(phase),
              "v(vtune)": vtune, "i(vmtune)": current}
-    result = oscfit.measure_band(table, {"vdd": VDD})
+    result = oscfit.measure_band(table)
     assert result["f0"] == pytest.approx(5.0e9, rel=1e-4)
     assert result["kvco"] == pytest.approx(200e6, rel=0.01)
     assert result["cvt"] == pytest.approx(c_vt, rel=0.01)
 
     falling = dict(table, **{"v(vtune)": vtune[::-1]})
     with pytest.raises(MeasureError):
-        oscfit.measure_band(falling, {"vdd": VDD})
+        oscfit.measure_band(falling)
 
 
 def test_code_lines():

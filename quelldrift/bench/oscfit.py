@@ -75,8 +75,7 @@ xcore ip in qp qn gip gin gqp gqn vtune_core vdd 0
 + qd_vco_core
 xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
 xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
-viref vdd iref_diode 0
-rdiode iref_diode iref 10k
+xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * output slices into the serializer loads
 xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
@@ -101,13 +100,13 @@ wrdata fit_band{band}.txt v(ip) v(in) v(vtune) i(vmtune)
 """
 
 
-def measure_band(table, c):
+def measure_band(table):
     t = table["time"]
     diff = table["v(ip)"] - table["v(in)"]
     f_low = measure.frequency(t[t < HOLD_LOW[1]], diff[t < HOLD_LOW[1]], 0.0, HOLD_LOW[0])
     f_high = measure.frequency(t, diff, 0.0, HOLD_HIGH[0])
-    v_low = float(np.mean(table["v(vtune)"][(t >= HOLD_LOW[0]) & (t < HOLD_LOW[1])]))
-    v_high = float(np.mean(table["v(vtune)"][t >= HOLD_HIGH[0]]))
+    v_low = measure.mean_over(t, table["v(vtune)"], *HOLD_LOW)
+    v_high = measure.mean_over(t, table["v(vtune)"], HOLD_HIGH[0], t[-1])
 
     # current drawn over the ramp, less its ends, over the ramp's slope
     current = measure.mean_over(t, table["i(vmtune)"], RAMP[0] + 0.1e-9, RAMP[1] - 0.1e-9)
@@ -130,7 +129,7 @@ def fit(c, folder):
         spice.run(deck(c, band), folder, f"fit_band{band}")
         table = measure.read_wrdata(folder / f"fit_band{band}.txt",
                                     ["v(ip)", "v(in)", "v(vtune)", "i(vmtune)"])
-        results[band] = measure_band(table, c)
+        results[band] = measure_band(table)
         if len(results) >= 2:
             codes = sorted(results)
             step = (results[codes[-1]]["f0"] - results[codes[0]]["f0"]) / (codes[-1] - codes[0])
