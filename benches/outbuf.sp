@@ -13,18 +13,7 @@ quelldrift outbuf bench
 .param band    = 16
 .param fine    = 8
 .param window  = 0.5
-
-* ----------------------------------------------------------------------------
-* Sequence
-* ----------------------------------------------------------------------------
-* buf_en falls after the first window, q_invert rises while it is low, and
-* buf_en rises again for the second window. Both come from the logic with
-* 100 ps edges (20 to 80 %).
-
-.param edge      = {100p / 0.6}
-.param en_low    = 6.0n
-.param sel_high  = 6.4n
-.param en_high   = 6.8n
+.param invert  = 0
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and controls
@@ -43,9 +32,9 @@ vvtune vtune_drive vss {window * vdd}
 rvtune vtune_drive vtune 2.7k
 cvtune vtune vss 1.1p
 
-* logic outputs through 200 ohm
-vbuf_en  buf_en_drive   vss pwl(0 {vdd} {en_low} {vdd} {en_low + edge} 0 {en_high} 0 {en_high + edge} {vdd})
-vq_inv   q_invert_drive vss pwl(0 0 {sel_high} 0 {sel_high + edge} {vdd})
+* logic outputs through 200 ohm, q_invert set for each run
+vbuf_en  buf_en_drive   vss {vdd}
+vq_inv   q_invert_drive vss {invert * vdd}
 rbuf_en  buf_en_drive   buf_en   200
 rq_inv   q_invert_drive q_invert 200
 
@@ -98,13 +87,19 @@ cdiv2 div2 vss 5f
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* 2 ps steps, 100 a cycle, as in the oscillator benches.
+* 2 ps steps, 100 a cycle, as in the oscillator benches. One run for each
+* setting of q_invert.
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 12.4n 0.6n
-wrdata outbuf.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) v(xbuf0.rx_a) v(xbuf0.rx_b) v(xbuf0.inv_a) v(xbuf0.pick) v(xbuf0.drive) v(xbuf0.own) v(xbuf0.opp) i(vvdd_dut) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.ca)
+tran 2p 6.6n 0.6n
+wrdata outbuf_0.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.rx_a) v(xbuf0.rx_b) v(xbuf0.pick) v(xbuf0.drive) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
+
+alterparam invert = 1
+reset
+tran 2p 6.6n 0.6n
+wrdata outbuf_1.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.rx_a) v(xbuf0.rx_b) v(xbuf0.pick) v(xbuf0.drive) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
 .endc
 
 .end

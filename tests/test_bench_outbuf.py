@@ -20,10 +20,10 @@ def clock(t, duty=0.6, delay=0.0, vdd=1.2, low=0.0, edge=20e-12):
                      [low, vdd, vdd, low, low]) if edge else np.where(phase < width, vdd, low)
 
 
-def table(path, levels=None, stop_divider_at=None, extra_divider_edge=None):
-    """A bench table with buf_en low from 6 to 6.8 ns and q_invert rising at 6.4 ns."""
+def table(path, setting=0, levels=None, stop_divider_at=None, extra_divider_edge=None):
+    """A bench table of one run, with buf_en high and q_invert at setting."""
     vdd = 1.2
-    t = np.arange(0.0, 12.4e-9, STEP)
+    t = np.arange(0.0, 6.6e-9, STEP)
     levels = levels or {}
     columns = {"time": t}
     for k, name in enumerate(outbuf.CLOCKS):
@@ -34,8 +34,8 @@ def table(path, levels=None, stop_divider_at=None, extra_divider_edge=None):
         columns[f"v({node})"] = 0.5 + 0.5 * np.sin(phase)
         # 30 fF on every node: i = C dv/dt into the taps
         columns[f"i(vtap_{node})"] = 30e-15 * 0.5 * np.cos(phase) * 2 * np.pi / PERIOD
-    columns["v(buf_en)"] = np.interp(t, [0, 6e-9, 6.1e-9, 6.8e-9, 6.9e-9], [vdd, vdd, 0, 0, vdd])
-    columns["v(q_invert)"] = np.interp(t, [0, 6.4e-9, 6.5e-9], [0, 0, vdd])
+    columns["v(buf_en)"] = np.full_like(t, vdd)
+    columns["v(q_invert)"] = np.full_like(t, setting * vdd)
     divider = np.interp((t - 20e-12) % (2 * PERIOD), [0, 20e-12, PERIOD, PERIOD + 20e-12, 2 * PERIOD],
                         [0, vdd, vdd, 0, 0])
     if stop_divider_at is not None:
@@ -49,6 +49,13 @@ def table(path, levels=None, stop_divider_at=None, extra_divider_edge=None):
     data = np.column_stack([columns[name] for name in names])
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
     return path
+
+
+def tables(folder, first=None, second=None):
+    """Both runs in folder, with keyword arguments of table for each."""
+    table(folder / "outbuf_0.txt", 0, **(first or {}))
+    table(folder / "outbuf_1.txt", 1, **(second or {}))
+    return folder
 
 
 # ----------------------------------------------------------------------------
@@ -102,7 +109,7 @@ def test_node_load_of_a_capacitor():
 # ----------------------------------------------------------------------------
 
 def test_figures_of_clean_clocks(tmp_path):
-    result = outbuf.figures(table(tmp_path / "outbuf.txt").parent)
+    result = outbuf.figures(tables(tmp_path))
     assert result["freq_ghz"] == pytest.approx(5.0, rel=1e-3)
     assert result["high_min"] == pytest.approx(1.0)
     assert result["low_max"] == pytest.approx(0.0, abs=1e-9)
@@ -116,30 +123,55 @@ def test_figures_of_clean_clocks(tmp_path):
 @pytest.mark.parametrize("low_clock, high_clock", [("clk0", "clk270"), ("clk270", "clk0")])
 def test_figures_pick_the_worst_clock(tmp_path, low_clock, high_clock):
     levels = {low_clock: (1.1, 0.1, 0.44), high_clock: (1.15, 0.05, 0.57)}
-    result = outbuf.figures(table(tmp_path / "outbuf.txt", levels).parent)
+    result = outbuf.figures(tables(tmp_path, first={"levels": levels}))
     assert result["high_min"] == pytest.approx(1.1 / 1.2)
     assert result["low_max"] == pytest.approx(0.1 / 1.2)
     assert result["duty_min_pct"] == pytest.approx(44.0, abs=0.5)
     assert result["duty_max_pct"] == pytest.approx(57.0, abs=0.5)
 
 
-def test_figures_divider_stops_in_the_second_window(tmp_path):
-    result = outbuf.figures(table(tmp_path / "outbuf.txt", stop_divider_at=10.5e-9).parent)
+@pytest.mark.parametrize("low_run, high_run", [("first", "second"), ("second", "first")])
+def test_figures_pick_the_worst_run(tmp_path, low_run, high_run):
+    settings = {low_run: {"levels": {"clk90": (1.0, 0.2, 0.46)}},
+                high_run: {"levels": {"clk90": (1.12, 0.08, 0.53)}}}
+    result = outbuf.figures(tables(tmp_path, **settings))
+    assert result["high_min"] == pytest.approx(1.0 / 1.2)
+    assert result["low_max"] == pytest.approx(0.2 / 1.2)
+    assert result["duty_min_pct"] == pytest.approx(46.0, abs=0.5)
+    assert result["duty_max_pct"] == pytest.approx(53.0, abs=0.5)
+
+
+def test_figures_stuck_clock_fails_its_rows(tmp_path):
+    result = outbuf.figures(tables(tmp_path, second={"levels": {"clk180": (1.2, 1.2, 0.5)}}))
+    assert result["low_max"] == pytest.approx(1.0)
+    assert result["duty_max_pct"] == pytest.approx(100.0)
+
+
+def test_figures_divider_stops_in_the_second_run(tmp_path):
+    result = outbuf.figures(tables(tmp_path, second={"stop_divider_at": 5e-9}))
     assert result["div2_count_ok"] == 0
 
 
-def test_figures_divider_extra_edge_in_the_first_window(tmp_path):
-    result = outbuf.figures(table(tmp_path / "outbuf.txt", extra_divider_edge=4.05e-9).parent)
+def test_figures_divider_extra_edge_in_the_first_run(tmp_path):
+    result = outbuf.figures(tables(tmp_path, first={"extra_divider_edge": 4.05e-9}))
     assert result["div2_count_ok"] == 0
 
 
 def test_figures_missing_file(tmp_path):
-    with pytest.raises(MeasureError, match="no such waveform file"):
+    table(tmp_path / "outbuf_0.txt", 0)
+    with pytest.raises(MeasureError, match="outbuf_1.txt: no such waveform file"):
+        outbuf.figures(tmp_path)
+
+
+def test_figures_wrong_setting(tmp_path):
+    table(tmp_path / "outbuf_0.txt", 0)
+    table(tmp_path / "outbuf_1.txt", 0)
+    with pytest.raises(MeasureError, match="q_invert is not 1"):
         outbuf.figures(tmp_path)
 
 
 def test_figures_missing_column(tmp_path):
-    path = table(tmp_path / "outbuf.txt")
+    path = tables(tmp_path) / "outbuf_0.txt"
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("v(div2)", "v(div4)")
     path.write_text("\n".join(lines) + "\n")
@@ -148,15 +180,9 @@ def test_figures_missing_column(tmp_path):
 
 
 def test_figures_garbled_row(tmp_path):
-    path = table(tmp_path / "outbuf.txt")
+    path = tables(tmp_path) / "outbuf_1.txt"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError, match="unparsed row"):
         outbuf.figures(tmp_path)
-
-
-def test_windows_need_one_enable_pulse():
-    t = np.arange(0.0, 4e-9, STEP)
-    with pytest.raises(MeasureError, match="buf_en falls 0"):
-        outbuf.windows(t, np.full_like(t, 1.2), 1.2)

@@ -17,13 +17,11 @@ from quelldrift.measure import MeasureError, mean_over
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 TANK = ("ip", "in", "qp", "qn")
 
-# The receivers are AC-coupled with a 1 ns bias time constant, so the first
-# window opens 3 ns into the run. qd_div2 loses its state while buf_en holds
-# both of its clocks low and needs up to 2 ns to divide again, so the second
-# window opens 2.5 ns after buf_en rises.
-FIRST_FROM = 3.0e-9
-SETTLE_AFTER_ENABLE = 2.5e-9
+# The receivers are AC-coupled with a 1 ns bias time constant, so each run
+# is measured from 3 ns on.
+SETTLE = 3.0e-9
 MINIMUM_CYCLES = 8
+SETTINGS = (0, 1)
 
 
 # ----------------------------------------------------------------------------
@@ -98,51 +96,53 @@ def node_load(t, voltage, current, frequency, t0, t1):
 # Figures
 # ----------------------------------------------------------------------------
 
-def windows(t, enable, vdd):
-    """Settled windows before buf_en falls and after it rises again."""
-    falls = measure.crossings(t, enable, 0.5 * vdd, "fall")
-    rises = measure.crossings(t, enable, 0.5 * vdd, "rise")
-    if falls.size != 1 or rises.size != 1 or not falls[0] < rises[0]:
-        raise MeasureError(f"buf_en falls {falls.size} and rises {rises.size} times, not once each in that order")
-    first = (FIRST_FROM, float(falls[0]))
-    second = (float(rises[0]) + SETTLE_AFTER_ENABLE, float(t[-1]))
-    for t0, t1 in (first, second):
-        if t1 - t0 < 1e-9:
-            raise MeasureError(f"window [{t0:.3g}, {t1:.3g}] s is shorter than 1 ns")
-    return first, second
-
-
-def figures(run_dir):
+def run_figures(path, setting):
+    """Worst levels, duty cycles and divider count of one run, with its clk0 table."""
     names = [f"v({clock})" for clock in CLOCKS] + [f"v({node})" for node in TANK]
     names += [f"i(vtap_{node})" for node in TANK]
     names += ["v(buf_en)", "v(q_invert)", "v(div2)", "i(vvdd_dut)"]
-    table = measure.read_wrdata(Path(run_dir) / "outbuf.txt", names)
+    table = measure.read_wrdata(path, names)
     t = table["time"]
-    enable = table["v(buf_en)"]
-    vdd = float(enable[0])
-    if not vdd > 0:
-        raise MeasureError(f"buf_en starts at {vdd} V, not at vdd")
+    vdd = float(np.median(table["v(buf_en)"]))
+    if not vdd > 0 or np.min(table["v(buf_en)"]) < 0.9 * vdd:
+        raise MeasureError(f"{path.name}: buf_en is not held at vdd")
     half = 0.5 * vdd
+    t0, t1 = SETTLE, float(t[-1])
+    if t1 - t0 < 1e-9:
+        raise MeasureError(f"{path.name}: run ends at {t1:.3g} s, less than 1 ns after settling")
+    select = np.median(table["v(q_invert)"][t >= t0]) > half
+    if select != bool(setting):
+        raise MeasureError(f"{path.name}: q_invert is not {setting}")
 
-    select = table["v(q_invert)"]
-    first, second = windows(t, enable, vdd)
-    if np.interp(first[1], t, select) > half or np.interp(second[0], t, select) < half:
-        raise MeasureError("q_invert is not low in the first window and high in the second")
-
-    highs, lows, duties, counts = [], [], [], []
+    highs, lows, duties = [], [], []
+    for clock in CLOCKS:
+        high, low, duty = clock_figures(t, table[f"v({clock})"], half, t0, t1)
+        highs.append(high)
+        lows.append(low)
+        duties.append(duty)
     clock_edges = measure.crossings(t, table["v(clk0)"], half, "rise")
     divider_edges = measure.crossings(t, table["v(div2)"], half, "rise")
-    for t0, t1 in (first, second):
-        for clock in CLOCKS:
-            high, low, duty = clock_figures(t, table[f"v({clock})"], half, t0, t1)
-            highs.append(high)
-            lows.append(low)
-            duties.append(duty)
-        counts.append(divider_count_right(clock_edges, divider_edges, t0, t1))
+    counted = divider_count_right(clock_edges, divider_edges, t0, t1)
+    return {"vdd": vdd, "highs": highs, "lows": lows, "duties": duties, "counted": counted,
+            "table": table, "window": (t0, t1), "clock_edges": clock_edges}
 
-    # loads and supply over whole clk0 periods of the first window
-    frequency = measure.frequency(t[t <= first[1]], table["v(clk0)"][t <= first[1]], half, first[0])
-    edges = clock_edges[(clock_edges >= first[0]) & (clock_edges <= first[1])]
+
+def figures(run_dir):
+    runs = [run_figures(Path(run_dir) / f"outbuf_{setting}.txt", setting) for setting in SETTINGS]
+    vdd = runs[0]["vdd"]
+    highs = [high for run in runs for high in run["highs"]]
+    lows = [low for run in runs for low in run["lows"]]
+    duties = [duty for run in runs for duty in run["duties"]]
+
+    # loads and supply over whole clk0 periods of the first run
+    first = runs[0]
+    table = first["table"]
+    t = table["time"]
+    t0, t1 = first["window"]
+    edges = first["clock_edges"][(first["clock_edges"] >= t0) & (first["clock_edges"] <= t1)]
+    if edges.size < MINIMUM_CYCLES:
+        raise MeasureError(f"only {edges.size} clk0 edges after {t0:.3g} s")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
     power = -vdd * mean_over(t, table["i(vvdd_dut)"], edges[0], edges[-1])
     result = {
         "freq_ghz": frequency / 1e9,
@@ -150,7 +150,7 @@ def figures(run_dir):
         "low_max": max(lows) / vdd,
         "duty_min_pct": 100 * min(duties),
         "duty_max_pct": 100 * max(duties),
-        "div2_count_ok": 1 if all(counts) else 0,
+        "div2_count_ok": 1 if all(run["counted"] for run in runs) else 0,
         "power_mw": power * 1e3,
     }
     for node in TANK:
