@@ -7,13 +7,23 @@ PYTHON ?= python3
 CONFIG := signoff/quelldrift.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots clean
+.PHONY: all lock test signoff loop-full swaps plots synth logic-test clean
 
 # typical lock on transistors
 all: lock
 
 lock:
 	signoff sim $(CONFIG) loop --corner tt
+
+# generic synthesis of the control logic, log in build/synth.log
+synth:
+	@mkdir -p build
+	yosys -q -l build/synth.log -p "read_slang -Wextra -Wconversion $(wildcard rtl/*.sv); synth -top qd_ctrl; check -assert; tee -o build/synth_stat.txt stat"
+	@grep -E "^ +[0-9]+ cells$$" build/synth_stat.txt | tail -1
+
+# synthesis check, reset test and directed cases of the logic
+logic-test:
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py
 
 # unit tests, then the whole sign-off
 test:

@@ -1,0 +1,37 @@
+// ============================================================================
+// qd_gray_counter.sv      Gray count of fdiv edges
+// ============================================================================
+
+module qd_gray_counter #(
+    parameter int WIDTH = 12
+) (
+    input  logic             fdiv,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] gray_copy
+);
+
+    logic [WIDTH-1:0] binary;
+    logic [WIDTH-1:0] gray;
+    logic [WIDTH-1:0] next;
+
+    assign next = binary + 1'b1;
+
+    always_ff @(posedge fdiv or negedge rst_n) begin
+        if (!rst_n) begin
+            binary <= '0;
+            gray   <= '0;
+        end else begin
+            binary <= next;
+            gray   <= next ^ (next >> 1);
+        end
+    end
+
+    // The copy moves on the falling edge, half a reference period away from
+    // the locked rising edge on which clk_ctrl samples, so a locked loop
+    // never counts on the sampling edge.
+    always_ff @(negedge fdiv or negedge rst_n) begin
+        if (!rst_n) gray_copy <= '0;
+        else        gray_copy <= gray;
+    end
+
+endmodule
