@@ -6,7 +6,8 @@ module qd_band_search #(
     parameter int WIDTH         = 12,
     parameter int SETTLE_CYCLES = 4,
     parameter int WINDOW_CYCLES = 256,
-    parameter int TARGET        = 512
+    parameter int TARGET        = 512,
+    parameter int END_TOLERANCE = 3
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -21,6 +22,8 @@ module qd_band_search #(
 );
 
     localparam logic [WIDTH-1:0] TARGET_COUNT = WIDTH'(TARGET);
+    localparam logic [WIDTH-1:0] SLOW_LIMIT   = WIDTH'(TARGET - END_TOLERANCE);
+    localparam logic [WIDTH-1:0] FAST_LIMIT   = WIDTH'(TARGET + END_TOLERANCE);
     localparam logic [8:0]       SETTLE_LAST  = 9'(SETTLE_CYCLES - 1);
     localparam logic [8:0]       WINDOW_LAST  = 9'(WINDOW_CYCLES - 1);
 
@@ -145,9 +148,11 @@ module qd_band_search #(
                         end
                     end
 
-                    // Both codes around the target must have been counted.
-                    // The search always counts the upper one last unless it
-                    // kept the bit, so at most one more count is needed.
+                    // Both codes around the target must have been counted. The
+                    // last kept trial is the lower code and the last cleared
+                    // one the upper, so only code 0 can still need a count.
+                    // An end code fails when it is further off than an inner
+                    // result can be (half a band step and one count).
                     FINISH: begin
                         if (!low_valid) begin
                             phase     <= SETTLE;
@@ -158,7 +163,7 @@ module qd_band_search #(
                             phase <= IDLE;
                             band  <= code;
                             done  <= 1'b1;
-                            fail  <= low_count < TARGET_COUNT;
+                            fail  <= low_count < SLOW_LIMIT;
                         end else if (!high_valid || high_code != code + 1'b1) begin
                             phase     <= SETTLE;
                             timer     <= SETTLE_LAST;
@@ -168,7 +173,7 @@ module qd_band_search #(
                             phase <= IDLE;
                             band  <= low_error <= high_error ? code : high_code;
                             done  <= 1'b1;
-                            fail  <= code == 5'd0 && low_count > TARGET_COUNT;
+                            fail  <= code == 5'd0 && low_count > FAST_LIMIT;
                         end
                     end
 

@@ -21,6 +21,7 @@ CASES = [
     "tank_high",
     "tank_low",
     "tank_high_search",
+    "end_code_margin",
     "order_restart",
     "order_failure",
     "frozen_codes",

@@ -12,7 +12,7 @@ module reset_tb;
 
     logic       clk_ctrl = 1'b0;
     logic       fdiv     = 1'b0;
-    logic       rst_n    = 1'b0;
+    logic       rst_n    = 1'b1;
     logic [3:0] reg_addr = '0;
     logic [7:0] reg_wdata = '0;
     logic       reg_wr   = 1'b0;
@@ -128,6 +128,8 @@ module reset_tb;
     always @(posedge clk_ctrl) if (rst_n) reg_addr <= reg_addr + 1'b1;
 
     initial begin
+        #0.5 rst_n = 1'b0;
+
         names[0] = "reg_rdata[0]";
         names[1] = "reg_rdata[1]";
         names[2] = "reg_rdata[2]";
@@ -207,7 +209,7 @@ module reset_tb;
     end
 
     // Sampling starts one cycle into reset, since the outputs are unknown
-    // before the asynchronous reset first acts.
+    // before rst_n first falls.
     initial begin
         @(posedge clk_ctrl);
         forever begin

@@ -321,7 +321,7 @@ module logic_tb;
               $sformatf("lock at %0.2f us, band %0d, fine %0d", (at - released_at) / 1e3, band_code, fine_code));
         #(60000.0 - ($realtime - released_at));
         check($sformatf("no_cal_fail %0.0f MHz", offset / 1e6), cal_fail_at < 0,
-              $sformatf("cal_fail first high at %0.2f us (negative if never)", (cal_fail_at - released_at) / 1e3));
+              $sformatf("cal_fail %b after 60 us", dut.cal_fail));
         check($sformatf("vtune_in_window %0.0f MHz", offset / 1e6), vtune >= WINDOW_LOW && vtune <= WINDOW_HIGH,
               $sformatf("vtune %0.3f V", vtune));
         read(ADDR_STATUS, status);
@@ -338,10 +338,22 @@ module logic_tb;
         if (mode != TRACK) write(ADDR_MODE, mode);
         #(60000.0 - ($realtime - released_at));
         check("cal_fail_raised", cal_fail_at > 0 && cal_fail_at - released_at <= 60000.0,
-              $sformatf("cal_fail at %0.2f us (negative if never)", (cal_fail_at - released_at) / 1e3));
+              $sformatf("cal_fail %b, first high %0.2f us after release", dut.cal_fail,
+                        (cal_fail_at - released_at) / 1e3));
         check("lock_low", lock === 1'b0, $sformatf("lock %b, band %0d", lock, band_code));
         read(ADDR_CAUSE, cause);
         check("cause_search_end", cause[0] == 1'b1, $sformatf("cause 0x%02h", cause));
+    endtask
+
+    // An end code further off than an inner result can be
+    task automatic end_code_margin(input real offset);
+        logic [7:0] cause;
+        offset_hz = offset;
+        reset();
+        #30000;
+        read(ADDR_CAUSE, cause);
+        check($sformatf("end_code_flagged %0.0f MHz", offset / 1e6), cause[0] == 1'b1,
+              $sformatf("band %0d, cause 0x%02h", band_code, cause));
     endtask
 
     // Each start must end with I leading Q, whatever q_invert was before.
@@ -534,10 +546,15 @@ module logic_tb;
             good_start(19.0e6);
             good_start(-585.0e6);
             good_start(585.0e6);
+            good_start(-610.0e6);
+            good_start(650.0e6);
         end else if (case_name == "tank_high") begin
             beyond_bank(1020.0e6, TRACK);
         end else if (case_name == "tank_low") begin
             beyond_bank(-1020.0e6, TRACK);
+        end else if (case_name == "end_code_margin") begin
+            end_code_margin(690.0e6);
+            end_code_margin(-650.0e6);
         end else if (case_name == "tank_high_search") begin
             beyond_bank(1020.0e6, SEARCH);
         end else if (case_name == "order_restart") begin

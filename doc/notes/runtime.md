@@ -16,3 +16,5 @@ The loop bench at tt sets the length of CI. Its transistor run covers ten refere
 A second whole run (commit 97267a5), in which the fast corner's transistor run no longer stops at its operating point, took 47 min 9 s. Its loop bench took 36 min 10 s at tt, 38 min 34 s at fast and 15 min 43 s at slow, where it still stops at the first-edge run (lock_corners in signoff/pending).
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
+
+The logic bench runs no ngspice. Its Icarus reset test simulates 5.3 µs in 0.3 s, and the whole command (build and run) took 2.0 s of wall time under `signoff sim` at tt, on one core. The directed cases of the logic in pytest take about 22 ms of wall time per simulated µs, 1.0 to 7.5 s a case and 22 s for all of them with their builds, and Yosys synthesis of the logic takes about 4 s.

@@ -1,0 +1,147 @@
+# Control logic
+
+qd_ctrl is the control logic of quelldrift, written as synthesisable SystemVerilog in rtl/, one module a file. It runs on clk_ctrl (ref_in divided by 2, 78.125 MHz). The fdiv domain (156.25 MHz when locked) holds only the Gray counter of fdiv edges and the reference watchdog. rst_n asserts every flop asynchronously and is released through a two-flop synchroniser in each domain, so the logic leaves reset two clock edges after rst_n rises.
+
+## 1. Units
+
+The logic is built from the units in this table.
+
+| Module | Domain | Function |
+|---|---|---|
+| qd_ctrl | both | top level, synchronisers, Gray to binary, registered thermometer outputs |
+| qd_sequencer | clk_ctrl | start-up steps, phase order, mode changes |
+| qd_band_search | clk_ctrl | binary search of the band code by counting fdiv |
+| qd_lock_detect | clk_ctrl | lock, slip and lock timeout from 128-cycle windows |
+| qd_tracker | clk_ctrl | fine code steps from vt_hi and vt_lo |
+| qd_regs | clk_ctrl | mode, frozen codes, status and failure cause |
+| qd_gray_counter | fdiv | 12-bit Gray count with a copy on the falling edge |
+| qd_ref_watchdog | fdiv | flags a clk_ctrl that has stopped for 64 fdiv cycles |
+| qd_sync, qd_reset_sync | either | two-flop synchronisers of data and reset |
+
+The analog pins follow the top netlist (quelldrift top level). Band code B drives bandK high for K < 31 − B, and fine code F drives fineK high for K < 15 − F, so the frequency rises with either code. Both sets of lines are registered, so that a code step switches only the lines that change. icp_trim is held at its nominal code 01 (trim1 low, trim0 high).
+
+## 2. Start-up sequence
+
+Every start of the oscillator, from reset or out of power-down and in every mode, runs the steps of the next table in order. A write to the mode register, even of the same mode, returns the sequencer to its rest state, so a mode change always passes through the full start. Frozen bank skips only the band search. The ORDER_MUTE, ORDER_INVERT and ORDER_CHECK steps run only when the first read of the order flop gives 1.
+
+| Step | State (code) | bias_en | buf_en | q_invert | preset | Wait in clk_ctrl cycles | Wait |
+|---|---|---|---|---|---|---|---|
+| rest | OFF (0) | 0 | 0 | 0 | 1 | 8, held in power-down | 0.10 µs |
+| bias | BIAS (1) | 1 | 0 | 0 | 1 | 32 | 0.41 µs |
+| oscillator start | OSCILLATOR (2) | 1 | 0 | 0 | 1 | 128 | 1.64 µs |
+| order read | ORDER_READ (3) | 1 | 1 | 0 | 1 | 24 | 0.31 µs |
+| outputs held low | ORDER_MUTE (4) | 1 | 0 | 0 | 1 | 8 | 0.10 µs |
+| select inverted | ORDER_INVERT (5) | 1 | 0 | 1 | 1 | 8 | 0.10 µs |
+| order check | ORDER_CHECK (6) | 1 | 1 | 1 | 1 | 24 | 0.31 µs |
+| band search | SEARCH (7) | 1 | 1 | order_swapped | 1 | 1303, or 1564 when code 0 needs its count | 16.7 or 20.0 µs |
+| loop closure | CLOSE (8) | 1 | 1 | order_swapped | 0 | 1 | 0.01 µs |
+| lock wait | LOCK_WAIT (9) | 1 | 1 | order_swapped | 0 | until lock, cal_fail after 10 windows (1280) | up to 16.4 µs |
+| tracking (track mode) | TRACK (10) | 1 | 1 | order_swapped | 0 | none | |
+| hold (search, frozen bank) | HOLD (11) | 1 | 1 | order_swapped | 0 | none | |
+
+Bias and oscillator start take 160 cycles (2.05 µs) against the oscillator's start-from-rest row (osc_start, at most 2000 ns). The 24 cycles of each order read cover the two-flop synchroniser on the order input with a wide margin, and the 8-cycle guards keep the outputs low on both sides of a change of q_invert. q_invert is a register that may change only on a cycle in which buf_en is already low and stays low, so a restart from a running state first drops buf_en and clears q_invert one cycle later.
+
+The order flop sits after the Q polarity select, so it reads the corrected order. The sequencer clears q_invert before the first read, and a start that reads 1 sets q_invert and requires a 0 on the second read. A 1 on the second read sets bit 3 of fail_cause and so raises cal_fail, and the start goes on with q_invert set. order_swapped (status bit 3) gives the result of the last start.
+
+## 3. Band search
+
+The search runs with preset asserted, so vtune sits at vmid and the fine code at 8. It is a binary search from code 16 down to bit 0. Each step switches the trial code, waits 4 cycles, and counts fdiv edges over 256 clk_ctrl cycles (512 reference cycles), whose target is 512 counts because fdiv equals the reference at lock. One count is 1/512 of the frequency, 9.8 MHz at the oscillator. A trial that counts under 512 keeps its bit.
+
+The last kept trial is the lower code around the target and the last cleared trial is the upper one, so both are counted during the search whenever at least one bit was kept and one cleared. Only a search that clears every bit needs one more count, of code 0. The search then ends on whichever of the two codes counted nearer 512, taking the lower code on a tie. A search that ends at code 0 or 31 raises cal_fail (fail_cause bit 0) when that code counts more than 3 counts (29 MHz) on the wrong side, which is more than the residual of any inner result (half a coarse step and one count). Within that margin the loop can lock from an end code as from any other.
+
+Every step uses the full 512-cycle window. A window of N reference cycles cannot separate codes within 5 GHz/N of the target, 39 MHz for 128 cycles and 19.5 MHz for 256, which is one coarse step or half of one. A wrong early decision leaves a code counted on the short window at the edge of the final pair, which then needs a full recount, so the worst case grows by a step rather than shrinking.
+
+## 4. Lock detection and watchdog
+
+The Gray counter counts rising edges of fdiv, and a copy of it is loaded on the falling edge. clk_ctrl samples the copy through a two-flop synchroniser, half a reference period away from the locked fdiv edge, so a locked loop reads the count without a sampling error. Lock detection runs from loop closure in windows of 128 clk_ctrl cycles (256 reference cycles) whose target is 256. Lock is set after four consecutive windows of exactly 256. Any window off by one count or more clears lock and, if lock was set, sets lol. A loop that has not locked by the end of the tenth window after closure raises cal_fail (fail_cause bit 1).
+
+The watchdog counts fdiv cycles since the last edge of a clk_ctrl heartbeat (a flop that toggles every clk_ctrl cycle). After 64 silent fdiv cycles (410 ns at 156.25 MHz) it sets ref_lost, which takes the lock output low and the lol output high through gates outside clk_ctrl, because a stopped reference also stops the clock of the lock register. ref_lost stays set until the heartbeat has toggled 8 times, so the clk_ctrl domain sees it through its synchroniser. It then sets lol, clears lock and restarts the windows, so lock returns only after four good windows. Register writes need the reference, and rst_n recovers from any state.
+
+## 5. Tracker
+
+In track mode, after lock, the tracker steps the fine code by one when vt_hi or vt_lo (each through a two-flop synchroniser) has held for 64 clk_ctrl cycles. vt_hi raises the fine code and vt_lo lowers it. A step asked for beyond code 0 or 15 raises cal_fail (fail_cause bit 2) and stops the tracker until the next start. Search mode and frozen bank hold their codes after lock.
+
+## 6. Registers
+
+The register port is synchronous to clk_ctrl. A write takes effect on the clk_ctrl edge at which reg_wr is high, and reg_rdata is registered, so it shows the register addressed on the previous cycle. Writes in the first two cycles after rst_n rises are ignored by the reset synchroniser. The registers are given in this table.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x0 | mode | read, write | [1:0] mode: 0 power-down, 1 search, 2 track, 3 frozen bank; every write restarts the sequencer | 2 |
+| 0x1 | band_set | read, write | [4:0] band code of frozen bank | 16 |
+| 0x2 | fine_set | read, write | [3:0] fine code of frozen bank | 8 |
+| 0x3 | status | read, bit 1 write-1-to-clear | [0] lock, [1] lol, [2] cal_fail, [3] order_swapped | 0 |
+| 0x4 | band | read | [4:0] band code in use | 16 |
+| 0x5 | fine | read | [3:0] fine code in use | 8 |
+| 0x6 | state | read | [3:0] sequencer state (section 2) | 0 |
+| 0x7 | fail_cause | read, write-1-to-clear | [0] search ended off an end code, [1] no lock in ten windows, [2] tracker at the end of the fine range, [3] order flop read 1 after correction | 0 |
+| 0x8 | icp_trim | read | [1:0] icp_trim, fixed at 01 | 1 |
+| 0x9 to 0xF | | read | 0 | 0 |
+
+cal_fail is the OR of the fail_cause bits. lol is sticky. It is cleared by writing 1 to status bit 1, and both lol and fail_cause are cleared at every start (entry to BIAS). A flag raised in the same cycle as its clear stays set. band_set and fine_set are loaded when the oscillator starts, so new frozen codes take effect at the next write of the mode register.
+
+## 7. Lock time
+
+The lock time from the release of rst_n to the lock flag is counted in the next table for the worst case: an order correction, a search that needs the count of code 0, and a loop that settles within 8 µs, which leaves the fifth window after closure unsettled.
+
+| Step | clk_ctrl cycles | Time |
+|---|---|---|
+| reset synchroniser and rest | 10 | 0.13 µs |
+| bias and oscillator start | 160 | 2.05 µs |
+| phase order with correction | 64 | 0.82 µs |
+| band search, six counts | 1564 | 20.02 µs |
+| loop closure | 1 | 0.01 µs |
+| settling, five windows | 640 | 8.19 µs |
+| lock detection, four windows | 512 | 6.55 µs |
+| total | 2951 | 37.77 µs |
+
+This holds the specification's 40 µs with 2.2 µs to spare. Without the order correction and with five counts the total is 2650 cycles (33.9 µs). A loop that needs between 8.2 and 9.8 µs to settle locks at the end of the tenth window (39.4 µs). One that settles later raises cal_fail at that point, so the timeout and the lock-time limit agree.
+
+## 8. Clock domains and timing exceptions
+
+The flow must know the paths in this table, which are not single-cycle paths of one clock.
+
+| Path | Reason |
+|---|---|
+| Gray register (fdiv rising) to its copy (fdiv falling) | half-cycle path by design, 3.2 ns |
+| Gray copy to the clk_ctrl synchroniser | asynchronous, Gray coded, one bit changes at a time |
+| heartbeat (clk_ctrl) to the watchdog synchroniser | asynchronous |
+| ref_lost (fdiv) to the lock and lol outputs, and to the clk_ctrl synchroniser | asynchronous, output gates without a clock |
+| order, vt_hi, vt_lo to their synchronisers | asynchronous analog inputs |
+| rst_n to both reset synchronisers | asynchronous assertion |
+
+## 9. Verification
+
+Synthesis with Yosys (`make synth`, read_slang with -Wextra and -Wconversion, `synth -top qd_ctrl`, `check -assert`) gives 1323 generic cells, of which 303 are flops, with no warning. The pytest test tests/test_rtl.py runs it and fails on any warning line except ABC's note that the network handed to its scorr step is combinational, which Yosys prints for every design.
+
+The sign-off bench logic runs the reset testbench in Icarus (benches/logic, because it is a bench of the sign-off configuration). The testbench drives rst_n low with clk_ctrl and fdiv running, releases it after 16 cycles, reads every register address, and counts every output bit of qd_ctrl that is x or z at any falling edge of clk_ctrl from the first cycle of reset to 400 cycles after release. The last run printed reset_unknowns = 0 (Icarus 13, no analog corner). With the reset of q_invert removed from a copy of the logic, it counts exactly one unknown bit, which pytest checks.
+
+The directed cases in tests/cases/logic_tb.sv close the logic around a toy loop. The tank runs at 5 GHz plus an offset, plus 40 MHz a band code and 13.3 MHz a fine code from codes 16 and 8, plus 150 MHz/V from vtune at 0.6 V. After closure vtune relaxes with a 1.2 µs time constant towards the voltage that puts the tank at 5 GHz, clamped at 0.1 and 1.1 V, and fdiv follows the reference edges once vtune is within 2 mV of it. The window comparator trips at 0.35 and 0.85 V with 15 mV of hysteresis. The oscillator starts 1 µs after bias_en in a raw order chosen for each start, and the order flop gives the raw order XOR q_invert, held while buf_en is low. The toy has no phase dynamics, so it checks the sequences and flags, never the loop. Each case runs in pytest, and the cases are listed in the next table with what each one checks.
+
+| Case | Checks |
+|---|---|
+| good_start | offset +13 MHz: lock within 40 µs of release, cal_fail low for 60 µs, vtune in the window, status reads lock only |
+| start_sweep | the same at −20, −7, +6, +19, −585, +585, −610 and +650 MHz, which end on both codes of a pair and on codes 0 and 31 (code 0 by its extra count) |
+| tank_high, tank_low | offset ±1020 MHz in track mode, beyond every code: cal_fail within 60 µs, lock low, fail_cause bit 0 |
+| tank_high_search | the same in search mode |
+| end_code_margin | +690 and −650 MHz, 4 to 5 counts off at codes 0 and 31: fail_cause bit 0 |
+| order_restart | a start in raw order 1, then restarts through power-down into frozen bank, track, frozen bank and search with raw orders 0, 1, 1, 0: each ends locked with the order flop at 0 and order_swapped equal to the raw order, whatever q_invert was before; q_invert never moves while buf_en is high |
+| order_failure | an order flop stuck at 1: fail_cause bit 3 and cal_fail |
+| frozen_codes | frozen bank at codes 15 and 5: lock on those codes, no search state entered |
+| reference_stop | reference stopped 5 µs while locked: lock low within 1 µs (424 ns measured), lol high, lock back no sooner than four windows after the reference returns (14.9 µs), lol sticky until written |
+| reset_while_stopped | rst_n asserted while the reference is stopped: lock, lol and bias_en low at once, then a normal start |
+| single_slip | one fdiv edge removed after lock: lol set, lock back after four windows |
+| residual_error | loop settling 10 MHz off the target: lock never set, fail_cause bit 1 |
+| drift | tank drifting −120 MHz after lock: the fine code follows to 14 with lock held and no cal_fail, then a further −120 MHz ends the fine range and sets fail_cause bit 2 |
+
+Every case passed in the last run (Icarus 13, about 22 ms of wall time per simulated µs, 60 to 360 µs a case). The cocotb bench around the loop model, which gives the logic_bench and logic_cal_fail rows, was not run because it does not exist yet.
+
+## 10. Failures met
+
+The failures below were met while the logic and its testbenches were built.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Icarus stopped on the sequencer's output decode | Icarus 13 does not support `inside` expressions | the decode is a case statement |
+| The first directed run searched to code 31 and never locked | the testbench began with rst_n already low, so no falling edge reached the asynchronous resets, and fdiv was stopped during reset, so the fdiv-domain flops stayed unknown | testbenches start rst_n high and drive it low, so that the asynchronous resets see an edge |
+| A band_set write right after reset was lost | it came within the two cycles that the reset synchroniser holds after rst_n rises | the testbench waits four cycles, and section 6 gives the rule |
