@@ -16,7 +16,6 @@ module qd_band_search #(
     input  logic             start,
     input  logic [WIDTH-1:0] count,
     output logic [4:0]       band,
-    output logic             busy,
     output logic             done,
     output logic             fail
 );
@@ -52,7 +51,6 @@ module qd_band_search #(
     logic [WIDTH-1:0] high_error;
 
     assign measured = count - start_count;
-    assign busy     = phase != IDLE;
 
     function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
         return value > TARGET_COUNT ? value - TARGET_COUNT : TARGET_COUNT - value;

@@ -69,7 +69,8 @@ module qd_ctrl (
     output logic       fine14
 );
 
-    localparam int WIDTH = 12;
+    localparam int         WIDTH       = 12;
+    localparam logic [1:0] MODE_FROZEN = 2'd3;
 
     logic             rst_ctrl_n;
     logic             rst_fdiv_n;
@@ -103,7 +104,6 @@ module qd_ctrl (
     logic             lock_timeout;
     logic             tracker_end;
     logic             lol_status;
-    logic             cal_fail;
     logic [4:0]       band;
     logic [3:0]       fine;
     logic [30:0]      band_lines;
@@ -197,8 +197,7 @@ module qd_ctrl (
         .band          (band),
         .fine          (fine),
         .state         (state),
-        .lol           (lol_status),
-        .cal_fail      (cal_fail)
+        .lol           (lol_status)
     );
 
     qd_sequencer sequencer (
@@ -227,11 +226,10 @@ module qd_ctrl (
         .clk       (clk_ctrl),
         .rst_n     (rst_ctrl_n),
         .load      (start),
-        .load_code (mode == 2'd3 ? band_set : 5'd16),
+        .load_code (mode == MODE_FROZEN ? band_set : 5'd16),
         .start     (search_start),
         .count     (count),
         .band      (band),
-        .busy      (),
         .done      (search_done),
         .fail      (search_fail)
     );
@@ -251,7 +249,7 @@ module qd_ctrl (
         .clk       (clk_ctrl),
         .rst_n     (rst_ctrl_n),
         .load      (start),
-        .load_code (mode == 2'd3 ? fine_set : 4'd8),
+        .load_code (mode == MODE_FROZEN ? fine_set : 4'd8),
         .enable    (tracking),
         .vt_hi     (vt_hi_seen),
         .vt_lo     (vt_lo_seen),

@@ -25,8 +25,7 @@ module qd_regs (
     input  logic [4:0] band,
     input  logic [3:0] fine,
     input  logic [3:0] state,
-    output logic       lol,
-    output logic       cal_fail
+    output logic       lol
 );
 
     // ------------------------------------------------------------------------
@@ -50,6 +49,7 @@ module qd_regs (
     logic [3:0] cause_set;
     logic [3:0] cause_clear;
     logic       lol_clear;
+    logic       cal_fail;
 
     assign cause_set   = {order_fail, tracker_end, lock_timeout, search_fail};
     assign cause_clear = reg_wr && reg_addr == ADDR_CAUSE ? reg_wdata[3:0] : 4'b0;

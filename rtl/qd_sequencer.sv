@@ -34,7 +34,6 @@ module qd_sequencer #(
     // ------------------------------------------------------------------------
 
     localparam logic [1:0] MODE_POWER_DOWN = 2'd0;
-    localparam logic [1:0] MODE_SEARCH     = 2'd1;
     localparam logic [1:0] MODE_TRACK      = 2'd2;
     localparam logic [1:0] MODE_FROZEN     = 2'd3;
 

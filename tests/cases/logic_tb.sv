@@ -253,7 +253,7 @@ module logic_tb;
         $display("check q_invert_guard fail: q_invert moved at %0.1f ns with buf_en %b", $realtime, buf_en);
     end
 
-    always @(posedge dut.cal_fail) if (cal_fail_at < 0) cal_fail_at = $realtime;
+    always @(posedge dut.regs.cal_fail) if (cal_fail_at < 0) cal_fail_at = $realtime;
 
     // ------------------------------------------------------------------------
     // Tasks
@@ -321,12 +321,13 @@ module logic_tb;
               $sformatf("lock at %0.2f us, band %0d, fine %0d", (at - released_at) / 1e3, band_code, fine_code));
         #(60000.0 - ($realtime - released_at));
         check($sformatf("no_cal_fail %0.0f MHz", offset / 1e6), cal_fail_at < 0,
-              $sformatf("cal_fail %b after 60 us", dut.cal_fail));
+              $sformatf("cal_fail %b after 60 us", dut.regs.cal_fail));
         check($sformatf("vtune_in_window %0.0f MHz", offset / 1e6), vtune >= WINDOW_LOW && vtune <= WINDOW_HIGH,
               $sformatf("vtune %0.3f V", vtune));
         read(ADDR_STATUS, status);
-        check($sformatf("status %0.0f MHz", offset / 1e6), status[2:0] == 3'b001,
-              $sformatf("status 0x%02h", status));
+        check($sformatf("status %0.0f MHz", offset / 1e6),
+              status[2:0] == 3'b001 && trim1 === 1'b0 && trim0 === 1'b1,
+              $sformatf("status 0x%02h, icp_trim %b%b", status, trim1, trim0));
     endtask
 
     // A tank that no band code brings to the target
@@ -338,7 +339,7 @@ module logic_tb;
         if (mode != TRACK) write(ADDR_MODE, mode);
         #(60000.0 - ($realtime - released_at));
         check("cal_fail_raised", cal_fail_at > 0 && cal_fail_at - released_at <= 60000.0,
-              $sformatf("cal_fail %b, first high %0.2f us after release", dut.cal_fail,
+              $sformatf("cal_fail %b, first high %0.2f us after release", dut.regs.cal_fail,
                         (cal_fail_at - released_at) / 1e3));
         check("lock_low", lock === 1'b0, $sformatf("lock %b, band %0d", lock, band_code));
         read(ADDR_CAUSE, cause);
@@ -397,7 +398,7 @@ module logic_tb;
         reset();
         #5000;
         read(ADDR_CAUSE, cause);
-        check("order_fail_flagged", cause[3] == 1'b1 && dut.cal_fail,
+        check("order_fail_flagged", cause[3] == 1'b1 && dut.regs.cal_fail,
               $sformatf("cause 0x%02h, q_invert %b", cause, q_invert));
     endtask
 

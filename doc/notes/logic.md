@@ -112,7 +112,7 @@ The flow must know the paths in this table, which are not single-cycle paths of 
 
 ## 9. Verification
 
-Synthesis with Yosys (`make synth`, read_slang with -Wextra and -Wconversion, `synth -top qd_ctrl`, `check -assert`) gives 1323 generic cells, of which 303 are flops, with no warning. The pytest test tests/test_rtl.py runs it and fails on any warning line except ABC's note that the network handed to its scorr step is combinational, which Yosys prints for every design.
+Synthesis with Yosys (`make synth`, read_slang with -Wextra and -Wconversion, `synth -top qd_ctrl`, `check -assert`) gives 1366 generic cells, of which 303 are flops, with no warning. The pytest test tests/test_rtl.py runs it and fails on any warning line except ABC's note that the network handed to its scorr step is combinational, which Yosys prints for every design.
 
 The sign-off bench logic runs the reset testbench in Icarus (benches/logic, because it is a bench of the sign-off configuration). The testbench drives rst_n low with clk_ctrl and fdiv running, releases it after 16 cycles, reads every register address, and counts every output bit of qd_ctrl that is x or z at any falling edge of clk_ctrl from the first cycle of reset to 400 cycles after release. The last run printed reset_unknowns = 0 (Icarus 13, no analog corner). With the reset of q_invert removed from a copy of the logic, it counts exactly one unknown bit, which pytest checks.
 
