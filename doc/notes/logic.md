@@ -53,7 +53,7 @@ Every step uses the full 512-cycle window. A window of N reference cycles cannot
 
 ## 4. Lock detection and watchdog
 
-The Gray counter counts rising edges of fdiv, and a copy of it is loaded on the falling edge. clk_ctrl samples the copy through a two-flop synchroniser, half a reference period away from the locked fdiv edge, so a locked loop reads the count without a sampling error. Lock detection runs from loop closure in windows of 128 clk_ctrl cycles (256 reference cycles) whose target is 256. Lock is set after four consecutive windows of exactly 256. Any window off by one count or more clears lock and, if lock was set, sets lol. A loop that has not locked by the end of the tenth window after closure raises cal_fail (fail_cause bit 1).
+The Gray counter counts rising edges of fdiv, and a copy of it is loaded on the falling edge. clk_ctrl samples the copy through a two-flop synchroniser, half a reference period away from the locked fdiv edge, so a locked loop reads the count without a sampling error. This relies on clk_ctrl rising shortly after a rising edge of ref_in, as the divider in qd_pfd does (its slave latches on the rising edge), and on the clock insertion delays of the two domains differing by well under the 3 ns between the two edges. Lock detection runs from loop closure in windows of 128 clk_ctrl cycles (256 reference cycles) whose target is 256. Lock is set after four consecutive windows of exactly 256. Any window off by one count or more clears lock and, if lock was set, sets lol. A loop that has not locked by the end of the tenth window after closure raises cal_fail (fail_cause bit 1).
 
 The watchdog counts fdiv cycles since the last edge of a clk_ctrl heartbeat (a flop that toggles every clk_ctrl cycle). After 64 silent fdiv cycles (410 ns at 156.25 MHz) it sets ref_lost, which takes the lock output low and the lol output high through gates outside clk_ctrl, because a stopped reference also stops the clock of the lock register. ref_lost stays set until the heartbeat has toggled 8 times, so the clk_ctrl domain sees it through its synchroniser. It then sets lol, clears lock and restarts the windows, so lock returns only after four good windows. Register writes need the reference, and rst_n recovers from any state.
 
@@ -122,7 +122,7 @@ The directed cases in tests/cases/logic_tb.sv close the logic around a toy loop.
 |---|---|
 | good_start | offset +13 MHz: lock within 40 µs of release, cal_fail low for 60 µs, vtune in the window, status reads lock only |
 | start_sweep | the same at −20, −7, +6, +19, −585, +585, −610 and +650 MHz, which end on both codes of a pair and on codes 0 and 31 (code 0 by its extra count) |
-| tank_high, tank_low | offset ±1020 MHz in track mode, beyond every code: cal_fail within 60 µs, lock low, fail_cause bit 0 |
+| tank_high, tank_low | offset ±1020 MHz in track mode, 305 and 345 MHz beyond the reach of codes 0 and 31 with vtune at a rail: cal_fail within 60 µs, lock low, fail_cause bit 0 |
 | tank_high_search | the same in search mode |
 | end_code_margin | +690 and −650 MHz, 4 to 5 counts off at codes 0 and 31: fail_cause bit 0 |
 | order_restart | a start in raw order 1, then restarts through power-down into frozen bank, track, frozen bank and search with raw orders 0, 1, 1, 0: each ends locked with the order flop at 0 and order_swapped equal to the raw order, whatever q_invert was before; q_invert never moves while buf_en is high |
