@@ -30,6 +30,7 @@ CASES = [
     "single_slip",
     "residual_error",
     "drift",
+    "search_hold",
 ]
 
 

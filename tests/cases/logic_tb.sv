@@ -532,6 +532,22 @@ module logic_tb;
               $sformatf("fine %0d, cause 0x%02h", fine_code, cause));
     endtask
 
+    // Search mode holds its codes after lock, even with vt_hi asserted.
+    task automatic search_hold();
+        real at;
+        offset_hz = 13.0e6;
+        reset();
+        write(ADDR_MODE, SEARCH);
+        wait_lock(40000.0, at);
+        repeat (1000) begin
+            offset_hz -= 60.0e3;
+            #10;
+        end
+        #8000;
+        check("search_holds_codes", at > 0 && vt_hi === 1'b1 && fine_code == 8 && lock === 1'b1,
+              $sformatf("lock %b, vt_hi %b, fine %0d, vtune %0.3f V", lock, vt_hi, fine_code, vtune));
+    endtask
+
     // ------------------------------------------------------------------------
     // Run
     // ------------------------------------------------------------------------
@@ -572,6 +588,8 @@ module logic_tb;
             single_slip();
         end else if (case_name == "residual_error") begin
             residual_error();
+        end else if (case_name == "search_hold") begin
+            search_hold();
         end else if (case_name == "drift") begin
             drift();
         end else begin

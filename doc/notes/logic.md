@@ -132,6 +132,7 @@ The directed cases in tests/cases/logic_tb.sv close the logic around a toy loop.
 | reset_while_stopped | rst_n asserted while the reference is stopped: lock, lol and bias_en low at once, then a normal start |
 | single_slip | one fdiv edge removed after lock: lol set, lock back after four windows |
 | residual_error | loop settling 10 MHz off the target: lock never set, fail_cause bit 1 |
+| search_hold | search mode, tank drifting −60 MHz after lock: vt_hi asserted, fine code held at 8, lock held |
 | drift | tank drifting −120 MHz after lock: the fine code follows to 14 with lock held and no cal_fail, then a further −120 MHz ends the fine range and sets fail_cause bit 2 |
 
 Every case passed in the last run (Icarus 13, about 22 ms of wall time per simulated µs, 60 to 360 µs a case). The cocotb bench around the loop model, which gives the logic_bench and logic_cal_fail rows, was not run because it does not exist yet.
