@@ -53,6 +53,39 @@ def write_spiceinit(folder):
 # Runs
 # ----------------------------------------------------------------------------
 
+# Lines of an ngspice log that void the run. ngspice goes on after several of
+# them (an ignored device line, a failed measure) and still exits with 0.
+PROBLEMS = re.compile("|".join([
+    r"^\s*error\b",
+    r"doAnalyses: ",
+    r"simulation\(s\) aborted",
+    r"timestep too small",
+    r"singular matrix",
+    r"is not a valid .* line, ignored",
+    r"could not be set up properly, ignored",
+    r"unrecognized (name|parameter) .*ignored",
+    r"unknown (parameter|subckt|model type)",
+    r"unimplemented dot command",
+    r"could not (find|open)|unable to open|can't open|cannot open|no such file",
+    r"undefined (parameter|number)",
+    r"cannot compute substitute",
+    r"too (many|few) parameters for subcircuit",
+    r"mismatch: \d+ formal but \d+ actual params",
+    r"\bmeas(ure)?\b.* failed",
+    r"fatal error",
+    r"simulation interrupted",
+    r"no simulations run",
+]), re.IGNORECASE)
+
+
+def problems(text):
+    """Lines of an ngspice log that void its run."""
+    lines = [line.strip() for line in text.splitlines()]
+
+    # ngspice echoes the deck's title line, whose words must not count
+    return [line for line in lines if PROBLEMS.search(line) and not line.startswith("Circuit:")]
+
+
 def run(deck, folder, name):
     """Write deck as NAME.sp in folder, run it, and return its log text."""
     folder = Path(folder)
@@ -61,16 +94,21 @@ def run(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                stdout=out, stderr=subprocess.STDOUT)
+    try:
+        with open(log, "w") as out:
+            result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                                    stdout=out, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: ngspice is not on PATH") from None
+
     text = log.read_text()
-    problems = [line for line in text.splitlines()
-                if re.search(r"^\s*(Error|ERROR)|doAnalyses: |simulation\(s\) aborted|"
-                             r"Timestep too small|singular matrix", line)]
-    if result.returncode != 0 or problems:
-        detail = problems[0] if problems else f"exit code {result.returncode}"
-        raise SpiceError(f"{path}: {detail}")
+    found = problems(text)
+    if result.returncode < 0:
+        raise SpiceError(f"{path}: ngspice killed by signal {-result.returncode} (log {log})")
+    if found:
+        raise SpiceError(f"{path}: {found[0]} (log {log})")
+    if result.returncode != 0:
+        raise SpiceError(f"{path}: ngspice exit code {result.returncode} (log {log})")
     return text
 
 
