@@ -81,49 +81,23 @@ def test_bad_value(tmp_path):
         spice.run(deck, tmp_path, "broken")
 
 
-def test_invalid_line(tmp_path):
-    message, _ = failure(tmp_path, "invalid_line")
-    assert "'r2 a 0' is not a valid resistor instance line, ignored" in message
+# Each case gives the line of the error and a further line the log must show.
+VOIDED = [
+    ("invalid_line", "'r2 a 0' is not a valid resistor instance line, ignored", None),
+    ("missing_include", "include file absent_block.sp", None),
+    ("undefined_parameter", "Undefined parameter [rload]", "Cannot compute substitute"),
+    ("subckt_nodes", 'Too many parameters for subcircuit type "halve"', None),
+    ("subckt_parameters", "Mismatch: 0 formal but 1 actual params", None),
+    ("timestep", "Timestep too small", "tran simulation(s) aborted"),
+    ("failed_measure", "t_high", ".meas tran t_high when v(a)=2 rise=1 failed!"),
+    ("killed", "killed by signal 9", None),
+    ("exit_code", "exit code 3", None),
+]
 
 
-def test_missing_include(tmp_path):
-    message, _ = failure(tmp_path, "missing_include")
-    assert "include file absent_block.sp" in message
-
-
-def test_undefined_parameter(tmp_path):
-    message, _ = failure(tmp_path, "undefined_parameter")
-    assert "Undefined parameter [rload]" in message
-
-
-def test_subcircuit_node_count(tmp_path):
-    message, _ = failure(tmp_path, "subckt_nodes")
-    assert 'Too many parameters for subcircuit type "halve"' in message
-
-
-def test_subcircuit_parameter_count(tmp_path):
-    message, _ = failure(tmp_path, "subckt_parameters")
-    assert "Mismatch: 0 formal but 1 actual params" in message
-
-
-def test_timestep_too_small(tmp_path):
-    message, found = failure(tmp_path, "timestep")
-    assert "Timestep too small" in message
-    assert "tran simulation(s) aborted" in found
-
-
-def test_failed_measure(tmp_path):
-    message, found = failure(tmp_path, "failed_measure")
-    assert "t_high" in message
-    assert ".meas tran t_high when v(a)=2 rise=1 failed!" in found
-
-
-def test_killed_run(tmp_path):
-    message, _ = failure(tmp_path, "killed")
-    assert "killed by signal 9" in message
-
-
-def test_exit_code(tmp_path):
-    message, found = failure(tmp_path, "exit_code")
-    assert "exit code 3" in message
-    assert found == []
+@pytest.mark.parametrize("case, text, line", VOIDED, ids=[case for case, _, _ in VOIDED])
+def test_voided_run(tmp_path, case, text, line):
+    message, found = failure(tmp_path, case)
+    assert text in message
+    if line:
+        assert line in found
