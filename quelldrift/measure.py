@@ -172,6 +172,22 @@ def pulse_widths(t, v, level, t_from=0.0):
     return np.array(widths)
 
 
+def duty_cycle(t, v, level, t_from=0.0):
+    """Mean share of each period, rising edge to rising edge, spent above level."""
+    rises = crossings(t, v, level, "rise")
+    rises = rises[rises >= t_from]
+    falls = crossings(t, v, level, "fall")
+    shares = []
+    for start, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges in the period from {start:.4g} s")
+        shares.append((inside[0] - start) / (end - start))
+    if len(shares) < 2:
+        raise MeasureError(f"only {len(shares)} whole periods after {t_from} s")
+    return float(np.mean(shares))
+
+
 def edge_errors(ref_edges, other_edges):
     """For each reference edge, the nearest other edge minus it, in seconds."""
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -185,6 +201,28 @@ def edge_errors(ref_edges, other_edges):
     return nearest - ref_edges
 
 
+def edges_between(fast_edges, slow_edges):
+    """Number of fast edges in each interval [a, b) between successive slow edges."""
+    fast_edges = np.sort(np.asarray(fast_edges, dtype=float))
+    slow_edges = np.sort(np.asarray(slow_edges, dtype=float))
+    if slow_edges.size < 2:
+        raise MeasureError(f"only {slow_edges.size} edges of the slow signal")
+    counts = np.searchsorted(fast_edges, slow_edges[1:]) - np.searchsorted(fast_edges, slow_edges[:-1])
+    return counts.astype(int)
+
+
+def steady_from(fast_edges, slow_edges, ratio):
+    """First slow edge after which every slow period holds exactly ratio fast edges."""
+    slow_edges = np.sort(np.asarray(slow_edges, dtype=float))
+    counts = edges_between(fast_edges, slow_edges)
+    wrong = np.nonzero(counts != ratio)[0]
+    if wrong.size == 0:
+        return float(slow_edges[0])
+    if wrong[-1] >= counts.size - 2:
+        raise MeasureError(f"the division is not steady at the end of the run (counts {counts[-3:]})")
+    return float(slow_edges[wrong[-1] + 1])
+
+
 # ----------------------------------------------------------------------------
 # Averages
 # ----------------------------------------------------------------------------
@@ -193,6 +231,8 @@ def integral(t, y, t0, t1):
     """Trapezoidal integral of y over [t0, t1], interpolated at both ends."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
+    if t.shape != y.shape:
+        raise MeasureError("time and value differ in length")
     if not t0 < t1:
         raise MeasureError(f"empty window [{t0}, {t1}]")
     if t.size < 2 or t0 < t[0] or t1 > t[-1]:
@@ -206,6 +246,23 @@ def integral(t, y, t0, t1):
 def mean_over(t, y, t0, t1):
     """Time average of y over [t0, t1]."""
     return integral(t, y, t0, t1) / (t1 - t0)
+
+
+# ----------------------------------------------------------------------------
+# Loads
+# ----------------------------------------------------------------------------
+
+def input_capacitance(t, v, current, level, half_window, t_from=0.0):
+    """Charge taken by a pin over each rising edge, divided by the step."""
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges - half_window >= max(t_from, t[0])) & (edges + half_window <= t[-1])]
+    if edges.size < 2:
+        raise MeasureError(f"only {edges.size} whole rising edges after {t_from} s")
+    charge = [integral(t, current, edge - half_window, edge + half_window) for edge in edges]
+    step = [np.interp(edge + half_window, t, v) - np.interp(edge - half_window, t, v) for edge in edges]
+    if min(step) <= 0:
+        raise MeasureError("a rising edge has no step")
+    return float(np.mean(charge) / np.mean(step))
 
 
 # ----------------------------------------------------------------------------

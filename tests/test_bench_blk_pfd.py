@@ -75,22 +75,6 @@ def test_worst_pair_skew_picks_largest(rise_offset, fall_offset):
 
 
 # ----------------------------------------------------------------------------
-# Averages
-# ----------------------------------------------------------------------------
-
-def test_mean_between_on_uneven_steps():
-    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9, 10e-9])
-    v = 2.0 * t / 1e-9
-    assert blk_pfd.mean_between(t, v, 2e-9, 6e-9) == pytest.approx(8.0)
-
-
-def test_mean_between_outside_table():
-    t = np.linspace(0.0, 10e-9, 11)
-    with pytest.raises(MeasureError, match="not inside"):
-        blk_pfd.mean_between(t, np.ones_like(t), 5e-9, 12e-9)
-
-
-# ----------------------------------------------------------------------------
 # Whole post script
 # ----------------------------------------------------------------------------
 

@@ -14,6 +14,22 @@ def sine(freq, phase_deg=0.0, amp=1.0, offset=0.0, cycles=20, steps=200):
     return t, offset + amp * np.sin(2 * np.pi * freq * t - np.radians(phase_deg))
 
 
+def square(freq, duty, cycles=10, steps=1000, delay=0.0):
+    t = np.linspace(0.0, cycles / freq, cycles * steps + 1)
+    phase = ((t - delay) * freq) % 1.0
+    return t, np.where(phase < duty, 1.0, 0.0)
+
+
+def clock(freq=5e9, cycles=8, steps=2000, vdd=1.2, smooth=50):
+    """Square wave with finite edges, starting low, first rise a little after zero."""
+    t, v = square(freq, 0.5, cycles=cycles, steps=steps, delay=0.05 / freq)
+    return t, vdd * np.convolve(v, np.ones(smooth) / smooth, mode="same")
+
+
+def rising_edges(freq, count, start=0.0):
+    return start + np.arange(count) / freq
+
+
 # ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
@@ -122,6 +138,167 @@ def test_edge_errors_sign():
     with pytest.raises(MeasureError):
         measure.edge_errors(ref, [])
 
+
+# ----------------------------------------------------------------------------
+# Duty cycle
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_duty_cycle(duty):
+    t, v = square(1e9, duty)
+    assert measure.duty_cycle(t, v, 0.5) == pytest.approx(duty, abs=2e-3)
+
+
+@pytest.mark.parametrize("level, duty", [(0.25, 0.75), (0.75, 0.25)])
+def test_duty_cycle_follows_the_level(level, duty):
+    t = np.linspace(0.0, 10e-9, 10001)
+    triangle = 1.0 - np.abs(((t * 1e9 + 0.5) % 1.0) * 2.0 - 1.0)
+    assert measure.duty_cycle(t, triangle, level) == pytest.approx(duty, abs=1e-3)
+
+
+def test_duty_cycle_from_t_from():
+    t, v = square(1e9, 0.3)
+    v[t < 4e-9] = np.where(((t[t < 4e-9] * 1e9) % 1.0) < 0.6, 1.0, 0.0)
+    assert measure.duty_cycle(t, v, 0.5) == pytest.approx(0.4, abs=2e-3)
+    assert measure.duty_cycle(t, v, 0.5, t_from=4e-9) == pytest.approx(0.3, abs=2e-3)
+
+
+def test_duty_cycle_needs_whole_periods():
+    t, v = square(1e9, 0.5, cycles=1)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.duty_cycle(t, v, 0.5)
+    with pytest.raises(MeasureError, match="whole periods"):
+        measure.duty_cycle(t, np.zeros_like(t), 0.5)
+
+
+def test_duty_cycle_refuses_unequal_lengths():
+    t, v = square(1e9, 0.5)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.duty_cycle(t, v[:-1], 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Edge counts
+# ----------------------------------------------------------------------------
+
+def test_edges_between_counts_each_period():
+    fast = rising_edges(16e9, 64, start=0.01e-9)
+    slow = rising_edges(1e9, 4)
+    assert list(measure.edges_between(fast, slow)) == [16, 16, 16]
+
+
+def test_edges_between_in_either_order():
+    fast = rising_edges(2e9, 10, start=0.1e-9)
+    slow = np.array([3e-9, 0.0, 1e-9])
+    assert list(measure.edges_between(fast, slow)) == [2, 4]
+    assert list(measure.edges_between(fast[::-1], slow[::-1])) == [2, 4]
+
+
+def test_edges_between_counts_the_opening_edge():
+    slow = rising_edges(1e9, 4)
+    fast = rising_edges(2e9, 6)
+    assert list(measure.edges_between(fast, slow)) == [2, 2, 2]
+
+
+def test_edges_between_needs_two_slow_edges():
+    with pytest.raises(MeasureError, match="only 1 edges"):
+        measure.edges_between(rising_edges(2e9, 10), [1e-9])
+
+
+def test_steady_from_skips_a_bad_start():
+    fast = rising_edges(2e9, 40, start=0.1e-9)
+    slow = np.concatenate(([0.2e-9], rising_edges(1e9, 15, start=1e-9)))
+    assert measure.steady_from(fast, slow, 2) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1)])
+def test_steady_from_takes_the_last_bad_period(first, second):
+    lengths = [first, 2, second, 2, 2, 2, 2, 2]
+    slow = np.concatenate(([0.0], np.cumsum(lengths) * 0.5e-9))
+    fast = np.arange(0.1e-9, slow[-1], 0.5e-9)
+    assert list(measure.edges_between(fast, slow)) == lengths
+    assert measure.steady_from(fast, slow, 2) == pytest.approx(slow[3])
+
+
+def test_steady_from_fails_when_the_end_is_wrong():
+    fast = rising_edges(3e9, 30)
+    slow = rising_edges(1e9, 8)
+    with pytest.raises(MeasureError, match="not steady"):
+        measure.steady_from(fast, slow, 2)
+
+
+# ----------------------------------------------------------------------------
+# Averages
+# ----------------------------------------------------------------------------
+
+def test_integral_of_a_ramp():
+    t = np.linspace(0.0, 1.0, 11)
+    assert measure.integral(t, 2 * t, 0.25, 0.75) == pytest.approx(0.5)
+
+
+def test_mean_over_a_step():
+    t = np.array([0.0, 1.0, 1.0 + 1e-9, 3.0])
+    y = np.array([1.0, 1.0, 4.0, 4.0])
+    assert measure.mean_over(t, y, 0.0, 2.0) == pytest.approx(2.5, rel=1e-6)
+
+
+def test_mean_over_uneven_steps():
+    t = np.array([0.0, 1e-9, 1.5e-9, 4e-9, 10e-9])
+    assert measure.mean_over(t, 2.0 * t / 1e-9, 2e-9, 6e-9) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("t0, t1", [(0.5, 1.5), (-0.5, 0.5), (0.6, 0.4)])
+def test_window_outside_the_run(t0, t1):
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError, match="outside|empty"):
+        measure.integral(t, t, t0, t1)
+
+
+def test_integral_refuses_unequal_lengths():
+    t = np.linspace(0.0, 1.0, 11)
+    with pytest.raises(MeasureError, match="differ in length"):
+        measure.mean_over(t, t[:-1], 0.2, 0.8)
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cap", [20e-15, -20e-15, 6e-15])
+def test_input_capacitance_of_a_capacitor(cap):
+    t, v = clock()
+    current = cap * np.gradient(v, t)
+    assert measure.input_capacitance(t, v, current, 0.6, 50e-12) == pytest.approx(cap, rel=1e-3)
+
+
+def test_input_capacitance_leaves_out_falling_edges():
+    t, v = clock()
+    slope = np.gradient(v, t)
+    current = 20e-15 * np.maximum(slope, 0.0) + 50e-15 * np.minimum(slope, 0.0)
+    assert measure.input_capacitance(t, v, current, 0.6, 50e-12) == pytest.approx(20e-15, rel=1e-3)
+
+
+def test_input_capacitance_from_t_from():
+    t, v = clock()
+    current = np.where(t < 0.8e-9, 40e-15, 20e-15) * np.gradient(v, t)
+    assert measure.input_capacitance(t, v, current, 0.6, 50e-12, 0.8e-9) == pytest.approx(20e-15, rel=1e-3)
+
+
+def test_input_capacitance_needs_two_edges():
+    t, v = clock(cycles=1)
+    with pytest.raises(MeasureError, match="whole rising edges"):
+        measure.input_capacitance(t, v, 0 * t, 0.6, 50e-12)
+
+
+def test_input_capacitance_window_wider_than_the_pulse():
+    t, v = clock()
+    with pytest.raises(MeasureError, match="no step"):
+        measure.input_capacitance(t, v, np.gradient(v, t), 0.6, 120e-12)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
 
 def test_print_figures_refuses_nan(capsys):
     measure.print_figures({"f_ghz": 5.0})

@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.bench.blk_div2 import duty_cycle, edges_between, mean_over, steady_from
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, duty_cycle, edges_between, mean_over, steady_from
 
 RATIO = 16
 

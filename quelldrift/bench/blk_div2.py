@@ -9,65 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError, integral, mean_over
+from quelldrift.measure import (MeasureError, duty_cycle, edges_between, input_capacitance,
+                                 mean_over, steady_from)
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 RATIO = 2
-
-
-# ----------------------------------------------------------------------------
-# Divider measurements
-# ----------------------------------------------------------------------------
-
-def duty_cycle(t, v, level, t_from=0.0):
-    """Mean share of each period, rising edge to rising edge, spent above level."""
-    rises = measure.crossings(t, v, level, "rise")
-    rises = rises[rises >= t_from]
-    falls = measure.crossings(t, v, level, "fall")
-    shares = []
-    for start, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < end)]
-        if inside.size != 1:
-            raise MeasureError(f"{inside.size} falling edges in the period from {start:.4g} s")
-        shares.append((inside[0] - start) / (end - start))
-    if len(shares) < 2:
-        raise MeasureError(f"only {len(shares)} whole periods after {t_from} s")
-    return float(np.mean(shares))
-
-
-def edges_between(fast_edges, slow_edges):
-    """Number of fast edges in each interval [a, b) between successive slow edges."""
-    fast_edges = np.sort(np.asarray(fast_edges, dtype=float))
-    slow_edges = np.sort(np.asarray(slow_edges, dtype=float))
-    if slow_edges.size < 2:
-        raise MeasureError(f"only {slow_edges.size} edges of the slow signal")
-    counts = np.searchsorted(fast_edges, slow_edges[1:]) - np.searchsorted(fast_edges, slow_edges[:-1])
-    return counts.astype(int)
-
-
-def steady_from(fast_edges, slow_edges, ratio):
-    """First slow edge after which every slow period holds exactly ratio fast edges."""
-    slow_edges = np.sort(np.asarray(slow_edges, dtype=float))
-    counts = edges_between(fast_edges, slow_edges)
-    wrong = np.nonzero(counts != ratio)[0]
-    if wrong.size == 0:
-        return float(slow_edges[0])
-    if wrong[-1] >= counts.size - 2:
-        raise MeasureError(f"the division is not steady at the end of the run (counts {counts[-3:]})")
-    return float(slow_edges[wrong[-1] + 1])
-
-
-def input_capacitance(t, v, current, level, half_window, t_from=0.0):
-    """Charge taken by a pin over each rising edge, divided by the step."""
-    edges = measure.crossings(t, v, level, "rise")
-    edges = edges[(edges - half_window >= max(t_from, t[0])) & (edges + half_window <= t[-1])]
-    if edges.size < 2:
-        raise MeasureError(f"only {edges.size} whole rising edges after {t_from} s")
-    charge = [integral(t, current, edge - half_window, edge + half_window) for edge in edges]
-    step = [np.interp(edge + half_window, t, v) - np.interp(edge - half_window, t, v) for edge in edges]
-    if min(step) <= 0:
-        raise MeasureError("a rising edge has no step")
-    return float(np.mean(charge) / np.mean(step))
 
 
 # ----------------------------------------------------------------------------

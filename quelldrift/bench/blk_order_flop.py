@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.bench.blk_div2 import input_capacitance, mean_over
-from quelldrift.measure import MeasureError
+from quelldrift.measure import MeasureError, input_capacitance, mean_over
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 RUNS = {"i_leads": "order_i_leads.txt", "q_leads": "order_q_leads.txt"}

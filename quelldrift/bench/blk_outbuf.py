@@ -9,8 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.bench.blk_div2 import duty_cycle, mean_over
-from quelldrift.measure import MeasureError, pulse_widths
+from quelldrift.measure import MeasureError, duty_cycle, mean_over, pulse_widths
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 SLICES_PER_NODE = 2         # each tank node feeds an own and an opposite slice

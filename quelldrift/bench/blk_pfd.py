@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.measure import MeasureError, pulse_widths
+from quelldrift.measure import MeasureError, mean_over, pulse_widths
 
 # ----------------------------------------------------------------------------
 # Bench timing
@@ -27,20 +27,6 @@ CASES = ("late", "early", "phase")
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def mean_between(t, v, t0, t1):
-    """Time average of v over [t0, t1], trapezoidal on the simulator's steps."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and value differ in length or are too short")
-    if not t[0] <= t0 < t1 <= t[-1]:
-        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s is not inside {t[0]:.4g} to {t[-1]:.4g} s")
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
-    return np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t1 - t0)
-
 
 def worst_pair_skew(t, true, complement, level, t_from=0.0):
     """Largest offset, in seconds, between a signal's crossings and its complement's."""
@@ -105,7 +91,7 @@ def figures(table):
 
     # divider and supply
     result["clk_ctrl_mhz"] = 1e-6 * measure.frequency(t, table["v(clk_phase)"], level, SETTLE)
-    current = mean_between(t, table["i(vsup_phase)"], SETTLE, SETTLE + WINDOW)
+    current = mean_over(t, table["i(vsup_phase)"], SETTLE, SETTLE + WINDOW)
     result["power_uw"] = -1e6 * vdd * current
     return result
 
