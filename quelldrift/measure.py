@@ -157,19 +157,22 @@ def cycle_amplitudes(t, v, level):
     return edges[:-1], np.array(amplitudes)
 
 
+def next_edge_delays(starts, ends):
+    """Time from each start to the first end at or after it, for the starts that have one."""
+    starts = np.asarray(starts, dtype=float)
+    ends = np.sort(np.asarray(ends, dtype=float))
+    place = np.searchsorted(ends, starts)
+    followed = place < ends.size
+    return ends[place[followed]] - starts[followed]
+
+
 def pulse_widths(t, v, level, t_from=0.0):
     """Width of each high pulse that rises after t_from and falls again."""
     rises = crossings(t, v, level, "rise")
-    falls = crossings(t, v, level, "fall")
-    widths = []
-    for rise in rises[rises >= t_from]:
-        later = falls[falls > rise]
-        if later.size == 0:
-            break
-        widths.append(later[0] - rise)
-    if not widths:
+    widths = next_edge_delays(rises[rises >= t_from], crossings(t, v, level, "fall"))
+    if widths.size == 0:
         raise MeasureError(f"no whole pulse above {level:.3g} V after {t_from:.3g} s")
-    return np.array(widths)
+    return widths
 
 
 def duty_cycle(t, v, level, t_from=0.0):

@@ -129,6 +129,22 @@ def test_count_edges_window():
     assert measure.count_edges(t, v, 0.0, 2.5e-9, 6.5e-9, "fall") == 4
 
 
+def test_next_edge_delays():
+    starts = np.array([1e-9, 2e-9, 3e-9, 4e-9])
+    ends = np.array([3.5e-9, 1.2e-9, 3e-9, 2.4e-9])
+    assert measure.next_edge_delays(starts, ends) == pytest.approx([0.2e-9, 0.4e-9, 0.0])
+    assert measure.next_edge_delays(starts, ends[::-1]) == pytest.approx([0.2e-9, 0.4e-9, 0.0])
+    assert measure.next_edge_delays(starts, []).size == 0
+
+
+def test_pulse_widths_of_a_square():
+    t, v = square(1e9, 0.3)
+    assert measure.pulse_widths(t, v, 0.5) == pytest.approx([0.3e-9] * 9, abs=2e-12)
+    assert measure.pulse_widths(t, v, 0.5, t_from=4.5e-9).size == 5
+    with pytest.raises(MeasureError, match="no whole pulse"):
+        measure.pulse_widths(t, np.zeros_like(t), 0.5)
+
+
 def test_edge_errors_sign():
     ref = np.array([0.0, 6.4e-9, 12.8e-9])
     late = ref + 1e-9

@@ -42,16 +42,10 @@ def worst_pair_skew(t, true, complement, level, t_from=0.0):
 def delays(t, source, output, level, t_from):
     """Delay from each rising crossing of source to the next rising crossing of output."""
     inputs = measure.crossings(t, source, level, "rise")
-    outputs = measure.crossings(t, output, level, "rise")
-    result = []
-    for edge in inputs[inputs >= t_from]:
-        later = outputs[outputs >= edge]
-        if later.size == 0:
-            break
-        result.append(later[0] - edge)
-    if not result:
+    result = measure.next_edge_delays(inputs[inputs >= t_from], measure.crossings(t, output, level, "rise"))
+    if result.size == 0:
         raise MeasureError(f"no output edge follows an input edge after {t_from:.3g} s")
-    return np.array(result)
+    return result
 
 
 # ----------------------------------------------------------------------------
