@@ -29,7 +29,7 @@ Preset and trim switch the gates of the pump sources and never their drains. Eac
 
 ### 1.4 Window comparator
 
-Each side is a 5-transistor stage of 4 µA, a PMOS gain stage and an inverter. The output-side mirror gains a fifth of its current when the output is asserted, which gives about 13 mV of hysteresis inside the window. The low side lifts vtune and vref_lo by one VSG through matched PMOS followers, so that the same NMOS stage works at 0.35 V. The input capacitance on vtune is under 9 fF (section 3), which is part of the 0.7 pF estimate that C3 allows for.
+Each side is a 5-transistor stage of 4 µA, a PMOS gain stage and an inverter. The output-side mirror gains a fifth of its current when the output is asserted, which gives about 13 mV of hysteresis inside the window. The low side lifts vtune and vref_lo by one VSG through matched PMOS followers, so that the same NMOS stage works at 0.35 V. The input capacitance on vtune is 6 to 10 fF (section 3), which is part of the 0.7 pF estimate that C3 allows for.
 
 ### 1.5 Loop filter
 
@@ -88,6 +88,32 @@ Levels of 0 and 1 are within 11 µV of the rails. The filter alone, with 0.7 pF 
 | second pole (MHz) | 4.06 | 3.37 | 4.91 |
 | third pole (MHz) | 82.9 | 68.8 | 100.6 |
 | total capacitance (pF) | 59.1 | 64.9 | 53.2 |
+
+The crossings of the ranges were run on the same deck and schematics with `signoff sim signoff/quelldrift.toml blk_cp`, once on the slow models at −40 °C (`--corner slow --at temp=-40`, vdd 1.14 V) and once on the fast models at 125 °C and 1.14 V (`--corner fast --at temp=125 --at vdd=1.14`), at commit ff1cf10. Each run took 1 min 42 s to 1 min 44 s of wall time on one core. Their figures are given in the following table.
+
+| Figure | slow, −40 °C | fast, 125 °C, 1.14 V |
+|---|---|---|
+| iref from the testbench sink (µA) | 19.74 | 20.71 |
+| UP / DN at vcp 0.35 V (µA) | 96.5 / 90.8 | 104.7 / 104.9 |
+| UP / DN at vcp 0.6 V (µA) | 94.8 / 91.1 | 103.8 / 107.8 |
+| UP / DN at vcp 0.85 V (µA) | 87.4 / 90.9 | 100.7 / 107.7 |
+| mismatch at 0.35, 0.6, 0.85 V (%) | 6.1, 4.1, −3.9 | −0.1, −3.8, −6.8 |
+| idle current into vcp, worst level (nA) | 6.3 | 10.4 |
+| UP at trim codes 00, 10, 11 (µA) | 86.6, 102.5, 116.1 | 91.6, 116.2, 128.6 |
+| trim step (%) | 10.9 | 11.6 |
+| net charge per cycle (fC) | 0.28 | −1.15 |
+| offset (ps) | 3.0 | −10.9 |
+| vt_hi, vt_lo at vtune 0.3, 0.6, 0.9 V | 0 1, 0 0, 1 0 | 0 1, 0 0, 1 0 |
+| vt_hi asserts, releases, from vref_hi (mV) | −0.3, −10.9 | −9.6, −21.3 |
+| vt_lo asserts, releases, from vref_lo (mV) | 0.9, 11.3 | 6.7, 21.0 |
+| input capacitance on vtune (fF) | 9.7 | 7.5 |
+| vcp under preset, error from vmid (mV) | −14.4 | 0.0 |
+| qd_cp power at vdd (µW) | 386 | 549 |
+| filter zero (kHz) | 182.2 | 263.8 |
+| filter second and third pole (MHz) | 3.14, 65.2 | 4.34, 91.5 |
+| filter total capacitance (pF) | 65.2 | 53.5 |
+
+The pump, the comparators and the preset work at both crossings, with comparator levels within 0.2 mV of the rails. The current mismatch grows to 6.1% at the bottom of the window on the slow models when cold, where DN sits near 91 µA at every level while UP falls from 96.5 to 87.4 µA across the window. On the fast models when hot at 1.14 V it reaches −6.8% at the top of the window, where the UP side runs short of headroom. The preset error of −14.4 mV at slow and −40 °C is seven times that at the slow corner and has not been traced.
 
 ## 4. Open points
 

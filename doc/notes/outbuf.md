@@ -61,6 +61,18 @@ The input capacitance of each pin is given below (blk_order_flop, schematic, cha
 | clk270 | 6.83 | 6.41 | 7.43 |
 | largest difference | 0.24 | 0.09 | 0.30 |
 
+The flop was also run at the crossings of the ranges with `signoff sim signoff/quelldrift.toml blk_order_flop`, on the slow models at −40 °C and 1.14 V (`--corner slow --at temp=-40`) and on the fast models at 125 °C and 1.14 V (`--corner fast --at temp=125 --at vdd=1.14`), at commit ff1cf10 (schematic). It reads the order in both runs, and its output does not toggle in the second half of either. The figures are given in the following table.
+
+| Figure | slow, −40 °C | fast, 125 °C, 1.14 V |
+|---|---|---|
+| order, I leading Q | 0 | 0 |
+| order, Q leading I | 1 | 1 |
+| toggles of order | 0 | 0 |
+| input capacitance, clk0 and clk180 (fF) | 6.53 | 7.35 |
+| input capacitance, clk90 and clk270 (fF) | 6.48 | 7.10 |
+| largest difference (fF) | 0.04 | 0.26 |
+| wall time of the bench run | 53 s | 56 s |
+
 ## 3. Design failures
 
 **Slow first chain.** The first cut put a transmission-gate mux and a NOR gate behind one inverter stage, sized from an assumed gate capacitance of 1 fF/µm. The output never switched, and inner nodes swung only from 0.1 to 1.1 V with edges of 50 to 100 ps. The switched gate charge is about 2 fF/µm, so the fanouts were 3 to 5. Fix: fanout near 2 at every stage, with a taper of two more inverters.

@@ -16,3 +16,10 @@ The loop bench at tt sets the length of CI. Its transistor run covers ten refere
 A second whole run (commit 97267a5), in which the fast corner's transistor run no longer stops at its operating point, took 47 min 9 s. Its loop bench took 36 min 10 s at tt, 38 min 34 s at fast and 15 min 43 s at slow, where it still stops at the first-edge run (lock_corners in signoff/pending).
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
+
+The block benches of qd_cp and qd_order_flop were timed at the crossings of the ranges (slow models at −40 °C, fast models at 125 °C and 1.14 V) with `signoff sim` on one core, at commit ff1cf10. The wall time of each run, including the start of signoff and the script, is given in the following table.
+
+| Bench | Simulated | slow, −40 °C | fast, 125 °C, 1.14 V | Rate |
+|---|---|---|---|---|
+| blk_cp | 14.5 µs transient at up to 1 ns steps, and the filter's AC run | 1 min 42 s | 1 min 44 s | about 7 s per simulated µs |
+| blk_order_flop | two 6 ns transients at up to 1 ps steps | 53 s | 56 s | about 4.5 s per simulated ns |
