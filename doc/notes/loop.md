@@ -50,7 +50,7 @@ The loop bench (quelldrift.bench.loop) runs at each corner:
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
-Every deck of the bench runs through quelldrift.spice, which fails the bench when ngspice exits non-zero or is killed, and on any log line of these kinds: an error, an aborted analysis, a timestep too small, a singular matrix, a device line reported as not valid and ignored, an include or input file that cannot be opened, an undefined parameter, a subcircuit instance with the wrong number of nodes or parameters, and a failed measure. Note that ngspice 45 prints nothing for an instance that passes a parameter under a name its subcircuit does not declare, when the subcircuit declares others, so the runner cannot catch that slip.
+Every deck of the bench runs through quelldrift.spice, which fails the bench when ngspice exits non-zero or is killed, and on any log line of these kinds: an error, an aborted analysis, a timestep too small, a singular matrix, a device line reported as not valid and ignored, an include or input file that cannot be opened, an undefined parameter, a subcircuit instance with the wrong number of nodes or parameters, and a failed measure. Note that ngspice 45 prints nothing for an instance that passes a parameter under a name its subcircuit does not declare, when the subcircuit declares others, so the runner cannot catch that slip. The fit, settling and first-edge runs of the loop bench at tt (commit 93da051) showed none of these lines.
 
 The loop bench gave these figures in the whole run of `.ci/run` at commit 97267a5.
 
