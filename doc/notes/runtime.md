@@ -18,3 +18,10 @@ A second whole run (commit 97267a5), in which the fast corner's transistor run n
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
 
 The logic bench runs no ngspice. Its Icarus reset test simulates 5.3 µs in 0.3 s, and the whole command (build and run) took 2.0 s of wall time under `signoff sim` at tt, on one core. The directed cases of the logic in pytest take about 22 ms of wall time per simulated µs, 1.0 to 7.5 s a case and 22 s for all of them with their builds, and Yosys synthesis of the logic takes about 4 s.
+
+The block benches of qd_cp and qd_order_flop were timed at the crossings of the ranges (slow models at −40 °C, fast models at 125 °C and 1.14 V) with `signoff sim` on one core, at commit ff1cf10. The wall time of each run, including the start of signoff and the script, is given in the following table.
+
+| Bench | Simulated | slow, −40 °C | fast, 125 °C, 1.14 V | Rate |
+|---|---|---|---|---|
+| blk_cp | 14.5 µs transient at up to 1 ns steps, and the filter's AC run | 1 min 42 s | 1 min 44 s | about 7 s per simulated µs |
+| blk_order_flop | two 6 ns transients at up to 1 ps steps | 53 s | 56 s | about 4.5 s per simulated ns |
