@@ -1,0 +1,273 @@
+# ============================================================================
+# sampled.py      Cycle-by-cycle loop with event-driven pump pulses
+# ============================================================================
+
+import math
+from dataclasses import dataclass
+
+import numba
+import numpy as np
+
+from quelldrift.model.linear import filter_state_space, to_sampled
+from quelldrift.model.parameters import ModelError
+
+GRID_START = -1.0               # V
+GRID_STOP = 2.5                 # V
+GRID_STEP = 0.25e-3             # V
+QUEUE = 8                       # pending fdiv edges
+NEWTON_TOLERANCE = 1e-19        # s
+NEWTON_LIMIT = 60
+
+
+# ----------------------------------------------------------------------------
+# Kernel
+# ----------------------------------------------------------------------------
+# The filter runs in its modes, dz/dt = lambda z + b u, so that any interval
+# under a constant pump current u is solved exactly:
+#
+#   z(t)      = z0 + (lambda z0 + b u) (e^(lambda t) - 1) / lambda
+#   int z dt  = z0 (e^(lambda t) - 1) / lambda + b u ((e^(lambda t) - 1) / lambda - t) / lambda
+#
+# Inside an interval the oscillator follows the tangent of its tuning curve at
+# the interval's starting vtune, f = f_a + K_a (vtune - v_a). Intervals never
+# exceed max_step, so the tangent error stays second order.
+
+@numba.njit(cache=True)
+def _advance(z, lam, b, out, u, dt, z_new):
+    """Move the modes dt ahead; return the integral of vtune over dt."""
+    integral = 0.0
+    for i in range(z.size):
+        x = lam[i] * dt
+        if abs(x) < 1e-4:
+            growth = dt * (1.0 + x / 2.0 + x * x / 6.0)
+            ramp = dt * dt * (0.5 + x / 6.0 + x * x / 24.0)
+        else:
+            growth = math.expm1(x) / lam[i]
+            ramp = (growth - dt) / lam[i]
+        z_new[i] = z[i] + (lam[i] * z[i] + b[i] * u) * growth
+        integral += out[i] * (z[i] * growth + b[i] * u * ramp)
+    return integral
+
+
+@numba.njit(cache=True)
+def _vtune(z, out):
+    v = 0.0
+    for i in range(z.size):
+        v += out[i] * z[i]
+    return v
+
+
+@numba.njit(cache=True)
+def _tangent(v, grid_frequency, grid_slope):
+    """Frequency and local Kvco at v from the uniform grid."""
+    last = grid_frequency.size - 1
+    position = (v - GRID_START) / GRID_STEP
+    if position <= 0.0:
+        return grid_frequency[0] + grid_slope[0] * (v - GRID_START), grid_slope[0]
+    if position >= last:
+        return grid_frequency[last] + grid_slope[last] * (v - GRID_STOP), grid_slope[last]
+    k = int(position)
+    share = position - k
+    frequency = grid_frequency[k] + share * (grid_frequency[k + 1] - grid_frequency[k])
+    slope = grid_slope[k] + share * (grid_slope[k + 1] - grid_slope[k])
+    return frequency, slope
+
+
+@numba.njit(cache=True)
+def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider_delay,
+         lam, b, out, z_start, phase_start, crossings_start, grid_frequency, grid_slope,
+         shift, max_step,
+         time, error, vtune, frequency, up_offset, up_width, down_offset, down_width):
+    z = z_start.copy()
+    z_new = np.empty_like(z)
+    phase = phase_start
+    crossings = crossings_start
+    t = -0.5 * period
+    t_stop = (cycles - 0.5) * period
+    infinity = np.inf
+
+    # detector state
+    k = 0
+    up = False
+    down = False
+    up_start = 0.0
+    down_start = 0.0
+    last_reference = 0.0
+    t_reset = infinity
+    pending = np.full(QUEUE, infinity)
+    head = 0
+    tail = 0
+
+    while True:
+        t_reference = k * period + shift[k] if k < cycles else infinity
+        t_divider = pending[head % QUEUE] if head < tail else infinity
+        t_next = min(t_reference, t_divider, t_reset, t + max_step, t_stop)
+
+        current = leakage
+        if up:
+            current += pump_up
+        if down:
+            current -= pump_down
+
+        # interval up to the next event
+        v_a = _vtune(z, out)
+        f_a, k_a = _tangent(v_a, grid_frequency, grid_slope)
+        dt = t_next - t
+        integral = _advance(z, lam, b, out, current, dt, z_new)
+        phase_end = phase + f_a * dt + k_a * (integral - v_a * dt)
+
+        # oscillator count reaches ndiv first
+        if phase_end >= ndiv:
+            target = ndiv - phase
+            low = 0.0
+            high = dt
+            tau = min(max(target / f_a, 0.0), dt)
+            for _ in range(NEWTON_LIMIT):
+                integral = _advance(z, lam, b, out, current, tau, z_new)
+                excess = f_a * tau + k_a * (integral - v_a * tau) - target
+                if excess > 0.0:
+                    high = tau
+                else:
+                    low = tau
+                rate = f_a + k_a * (_vtune(z_new, out) - v_a)
+                step = tau - excess / rate
+                if step <= low or step >= high:
+                    step = 0.5 * (low + high)
+                if abs(step - tau) < NEWTON_TOLERANCE or high - low < NEWTON_TOLERANCE:
+                    tau = step
+                    break
+                tau = step
+            _advance(z, lam, b, out, current, tau, z_new)
+            z[:] = z_new
+            t += tau
+            phase = 0.0
+            crossings += 1
+            if tail - head >= QUEUE:
+                raise ValueError("more fdiv edges pending than the queue holds")
+            pending[tail % QUEUE] = t + divider_delay
+            tail += 1
+            continue
+
+        z[:] = z_new
+        phase = phase_end
+        t = t_next
+        if t >= t_stop:
+            break
+
+        # detector events
+        if t == t_reset:
+            up_offset[k - 1] = up_start - last_reference
+            up_width[k - 1] = t - up_start
+            down_offset[k - 1] = down_start - last_reference
+            down_width[k - 1] = t - down_start
+            up = False
+            down = False
+            t_reset = infinity
+        if t == t_reference:
+            f_now, _ = _tangent(_vtune(z, out), grid_frequency, grid_slope)
+            time[k] = t
+            vtune[k] = _vtune(z, out)
+            frequency[k] = f_now
+            error[k] = ((k - crossings + 1) * ndiv - phase) / f_now + divider_delay
+            if not up:
+                up = True
+                up_start = t
+            last_reference = t
+            k += 1
+        if t == t_divider:
+            head += 1
+            if not down:
+                down = True
+                down_start = t
+        if up and down and t_reset == infinity:
+            t_reset = t + reset_pulse
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Trace:
+    """One row a reference cycle, sampled at the reference edge."""
+
+    time: np.ndarray            # s
+    error: np.ndarray           # s, fdiv edge minus reference edge
+    vtune: np.ndarray           # V
+    frequency: np.ndarray       # Hz, output
+    up_offset: np.ndarray       # s, from the reference edge, pulse pair closed in the cycle
+    up_width: np.ndarray        # s
+    down_offset: np.ndarray     # s
+    down_width: np.ndarray      # s
+
+
+def _modes(p):
+    a, inputs = filter_state_space(p)
+    lam, vectors = np.linalg.eig(a)
+    if np.max(np.abs(lam.imag)) > 1e-9 * np.max(np.abs(lam)):
+        raise ModelError("filter modes are not real; check R and C")
+    lam, vectors = lam.real, vectors.real
+    inverse = np.linalg.inv(vectors)
+    return lam, inverse @ inputs[:, 0], vectors[2].copy(), inverse
+
+
+def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=None, max_step_share=0.125):
+    """Run the loop for whole reference cycles from a filter at rest at vtune_start."""
+    if not isinstance(cycles, (int, np.integer)) or cycles < 1:
+        raise ModelError(f"cycles must be a whole number of 1 or more, not {cycles!r}")
+    period = p.period
+    shift = np.zeros(cycles) if reference_shift is None else np.asarray(reference_shift, dtype=float)
+    if shift.shape != (cycles,) or not np.all(np.isfinite(shift)):
+        raise ModelError(f"reference_shift must hold {cycles} finite values")
+    if not (math.isfinite(initial_error) and abs(initial_error) < 0.5 * period):
+        raise ModelError("initial_error must lie within half a reference period")
+
+    curve = p.curve
+    start = p.lock_vtune() if vtune_start is None else float(vtune_start)
+    lam, b, out, inverse = _modes(p)
+    z_start = inverse @ np.full(3, start)
+
+    # place the first crossing so that fdiv comes initial_error after the first reference edge
+    lead = 0.5 * period + initial_error - p.divider_delay
+    if lead <= 0:
+        raise ModelError("divider_delay and initial_error put the first fdiv edge before the run")
+    count = lead * float(curve.frequency_at(start))
+    whole = math.ceil(count / p.divide_ratio)
+    crossings_start = 1 - whole
+    phase_start = whole * p.divide_ratio - count
+
+    grid = np.arange(GRID_START, GRID_STOP + 0.5 * GRID_STEP, GRID_STEP)
+    grid_frequency = np.asarray(curve.frequency_at(grid), dtype=float)
+    grid_slope = np.asarray(curve.slope(grid), dtype=float)
+
+    rows = [np.full(cycles, np.nan) for _ in range(8)]
+    _run(cycles, period, p.divide_ratio, p.pump_up, p.pump_down, p.leakage, p.reset_pulse,
+         p.divider_delay, lam, b, out, z_start, phase_start, crossings_start,
+         grid_frequency, grid_slope, shift, max_step_share * period, *rows)
+    return Trace(*rows)
+
+
+def phase_step(p, step, cycles=800, lead=16):
+    """Reference delayed by step (s) from cycle lead on; rows from the step on."""
+    shift = np.where(np.arange(cycles) >= lead, step, 0.0)
+    trace = simulate(p, cycles, reference_shift=shift)
+    rows = {name: value[lead:] for name, value in vars(trace).items()}
+    rows["time"] = rows["time"] - rows["time"][0]
+    return Trace(**rows)
+
+
+def lock_transient(p, frequency_error, cycles=1000):
+    """Lock from a filter at rest where the oscillator runs frequency_error (Hz) off."""
+    start = p.curve.vtune_at(p.target_frequency + frequency_error)
+    return simulate(p, cycles, vtune_start=start)
+
+
+def linear_phase_step(p, kvco, step, cycles=800):
+    """Error response of the linear sampled loop to a reference step (s)."""
+    transition, kick = to_sampled(p, kvco)
+    state = np.zeros(4)
+    error = np.empty(cycles)
+    for k in range(cycles):
+        error[k] = -step - state[3]
+        state = transition @ state + kick * p.pump_current * error[k]
+    return p.period * np.arange(cycles), error

@@ -1,0 +1,291 @@
+# ============================================================================
+# test_model.py      Sampled loop model against hand figures
+# ============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from quelldrift.loopdesign import Loop
+from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
+                              agreement, bandwidth_extremes, bandwidth_hz, crossover_hz,
+                              integrated_rms, jitter_ps, linear_phase_step, local_slopes,
+                              lock_transient, open_loop, open_loop_delayed,
+                              output_timing_densities, phase_margin_deg, phase_step,
+                              settling_time, simulate, spur_dbc, worst_phase_margin)
+from quelldrift.model.linear import filter_state_space
+
+DESIGN = LoopParameters()
+KVCO = 150e6
+STEP = 100e-12
+
+
+def quadratic_curve(band, f_mid, slope_mid=150e6, curvature=-150e6):
+    """f = f_mid + slope (v - 0.6) + curvature (v - 0.6)^2, on 11 points."""
+    vtune = np.linspace(0.3, 0.9, 11)
+    x = vtune - 0.6
+    return TuningCurve(band, vtune, f_mid + slope_mid * x + curvature * x ** 2)
+
+
+def replace(**changes):
+    return dataclasses.replace(DESIGN, **changes)
+
+
+# ----------------------------------------------------------------------------
+# Linear loop
+# ----------------------------------------------------------------------------
+
+def test_design_values():
+    assert crossover_hz(DESIGN, KVCO) == pytest.approx(0.92e6, rel=0.02)
+    assert bandwidth_hz(DESIGN, KVCO) == pytest.approx(1.44e6, rel=0.03)
+    assert phase_margin_deg(DESIGN, KVCO) == pytest.approx(62.0, rel=0.03)
+
+
+def test_plan_figures_carry_half_period_delay():
+    gain = lambda f: open_loop_delayed(DESIGN, f, KVCO)
+    grid = np.linspace(0.5e6, 2.5e6, 20001)
+    crossover = grid[np.argmin(np.abs(np.abs(gain(grid)) - 1))]
+    closed = np.abs(gain(grid) / (1 + gain(grid)))
+    bandwidth = grid[np.argmin(np.abs(closed - 1 / math.sqrt(2)))]
+    assert crossover == pytest.approx(0.92e6, rel=0.005)
+    assert bandwidth == pytest.approx(1.44e6, rel=0.005)
+    assert 180 + math.degrees(np.angle(gain(crossover))) == pytest.approx(62.0, abs=0.4)
+
+
+def test_state_space_matches_filter_impedance():
+    a, inputs = filter_state_space(DESIGN)
+    frequency = np.array([1e4, 3e5, 4e6, 80e6])
+    loop = Loop()
+    for f, expected in zip(frequency, loop.impedance(frequency)):
+        response = np.linalg.solve(2j * np.pi * f * np.eye(3) - a, inputs[:, 0])[2]
+        assert response == pytest.approx(expected, rel=1e-9)
+
+
+def test_sampled_gain_follows_continuous_below_fref():
+    frequency = np.array([1e5, 1e6, 5e6])
+    assert open_loop(DESIGN, frequency, KVCO) == pytest.approx(Loop().open_loop(frequency), rel=0.01)
+
+
+def test_divider_delay_costs_its_phase():
+    delay = 1e-9
+    crossover = crossover_hz(DESIGN, KVCO)
+    lost = phase_margin_deg(DESIGN, KVCO) - phase_margin_deg(replace(divider_delay=delay), KVCO)
+    assert lost == pytest.approx(360 * crossover * delay, rel=0.05)
+
+
+def test_gain_doubles_crossover_moves():
+    assert crossover_hz(replace(pump_up=200e-6, pump_down=200e-6), KVCO) \
+        == pytest.approx(crossover_hz(DESIGN, 2 * KVCO), rel=1e-6)
+    assert crossover_hz(DESIGN, 2 * KVCO) > 1.6 * crossover_hz(DESIGN, KVCO)
+
+
+# ----------------------------------------------------------------------------
+# Extremes over the local slope
+# ----------------------------------------------------------------------------
+
+def test_bandwidth_extremes_in_both_orders():
+    slow, fast = bandwidth_hz(DESIGN, 100e6), bandwidth_hz(DESIGN, 200e6)
+    assert slow < fast
+    assert bandwidth_extremes(DESIGN, [100e6, 200e6]) == (slow, fast)
+    assert bandwidth_extremes(DESIGN, [200e6, 100e6]) == (slow, fast)
+
+
+def test_worst_margin_in_both_orders():
+    low_gain = phase_margin_deg(DESIGN, 40e6)
+    assert low_gain < phase_margin_deg(DESIGN, 150e6) - 5
+    assert worst_phase_margin(DESIGN, [40e6, 150e6]) == low_gain
+    assert worst_phase_margin(DESIGN, [150e6, 40e6]) == low_gain
+
+
+def test_local_slopes_only_bands_reaching_target():
+    reaching = quadratic_curve(16, 5.0e9)
+    beyond = quadratic_curve(17, 5.3e9, slope_mid=400e6)
+    p = replace(tuning=(beyond, reaching), window=(0.35, 0.85))
+    slopes = local_slopes(p)
+    assert slopes.min() == pytest.approx(150e6 - 2 * 150e6 * 0.25, rel=0.01)
+    assert slopes.max() == pytest.approx(150e6 + 2 * 150e6 * 0.25, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Sampled time-domain loop
+# ----------------------------------------------------------------------------
+
+def test_phase_step_settles_in_plan_time():
+    step = phase_step(DESIGN, STEP, cycles=800)
+    assert step.error[0] == pytest.approx(-STEP, rel=1e-3)
+    assert step.vtune[1] < step.vtune[0]
+    assert settling_time(step.time, step.error, STEP) == pytest.approx(2.2e-6, rel=0.05)
+
+
+@pytest.mark.parametrize("curved, size, limit", [
+    (False, STEP, 0.001),
+    (False, 1e-9, 0.005),
+    (True, 10e-12, 0.002),
+])
+def test_time_domain_follows_linear(curved, size, limit):
+    # On the curved table a large step moves vtune far enough to change Kvco, so
+    # only a small step follows the linear loop at the local slope.
+    tuning = (quadratic_curve(16, 5e9),) if curved else DESIGN.tuning
+    p = replace(divider_delay=300e-12, tuning=tuning)
+    step = phase_step(p, size, cycles=800)
+    time, error = linear_phase_step(p, p.kvco_at_lock(), size, cycles=800)
+    share = agreement((step.time, step.error), (time, error), size, (0.0, 4e-6))
+    assert share < limit
+
+
+def test_lock_transient_from_frequency_error():
+    p = replace(tuning=(quadratic_curve(16, 5e9),))
+    trace = lock_transient(p, -9e6, cycles=1500)
+    assert trace.frequency[0] == pytest.approx(5e9 - 9e6, abs=1e3)
+    assert trace.vtune[20] > trace.vtune[0]
+    assert abs(trace.error[-1]) < 1e-14
+    assert trace.vtune[-1] == pytest.approx(p.lock_vtune(), abs=1e-5)
+
+
+def test_initial_error_is_first_sample():
+    trace = simulate(DESIGN, 4, initial_error=-250e-12)
+    assert trace.error[0] == pytest.approx(-250e-12, rel=1e-6)
+    assert trace.down_offset[0] == pytest.approx(-250e-12, rel=1e-6)
+    assert trace.down_width[0] == pytest.approx(250e-12 + DESIGN.reset_pulse, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Spur
+# ----------------------------------------------------------------------------
+
+def impedance_at_fref():
+    return abs(Loop().impedance(DESIGN.reference_frequency))
+
+
+def test_matched_pump_gives_no_spur():
+    assert spur_dbc(DESIGN) < -200
+
+
+def test_mismatch_spur_by_hand():
+    # Both pulses carry the same charge Q, and their centres sit e/2 apart, so the
+    # ripple current at fref is 2 Q w (e/2) / T.
+    up, down, reset = 100e-6, 105e-6, DESIGN.reset_pulse
+    offset = (down - up) * reset / up
+    charge = up * (reset + offset)
+    omega = 2 * math.pi * DESIGN.reference_frequency
+    current = 2 * charge * omega * (offset / 2) / DESIGN.period
+    expected = 20 * math.log10(KVCO * current * impedance_at_fref() / (2 * DESIGN.reference_frequency))
+
+    p = replace(pump_up=up, pump_down=down)
+    assert simulate(p, 3000).down_offset[-1] == pytest.approx(offset, rel=1e-3)
+    assert spur_dbc(p) == pytest.approx(expected, abs=0.1)
+
+
+def test_leakage_spur_by_hand():
+    # The pulse that cancels the leakage charge is short, so the ripple current at
+    # fref is twice the leakage.
+    leakage = 20e-9
+    expected = 20 * math.log10(KVCO * 2 * leakage * impedance_at_fref()
+                               / (2 * DESIGN.reference_frequency))
+    assert spur_dbc(replace(leakage=leakage)) == pytest.approx(expected, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def silent_sources(**sources):
+    zero = Spectrum.flat(0.0)
+    fields = dict(pump_current=zero, detector_timing=zero, divider_timing=zero, oscillator_phase=zero)
+    fields.update(sources)
+    return NoiseSources(**fields)
+
+
+def test_flat_density_integrates_to_known_rms():
+    density = 4e-30
+    assert integrated_rms(Spectrum.flat(density)) == pytest.approx(math.sqrt(density * (40e6 - 10e3)),
+                                                                  rel=1e-9)
+
+
+def test_sources_shaped_by_loop():
+    p = replace(noise=silent_sources(detector_timing=Spectrum.flat(1e-30),
+                                     oscillator_phase=Spectrum.flat(1e-12)))
+    low, high = output_timing_densities(p, [10e3, 40e6])["detector"]
+    assert low == pytest.approx(1e-30, rel=0.01)
+    assert high < 1e-3 * 1e-30
+
+    low, high = output_timing_densities(p, [10e3, 40e6])["oscillator"]
+    assert high == pytest.approx(1e-12 / (2 * math.pi * 5e9) ** 2, rel=0.02)
+    assert low < 1e-3 * high
+
+
+def test_resistor_noise_scales_with_temperature():
+    cold = jitter_ps(replace(noise=silent_sources(temperature=150.0)))
+    hot = jitter_ps(replace(noise=silent_sources(temperature=600.0)))
+    assert hot == pytest.approx(2 * cold, rel=1e-6)
+    assert 0.05 < jitter_ps(replace(noise=silent_sources())) < 0.15
+
+
+# ----------------------------------------------------------------------------
+# Agreement and settling
+# ----------------------------------------------------------------------------
+
+def test_agreement_of_two_decays_in_both_orders():
+    time = np.linspace(0, 5e-6, 2001)
+    fast, slow = np.exp(-time / 0.5e-6), np.exp(-time / 1e-6)
+    peak = math.log(2) * 1e-6
+    expected = math.exp(-peak / 1e-6) - math.exp(-peak / 0.5e-6)
+    assert agreement((time, fast), (time, slow), 1.0, (0, 5e-6)) == pytest.approx(expected, rel=1e-4)
+    assert agreement((time, slow), (time, fast), -1.0, (0, 5e-6)) == pytest.approx(expected, rel=1e-4)
+
+
+def test_settling_time_of_known_decay():
+    time = np.linspace(0, 10e-6, 100001)
+    assert settling_time(time, np.exp(-time / 1e-6), 1.0) == pytest.approx(math.log(100) * 1e-6, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(c1=-56e-12), "c1 must be positive"),
+    (dict(r1=math.nan), "r1 is not finite"),
+    (dict(pump_up=None), "pump_up must be a number"),
+    (dict(tuning=()), "no tuning curve"),
+    (dict(band=3), "no tuning curve for band 3"),
+    (dict(vtune_capacitance=2e-12), "cannot exceed"),
+    (dict(reset_pulse=4e-9), "half a reference period"),
+    (dict(divide_ratio=32.5), "divide_ratio"),
+])
+def test_garbled_parameters_fail(changes, message):
+    with pytest.raises(ModelError, match=message):
+        replace(**changes)
+
+
+@pytest.mark.parametrize("vtune, frequency, message", [
+    ([], [], "empty table"),
+    ([0.3, 0.6], [5e9], "abscissae against"),
+    ([0.3, math.nan], [4.9e9, 5e9], "not finite"),
+    ([0.6, 0.3], [4.9e9, 5e9], "rise strictly"),
+    ([0.3, 0.6], [5e9, 4.9e9], "frequency must rise"),
+])
+def test_garbled_tuning_curve_fails(vtune, frequency, message):
+    with pytest.raises(ModelError, match=message):
+        TuningCurve(16, vtune, frequency)
+
+
+def test_missing_inputs_fail():
+    with pytest.raises(ModelError, match="no noise sources"):
+        jitter_ps(DESIGN)
+    with pytest.raises(ModelError, match="cannot reach"):
+        replace(tuning=(quadratic_curve(16, 6e9),)).lock_vtune()
+    with pytest.raises(ModelError, match="no band reaches"):
+        local_slopes(replace(tuning=(quadratic_curve(16, 6e9),)))
+    with pytest.raises(ModelError, match="no local slope"):
+        bandwidth_extremes(DESIGN, [])
+    with pytest.raises(ModelError, match="positive and finite"):
+        worst_phase_margin(DESIGN, [150e6, math.nan])
+    with pytest.raises(ModelError, match="abscissae against"):
+        agreement(([0, 1], [0, 1, 2]), ([0, 1], [0, 1]), 1.0, (0, 1))
+    with pytest.raises(ModelError, match="does not cover"):
+        agreement(([0, 1], [0, 1]), ([0, 2], [0, 1]), 1.0, (0, 1.5))
+    with pytest.raises(ModelError, match="not settled"):
+        settling_time([0, 1, 2], [1, 1, 1], 1.0)
