@@ -81,6 +81,12 @@ def test_gain_doubles_crossover_moves():
     assert crossover_hz(DESIGN, 2 * KVCO) > 1.6 * crossover_hz(DESIGN, KVCO)
 
 
+def test_measured_vtune_capacitance_joins_c3():
+    fitted = DESIGN.with_vtune_capacitance(0.9e-12)
+    assert fitted.c3 == pytest.approx(1.5e-12 - 0.428e-12 + 0.9e-12)
+    assert phase_margin_deg(fitted, KVCO) < phase_margin_deg(DESIGN, KVCO) - 1
+
+
 # ----------------------------------------------------------------------------
 # Extremes over the local slope
 # ----------------------------------------------------------------------------
@@ -254,6 +260,7 @@ def test_settling_time_of_known_decay():
     (dict(vtune_capacitance=2e-12), "cannot exceed"),
     (dict(reset_pulse=4e-9), "half a reference period"),
     (dict(divide_ratio=32.5), "divide_ratio"),
+    (dict(window=(0.85, 0.35)), "window must be"),
 ])
 def test_garbled_parameters_fail(changes, message):
     with pytest.raises(ModelError, match=message):
@@ -264,12 +271,18 @@ def test_garbled_parameters_fail(changes, message):
     ([], [], "empty table"),
     ([0.3, 0.6], [5e9], "abscissae against"),
     ([0.3, math.nan], [4.9e9, 5e9], "not finite"),
+    ([0.3, "0.6 V"], [4.9e9, 5e9], "not a number"),
     ([0.6, 0.3], [4.9e9, 5e9], "rise strictly"),
     ([0.3, 0.6], [5e9, 4.9e9], "frequency must rise"),
 ])
 def test_garbled_tuning_curve_fails(vtune, frequency, message):
     with pytest.raises(ModelError, match=message):
         TuningCurve(16, vtune, frequency)
+
+
+def test_spur_refuses_unsettled_run():
+    with pytest.raises(ModelError, match="still moving"):
+        spur_dbc(replace(pump_down=105e-6), cycles=200)
 
 
 def test_missing_inputs_fail():

@@ -13,6 +13,8 @@ from quelldrift.model.sampled import simulate
 JITTER_BAND = (10e3, 40e6)      # Hz
 SPUR_CYCLES = 6000
 SPUR_FLOOR_DBC = -300.0
+SETTLED_SPAN = 50               # cycles
+SETTLED_TOLERANCE = 1e-16       # s
 
 
 # ----------------------------------------------------------------------------
@@ -27,14 +29,16 @@ def _pulse_fundamental(start, width, frequency):
 
 def ripple_fundamental(p, trace):
     """Amplitude (V) of the vtune ripple at fref from the last cycle's pulses."""
-    pulses = (trace.up_offset[-1], trace.up_width[-1], trace.down_offset[-1], trace.down_width[-1])
-    if not all(math.isfinite(value) for value in pulses):
-        raise ModelError("the last cycle closed no pulse pair; the loop is not locked")
-    up_offset, up_width, down_offset, down_width = pulses
+    pulses = np.array([trace.up_offset, trace.up_width, trace.down_offset, trace.down_width])[:, -SETTLED_SPAN:]
+    if pulses.shape[1] < SETTLED_SPAN or not np.all(np.isfinite(pulses)):
+        raise ModelError("the last cycles closed no pulse pair; the loop is not locked")
+    if np.ptp(pulses[2] - pulses[0]) > SETTLED_TOLERANCE:
+        raise ModelError("the pulses are still moving at the end of the run")
+    up_offset, up_width, down_offset, down_width = pulses[:, -1]
     fref = p.reference_frequency
     coefficient = (p.pump_up * _pulse_fundamental(up_offset, up_width, fref)
                    - p.pump_down * _pulse_fundamental(down_offset, down_width, fref)) / p.period
-    impedance = linear.continuous_loop(p, p.kvco_at_lock()).impedance(fref)
+    impedance = linear.filter_impedance(p, fref)
     return 2 * abs(coefficient) * abs(impedance)
 
 
@@ -54,15 +58,23 @@ def spur_dbc(p, cycles=SPUR_CYCLES):
 # pass 1/(1 + G). The figure is an estimate from simulated sensitivities and
 # device noise, because ngspice has no periodic noise analysis.
 
-def integrated_rms(density, low=JITTER_BAND[0], high=JITTER_BAND[1], points=4000):
-    """Square root of the integral of a one-sided density from low to high."""
+def _band(low, high, points):
     if not 0 < low < high:
         raise ModelError(f"integration band ({low}, {high}) is empty")
-    frequency = np.logspace(math.log10(low), math.log10(high), points)
-    values = np.asarray(density(frequency), dtype=float)
+    return np.logspace(math.log10(low), math.log10(high), points)
+
+
+def _rms(frequency, values):
+    values = np.asarray(values, dtype=float)
     if values.shape != frequency.shape or not np.all(np.isfinite(values)) or np.any(values < 0):
         raise ModelError("density must give a finite, non-negative value at every frequency")
     return math.sqrt(np.trapezoid(values, frequency))
+
+
+def integrated_rms(density, low=JITTER_BAND[0], high=JITTER_BAND[1], points=4000):
+    """Square root of the integral of a one-sided density from low to high."""
+    frequency = _band(low, high, points)
+    return _rms(frequency, density(frequency))
 
 
 def output_timing_densities(p, frequency, kvco=None):
@@ -95,11 +107,11 @@ def output_timing_densities(p, frequency, kvco=None):
     }
 
 
-def jitter_budget(p, kvco=None):
+def jitter_budget(p, kvco=None, points=4000):
     """Integrated jitter (s rms) of each source and of their sum."""
-    budget = {}
-    for name in output_timing_densities(p, [1e6], kvco):
-        budget[name] = integrated_rms(lambda f, name=name: output_timing_densities(p, f, kvco)[name])
+    frequency = _band(*JITTER_BAND, points)
+    budget = {name: _rms(frequency, density)
+              for name, density in output_timing_densities(p, frequency, kvco).items()}
     budget["total"] = math.sqrt(sum(value ** 2 for value in budget.values()))
     return budget
 

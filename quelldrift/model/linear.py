@@ -83,6 +83,11 @@ def continuous_loop(p, kvco):
                 r1=p.r1, c1=p.c1, c2=p.c2, r3=p.r3, c3=p.c3)
 
 
+def filter_impedance(p, frequency):
+    """vtune over pump current (ohm)."""
+    return continuous_loop(p, 0.0).impedance(frequency)
+
+
 def closed_loop(p, frequency, kvco):
     """Reference to output phase transfer G/(1 + G)."""
     gain = open_loop(p, frequency, kvco)

@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -40,8 +40,11 @@ def _non_negative(name, value):
 
 def checked_table(name, x, y):
     """Two equal, finite 1-D arrays, x rising strictly."""
-    x = np.asarray(x, dtype=float).ravel()
-    y = np.asarray(y, dtype=float).ravel()
+    try:
+        x = np.asarray(x, dtype=float).ravel()
+        y = np.asarray(y, dtype=float).ravel()
+    except (TypeError, ValueError):
+        raise ModelError(f"{name}: a table value is not a number") from None
     if x.size == 0 or y.size == 0:
         raise ModelError(f"{name}: empty table")
     if x.size != y.size:
@@ -217,7 +220,8 @@ class LoopParameters:
             raise ModelError("tuning must hold TuningCurve entries")
         if self.band not in [curve.band for curve in self.tuning]:
             raise ModelError(f"no tuning curve for band {self.band}")
-        if len(self.window) != 2 or not _number("window low", self.window[0]) < _number("window high", self.window[1]):
+        if not isinstance(self.window, (tuple, list)) or len(self.window) != 2 \
+                or not _number("window low", self.window[0]) < _number("window high", self.window[1]):
             raise ModelError(f"window must be (low, high), not {self.window!r}")
         if self.noise is not None and not isinstance(self.noise, NoiseSources):
             raise ModelError("noise must be NoiseSources or None")
@@ -242,6 +246,11 @@ class LoopParameters:
     def curve(self):
         """Tuning curve of the band the loop runs in."""
         return next(curve for curve in self.tuning if curve.band == self.band)
+
+    def with_vtune_capacitance(self, measured):
+        """Copy with a measured vtune capacitance, keeping the cap_cmim part of C3."""
+        measured = _non_negative("measured vtune capacitance", measured)
+        return replace(self, c3=self.c3 - self.vtune_capacitance + measured, vtune_capacitance=measured)
 
     def lock_vtune(self):
         return self.curve.vtune_at(self.target_frequency)
