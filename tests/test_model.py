@@ -13,6 +13,7 @@ from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum
                               agreement, bandwidth_extremes, bandwidth_hz, crossover_hz,
                               integrated_rms, jitter_ps, linear_phase_step, local_slopes,
                               lock_transient, open_loop, open_loop_delayed,
+                              oscillator_phase_from_isf,
                               output_timing_densities, phase_margin_deg, phase_step,
                               settling_time, simulate, spur_dbc, worst_phase_margin)
 from quelldrift.model.linear import filter_state_space
@@ -220,6 +221,18 @@ def test_sources_shaped_by_loop():
     low, high = output_timing_densities(p, [10e3, 40e6])["oscillator"]
     assert high == pytest.approx(1e-12 / (2 * math.pi * 5e9) ** 2, rel=0.02)
     assert low < 1e-3 * high
+
+
+def test_oscillator_phase_from_isf_by_hand():
+    # 0.25 x 1e-22 / (2 x 1e-24 x (2 pi 1e6)^2) = 3.17e-13 rad^2/Hz, so L(1 MHz) = -128.0 dBc/Hz
+    white = oscillator_phase_from_isf(0.5, 0.0, 1e-22, 1e6, 1e-12)
+    assert 10 * math.log10(white(1e6) / 2) == pytest.approx(-128.0, abs=0.05)
+
+    # isf_dc of 0.1 puts the 1/f^3 corner at 1 MHz x 0.04
+    spectrum = oscillator_phase_from_isf(0.5, 0.1, 1e-22, 1e6, 1e-12)
+    assert spectrum(10e3) / white(10e3) == pytest.approx(1 + 40e3 / 10e3, rel=1e-3)
+    with pytest.raises(ModelError, match="charge_max must be positive"):
+        oscillator_phase_from_isf(0.5, 0.1, 1e-22, 1e6, 0.0)
 
 
 def test_resistor_noise_scales_with_temperature():

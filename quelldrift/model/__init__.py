@@ -9,6 +9,6 @@ from quelldrift.model.linear import (bandwidth_extremes, bandwidth_hz, closed_lo
                                      local_slopes, open_loop, open_loop_delayed, peaking_db,
                                      phase_margin_deg, worst_phase_margin)
 from quelldrift.model.parameters import (LoopParameters, ModelError, NoiseSources, Spectrum,
-                                         TuningCurve)
+                                         TuningCurve, oscillator_phase_from_isf)
 from quelldrift.model.sampled import (Trace, linear_phase_step, lock_transient, phase_step,
                                       simulate)
