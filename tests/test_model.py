@@ -45,14 +45,12 @@ def test_design_values():
 
 
 def test_plan_figures_carry_half_period_delay():
-    gain = lambda f: open_loop_delayed(DESIGN, f, KVCO)
-    grid = np.linspace(0.5e6, 2.5e6, 20001)
-    crossover = grid[np.argmin(np.abs(np.abs(gain(grid)) - 1))]
-    closed = np.abs(gain(grid) / (1 + gain(grid)))
-    bandwidth = grid[np.argmin(np.abs(closed - 1 / math.sqrt(2)))]
-    assert crossover == pytest.approx(0.92e6, rel=0.005)
-    assert bandwidth == pytest.approx(1.44e6, rel=0.005)
-    assert 180 + math.degrees(np.angle(gain(crossover))) == pytest.approx(62.0, abs=0.4)
+    gain = open_loop_delayed
+    assert crossover_hz(DESIGN, KVCO, gain) == pytest.approx(0.92e6, rel=0.005)
+    assert bandwidth_hz(DESIGN, KVCO, gain) == pytest.approx(1.44e6, rel=0.005)
+    assert phase_margin_deg(DESIGN, KVCO, gain) == pytest.approx(62.0, abs=0.4)
+    assert phase_margin_deg(DESIGN, KVCO) - phase_margin_deg(DESIGN, KVCO, gain) \
+        == pytest.approx(180 * crossover_hz(DESIGN, KVCO) * DESIGN.period, rel=0.1)
 
 
 def test_state_space_matches_filter_impedance():

@@ -64,17 +64,19 @@ def to_sampled(p, kvco):
 
 def open_loop(p, frequency, kvco):
     """Sampled loop gain G(e^jwT), exact for impulse charge."""
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    shape = np.shape(frequency)
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float)).ravel()
     transition, kick = to_sampled(p, kvco)
     z = np.exp(2j * np.pi * frequency * p.period)
     resolvent = z[:, None, None] * np.eye(4) - transition[None]
     response = np.linalg.solve(resolvent, np.broadcast_to(kick, (len(z), 4))[..., None])
-    return p.pump_current * response[:, 3, 0]
+    return (p.pump_current * response[:, 3, 0]).reshape(shape)
 
 
 def open_loop_delayed(p, frequency, kvco):
     """Continuous loop gain times exp(-sT/2), for comparison with open_loop."""
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    s = 2j * np.pi * frequency
     return continuous_loop(p, kvco).open_loop(frequency) * np.exp(-s * p.period / 2)
 
 
@@ -90,8 +92,7 @@ def filter_impedance(p, frequency):
 
 def closed_loop(p, frequency, kvco):
     """Reference to output phase transfer G/(1 + G)."""
-    gain = open_loop(p, frequency, kvco)
-    return gain / (1 + gain)
+    return _tracking(open_loop(p, frequency, kvco))
 
 
 # ----------------------------------------------------------------------------
@@ -106,28 +107,32 @@ def _first_fall(level, limit, p):
     if below.size == 0 or below[0] == 0:
         raise ModelError("the loop gain never falls through its level below fref/2")
     k = below[0]
-    return brentq(lambda f: level(f)[0] - limit, grid[k - 1], grid[k], xtol=1e-3)
+    return brentq(lambda f: float(level(f)) - limit, grid[k - 1], grid[k], xtol=1e-3)
 
 
-def crossover_hz(p, kvco):
-    return _first_fall(lambda f: np.abs(open_loop(p, f, kvco)), 1.0, p)
+def _tracking(gain):
+    return gain / (1 + gain)
 
 
-def phase_margin_deg(p, kvco):
-    angle = math.degrees(np.angle(open_loop(p, crossover_hz(p, kvco), kvco)[0]))
+def crossover_hz(p, kvco, gain=open_loop):
+    return _first_fall(lambda f: np.abs(gain(p, f, kvco)), 1.0, p)
+
+
+def phase_margin_deg(p, kvco, gain=open_loop):
+    angle = math.degrees(np.angle(gain(p, crossover_hz(p, kvco, gain), kvco)))
     if angle > 0:
         angle -= 360.0
     return 180.0 + angle
 
 
-def bandwidth_hz(p, kvco):
+def bandwidth_hz(p, kvco, gain=open_loop):
     """-3 dB frequency of the reference to output phase transfer."""
-    return _first_fall(lambda f: np.abs(closed_loop(p, f, kvco)), 1 / math.sqrt(2), p)
+    return _first_fall(lambda f: np.abs(_tracking(gain(p, f, kvco))), 1 / math.sqrt(2), p)
 
 
-def peaking_db(p, kvco):
+def peaking_db(p, kvco, gain=open_loop):
     grid = np.logspace(math.log10(LOWEST_HZ), math.log10(0.499 * p.reference_frequency), 3000)
-    return 20 * math.log10(np.abs(closed_loop(p, grid, kvco)).max())
+    return 20 * math.log10(np.abs(_tracking(gain(p, grid, kvco))).max())
 
 
 # ----------------------------------------------------------------------------

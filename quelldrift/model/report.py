@@ -6,7 +6,7 @@ import dataclasses
 
 from quelldrift.measure import print_figures
 from quelldrift.model import figures, linear, sampled
-from quelldrift.model.parameters import LoopParameters
+from quelldrift.model.parameters import LoopParameters, NoiseSources, Spectrum
 
 # Local Kvco of the inversion-mode varactor of the first cut (MHz/V), typed in
 # from the notes on the loop and the oscillator
@@ -26,17 +26,37 @@ def extremes(p, slopes):
     }
 
 
-def design_figures(p):
-    kvco = p.kvco_at_lock()
-    step = sampled.phase_step(p, STEP, cycles=1200)
+def linear_figures(p, kvco):
     return {
         "kvco_mhz_v":            kvco / 1e6,
         "crossover_mhz":         linear.crossover_hz(p, kvco) / 1e6,
         "bandwidth_mhz":         linear.bandwidth_hz(p, kvco) / 1e6,
         "phase_margin_deg":      linear.phase_margin_deg(p, kvco),
         "peaking_db":            linear.peaking_db(p, kvco),
+    }
+
+
+def delayed_figures(p, kvco):
+    gain = linear.open_loop_delayed
+    return {
+        "delayed_crossover_mhz":     linear.crossover_hz(p, kvco, gain) / 1e6,
+        "delayed_bandwidth_mhz":     linear.bandwidth_hz(p, kvco, gain) / 1e6,
+        "delayed_phase_margin_deg":  linear.phase_margin_deg(p, kvco, gain),
+    }
+
+
+def design_figures(p):
+    step = sampled.phase_step(p, STEP, cycles=1200)
+    resistors_only = NoiseSources(*[Spectrum.flat(0.0)] * 4)
+    budget = figures.jitter_budget(dataclasses.replace(p, noise=resistors_only))
+    return {
+        **linear_figures(p, p.kvco_at_lock()),
+        **delayed_figures(p, p.kvco_at_lock()),
         "settling_1pct_us":      figures.settling_time(step.time, step.error, STEP) / 1e-6,
         "spur_dbc":              figures.spur_dbc(p),
+        "jitter_r1_fs":          budget["r1"] / 1e-15,
+        "jitter_r3_fs":          budget["r3"] / 1e-15,
+        "jitter_resistors_fs":   budget["total"] / 1e-15,
     }
 
 
@@ -57,6 +77,9 @@ def main():
     print_figures(extremes(design, INVERSION_MID_WINDOW))
     print("# inversion-mode varactor, across the window at tt")
     print_figures(extremes(design, INVERSION_ACROSS_WINDOW))
+    for kvco in sorted(INVERSION_MID_WINDOW + INVERSION_ACROSS_WINDOW):
+        print(f"# inversion-mode varactor at {kvco / 1e6:.0f} MHz/V")
+        print_figures(linear_figures(design, kvco))
 
 
 if __name__ == "__main__":
