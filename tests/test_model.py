@@ -149,6 +149,16 @@ def test_lock_transient_from_frequency_error():
     assert trace.vtune[-1] == pytest.approx(p.lock_vtune(), abs=1e-5)
 
 
+def test_fast_start_slips_then_locks():
+    # A tenth of the pump current cannot pull 60 MHz in before fdiv gains whole periods.
+    p = replace(pump_up=10e-6, pump_down=10e-6)
+    trace = lock_transient(p, 60e6, cycles=6000)
+    assert trace.slips[-1] < 0
+    assert np.all(trace.slips[:40] == 0)
+    assert abs(trace.wrapped_error[-1]) < 1e-12
+    assert trace.frequency[-1] == pytest.approx(5e9, abs=1.0)
+
+
 def test_initial_error_is_first_sample():
     trace = simulate(DESIGN, 4, initial_error=-250e-12)
     assert trace.error[0] == pytest.approx(-250e-12, rel=1e-6)

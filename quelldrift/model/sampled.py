@@ -199,6 +199,17 @@ class Trace:
     up_width: np.ndarray        # s
     down_offset: np.ndarray     # s
     down_width: np.ndarray      # s
+    period: float               # s
+
+    @property
+    def slips(self):
+        """Whole reference periods, rounded, that fdiv has gained (negative) or lost."""
+        return np.round(self.error / self.period).astype(int)
+
+    @property
+    def wrapped_error(self):
+        """Error within half a period, as the detector sees it."""
+        return self.error - self.slips * self.period
 
 
 def _modes(p):
@@ -244,16 +255,16 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
     _run(cycles, period, p.divide_ratio, p.pump_up, p.pump_down, p.leakage, p.reset_pulse,
          p.divider_delay, lam, b, out, z_start, phase_start, crossings_start,
          grid_frequency, grid_slope, shift, max_step_share * period, *rows)
-    return Trace(*rows)
+    return Trace(*rows, period=period)
 
 
 def phase_step(p, step, cycles=800, lead=16):
     """Reference delayed by step (s) from cycle lead on; rows from the step on."""
     shift = np.where(np.arange(cycles) >= lead, step, 0.0)
     trace = simulate(p, cycles, reference_shift=shift)
-    rows = {name: value[lead:] for name, value in vars(trace).items()}
+    rows = {name: value[lead:] for name, value in vars(trace).items() if name != "period"}
     rows["time"] = rows["time"] - rows["time"][0]
-    return Trace(**rows)
+    return Trace(**rows, period=trace.period)
 
 
 def lock_transient(p, frequency_error, cycles=1000):
