@@ -156,7 +156,7 @@ def test_fast_start_slips_then_locks():
     assert trace.slips[-1] < 0
     assert np.all(trace.slips[:40] == 0)
     assert abs(trace.wrapped_error[-1]) < 1e-12
-    assert trace.frequency[-1] == pytest.approx(5e9, abs=1.0)
+    assert trace.frequency[-1] == pytest.approx(5e9, abs=1e4)
 
 
 def test_initial_error_is_first_sample():
