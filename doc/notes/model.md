@@ -39,7 +39,7 @@ The exact form shows no lag of half a reference period. C2 and C3 hold vtune con
 | phase margin (°) | 63.3 | 62.2 | 62 |
 | peaking (dB) | 1.48 | | 1.5 |
 
-The model's margin is 1.3° (2%) above the plan's and its bandwidth 2.6% below it, so the plan's figures stand on the safe side.
+The model's margin is 1.3° (2%) above the plan's, so the plan's margin is on the safe side. Its bandwidth is 2.6% below the plan's, which takes that much from the room to the specification's lower bandwidth limit.
 
 ### 1.5 Time-domain model
 
@@ -67,11 +67,11 @@ The design values of section 1.4 give the figures in the next table, with a 210 
 | spur, 100.2 µA up and 96.2 µA down, 18.8 nA leakage | −109.1 dBc |
 | jitter of R1 and R3 alone, 300 K | 100 fs (R1 90 fs, R3 43 fs) |
 
-The pump currents and leakage of the two spur rows were typed in from the notes on the charge pump (tt at vcp 0.6 V, and slow at vcp 0.35 V, where the mismatch is worst). The jitter row holds the filter resistors only, because the pump, detector, divider and oscillator noise wait for their .noise runs and charge kicks. The spur is far below the specification's limit because the mismatch only shifts the two pulses of equal charge against each other, by half the static offset. The pump's switching charge (the −0.5 fC per cycle that the pump bench measured with equal pulses) is not in the model and will likely set the real spur.
+The pump currents and leakage of the two spur rows were typed in from the notes on the charge pump (tt at vcp 0.6 V, and slow at vcp 0.35 V, where the mismatch is worst). The jitter row holds the filter resistors only, because the pump, detector, divider and oscillator noise wait for their .noise runs and charge kicks. The spur is far below the specification's limit because the mismatch only shifts the two pulses of equal charge against each other, by half the static offset. The pump's switching charge (the −0.5 fC per cycle that the pump bench measured with equal pulses) is not in the model, and it can set the real spur.
 
 ## 3. Inversion-mode varactor of the first cut
 
-The local Kvco of the first cut's inversion-mode varactor was 107 to 232 MHz/V at mid window over the corners and 40 to 210 MHz/V across the window at tt (notes on the loop, section 1, and on the oscillator). With the design values otherwise, the model gives the figures below.
+The local Kvco of the first cut's inversion-mode varactor was 107 to 232 MHz/V at mid window over the corners and 40 to 210 MHz/V across the window at tt (notes on the oscillator core, section 2, and on the loop closure, section 4). With the design values otherwise, the model gives the figures below.
 
 | Kvco (MHz/V) | Crossover (MHz) | Bandwidth (MHz) | Phase margin (°) | Peaking (dB) |
 |---|---|---|---|---|
