@@ -11,11 +11,11 @@ import pytest
 from quelldrift.loopdesign import Loop
 from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
                               agreement, bandwidth_extremes, bandwidth_hz, crossover_hz,
-                              integrated_rms, jitter_ps, linear_phase_step, local_slopes,
-                              lock_transient, open_loop, open_loop_delayed,
-                              oscillator_phase_from_isf,
-                              output_timing_densities, phase_margin_deg, phase_step,
-                              settling_time, simulate, spur_dbc, worst_phase_margin)
+                              frequency_shift, frequency_step, integrated_rms, jitter_ps,
+                              linear_phase_step, linear_response, local_slopes, lock_transient,
+                              open_loop, open_loop_delayed, oscillator_phase_from_isf,
+                              output_timing_densities, phase_margin_deg, phase_step, settling_time,
+                              simulate, spur_dbc, worst_phase_margin)
 from quelldrift.model.linear import filter_state_space
 
 DESIGN = LoopParameters()
@@ -138,6 +138,18 @@ def test_time_domain_follows_linear(curved, size, limit):
     time, error = linear_phase_step(p, p.kvco_at_lock(), size, cycles=800)
     share = agreement((step.time, step.error), (time, error), size, (0.0, 4e-6))
     assert share < limit
+
+
+def test_frequency_step_tracks_reference():
+    # A faster reference brings its edges early, so fdiv lags and UP leads.
+    step = 100e3
+    trace = frequency_step(DESIGN, step, cycles=1600)
+    assert trace.error.max() > 50e-12
+    assert trace.error.min() > -1e-15
+    assert trace.frequency[-1] == pytest.approx(32 * (DESIGN.reference_frequency + step), abs=1.0)
+
+    time, error = linear_response(DESIGN, KVCO, frequency_shift(DESIGN, step, trace.time.size))
+    assert agreement((trace.time, trace.error), (time, error), error.max(), (0.0, 8e-6)) < 0.001
 
 
 def test_lock_transient_from_frequency_error():
@@ -282,6 +294,7 @@ def test_settling_time_of_known_decay():
     (dict(reset_pulse=4e-9), "half a reference period"),
     (dict(divide_ratio=32.5), "divide_ratio"),
     (dict(window=(0.85, 0.35)), "window must be"),
+    (dict(leakage=math.inf), "leakage is not finite"),
 ])
 def test_garbled_parameters_fail(changes, message):
     with pytest.raises(ModelError, match=message):
@@ -321,5 +334,7 @@ def test_missing_inputs_fail():
         agreement(([0, 1], [0, 1, 2]), ([0, 1], [0, 1]), 1.0, (0, 1))
     with pytest.raises(ModelError, match="does not cover"):
         agreement(([0, 1], [0, 1]), ([0, 2], [0, 1]), 1.0, (0, 1.5))
+    with pytest.raises(ModelError, match="in order"):
+        simulate(DESIGN, 3, reference_shift=[0.0, -7e-9, -7e-9])
     with pytest.raises(ModelError, match="not settled"):
         settling_time([0, 1, 2], [1, 1, 1], 1.0)

@@ -10,5 +10,6 @@ from quelldrift.model.linear import (bandwidth_extremes, bandwidth_hz, closed_lo
                                      phase_margin_deg, worst_phase_margin)
 from quelldrift.model.parameters import (LoopParameters, ModelError, NoiseSources, Spectrum,
                                          TuningCurve, oscillator_phase_from_isf)
-from quelldrift.model.sampled import (Trace, linear_phase_step, lock_transient, phase_step,
+from quelldrift.model.sampled import (Trace, frequency_shift, frequency_step, linear_phase_step,
+                                      linear_response, lock_transient, phase_shift, phase_step,
                                       simulate)

@@ -76,14 +76,13 @@ def _tangent(v, grid_frequency, grid_slope):
 @numba.njit(cache=True)
 def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider_delay,
          lam, b, out, z_start, phase_start, crossings_start, grid_frequency, grid_slope,
-         shift, max_step,
+         shift, max_step, t_stop,
          time, error, vtune, frequency, up_offset, up_width, down_offset, down_width):
     z = z_start.copy()
     z_new = np.empty_like(z)
     phase = phase_start
     crossings = crossings_start
     t = -0.5 * period
-    t_stop = (cycles - 0.5) * period
     infinity = np.inf
 
     # detector state
@@ -230,6 +229,8 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
     shift = np.zeros(cycles) if reference_shift is None else np.asarray(reference_shift, dtype=float)
     if shift.shape != (cycles,) or not np.all(np.isfinite(shift)):
         raise ModelError(f"reference_shift must hold {cycles} finite values")
+    if abs(shift[0]) >= 0.5 * period or np.any(np.diff(shift) <= -period):
+        raise ModelError("reference_shift must keep the reference edges in order after the start")
     if not (math.isfinite(initial_error) and abs(initial_error) < 0.5 * period):
         raise ModelError("initial_error must lie within half a reference period")
 
@@ -239,7 +240,7 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
     z_start = inverse @ np.full(3, start)
 
     # place the first crossing so that fdiv comes initial_error after the first reference edge
-    lead = 0.5 * period + initial_error - p.divider_delay
+    lead = 0.5 * period + shift[0] + initial_error - p.divider_delay
     if lead <= 0:
         raise ModelError("divider_delay and initial_error put the first fdiv edge before the run")
     count = lead * float(curve.frequency_at(start))
@@ -254,17 +255,41 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
     rows = [np.full(cycles, np.nan) for _ in range(8)]
     _run(cycles, period, p.divide_ratio, p.pump_up, p.pump_down, p.leakage, p.reset_pulse,
          p.divider_delay, lam, b, out, z_start, phase_start, crossings_start,
-         grid_frequency, grid_slope, shift, max_step_share * period, *rows)
+         grid_frequency, grid_slope, shift, max_step_share * period,
+         (cycles - 0.5) * period + shift[-1], *rows)
     return Trace(*rows, period=period)
+
+
+def _after_lead(p, shift, lead):
+    """Run with the given reference shift; rows from cycle lead on."""
+    trace = simulate(p, len(shift), reference_shift=shift)
+    rows = {name: value[lead:] for name, value in vars(trace).items() if name != "period"}
+    rows["time"] = rows["time"] - rows["time"][0]
+    return Trace(**rows, period=trace.period)
+
+
+def phase_shift(step, cycles):
+    """Reference delay (s) of each cycle for a phase step of step seconds at cycle 0."""
+    return np.full(cycles, float(step))
+
+
+def frequency_shift(p, step, cycles):
+    """Reference delay (s) of each cycle for a frequency step of step Hz at cycle 0."""
+    return np.arange(cycles) * (1 / (p.reference_frequency + step) - p.period)
+
+
+def _stepped(shift, lead):
+    return np.concatenate((np.zeros(lead), shift))
 
 
 def phase_step(p, step, cycles=800, lead=16):
     """Reference delayed by step (s) from cycle lead on; rows from the step on."""
-    shift = np.where(np.arange(cycles) >= lead, step, 0.0)
-    trace = simulate(p, cycles, reference_shift=shift)
-    rows = {name: value[lead:] for name, value in vars(trace).items() if name != "period"}
-    rows["time"] = rows["time"] - rows["time"][0]
-    return Trace(**rows, period=trace.period)
+    return _after_lead(p, _stepped(phase_shift(step, cycles - lead), lead), lead)
+
+
+def frequency_step(p, step, cycles=800, lead=16):
+    """Reference frequency raised by step (Hz) from cycle lead on; rows from the step on."""
+    return _after_lead(p, _stepped(frequency_shift(p, step, cycles - lead), lead), lead)
 
 
 def lock_transient(p, frequency_error, cycles=1000):
@@ -273,12 +298,16 @@ def lock_transient(p, frequency_error, cycles=1000):
     return simulate(p, cycles, vtune_start=start)
 
 
-def linear_phase_step(p, kvco, step, cycles=800):
-    """Error response of the linear sampled loop to a reference step (s)."""
+def linear_response(p, kvco, shift):
+    """Error of the linear sampled loop to a reference delayed by shift (s) each cycle."""
     transition, kick = to_sampled(p, kvco)
     state = np.zeros(4)
-    error = np.empty(cycles)
-    for k in range(cycles):
-        error[k] = -step - state[3]
+    error = np.empty(len(shift))
+    for k, delay in enumerate(shift):
+        error[k] = -delay - state[3]
         state = transition @ state + kick * p.pump_current * error[k]
-    return p.period * np.arange(cycles), error
+    return p.period * np.arange(len(shift)), error
+
+
+def linear_phase_step(p, kvco, step, cycles=800):
+    return linear_response(p, kvco, phase_shift(step, cycles))

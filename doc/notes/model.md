@@ -45,7 +45,7 @@ The model's margin is 1.3° (2%) above the plan's, so the plan's margin is on th
 
 The kernel (quelldrift.model.sampled, compiled with numba) advances from event to event: the reference edge, the fdiv edge, the end of the reset pulse and the instant the oscillator count reaches N. The filter runs in its three modes (one at zero, two at the poles), so each interval under a constant pump current is solved in closed form. Inside an interval the oscillator follows the tangent of its tuning curve at the interval's starting vtune. Intervals are held to an eighth of a reference period, so the error of the tangent stays second order. The instant the count reaches N is found by Newton's method on the exact phase, to 1e-19 s.
 
-Each reference edge gives one row: the edge time, the time error e (from the oscillator's phase at that edge), vtune and the oscillator frequency. Each pulse pair, once reset, gives the offsets and widths of its UP and DN pulses against the reference edge of its cycle. The error keeps whole periods, so a cycle slip stays in it as a step of T. The trace's slips and wrapped_error give the rounded count of periods and the error within half a period. With a linear tuning curve a 100 ps phase step follows the linear model within 0.02% of the step, and a 1 ns step within 0.2%.
+Each reference edge gives one row: the edge time, the time error e (from the oscillator's phase at that edge), vtune and the oscillator frequency. Each pulse pair, once reset, gives the offsets and widths of its UP and DN pulses against the reference edge of its cycle. The error keeps whole periods, so a cycle slip stays in it as a step of T. The trace's slips and wrapped_error give the rounded count of periods and the error within half a period. With a linear tuning curve a 100 ps phase step follows the linear model within 0.02% of the step, a 1 ns step within 0.2%, and a 100 kHz step of the reference frequency within 0.03% of its peak error.
 
 ### 1.6 Figures
 
@@ -130,8 +130,10 @@ The functions below form the interface for the model bench. Times are in seconds
 | local_slopes(p, points=11) | local Kvco across the window in every band that reaches N·fref |
 | bandwidth_extremes(p, slopes), worst_phase_margin(p, slopes) | lowest and highest bandwidth, least margin |
 | simulate(p, cycles, reference_shift, initial_error, vtune_start) | Trace, one row a reference cycle (time, error, vtune, frequency, pulse offsets and widths, slips, wrapped_error) |
-| phase_step(p, step, cycles, lead), lock_transient(p, frequency_error, cycles) | Trace from the step, or from rest at a frequency error |
-| linear_phase_step(p, kvco, step, cycles) | time and error of the linear sampled loop |
+| phase_step(p, step, cycles, lead), frequency_step(p, step, cycles, lead) | Trace from a reference phase step (s) or frequency step (Hz) on |
+| lock_transient(p, frequency_error, cycles) | Trace from a filter at rest at a frequency error |
+| phase_shift(step, cycles), frequency_shift(p, step, cycles) | reference delay of each cycle for either step |
+| linear_response(p, kvco, shift), linear_phase_step(p, kvco, step, cycles) | time and error of the linear sampled loop |
 | spur_dbc(p), jitter_budget(p, kvco), jitter_ps(p, kvco) | reference spur, jitter by source and in total |
 | settling_time(time, error, step, tolerance), agreement(first, second, step, window) | settling time, share of the step |
 | LoopParameters.with_vtune_capacitance(measured), kvco_at_lock(), lock_vtune() | fitted copy, slope and vtune at lock |
