@@ -1,6 +1,6 @@
 # Loop model
 
-quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. Every figure in this note is from the model, made by `python -m quelldrift.model.report` at commit 8af5018, with the parameter values given beside it. No figure here comes from a schematic run.
+quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. Every figure in this note is from the model, made by `python -m quelldrift.model.report` at commit 2db9f95, with the parameter values given beside it. No figure here comes from a schematic run.
 
 ## 1. Equations
 
