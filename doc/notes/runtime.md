@@ -17,4 +17,4 @@ A second whole run (commit 97267a5), in which the fast corner's transistor run n
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
 
-The loop model (quelldrift.model) runs no ngspice. Its numba kernel compiles in about 9 s on first use and is then cached beside the source. After that a phase step of 800 reference cycles takes about 6 ms and the 6000-cycle spur run about 25 ms. `python -m quelldrift.model.report` took 12.2 s from a clean tree and 2.3 s with the cache, and tests/test_model.py took 12.0 s and 3.5 s, so the whole unit suite stays near 21 s from a clean tree.
+The loop model (quelldrift.model) runs no ngspice. Its numba kernel compiles in about 9 s on first use and is then cached beside the source. After that a phase step of 800 reference cycles takes about 6 ms and the 6000-cycle spur run about 25 ms. `python -m quelldrift.model.report` took 12.2 s from a clean tree and 2.3 s with the cache, and tests/test_model.py took 12.0 s and 3.5 s, so the whole unit suite took 21 to 25 s from a clean tree.
