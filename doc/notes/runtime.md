@@ -25,3 +25,5 @@ The block benches of qd_cp and qd_order_flop were timed at the crossings of the 
 |---|---|---|---|---|
 | blk_cp | 14.5 µs transient at up to 1 ns steps, and the filter's AC run | 1 min 42 s | 1 min 44 s | about 7 s per simulated µs |
 | blk_order_flop | two 6 ns transients at up to 1 ps steps | 53 s | 56 s | about 4.5 s per simulated ns |
+
+The loop model (quelldrift.model) runs no ngspice. Its numba kernel compiles in about 9 s on first use and is then cached beside the source. After that a phase step of 800 reference cycles takes about 6 ms and the 6000-cycle spur run about 25 ms. `python -m quelldrift.model.report` took 12.2 s from a clean tree and 2.3 s with the cache, and tests/test_model.py took 12.0 s and 3.5 s, so the whole unit suite took 21 to 25 s from a clean tree.
