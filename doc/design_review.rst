@@ -9,8 +9,10 @@ Design review
 -----------
 
 The plan was reviewed by reading and arithmetic before any circuit was
-written (DR-1 to DR-10), and a second reading added two cases (R2-1 and
-R2-2). Each fault below was shown with a failing case, and the plan was
+written (DR-1 to DR-10), and a second reading added six cases (R2-1 to
+R2-6). The first loop on transistors was then reviewed from its netlists,
+benches, notes and runs (R3-1 to R3-11), and the plan as changed for it was
+read once more (P4-1 to P4-5). Each fault below was shown with a failing case, and the plan was
 changed for it. The table gives the case, its severity, the fix, and the
 bench or run that covers it. Where that bench belongs to work not yet built,
 the row says so, and the bench stands in signoff/pending.
@@ -114,3 +116,150 @@ the row says so, and the bench stands in signoff/pending.
      - startup bench, row osc_start: qd_bias enabled after the rails and a
        0.2 fC seed, to full amplitude in quadrature within the sequencer's
        2 us, at every corner at -40 and 125 C.
+   * - R2-3
+     - Kvco fitted from the window ends hides the local slope at the lock
+       point, so the bandwidth can fall under 1.0 MHz near a window edge.
+     - major
+     - Kvco at five or more vtune points across the window for the bands
+       that reach 5 GHz, and the bandwidth and margin rows from the local
+       slope extremes.
+     - COVER_R2_3
+   * - R2-4
+     - No bench measures output high, low or duty cycle, so reduced clocks
+       into the serializer would pass every row.
+     - major
+     - Own rows for output high, low and duty cycle on the four slices
+       running on the core, at every corner, both temperatures and both
+       select settings.
+     - COVER_R2_4
+   * - R2-5
+     - A timeout of eight windows after loop closure (13.1 us) is shorter
+       than 8 us of settling and four exact windows, so a good start can
+       raise cal_fail.
+     - major
+     - No lock within ten windows raises cal_fail, and a good start never
+       raises it.
+     - COVER_R2_5
+   * - R2-6
+     - The planned varactor (sg13_lv_nmos) works in depletion and inversion
+       only, not in accumulation.
+     - major
+     - The kit's n-well accumulation varactor (sg13_hv_svaricap) in the core.
+     - COVER_R2_6
+   * - R3-1
+     - At ss, 125 C, 1.14 V the slice's receiver on one AC-coupled half sine
+       sits 0.67 V above its trip point but 0.35 V below, and six stages
+       shrink the pulse to a runt, so clk0 sticks high and fdiv never
+       toggles.
+     - blocker
+     - A receiver on a symmetric waveform, four stages or fewer at a fanout
+       near 1.5, select and enable out of the chain.
+     - COVER_R3_1
+   * - R3-2
+     - The inversion-mode varactor gives 107 to 232 MHz/V at mid window over
+       the corners, which puts the bandwidth at about 0.95 MHz at slow and
+       2.30 MHz at fast.
+     - major
+     - The accumulation varactor through a wrapper that changes only its
+       well diode, a window of about 0.35 to 0.77 V scaled with vdd, local
+       Kvco across the window, icp_trim at its nominal code.
+     - COVER_R3_2
+   * - R3-3
+     - swing was judged at band 16, mid window, at each corner's own
+       temperature, while 125 C at the low window end gave 0.73.
+     - major
+     - swing, cgs_share and oxide_stress at -40 and 125 C at every corner,
+       swing the worst over the bands and both window ends.
+     - COVER_R3_3
+   * - R3-4
+     - cgs_share was measured on a copy of the switch in the deck, in deep
+       triode, so a wider core switch would not move it.
+     - major
+     - The capacitance of the core's own gate node over the cycle, counting
+       everything tapped there and wire.
+     - COVER_R3_4
+   * - R3-5
+     - The settling run's dividers carried no fitted delay, the oscillator
+       was fitted 50 mV around vdd/2 while the loop locks elsewhere, and a
+       comparison with the settling run alone cannot see a Kvco error.
+     - major
+     - Divider delay from short divider runs, Kvco around the lock point,
+       the transistor run from the fit's lock voltage, the model compared
+       with the ten-cycle transistor run as well.
+     - COVER_R3_5
+   * - R3-6
+     - The whole run took 47 minutes and 3.5 CPU-hours before the iq,
+       order, model, logic and flow benches.
+     - major
+     - The whole run within 5 CPU-hours and 30 minutes of critical path,
+       every bench tallied from seconds per simulated ns, independent runs
+       side by side, start-up runs ended once settled.
+     - COVER_R3_6
+   * - R3-7
+     - The loop bench's runner missed ngspice lines such as an ignored
+       invalid line, a missing include or an undefined parameter, so a deck
+       that lost a line could still print locked = 1.
+     - major
+     - The runner fails on each of them.
+     - COVER_R3_7
+   * - R3-8
+     - The oscillator benches put 30 fF on each tank node, where the slices
+       put 36 to 40 fF.
+     - major
+     - The slices' measured load in every oscillator bench.
+     - COVER_R3_8
+   * - R3-9
+     - The replica current follows rppd, 51 uA/um at slow and 70 uA/um at
+       fast, against a working window of 60 to 70 uA/um.
+     - margin
+     - Swing at slow and the start from rest at fast and hot run with
+       qd_bias in place.
+     - COVER_R3_9
+   * - R3-10
+     - qd_div2 was only clocked by ideal 50% clocks, while the slices gave
+       61.9% duty at fast, 125 C, 1.14 V.
+     - margin
+     - qd_div2 counts the slices' own clocks in the outbuf bench.
+     - COVER_R3_10
+   * - R3-11
+     - The power row leaves out the logic.
+     - margin
+     - The logic's share from the flow's power report is added in the
+       datasheet, named as such.
+     - Flow and datasheet, not built yet (pending).
+   * - P4-1
+     - The plan had the tuning gain follow the half sine's time density, so
+       it predicted the most gain at the crest, where a step moves the
+       fundamental least.
+     - major
+     - Gain share as the square root of 1 - v^2/A^2, window top well under
+       the crest.
+     - COVER_R3_2
+   * - P4-2
+     - Receivers on the secondary gate nodes add 30 to 37 fF to the 143 fF
+       switch at fast, 0.22 to 0.23 of the tank.
+     - major
+     - cgs_share counts everything on the gate node; a tank-pair receiver
+       rejects the common-mode dip.
+     - COVER_R3_4
+   * - P4-3
+     - A gain measured by counting on the start path costs 61 to 79 us of
+       lock time.
+     - major
+     - No gain measurement on the start path; icp_trim stays at its nominal
+       code.
+     - Held by the logic (icp_trim at 01); the lock_time row waits for the
+       model (pending).
+   * - P4-4
+     - Loop, startup, tuning, vco and iq alone need about 241 CPU-minutes
+       as they ran.
+     - major
+     - 5 CPU-hours with each bench tallied; iq samples and order starts from
+       a settled state.
+     - COVER_R3_6
+   * - P4-5
+     - An agreement check against the settling run alone shares the model's
+       fitted Kvco, so a 3.4-fold error would pass.
+     - major
+     - The model is compared with the ten-cycle transistor run too.
+     - COVER_P4_5
