@@ -21,9 +21,9 @@ synth:
 	yosys -q -l build/synth.log -p "read_slang -Wextra -Wconversion $(wildcard rtl/*.sv); synth -top qd_ctrl; check -assert; tee -o build/synth_stat.txt stat"
 	@grep -E "^ +[0-9]+ cells$$" build/synth_stat.txt | tail -1
 
-# synthesis check, reset test and directed cases of the logic
+# synthesis check, reset test, directed cases and the bench's pieces
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py
 
 # unit tests, then the whole sign-off
 test:

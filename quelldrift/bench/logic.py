@@ -1,7 +1,8 @@
 # ============================================================================
-# logic.py      Icarus reset test of the control logic
+# logic.py      Reset test and loop-model cases of the logic
 # ============================================================================
 
+import argparse
 import os
 import re
 import shutil
@@ -9,6 +10,10 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from quelldrift.cosim.run import BEYOND_BANK_CASES, LOGIC_CASES, CosimRunError, run_cases
+from quelldrift.cosim.tank import load_parameters, typical_parameters
+from quelldrift.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
@@ -73,22 +78,61 @@ def reset_unknowns(text):
     return values[0]
 
 
-def main():
+# ----------------------------------------------------------------------------
+# Cases around the loop model
+# ----------------------------------------------------------------------------
+
+def case_lines(results, cases):
+    """Result lines of every case, the failed-check count and the flag figure.
+
+    The lines carry no equals sign, so the sign-off reads none of them as a
+    figure.
+    """
+    lines = []
+    failures = 0
+    for case in cases:
+        if case not in results:
+            raise LogicBenchError(f"no result from case {case}")
+        checks = results[case]["checks"]
+        if not checks:
+            raise LogicBenchError(f"case {case} made no check")
+        missed = sum(1 for _, ok, _ in checks if not ok)
+        failures += missed
+        verdict = "pass" if not missed else f"MISS {missed} of {len(checks)}"
+        lines.append(f"case {case}: {verdict}")
+        for name, ok, detail in checks:
+            lines.append(f"  {name}: {'pass' if ok else 'MISS'}, {detail}".replace("=", ":"))
+    flagged = all(ok for case in BEYOND_BANK_CASES
+                  for name, ok, _ in results[case]["checks"]
+                  if name.endswith(("_cal_fail", "_lock_low")))
+    return lines, failures, int(flagged)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m quelldrift.bench.logic")
+    parser.add_argument("--parameters", help="loop parameters as JSON (default: typed-in tt values)")
+    arguments = parser.parse_args(argv)
+
     folder = os.environ.get("SIGNOFF_DIR")
     try:
-        if folder:
-            text = run_icarus(RESET_BENCH, "reset_tb", folder)
-        else:
-            with tempfile.TemporaryDirectory() as scratch:
-                text = run_icarus(RESET_BENCH, "reset_tb", scratch)
-        count = reset_unknowns(text)
-    except LogicBenchError as error:
+        parameters = load_parameters(arguments.parameters) if arguments.parameters else typical_parameters()
+        with tempfile.TemporaryDirectory() as scratch:
+            work = Path(folder) if folder else Path(scratch)
+            text = run_icarus(RESET_BENCH, "reset_tb", work)
+            count = reset_unknowns(text)
+            results = run_cases(parameters, LOGIC_CASES, work / "cosim")
+        lines, failures, flagged = case_lines(results, LOGIC_CASES)
+    except (LogicBenchError, CosimRunError, ModelError) as error:
         sys.exit(f"logic: {error}")
 
     for line in text.splitlines():
         if line.startswith("unknown "):
             print(line, file=sys.stderr)
+    for line in lines:
+        print(line)
     print(f"reset_unknowns = {count}")
+    print(f"failures = {failures}")
+    print(f"cal_fail_flagged = {flagged}")
 
 
 if __name__ == "__main__":

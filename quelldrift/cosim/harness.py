@@ -1,0 +1,317 @@
+# ============================================================================
+# harness.py      cocotb side of the loop around qd_ctrl
+# ============================================================================
+
+from dataclasses import dataclass
+
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+from quelldrift.cosim.loop import SteppedLoop
+from quelldrift.cosim.tank import Tank
+
+REFERENCE_NS = 6.4
+CONTROL_NS = 2 * REFERENCE_NS
+WAKE_LEAD_NS = 5.4              # wake before the interval it plans
+SLOTS = 24                      # fdiv edges a plan can hold
+LOCKED_SPAN = 8                 # control periods a wake covers while locked
+OSCILLATOR_START_NS = 1000.0    # bias_en to a running oscillator
+HYSTERESIS = 0.013              # V, window comparator at tt
+WINDOW_NS = 128 * CONTROL_NS    # lock detection window
+
+ADDRESS_MODE = 0x0
+ADDRESS_BAND_SET = 0x1
+ADDRESS_FINE_SET = 0x2
+ADDRESS_STATUS = 0x3
+ADDRESS_BAND = 0x4
+ADDRESS_FINE = 0x5
+ADDRESS_CAUSE = 0x7
+
+POWER_DOWN, SEARCH, TRACK, FROZEN = range(4)
+STATE_SEARCH = 7
+STATE_CLOSE = 8
+STATE_TRACK = 10
+STATE_HOLD = 11
+
+
+class CosimError(RuntimeError):
+    """The harness met a state it cannot model, or the simulator gave garbage."""
+
+
+# ----------------------------------------------------------------------------
+# Monitor word of cosim_top
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Outputs:
+    band: int
+    fine: int
+    q_invert: int
+    preset: int
+    buf_en: int
+    bias_en: int
+    lol: int
+    lock: int
+    state: int
+    cause: int
+
+    @classmethod
+    def unpack(cls, word):
+        return cls(band=word & 0x1F, fine=(word >> 5) & 0xF, q_invert=(word >> 9) & 1,
+                   preset=(word >> 10) & 1, buf_en=(word >> 11) & 1, bias_en=(word >> 12) & 1,
+                   lol=(word >> 13) & 1, lock=(word >> 14) & 1, state=(word >> 15) & 0xF,
+                   cause=(word >> 19) & 0xF)
+
+    @property
+    def cal_fail(self):
+        return int(self.cause != 0)
+
+
+# ----------------------------------------------------------------------------
+# Harness
+# ----------------------------------------------------------------------------
+
+class Harness:
+    """Advances the loop model one clk_ctrl period at a time against the logic.
+
+    Each wake falls 5.4 ns before a model interval of two reference periods,
+    or of eight clk_ctrl periods while the logic is locked and tracking or
+    holding. The outputs read there set that interval's codes, and its fdiv
+    edges are planned into the simulator as delays from the wake.
+    """
+
+    def __init__(self, dut, parameters, offset=0.0, drift=0.0, temperature=27.0,
+                 curve_temperature=27.0):
+        self.dut = dut
+        self.tank = Tank(parameters, offset=offset, drift=drift, temperature=temperature,
+                         curve_temperature=curve_temperature)
+        self.loop = SteppedLoop(self.tank)
+        self.p = parameters
+        self.window = parameters.window
+        self.raw_order = 0
+        self.reference_on = True
+        self.outputs = None
+        self.bias_since = None
+        self.oscillator_on = False
+        self.order = 0
+        self.vt_hi = 0
+        self.vt_lo = 0
+        self.plan = 0
+        self.history = []
+        self.checks = []
+        self.last_error = None
+        self.slips = 0
+        self.counting_slips = False
+        self.slip_base = None
+        self.watchers = []
+        self.interval_start_ns = None
+        self.locked_span = LOCKED_SPAN
+        self.span = 1
+        self._words = {}
+
+    # ------------------------------------------------------------------------
+    # Time
+    # ------------------------------------------------------------------------
+
+    @property
+    def now_ns(self):
+        return get_sim_time("fs") / 1e6
+
+    async def start(self):
+        """Drive every input to rest, then wait for the first wake of the grid."""
+        for name in ("order", "vt_hi", "vt_lo", "reg_wr", "plan_count"):
+            getattr(self.dut, name).value = 0
+        self.dut.ref_on.value = 1
+        self.dut.rst_n.value = 1
+        self.guard_base = self._guard_count()
+        now = self.now_ns
+        control = int(now // CONTROL_NS) + 1
+        wake = control * CONTROL_NS - WAKE_LEAD_NS
+        if wake <= now:
+            control += 1
+            wake += CONTROL_NS
+        await Timer(round((wake - now) * 1e6), unit="fs")
+        self.interval_start_ns = control * CONTROL_NS
+        self.loop.advance(self.interval_start_ns * 1e-9, 0.0, 0, 16, 8, True, False)
+
+    # ------------------------------------------------------------------------
+    # One wake
+    # ------------------------------------------------------------------------
+
+    def _guard_count(self):
+        return int(self.dut.guard_violations.value)
+
+    def guard_violations(self):
+        """Changes of q_invert with buf_en high since the start, out of reset."""
+        return self._guard_count() - self.guard_base
+
+    def _span(self, outputs):
+        """Control periods up to the next wake: more of them once the codes rest."""
+        if self.reference_on and outputs is not None and outputs.lock \
+                and outputs.state in (STATE_TRACK, STATE_HOLD):
+            return self.locked_span
+        return 1
+
+    async def step(self):
+        word = self.dut.monitor.value
+        outputs = self._words.get(str(word))
+        if outputs is None:
+            outputs = Outputs.unpack(int(word)) if word.is_resolvable else None
+            self._words[str(word)] = outputs
+        if outputs != self.outputs:
+            self.history.append((self.now_ns, outputs))
+        self.outputs = outputs
+        now = self.now_ns
+        span = self.span = self._span(outputs)
+        start_ns = self.interval_start_ns
+        stop_ns = start_ns + span * CONTROL_NS
+
+        # oscillator and its order flop
+        bias = outputs is not None and outputs.bias_en
+        if not bias:
+            self.bias_since = None
+            self.oscillator_on = False
+        elif self.bias_since is None:
+            self.bias_since = now
+        elif now - self.bias_since >= OSCILLATOR_START_NS:
+            self.oscillator_on = True
+        buffers = self.oscillator_on and outputs.buf_en
+        if buffers:
+            self._drive("order", self.raw_order ^ outputs.q_invert)
+
+        # model interval
+        references = 2 * span if self.reference_on else 0
+        band = outputs.band if outputs is not None else 16
+        fine = outputs.fine if outputs is not None else 8
+        preset = outputs is None or bool(outputs.preset)
+        edges, rows = self.loop.advance(stop_ns * 1e-9, start_ns * 1e-9, references, band, fine,
+                                        preset, self.oscillator_on)
+        if len(rows):
+            self._rows(rows, preset)
+
+        # window comparator
+        vtune = self.loop.vtune
+        low, high = self.window
+        if vtune > high:
+            self._drive("vt_hi", 1)
+        elif vtune < high - HYSTERESIS:
+            self._drive("vt_hi", 0)
+        if vtune < low:
+            self._drive("vt_lo", 1)
+        elif vtune > low + HYSTERESIS:
+            self._drive("vt_lo", 0)
+
+        if buffers and len(edges):
+            self._plan(edges, now)
+
+        for watcher in self.watchers:
+            watcher(self)
+        self.interval_start_ns = stop_ns
+        await Timer(round(span * CONTROL_NS * 1e6), unit="fs")
+
+    def _drive(self, name, value):
+        if getattr(self, name) != value:
+            setattr(self, name, value)
+            getattr(self.dut, name).value = value
+
+    def _plan(self, edges, now_ns):
+        if len(edges) > SLOTS:
+            raise CosimError(f"{len(edges)} fdiv edges in one interval at {now_ns:.1f} ns")
+        rise = fall = 0
+        half_divide = 0.5 * self.p.divide_ratio
+        for k, (time, frequency) in enumerate(edges):
+            delay = round(time * 1e15 - now_ns * 1e6)
+            width = round(half_divide / frequency * 1e15)
+            if delay <= 0 or delay + width >= 1 << 32:
+                raise CosimError(f"fdiv edge {delay} fs from the wake cannot be planned")
+            rise |= delay << (32 * k)
+            fall |= (delay + width) << (32 * k)
+        self.dut.plan_count.value = len(edges)
+        self.dut.plan_rise.value = rise
+        self.dut.plan_fall.value = fall
+        self.plan ^= 1
+        self.dut.plan.value = self.plan
+
+    def _rows(self, rows, preset):
+        period = self.p.period
+        for time, error, vtune, frequency in rows:
+            self.last_error = error
+            if preset or not self.counting_slips:
+                continue
+            whole = round(error / period)
+            if self.slip_base is None:
+                self.slip_base = whole
+            elif whole != self.slip_base:
+                self.slips += abs(whole - self.slip_base)
+                self.slip_base = whole
+
+    def count_slips(self, on=True):
+        """Count whole-period steps of the model's error from the next edge on."""
+        self.counting_slips = on
+        self.slip_base = None
+
+    # ------------------------------------------------------------------------
+    # Case helpers
+    # ------------------------------------------------------------------------
+
+    def check(self, name, ok, detail):
+        self.checks.append((name, bool(ok), detail))
+
+    async def run_ns(self, duration):
+        stop = self.now_ns + duration
+        while self.now_ns < stop - 1e-6:
+            await self.step()
+
+    async def run_until(self, condition, limit_ns):
+        """Step until condition(outputs) holds; return the time or None."""
+        stop = self.now_ns + limit_ns
+        while self.now_ns < stop:
+            await self.step()
+            if self.outputs is not None and condition(self.outputs):
+                return self.now_ns
+        return None
+
+    async def reset(self):
+        self.dut.rst_n.value = 0
+        await self.run_ns(200.0)
+        self.dut.rst_n.value = 1
+        released = self.now_ns
+        await self.run_ns(4 * CONTROL_NS)
+        return released
+
+    async def write(self, address, data):
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = data
+        self.dut.reg_wr.value = 1
+        await self.step()
+        self.dut.reg_wr.value = 0
+        await self.step()
+
+    async def read(self, address):
+        self.dut.reg_addr.value = address
+        await self.step()
+        value = self.dut.reg_rdata.value
+        if not value.is_resolvable:
+            raise CosimError(f"register 0x{address:x} read {value}")
+        return int(value)
+
+    def set_reference(self, on):
+        self.reference_on = on
+        self.dut.ref_on.value = int(on)
+
+    def first(self, predicate, since_ns=0.0):
+        """First time from since_ns at which the outputs satisfy predicate, or None."""
+        state = None
+        for time, outputs in self.history:
+            if time > since_ns:
+                if state is not None and predicate(state):
+                    return since_ns
+                break
+            state = outputs
+        else:
+            if state is not None and predicate(state):
+                return since_ns
+        for time, outputs in self.history:
+            if time > since_ns and outputs is not None and predicate(outputs):
+                return time
+        return None

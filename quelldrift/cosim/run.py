@@ -1,0 +1,162 @@
+# ============================================================================
+# run.py      Builds and runs the cocotb cases in Icarus
+# ============================================================================
+
+import json
+import math
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+from quelldrift.cosim.tank import TYPICAL_DRIFT, parameters_to_dict, save_parameters
+from quelldrift.model import LoopParameters, ModelError
+
+ROOT = Path(__file__).resolve().parents[2]
+TOP = ROOT / "benches" / "logic" / "cosim_top.sv"
+TOPLEVEL = "cosim_top"
+TEST_MODULE = "quelldrift.cosim.cases"
+
+LOGIC_CASES = [
+    "good_start",
+    "slow_settle",
+    "tank_high_track",
+    "tank_low_track",
+    "tank_high_search",
+    "tank_low_search",
+    "drift_beyond_fine",
+    "single_slip",
+    "residual_error",
+    "reference_stop",
+    "power_down_frozen",
+    "restart_inverted",
+]
+BEYOND_BANK_CASES = ["tank_high_track", "tank_low_track", "tank_high_search", "tank_low_search"]
+
+
+class CosimRunError(RuntimeError):
+    """Icarus or cocotb is missing, the build failed, or a case left no result."""
+
+
+# ----------------------------------------------------------------------------
+# Simulator run
+# ----------------------------------------------------------------------------
+
+def _sources(rtl):
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not sources or not TOP.is_file():
+        raise CosimRunError(f"{rtl}: no SystemVerilog sources, or the cosim top level is missing")
+    return [*sources, TOP]
+
+
+def read_results(path, cases):
+    """Entries of the results file by case; a missing or garbled entry is an error."""
+    path = Path(path)
+    entries = {}
+    if path.is_file():
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            if not line.strip():
+                continue
+            try:
+                entry = json.loads(line)
+                name = entry["case"]
+                checks = [(str(check), bool(ok), str(detail)) for check, ok, detail in entry["checks"]]
+                figures = dict(entry["figures"])
+            except (ValueError, KeyError, TypeError) as error:
+                raise CosimRunError(f"{path.name} line {number}: garbled result ({error})") from None
+            entries[name] = {"checks": checks, "figures": figures}
+    missing = [case for case in cases if case not in entries]
+    if missing:
+        raise CosimRunError(f"no result from case(s) {', '.join(missing)}; see the cocotb log")
+    return entries
+
+
+def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl"):
+    """Run the named cocotb cases on the loop parameters; return their results by case."""
+    if not isinstance(parameters, LoopParameters):
+        raise ModelError("run_cases needs LoopParameters")
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise CosimRunError(f"{tool} is not on PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise CosimRunError(f"cocotb is not installed ({error})") from None
+
+    if folder is None:
+        with tempfile.TemporaryDirectory() as scratch:
+            return run_cases(parameters, cases, scratch, settings, rtl)
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    parameter_file = folder / "loop_parameters.json"
+    settings_file = folder / "cosim_settings.json"
+    results_file = folder / "cosim_results.jsonl"
+    save_parameters(parameters, parameter_file)
+    settings_file.write_text(json.dumps(settings or {}))
+    results_file.unlink(missing_ok=True)
+
+    runner = get_runner("icarus")
+    build = folder / "cosim_build"
+    try:
+        runner.build(sources=_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=build,
+                     build_args=["-g2012"], timescale=("1ns", "1fs"),
+                     log_file=folder / "cosim_build.log")
+    except (SystemExit, Exception) as error:
+        raise CosimRunError(f"Icarus build failed ({error}); see {folder / 'cosim_build.log'}") from None
+
+    # The runner hands the caller's sys.path to the simulator, which runs in
+    # another folder, so the project root must be on it as an absolute path.
+    if str(ROOT) not in sys.path:
+        sys.path.append(str(ROOT))
+    environment = {
+        "QUELLDRIFT_COSIM_PARAMETERS": str(parameter_file),
+        "QUELLDRIFT_COSIM_SETTINGS": str(settings_file),
+        "QUELLDRIFT_COSIM_RESULTS": str(results_file),
+        "COCOTB_REWRITE_ASSERTION_FILES": "",
+    }
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOPLEVEL, build_dir=build,
+                    test_dir=folder, testcase=list(cases), extra_env=environment,
+                    results_xml=str(folder / "cosim_results.xml"), log_file=folder / "cosim.log",
+                    seed=1)
+    except (SystemExit, Exception) as error:
+        raise CosimRunError(f"cocotb run failed ({error}); see {folder / 'cosim.log'}") from None
+    try:
+        return read_results(results_file, cases)
+    except CosimRunError as error:
+        log = folder / "cosim.log"
+        tail = log.read_text().splitlines()[-12:] if log.is_file() else ["(no cocotb log)"]
+        raise CosimRunError(f"{error}\n" + "\n".join(tail)) from None
+
+
+# ----------------------------------------------------------------------------
+# Figures for the model bench
+# ----------------------------------------------------------------------------
+
+def lock_time_us(parameters, folder=None):
+    """Worst cold-start lock time (us) from the release of rst_n over both raw orders.
+
+    A start that has not locked 60 us after release gives inf.
+    """
+    result = run_cases(parameters, ["lock_time"], folder)["lock_time"]
+    times = result["figures"].get("lock_us")
+    if not isinstance(times, list) or len(times) != 2:
+        raise CosimRunError(f"lock_time gave no pair of lock times: {times!r}")
+    return max(math.inf if time is None else float(time) for time in times)
+
+
+def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
+               rate=10.0, start=-40.0, stop=125.0):
+    """Cycle slips of the model through a temperature ramp with the tracker acting.
+
+    The tank moves drift Hz per degree from the temperature of its tuning
+    curves, and the ramp runs at rate degrees per ms after a cold start at
+    its first temperature.
+    """
+    settings = {"drift": drift, "curve_temperature": curve_temperature, "ramp_rate": rate,
+                "ramp_from": start, "ramp_to": stop}
+    result = run_cases(parameters, ["ramp"], folder, settings)["ramp"]
+    slips = result["figures"].get("slips")
+    if slips is None:
+        raise CosimRunError("the ramp found no lock before the ramp began")
+    return int(slips)
