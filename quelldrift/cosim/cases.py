@@ -15,13 +15,16 @@ from quelldrift.cosim.harness import (ADDRESS_BAND, ADDRESS_BAND_SET, ADDRESS_CA
 from quelldrift.cosim.loop import RAIL_HIGH
 from quelldrift.cosim.tank import Tank, load_parameters
 
-TARGET_HZ = 5e9
-BEYOND_HZ = 300e6               # tank beyond the reach of its end band
-RESIDUAL_HZ = 10e6
-LOCK_LIMIT_NS = 40_000.0
+TARGET_HZ         = 5e9
+BEYOND_HZ         = 300e6       # tank beyond the reach of its end band
+RESIDUAL_HZ       = 10e6
+LOCK_LIMIT_NS     = 40_000.0
 CAL_FAIL_LIMIT_NS = 60_000.0
-RUN_NS = 80_000.0
-STOP_NS = 5_000.0
+RUN_NS            = 80_000.0
+STOP_NS           = 5_000.0
+
+# Pump current share at which the typed-in loop first reads exactly 256 in
+# the sixth window after closure, the 8.2 us of settling of the lock-time count.
 SETTLE_PUMP_SCALE = 0.015
 
 

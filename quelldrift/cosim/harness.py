@@ -19,19 +19,19 @@ OSCILLATOR_START_NS = 1000.0    # bias_en to a running oscillator
 HYSTERESIS = 0.013              # V, window comparator at tt
 WINDOW_NS = 128 * CONTROL_NS    # lock detection window
 
-ADDRESS_MODE = 0x0
+ADDRESS_MODE     = 0x0
 ADDRESS_BAND_SET = 0x1
 ADDRESS_FINE_SET = 0x2
-ADDRESS_STATUS = 0x3
-ADDRESS_BAND = 0x4
-ADDRESS_FINE = 0x5
-ADDRESS_CAUSE = 0x7
+ADDRESS_STATUS   = 0x3
+ADDRESS_BAND     = 0x4
+ADDRESS_FINE     = 0x5
+ADDRESS_CAUSE    = 0x7
 
 POWER_DOWN, SEARCH, TRACK, FROZEN = range(4)
 STATE_SEARCH = 7
-STATE_CLOSE = 8
-STATE_TRACK = 10
-STATE_HOLD = 11
+STATE_CLOSE  = 8
+STATE_TRACK  = 10
+STATE_HOLD   = 11
 
 
 class CosimError(RuntimeError):
@@ -72,7 +72,7 @@ class Outputs:
 # ----------------------------------------------------------------------------
 
 class Harness:
-    """Advances the loop model one clk_ctrl period at a time against the logic.
+    """The loop model stepped against the logic, one wake at a time.
 
     Each wake falls 5.4 ns before a model interval of two reference periods,
     or of eight clk_ctrl periods while the logic is locked and tracking or
@@ -99,7 +99,6 @@ class Harness:
         self.plan = 0
         self.history = []
         self.checks = []
-        self.last_error = None
         self.slips = 0
         self.counting_slips = False
         self.slip_base = None
@@ -235,7 +234,6 @@ class Harness:
     def _rows(self, rows, preset):
         period = self.p.period
         for time, error, vtune, frequency in rows:
-            self.last_error = error
             if preset or not self.counting_slips:
                 continue
             whole = round(error / period)

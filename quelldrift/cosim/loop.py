@@ -11,12 +11,12 @@ from quelldrift.cosim.tank import GRID_START, GRID_STEP, Tank
 from quelldrift.model import ModelError
 from quelldrift.model.sampled import _advance, _modes, _vtune
 
-QUEUE = 8                       # pending fdiv edges
-EDGES = 40                      # fdiv edges or reference rows a call can return
+QUEUE            = 8            # pending fdiv edges
+EDGES            = 40           # fdiv edges or reference rows a call can return
 NEWTON_TOLERANCE = 1e-19        # s
-NEWTON_LIMIT = 60
-RAIL_LOW = 0.1                  # V, pump compliance on vcp
-RAIL_HIGH = 1.1                 # V
+NEWTON_LIMIT     = 60
+RAIL_LOW         = 0.1          # V, pump compliance on vcp
+RAIL_HIGH        = 1.1          # V
 
 # clock array
 TIME, PHASE, UP, DOWN, DOWN_START, RESET_AT, REFERENCES, CROSSINGS, HEAD, TAIL = range(10)
@@ -25,9 +25,11 @@ TIME, PHASE, UP, DOWN, DOWN_START, RESET_AT, REFERENCES, CROSSINGS, HEAD, TAIL =
 # ----------------------------------------------------------------------------
 # Kernel
 # ----------------------------------------------------------------------------
-# The same event loop as the model's own kernel, resumable between calls, with
-# the pump held at its compliance limits on vcp. Rows hold, for each reference
-# edge, its time, the time error, vtune and the frequency.
+# The same event loop as the model's own kernel, resumable between calls. The
+# model has no pump compliance, so a stopped reference or a tank beyond its
+# bank would pump vtune without bound. Here the pump stops at RAIL_LOW and
+# RAIL_HIGH on vcp, and vcp is held there. Rows hold, for each reference edge,
+# its time, the time error, vtune and the frequency.
 
 @numba.njit(cache=True)
 def _tangent(v, grid_frequency, grid_slope, extra):
@@ -46,14 +48,14 @@ def _tangent(v, grid_frequency, grid_slope, extra):
 
 
 @numba.njit(cache=True)
-def _clamp(z, rows_out, inverse_column, low, high):
+def _clamp(z, vcp_out, vcp_in, low, high):
     vcp = 0.0
     for i in range(z.size):
-        vcp += rows_out[i] * z[i]
+        vcp += vcp_out[i] * z[i]
     if vcp < low or vcp > high:
         target = low if vcp < low else high
         for i in range(z.size):
-            z[i] += inverse_column[i] * (target - vcp)
+            z[i] += vcp_in[i] * (target - vcp)
     return vcp
 
 

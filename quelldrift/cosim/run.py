@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from quelldrift.cosim.tank import TYPICAL_DRIFT, parameters_to_dict, save_parameters
+from quelldrift.cosim.tank import TYPICAL_DRIFT, save_parameters
 from quelldrift.model import LoopParameters, ModelError
 
 ROOT = Path(__file__).resolve().parents[2]

@@ -11,13 +11,13 @@ import numpy as np
 
 from quelldrift.model import LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve
 
-BANDS = 32
+BANDS      = 32
 FINE_CODES = 16
-FINE_MID = 8
+FINE_MID   = 8
 FINE_SHARE = 1 / 3              # fine cell against a coarse cell
 GRID_START = -1.0               # V
-GRID_STOP = 2.5                 # V
-GRID_STEP = 0.25e-3             # V
+GRID_STOP  = 2.5                # V
+GRID_STEP  = 0.25e-3            # V
 
 
 # ----------------------------------------------------------------------------
@@ -192,15 +192,15 @@ def save_parameters(parameters, path):
 # 115 MHz/V across the window, the 0.6 ratio that the quelldrift architecture,
 # section 4, gives the accumulation varactor, and it scales as f^3 with the band.
 
-TYPICAL_BAND16 = 4.988e9        # Hz at vmid
-TYPICAL_STEP = 30e6             # Hz, coarse step at band 16
-TYPICAL_SLOPE_LOW = 190e6       # Hz/V at the window bottom
+TYPICAL_BAND16     = 4.988e9    # Hz at vmid
+TYPICAL_STEP       = 30e6       # Hz, coarse step at band 16
+TYPICAL_SLOPE_LOW  = 190e6      # Hz/V at the window bottom
 TYPICAL_SLOPE_HIGH = 115e6      # Hz/V at the window top
-TYPICAL_DRIFT = 0.35e6          # Hz per degree, tuning bench at tt, -40 and 125 C
+TYPICAL_DRIFT      = 0.35e6     # Hz per degree, tuning bench at tt, -40 and 125 C
 
 
 def typical_parameters():
-    """LoopParameters typed in from the tt figures of the block benches."""
+    """LoopParameters with a bank typed in from the tt block benches, the rest at design values."""
     window = (0.35, 0.85)
     vmid = 0.5 * sum(window)
     vtune = np.linspace(0.25, 0.95, 8)
