@@ -15,7 +15,7 @@ from quelldrift.bench.logic import LogicBenchError, case_lines
 from quelldrift.cosim.harness import CosimError, Harness, Outputs
 from quelldrift.cosim.loop import RAIL_LOW, SteppedLoop
 from quelldrift.cosim.run import (BEYOND_BANK_CASES, CosimRunError, lock_time_us, ramp_slips,
-                                  read_results, run_cases)
+                                  read_results, run_cases, window_margin_mv)
 from quelldrift.cosim.tank import (Tank, load_parameters, parameters_from_dict, parameters_to_dict,
                                    save_parameters, typical_parameters)
 from quelldrift.model import LoopParameters, ModelError, TuningCurve, simulate
@@ -305,6 +305,14 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 def test_lock_time(tmp_path):
     lock = lock_time_us(typical_parameters(), tmp_path)
     assert 20.0 < lock < 40.0
+
+
+def test_window_margin(tmp_path):
+    # typed-in tt: band 17 from -15 MHz, vtune 0.58 V; band 16 at the fitted tank, 0.68 V
+    assert window_margin_mv(typical_parameters(), points=3, folder=tmp_path) \
+        == pytest.approx(1e3 * (0.85 - 0.682), abs=5.0)
+    with pytest.raises(ModelError):
+        window_margin_mv(typical_parameters(), points=1, folder=tmp_path)
 
 
 def test_short_ramp(tmp_path):

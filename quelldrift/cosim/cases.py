@@ -339,6 +339,21 @@ async def lock_time(dut):
 
 
 @cocotb.test()
+async def lock_window(dut):
+    """Cold starts with the tank offset across one band step; vtune at each lock."""
+    parameters = _parameters()
+    offsets = _settings().get("offsets", [0.0])
+    locks = []
+    for offset in offsets:
+        bench = await _bench(dut, offset=offset, parameters=parameters)
+        released, locked = await _lock_start(bench, 0, f"lock_window_{offset / 1e6:+.1f}MHz",
+                                             limit_ns=CAL_FAIL_LIMIT_NS)
+        locks.append({"offset": offset, "band": bench.outputs.band, "fine": bench.outputs.fine,
+                      "vtune": None if locked is None else bench.loop.vtune})
+    _record("lock_window", bench, {"locks": locks})
+
+
+@cocotb.test()
 async def ramp(dut):
     """Cold start at the cold end, then the temperature ramp with the tracker acting."""
     settings = _settings()

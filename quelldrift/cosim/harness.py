@@ -123,13 +123,14 @@ class Harness:
         self.dut.ref_on.value = 1
         self.dut.rst_n.value = 1
         self.guard_base = self._guard_count()
-        now = self.now_ns
-        control = int(now // CONTROL_NS) + 1
-        wake = control * CONTROL_NS - WAKE_LEAD_NS
+        now = get_sim_time("fs")
+        control_fs = round(CONTROL_NS * 1e6)
+        control = now // control_fs + 1
+        wake = control * control_fs - round(WAKE_LEAD_NS * 1e6)
         if wake <= now:
             control += 1
-            wake += CONTROL_NS
-        await Timer(round((wake - now) * 1e6), unit="fs")
+            wake += control_fs
+        await Timer(wake - now, unit="fs")
         self.interval_start_ns = control * CONTROL_NS
         self.loop.advance(self.interval_start_ns * 1e-9, 0.0, 0, 16, 8, True, False)
 

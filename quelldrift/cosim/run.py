@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from quelldrift.cosim.tank import TYPICAL_DRIFT, save_parameters
+from quelldrift.cosim.tank import TYPICAL_DRIFT, Tank, save_parameters
 from quelldrift.model import LoopParameters, ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -143,6 +143,31 @@ def lock_time_us(parameters, folder=None):
     if not isinstance(times, list) or len(times) != 2:
         raise CosimRunError(f"lock_time gave no pair of lock times: {times!r}")
     return max(math.inf if time is None else float(time) for time in times)
+
+
+def window_margin_mv(parameters, points=7, folder=None):
+    """Least distance (mV) of vtune at lock from the window edges, over tank offsets.
+
+    The offsets run in equal steps across one coarse step of the parameters'
+    band at vmid, centred on the fitted tank. A start that has not locked
+    60 us after release gives -inf.
+    """
+    if not isinstance(points, int) or points < 2:
+        raise ModelError(f"points must be a whole number of 2 or more, not {points!r}")
+    tank = Tank(parameters)
+    band = parameters.band
+    step = float(tank.band_frequency(min(band + 1, 31), tank.vmid)) \
+        - float(tank.band_frequency(max(band - 1, 0), tank.vmid))
+    step /= min(band + 1, 31) - max(band - 1, 0)
+    offsets = [step * (k / (points - 1) - 0.5) for k in range(points)]
+    result = run_cases(parameters, ["lock_window"], folder, {"offsets": offsets})["lock_window"]
+    locks = result["figures"].get("locks")
+    if not isinstance(locks, list) or len(locks) != points:
+        raise CosimRunError(f"lock_window gave {locks!r} for {points} offsets")
+    low, high = parameters.window
+    margins = [-math.inf if lock["vtune"] is None else min(lock["vtune"] - low, high - lock["vtune"])
+               for lock in locks]
+    return 1e3 * min(margins)
 
 
 def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,

@@ -135,9 +135,85 @@ The directed cases in tests/cases/logic_tb.sv close the logic around a toy loop.
 | search_hold | search mode, tank drifting −60 MHz after lock: vt_hi asserted, fine code held at 8, lock held |
 | drift | tank drifting −120 MHz after lock: the fine code follows to 14 with lock held and no cal_fail, then a further −120 MHz ends the fine range and sets fail_cause bit 2 |
 
-Every case passed in the last run (Icarus 13, about 22 ms of wall time per simulated µs, 60 to 360 µs a case). The cocotb bench around the loop model, which gives the logic_bench and logic_cal_fail rows, was not run because it does not exist yet.
+Every case passed in the last run (Icarus 13, about 22 ms of wall time per simulated µs, 60 to 360 µs a case). The logic_bench and logic_cal_fail rows come from the bench around the loop model in section 10.
 
-## 10. Failures met
+## 10. Bench around the loop model
+
+After the reset test, the sign-off bench logic runs twelve cocotb cases (cocotb 2.1 on Icarus 13) in which qd_ctrl closes its loops around the sampled loop model of quelldrift.model. The top level benches/logic/cosim_top.sv holds qd_ctrl, a reference whose rising edges fall on multiples of 6.4 ns and clk_ctrl 0.1 ns after every second one. The Python side is quelldrift.cosim, and it takes a LoopParameters object or its JSON (`python3 -m quelldrift.bench.logic --parameters FILE`), so the model bench can hand it the parameters it fits at each corner.
+
+### 10.1 Harness
+
+The model is stepped between reference edges by a resumable copy of the model's own event kernel. Python wakes 5.4 ns before each interval of two reference periods, reads the logic's outputs, runs the model over the interval with them and plans the interval's fdiv edges into the simulator as delays from the wake. Once lock is set in the tracking or holding state, an interval is eight clk_ctrl periods long, so a fine-code step then reaches the model up to 108 ns late, against the 64-cycle (0.82 µs) filter of the tracker. The stepped model follows quelldrift.model.simulate within 1e-13 s of time error and 1 µV of vtune over 2000 cycles from the same start, which pytest checks. The inputs of qd_ctrl come from the model as the next table gives.
+
+| Input | Source |
+|---|---|
+| clk_ctrl | reference divided by 2, 0.1 ns after a rising reference edge |
+| fdiv | rises one divider delay after the model's oscillator counts 32 cycles and falls 16 cycles later. No edge comes while the oscillator is stopped or buf_en is low |
+| order | raw order of the start XOR q_invert, held while buf_en is low |
+| vt_hi, vt_lo | the model's vtune against the window (0.35 and 0.85 V) with 13 mV of hysteresis (notes on the charge pump, tt) |
+| reg_addr, reg_wdata, reg_wr | driven at a wake, half a clk_ctrl period before the edge that takes them |
+
+The model runs with the band and fine codes of the logic. While preset is asserted the filter rests at vmid and the pump is off. The oscillator starts 1 µs after bias_en rises, with its divider at zero. The pump stops at 0.1 and 1.1 V on vcp, because the model has no compliance and a stopped reference would otherwise pump vtune without bound. An injected slip makes the divider miss one count of 32. A counter in the top level counts every change of q_invert while buf_en is high outside reset, and every case checks that it stays at zero.
+
+The oscillator frequency is the tuning curve of the band in use at fine code 8, plus a third of the band's coarse step at vmid for each fine code above 8, plus a tank offset, plus a drift in MHz per degree from the temperature of the curves. A band without a curve of its own is carried from the two nearest bands that have one. The bench runs on typed-in tt parameters, which the next table lists. The pump, filter and detector are at their design values (notes on the loop model, section 4).
+
+| Value | Typed in | Source |
+|---|---|---|
+| band 16 at vmid, fine code 8 | 4.988 GHz | vco bench, tt, schematic |
+| coarse step at band 16 | 30 MHz, equal capacitance a band (4.568 to 5.510 GHz at vmid from band 0 to 31) | tuning bench, tt, 28 to 36 MHz a step |
+| slope across the window | 190 to 115 MHz/V, scaled as f³ with the band | the 0.6 ratio of the accumulation varactor, quelldrift architecture, section 4 |
+| fine step | a third of the coarse step, 10 MHz at band 16 | quelldrift architecture, section 3 |
+| temperature drift | +0.35 MHz per degree | tuning bench, tt, band ends at −40 and 125 °C |
+
+### 10.2 Cases
+
+The cases are listed in the next table with what each checks. A tank beyond its bank is offset so that the target lies 300 MHz above band 0 at the window bottom, or 300 MHz below band 31 at the window top. cal_fail_flagged is 1 when all four of these cases raise cal_fail within 60 µs with lock low, and failures counts every failed check of every case.
+
+| Case | Set-up | Checks |
+|---|---|---|
+| good_start | cold start in track mode, raw order 1 | lock within 40 µs of release, vtune at lock in the window, cal_fail low to 80 µs, lock held with no slip in the model, status 0x09 with the order flop at 0 |
+| slow_settle | the same with the pump at 1.5% of its current, so that the first exact window comes 8.2 µs after closure (the settling of the count in section 7) | lock, cal_fail low to 80 µs, lock held |
+| tank_high_track, tank_low_track | tank 300 MHz beyond band 0 or band 31, track mode | cal_fail within 60 µs, lock never set, fail_cause bit 0 |
+| tank_high_search, tank_low_search | the same in search mode | the same |
+| drift_beyond_fine | lock, then the tank falls at 2 MHz/µs | fine code follows to 15 with lock held and lol low, then fail_cause bit 2 |
+| single_slip | lock, then one missed count of the divider | lol within two windows, lock back, exactly one slip in the model |
+| residual_error | frozen bank at codes 16 and 8, tank set so that vtune at its 1.1 V limit leaves the oscillator 10 MHz low | the oscillator ends 9 to 11 MHz low, lock never set in 60 µs, fail_cause bit 1 |
+| reference_stop | lock, then the reference stopped for 5 µs | lock low within 1 µs, lol high, lock low 200 ns after the return, lock back no sooner than four windows, lol sticky until written |
+| power_down_frozen | lock in track mode (raw order 0), band_set and fine_set from the codes found, then power-down and frozen bank with raw order 1, then again with raw order 0 | each start locks with the order flop at 0, q_invert and order_swapped equal to the raw order, no search state |
+| restart_inverted | lock with raw order 1, then restarts of track mode with raw orders 0, 1 and 1, so that two of them start with q_invert at 1 | the same as power_down_frozen |
+
+### 10.3 Results
+
+The last run (`signoff sim signoff/quelldrift.toml logic --corner tt`, typed-in tt parameters, Icarus 13, model) printed reset_unknowns = 0, failures = 0 and cal_fail_flagged = 1. Every check of every case passed, so the bench lists no miss. The next table gives the main times of that run, from the release of rst_n unless stated.
+
+| Case | Result |
+|---|---|
+| good_start | lock at 27.88 µs on band 16, fine 8, vtune 0.682 V |
+| slow_settle | first exact window 8.20 µs after closure, lock at 34.43 µs, no cal_fail |
+| tank_high_track, tank_high_search | search ends at band 0, cal_fail at 22.50 and 22.55 µs, fail_cause 0x03 |
+| tank_low_track, tank_low_search | search ends at band 31, cal_fail at 19.16 and 19.21 µs, fail_cause 0x03 |
+| drift_beyond_fine | lock held while the fine code stepped from 8 to 15, fail_cause bit 2 46.8 µs into the drift |
+| single_slip | lol 0.12 µs after the slip, lock back after 6.75 µs, one slip |
+| residual_error | oscillator 9.3 MHz low, no lock, fail_cause 0x02 |
+| reference_stop | lock low 0.46 µs after the stop, vtune at 0.09 V, lock back 6.80 µs after the return (four windows are 6.55 µs) |
+| power_down_frozen | locks 11.17 and 9.02 µs after the mode writes, no search |
+| restart_inverted | locks 25.70, 27.85 and 27.85 µs after the mode writes |
+
+Both fail_cause bits of the tanks beyond their bank are set, because the loop closed on the end code also found no lock in ten windows. With the end-code check of the band search removed from a copy of the logic, tank_high_track misses exactly its fail_cause check, which pytest checks, while the lock timeout still raises cal_fail.
+
+### 10.4 Figures for the model bench
+
+quelldrift.cosim.run gives three functions of a LoopParameters object, which the model bench can call at each corner with the parameters it fits. lock_time_us runs a cold start in track mode in each raw order and returns the later lock, from the release of rst_n (inf when there is no lock within 60 µs). window_margin_mv runs cold starts with the tank offset in seven equal steps across one coarse step of the fitted band, and returns the least distance of vtune at lock from the window edges (−inf when a start does not lock). ramp_slips starts cold at −40 °C, waits 5 µs after lock and ramps the tank to 125 °C at 10 °C per ms with the tracker acting. It returns the whole-period steps of the model's time error during the ramp. The drift in MHz per degree and the temperature of the tuning curves are its inputs. The typed-in tt parameters give the figures in the next table (model).
+
+| Figure | Value | Run |
+|---|---|---|
+| lock_time_us | 27.88 (25.73 in raw order 0) | band 16, no count of code 0 needed |
+| window_margin_mv | 131.7 | offsets −15 to +15 MHz, locks on band 17 (vtune 0.548 and 0.579 V) and band 16 (0.581 to 0.718 V) |
+| ramp_slips | 0 | lock on band 17 at −40 °C, the fine code stepped once (8 to 7), no lol and no cal_fail over 16.5 ms |
+
+The lock time lies under the worst case of section 7 (37.8 µs), because the typed-in loop settles within the first window after closure and the search needs no count of code 0. The ramp moves the tank by 58 MHz, less than the reach of the fine bank, so it exercises one tracker step.
+
+## 11. Failures met
 
 The failures below were met while the logic and its testbenches were built.
 
@@ -146,3 +222,6 @@ The failures below were met while the logic and its testbenches were built.
 | Icarus stopped on the sequencer's output decode | Icarus 13 does not support `inside` expressions | the decode is a case statement |
 | The first directed run searched to code 31 and never locked | the testbench began with rst_n already low, so no falling edge reached the asynchronous resets, and fdiv was stopped during reset, so the fdiv-domain flops stayed unknown | testbenches start rst_n high and drive it low, so that the asynchronous resets see an edge |
 | A band_set write right after reset was lost | it came within the two cycles that the reset synchroniser holds after rst_n rises | the testbench waits four cycles, and section 6 gives the rule |
+| drift_beyond_fine stepped the fine code down and lost lock when run after the tank cases | the harness drove vt_hi, vt_lo and order only on a change, so a new case inherited the comparator outputs of the last one | every case drives all inputs of the top level at its start |
+| The q_invert check of the harness flagged resets and legal restarts | it compared samples taken at the wakes, up to eight clk_ctrl periods apart, and the asynchronous reset clears q_invert and buf_en together | the check is a counter in the top level that watches q_invert itself, outside reset |
+| Each cocotb run spent about 5 s before its first case | cocotb rewrote the assertions of every module imported after it started (72 of them) | the runner sets COCOTB_REWRITE_ASSERTION_FILES empty |
