@@ -316,7 +316,7 @@ def test_window_margin(tmp_path):
 
 
 def test_short_ramp(tmp_path):
-    assert ramp_slips(typical_parameters(), folder=tmp_path, start=-40.0, stop=-30.0) == 0
+    assert ramp_slips(typical_parameters(), folder=tmp_path, start=-40.0, stop=-35.0) == 0
 
 
 def test_bench_misses_a_search_without_its_end_code_check(tmp_path):

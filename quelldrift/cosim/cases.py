@@ -129,7 +129,8 @@ async def slow_settle(dut):
     cal_fail = bench.first(lambda out: out.cal_fail, released)
     settled = None if locked is None or closed is None else (locked - closed - 4 * WINDOW_NS) / 1e3
     bench.check("slow_settle_no_cal_fail", cal_fail is None,
-                f"cal_fail {_us(cal_fail, released)}, loop settled {settled} us after closure")
+                f"cal_fail {_us(cal_fail, released)}, first exact window "
+                f"{'never' if settled is None else f'{settled:.2f} us'} after closure")
     bench.check("slow_settle_held", bench.outputs.lock and not bench.outputs.lol,
                 f"lock {bench.outputs.lock}, lol {bench.outputs.lol} at {RUN_NS / 1e3:.0f} us")
     _record("slow_settle", bench, {"settle_us": settled})
