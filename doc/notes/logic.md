@@ -203,7 +203,7 @@ Both fail_cause bits of the tanks beyond their bank are set, because the loop cl
 
 ### 10.4 Figures for the model bench
 
-quelldrift.cosim.run gives three functions of a LoopParameters object, which the model bench can call at each corner with the parameters it fits. lock_time_us runs a cold start in track mode in each raw order and returns the later lock, from the release of rst_n (inf when there is no lock within 60 µs). window_margin_mv runs cold starts with the tank offset in seven equal steps across one coarse step of the fitted band, and returns the least distance of vtune at lock from the window edges (−inf when a start does not lock). ramp_slips starts cold at −40 °C, waits 5 µs after lock and ramps the tank to 125 °C at 10 °C per ms with the tracker acting. It returns the whole-period steps of the model's time error during the ramp. The drift in MHz per degree and the temperature of the tuning curves are its inputs. The typed-in tt parameters give the figures in the next table (model).
+quelldrift.cosim.run gives three functions of a LoopParameters object, which the model bench can call at each corner with the parameters it fits. lock_time_us runs a cold start in track mode in each raw order and returns the later lock, from the release of rst_n (inf when there is no lock within 60 µs). window_margin_mv runs cold starts with the tank offset in seven equal steps across one coarse step of the fitted band, and returns the least distance of vtune at lock from the window edges (−inf when a start does not lock). ramp_slips starts cold at −40 °C, waits 5 µs after lock and ramps the tank to 125 °C at 10 °C per ms with the tracker acting. It returns the whole-period steps of the model's time error during the ramp. The drift (in Hz per degree, 0.35 MHz per degree unless given) and the temperature of the tuning curves are its inputs. The typed-in tt parameters give the figures in the next table (model).
 
 | Figure | Value | Run |
 |---|---|---|
