@@ -184,7 +184,7 @@ The cases are listed in the next table with what each checks. A tank beyond its 
 
 ### 10.3 Results
 
-The last run (`signoff sim signoff/quelldrift.toml logic --corner tt`, typed-in tt parameters, Icarus 13, model) printed reset_unknowns = 0, failures = 0 and cal_fail_flagged = 1. Every check of every case passed, so the bench lists no miss. The next table gives the main times of that run, from the release of rst_n unless stated.
+The last run (`signoff sim signoff/quelldrift.toml logic --corner tt` at commit 89d1ee0, typed-in tt parameters, Icarus 13, model) printed reset_unknowns = 0, failures = 0 and cal_fail_flagged = 1. Every check of every case passed, so the bench lists no miss. The next table gives the main times of that run, from the release of rst_n unless stated.
 
 | Case | Result |
 |---|---|
@@ -203,7 +203,7 @@ Both fail_cause bits of the tanks beyond their bank are set, because the loop cl
 
 ### 10.4 Figures for the model bench
 
-quelldrift.cosim.run gives three functions of a LoopParameters object, which the model bench can call at each corner with the parameters it fits. lock_time_us runs a cold start in track mode in each raw order and returns the later lock, from the release of rst_n (inf when there is no lock within 60 µs). window_margin_mv runs cold starts with the tank offset in seven equal steps across one coarse step of the fitted band, and returns the least distance of vtune at lock from the window edges (−inf when a start does not lock). ramp_slips starts cold at −40 °C, waits 5 µs after lock and ramps the tank to 125 °C at 10 °C per ms with the tracker acting. It returns the whole-period steps of the model's time error during the ramp. The drift (in Hz per degree, 0.35 MHz per degree unless given) and the temperature of the tuning curves are its inputs. The typed-in tt parameters give the figures in the next table (model).
+quelldrift.cosim.run gives three functions of a LoopParameters object, which the model bench can call at each corner with the parameters it fits. lock_time_us runs a cold start in track mode in each raw order and returns the later lock, from the release of rst_n (inf when there is no lock within 60 µs). window_margin_mv runs cold starts with the tank offset in seven equal steps across one coarse step of the fitted band, and returns the least distance of vtune at lock from the window edges (−inf when a start does not lock). ramp_slips starts cold at −40 °C, waits 5 µs after lock and ramps the tank to 125 °C at 10 °C per ms with the tracker acting. It returns the whole-period steps of the model's time error during the ramp. The drift (in Hz per degree, 0.35 MHz per degree unless given) and the temperature of the tuning curves are its inputs. The typed-in tt parameters give the figures in the next table (model, at commit 89d1ee0).
 
 | Figure | Value | Run |
 |---|---|---|

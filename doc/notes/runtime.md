@@ -17,7 +17,7 @@ A second whole run (commit 97267a5), in which the fast corner's transistor run n
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
 
-The logic bench runs no ngspice. Its Icarus reset test simulates 5.3 µs in 0.3 s. With the twelve cocotb cases around the loop model (notes on the control logic, section 10) the whole command took 43.4 s of wall time under `signoff sim` at tt on one core, of which the cases took 35.4 s for 773 µs of simulated time (46 ms per simulated µs, 1.9 to 4.9 s a case). The directed cases of the logic in pytest take about 22 ms of wall time per simulated µs, 1.0 to 7.5 s a case and 22 s for all of them with their builds, and Yosys synthesis of the logic takes about 4 s.
+The logic bench runs no ngspice. Its Icarus reset test simulates 5.3 µs in 0.3 s. With the twelve cocotb cases around the loop model (notes on the control logic, section 10) the whole command took 43.4 and 45.9 s of wall time in two runs under `signoff sim` at tt on one core (commits df2e709 and 89d1ee0), of which the cases took 35.4 and 38.7 s for 773 µs of simulated time (46 to 50 ms per simulated µs, 1.6 to 6.1 s a case). The directed cases of the logic in pytest take about 22 ms of wall time per simulated µs, 1.0 to 7.5 s a case and 22 s for all of them with their builds, and Yosys synthesis of the logic takes about 4 s.
 
 The block benches of qd_cp and qd_order_flop were timed at the crossings of the ranges (slow models at −40 °C, fast models at 125 °C and 1.14 V) with `signoff sim` on one core, at commit ff1cf10. The wall time of each run, including the start of signoff and the script, is given in the following table.
 
@@ -32,8 +32,8 @@ The cocotb runs spend most of their time in Icarus, which takes about 13 ms of w
 
 | Function | Simulated | Wall time |
 |---|---|---|
-| lock_time_us | two cold starts, about 60 µs | 7 to 10 s |
-| window_margin_mv | seven cold starts, about 230 µs | 16 s |
-| ramp_slips | cold start, then −40 to 125 °C at 10 °C per ms, 16.54 ms | 6 min 19 s (23 ms per simulated µs, eight clk_ctrl periods a wake once locked) |
+| lock_time_us | two cold starts, about 60 µs | 6 to 10 s |
+| window_margin_mv | seven cold starts, about 230 µs | 13 to 16 s |
+| ramp_slips | cold start, then −40 to 125 °C at 10 °C per ms, 16.54 ms | 6 min 19 s and 7 min 21 s (23 to 26 ms per simulated µs, eight clk_ctrl periods a wake once locked) |
 
-At three corners these add about 20 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had.
+At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had.
