@@ -36,4 +36,4 @@ The cocotb runs spend most of their time in Icarus, which takes about 13 ms of w
 | window_margin_mv | seven cold starts, about 230 µs | 13 to 16 s |
 | ramp_slips | cold start, then −40 to 125 °C at 10 °C per ms, 16.54 ms | 6 min 19 s and 7 min 21 s (23 to 26 ms per simulated µs, eight clk_ctrl periods a wake once locked) |
 
-At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had.
+At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had and 92 s with the 0.5 ms ramp (commit 38e5759).
