@@ -99,21 +99,15 @@ cw_head_opp head_opp vss 1f      $ wire
 * Predriver and driver
 * ----------------------------------------------------------------------------
 * The load is 100 fF of serializer plus the order flop, the divider input
-* and the own drains, about 150 fF. The predriver is AC-coupled and biased
-* at its own trip point, because the centre of pick and the trip of a
-* DC-coupled predriver part by up to 0.1 V between the corners, which moved
-* the duty cycle by 10 % at slow and -40 C.
+* and the own drains, about 150 fF.
 
-xccpre  pick     pre      cap_cmim w=11u l=11u                        $ 182 fF, 2.5 times the predriver gate with Miller
-xrbpre  pre      drive    vss  rppd w=0.5u l=19u                     $ 10 k, corner near 60 MHz
-xmpren  drive    pre      vss      vss  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ fanout near 1.3 into the driver
-xmprep  drive    pre      vdd      vdd  sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ twice n
+xmpren  drive    pick     vss      vss  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ fanout near 1.3 into the driver
+xmprep  drive    pick     vdd      vdd  sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ twice n
 xmdrn   out      drive    vss      vss  sg13_lv_nmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ 130 ohm into 150 fF
-xmdrp   out      drive    vdd      vdd  sg13_lv_pmos w=34u l=0.13u ng=10 as=7.48p ad=6.46p ps=45.2u pd=37.8u   $ 2.4 times n, for the slow rise at slow and -40 C
+xmdrp   out      drive    vdd      vdd  sg13_lv_pmos w=28u l=0.13u ng=9 as=5.787p ad=5.787p ps=34.83u pd=34.83u   $ twice n
 
 cw_inp   inp      vss  2f        $ wire, 20 um from the tank
 cw_inn   inn      vss  2f        $ wire, 20 um from the tank
-cw_pre   pre      vss  0.5f      $ wire
 cw_drive drive    vss  1.5f      $ wire, 15 um across the driver fingers
 cw_out   out      vss  2f        $ wire, 20 um to the slice edge
 

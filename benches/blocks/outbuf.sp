@@ -98,7 +98,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata outbuf.txt v(ip) v(in) v(qp) v(qn) v(en) i(vtap_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_dut) v(xbuf0.rx_p) v(xbuf0.drive)
+wrdata outbuf.txt v(ip) v(in) v(qp) v(qn) v(en) i(vtap_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_dut) v(xbuf0.pick)
 .endc
 
 .end

@@ -10,9 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.bench.blk_div2 import duty_cycle, edges_between
 from quelldrift.bench.blk_outbuf import phasor
-from quelldrift.measure import MeasureError, mean_over
+from quelldrift.measure import MeasureError, duty_cycle, edges_between, mean_over
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 TANK = ("ip", "in", "qp", "qn")

@@ -37,3 +37,7 @@ The cocotb runs spend most of their time in Icarus, which takes about 13 ms of w
 | ramp_slips | cold start, then −40 to 125 °C at 10 °C per ms, 16.54 ms | 6 min 19 s and 7 min 21 s (23 to 26 ms per simulated µs, eight clk_ctrl periods a wake once locked) |
 
 At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had and 92 s with the 0.5 ms ramp (commit 38e5759).
+
+## Output slice bench
+
+The outbuf bench runs the four output slices on the oscillator core with the order flop and qd_div2, two transients of 6.6 ns at 2 ps steps (one for each q_invert setting), from a start near full amplitude. Its runs on this machine took 2 min 13 s to 3 min 40 s each, 11 to 18 s per simulated ns on one core, with the spread coming from the load of the machine. Its rows hold at −40 and 125 °C, so it adds six runs, about 15 to 20 CPU-minutes, to a whole sign-off run, and no single run comes near the 30-minute limit.
