@@ -22,7 +22,7 @@ The stages are listed in the following table. There are four stages from the rec
 
 ### 1.2 Polarity select and enable
 
-The interpolator has four halves. The own pair (rx_a and inv_b) is powered through a header and a footer driven by own, which is en and not sel. The opposite pair (rx_b and inv_a) is powered by opp, which is en and sel. Headers and footers are twice the width of the two halves they power, so the stack costs little speed, and they and the gates that drive them are static. sel high therefore moves the output by half a period without a device in the signal path. While en is low no half is powered and a 1 µm NMOS holds pick low, so out is low. sel must change only while en is low, as the sequencer does. Both receivers carry the same load in either setting. The I slices tie sel low.
+The interpolator has four halves. The own pair (rx_a and inv_b) is powered through a header and a footer driven by own, which is en and not sel. The opposite pair (rx_b and inv_a) is powered by opp, which is en and sel. Headers and footers are twice the width of the two halves they power, so the stack costs little speed, and they and the gates that drive them are static. sel high therefore moves the output by half a period without a device in the signal path. While en is low no half is powered and a 1 µm NMOS holds pick low, so out is low. sel must change only while en is low, as the sequencer does. The enable is static, so a rising en can cut the first pulse into a runt (one runt and a first pulse of 0.38 of a steady one in the block bench at tt). Both receivers carry the same load in either setting. The I slices tie sel low.
 
 ### 1.3 Load on the tank
 
@@ -108,6 +108,8 @@ A first form of the bench changed q_invert in one transient while buf_en was low
 
 Against the rows, the slice meets every level and duty row at tt, at slow and 125 °C and at fast and −40 °C. It misses all of them at slow and −40 °C, and at fast, 125 °C and 1.14 V its duty cycle is 0.2 % over 55 %. div2_count is missed at slow at both temperatures, on qd_div2 (section 3).
 
+The block bench (blk_outbuf, schematic, ideal half sines of π·vosc through 80 Ω, 1 min 17 s) gives at tt a duty cycle of 52.9 % on both paths, rise and fall times of 28.2 and 24.7 ps (20 to 80 %), 136 ps from the differential zero crossing to clk0, 4.20 mW, 0.01° between sel high and half a period, 0.23° of quadrature error from the slices and loads, 23.7 fF on a tank node from one slice, and no edge while en is low.
+
 A whole loop at slow (loop bench, schematic, commit 99c2767, the same slice, 15 min 33 s) ran its fit, settling run and transistor run. clk0 swung from −0.03 to 1.17 V on the transistors, but fdiv gave no rising edge in the first 10 ns, so the bench stopped without printing locked. No loop run was made at tt.
 
 Each run of the bench simulates 12 ns in two transients and took 2 min 13 s to 3 min 40 s of wall time on this machine (about 11 to 18 s per simulated ns, one core, with the spread coming from the load of the machine), so the bench at one corner and both temperatures costs about 6 to 7 CPU-minutes.
@@ -120,4 +122,4 @@ The order flop reads the order at every corner (blk_order_flop, schematic), and 
 | order, Q leading I | 1 | 1 | 1 |
 | toggles of order | 0 | 0 | 0 |
 
-The following remain open. The slice gives no full clock at slow and −40 °C (section 3), and at slow and 125 °C it meets the level rows by 0.025 and 0.001 of vdd. qd_div2 does not divide on the slice clocks at slow, so div2_count is missed there and the whole loop at slow stops before fdiv toggles. The slice takes about 4.2 mW at tt against 3.4 mW for the first cut, 16.7 mW for four slices, which still leaves the power row below 36 mW but is over the plan's 10 mW for the slices. The block bench (benches/blocks/outbuf.sp) was updated to the new inner nodes but was not run again.
+The following remain open. The slice gives no full clock at slow and −40 °C (section 3), and at slow and 125 °C it meets the level rows by 0.025 and 0.001 of vdd. qd_div2 does not divide on the slice clocks at slow, so div2_count is missed there and the whole loop at slow stops before fdiv toggles. The slice takes about 4.2 mW at tt against 3.4 mW for the first cut, 16.7 mW for four slices, which still leaves the power row below 36 mW but is over the plan's 10 mW for the slices. The block bench was run at tt only.
