@@ -58,11 +58,53 @@ iseedq qp qn pwl(0 0 2.05n 0 2.06n 10u 2.08n 10u 2.09n 0)
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* 4 ps steps keep 50 points a cycle, which serves amplitude and order.
+* 4 ps steps keep 50 points a cycle, which serves amplitude and order. The run
+* stops once both cells have held their amplitude within 1% over three 10 ns
+* windows in quadrature, and otherwise goes on to the 2000 ns of the row, so a
+* start that never settles still fails in the measure.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 400n 0 4p
+let check   = 40n
+let settled = 0
+stop when time = 40n
+tran 4p 2000n 0 4p
+
+* half the swing of a started core, peak to peak
+let floor = pi * mean(v(vosc))
+while check lt 2000n
+  let w0 = check - 30n
+  let w1 = check - 20n
+  let w2 = check - 10n
+  let cell_i = v(ip) - v(in)
+  let cell_q = v(qp) - v(qn)
+
+  * amplitude in three windows
+  meas tran ia pp cell_i from=$&w0 to=$&w1
+  meas tran ib pp cell_i from=$&w1 to=$&w2
+  meas tran ic pp cell_i from=$&w2 to=$&check
+  meas tran qa pp cell_q from=$&w0 to=$&w1
+  meas tran qb pp cell_q from=$&w1 to=$&w2
+  meas tran qc pp cell_q from=$&w2 to=$&check
+  let steady_i = abs(ic - ib) lt 0.01 * ic and abs(ib - ia) lt 0.01 * ic and ic gt floor
+  let steady_q = abs(qc - qb) lt 0.01 * qc and abs(qb - qa) lt 0.01 * qc and qc gt floor
+
+  * Q against I over one cycle, once both swings hold
+  if steady_i and steady_q
+    meas tran ti1 when cell_i=0 rise=1 td=$&w2
+    meas tran ti2 when cell_i=0 rise=2 td=$&w2
+    meas tran tq  when cell_q=0 rise=1 td=$&ti1
+    let lag = 360 * (tq - ti1) / (ti2 - ti1)
+    if abs(lag - 90) le 10 or abs(lag - 270) le 10
+      let settled = 1
+      break
+    end
+  end
+  let check = check + 10n
+  stop when time = $&check
+  resume
+end
+print check settled
 wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(vg)
 .endc
 

@@ -76,26 +76,192 @@ def test_too_few_edges_fails():
         loop.lock_figures(t, ref, fdiv, VDD)
 
 
-def test_oscillator_fit_known_answer():
-    f_low, f_high, c_vt = 4.99e9, 5.01e9, 0.4e-12
-    v_low, v_high = 0.55, 0.65
+# ----------------------------------------------------------------------------
+# Oscillator and divider fits
+# ----------------------------------------------------------------------------
+
+def oscillation(t, frequency):
+    phase = 2 * np.pi * np.cumsum(frequency) * (t[1] - t[0])
+    return 0.6 + 0.6 * np.sin(phase), 0.6 - 0.6 * np.sin(phase)
+
+
+def sweep_table(curve, low=0.35, high=0.77):
+    t = np.arange(0, oscfit.SWEEP_STOP, 0.5e-12)
+    start, end = oscfit.SWEEP_SPAN
+    ramp_start = oscfit.SWEEP_HOLD + oscfit.SWEEP_JUMP
+    share = np.interp(t, [0, oscfit.SWEEP_HOLD, ramp_start, oscfit.SWEEP_STOP], [0.5, 0.5, start, end])
+    vtune = low + (high - low) * share
+    ip, in_ = oscillation(t, curve(vtune))
+    return {"time": t, "v(ip)": ip, "v(in)": in_, "v(vtune_core)": vtune,
+            "v(vref_lo)": np.full(t.size, low), "v(vref_hi)": np.full(t.size, high)}
+
+
+def bent(v):
+    """Steep low in the window and flat high, as the inversion-mode varactor."""
+    return 4.95e9 + 0.2e9 * (1 - np.exp(-(v - 0.35) / 0.1))
+
+
+def test_sweep_lock_voltage_and_mid_window():
+    result = oscfit.measure_sweep(sweep_table(bent))
+    v_lock = 0.35 - 0.1 * np.log(1 - 0.05e9 / 0.2e9)
+    assert result["v_lock"] == pytest.approx(v_lock, abs=3e-3)
+    assert result["f_mid"] == pytest.approx(bent(0.56), rel=2e-4)
+    assert result["window"] == pytest.approx((0.35, 0.77))
+
+
+def test_sweep_window_read_from_thresholds():
+    result = oscfit.measure_sweep(sweep_table(bent, 0.30, 0.90))
+    assert result["window"] == pytest.approx((0.30, 0.90))
+    assert result["f_mid"] == pytest.approx(bent(0.60), rel=2e-4)
+
+
+def test_sweep_target_outside_window():
+    assert oscfit.measure_sweep(sweep_table(lambda v: 4.9e9 + 0.1e9 * v))["v_lock"] is None
+    assert oscfit.measure_sweep(sweep_table(lambda v: 5.1e9 + 0.1e9 * v))["v_lock"] is None
+
+    # crosses the target just beyond the window's high end
+    assert oscfit.measure_sweep(sweep_table(lambda v: 5e9 + 0.1e9 * (v - 0.80)))["v_lock"] is None
+    assert oscfit.measure_sweep(sweep_table(lambda v: 5e9 + 0.1e9 * (v - 0.75)))["v_lock"] == \
+        pytest.approx(0.75, abs=1e-3)
+
+
+def test_sweep_falling_vtune_fails():
+    table = sweep_table(bent)
+    table["v(vtune_core)"] = table["v(vtune_core)"][::-1]
+    with pytest.raises(MeasureError):
+        oscfit.measure_sweep(table)
+
+
+def test_sweep_swapped_thresholds_fail():
+    table = sweep_table(bent)
+    table["v(vref_lo)"], table["v(vref_hi)"] = table["v(vref_hi)"], table["v(vref_lo)"]
+    with pytest.raises(MeasureError, match="out of order"):
+        oscfit.measure_sweep(table)
+
+
+def divider_table(trigger, slave_at, stage_edges, period=200e-12):
+    """clk0 and clk180, the slave turning, and div2 to fdiv rising at stage_edges."""
+    t = np.arange(0, 2e-9, 0.5e-12)
+    clk0 = square(t, np.arange(trigger % period, 2e-9, period), period / 2)
+    clk180 = square(t, np.arange((trigger + period / 2) % period, 2e-9, period), period / 2)
+    slave = np.interp(t, [0, slave_at - 5e-12, slave_at + 5e-12, 2e-9], [0.2, 0.2, -0.2, -0.2])
+    table = {"time": t, "v(clk0)": clk0, "v(clk180)": clk180,
+             "v(xdiv2.sp)": 1.0 + slave / 2, "v(xdiv2.sn)": 1.0 - slave / 2}
+    for name, edge in zip(reversed(oscfit.DIVIDER_CHAIN), stage_edges):
+        # every stage also rose a whole period of its own earlier
+        table[name] = square(t, [edge - 1.5e-9, edge], 0.5e-9)
+    return table
+
+
+HALF_RAMP = 2.5e-12
+
+
+def test_divider_delays_known_answer():
+    # clk180 rises at 0.5 ns, the slave turns 30 ps later, div2 70 ps, fdiv 150 ps after that
+    edges = [0.57e-9, 0.61e-9, 0.65e-9, 0.69e-9, 0.72e-9]
+    delays = oscfit.divider_delays(divider_table(0.4e-9, 0.53e-9, edges), VDD, 1.9e-9)
+    assert delays["div2_delay"] == pytest.approx(70e-12, abs=1e-12)
+    assert delays["div16_delay"] == pytest.approx(150e-12, abs=1e-12)
+    assert delays["delay"] == pytest.approx(220e-12, abs=1e-12)
+
+
+def test_divider_delay_past_a_clock_period():
+    # a ripple of 550 ps, longer than a div2 period, is traced stage by stage
+    edges = [0.57e-9, 0.70e-9, 0.83e-9, 0.96e-9, 1.12e-9]
+    delays = oscfit.divider_delays(divider_table(0.4e-9, 0.53e-9, edges), VDD, 1.9e-9)
+    assert delays["div16_delay"] == pytest.approx(550e-12, abs=1e-12)
+    assert delays["delay"] == pytest.approx(620e-12, abs=1e-12)
+
+
+def test_divider_edges_after_the_limit_are_left_out():
+    edges = [0.57e-9, 0.61e-9, 0.65e-9, 0.69e-9, 0.72e-9]
+    with pytest.raises(MeasureError, match="never rose"):
+        oscfit.divider_delays(divider_table(0.4e-9, 0.53e-9, edges), VDD, 0.2e-9)
+
+
+def test_first_fdiv_edge():
+    table = divider_table(0.4e-9, 0.53e-9, [0.57e-9, 0.61e-9, 0.65e-9, 0.69e-9, 0.72e-9])
+    table["v(fdiv)"] = square(table["time"], [0.72e-9, 1.4e-9], 0.3e-9)
+    assert oscfit.first_fdiv(table, VDD) == pytest.approx(0.72e-9 + HALF_RAMP, abs=1e-12)
+
+
+def test_divider_missing_edges_fail():
+    edges = [0.57e-9, 0.61e-9, 0.65e-9, 0.69e-9, 0.72e-9]
+    table = divider_table(0.4e-9, 0.53e-9, edges)
+    table["v(fdiv)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="fdiv never rose"):
+        oscfit.first_fdiv(table, VDD)
+    table = divider_table(0.4e-9, 0.53e-9, edges)
+    table["v(xdiv16.d4)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="d4"):
+        oscfit.divider_delays(table, VDD, 1.9e-9)
+
+
+def port_table(capacitance, rise, leak=0.0):
+    """A port stepped by rise over PORT_STEP, with a ripple and a leak."""
+    t = np.arange(0, oscfit.STOP, 0.5e-12)
+    v = 0.7 + rise * np.clip((t - oscfit.PORT_STEP[0]) / (oscfit.PORT_STEP[1] - oscfit.PORT_STEP[0]), 0, 1)
+    i = capacitance * np.gradient(v, t) + leak + 1e-3 * np.cos(2 * np.pi * 10e9 * t)
+    return t, v, i
+
+
+def test_port_capacitance_known_answer():
+    for capacitance, rise in ((0.5e-12, 0.02), (2e-12, -0.02)):
+        t, v, i = port_table(capacitance, rise, leak=3e-6)
+        assert oscfit.port_capacitance(t, v, i, oscfit.PORT_BEFORE, oscfit.PORT_AFTER) == \
+            pytest.approx(capacitance, rel=0.02)
+
+
+def test_port_that_does_not_move_fails():
+    t, v, i = port_table(0.5e-12, 0.0)
+    with pytest.raises(MeasureError, match="moved only"):
+        oscfit.port_capacitance(t, v, i, oscfit.PORT_BEFORE, oscfit.PORT_AFTER)
+
+
+def hold_table(f_low, f_high, v_low, v_high, c_vt, c_gate, c_tail):
     t = np.arange(0, oscfit.STOP, 0.5e-12)
     ramp = np.clip((t - oscfit.RAMP[0]) / (oscfit.RAMP[1] - oscfit.RAMP[0]), 0, 1)
     vtune = v_low + (v_high - v_low) * ramp
-    frequency = f_low + (f_high - f_low) * ramp
-    phase = 2 * np.pi * np.cumsum(frequency) * (t[1] - t[0])
+    ip, in_ = oscillation(t, f_low + (f_high - f_low) * ramp)
     current = np.where((t > oscfit.RAMP[0]) & (t < oscfit.RAMP[1]),
                        c_vt * (v_high - v_low) / (oscfit.RAMP[1] - oscfit.RAMP[0]), 0.0)
-    table = {"time": t, "v(ip)": 0.6 + 0.6 * np.sin(phase), "v(in)": 0.6 - 0.6 * np.sin(phase),
-             "v(vtune)": vtune, "i(vmtune)": current}
-    result = oscfit.measure_band(table)
-    assert result["f0"] == pytest.approx(5.0e9, rel=1e-4)
-    assert result["kvco"] == pytest.approx(200e6, rel=0.01)
-    assert result["cvt"] == pytest.approx(c_vt, rel=0.01)
+    _, v_gate, i_gate = port_table(c_gate, -0.02)
+    _, v_tail, i_tail = port_table(c_tail, -0.02)
+    return {"time": t, "v(ip)": ip, "v(in)": in_, "v(vtune_core)": vtune, "i(vmtune)": current,
+            "v(vg_core)": v_gate, "i(vmvg)": i_gate, "v(vbn_div)": v_tail, "i(vmvbn)": i_tail}
 
-    falling = dict(table, **{"v(vtune)": vtune[::-1]})
-    with pytest.raises(MeasureError):
-        oscfit.measure_band(falling)
+
+def test_hold_fit_known_answer():
+    table = hold_table(4.99e9, 5.01e9, 0.55, 0.59, 0.4e-12, 1.5e-12, 0.45e-12)
+    result = oscfit.measure_hold(table)
+    assert result["f0"] == pytest.approx(5.0e9, rel=1e-4)
+    assert result["v0"] == pytest.approx(0.57, abs=1e-4)
+    assert result["kvco"] == pytest.approx(500e6, rel=0.02)
+    assert result["v_lock"] == pytest.approx(0.57, abs=1e-3)
+    assert result["cvt"] == pytest.approx(0.4e-12, rel=0.01)
+    assert result["cvg"] == pytest.approx(1.5e-12, rel=0.02)
+    assert result["ctail"] == pytest.approx(0.45e-12, rel=0.02)
+
+
+def test_hold_fit_lock_voltage_off_centre():
+    result = oscfit.measure_hold(hold_table(4.97e9, 4.99e9, 0.55, 0.59, 0.4e-12, 1e-12, 1e-12))
+    # 20 MHz short of the target at 0.57 V, at 500 MHz/V
+    assert result["v_lock"] == pytest.approx(0.57 + 0.04, abs=1e-3)
+
+
+def test_hold_fit_falling_frequency_fails():
+    with pytest.raises(MeasureError, match="falls"):
+        oscfit.measure_hold(hold_table(5.01e9, 4.99e9, 0.55, 0.59, 0.4e-12, 1e-12, 1e-12))
+    with pytest.raises(MeasureError, match="did not rise"):
+        oscfit.measure_hold(hold_table(4.99e9, 5.01e9, 0.59, 0.55, 0.4e-12, 1e-12, 1e-12))
+
+
+def test_divider_state_names_every_stage():
+    lines = oscfit.divider_state({"vdd": VDD}, "xq.")
+    assert all(line.startswith((".ic ", "ihold_")) for line in lines.splitlines())
+    assert "ihold_sn xq.xdiv2.sn 0 pwl(" in lines
+    assert "v(xq.xdiv2.sp)=1.2" in lines and "v(xq.xdiv2.sn)=0.8" in lines
+    assert "v(xq.xdiv16.t4)=1.2" in lines and "v(xq.xdiv16.q16)=0" in lines
 
 
 def test_code_lines():
@@ -129,6 +295,7 @@ CORNER = {"vdd": VDD, "vosc": 0.4}
 def test_transistor_run_early_fdiv():
     figures = loop.transistor_figures(transistor_table(-50e-12, 10e-12, 60e-12, 0.59), CORNER, 10)
     assert figures["tr_count_ok"] == 1
+    assert figures["tr_vtune_step_mv"] == pytest.approx(-10, abs=0.2)
     assert figures["tr_clk0_per_fdiv"] == 32
     assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=1)
     assert figures["tr_net_pulse_ps"] == pytest.approx(-50 * 11, rel=0.05)
@@ -157,3 +324,31 @@ def test_transistor_run_missing_column():
     del table["v(xq.dn)"]
     with pytest.raises(KeyError):
         loop.transistor_figures(table, CORNER, 10)
+
+
+def test_phase_step_both_directions():
+    cycles = np.arange(11)
+    assert loop.phase_step(-64e-12 + 3e-12 * cycles) == pytest.approx(3e-12, rel=1e-9)
+    assert loop.phase_step(64e-12 - 5e-12 * cycles) == pytest.approx(-5e-12, rel=1e-9)
+    with pytest.raises(MeasureError):
+        loop.phase_step([1e-12])
+
+
+def test_transistor_run_phase_step():
+    table = transistor_table(-50e-12, 10e-12, 60e-12, 0.59)
+    ref_edges = 1e-9 + loop.TREF * np.arange(11)
+    table["v(fdiv)"] = square(table["time"], ref_edges - 50e-12 + 4e-12 * np.arange(11), loop.TREF / 2)
+    figures = loop.transistor_figures(table, CORNER, 10)
+    assert figures["tr_phase_step_ps"] == pytest.approx(4, abs=0.05)
+    assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=0.5)
+
+
+def test_figures_name_their_fit():
+    swept = {"band": 16, "window": (0.35, 0.85), "f_mid": 4.99e9, "first_fdiv": 3.7e-9, "v_lock": 0.69}
+    held = {"v_lock": 0.68, "f0": 5e9, "v0": 0.69, "kvco": 35e6, "cvt": 0.27e-12, "cvg": 1.4e-12,
+            "ctail": 0.66e-12, "div2_delay": 180e-12, "div16_delay": 390e-12, "delay": 570e-12}
+    figures = {**loop.sweep_figures(swept), **loop.hold_figures(held)}
+    assert figures["osc_vlock_v"] == 0.68
+    assert figures["osc_kvco_mhz_v"] == pytest.approx(35)
+    assert figures["div_delay_ps"] == pytest.approx(570)
+    assert figures["div_first_fdiv_ns"] == pytest.approx(3.7)

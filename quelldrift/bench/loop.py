@@ -4,6 +4,8 @@
 
 import argparse
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -21,8 +23,8 @@ FIRST_FDIV = 2e-9           # first fdiv edge of the behavioural divider
 REF_LATE = 1e-9             # the reference's first edge after it
 REF_HALF_RAMP = 83.5e-12
 PRESET_RELEASE = 0.5e-9
-FIND_STOP = 10e-9
-SETTLE_FOR_FULL = 3e-6
+SETTLE_FOR_FULL = 6e-6
+WORKERS = 2                 # ngspice runs at once
 LOAD = "100f"               # serializer clock input and wire
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
@@ -82,8 +84,9 @@ def behavioural_includes(beh):
 # ----------------------------------------------------------------------------
 
 def settle_deck(c, fit, stop, beh=()):
+    # fdiv's first edge at FIRST_FDIV, the divider's delay after the phase wraps
     f_start = fit["f0"] + fit["kvco"] * (c["vdd"] / 2 - fit["v0"])
-    phase0 = 1 - f_start / NDIV * FIRST_FDIV
+    phase0 = 1 - f_start / NDIV * (FIRST_FDIV - fit["delay"])
     return f"""* quelldrift loop settling, behavioural oscillator and dividers
 .include {c['header']}
 .include {c['netlist']}
@@ -93,12 +96,12 @@ def settle_deck(c, fit, stop, beh=()):
 {loop_blocks(beh)}
 * oscillator and divide-by-32, fitted at this corner
 xosc vtune fdiv vdd 0 qd_osc_beh f0={fit['f0']:.6e} kvco={fit['kvco']:.6e} v0={fit['v0']:.6f}
-+ cvt={fit['cvt']:.4e} ndiv={NDIV}
++ cvt={fit['cvt']:.4e} ndiv={NDIV} delay={fit['delay']:.4e}
 .ic v(xosc.phase)={phase0:.6f} v(xpfd.yu)={c['vdd']} v(xpfd.yd)={c['vdd']}
 
-* oscillator gate and divider tail loads on the bias
-cvg vg  0 {fit['cvg']:.4e}
-cvbn vbn 0 50f
+* oscillator gate and divider tail loads on the bias, measured in the fit
+cvg  vg  0 {fit['cvg']:.4e}
+cvbn vbn 0 {fit['ctail']:.4e}
 
 .options method=trap
 .control
@@ -145,8 +148,8 @@ def lock_figures(t, ref, fdiv, vdd):
     }
 
 
-def settle(c, fit, folder, stop, beh=()):
-    spice.run(settle_deck(c, fit, stop, beh), folder, "settle")
+def settle(c, fit, folder, stop, beh=(), run=spice.run):
+    run(settle_deck(c, fit, stop, beh), folder, "settle")
     table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(vtune)"][-1])
@@ -158,7 +161,7 @@ def settle(c, fit, folder, stop, beh=()):
 # ----------------------------------------------------------------------------
 
 def transistor_deck(c, fit, first_ref, stop, v_lock=None, preset_release=None, step="2p"):
-    """Whole loop on transistors, from a lock voltage or from the preset."""
+    """Whole loop on transistors with the dividers set, from a lock voltage or the preset."""
     if v_lock is not None:
         nodes = spice.subckt_nodes(ROOT / "circuits/qd_filter.sp", "qd_filter")
         start = f".ic v(xq.vcp)={v_lock:.5f} v(xq.vtune)={v_lock:.5f} " + " ".join(
@@ -192,6 +195,7 @@ cvt_hi vt_hi 0 2f
 cvt_lo vt_lo 0 2f
 
 {oscfit.tank_kick('xq.')}
+{oscfit.divider_state(c, 'xq.')}
 {start}
 .ic v(xq.xpfd.yu)={c['vdd']} v(xq.xpfd.yd)={c['vdd']}
 
@@ -208,29 +212,26 @@ wrdata loop.txt v(ref_in) v(fdiv) v(clk0) v(xq.vtune) v(xq.up) v(xq.dn) i(vdd) i
 """
 
 
-def first_fdiv_edge(c, fit, folder, **start):
-    """The divider's first rising edge, from a run without the reference.
-
-    The run matches the loop's own until the reference's first edge, so
-    that edge can be placed against fdiv.
-    """
-    spice.run(transistor_deck(c, fit, None, FIND_STOP, **start), folder, "find_edge")
-    table = measure.read_wrdata(folder / "loop.txt", ["v(fdiv)"])
-    edges = measure.crossings(table["time"], table["v(fdiv)"], c["vdd"] / 2, "rise")
-    edges = edges[edges > 1e-9]
-    if edges.size == 0:
-        raise MeasureError(f"fdiv gave no rising edge in the first {FIND_STOP * 1e9:.0f} ns")
-    return edges[0]
-
-
-def transistor(c, fit, v_lock, folder, cycles):
-    # the reference crosses mid-rail half its ramp after the pulse starts, and
-    # comes 1% of its period after fdiv, so the loop must pull the oscillator back
+def transistor(c, fit, folder, cycles, run=spice.run):
+    # The dividers start set, so fdiv's first edge comes when it did in the
+    # fit's sweep. The reference crosses mid-rail half its ramp after the
+    # pulse starts, and comes 1% of its period after fdiv, so the loop must
+    # pull the oscillator back.
     late = LOCK_SHARE * TREF / 2
-    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + late - REF_HALF_RAMP
+    first_ref = fit["first_fdiv"] + late - REF_HALF_RAMP
     stop = first_ref + cycles * TREF + TREF / 4
-    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock), folder, "transistor")
-    return transistor_figures(measure.read_wrdata(folder / "loop.txt"), c, cycles)
+    run(transistor_deck(c, fit, first_ref, stop, v_lock=fit["v_lock"]), folder, "transistor")
+    figures = transistor_figures(measure.read_wrdata(folder / "loop.txt"), c, cycles)
+    figures["tr_vtune_start_v"] = fit["v_lock"]
+    return figures
+
+
+def phase_step(errors):
+    """Least-squares slope of the phase error over the reference cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2:
+        raise MeasureError("a phase step needs two cycles or more")
+    return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
 
 def transistor_figures(table, c, cycles):
@@ -266,6 +267,7 @@ def transistor_figures(table, c, cycles):
         "tr_clk0_per_fdiv": count_clk / (div_edges.size - 1),
         "tr_count_ok": int(counted),
         "tr_first_error_ps": errors[0] * 1e12,
+        "tr_phase_step_ps": phase_step(errors) * 1e12,
         "tr_net_pulse_ps": (up - dn) * 1e12,
         "tr_vtune_step_mv": (vtune[-1] - vtune_start) * 1e3,
         "tr_correction_ok": int(corrected),
@@ -274,10 +276,10 @@ def transistor_figures(table, c, cycles):
     }
 
 
-def full(c, fit, folder, v_lock, stop):
+def full(c, fit, folder, stop, run=spice.run):
     """The whole loop on transistors from the lock voltage, the reference 1 ns late."""
-    first_ref = first_fdiv_edge(c, fit, folder, v_lock=v_lock) + REF_LATE - REF_HALF_RAMP
-    spice.run(transistor_deck(c, fit, first_ref, stop, v_lock=v_lock), folder, "full")
+    first_ref = fit["first_fdiv"] + REF_LATE - REF_HALF_RAMP
+    run(transistor_deck(c, fit, first_ref, stop, v_lock=fit["v_lock"]), folder, "full")
     table = measure.read_wrdata(folder / "loop.txt", ["v(ref_in)", "v(fdiv)", "v(xq.vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(xq.vtune)"][-1])
@@ -288,12 +290,28 @@ def full(c, fit, folder, v_lock, stop):
 # Bench
 # ----------------------------------------------------------------------------
 
-def fit_figures(fit):
+def sweep_figures(swept):
     return {
-        "osc_f0_ghz": fit["f0"] / 1e9,
-        "osc_kvco_mhz_v": fit["kvco"] / 1e6,
-        "osc_cvt_ff": fit["cvt"] * 1e15,
-        "osc_band": fit["band"],
+        "osc_band": swept["band"],
+        "osc_window_low_v": swept["window"][0],
+        "osc_window_high_v": swept["window"][1],
+        "osc_f_mid_ghz": swept["f_mid"] / 1e9,
+        "div_first_fdiv_ns": swept["first_fdiv"] * 1e9,
+    }
+
+
+def hold_figures(held):
+    return {
+        "osc_vlock_v": held["v_lock"],
+        "osc_f0_ghz": held["f0"] / 1e9,
+        "osc_v0_v": held["v0"],
+        "osc_kvco_mhz_v": held["kvco"] / 1e6,
+        "osc_cvt_ff": held["cvt"] * 1e15,
+        "osc_cvg_ff": held["cvg"] * 1e15,
+        "div_tail_ff": held["ctail"] * 1e15,
+        "div2_delay_ps": held["div2_delay"] * 1e12,
+        "div16_delay_ps": held["div16_delay"] * 1e12,
+        "div_delay_ps": held["delay"] * 1e12,
     }
 
 
@@ -313,38 +331,80 @@ def settle_figures(settled, prefix="settle_"):
 SWAPS = [BLOCKS, ["pfd", "cp", "bias"], ["pfd", "bias"], ["bias"], []]
 
 
+class Timer:
+    """Runs ngspice and keeps the wall time of each run."""
+
+    def __init__(self):
+        self.seconds = {}
+
+    def __call__(self, deck, folder, name):
+        start = time.monotonic()
+        try:
+            return spice.run(deck, folder, name)
+        finally:
+            self.seconds[f"{folder.name}/{name}"] = time.monotonic() - start
+
+    def report(self, folder):
+        lines = [f"{name:24s} {seconds:8.1f} s" for name, seconds in self.seconds.items()]
+        (folder / "run_times.txt").write_text("\n".join(lines) + "\n")
+        for line in lines:
+            print(f"loop: {line}", file=sys.stderr)
+
+
+def fitted(c, folder, run):
+    swept = oscfit.sweep(c, folder / "fit", run)
+    held = oscfit.hold(c, swept, folder / "fit", run)
+    return swept, {**swept, **held}
+
+
+def bench(c, folder, args, run):
+    figures = {}
+    if args.full:
+        swept, fit = fitted(c, folder, run)
+        settled = settle(c, fit, folder / "settle", SETTLE_FOR_FULL, run=run)
+        figures.update(settle_figures(settled))
+        figures.update(settle_figures(full(c, fit, folder / "full", args.settle_us * 1e-6, run), "full_"))
+    elif args.swaps:
+        swept, fit = fitted(c, folder, run)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            runs = [pool.submit(settle, c, fit, folder / f"swap{k}", args.settle_us * 1e-6, beh, run)
+                    for k, beh in enumerate(SWAPS)]
+            for k, future in enumerate(runs):
+                figures.update(settle_figures(future.result(), f"swap{k}_"))
+    else:
+        # The transistor run needs only the sweep, so it runs beside the
+        # hold fit and the settling run.
+        swept = oscfit.sweep(c, folder / "fit", run)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            on_transistors = pool.submit(transistor, c, swept, folder / "transistor", args.cycles, run)
+            held = oscfit.hold(c, swept, folder / "fit", run)
+            fit = {**swept, **held}
+            settled = settle(c, fit, folder / "settle", args.settle_us * 1e-6, run=run)
+            on_transistors = on_transistors.result()
+        figures.update(settle_figures(settled))
+        figures.update(on_transistors)
+        figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
+                                and on_transistors["tr_correction_ok"])
+    return {**sweep_figures(swept), **hold_figures(fit), **figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="closed-loop lock bench")
-    parser.add_argument("--settle-us", type=float, default=3.0)
+    parser.add_argument("--settle-us", type=float, default=6.0)
     parser.add_argument("--cycles", type=int, default=10)
     parser.add_argument("--swaps", action="store_true",
                         help="settling runs with the blocks swapped in one at a time")
     parser.add_argument("--full", action="store_true",
-                        help="the whole loop on transistors from the preset")
+                        help="the whole loop on transistors from the lock voltage")
     args = parser.parse_args(argv)
 
+    timer = Timer()
     try:
         c = spice.corner()
-        folder = c["folder"]
-        fit = oscfit.fit(c, folder / "fit")
-        figures = fit_figures(fit)
-
-        if args.full:
-            settled = settle(c, fit, folder / "settle", SETTLE_FOR_FULL)
-            figures.update(settle_figures(settled))
-            figures.update(settle_figures(
-                full(c, fit, folder / "full", settled["vtune_v"], args.settle_us * 1e-6), "full_"))
-        elif args.swaps:
-            for k, beh in enumerate(SWAPS):
-                settled = settle(c, fit, folder / f"swap{k}", args.settle_us * 1e-6, beh)
-                figures.update(settle_figures(settled, f"swap{k}_"))
-        else:
-            settled = settle(c, fit, folder / "settle", args.settle_us * 1e-6)
-            figures.update(settle_figures(settled))
-            on_transistors = transistor(c, fit, settled["vtune_v"], folder / "transistor", args.cycles)
-            figures.update(on_transistors)
-            figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
-                                    and on_transistors["tr_correction_ok"])
+        try:
+            figures = bench(c, c["folder"], args, timer)
+        finally:
+            timer.report(c["folder"])
         measure.print_figures(figures)
     except (SpiceError, MeasureError) as error:
         print(f"loop: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 # ============================================================================
-# oscfit.py      Oscillator gain and vtune load for the loop bench
+# oscfit.py      Oscillator and divider fits for the loop bench
 # ============================================================================
 
 import numpy as np
@@ -12,14 +12,33 @@ TARGET = 5e9
 BAND_START = 16
 FINE_MID = 8
 STEP_GUESS = 40e6           # coarse step at typical, refined from the runs
-DELTA = 0.05                # vtune offset either side of mid, at 1.2 V
-LOAD = "125f"               # serializer input and wire, divider or flop input
+LOAD = "100f"               # serializer clock input and wire
+FDIV_LOAD = "5f"            # detector input
+CML_SWING = 0.4             # qd_div2 latch swing below vdd
+DIVIDER_HOLD = 1e-3         # sink on the low latch nodes, twice the tail current
+DIVIDER_RELEASE = 3.0e-9    # the slices' coupling has settled by then
 
-# hold low, ramp, hold high (seconds)
+# sweep run: mid window while fdiv first rises, then low end to high end (seconds)
+SWEEP_HOLD = 4.5e-9
+SWEEP_JUMP = 0.1e-9
+SWEEP_STOP = 12.0e-9
+SWEEP_SKIP = 0.3e-9
+SWEEP_SPAN = (-0.1, 1.1)    # shares of the window, so that its ends are read whole
+SMOOTH_CYCLES = 5
+
+# hold run: either side of the lock voltage, then the port steps (seconds)
+DELTA = 0.02                # vtune offset either side of the lock voltage, at 1.2 V
 HOLD_LOW = (2.0e-9, 4.0e-9)
 RAMP = (4.0e-9, 5.0e-9)
 HOLD_HIGH = (5.6e-9, 8.0e-9)
-STOP = 8.0e-9
+PORT_STEP = (8.6e-9, 8.7e-9)
+PORT_BEFORE = (7.0e-9, 8.6e-9)
+PORT_AFTER = (9.2e-9, 10.5e-9)
+PORT_RISE = 0.02            # step on the gate and tail ports, volts
+STOP = 10.6e-9
+
+BANDS = " ".join(f"band{k}" for k in range(31))
+FINES = " ".join(f"fine{k}" for k in range(15))
 
 
 # ----------------------------------------------------------------------------
@@ -49,14 +68,46 @@ def tank_kick(prefix=""):
             f"ikickq {prefix}qp {prefix}qn pwl(0 30m 50p 30m 52p 0)")
 
 
+def divider_state(c, prefix=""):
+    """Dividers set with every output low, so fdiv rises on the first div2 edge.
+
+    The slave and master of qd_div2 hold the same value, so the master has
+    to track once before the slave turns the output. Every TSPC stage of
+    qd_div16 holds t high and its output low.
+    """
+    high, low = c["vdd"], c["vdd"] - CML_SWING
+    div2 = {"mp": high, "mn": low, "sp": high, "sn": low}
+    div16 = {}
+    for k in range(1, 5):
+        div16.update({f"t{k}": high, f"x{k}": 0.0, f"y{k}": high,
+                      f"a{k}": high, f"b{k}": 0.0, f"c{k}": 0.0})
+    div16.update({"d2": 0.0, "d4": 0.0, "d8": 0.0, "q16": 0.0, "q16b": high})
+    nodes = [f"v({prefix}xdiv2.{node})={value:.4g}" for node, value in div2.items()]
+    nodes += [f"v({prefix}xdiv16.{node})={value:.4g}" for node, value in div16.items()]
+    lines = [".ic " + " ".join(nodes[k:k + 6]) for k in range(0, len(nodes), 6)]
+
+    # The slices' AC coupling settles over the first 2 ns, and their glitches
+    # would move the divider's state by whole clock periods, differently in
+    # every run. Sinks on the low latch nodes hold qd_div2, and with it
+    # qd_div16, until then.
+    release = f"pwl(0 {DIVIDER_HOLD} {DIVIDER_RELEASE} {DIVIDER_HOLD} {DIVIDER_RELEASE + 50e-12} 0)"
+    for node in ("mn", "sn"):
+        lines.append(f"ihold_{node} {prefix}xdiv2.{node} 0 {release}")
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------------
-# Fit runs
+# Fit decks
 # ----------------------------------------------------------------------------
 
-def deck(c, band):
-    v0 = c["vdd"] / 2
-    low, high = v0 - DELTA * c["vdd"] / 1.2, v0 + DELTA * c["vdd"] / 1.2
-    return f"""* quelldrift oscillator fit, band {band}
+def deck(c, band, name, vtune_source, port_steps, stop):
+    """Oscillator, slices, order flop and dividers as in the loop, vtune forced."""
+    if port_steps:
+        step = f"pwl(0 0 {PORT_STEP[0]} 0 {PORT_STEP[1]} {PORT_RISE})"
+        gate = f"vmvg  vg  vg_core  {step}\nvmvbn vbn vbn_div {step}"
+    else:
+        gate = "vmvg  vg  vg_core  0\nvmvbn vbn vbn_div 0"
+    return f"""* quelldrift oscillator and divider fit, band {band}
 .include {c['header']}
 .include {c['netlist']}
 {code_sources(c, band, FINE_MID)}
@@ -64,86 +115,272 @@ vdd     vdd     0 {c['vdd']}
 vosc    vosc    0 {c['vosc']}
 vbias   bias_en 0 {c['vdd']}
 
-* vtune from a stiff source, low then high, through an ammeter
-vvcp vcp 0 pwl(0 {low} {RAMP[0]} {low} {RAMP[1]} {high})
+* vtune forced through 100 Ohm and an ammeter
+{vtune_source}
 rvcp vcp vtune 100
 vmtune vtune vtune_core 0
 
-xcore ip in qp qn gip gin gqp gqn vtune_core vdd 0
-+ {' '.join(f'band{k}' for k in range(31))}
-+ {' '.join(f'fine{k}' for k in range(15))}
-+ qd_vco_core
-xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
+xcore ip in qp qn gip gin gqp gqn vtune_core vdd 0 {BANDS} {FINES} qd_vco_core
+xcoils ip in qp qn gip gin gqp gqn vg_core vosc 0 qd_coils
 xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
 xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* output slices into the serializer loads
+* gate and tail ports through series sources that step them
+{gate}
+
+* output slices, order flop and dividers
 xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
 xbuf180 in ip 0 vdd clk180 vdd 0 qd_outbuf
 xbuf90  qp qn 0 vdd clk90  vdd 0 qd_outbuf
 xbuf270 qn qp 0 vdd clk270 vdd 0 qd_outbuf
-cl0   clk0   0 {LOAD}
-cl90  clk90  0 {LOAD}
-cl180 clk180 0 {LOAD}
-cl270 clk270 0 {LOAD}
+xorder  clk0 clk90 clk180 clk270 order vdd 0 qd_order_flop
+xdiv2   clk0 clk180 clk90 clk270 vbn_div div2 vdd 0 qd_div2
+xdiv16  div2 fdiv vdd 0 qd_div16
+
+* serializer, order and detector loads
+cl0    clk0   0 {LOAD}
+cl90   clk90  0 {LOAD}
+cl180  clk180 0 {LOAD}
+cl270  clk270 0 {LOAD}
+corder order  0 2f
+cfdiv  fdiv   0 {FDIV_LOAD}
 
 {tank_kick()}
+{divider_state(c)}
 
 .options method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {STOP} 1.5n
-wrdata fit_band{band}.txt v(ip) v(in) v(vtune) i(vmtune)
+tran 2p {stop:.4e} 0 2p
+wrdata {name}.txt v(ip) v(in) v(vtune_core) i(vmtune) v(clk0) v(clk180) v(div2) v(fdiv)
++ v(xdiv2.sp) v(xdiv2.sn) v(xdiv16.d2) v(xdiv16.d4) v(xdiv16.d8) v(vref_lo) v(vref_hi)
++ v(vg_core) i(vmvg) v(vbn_div) i(vmvbn)
 .endc
 .end
 """
 
 
-def measure_band(table):
+def sweep_deck(c, band):
+    """vtune across the thresholds of qd_bias, whatever they are.
+
+    vtune starts at mid window, near where the transistor run starts, so
+    that fdiv's first edge comes as it will there.
+    """
+    start, end = SWEEP_SPAN
+    ramp = f"{SWEEP_HOLD + SWEEP_JUMP} {start} {SWEEP_STOP} {end}"
+    source = (f"vsweep sweep 0 pwl(0 0.5 {SWEEP_HOLD} 0.5 {ramp})\n"
+              "bvcp vcp 0 v = v(vref_lo) + (v(vref_hi) - v(vref_lo)) * v(sweep)")
+    return deck(c, band, f"sweep_band{band}", source, False, SWEEP_STOP)
+
+
+def hold_deck(c, band, v_lock):
+    delta = DELTA * c["vdd"] / 1.2
+    low, high = v_lock - delta, v_lock + delta
+    source = f"vvcp vcp 0 pwl(0 {low} {RAMP[0]} {low} {RAMP[1]} {high})"
+    return deck(c, band, "hold", source, True, STOP)
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def tuning_curve(table):
+    """Frequency of each cycle over the sweep, against vtune in that cycle."""
+    t = table["time"]
+    edges = measure.crossings(t, table["v(ip)"] - table["v(in)"], 0.0, "rise")
+    edges = edges[edges >= SWEEP_HOLD + SWEEP_SKIP]
+    if edges.size < 2 * SMOOTH_CYCLES:
+        raise MeasureError(f"only {edges.size} cycles over the sweep")
+    vtune = np.interp(0.5 * (edges[1:] + edges[:-1]), t, table["v(vtune_core)"])
+    frequency = 1 / np.diff(edges)
+
+    # a running mean over a few cycles takes out the step's jitter
+    kernel = np.ones(SMOOTH_CYCLES) / SMOOTH_CYCLES
+    vtune = np.convolve(vtune, kernel, "valid")
+    frequency = np.convolve(frequency, kernel, "valid")
+    if np.any(np.diff(vtune) <= 0):
+        raise MeasureError("vtune does not rise over the sweep")
+    return vtune, frequency
+
+
+def window(table):
+    """The comparator thresholds of qd_bias, the ends of the tuning window."""
+    t = table["time"]
+    low = measure.mean_over(t, table["v(vref_lo)"], SWEEP_HOLD, t[-1])
+    high = measure.mean_over(t, table["v(vref_hi)"], SWEEP_HOLD, t[-1])
+    if not low < high:
+        raise MeasureError(f"window thresholds out of order ({low:.3f} V, {high:.3f} V)")
+    return low, high
+
+
+def measure_sweep(table, target=TARGET):
+    """Frequency at mid window and the voltage where the band meets the target."""
+    low, high = window(table)
+    vtune, frequency = tuning_curve(table)
+    middle = 0.5 * (low + high)
+    if not vtune[0] <= middle <= vtune[-1]:
+        raise MeasureError(f"the sweep does not cover mid window ({middle:.3f} V)")
+
+    # first crossing of the target, and none where it falls outside the window
+    above = np.nonzero(frequency >= target)[0]
+    v_lock = None
+    if above.size and above[0] > 0:
+        k = above[0]
+        share = (target - frequency[k - 1]) / (frequency[k] - frequency[k - 1])
+        v_lock = float(vtune[k - 1] + share * (vtune[k] - vtune[k - 1]))
+        if not low <= v_lock <= high:
+            v_lock = None
+    return {
+        "f_mid": float(np.interp(middle, vtune, frequency)),
+        "v_lock": v_lock,
+        "window": (low, high),
+    }
+
+
+def first_fdiv(table, vdd):
+    """fdiv's first rising edge from the set state."""
+    edges = measure.crossings(table["time"], table["v(fdiv)"], vdd / 2, "rise")
+    edges = edges[edges > 20e-12]
+    if edges.size == 0:
+        raise MeasureError("fdiv never rose from the set state")
+    return float(edges[0])
+
+
+# fdiv back through every stage of the ripple counter to the div2 output
+DIVIDER_CHAIN = ["v(fdiv)", "v(xdiv16.d8)", "v(xdiv16.d4)", "v(xdiv16.d2)", "v(div2)"]
+
+
+def divider_delays(table, vdd, before):
+    """Delays of both dividers for the last fdiv edge before a time.
+
+    The edge is traced back stage by stage, each to the last rising edge of
+    its input, so that a ripple longer than a clock period is still read
+    whole. qd_div2's delay runs from the last clk0 or clk180 edge before its
+    slave latch turns to its CMOS output.
+    """
+    t = table["time"]
+    level = vdd / 2
+    edges = measure.crossings(t, table["v(fdiv)"], level, "rise")
+    edges = edges[(edges > 20e-12) & (edges < before)]
+    if edges.size == 0:
+        raise MeasureError("fdiv never rose from the set state")
+    times = [edges[-1]]
+    for name in DIVIDER_CHAIN[1:]:
+        earlier = measure.crossings(t, table[name], level, "rise")
+        earlier = earlier[earlier < times[-1]]
+        if earlier.size == 0:
+            raise MeasureError(f"no rising edge of {name} before the fdiv edge it should cause")
+        times.append(earlier[-1])
+    fdiv, div2 = times[0], times[-1]
+
+    slave = table["v(xdiv2.sp)"] - table["v(xdiv2.sn)"]
+    turns = np.sort(np.concatenate([measure.crossings(t, slave, 0.0, "rise"),
+                                    measure.crossings(t, slave, 0.0, "fall")]))
+    turns = turns[turns < div2]
+    if turns.size == 0:
+        raise MeasureError("the div2 slave latch did not turn before its output")
+    clocks = np.sort(np.concatenate([measure.crossings(t, table["v(clk0)"], level, "rise"),
+                                     measure.crossings(t, table["v(clk180)"], level, "rise")]))
+    clocks = clocks[clocks < turns[-1]]
+    if clocks.size == 0:
+        raise MeasureError("no clock edge before the div2 slave turned")
+    return {
+        "div2_delay": float(div2 - clocks[-1]),
+        "div16_delay": float(fdiv - div2),
+        "delay": float(fdiv - clocks[-1]),
+    }
+
+
+def port_capacitance(t, v, i, before, after):
+    """Charge into a port over the voltage it moved, between two windows.
+
+    The current is taken as flowing into the port. Its mean in the window
+    before the step is a leak, and is taken off the charge.
+    """
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i, dtype=float)
+    leak = measure.mean_over(t, i, *before)
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (i[1:] + i[:-1] - 2 * leak) * np.diff(t))))
+    moved = measure.mean_over(t, v, *after) - measure.mean_over(t, v, *before)
+    if abs(moved) < 1e-3:
+        raise MeasureError(f"the port moved only {moved * 1e3:.2f} mV")
+    return (measure.mean_over(t, charge, *after) - measure.mean_over(t, charge, *before)) / moved
+
+
+def measure_hold(table, target=TARGET):
+    """Gain, vtune load and the gate and tail loads around the lock voltage."""
     t = table["time"]
     diff = table["v(ip)"] - table["v(in)"]
-    f_low = measure.frequency(t[t < HOLD_LOW[1]], diff[t < HOLD_LOW[1]], 0.0, HOLD_LOW[0])
-    f_high = measure.frequency(t, diff, 0.0, HOLD_HIGH[0])
-    v_low = measure.mean_over(t, table["v(vtune)"], *HOLD_LOW)
-    v_high = measure.mean_over(t, table["v(vtune)"], HOLD_HIGH[0], t[-1])
+    low = t < HOLD_LOW[1]
+    high = t < HOLD_HIGH[1]
+    f_low = measure.frequency(t[low], diff[low], 0.0, HOLD_LOW[0])
+    f_high = measure.frequency(t[high], diff[high], 0.0, HOLD_HIGH[0])
+    v_low = measure.mean_over(t, table["v(vtune_core)"], *HOLD_LOW)
+    v_high = measure.mean_over(t, table["v(vtune_core)"], *HOLD_HIGH)
+    if v_high - v_low <= 0:
+        raise MeasureError("vtune did not rise over the fit's ramp")
 
     # current drawn over the ramp, less its ends, over the ramp's slope
     current = measure.mean_over(t, table["i(vmtune)"], RAMP[0] + 0.1e-9, RAMP[1] - 0.1e-9)
     slope = (v_high - v_low) / (RAMP[1] - RAMP[0])
-    if v_high - v_low <= 0:
-        raise MeasureError("vtune did not rise over the fit's ramp")
+    f0 = 0.5 * (f_low + f_high)
+    v0 = 0.5 * (v_low + v_high)
+    kvco = (f_high - f_low) / (v_high - v_low)
+    if kvco <= 0:
+        raise MeasureError(f"frequency falls with vtune ({kvco / 1e6:.1f} MHz/V)")
     return {
-        "f0": 0.5 * (f_low + f_high),
-        "kvco": (f_high - f_low) / (v_high - v_low),
-        "v0": 0.5 * (v_low + v_high),
+        "f0": f0,
+        "kvco": kvco,
+        "v0": v0,
+        "v_lock": v0 + (target - f0) / kvco,
         "cvt": current / slope,
+        "cvg": port_capacitance(t, table["v(vg_core)"], table["i(vmvg)"], PORT_BEFORE, PORT_AFTER),
+        "ctail": port_capacitance(t, table["v(vbn_div)"], table["i(vmvbn)"], PORT_BEFORE, PORT_AFTER),
     }
 
 
-def fit(c, folder):
-    """Band nearest the target at mid window, and the gain and load there."""
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+FIT_COLUMNS = ["v(ip)", "v(in)", "v(vtune_core)", "i(vmtune)", "v(clk0)", "v(clk180)", "v(div2)",
+               "v(fdiv)", "v(xdiv2.sp)", "v(xdiv2.sn)", "v(xdiv16.d2)", "v(xdiv16.d4)",
+               "v(xdiv16.d8)", "v(vref_lo)", "v(vref_hi)", "v(vg_core)", "i(vmvg)",
+               "v(vbn_div)", "i(vmvbn)"]
+
+
+def sweep(c, folder, run=spice.run):
+    """Band nearest the target at mid window, its lock voltage and the dividers' delay."""
     results = {}
+    tables = {}
     band = BAND_START
     for _ in range(4):
-        spice.run(deck(c, band), folder, f"fit_band{band}")
-        table = measure.read_wrdata(folder / f"fit_band{band}.txt",
-                                    ["v(ip)", "v(in)", "v(vtune)", "i(vmtune)"])
-        results[band] = measure_band(table)
+        run(sweep_deck(c, band), folder, f"sweep_band{band}")
+        tables[band] = measure.read_wrdata(folder / f"sweep_band{band}.txt", FIT_COLUMNS)
+        results[band] = measure_sweep(tables[band])
         if len(results) >= 2:
             codes = sorted(results)
-            step = (results[codes[-1]]["f0"] - results[codes[0]]["f0"]) / (codes[-1] - codes[0])
+            step = (results[codes[-1]]["f_mid"] - results[codes[0]]["f_mid"]) / (codes[-1] - codes[0])
         else:
             step = STEP_GUESS
         if step <= 0:
             raise MeasureError("frequency does not rise with the band code")
-        nearest = min(results, key=lambda code: abs(results[code]["f0"] - TARGET))
-        wanted = int(np.clip(nearest + round((TARGET - results[nearest]["f0"]) / step), 0, 31))
+        nearest = min(results, key=lambda code: abs(results[code]["f_mid"] - TARGET))
+        wanted = int(np.clip(nearest + round((TARGET - results[nearest]["f_mid"]) / step), 0, 31))
         if wanted in results:
             break
         band = wanted
 
     chosen = results[wanted]
-    if abs(chosen["f0"] - TARGET) > step:
-        raise MeasureError(f"no band reaches {TARGET / 1e9} GHz at mid window")
-    return {**chosen, "band": wanted, "fine": FINE_MID, "cvg": 0.7e-12}
+    if chosen["v_lock"] is None:
+        raise MeasureError(f"band {wanted} does not reach {TARGET / 1e9} GHz inside the window")
+    return {**chosen, "first_fdiv": first_fdiv(tables[wanted], c["vdd"]),
+            "band": wanted, "fine": FINE_MID}
+
+
+def hold(c, swept, folder, run=spice.run):
+    """Gain, loads and divider delay either side of the sweep's lock voltage."""
+    run(hold_deck(c, swept["band"], swept["v_lock"]), folder, "hold")
+    table = measure.read_wrdata(folder / "hold.txt", FIT_COLUMNS)
+    return {**measure_hold(table), **divider_delays(table, c["vdd"], PORT_STEP[0])}
