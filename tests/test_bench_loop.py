@@ -271,7 +271,7 @@ def test_code_lines():
 
 
 def transistor_table(fdiv_offset, up_width, dn_width, vtune_end, drop_clk=False):
-    ref_edges = 1e-9 + loop.TREF * np.arange(11)
+    ref_edges = 2e-9 + loop.TREF * np.arange(11)
     t = np.arange(0, ref_edges[-1] + loop.TREF / 4, 2e-12)
     clk_edges = ref_edges[0] + fdiv_offset + loop.TREF / 32 * np.arange(-5, 32 * 10 + 5)
     if drop_clk:
@@ -295,10 +295,12 @@ CORNER = {"vdd": VDD, "vosc": 0.4}
 def test_transistor_run_early_fdiv():
     figures = loop.transistor_figures(transistor_table(-50e-12, 10e-12, 60e-12, 0.59), CORNER, 10)
     assert figures["tr_count_ok"] == 1
-    assert figures["tr_vtune_step_mv"] == pytest.approx(-10, abs=0.2)
+    # vtune falls 10 mV over the whole table, of which ten periods fall between the windows
+    span = 2e-9 + 10.25 * loop.TREF
+    assert figures["tr_vtune_step_mv"] == pytest.approx(-10 * 10 * loop.TREF / span, rel=0.01)
     assert figures["tr_clk0_per_fdiv"] == 32
     assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=1)
-    assert figures["tr_net_pulse_ps"] == pytest.approx(-50 * 11, rel=0.05)
+    assert figures["tr_net_pulse_ps"] == pytest.approx(-50 * 10, rel=0.01)
     assert figures["tr_correction_ok"] == 1
     assert figures["power_mw"] == pytest.approx(1.2 * 10 + 0.4 * 5, rel=1e-6)
 
@@ -336,7 +338,7 @@ def test_phase_step_both_directions():
 
 def test_transistor_run_phase_step():
     table = transistor_table(-50e-12, 10e-12, 60e-12, 0.59)
-    ref_edges = 1e-9 + loop.TREF * np.arange(11)
+    ref_edges = 2e-9 + loop.TREF * np.arange(11)
     table["v(fdiv)"] = square(table["time"], ref_edges - 50e-12 + 4e-12 * np.arange(11), loop.TREF / 2)
     figures = loop.transistor_figures(table, CORNER, 10)
     assert figures["tr_phase_step_ps"] == pytest.approx(4, abs=0.05)

@@ -60,3 +60,12 @@ def test_late_start_fails():
     t, cell_i, cell_q = cells(ramp_to(1.0, 10e-9), phase)
     with pytest.raises(MeasureError, match="not settled"):
         startup.start_time(t, cell_i, cell_q, VOSC)
+
+
+def test_run_stopped_once_settled_gives_the_same_start():
+    # the deck stops 30 ns after the swing holds, instead of running on
+    t, cell_i, cell_q = cells(ramp_to(1.0, 40e-9), 90.0)
+    short = t < 70e-9
+    start_long, _, _, _ = startup.start_time(t, cell_i, cell_q, VOSC)
+    start_short, _, _, _ = startup.start_time(t[short], cell_i[short], cell_q[short], VOSC)
+    assert start_short == pytest.approx(start_long, abs=1e-12)

@@ -22,6 +22,7 @@ LOCK_SHARE = 0.02
 FIRST_FDIV = 2e-9           # first fdiv edge of the behavioural divider
 REF_LATE = 1e-9             # the reference's first edge after it
 REF_HALF_RAMP = 83.5e-12
+TAIL = 0.5e-9               # after the last reference edge, for its pump pulse
 PRESET_RELEASE = 0.5e-9
 SETTLE_FOR_FULL = 6e-6
 WORKERS = 2                 # ngspice runs at once
@@ -219,7 +220,7 @@ def transistor(c, fit, folder, cycles, run=spice.run):
     # pull the oscillator back.
     late = LOCK_SHARE * TREF / 2
     first_ref = fit["first_fdiv"] + late - REF_HALF_RAMP
-    stop = first_ref + cycles * TREF + TREF / 4
+    stop = first_ref + cycles * TREF + TAIL
     run(transistor_deck(c, fit, first_ref, stop, v_lock=fit["v_lock"]), folder, "transistor")
     figures = transistor_figures(measure.read_wrdata(folder / "loop.txt"), c, cycles)
     figures["tr_vtune_start_v"] = fit["v_lock"]
@@ -248,11 +249,15 @@ def transistor_figures(table, c, cycles):
         raise MeasureError("fdiv has fewer than two edges beside the reference's")
     count_clk = measure.count_edges(t, table["v(clk0)"], level, div_edges[0], div_edges[-1])
 
-    # numpy adds booleans as a logical or, so the pulses are made float first
-    up = np.trapezoid((table["v(xq.up)"] > level).astype(float), t)
-    dn = np.trapezoid((table["v(xq.dn)"] > level).astype(float), t)
+    # Pump pulses and vtune over the cycles between the first and the last
+    # reference edge, each window a quarter period ahead of its edge, where
+    # no pulse runs. numpy adds booleans as a logical or, so the pulses are
+    # made float first.
+    w0, w1 = ref_edges[0] - TREF / 4, ref_edges[-1] - TREF / 4
+    up = measure.integral(t, (table["v(xq.up)"] > level).astype(float), w0, w1)
+    dn = measure.integral(t, (table["v(xq.dn)"] > level).astype(float), w0, w1)
     vtune = table["v(xq.vtune)"]
-    vtune_start = np.interp(ref_edges[0], t, vtune)
+    vtune_step = np.interp(w1, t, vtune) - np.interp(w0, t, vtune)
     current = c["vdd"] * measure.mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
         + c["vosc"] * measure.mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
     errors = measure.edge_errors(ref_edges, div_edges)
@@ -260,7 +265,7 @@ def transistor_figures(table, c, cycles):
 
     # fdiv early asks for dn, which must lower vtune; fdiv late the opposite
     sign = -1 if errors[0] < 0 else 1
-    corrected = sign * (up - dn) > 0 and sign * (vtune[-1] - vtune_start) > 0
+    corrected = sign * (up - dn) > 0 and sign * vtune_step > 0
     return {
         "tr_ref_edges": ref_edges.size,
         "tr_fdiv_edges": div_edges.size,
@@ -269,7 +274,7 @@ def transistor_figures(table, c, cycles):
         "tr_first_error_ps": errors[0] * 1e12,
         "tr_phase_step_ps": phase_step(errors) * 1e12,
         "tr_net_pulse_ps": (up - dn) * 1e12,
-        "tr_vtune_step_mv": (vtune[-1] - vtune_start) * 1e3,
+        "tr_vtune_step_mv": vtune_step * 1e3,
         "tr_correction_ok": int(corrected),
         "tr_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
         "power_mw": -current * 1e3,

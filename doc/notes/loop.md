@@ -42,32 +42,24 @@ The last two swaps, the dividers and the oscillator with its coils and output sl
 
 ## 3. Loop bench
 
-The loop bench (quelldrift.bench.loop) runs at each corner:
+The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on transistors at its corner, then makes the two runs that the specification allows side by side, each in its own single-threaded ngspice.
 
-1. The oscillator fit: the transistor core, coils, qd_bias and the four output slices into 100 fF each, with vtune stepped 50 mV either side of vdd/2. It finds the band nearest 5 GHz at mid window and returns f0, Kvco and the vtune capacitance there.
-2. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural and fitted in step 1 (vtune capacitance included), from the preset (vtune at vmid) with the reference 1 ns late, for 3 µs. It prints settle_locked, settle_time_us and the static error.
-3. The transistor run: circuits/quelldrift.sp whole, started in lock (the filter at the settling run's final vtune, the tanks kicked to full amplitude in quadrature), with the reference 1% of its period after fdiv, for ten reference cycles. A shorter run without the reference first finds fdiv's first edge, because the divider starts from an unknown state. It prints the edge counts, the clk0 edges in each fdiv period, the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The sweep picks the band nearest 5 GHz at mid window and reads from its curve the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench.
+2. The hold fit: the same deck at that band, with vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16.
+3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv and runs for 6 µs, because the local Kvco at the lock voltage is about a quarter of the mid-window value (section 3.2).
+4. The transistor run: circuits/quelldrift.sp whole, with the filter at the sweep's lock voltage, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the sweep measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+
+The transistor run needs only the sweep, so it starts as soon as the sweep ends and runs beside the hold fit and the settling run. At most two ngspice runs are active at once.
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
-The loop bench gave these figures in the whole run of `.ci/run` at commit 97267a5.
+### 3.1 Divider start
 
-| Figure | tt | fast | slow | Run |
-|---|---|---|---|---|
-| osc_band, osc_f0_ghz | 16, 4.9911 | 15, 5.0007 | not printed | fit |
-| osc_kvco_mhz_v, osc_cvt_ff | 131.9, 358.5 | 199.9, 376.3 | | fit |
-| settle_locked, settle_time_us | 1, 1.33 | 1, 0.52 | 1, 1.79 | settling run |
-| settle_error_ps (mean of the last 20 cycles) | 16.9 | 9.6 | 9.0 | settling run |
-| settle_vtune_v | 0.667 | 0.626 | 0.636 | settling run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | no fdiv edge | transistor run |
-| tr_first_error_ps | −64.4 | −64.4 | | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −896, −13.0 | −960, −21.8 | | transistor run |
-| power_mw | 21.4 | 25.5 | | transistor run, both rails, outputs into 100 fF |
-| locked | 1 | 1 | error | both runs |
+qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it, so the first loop bench spent a 10 ns run of the whole loop (5 min 16 s at tt) to find fdiv's first edge. Both dividers now start from a set state (.ic with every output low and the qd_div2 master equal to its slave), so fdiv rises on the first div2 edge. Setting the state at t = 0 was not enough. The output slices' AC coupling settles over the first 2 ns after the kick, and clk0 stopped for 0.6 ns near 1 ns in both the sweep and a trial transistor run, so the divider's count moved by whole clock periods in one run and not the other. Bench current sinks of 1 mA on the qd_div2 master and slave low nodes now hold the set state until 3 ns and release it over 50 ps. In a 5 ns trial of the transistor run at tt fdiv then rose at 3.724 ns, 6 ps before the sweep's 3.730 ns.
 
-The bench stops at the first failure and prints no figure, so the slow values above were read from its settling run's waveforms with the bench's own lock measure. At slow the output slices give no clock (notes on the output slice, section 3), so fdiv never toggles. In the first whole run (commit a21e59a) the fast corner's transistor run also stopped, at its operating point (section 5).
+### 3.2 Results
 
-In the transistor run at tt the oscillator ran at 4.997 to 5.001 GHz from the settling run's final vtune, within 0.1% of the fit, and slowed as the pump lowered vtune.
+RESULTS_TABLE
 
 ## 4. Full loop on transistors
 
