@@ -354,3 +354,54 @@ def test_figures_name_their_fit():
     assert figures["osc_kvco_mhz_v"] == pytest.approx(35)
     assert figures["div_delay_ps"] == pytest.approx(570)
     assert figures["div_first_fdiv_ns"] == pytest.approx(3.7)
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+FIT_CORNER = {"vdd": VDD, "vosc": 0.4, "header": "header.spice", "netlist": "cells.spice"}
+
+
+def fake_sweeps(f_mid_of_band):
+    """A stand-in for ngspice that writes a sweep table for the band it is asked for."""
+    asked = []
+
+    def run(deck, folder, name):
+        band = int(name.removeprefix("sweep_band"))
+        asked.append(band)
+        table = sweep_table(lambda v: f_mid_of_band(band) + 100e6 * (v - 0.56))
+        t = table["time"][::8]
+        columns = {column: values[::8] for column, values in table.items()}
+        columns["v(fdiv)"] = square(t, [3.7e-9], 1e-9)
+        for column in oscfit.FIT_COLUMNS:
+            columns.setdefault(column, np.zeros(t.size))
+        names = ["time"] + oscfit.FIT_COLUMNS
+        rows = np.column_stack([columns[column] for column in names])
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / f"{name}.txt", rows, header=" ".join(names), comments="")
+
+    return run, asked
+
+
+def test_band_search_picks_nearest_at_mid_window(tmp_path):
+    # 40 MHz a band, 5 GHz between bands 17 and 18 but nearer 18
+    run, asked = fake_sweeps(lambda band: 4.9e9 + 40e6 * (band - 15.4))
+    swept = oscfit.sweep(FIT_CORNER, tmp_path, run)
+    assert swept["band"] == 18
+    assert sorted(asked) == [15, 16, 18]
+    assert swept["f_mid"] == pytest.approx(5.004e9, rel=1e-4)
+    assert swept["v_lock"] == pytest.approx(0.56 - 0.04, abs=3e-3)
+    assert swept["first_fdiv"] == pytest.approx(3.7e-9 + 2.5e-12, abs=3e-12)
+
+
+def test_band_search_below_the_start(tmp_path):
+    run, asked = fake_sweeps(lambda band: 5.0e9 + 40e6 * (band - 15) + 5e6)
+    assert oscfit.sweep(FIT_CORNER, tmp_path, run)["band"] == 15
+    assert sorted(asked) == [15, 16]
+
+
+def test_band_search_with_falling_bands_fails(tmp_path):
+    run, _ = fake_sweeps(lambda band: 5.0e9 - 40e6 * (band - 15))
+    with pytest.raises(MeasureError, match="does not rise"):
+        oscfit.sweep(FIT_CORNER, tmp_path, run)

@@ -2,6 +2,8 @@
 # oscfit.py      Oscillator and divider fits for the loop bench
 # ============================================================================
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from quelldrift import measure, spice
@@ -9,9 +11,8 @@ from quelldrift.measure import MeasureError
 from quelldrift.spice import ROOT
 
 TARGET = 5e9
-BAND_START = 16
+FIRST_BANDS = (16, 15)
 FINE_MID = 8
-STEP_GUESS = 40e6           # coarse step at typical, refined from the runs
 LOAD = "100f"               # serializer clock input and wire
 FDIV_LOAD = "5f"            # detector input
 CML_SWING = 0.4             # qd_div2 latch swing below vdd
@@ -351,26 +352,31 @@ FIT_COLUMNS = ["v(ip)", "v(in)", "v(vtune_core)", "i(vmtune)", "v(clk0)", "v(clk
 
 
 def sweep(c, folder, run=spice.run):
-    """Band nearest the target at mid window, its lock voltage and the dividers' delay."""
+    """Band nearest the target at mid window, its lock voltage and fdiv's first edge."""
     results = {}
     tables = {}
-    band = BAND_START
-    for _ in range(4):
+
+    def one(band):
         run(sweep_deck(c, band), folder, f"sweep_band{band}")
         tables[band] = measure.read_wrdata(folder / f"sweep_band{band}.txt", FIT_COLUMNS)
         results[band] = measure_sweep(tables[band])
-        if len(results) >= 2:
-            codes = sorted(results)
-            step = (results[codes[-1]]["f_mid"] - results[codes[0]]["f_mid"]) / (codes[-1] - codes[0])
-        else:
-            step = STEP_GUESS
+
+    # tt wants the start band and fast the one below, so both run at once
+    with ThreadPoolExecutor(len(FIRST_BANDS)) as pool:
+        list(pool.map(one, FIRST_BANDS))
+
+    for _ in range(4):
+        codes = sorted(results)
+        step = (results[codes[-1]]["f_mid"] - results[codes[0]]["f_mid"]) / (codes[-1] - codes[0])
         if step <= 0:
             raise MeasureError("frequency does not rise with the band code")
         nearest = min(results, key=lambda code: abs(results[code]["f_mid"] - TARGET))
         wanted = int(np.clip(nearest + round((TARGET - results[nearest]["f_mid"]) / step), 0, 31))
         if wanted in results:
             break
-        band = wanted
+        one(wanted)
+    else:
+        raise MeasureError("the band search did not settle in four more sweeps")
 
     chosen = results[wanted]
     if chosen["v_lock"] is None:

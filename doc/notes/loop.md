@@ -59,11 +59,35 @@ qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it,
 
 ### 3.2 Results
 
-RESULTS_TABLE
+The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed.
+
+| Figure | tt | fast | Run |
+|---|---|---|---|
+| osc_band, osc_f_mid_ghz | 16, 4.9899 | FAST1 | sweep |
+| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | FAST2 | sweep |
+| div_first_fdiv_ns | 3.730 | FAST3 | sweep |
+| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | FAST4 | hold fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | FAST5 | hold fit |
+| osc_cvg_ff, div_tail_ff | 1080, 606 | FAST6 | hold fit |
+| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | FAST7 | hold fit |
+| settle_locked, settle_time_us | 1, 3.10 | FAST8 | settling run |
+| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | FAST9 | settling run |
+| settle_vtune_v | 0.661 | FAST10 | settling run |
+| tr_vtune_start_v | 0.698 | FAST11 | transistor run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | FAST12 | transistor run |
+| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | FAST13 | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | FAST14 | transistor run |
+| power_mw | 21.4 | FAST15 | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | FAST16 | both runs |
+
+At tt the local gain at the lock voltage is 28.9 MHz/V, against 131.9 MHz/V from the earlier fit at mid window, and the measured gate and tail loads (1.08 pF and 0.61 pF) replace the assumed 0.7 pF and 50 fF. With the lower gain the settling run took 3.10 µs to settle, against 1.33 µs with the mid-window fit, which is why it now runs for 6 µs. The vtune capacitance at the lock voltage is 261 fF, against 358 fF at mid window, because the inversion-mode varactor is near the end of its swing there.
+
+The transistor run started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps, 100 µA) and the fitted gain alone would move the error by less than 0.4 ps a cycle, so most of the step comes from the oscillator running about 1 MHz below 5 GHz at the sweep's lock voltage. On the flat part of the curve 1 MHz is about 35 mV of vtune, which is the size of the difference between the sweep's and the hold fit's lock voltages (0.698 V and 0.673 V). A model compared with this run must therefore start from the run's own frequency offset, read from its phase step before the pump acts, and not from 5 GHz.
+
 
 ## 4. Full loop on transistors
 
-`make loop-full` runs the loop_full bench at tt: the fit and the settling run as in section 3, then circuits/quelldrift.sp whole from the settling run's final vtune, with the reference 1 ns after fdiv, for 0.6 µs.
+`make loop-full` runs the loop_full bench at tt: the sweep, the hold fit and a 6 µs settling run as in section 3, then circuits/quelldrift.sp whole from the hold fit's lock voltage with the dividers set, with the reference 1 ns after fdiv, for 0.6 µs. The runs below were made before the fit moved to the lock voltage, from the settling run's final vtune, and the full run has not been made again since.
 
 The first run (commit a8d299b, 4 ps steps) took 2 h 5 min for the 0.6 µs and did not lock. The phase error went from −998 ps through zero at about 210 ns and then grew again, to +553 ps at 580 ns, while vtune rose from 0.53 V to 0.76 V and was still rising. The bench then stopped on an index error in its lock measure, which has been mended (section 5), so the figures below were read from its waveforms.
 
@@ -86,4 +110,5 @@ The flat upper window matters beyond this run. The tuning bench takes Kvco from 
 - **Lock measure at the end of a run outside the band.** The lock measure took the settling time from the edge after the last one outside the band, which does not exist when the run ends outside it, and the first full run stopped there. Fix: no settling time is printed for such a run, and a unit test holds the case.
 - **Count of the first transistor run.** The first loop run at tt counted 11 edges against ten cycles and printed `locked = 0`, although it counted 11 reference and 11 fdiv edges with 32 clk0 edges in each fdiv period. Fix: ten cycles hold eleven edges, and the count compares with cycles + 1.
 - **Whole-loop operating point at fast.** At ff and −40 °C the operating point of the whole loop failed in gmin stepping, source stepping and the transient start, so the transistor run stopped at time zero. The blocks' own benches converge at fast. Fix: `.options rshunt=1e9` in the transistor decks, 1 GΩ from every node to ground (1.3 nA at vdd), with which the operating point converged in a trial run of the same deck.
+- **Divider count moved by the output slices' start.** The dividers set by .ic at t = 0 gave fdiv's first edge at 1.31 ns in the sweep and none within 2 ns in a trial transistor run, because the output slices stop for about 0.6 ns while their AC coupling settles and the two runs counted different numbers of clock edges through it. Fix: bench current sinks hold qd_div2 in its set state until 3 ns (section 3.1).
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.

@@ -1,5 +1,7 @@
 # Run time
 
+## 1. Whole runs
+
 The plan estimated 4 to 7 CPU-hours for the benches, over the 30-minute aim of CI on 8 cores. The first whole run of `.ci/run` on a clean clone (commit a21e59a, 8 cores, one single-threaded ngspice a run, with one `make loop-full` run beside it) took 42 min 12 s from install to verdict, of which `signoff run` took 40 minutes. The table below gives the wall time of each bench run in it, read from the run folders.
 
 | Bench | Runs | Wall time a run | Note |
@@ -16,3 +18,18 @@ The loop bench at tt sets the length of CI. Its transistor run covers ten refere
 A second whole run (commit 97267a5), in which the fast corner's transistor run no longer stops at its operating point, took 47 min 9 s. Its loop bench took 36 min 10 s at tt, 38 min 34 s at fast and 15 min 43 s at slow, where it still stops at the first-edge run (lock_corners in signoff/pending).
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
+
+## 2. Loop and startup after the run-time changes
+
+The loop bench now runs the transistor run beside the hold fit and the settling run, with the dividers started from a set state instead of a first-edge run (notes on the loop, section 3). The startup deck stops once both cells have held their swing within 1% over three 10 ns windows in quadrature, and otherwise runs on to the 2000 ns of the osc_start row. The runs below were made with `signoff sim` in this worktree on the same 8-core machine, with six to eight other single-threaded ngspice runs beside them (load average 7 to 8), so they are about as loaded as a whole CI run.
+
+The table below gives the startup runs at tt.
+
+| Run | Stopped at (ns) | start_ns | Wall time | s per simulated ns |
+|---|---|---|---|---|
+| startup, tt, −40 °C | 150 | 118.3 | 5 min 1 s | 2.0 |
+| startup, tt, 125 °C | 140 | 108.2 | 4 min 57 s | 2.1 |
+
+The 400 ns runs of the first whole runs took 12 to 17 minutes each, 84 CPU-minutes for the six. At the same 2.0 to 2.1 s per ns and a stop about 35 ns after the start, the six runs now come to about 30 CPU-minutes, or 40 if slow at −40 °C (165 ns start) stops near 200 ns. In both runs the swing changed by less than 0.3% between the last two windows, so a later stop would move the 90% threshold, and with it start_ns, by well under one cycle.
+
+LOOP_TABLE
