@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -351,6 +352,8 @@ class Timer:
 
     def report(self, folder):
         lines = [f"{name:24s} {seconds:8.1f} s" for name, seconds in self.seconds.items()]
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        lines.append(f"{'cpu, all runs':24s} {used.ru_utime + used.ru_stime:8.1f} s")
         (folder / "run_times.txt").write_text("\n".join(lines) + "\n")
         for line in lines:
             print(f"loop: {line}", file=sys.stderr)

@@ -32,4 +32,20 @@ The table below gives the startup runs at tt.
 
 The 400 ns runs of the first whole runs took 12 to 17 minutes each, 84 CPU-minutes for the six. At the same 2.0 to 2.1 s per ns and a stop about 35 ns after the start, the six runs now come to about 30 CPU-minutes, or 40 if slow at −40 °C (165 ns start) stops near 200 ns. In both runs the swing changed by less than 0.3% between the last two windows, so a later stop would move the 90% threshold, and with it start_ns, by well under one cycle.
 
-LOOP_TABLE
+The table below gives each run inside the loop bench, read from the run_times.txt that the bench writes into its run folder. At tt one band was swept before the band search swept two bands at once, and the fast run is the bench as it now stands.
+
+| Run | Simulated | tt wall time | tt s per ns | fast wall time | fast s per ns |
+|---|---|---|---|---|---|
+| sweep (per band) | 12 ns | 3 min 52 s | 19.3 | FASTSWEEP |
+| hold fit | 10.6 ns | 3 min 18 s | 18.7 | FASTHOLD |
+| settling run | 6 µs | 20 min 1 s | 0.20 | FASTSETTLE |
+| transistor run | 69.3 ns | 26 min 59 s | 23.4 | FASTTR |
+| whole bench, `signoff sim` | | 30 min 53 s | | FASTBENCH |
+
+The critical path is the sweep and then the transistor run, which needs only the sweep's band, lock voltage and first fdiv edge. The hold fit and the settling run ended about four minutes before it. Against the 38 min 31 s of the first loop bench at tt (fit, settling run, first-edge run and transistor run in series), the bench is now about 8 minutes shorter, and the first-edge run (5 min 16 s) is gone. The transistor run itself took 27 minutes here against 22 minutes in the first whole run, 23.4 against 19.7 s per ns, with 8 ngspice runs on the 8 cores.
+
+## 3. CPU tally
+
+The table below adds up the CPU time of a whole sign-off run as the benches now stand, one core a run. The vco, tuning and fault figures are from the second whole run, the startup and loop figures from the runs above.
+
+CPU_TABLE
