@@ -82,6 +82,8 @@ The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop
 
 At tt the local gain at the lock voltage is 28.9 MHz/V, against 131.9 MHz/V from the earlier fit at mid window, and the measured gate and tail loads (1.08 pF and 0.61 pF) replace the assumed 0.7 pF and 50 fF. With the lower gain the settling run took 3.10 µs to settle, against 1.33 µs with the mid-window fit, which is why it now runs for 6 µs. The vtune capacitance at the lock voltage is 261 fF, against 358 fF at mid window, because the inversion-mode varactor is near the end of its swing there.
 
+With the gain and the vtune capacitance at the lock voltage, the continuous-time loop (quelldrift.loopdesign, C3 of 1.07 pF with the oscillator's 261 fF and 28 fF of comparator and wire) crosses over at 0.24 MHz with 44° of margin and a −3 dB bandwidth of 0.36 MHz at tt, against 0.82 MHz, 63° and 1.23 MHz with the mid-window fit. The bandwidth rows (1.0 to 2.0 MHz) therefore miss at tt too with the inversion-mode varactor, which is the case for the flatter C(V) of section 4.
+
 The transistor run started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps, 100 µA) and the fitted gain alone would move the error by less than 0.4 ps a cycle, so most of the step comes from the oscillator running about 1 MHz below 5 GHz at the sweep's lock voltage. On the flat part of the curve 1 MHz is about 35 mV of vtune, which is the size of the difference between the sweep's and the hold fit's lock voltages (0.698 V and 0.673 V). A model compared with this run must therefore start from the run's own frequency offset, read from its phase step before the pump acts, and not from 5 GHz.
 
 

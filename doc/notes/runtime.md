@@ -48,4 +48,15 @@ The critical path is the sweep and then the transistor run, which needs only the
 
 The table below adds up the CPU time of a whole sign-off run as the benches now stand, one core a run. The vco, tuning and fault figures are from the second whole run, the startup and loop figures from the runs above.
 
-CPU_TABLE
+| Bench | Runs | CPU-minutes | Source |
+|---|---|---|---|
+| vco | 3 corners | 5 | second whole run |
+| tuning | 3 corners at −40 and 125 °C | 44 | second whole run |
+| startup | 3 corners at −40 and 125 °C | 30 to 40 | 5 minutes a run at tt, slow at −40 °C estimated |
+| loop, tt | 1 | 58 | runs above, with a second sweep for the band search |
+| loop, fast | 1 | FASTCPU | runs above |
+| loop, slow | 1 | 12 | two sweeps, then no fdiv edge (lock_corners) |
+| fault coil_loss_at_dc | 3 vco runs | 1 | second whole run |
+| total | | about 215, 3.6 CPU-hours | |
+
+The wall times above were taken with more runs than cores, so they overstate the CPU time by up to a third. The startup change saves about 50 CPU-minutes, and the loop bench costs about 20 CPU-minutes more than before, because its settling run is twice as long and its band search sweeps two bands at once. That leaves about 1.4 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
