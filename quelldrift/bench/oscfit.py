@@ -8,7 +8,6 @@ import numpy as np
 
 from quelldrift import measure, spice
 from quelldrift.measure import MeasureError
-from quelldrift.spice import ROOT
 
 TARGET = 5e9
 FIRST_BANDS = (16, 15)
