@@ -85,13 +85,15 @@ def oscillation(t, frequency):
     return 0.6 + 0.6 * np.sin(phase), 0.6 - 0.6 * np.sin(phase)
 
 
-def sweep_table(curve, low=0.35, high=0.77):
+def sweep_table(curve, low=0.35, high=0.77, lag=0.0):
+    """The sweep's vtune, and a frequency that follows it lag seconds late."""
     t = np.arange(0, oscfit.SWEEP_STOP, 0.5e-12)
     start, end = oscfit.SWEEP_SPAN
     ramp_start = oscfit.SWEEP_HOLD + oscfit.SWEEP_JUMP
-    share = np.interp(t, [0, oscfit.SWEEP_HOLD, ramp_start, oscfit.SWEEP_STOP], [0.5, 0.5, start, end])
-    vtune = low + (high - low) * share
-    ip, in_ = oscillation(t, curve(vtune))
+    times = [0, oscfit.SWEEP_HOLD, ramp_start, oscfit.SWEEP_STOP]
+    vtune = low + (high - low) * np.interp(t, times, [0.5, 0.5, start, end])
+    felt = low + (high - low) * np.interp(t - lag, times, [0.5, 0.5, start, end])
+    ip, in_ = oscillation(t, curve(felt))
     return {"time": t, "v(ip)": ip, "v(in)": in_, "v(vtune_core)": vtune,
             "v(vref_lo)": np.full(t.size, low), "v(vref_hi)": np.full(t.size, high)}
 
@@ -107,6 +109,16 @@ def test_sweep_lock_voltage_and_mid_window():
     assert result["v_lock"] == pytest.approx(v_lock, abs=3e-3)
     assert result["f_mid"] == pytest.approx(bent(0.56), rel=2e-4)
     assert result["window"] == pytest.approx((0.35, 0.77))
+
+
+def test_sweep_lag_is_taken_out():
+    # 0.35 ns late on a ramp of 68 mV/ns reads the curve 24 mV high
+    straight = lambda v: 5e9 + 100e6 * (v - 0.60)
+    late = oscfit.measure_sweep(sweep_table(straight, lag=0.35e-9))
+    ramp = 1.2 * 0.42 / (oscfit.SWEEP_STOP - oscfit.SWEEP_HOLD - oscfit.SWEEP_JUMP)
+    assert late["lag"] == pytest.approx(0.35e-9 * ramp, rel=0.02)
+    assert late["v_lock"] == pytest.approx(0.60, abs=2e-3)
+    assert late["f_mid"] == pytest.approx(straight(0.56), rel=1e-5)
 
 
 def test_sweep_window_read_from_thresholds():

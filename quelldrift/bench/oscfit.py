@@ -24,6 +24,7 @@ SWEEP_JUMP = 0.1e-9
 SWEEP_STOP = 12.0e-9
 SWEEP_SKIP = 0.3e-9
 SWEEP_SPAN = (-0.1, 1.1)    # shares of the window, so that its ends are read whole
+SWEEP_STILL = (2.0e-9, 4.4e-9)
 SMOOTH_CYCLES = 5
 
 # hold run: either side of the lock voltage, then the port steps (seconds)
@@ -214,26 +215,46 @@ def window(table):
     return low, high
 
 
+def crossing(vtune, frequency, target):
+    """vtune where the curve first meets the target, or None."""
+    above = np.nonzero(frequency >= target)[0]
+    if not above.size or above[0] == 0:
+        return None
+    k = above[0]
+    share = (target - frequency[k - 1]) / (frequency[k] - frequency[k - 1])
+    return float(vtune[k - 1] + share * (vtune[k] - vtune[k - 1]))
+
+
 def measure_sweep(table, target=TARGET):
-    """Frequency at mid window and the voltage where the band meets the target."""
+    """Frequency at mid window and the voltage where the band meets the target.
+
+    The varactors follow vtune with a delay, so the curve read on the ramp
+    lies some 25 mV high. The still part at mid window gives one static
+    point, and the curve is moved onto it.
+    """
     low, high = window(table)
+    t = table["time"]
+    still = t < SWEEP_STILL[1]
+    diff = table["v(ip)"] - table["v(in)"]
+    f_still = measure.frequency(t[still], diff[still], 0.0, SWEEP_STILL[0])
+    v_still = measure.mean_over(t, table["v(vtune_core)"], *SWEEP_STILL)
+
     vtune, frequency = tuning_curve(table)
-    middle = 0.5 * (low + high)
-    if not vtune[0] <= middle <= vtune[-1]:
-        raise MeasureError(f"the sweep does not cover mid window ({middle:.3f} V)")
+    on_ramp = crossing(vtune, frequency, f_still)
+    if on_ramp is None:
+        raise MeasureError(f"the sweep does not pass its own mid-window frequency ({f_still / 1e9:.4f} GHz)")
+    lag = on_ramp - v_still
 
     # first crossing of the target, and none where it falls outside the window
-    above = np.nonzero(frequency >= target)[0]
-    v_lock = None
-    if above.size and above[0] > 0:
-        k = above[0]
-        share = (target - frequency[k - 1]) / (frequency[k] - frequency[k - 1])
-        v_lock = float(vtune[k - 1] + share * (vtune[k] - vtune[k - 1]))
+    v_lock = crossing(vtune, frequency, target)
+    if v_lock is not None:
+        v_lock -= lag
         if not low <= v_lock <= high:
             v_lock = None
     return {
-        "f_mid": float(np.interp(middle, vtune, frequency)),
+        "f_mid": f_still,
         "v_lock": v_lock,
+        "lag": lag,
         "window": (low, high),
     }
 
