@@ -27,16 +27,18 @@ SWEEP_SPAN = (-0.1, 1.1)    # shares of the window, so that its ends are read wh
 SWEEP_STILL = (2.0e-9, 4.4e-9)
 SMOOTH_CYCLES = 5
 
-# hold run: either side of the lock voltage, then the port steps (seconds)
+# Hold run: either side of the lock voltage, then the port steps (seconds).
+# The tank and the slices' coupling drift by about 1 MHz until 3 ns after the
+# kick, which on the flat part of the curve is a large share of the step.
 DELTA = 0.02                # vtune offset either side of the lock voltage, at 1.2 V
-HOLD_LOW = (2.0e-9, 4.0e-9)
-RAMP = (4.0e-9, 5.0e-9)
-HOLD_HIGH = (5.6e-9, 8.0e-9)
-PORT_STEP = (8.6e-9, 8.7e-9)
-PORT_BEFORE = (7.0e-9, 8.6e-9)
-PORT_AFTER = (9.2e-9, 10.5e-9)
+HOLD_LOW = (3.4e-9, 5.0e-9)
+RAMP = (5.0e-9, 6.0e-9)
+HOLD_HIGH = (6.6e-9, 8.6e-9)
+PORT_STEP = (9.2e-9, 9.3e-9)
+PORT_BEFORE = (7.6e-9, 9.2e-9)
+PORT_AFTER = (9.8e-9, 11.1e-9)
 PORT_RISE = 0.02            # step on the gate and tail ports, volts
-STOP = 10.6e-9
+STOP = 11.2e-9
 
 BANDS = " ".join(f"band{k}" for k in range(31))
 FINES = " ".join(f"fine{k}" for k in range(15))

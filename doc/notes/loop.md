@@ -44,7 +44,7 @@ The last two swaps, the dividers and the oscillator with its coils and output sl
 
 The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on transistors at its corner, then makes the two runs that the specification allows side by side, each in its own single-threaded ngspice.
 
-1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The sweep picks the band nearest 5 GHz at mid window and reads from its curve the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench.
+1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The varactors follow vtune about 0.35 ns late, so the ramped curve lies 20 to 25 mV high, and it is moved onto the static point that the still part at mid window gives. The band search sweeps bands 16 and 15 at once and then any band that the step between them points to, and keeps the band nearest 5 GHz at mid window. Its curve gives the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench.
 2. The hold fit: the same deck at that band, with vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16.
 3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv and runs for 6 µs, because the local Kvco at the lock voltage is about a quarter of the mid-window value (section 3.2).
 4. The transistor run: circuits/quelldrift.sp whole, with the filter at the sweep's lock voltage, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the sweep measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
@@ -59,33 +59,36 @@ qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it,
 
 ### 3.2 Results
 
-The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed.
+The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, and before the band search swept two bands at once, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed. The fast run is the bench as it now stands, except for the lag of the sweep and the later hold windows described below.
 
 | Figure | tt | fast | Run |
 |---|---|---|---|
-| osc_band, osc_f_mid_ghz | 16, 4.9899 | FAST1 | sweep |
-| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | FAST2 | sweep |
-| div_first_fdiv_ns | 3.730 | FAST3 | sweep |
-| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | FAST4 | hold fit |
-| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | FAST5 | hold fit |
-| osc_cvg_ff, div_tail_ff | 1080, 606 | FAST6 | hold fit |
-| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | FAST7 | hold fit |
-| settle_locked, settle_time_us | 1, 3.10 | FAST8 | settling run |
-| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | FAST9 | settling run |
-| settle_vtune_v | 0.661 | FAST10 | settling run |
-| tr_vtune_start_v | 0.698 | FAST11 | transistor run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | FAST12 | transistor run |
-| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | FAST13 | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | FAST14 | transistor run |
-| power_mw | 21.4 | FAST15 | transistor run, both rails, outputs into 100 fF |
-| locked | 1 | FAST16 | both runs |
+| osc_band, osc_f_mid_ghz | 16, 4.9899 | 15, 4.9969 | sweep |
+| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | 0.367, 0.892 | sweep |
+| div_first_fdiv_ns | 3.730 | 3.524 | sweep |
+| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | 0.612, 5.0045 at 0.640 | hold fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | 161.2, 332 | hold fit |
+| osc_cvg_ff, div_tail_ff | 1080, 606 | 1037, 632 | hold fit |
+| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | 144, 287, 430 | hold fit |
+| settle_locked, settle_time_us | 1, 3.10 | 1, 0.58 | settling run |
+| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | 8.6, 8.6 | settling run |
+| settle_vtune_v | 0.661 | 0.612 | settling run |
+| tr_vtune_start_v | 0.698 | 0.641 | transistor run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | transistor run |
+| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | −67.0, −0.23 | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | −1020, −26.6 | transistor run |
+| power_mw | 21.4 | 25.5 | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | 1 | both runs |
 
 At tt the local gain at the lock voltage is 28.9 MHz/V, against 131.9 MHz/V from the earlier fit at mid window, and the measured gate and tail loads (1.08 pF and 0.61 pF) replace the assumed 0.7 pF and 50 fF. With the lower gain the settling run took 3.10 µs to settle, against 1.33 µs with the mid-window fit, which is why it now runs for 6 µs. The vtune capacitance at the lock voltage is 261 fF, against 358 fF at mid window, because the inversion-mode varactor is near the end of its swing there.
 
 With the gain and the vtune capacitance at the lock voltage, the continuous-time loop (quelldrift.loopdesign, C3 of 1.07 pF with the oscillator's 261 fF and 28 fF of comparator and wire) crosses over at 0.24 MHz with 44° of margin and a −3 dB bandwidth of 0.36 MHz at tt, against 0.82 MHz, 63° and 1.23 MHz with the mid-window fit. The bandwidth rows (1.0 to 2.0 MHz) therefore miss at tt too with the inversion-mode varactor, which is the case for the flatter C(V) of section 4.
 
-The transistor run started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps, 100 µA) and the fitted gain alone would move the error by less than 0.4 ps a cycle, so most of the step comes from the oscillator running about 1 MHz below 5 GHz at the sweep's lock voltage. On the flat part of the curve 1 MHz is about 35 mV of vtune, which is the size of the difference between the sweep's and the hold fit's lock voltages (0.698 V and 0.673 V). A model compared with this run must therefore start from the run's own frequency offset, read from its phase step before the pump acts, and not from 5 GHz.
+The tt and fast runs above were made before the sweep took out the varactors' lag, so their transistor runs started at a lock voltage 25 mV high (0.698 V at tt, 0.641 V at fast). On the same sweep tables the present measure gives 0.678 V at tt and 0.616 V at fast, within 5 mV of the hold fits (0.673 V and 0.612 V).
 
+The transistor run at tt started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps at 100 µA) moved vtune by −10.9 mV, which at the fitted gain would move the error by less than 0.4 ps a cycle. Most of the step comes from the oscillator itself. clk0 ran at 4.99993 GHz over 4 to 20 ns of the run, 0.8 MHz below the hold fit at the same vtune, and at 4.99888 GHz over 40 to 68 ns, while vtune fell by only 11 mV. Every oscillator run starts from the kick with the 4 pF on vg away from its settled value, and the frequency follows vg steeply (12 MHz for the 20 mV step on the gate port in the fast hold run). On the flat part of the curve that drift is as large as the step that the hold fit measures. At fast the transistor run started where the hold fit gives 4.5 MHz above 5 GHz, so fdiv gained on the reference and the pump held the error between −67 and −75 ps (−0.23 ps a cycle).
+
+The hold windows now start 3.4 ns after the kick instead of 2 ns. A hold run at tt with them, made through quelldrift.bench.oscfit outside signoff at band 16 around 0.678 V, gave 32.8 MHz/V and 305 fF, and the same gate and tail loads and divider delay. A model compared with the transistor run must start from the run's own frequency offset, read from its phase step, and not from 5 GHz, and the comparison of Kvco within 20% needs vg settled first (a start of vg at its running value, or a longer hold).
 
 ## 4. Full loop on transistors
 

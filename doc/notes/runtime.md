@@ -21,7 +21,7 @@ Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, wit
 
 ## 2. Loop and startup after the run-time changes
 
-The loop bench now runs the transistor run beside the hold fit and the settling run, with the dividers started from a set state instead of a first-edge run (notes on the loop, section 3). The startup deck stops once both cells have held their swing within 1% over three 10 ns windows in quadrature, and otherwise runs on to the 2000 ns of the osc_start row. The runs below were made with `signoff sim` in this worktree on the same 8-core machine, with six to eight other single-threaded ngspice runs beside them (load average 7 to 8), so they are about as loaded as a whole CI run.
+The loop bench now runs the transistor run beside the hold fit and the settling run, with the dividers started from a set state instead of a first-edge run (notes on the loop, section 3). The startup deck stops once both cells have held their swing within 1% over three 10 ns windows in quadrature, and otherwise runs on to the 2000 ns of the osc_start row. The runs below were made with `signoff sim` in this worktree on the same 8-core machine, with six to ten other single-threaded ngspice runs beside them (load average 7 to 8 for the tt runs and 9 to 11 for the fast loop run), so they are at least as loaded as a whole CI run.
 
 The table below gives the startup runs at tt.
 
@@ -36,11 +36,11 @@ The table below gives each run inside the loop bench, read from the run_times.tx
 
 | Run | Simulated | tt wall time | tt s per ns | fast wall time | fast s per ns |
 |---|---|---|---|---|---|
-| sweep (per band) | 12 ns | 3 min 52 s | 19.3 | FASTSWEEP |
-| hold fit | 10.6 ns | 3 min 18 s | 18.7 | FASTHOLD |
-| settling run | 6 µs | 20 min 1 s | 0.20 | FASTSETTLE |
-| transistor run | 69.3 ns | 26 min 59 s | 23.4 | FASTTR |
-| whole bench, `signoff sim` | | 30 min 53 s | | FASTBENCH |
+| sweep (per band) | 12 ns | 3 min 52 s | 19.3 | 5 min 54 s, two at once | 29.5 |
+| hold fit | 10.6 ns | 3 min 18 s | 18.7 | 4 min 10 s | 23.6 |
+| settling run | 6 µs | 20 min 1 s | 0.20 | 23 min 23 s | 0.23 |
+| transistor run | 69.3 ns at tt, 68.0 ns at fast | 26 min 59 s | 23.4 | 31 min 35 s | 27.9 |
+| whole bench, `signoff sim` | | 30 min 53 s | | 37 min 34 s | |
 
 The critical path is the sweep and then the transistor run, which needs only the sweep's band, lock voltage and first fdiv edge. The hold fit and the settling run ended about four minutes before it. Against the 38 min 31 s of the first loop bench at tt (fit, settling run, first-edge run and transistor run in series), the bench is now about 8 minutes shorter, and the first-edge run (5 min 16 s) is gone. The transistor run itself took 27 minutes here against 22 minutes in the first whole run, 23.4 against 19.7 s per ns, with 8 ngspice runs on the 8 cores.
 
@@ -54,9 +54,11 @@ The table below adds up the CPU time of a whole sign-off run as the benches now 
 | tuning | 3 corners at −40 and 125 °C | 44 | second whole run |
 | startup | 3 corners at −40 and 125 °C | 30 to 40 | 5 minutes a run at tt, slow at −40 °C estimated |
 | loop, tt | 1 | 58 | runs above, with a second sweep for the band search |
-| loop, fast | 1 | FASTCPU | runs above |
+| loop, fast | 1 | 71 | runs above |
 | loop, slow | 1 | 12 | two sweeps, then no fdiv edge (lock_corners) |
 | fault coil_loss_at_dc | 3 vco runs | 1 | second whole run |
-| total | | about 215, 3.6 CPU-hours | |
+| total | | about 225, 3.8 CPU-hours | |
 
-The wall times above were taken with more runs than cores, so they overstate the CPU time by up to a third. The startup change saves about 50 CPU-minutes, and the loop bench costs about 20 CPU-minutes more than before, because its settling run is twice as long and its band search sweeps two bands at once. That leaves about 1.4 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
+The wall times above were taken with more runs than cores, so they overstate the CPU time. During the fast loop run its ngspice processes had 65 to 77% of a core (ps). The startup change saves about 50 CPU-minutes. The loop bench costs about 50 CPU-minutes more than before over its three corners, because its settling run is twice as long, its band search sweeps two bands at once, and the loaded machine slowed every run. That leaves about 1.2 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
+
+The loop bench stays close to the 30-minute limit. At tt it took 30 min 53 s and at fast 37 min 34 s, nearly all of it the sweep and then the transistor run. At the 19.7 s per ns of the first whole run, the transistor run takes 22 to 23 minutes and the bench about 27 minutes. The settling run ran with time to spare at both corners (it settled in 3.10 µs at tt and 0.58 µs at fast), so 4 µs would save about 7 CPU-minutes a corner, with less margin at the corner where the local Kvco is lowest.
