@@ -59,26 +59,26 @@ qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it,
 
 ### 3.2 Results
 
-The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, and before the band search swept two bands at once, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed. The fast run is the bench as it now stands, except for the lag of the sweep and the later hold windows described below.
+The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, and before the band search swept two bands at once, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed. The fast run is the bench as it now stands, except for the lag of the sweep and the later hold windows described below, and the third column is the present bench at tt.
 
-| Figure | tt | fast | Run |
-|---|---|---|---|
-| osc_band, osc_f_mid_ghz | 16, 4.9899 | 15, 4.9969 | sweep |
-| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | 0.367, 0.892 | sweep |
-| div_first_fdiv_ns | 3.730 | 3.524 | sweep |
-| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | 0.612, 5.0045 at 0.640 | hold fit |
-| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | 161.2, 332 | hold fit |
-| osc_cvg_ff, div_tail_ff | 1080, 606 | 1037, 632 | hold fit |
-| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | 144, 287, 430 | hold fit |
-| settle_locked, settle_time_us | 1, 3.10 | 1, 0.58 | settling run |
-| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | 8.6, 8.6 | settling run |
-| settle_vtune_v | 0.661 | 0.612 | settling run |
-| tr_vtune_start_v | 0.698 | 0.641 | transistor run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | transistor run |
-| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | −67.0, −0.23 | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | −1020, −26.6 | transistor run |
-| power_mw | 21.4 | 25.5 | transistor run, both rails, outputs into 100 fF |
-| locked | 1 | 1 | both runs |
+| Figure | tt | fast | tt, present bench | Run |
+|---|---|---|---|---|
+| osc_band, osc_f_mid_ghz | 16, 4.9899 | 15, 4.9969 | 16, 4.9931 | sweep |
+| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | 0.367, 0.892 | 0.350, 0.849 | sweep |
+| div_first_fdiv_ns | 3.730 | 3.524 | 3.730 | sweep |
+| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | 0.612, 5.0045 at 0.640 | 0.686, 4.9997 at 0.678 | hold fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | 161.2, 332 | 32.8, 305 | hold fit |
+| osc_cvg_ff, div_tail_ff | 1080, 606 | 1037, 632 | 1078, 606 | hold fit |
+| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | 144, 287, 430 | 181, 391, 572 | hold fit |
+| settle_locked, settle_time_us | 1, 3.10 | 1, 0.58 | 1, 2.87 | settling run |
+| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | 8.6, 8.6 | 10.1, 13.1 | settling run |
+| settle_vtune_v | 0.661 | 0.612 | 0.677 | settling run |
+| tr_vtune_start_v | 0.698 | 0.641 | 0.678 | transistor run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | 11, 11, 32 | transistor run |
+| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | −67.0, −0.23 | −69.6, +2.78 | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | −1020, −26.6 | −824, −12.1 | transistor run |
+| power_mw | 21.4 | 25.5 | 21.4 | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | 1 | 1 | both runs |
 
 At tt the local gain at the lock voltage is 28.9 MHz/V, against 131.9 MHz/V from the earlier fit at mid window, and the measured gate and tail loads (1.08 pF and 0.61 pF) replace the assumed 0.7 pF and 50 fF. With the lower gain the settling run took 3.10 µs to settle, against 1.33 µs with the mid-window fit, which is why it now runs for 6 µs. The vtune capacitance at the lock voltage is 261 fF, against 358 fF at mid window, because the inversion-mode varactor is near the end of its swing there.
 
@@ -87,6 +87,8 @@ With the gain and the vtune capacitance at the lock voltage, the continuous-time
 The tt and fast runs above were made before the sweep took out the varactors' lag, so their transistor runs started at a lock voltage 25 mV high (0.698 V at tt, 0.641 V at fast). On the same sweep tables the present measure gives 0.678 V at tt and 0.616 V at fast, within 5 mV of the hold fits (0.673 V and 0.612 V).
 
 The transistor run at tt started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps at 100 µA) moved vtune by −10.9 mV, which at the fitted gain would move the error by less than 0.4 ps a cycle. Most of the step comes from the oscillator itself. clk0 ran at 4.99993 GHz over 4 to 20 ns of the run, 0.8 MHz below the hold fit at the same vtune, and at 4.99888 GHz over 40 to 68 ns, while vtune fell by only 11 mV. Every oscillator run starts from the kick with the 4 pF on vg away from its settled value, and the frequency follows vg steeply (12 MHz for the 20 mV step on the gate port in the fast hold run). On the flat part of the curve that drift is as large as the step that the hold fit measures. At fast the transistor run started where the hold fit gives 4.5 MHz above 5 GHz, so fdiv gained on the reference and the pump held the error between −67 and −75 ps (−0.23 ps a cycle).
+
+The present bench at tt (third column) takes out the sweep's lag and uses the later hold windows described below. It started the transistor run at 0.678 V, where the hold fit gives 4.9997 GHz, and locked with 32.8 MHz/V in the settling run (2.87 µs). Its phase step per cycle (+2.78 ps) is again mostly the oscillator's own drift.
 
 The hold windows now start 3.4 ns after the kick instead of 2 ns. A hold run at tt with them, made through quelldrift.bench.oscfit outside signoff at band 16 around 0.678 V, gave 32.8 MHz/V and 305 fF, and the same gate and tail loads and divider delay. A model compared with the transistor run must start from the run's own frequency offset, read from its phase step, and not from 5 GHz, and the comparison of Kvco within 20% needs vg settled first (a start of vg at its running value, or a longer hold).
 

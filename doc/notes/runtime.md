@@ -32,15 +32,15 @@ The table below gives the startup runs at tt.
 
 The 400 ns runs of the first whole runs took 12 to 17 minutes each, 84 CPU-minutes for the six. At the same 2.0 to 2.1 s per ns and a stop about 35 ns after the start, the six runs now come to about 30 CPU-minutes, or 40 if slow at −40 °C (165 ns start) stops near 200 ns. In both runs the swing changed by less than 0.3% between the last two windows, so a later stop would move the 90% threshold, and with it start_ns, by well under one cycle.
 
-The table below gives each run inside the loop bench, read from the run_times.txt that the bench writes into its run folder. At tt one band was swept before the band search swept two bands at once, and the fast run is the bench as it now stands.
+The table below gives each run inside the loop bench, read from the run_times.txt that the bench writes into its run folder. The first tt run swept one band, before the band search swept two bands at once. The last column is the bench as it now stands, at tt, which used 45.8 CPU-minutes (user and system time of its ngspice runs) in 27 min 45 s.
 
-| Run | Simulated | tt wall time | tt s per ns | fast wall time | fast s per ns |
-|---|---|---|---|---|---|
-| sweep (per band) | 12 ns | 3 min 52 s | 19.3 | 5 min 54 s, two at once | 29.5 |
-| hold fit | 10.6 ns | 3 min 18 s | 18.7 | 4 min 10 s | 23.6 |
-| settling run | 6 µs | 20 min 1 s | 0.20 | 23 min 23 s | 0.23 |
-| transistor run | 69.3 ns at tt, 68.0 ns at fast | 26 min 59 s | 23.4 | 31 min 35 s | 27.9 |
-| whole bench, `signoff sim` | | 30 min 53 s | | 37 min 34 s | |
+| Run | Simulated | tt wall time | tt s per ns | fast wall time | fast s per ns | tt, present bench | s per ns |
+|---|---|---|---|---|---|---|---|
+| sweep (per band) | 12 ns | 3 min 52 s | 19.3 | 5 min 54 s, two at once | 29.5 | 3 min 2 s, two at once | 15.2 |
+| hold fit | 10.6 ns, 11.2 ns in the present bench | 3 min 18 s | 18.7 | 4 min 10 s | 23.6 | 3 min 22 s | 18.0 |
+| settling run | 6 µs | 20 min 1 s | 0.20 | 23 min 23 s | 0.23 | 16 min 51 s | 0.17 |
+| transistor run | 69.3 ns at tt, 68.0 ns at fast | 26 min 59 s | 23.4 | 31 min 35 s | 27.9 | 24 min 41 s | 21.7 |
+| whole bench, `signoff sim` | | 30 min 53 s | | 37 min 34 s | | 27 min 45 s | |
 
 The critical path is the sweep and then the transistor run, which needs only the sweep's band, lock voltage and first fdiv edge. The hold fit and the settling run ended about four minutes before it. Against the 38 min 31 s of the first loop bench at tt (fit, settling run, first-edge run and transistor run in series), the bench is now about 8 minutes shorter, and the first-edge run (5 min 16 s) is gone. The transistor run itself took 27 minutes here against 22 minutes in the first whole run, 23.4 against 19.7 s per ns, with 8 ngspice runs on the 8 cores.
 
@@ -53,12 +53,12 @@ The table below adds up the CPU time of a whole sign-off run as the benches now 
 | vco | 3 corners | 5 | second whole run |
 | tuning | 3 corners at −40 and 125 °C | 44 | second whole run |
 | startup | 3 corners at −40 and 125 °C | 30 to 40 | 5 minutes a run at tt, slow at −40 °C estimated |
-| loop, tt | 1 | 58 | runs above, with a second sweep for the band search |
+| loop, tt | 1 | 46 | present bench, measured CPU time |
 | loop, fast | 1 | 71 | runs above |
 | loop, slow | 1 | 12 | two sweeps, then no fdiv edge (lock_corners) |
 | fault coil_loss_at_dc | 3 vco runs | 1 | second whole run |
-| total | | about 225, 3.8 CPU-hours | |
+| total | | about 215, 3.6 CPU-hours | |
 
-The wall times above were taken with more runs than cores, so they overstate the CPU time. During the fast loop run its ngspice processes had 65 to 77% of a core (ps). The startup change saves about 50 CPU-minutes. The loop bench costs about 50 CPU-minutes more than before over its three corners, because its settling run is twice as long, its band search sweeps two bands at once, and the loaded machine slowed every run. That leaves about 1.2 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
+The wall times above were taken with more runs than cores, so they overstate the CPU time. During the fast loop run its ngspice processes had 65 to 77% of a core (ps). The startup change saves about 50 CPU-minutes. The loop bench costs about 35 CPU-minutes more than before over its three corners, because its settling run is twice as long, its band search sweeps two bands at once, and the loaded machine slowed every run. That leaves about 1.4 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
 
-The loop bench stays close to the 30-minute limit. At tt it took 30 min 53 s and at fast 37 min 34 s, nearly all of it the sweep and then the transistor run. At the 19.7 s per ns of the first whole run, the transistor run takes 22 to 23 minutes and the bench about 27 minutes. The settling run ran with time to spare at both corners (it settled in 3.10 µs at tt and 0.58 µs at fast), so 4 µs would save about 7 CPU-minutes a corner, with less margin at the corner where the local Kvco is lowest.
+The loop bench stays close to the 30-minute limit. At tt it took 30 min 53 s and then 27 min 45 s, and at fast, with more load on the machine, 37 min 34 s, nearly all of it the sweep and then the transistor run. At the 19.7 s per ns of the first whole run, the transistor run takes 22 to 23 minutes and the bench about 27 minutes. The settling run ran with time to spare at both corners (it settled in 3.10 µs at tt and 0.58 µs at fast), so 4 µs would save about 7 CPU-minutes a corner, with less margin at the corner where the local Kvco is lowest.
