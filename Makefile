@@ -36,6 +36,10 @@ test:
 signoff:
 	signoff run $(CONFIG)
 
+# README results table from the last whole run
+results:
+	$(PYTHON) -m quelldrift.results $(CONFIG) build/signoff/quelldrift/spec
+
 # full transistor loop, over 30 minutes a corner
 loop-full:
 	signoff sim $(CONFIG) loop_full --corner tt

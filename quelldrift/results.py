@@ -1,0 +1,112 @@
+# ============================================================================
+# results.py      Results table of a sign-off run, for the README
+# ============================================================================
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from quelldrift.measure import MeasureError
+
+CORNERS = ("tt", "slow", "fast")
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include")
+    for name in ([include] if isinstance(include, str) else include or []):
+        rows += rows_of(Path(name))
+    return rows + data.get("spec", [])
+
+
+def read_values(path):
+    """Figures by row and corner from signoff's values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no values table")
+    values = {}
+    with open(path, newline="") as table:
+        reader = csv.DictReader(table)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: not a values table")
+        for line in reader:
+            corner = line["where"].split()[0] if line["where"] else ""
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}: value {line['value']!r} of {line['row']} is not a number")
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def read_status(path):
+    """Status column of signoff's table.md, by the row's description."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no results table")
+    status = {}
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise MeasureError(f"{path}: unparsed line {line!r}")
+        status[cells[0]] = cells[7]
+    return status
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"≥ {row['min']:g}{unit}"
+    return f"≤ {row['max']:g}{unit}"
+
+
+def worst_text(row, values):
+    """The worst of a corner's figures against the row's bound, or their span."""
+    if not values:
+        return "no figure"
+    if "min" in row and "max" in row:
+        low, high = min(values), max(values)
+        return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    return f"{(min(values) if 'min' in row else max(values)):.4g}"
+
+
+def table(config, values, status):
+    lines = ["| Row | Limit | tt | slow | fast | Bench | Status |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows_of(config):
+        figures = values.get(row["name"], {})
+        cells = [worst_text(row, figures.get(corner, [])) if corner in row.get("corners", CORNERS)
+                 else "not specified" for corner in CORNERS]
+        about = row.get("about", row["name"])
+        state = status.get(about, status.get(row["name"], "not run"))
+        state = re.sub(r"\s+", " ", state)
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {row['figure'].split('.')[0]} | {state} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        raise SystemExit("usage: python3 -m quelldrift.results CONFIG SPEC_FOLDER")
+    folder = Path(argv[1])
+    print(table(argv[0], read_values(folder / "values.csv"), read_status(folder / "table.md")))
+
+
+if __name__ == "__main__":
+    main()

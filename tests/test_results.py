@@ -1,0 +1,48 @@
+# ============================================================================
+# test_results.py      Results table of a sign-off run
+# ============================================================================
+
+import pytest
+
+from quelldrift.measure import MeasureError
+from quelldrift.results import read_status, read_values, table
+
+CASES = "tests/cases/results"
+
+
+def lines_by_row():
+    text = table(f"{CASES}/config.toml", read_values(f"{CASES}/values.csv"),
+                 read_status(f"{CASES}/table.md"))
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[1:-1]]
+            for line in text.splitlines()[2:]}
+
+
+def test_worst_of_a_minimum_row_is_the_least_at_each_corner():
+    row = lines_by_row()["range_high"]
+    assert row[2:5] == ["5.24", "5.2", "no figure"]
+    assert row[1] == "≥ 5.12 GHz" and row[5] == "tuning"
+    assert row[6] == "met on the schematic"
+
+
+def test_maximum_row_and_unspecified_corners():
+    row = lines_by_row()["power"]
+    assert row[2:5] == ["21.4", "not specified", "not specified"]
+    assert row[1] == "≤ 36 mW"
+
+
+def test_two_sided_row_gives_its_span_and_included_rows_come_first():
+    rows = lines_by_row()
+    assert list(rows) == ["range_high", "power", "clock_duty_min"]
+    assert rows["clock_duty_min"][2] == "52.5 to 53.9"
+    assert rows["clock_duty_min"][6] == "not run"
+
+
+def test_missing_and_garbled_inputs_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value\nrange_high,tt,fast\n")
+    with pytest.raises(MeasureError):
+        read_values(tmp_path / "values.csv")
+    (tmp_path / "table.md").write_text("| a | b |\n|---|---|\n| x | y |\n")
+    with pytest.raises(MeasureError):
+        read_status(tmp_path / "table.md")
