@@ -244,9 +244,9 @@ def test_sources_shaped_by_loop():
 
 
 def test_oscillator_phase_from_isf_by_hand():
-    # 0.25 x 1e-22 / (2 x 1e-24 x (2 pi 1e6)^2) = 3.17e-13 rad^2/Hz, so L(1 MHz) = -128.0 dBc/Hz
+    # L = 0.25 x 1e-22 / (2 x 1e-24 x (2 pi 1e6)^2) = 3.17e-13 /Hz, -125.0 dBc/Hz at 1 MHz
     white = oscillator_phase_from_isf(0.5, 0.0, 1e-22, 1e6, 1e-12)
-    assert 10 * math.log10(white(1e6) / 2) == pytest.approx(-128.0, abs=0.05)
+    assert 10 * math.log10(white(1e6) / 2) == pytest.approx(-125.0, abs=0.05)
 
     # isf_dc of 0.1 puts the 1/f^3 corner at 1 MHz x 0.04
     spectrum = oscillator_phase_from_isf(0.5, 0.1, 1e-22, 1e6, 1e-12)

@@ -151,9 +151,9 @@ def oscillator_phase_from_isf(isf_rms, isf_dc, current_density, flicker_corner, 
 
     The impulse sensitivity function's rms and mean come from the charge kicks,
     the current density and its flicker corner from the .noise run, and
-    S_phi = isf_rms^2 i^2 / (2 q_max^2 w^2), with the 1/f^3 corner at
+    L = isf_rms^2 i^2 / (2 q_max^2 w^2), with the 1/f^3 corner at
     flicker_corner (isf_dc / isf_rms)^2 (A general theory of phase noise in
-    electrical oscillators, Hajimiri and Lee, section V).
+    electrical oscillators, Hajimiri and Lee, section V). S_phi is twice L.
     """
     isf_rms = _positive("isf_rms", isf_rms)
     isf_dc = _non_negative("isf_dc", isf_dc)
@@ -161,7 +161,7 @@ def oscillator_phase_from_isf(isf_rms, isf_dc, current_density, flicker_corner, 
     flicker_corner = _non_negative("flicker_corner", flicker_corner)
     charge_max = _positive("charge_max", charge_max)
     frequency = np.asarray(frequency, dtype=float)
-    white = isf_rms ** 2 * current_density / (2 * charge_max ** 2 * (2 * math.pi * frequency) ** 2)
+    white = isf_rms ** 2 * current_density / (charge_max ** 2 * (2 * math.pi * frequency) ** 2)
     return Spectrum(frequency, white * (1 + flicker_corner * (isf_dc / isf_rms) ** 2 / frequency))
 
 

@@ -1,0 +1,399 @@
+# ============================================================================
+# test_bench_model.py      Measures and fits of the model bench
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from quelldrift.bench import blk_cp, model
+from quelldrift.measure import MeasureError
+from quelldrift.model import ModelError, TuningCurve
+from quelldrift.spice import SpiceError
+
+VDD = 1.2
+WINDOW = {"vref_lo": 0.35, "vref_hi": 0.85, "vmid": 0.6}
+
+
+# ----------------------------------------------------------------------------
+# Window thresholds
+# ----------------------------------------------------------------------------
+
+def test_window_from_printed_op():
+    text = "v(vref_lo) = 3.49e-01\nv(vref_hi) = 8.49e-01\nv(vmid) = 6.00e-01\n"
+    assert model.window_figures(text) == {"vref_lo": 0.349, "vref_hi": 0.849, "vmid": 0.6}
+
+
+def test_window_missing_or_out_of_order():
+    with pytest.raises(MeasureError, match="vmid"):
+        model.window_figures("v(vref_lo) = 0.35\nv(vref_hi) = 0.85\n")
+    with pytest.raises(MeasureError, match="order"):
+        model.window_figures("v(vref_lo) = 0.85\nv(vref_hi) = 0.35\nv(vmid) = 0.6\n")
+
+
+# ----------------------------------------------------------------------------
+# Oscillator core
+# ----------------------------------------------------------------------------
+
+def core_table(frequency_of, capacitance, step=1e-12):
+    """Tank wave and vtune current of a staircase run with a known curve and load."""
+    levels, points = model.staircase(WINDOW)
+    t = np.arange(model.SETTLE - model.HOLD, points[-1][0] + model.TAIL, step)
+    times, values = zip(*points)
+    vtune = np.interp(t, times, values)
+    phase = 2 * np.pi * np.cumsum(frequency_of(vtune)) * step
+    current = capacitance * np.gradient(vtune, t)
+    return levels, {"time": t, "v(ip)": 0.5 * np.sin(phase), "v(in)": -0.5 * np.sin(phase),
+                    "v(vtune)": vtune, "i(vmtune)": current}
+
+
+def test_core_frequency_and_capacitance():
+    curve = lambda v: 4.9e9 + 200e6 * v - 60e6 * v ** 2
+    levels, table = core_table(curve, 0.4e-12)
+    result = model.core_figures(table, levels)
+    assert result["vtune"] == pytest.approx(levels, abs=1e-6)
+    assert result["frequency"] == pytest.approx(curve(levels), rel=2e-4)
+    assert result["capacitance"] == pytest.approx(np.full(len(levels) - 1, 0.4e-12), rel=0.02)
+    assert result["capacitance_vtune"] == pytest.approx(0.5 * (levels[1:] + levels[:-1]))
+
+
+def test_core_needs_cycles_and_a_rising_vtune():
+    levels, table = core_table(lambda v: 0.5e9 + 0 * v, 0.4e-12)
+    with pytest.raises(MeasureError, match="tank cycles"):
+        model.core_figures(table, levels)
+    levels, table = core_table(lambda v: 5e9 + 0 * v, 0.4e-12)
+    table["v(vtune)"] = table["v(vtune)"][::-1].copy()
+    with pytest.raises(MeasureError, match="did not rise"):
+        model.core_figures(table, levels)
+
+
+def test_staircase_covers_the_window():
+    levels, points = model.staircase(WINDOW)
+    assert len(levels) >= 5
+    assert levels[0] == WINDOW["vref_lo"] and levels[-1] == WINDOW["vref_hi"]
+    for (start, stop), level in zip(model.hold_windows(levels), levels):
+        times, values = zip(*points)
+        assert np.interp([start, stop], times, values) == pytest.approx([level, level])
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+def band_result(band, step=40e6, kvco=100e6, offset=0.0):
+    vtune = np.linspace(0.35, 0.85, 6)
+    frequency = 5e9 + offset + step * (band - 16) + kvco * (vtune - 0.6)
+    return {"vtune": vtune, "frequency": frequency}
+
+
+def test_search_from_one_band_guesses_the_step():
+    # 40 MHz a code and 50 MHz across the window: 18 locks, and alone reaches
+    lock, wanted = model.bands_wanted({16: band_result(16, offset=-85e6)}, 0.6)
+    assert lock == 18
+    assert wanted == {18}
+
+
+def test_search_takes_the_nearest_band_and_every_band_reaching():
+    results = {band: band_result(band, offset=15e6) for band in (15, 16, 17)}
+    lock, wanted = model.bands_wanted(results, 0.6)
+    assert lock == 16
+    assert wanted == {15, 16}
+
+    results = {band: band_result(band, offset=-15e6) for band in (15, 16, 17)}
+    assert model.bands_wanted(results, 0.6) == (16, {16, 17})
+
+    # a band predicted within the margin of reaching is run to see
+    assert model.reaches(np.array([4.990e9, 4.996e9]), model.REACH_MARGIN)
+    assert not model.reaches(np.array([4.990e9, 4.994e9]), model.REACH_MARGIN)
+    assert model.reaches(np.array([5.004e9, 5.010e9]), model.REACH_MARGIN)
+    assert not model.reaches(np.array([5.006e9, 5.010e9]), model.REACH_MARGIN)
+
+
+def test_search_refuses_a_falling_band_order():
+    results = {15: band_result(16), 16: band_result(15)}
+    with pytest.raises(MeasureError, match="rise with the band"):
+        model.bands_wanted(results, 0.6)
+
+
+# ----------------------------------------------------------------------------
+# Charge pump
+# ----------------------------------------------------------------------------
+
+UP = {"0p35": 104e-6, "0p6": 103e-6, "0p85": 100e-6}
+DOWN = {"0p35": 102e-6, "0p6": 102.5e-6, "0p85": 103e-6}
+IDLE = {"0p35": -6e-9, "0p6": -9e-9, "0p85": -4e-9}
+SWITCHING = -0.5e-15
+COMPARATOR = 8e-15
+
+
+def pump_table():
+    t = np.arange(0, model.PUMP_STOP + 1e-9, 50e-12)
+    into_vcp = np.zeros_like(t)
+    for name, start in blk_cp.LEVELS.items():
+        for (low, high), value in ((blk_cp.UP_WINDOW, UP[name]), (blk_cp.DN_WINDOW, -DOWN[name]),
+                                   (blk_cp.IDLE_WINDOW, IDLE[name])):
+            into_vcp[(t >= start + low - 5e-9) & (t <= start + high)] = value
+    for code, start in blk_cp.TRIMS.items():
+        into_vcp[(t >= start + blk_cp.UP_WINDOW[0]) & (t <= start + blk_cp.UP_WINDOW[1])] = 100e-6
+        into_vcp[(t >= start + blk_cp.DN_WINDOW[0]) & (t <= start + blk_cp.DN_WINDOW[1])] = -100e-6
+
+    # equal pulses: the mismatch over the pulse plus the switching charge
+    charge = (UP["0p6"] - DOWN["0p6"]) * model.EQUAL_PULSE + SWITCHING
+    for k in range(blk_cp.PULSE_CYCLES):
+        start = blk_cp.PULSE_START + k * blk_cp.PULSE_PERIOD + 2e-9
+        into_vcp[(t >= start) & (t < start + 1e-9)] = charge / 1e-9
+
+    vtune = np.where(t < model.CAP_STEP[0] + 1e-9, 0.6, 0.7)
+    vtune = np.interp(t, [0, model.CAP_STEP[0], model.CAP_STEP[0] + 2e-9, t[-1]], [0.6, 0.6, 0.7, 0.7])
+    return {"time": t, "i(vhold_a)": into_vcp, "i(vdd_a)": np.full_like(t, -200e-6),
+            "i(viref_a)": np.full_like(t, 20e-6), "v(vdd_a)": np.full_like(t, VDD),
+            "v(vtune_a)": vtune, "i(vtune_src)": -COMPARATOR * np.gradient(vtune, t)}
+
+
+def test_pump_currents_leakage_and_switching_charge():
+    pump = model.pump_fit(pump_table())
+    assert pump["up"] == pytest.approx([UP[k] for k in ("0p35", "0p6", "0p85")], rel=1e-3)
+    assert pump["down"] == pytest.approx([DOWN[k] for k in ("0p35", "0p6", "0p85")], rel=1e-3)
+    assert pump["idle"] == pytest.approx([IDLE[k] for k in ("0p35", "0p6", "0p85")], rel=1e-3)
+    assert pump["switching_charge"] == pytest.approx(SWITCHING, rel=0.01)
+    assert pump["comparator_capacitance"] == pytest.approx(COMPARATOR, rel=0.01)
+
+    up, down, idle = model.pump_at(pump, 0.725)
+    assert up == pytest.approx(101.5e-6, rel=1e-3)
+    assert down == pytest.approx(102.75e-6, rel=1e-3)
+    assert idle == pytest.approx(-6.5e-9, rel=1e-3)
+
+
+def test_pump_outside_its_levels_and_without_current():
+    pump = model.pump_fit(pump_table())
+    with pytest.raises(MeasureError, match="outside"):
+        model.pump_at(pump, 0.9)
+    table = pump_table()
+    table["i(vhold_a)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="no pump current"):
+        model.pump_fit(table)
+
+
+def test_pump_deck_keeps_the_block_schedule():
+    deck = model.elements(model.CP_DECK, model.PUMP_SOURCES)
+    assert deck.count("\n+") > 10 and "vhold_a vcp_a" in deck
+    with pytest.raises(SpiceError, match="no element vnothing"):
+        model.elements(model.CP_DECK, ["vup", "vnothing"])
+
+
+# ----------------------------------------------------------------------------
+# Dividers
+# ----------------------------------------------------------------------------
+
+def square(t, period, delay, duty=0.5):
+    phase = np.mod(t - delay, period) / period
+    return VDD * (phase < duty).astype(float) * (t >= delay)
+
+
+def divider_table(clock_period, stages):
+    """clk0 and a ripple chain in which each stage follows its input's rises after a delay."""
+    t = np.arange(0, 36e-9, 0.5e-12)
+    table = {"time": t, "v(clk0)": square(t, clock_period, 0.5e-9)}
+    delay, period = 0.5e-9, clock_period
+    for name, stage in zip(model.DIVIDER_CHAIN[1:], stages):
+        delay, period = delay + stage, 2 * period
+        table[name] = square(t, period, delay)
+    return table
+
+
+def test_divider_stages_add_up():
+    stages = [176e-12, 80e-12, 86e-12, 86e-12, 158e-12]
+    table = divider_table(1e-9, stages)
+    assert model.divider_stages(table, VDD) == pytest.approx(sum(stages), abs=1e-12)
+
+
+def test_divider_delay_from_phase_and_stages():
+    stages = [176e-12, 80e-12, 86e-12, 86e-12, 158e-12]
+    fast = divider_table(0.2e-9, stages)
+    phase = model.divider_phase(fast, VDD, 0.1e-9)
+    assert phase == pytest.approx(math.fmod(sum(stages), 0.1e-9), abs=1e-12)
+    assert model.divider_delay(phase, sum(stages) + 30e-12) == pytest.approx(sum(stages), abs=1e-12)
+    assert model.divider_delay(phase, sum(stages) - 30e-12) == pytest.approx(sum(stages), abs=1e-12)
+
+
+def test_divider_without_fdiv_edge():
+    table = divider_table(1e-9, [1e-10] * 5)
+    table["v(fdiv)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="fdiv does not rise"):
+        model.divider_stages(table, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def filter_ac(r1, c1, c2, r3, c3):
+    s = 2j * np.pi * model.FILTER_PROBE
+    middle = 1 / (1 + s * r1 * c1)
+    return {"frequency": np.array([model.FILTER_PROBE]),
+            "i(vdrive_a)": np.array([-(1 / r3 + s * c2 + s * c1 * middle)]),
+            "v(xfa.rz)": np.array([middle]),
+            "i(vdrive_b)": np.array([-(1 / r3 + s * c3)])}
+
+
+def test_filter_values_known_answer():
+    values = model.filter_values(filter_ac(13e3, 56e-12, 1.5e-12, 2.7e3, 1.1e-12))
+    assert values == pytest.approx({"r1": 13e3, "c1": 56e-12, "c2": 1.5e-12, "r3": 2.7e3, "c3": 1.1e-12},
+                                   rel=1e-9)
+    values = model.filter_values(filter_ac(11.7e3, 61.6e-12, 1.65e-12, 2.43e3, 1.21e-12))
+    assert values["r1"] == pytest.approx(11.7e3) and values["c2"] == pytest.approx(1.65e-12)
+
+
+def test_filter_not_rc():
+    ac = filter_ac(13e3, 56e-12, 1.5e-12, 2.7e3, 1.1e-12)
+    ac["i(vdrive_b)"] = -ac["i(vdrive_b)"]
+    with pytest.raises(MeasureError, match="not those of R and C"):
+        model.filter_values(ac)
+
+
+# ----------------------------------------------------------------------------
+# Noise table
+# ----------------------------------------------------------------------------
+
+def test_spectrum_table(tmp_path):
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-11\n1e4 1e-11\n1e5 3e-11\n")
+    frequency, density = model.read_spectrum(path, "onoise_spectrum")
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert density == pytest.approx([4e-22, 1e-22, 9e-22])
+
+
+def test_spectrum_missing_or_garbled(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        model.read_spectrum(tmp_path / "absent.txt", "onoise_spectrum")
+    path = tmp_path / "noise.txt"
+    path.write_text("frequency onoise_spectrum\n1e3 2e-11\n1e4 x\n")
+    with pytest.raises(MeasureError, match="unparsed"):
+        model.read_spectrum(path, "onoise_spectrum")
+    path.write_text("time v(a)\n1 2\n3 4\n")
+    with pytest.raises(MeasureError, match="header"):
+        model.read_spectrum(path, "onoise_spectrum")
+
+
+# ----------------------------------------------------------------------------
+# Window margin
+# ----------------------------------------------------------------------------
+
+def curves(step=40e6, kvco=100e6, bands=(15, 16, 17, 18), offset=0.0):
+    vtune = np.linspace(0.3, 0.9, 7)
+    return [TuningCurve(band, vtune, 5e9 + offset + step * (band - 16) + kvco * (vtune - 0.6))
+            for band in bands]
+
+
+def test_window_margin_known_answer():
+    # half a step either side of vmid is 0.2 V at 100 MHz/V
+    assert model.window_margin(curves(), 0.6, (0.35, 0.85), 40e6) == pytest.approx(0.05)
+    assert model.window_margin(curves(kvco=200e6), 0.6, (0.35, 0.85), 40e6) == pytest.approx(0.15)
+
+
+def test_window_margin_picks_the_nearer_edge_in_both_orders():
+    low = model.window_margin(curves(), 0.6, (0.45, 0.85), 40e6)
+    high = model.window_margin(curves(), 0.6, (0.35, 0.75), 40e6)
+    assert low == pytest.approx(-0.05)
+    assert high == pytest.approx(-0.05)
+    assert model.window_margin(curves()[::-1], 0.6, (0.45, 0.85), 40e6) == pytest.approx(low)
+
+    # the worst band is taken, whichever comes first
+    flat = curves(kvco=50e6, bands=(17,))
+    assert model.window_margin(curves(bands=(16,)) + flat, 0.6, (0.35, 0.85), 40e6) == pytest.approx(-0.15)
+    assert model.window_margin(flat + curves(bands=(16,)), 0.6, (0.35, 0.85), 40e6) == pytest.approx(-0.15)
+
+
+def test_window_margin_refuses_an_unreachable_band():
+    with pytest.raises(ModelError, match="cannot reach"):
+        model.window_margin(curves(kvco=1e6, bands=(16,)), 0.6, (0.35, 0.85), 40e9)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main([]) == 1
+    assert "not run by signoff" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Oscillator noise
+# ----------------------------------------------------------------------------
+
+PERIOD = 1 / model.TARGET
+
+
+def kicked_table(sensitivity_of, step=0.5e-12):
+    """Tank wave whose phase jumps by dphi/dq times the kick charge at each kick."""
+    t = np.arange(model.KICK_START - 0.5e-9, model.kick_stop(PERIOD), step)
+    charge = model.KICK_CURRENT * model.KICK_WIDTH
+    phase = 2 * np.pi * t / PERIOD
+    kicked_at = []
+    for centre in model.kick_times(PERIOD) + 0.5 * (model.KICK_WIDTH + 0.5e-12):
+        x = (np.interp(centre, t, phase) / (2 * np.pi)) % 1.0
+        kicked_at.append(x)
+        phase += np.where(t > centre, sensitivity_of(x) * charge, 0.0)
+    table = {"time": t, "v(ip)": 0.4 * np.sin(phase), "v(in)": -0.4 * np.sin(phase)}
+    for node in model.HELD_NODES[2:]:
+        table[f"v({node})"] = 0.1 * np.cos(phase)
+    return table, np.array(kicked_at)
+
+
+def test_kick_sensitivity_known_answer():
+    sensitivity_of = lambda x: 2e11 * np.sin(2 * np.pi * x) + 0.3e11
+    table, kicked_at = kicked_table(sensitivity_of)
+    phases, sensitivity, period = model.kick_sensitivity(table, PERIOD)
+    assert period == pytest.approx(PERIOD, rel=1e-6)
+    assert phases == pytest.approx(kicked_at, abs=1e-3)
+    assert sensitivity == pytest.approx(sensitivity_of(phases), abs=0.01e11)
+
+
+def test_kick_sensitivity_needs_the_kicks():
+    table, _ = kicked_table(lambda x: 0.0 * x)
+    cut = table["time"] < model.kick_times(PERIOD)[5]
+    with pytest.raises(MeasureError, match="tank crossings"):
+        model.kick_sensitivity({name: values[cut] for name, values in table.items()}, PERIOD)
+
+
+def test_bias_points_span_one_cycle():
+    phases, points = model.bias_points(kicked_table(lambda x: 0.0 * x)[0], PERIOD)
+    assert len(points) == model.BIAS_POINTS and phases[0] == 0
+    assert [point["ip"] for point in points] == pytest.approx(0.4 * np.sin(2 * np.pi * phases), abs=2e-3)
+
+
+def test_oscillator_phase_weights_each_point():
+    frequency = np.logspace(3, 10, 71)
+    white = np.full_like(frequency, 1e-22)
+    phases = np.linspace(0, 1, 20, endpoint=False)
+    bias = np.arange(4) / 4
+
+    # noise only at the point where the sensitivity peaks
+    sensitivity = 1e11 * np.sin(2 * np.pi * phases)
+    spectra = [(frequency, white * (4.0 if k == 1 else 0.0) + 1e-40) for k in range(4)]
+    spectrum, figures = model.oscillator_phase(phases, sensitivity, bias, spectra)
+    assert figures["white"] == pytest.approx(1e-22, rel=1e-6)
+    assert figures["isf_rms"] == pytest.approx(1e11, rel=1e-3)
+    assert figures["isf_dc"] == pytest.approx(0.5e11, rel=1e-3)
+
+    # S_phi = dphi/dq_rms^2 x 2 i^2 / w^2 for the two cells
+    assert spectrum(1e6) == pytest.approx(1e22 * 2e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-3)
+
+    # the same noise where the sensitivity is zero gives none
+    spectra = [(frequency, white * (4.0 if k == 0 else 0.0) + 1e-40) for k in range(4)]
+    _, figures = model.oscillator_phase(phases, sensitivity, bias, spectra)
+    assert figures["isf_rms"] < 1e-3 * 1e11
+
+
+def test_oscillator_phase_refuses_silent_or_mixed_runs():
+    frequency = np.logspace(3, 10, 71)
+    phases = np.linspace(0, 1, 20, endpoint=False)
+    with pytest.raises(MeasureError, match="no white noise"):
+        model.oscillator_phase(phases, phases, np.arange(2) / 2, [(frequency, 0 * frequency)] * 2)
+    with pytest.raises(MeasureError, match="differ"):
+        model.oscillator_phase(phases, phases, np.arange(2) / 2,
+                               [(frequency, 1 + 0 * frequency), (frequency * 2, 1 + 0 * frequency)])
