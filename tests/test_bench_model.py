@@ -305,9 +305,15 @@ def test_window_margin_picks_the_nearer_edge_in_both_orders():
     assert model.window_margin(flat + curves(bands=(16,)), 0.6, (0.35, 0.85), 40e6) == pytest.approx(-0.15)
 
 
-def test_window_margin_refuses_an_unreachable_band():
-    with pytest.raises(ModelError, match="cannot reach"):
-        model.window_margin(curves(kvco=1e6, bands=(16,)), 0.6, (0.35, 0.85), 40e9)
+def test_window_margin_beyond_the_table_follows_the_end_secant():
+    # flat top: 10 MHz/V over the last 0.1 V, so half a 40 MHz step lands 1.6 V above the table
+    vtune = np.array([0.35, 0.45, 0.55, 0.65, 0.75, 0.85])
+    frequency = 5e9 + np.array([-60e6, -35e6, -12e6, 0.0, 3e6, 4e6])
+    bent = [TuningCurve(16, vtune, frequency)]
+    centre = float(bent[0].frequency_at(0.6))
+    expected = 0.85 - (0.85 + (centre + 20e6 - frequency[-1]) / 10e6)
+    assert model.window_margin(bent, 0.6, (0.35, 0.85), 40e6) == pytest.approx(expected)
+    assert model.vtune_for(bent[0], frequency[0] - 25e6) == pytest.approx(0.25)
 
 
 # ----------------------------------------------------------------------------
@@ -383,17 +389,82 @@ def test_oscillator_phase_weights_each_point():
     # S_phi = dphi/dq_rms^2 x 2 i^2 / w^2 for the two cells
     assert spectrum(1e6) == pytest.approx(1e22 * 2e-22 / (2 * np.pi * 1e6) ** 2, rel=1e-3)
 
+    # a low-frequency excess reaches the phase through the mean sensitivity only
+    excess = white * (1 + (1e6 / frequency))
+    spectra = [(frequency, excess)] * 4
+    spectrum, _ = model.oscillator_phase(phases, sensitivity + 0.2e11, bias, spectra)
+    weight = 1e11 * np.sin(2 * np.pi * bias) + 0.2e11
+    at = 1e4
+    expected = 2 * ((0.2e11) ** 2 * 1e-22 * (1 + 1e6 / at) + np.mean(weight ** 2) * 1e-22
+                    - (0.2e11) ** 2 * 1e-22) / (2 * np.pi * at) ** 2
+    assert spectrum(at) == pytest.approx(expected, rel=1e-3)
+
     # the same noise where the sensitivity is zero gives none
     spectra = [(frequency, white * (4.0 if k == 0 else 0.0) + 1e-40) for k in range(4)]
-    _, figures = model.oscillator_phase(phases, sensitivity, bias, spectra)
+    spectrum, figures = model.oscillator_phase(phases, sensitivity, bias, spectra)
     assert figures["isf_rms"] < 1e-3 * 1e11
 
 
 def test_oscillator_phase_refuses_silent_or_mixed_runs():
     frequency = np.logspace(3, 10, 71)
     phases = np.linspace(0, 1, 20, endpoint=False)
-    with pytest.raises(MeasureError, match="no white noise"):
+    with pytest.raises(MeasureError, match="no noise at the tank"):
         model.oscillator_phase(phases, phases, np.arange(2) / 2, [(frequency, 0 * frequency)] * 2)
     with pytest.raises(MeasureError, match="differ"):
         model.oscillator_phase(phases, phases, np.arange(2) / 2,
                                [(frequency, 1 + 0 * frequency), (frequency * 2, 1 + 0 * frequency)])
+
+
+# ----------------------------------------------------------------------------
+# Loop parameters and figures
+# ----------------------------------------------------------------------------
+
+def corner_fits():
+    fits = model.Fits()
+    fits.window = dict(WINDOW)
+    for band in (15, 16, 17):
+        result = band_result(band, step=30e6, kvco=120e6, offset=10e6)
+        result["capacitance_vtune"] = np.linspace(0.4, 0.8, 5)
+        result["capacitance"] = np.full(5, 0.4e-12)
+        fits.cores[band] = result
+    fits.pump = {"vcp": np.array([0.35, 0.6, 0.85]), "up": np.array([102e-6, 101e-6, 100e-6]),
+                 "down": np.array([100e-6, 100e-6, 100e-6]), "idle": np.array([-5e-9, -5e-9, -5e-9]),
+                 "switching_charge": -0.5e-15, "comparator_capacitance": 8e-15}
+    fits.detector = {"min_pulse_ps": 210.0}
+    fits.filter = {"r1": 13e3, "c1": 56e-12, "c2": 1.5e-12, "r3": 2.7e3, "c3": 1.1e-12}
+    fits.divider = {"phase": 85e-12, "stages": 587e-12}
+    frequency = np.logspace(3, 9, 7)
+    fits.pump_noise = (frequency, np.full(7, 1e-21))
+    fits.oscillator_phase = model.Spectrum(frequency, 1e-12 * (1e6 / frequency) ** 2)
+    fits.oscillator_noise = {"isf_rms": 1e11, "isf_dc": 1e10, "white": 1e-22, "at_1mhz": 2e-22}
+    return fits
+
+
+def test_loop_parameters_from_the_fits():
+    c = {"temp": 27.0}
+    parameters, fitted = model.loop_parameters(c, corner_fits())
+    assert parameters.band == 16                              # 5.01 GHz at vmid
+    assert fitted["lock_vtune"] == pytest.approx(0.6 - 10e6 / 120e6, abs=1e-4)
+    assert parameters.pump_up == pytest.approx(101.333e-6, rel=1e-4)
+    assert parameters.c3 == pytest.approx(1.1e-12 + 0.4e-12 + 8e-15)
+    assert parameters.vtune_capacitance == pytest.approx(0.408e-12)
+    assert parameters.divider_delay == pytest.approx(585e-12)
+    assert parameters.window == (0.35, 0.85)
+    assert fitted["step"] == pytest.approx(30e6)
+
+
+def test_loop_figures_print_both_bandwidths(capsys):
+    fits = corner_fits()
+    parameters, fitted = model.loop_parameters({"temp": 27.0}, fits)
+    sources, left_out = model.noise_sources({"temp": 27.0}, parameters, fits)
+    parameters = model.replace(parameters, noise=sources)
+    bandwidth, figures = model.loop_figures(parameters, fits, fitted)
+    assert bandwidth[0] == pytest.approx(bandwidth[1])         # one slope everywhere
+    assert figures["kvco_min_mhz_v"] == pytest.approx(120, rel=1e-6)
+    assert figures["bands_reaching"] == 2                      # 17 starts at 5.01 GHz
+    assert figures["window_margin_mv"] == pytest.approx(250 - 125, abs=1)
+    assert figures["spur_dbc"] > figures["spur_without_switching_dbc"]
+    model.print_results(bandwidth, figures, left_out)
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines[:2]] == ["bandwidth_mhz", "bandwidth_mhz"]
+    assert lines[-2].startswith("note: jitter_ps leaves out detector_timing, divider_timing")

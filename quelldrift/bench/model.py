@@ -16,8 +16,9 @@ from quelldrift import measure, spice
 from quelldrift.bench import blk_cp, blk_pfd, oscfit
 from quelldrift.measure import MeasureError
 from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
-                              bandwidth_extremes, jitter_budget, local_slopes,
-                              oscillator_phase_from_isf, spur_dbc, worst_phase_margin)
+                              bandwidth_extremes, bandwidth_hz, jitter_budget,
+                              phase_margin_deg, spur_dbc,
+                              worst_phase_margin)
 from quelldrift.spice import ROOT, SpiceError
 
 TARGET = 5e9
@@ -553,7 +554,7 @@ cvt_hi vt_hi_a 0 2f
 cvt_lo vt_lo_a 0 2f
 hsense sense 0 vhold 1
 
-* KLU gives wrong .noise results
+* KLU gives wrong .noise results, and the op goes straight to gmin stepping
 .options sparse noopiter
 .control
 set wr_singlescale
@@ -587,21 +588,192 @@ def read_spectrum(path, name):
 
 
 # ----------------------------------------------------------------------------
+# Oscillator noise
+# ----------------------------------------------------------------------------
+# Small charge kicks into the I tank, each a little later in the cycle than
+# the last, give the phase sensitivity dphi/dq across the period (the impulse
+# sensitivity function over q_max). .noise with the tank and gate nodes held
+# at points across one cycle gives the differential noise current into the
+# tank at each. The Q cell is taken to add as much again.
+
+KICKS = 20
+KICK_GAP = 2                    # periods between kicks
+KICK_START = 2.0e-9
+KICK_CURRENT = 10e-3            # A, over KICK_WIDTH
+KICK_WIDTH = 2.5e-12            # flat top, 0.5 ps edges
+BIAS_POINTS = 12
+HELD_NODES = ["ip", "in", "qp", "qn", "gip", "gin", "gqp", "gqn"]
+OSCILLATOR_NOISE_BAND = (1e3, 1e10)
+
+
+def kick_times(period):
+    return KICK_START + np.arange(KICKS) * (KICK_GAP * period + period / KICKS)
+
+
+def kick_deck(c, band, vtune):
+    period = 1 / TARGET
+    points = ["0 0"]
+    for start in kick_times(period):
+        points.append(f"{start:.5e} 0 {start + 0.5e-12:.5e} {KICK_CURRENT} "
+                      f"{start + KICK_WIDTH:.5e} {KICK_CURRENT} {start + KICK_WIDTH + 0.5e-12:.5e} 0")
+    kicks = "* charge kicks into ip\nikick in ip pwl(" + " ".join(points) + ")"
+    run = control(f"tran 2p {kick_stop(period):.4e} {KICK_START - 0.5e-9:.4e}", "kicks.txt",
+                  [f"v({node})" for node in HELD_NODES])
+    return oscillator_deck(c, f"charge kicks, band {band}", band, f"{vtune:.5f}", kicks, run)
+
+
+def kick_stop(period):
+    return kick_times(period)[-1] + (KICK_GAP + 1) * period
+
+
+def kick_sensitivity(table, period):
+    """Kick phase (share of a period after a rising tank crossing) and dphi/dq of each kick.
+
+    Each crossing is fitted as a + n T plus the time shift of every kick
+    before it, leaving out the first crossing after a kick, which the kick's
+    own ringing moves.
+    """
+    t = table["time"]
+    crossings = measure.crossings(t, table["v(ip)"] - table["v(in)"], 0.0, "rise")
+    crossings = crossings[crossings > KICK_START - 0.4e-9]
+    centres = kick_times(period) + 0.5 * (KICK_WIDTH + 0.5e-12)
+    if crossings.size < KICKS * KICK_GAP or crossings[-1] < centres[-1] + period:
+        raise MeasureError(f"only {crossings.size} tank crossings over the kicks")
+
+    count = np.arange(crossings.size)
+    after = crossings[:, None] > centres[None, :]
+    ringing = np.any((crossings[:, None] > centres[None, :])
+                     & (crossings[:, None] < centres[None, :] + 0.9 * period), axis=1)
+    columns = np.column_stack([np.ones(crossings.size), count, after.astype(float)])[~ringing]
+    solution, *_ = np.linalg.lstsq(columns, crossings[~ringing], rcond=None)
+    local_period, shifts = solution[1], solution[2:]
+
+    phases = []
+    for centre in centres:
+        before = crossings[crossings < centre]
+        if before.size == 0:
+            raise MeasureError("a kick comes before the first tank crossing")
+        phases.append((centre - before[-1]) / local_period % 1.0)
+    sensitivity = -2 * np.pi * shifts / local_period / (KICK_CURRENT * KICK_WIDTH)
+    return np.array(phases), sensitivity, local_period
+
+
+def bias_points(table, period):
+    """Node voltages at BIAS_POINTS instants across the last cycle before the kicks."""
+    t = table["time"]
+    crossings = measure.crossings(t, table["v(ip)"] - table["v(in)"], 0.0, "rise")
+    crossings = crossings[crossings < KICK_START]
+    if crossings.size < 2:
+        raise MeasureError("no whole tank cycle before the kicks")
+    start, stop = crossings[-2], crossings[-1]
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    instants = start + phases * (stop - start)
+    return phases, [{node: float(np.interp(when, t, table[f"v({node})"])) for node in HELD_NODES}
+                    for when in instants]
+
+
+def core_noise_deck(c, band, vtune, point, name):
+    """The core with its tank and gate nodes held at one point of the cycle."""
+    held = "\n".join(f"vh_{node} {node} 0 dc {value:.6f}" + (" ac 1" if node == "ip" else "")
+                     for node, value in point.items())
+    return f"""* quelldrift model fit, core noise at one point of the cycle
+{includes(c)}
+{oscfit.code_sources(c, band, oscfit.FINE_MID)}
+vdd     vdd     0 {c['vdd']}
+vosc    vosc    0 {c['vosc']}
+vbias   bias_en 0 {c['vdd']}
+vtune   vtune   0 {vtune:.5f}
+
+xcore ip in qp qn gip gin gqp gqn vtune vdd 0
++ {' '.join(f'band{k}' for k in range(31))}
++ {' '.join(f'fine{k}' for k in range(15))}
++ qd_vco_core
+xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
+xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
+xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+{held}
+
+* differential current into the I tank, in the kicks' direction
+bsense sense 0 v = 0.5 * i(vh_ip) - 0.5 * i(vh_in)
+
+* KLU gives wrong .noise results, and the op goes straight to gmin stepping
+.options sparse noopiter
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(sense) vh_ip dec 10 {OSCILLATOR_NOISE_BAND[0]:.3e} {OSCILLATOR_NOISE_BAND[1]:.3e}
+setplot noise1
+wrdata {name}.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def oscillator_phase(phases, sensitivity, bias_phases, spectra):
+    """Free-running phase noise S_phi from the kicks and the noise at the cycle's points.
+
+    With w the sensitivity dphi/dq at each point's phase and S its current
+    density, the noise at the offset f reaches the phase through the mean of
+    w sqrt(S(f)), and the noise near the carrier and its harmonics through the
+    rest of the mean of w^2 S(f0), so that
+
+      S_phi(f) = 2 [ <w sqrt(S(f))>^2 + <w^2 S(f0)> - <w sqrt(S(f0))>^2 ] / (2 pi f)^2
+
+    (A general theory of phase noise in electrical oscillators, Hajimiri and
+    Lee, sections IV and V), the factor 2 for the Q cell's own devices.
+    """
+    order = np.argsort(phases)
+    weight = np.interp(bias_phases, phases[order], sensitivity[order], period=1.0)
+    frequency = spectra[0][0]
+    if any(not np.array_equal(f, frequency) for f, _ in spectra):
+        raise MeasureError("the core noise runs differ in their frequencies")
+    density = np.array([d for _, d in spectra])
+    carrier = np.array([float(np.interp(TARGET, frequency, d)) for d in density])
+    if np.any(carrier <= 0):
+        raise MeasureError("a core noise run gives no noise at the tank frequency")
+
+    low = np.mean(weight[:, None] * np.sqrt(density), axis=0) ** 2
+    high = np.mean(weight ** 2 * carrier) - np.mean(weight * np.sqrt(carrier)) ** 2
+    offsets = frequency[frequency < TARGET / 10]
+    phase = 2 * (low[frequency < TARGET / 10] + high) / (2 * math.pi * offsets) ** 2
+    mean_carrier = float(np.mean(carrier))
+    return Spectrum(offsets, phase), {
+        "isf_rms": math.sqrt(np.mean(weight ** 2 * carrier) / mean_carrier),
+        "isf_dc": abs(float(np.mean(weight * np.sqrt(carrier)))) / math.sqrt(mean_carrier),
+        "white": mean_carrier,
+        "at_1mhz": float(np.mean([np.interp(1e6, frequency, d) for d in density])),
+    }
+
+
+# ----------------------------------------------------------------------------
 # Window margin
 # ----------------------------------------------------------------------------
 # A tank offset moves every band alike. The search ends on the band whose
 # vmid frequency is nearest the target, so across one band step of tank
 # offset the loop locks where that band's curve runs from half a step below
 # its vmid frequency to half a step above. Each band that reaches the target
-# is taken as the lock band in turn.
+# is taken as the lock band in turn. Beyond the measured levels the curve is
+# carried on along its end secant, because the monotone cubic's end slope can
+# be zero where the curve bends over.
+
+def vtune_for(curve, frequency):
+    """vtune at which a band runs at frequency, beyond its ends along the end secants."""
+    vtune, table = curve.vtune, curve.frequency
+    if frequency > table[-1]:
+        return vtune[-1] + (frequency - table[-1]) * (vtune[-1] - vtune[-2]) / (table[-1] - table[-2])
+    if frequency < table[0]:
+        return vtune[0] - (table[0] - frequency) * (vtune[1] - vtune[0]) / (table[1] - table[0])
+    return curve.vtune_at(frequency)
+
 
 def window_margin(curves, vmid, window, step):
     """Least distance (V) of the lock vtune from the window's edges."""
     worst = math.inf
     for curve in curves:
         centre = float(curve.frequency_at(vmid))
-        low = curve.vtune_at(centre - 0.5 * step)
-        high = curve.vtune_at(centre + 0.5 * step)
+        low = vtune_for(curve, centre - 0.5 * step)
+        high = vtune_for(curve, centre + 0.5 * step)
         worst = min(worst, low - window[0], window[1] - high)
     return worst
 
@@ -667,9 +839,22 @@ def noise_sources(c, parameters, fits):
 # Figures
 # ----------------------------------------------------------------------------
 
+def measured_slopes(parameters):
+    """Local Kvco between neighbouring levels, in every band that reaches the target.
+
+    The monotone cubic sets its end slope to zero where the curve bends over
+    at the window's top, so the slopes are taken between the measured levels.
+    """
+    reaching = [curve for curve in parameters.tuning
+                if curve.reaches(parameters.target_frequency, parameters.window)]
+    if not reaching:
+        raise ModelError(f"no band reaches {parameters.target_frequency / 1e9:.4f} GHz inside the window")
+    return np.concatenate([np.diff(curve.frequency) / np.diff(curve.vtune) for curve in reaching])
+
+
 def loop_figures(parameters, fits, fitted):
     """Rows of the specification, then the fitted figures for the datasheet."""
-    slopes = local_slopes(parameters, points=11)
+    slopes = measured_slopes(parameters)
     bandwidth = bandwidth_extremes(parameters, slopes)
     margin = worst_phase_margin(parameters, slopes)
 
@@ -712,6 +897,8 @@ def loop_figures(parameters, fits, fitted):
         "window_low_v": parameters.window[0],
         "window_high_v": parameters.window[1],
         "icp_r1_kvco_mhz": parameters.pump_current * parameters.r1 * kvco / 1e6,
+        "bandwidth_lock_mhz": bandwidth_hz(parameters, kvco) / 1e6,
+        "phase_margin_lock_deg": phase_margin_deg(parameters, kvco),
 
         # filter and dividers
         "filter_r1_kohm": parameters.r1 / 1e3,
@@ -728,7 +915,7 @@ def loop_figures(parameters, fits, fitted):
     figures["osc_isf_rms_per_pc"] = oscillator["isf_rms"] * 1e-12
     figures["osc_isf_dc_per_pc"] = oscillator["isf_dc"] * 1e-12
     figures["osc_noise_current_pa_rthz"] = math.sqrt(oscillator["white"]) * 1e12
-    figures["osc_flicker_corner_mhz"] = oscillator["corner"] / 1e6
+    figures["osc_noise_current_1mhz_pa_rthz"] = math.sqrt(oscillator["at_1mhz"]) * 1e12
     return bandwidth, figures
 
 
@@ -865,154 +1052,3 @@ def stop(scheduler):
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-# ----------------------------------------------------------------------------
-# Oscillator noise
-# ----------------------------------------------------------------------------
-# Small charge kicks into the I tank, each a little later in the cycle than
-# the last, give the phase sensitivity dphi/dq across the period (the impulse
-# sensitivity function over q_max). .noise with the tank and gate nodes held
-# at points across one cycle gives the differential noise current into the
-# tank at each. The Q cell is taken to add as much again.
-
-KICKS = 20
-KICK_GAP = 2                    # periods between kicks
-KICK_START = 2.0e-9
-KICK_CURRENT = 10e-3            # A, over KICK_WIDTH
-KICK_WIDTH = 2.5e-12            # flat top, 0.5 ps edges
-BIAS_POINTS = 12
-HELD_NODES = ["ip", "in", "qp", "qn", "gip", "gin", "gqp", "gqn"]
-OSCILLATOR_NOISE_BAND = (1e3, 1e10)
-
-
-def kick_times(period):
-    return KICK_START + np.arange(KICKS) * (KICK_GAP * period + period / KICKS)
-
-
-def kick_deck(c, band, vtune):
-    period = 1 / TARGET
-    points = ["0 0"]
-    for start in kick_times(period):
-        points.append(f"{start:.5e} 0 {start + 0.5e-12:.5e} {KICK_CURRENT} "
-                      f"{start + KICK_WIDTH:.5e} {KICK_CURRENT} {start + KICK_WIDTH + 0.5e-12:.5e} 0")
-    kicks = "* charge kicks into ip\nikick in ip pwl(" + " ".join(points) + ")"
-    run = control(f"tran 2p {kick_stop(period):.4e} {KICK_START - 0.5e-9:.4e}", "kicks.txt",
-                  [f"v({node})" for node in HELD_NODES])
-    return oscillator_deck(c, f"charge kicks, band {band}", band, f"{vtune:.5f}", kicks, run)
-
-
-def kick_stop(period):
-    return kick_times(period)[-1] + (KICK_GAP + 1) * period
-
-
-def kick_sensitivity(table, period):
-    """Kick phase (share of a period after a rising tank crossing) and dphi/dq of each kick.
-
-    Each crossing is fitted as a + n T plus the time shift of every kick
-    before it, leaving out the first crossing after a kick, which the kick's
-    own ringing moves.
-    """
-    t = table["time"]
-    crossings = measure.crossings(t, table["v(ip)"] - table["v(in)"], 0.0, "rise")
-    crossings = crossings[crossings > KICK_START - 0.4e-9]
-    centres = kick_times(period) + 0.5 * (KICK_WIDTH + 0.5e-12)
-    if crossings.size < KICKS * KICK_GAP or crossings[-1] < centres[-1] + period:
-        raise MeasureError(f"only {crossings.size} tank crossings over the kicks")
-
-    count = np.arange(crossings.size)
-    after = crossings[:, None] > centres[None, :]
-    ringing = np.any((crossings[:, None] > centres[None, :])
-                     & (crossings[:, None] < centres[None, :] + 0.9 * period), axis=1)
-    columns = np.column_stack([np.ones(crossings.size), count, after.astype(float)])[~ringing]
-    solution, *_ = np.linalg.lstsq(columns, crossings[~ringing], rcond=None)
-    local_period, shifts = solution[1], solution[2:]
-
-    phases = []
-    for centre in centres:
-        before = crossings[crossings < centre]
-        if before.size == 0:
-            raise MeasureError("a kick comes before the first tank crossing")
-        phases.append((centre - before[-1]) / local_period % 1.0)
-    sensitivity = -2 * np.pi * shifts / local_period / (KICK_CURRENT * KICK_WIDTH)
-    return np.array(phases), sensitivity, local_period
-
-
-def bias_points(table, period):
-    """Node voltages at BIAS_POINTS instants across the last cycle before the kicks."""
-    t = table["time"]
-    crossings = measure.crossings(t, table["v(ip)"] - table["v(in)"], 0.0, "rise")
-    crossings = crossings[crossings < KICK_START]
-    if crossings.size < 2:
-        raise MeasureError("no whole tank cycle before the kicks")
-    start, stop = crossings[-2], crossings[-1]
-    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
-    instants = start + phases * (stop - start)
-    return phases, [{node: float(np.interp(when, t, table[f"v({node})"])) for node in HELD_NODES}
-                    for when in instants]
-
-
-def core_noise_deck(c, band, vtune, point, name):
-    """The core with its tank and gate nodes held at one point of the cycle."""
-    held = "\n".join(f"vh_{node} {node} 0 dc {value:.6f}" + (" ac 1" if node == "ip" else "")
-                     for node, value in point.items())
-    return f"""* quelldrift model fit, core noise at one point of the cycle
-{includes(c)}
-{oscfit.code_sources(c, band, oscfit.FINE_MID)}
-vdd     vdd     0 {c['vdd']}
-vosc    vosc    0 {c['vosc']}
-vbias   bias_en 0 {c['vdd']}
-vtune   vtune   0 {vtune:.5f}
-
-xcore ip in qp qn gip gin gqp gqn vtune vdd 0
-+ {' '.join(f'band{k}' for k in range(31))}
-+ {' '.join(f'fine{k}' for k in range(15))}
-+ qd_vco_core
-xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
-xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
-xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-{held}
-
-* differential current into the I tank, in the kicks' direction
-bsense sense 0 v = 0.5 * i(vh_ip) - 0.5 * i(vh_in)
-
-* KLU gives wrong .noise results
-.options sparse noopiter
-.control
-set wr_singlescale
-set wr_vecnames
-noise v(sense) vh_ip dec 10 {OSCILLATOR_NOISE_BAND[0]:.3e} {OSCILLATOR_NOISE_BAND[1]:.3e}
-setplot noise1
-wrdata {name}.txt onoise_spectrum
-.endc
-.end
-"""
-
-
-def oscillator_phase(phases, sensitivity, bias_phases, spectra):
-    """Free-running phase noise from the kicks and the noise at the cycle's points.
-
-    Each point's noise is weighted by the sensitivity at its phase, so that
-    the cyclostationary source enters through its effective sensitivity.
-    """
-    order = np.argsort(phases)
-    weight = np.interp(bias_phases, phases[order], sensitivity[order], period=1.0)
-    frequency = spectra[0][0]
-    if any(not np.array_equal(f, frequency) for f, _ in spectra):
-        raise MeasureError("the core noise runs differ in their frequencies")
-    density = np.array([d for _, d in spectra])
-    white = np.array([float(np.interp(TARGET, frequency, d)) for d in density])
-    if np.any(white <= 0):
-        raise MeasureError("a core noise run gives no white noise at the tank frequency")
-
-    mean_white = float(np.mean(white))
-    effective_rms = math.sqrt(np.mean(weight ** 2 * white) / mean_white)
-    effective_dc = abs(float(np.mean(weight * np.sqrt(white)))) / math.sqrt(mean_white)
-    average = np.mean(density, axis=0)
-    above = np.nonzero(average > 2 * mean_white)[0]
-    corner = float(frequency[above[-1]]) if above.size else 0.0
-
-    # the Q cell's devices add as much again
-    return oscillator_phase_from_isf(effective_rms, effective_dc, 2 * mean_white, corner, 1.0), {
-        "isf_rms": effective_rms, "isf_dc": effective_dc, "white": mean_white, "corner": corner}
