@@ -168,7 +168,9 @@ def test_pump_currents_leakage_and_switching_charge():
 def test_pump_outside_its_levels_and_without_current():
     pump = model.pump_fit(pump_table())
     with pytest.raises(MeasureError, match="outside"):
-        model.pump_at(pump, 0.9)
+        model.pump_at(pump, 0.96)
+    assert model.pump_at(pump, 0.3)[0] == pytest.approx(104.2e-6, rel=1e-3)
+    assert model.pump_at(pump, 0.9)[1] == pytest.approx(103.1e-6, rel=1e-3)
     table = pump_table()
     table["i(vhold_a)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError, match="no pump current"):

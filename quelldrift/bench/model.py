@@ -47,6 +47,7 @@ BAND_LIMIT = 8                  # core runs at most, a corner
 PUMP_STOP = 830e-9
 CAP_STEP = (760e-9, 830e-9)     # vtune step 0.1 V, comparator input load
 EQUAL_PULSE = 100e-12           # width of the equal pulses of the pump deck
+PUMP_REACH = 0.1                # V, extrapolation past the pump's end levels
 FILTER_PROBE = 1e6              # Hz
 DIVIDER_SLOW = 1e9              # Hz, clock of the coarse delay run
 NOISE_BAND = (1e3, 1e9)
@@ -389,10 +390,15 @@ def pump_fit(table):
 
 
 def pump_at(pump, vcp):
-    """Up, down and idle current at one vcp, linear between the levels."""
-    if not pump["vcp"][0] <= vcp <= pump["vcp"][-1]:
+    """Up, down and idle current at one vcp, linear between the levels and past the end ones."""
+    levels = pump["vcp"]
+    if not levels[0] - PUMP_REACH <= vcp <= levels[-1] + PUMP_REACH:
         raise MeasureError(f"vcp {vcp:.3f} V lies outside the pump's levels")
-    return tuple(float(np.interp(vcp, pump["vcp"], pump[key])) for key in ("up", "down", "idle"))
+    pair = slice(0, 2) if vcp < levels[1] else slice(-2, None)
+    if levels[0] <= vcp <= levels[-1]:
+        return tuple(float(np.interp(vcp, levels, pump[key])) for key in ("up", "down", "idle"))
+    return tuple(float(np.polyval(np.polyfit(levels[pair], pump[key][pair], 1), vcp))
+                 for key in ("up", "down", "idle"))
 
 
 # ----------------------------------------------------------------------------

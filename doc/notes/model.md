@@ -1,6 +1,6 @@
 # Loop model
 
-quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. Every figure in this note is from the model, made by `python -m quelldrift.model.report` at commit 2db9f95, with the parameter values given beside it. No figure here comes from a schematic run.
+quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. The figures of sections 2 and 3 are from the model alone, made by `python -m quelldrift.model.report` at commit 2db9f95, with the parameter values given beside them. Those of section 7 are from the model bench, which fits the model to its own schematic runs at each corner, and each names its run.
 
 ## 1. Equations
 
@@ -85,23 +85,23 @@ Over the corners at mid window the bandwidth runs from 1.01 to 2.19 MHz, so the 
 
 ## 4. Parameters and their benches
 
-The model bench is to fit each field of LoopParameters at every corner from the runs in this table. The defaults are the design values.
+The model bench fits each field of LoopParameters at every corner from its own short runs, listed in this table and described in section 7. The defaults are the design values.
 
 | Field | Unit | Default | Fitted from |
 |---|---|---|---|
 | reference_frequency, divide_ratio | Hz, – | 156.25e6, 32 | fixed |
-| pump_up, pump_down | A | 100e-6, 100e-6 | blk_cp, currents at the lock point's vcp |
-| leakage | A | 0 | blk_cp, idle current into vcp |
-| reset_pulse | s | 210e-12 | blk_pfd, minimum pulse |
-| r1, c1, c2, r3 | Ω, F | 13e3, 56e-12, 1.5e-12, 2.7e3 | blk_cp filter fit (zero and poles) |
-| c3 | F | 1.5e-12 | cap_cmim part plus the measured vtune capacitance (with_vtune_capacitance) |
-| vtune_capacitance | F | 0.428e-12 | vco bench |
-| tuning | TuningCurve per band | 150 MHz/V through 5 GHz at 0.6 V, band 16 | vco and tuning benches, five or more vtune points per band that reaches 5 GHz |
-| band, window | –, V | 16, (0.35, 0.85) | band at lock, comparator thresholds from blk_cp |
-| divider_delay | s | 0 | div2 and div16 benches, clk0 edge to fdiv edge |
-| noise.pump_current | A²/Hz | none | .noise of blk_cp with both sources on, times reset_pulse/T |
-| noise.detector_timing, noise.divider_timing | s²/Hz | none | .noise of the receiver and dividers, output voltage noise over the edge's slew rate squared |
-| noise.oscillator_phase | rad²/Hz | none | oscillator_phase_from_isf, from 20 to 50 charge kicks across the period (the impulse sensitivity function) and the .noise current density of each device |
+| pump_up, pump_down | A | 100e-6, 100e-6 | pump run, currents at the lock point's vcp |
+| leakage | A | 0 | pump run, idle current into vcp at the lock point |
+| reset_pulse | s | 210e-12 | detector run, minimum pulse in phase |
+| r1, c1, c2, r3 | Ω, F | 13e3, 56e-12, 1.5e-12, 2.7e3 | AC run of qd_filter at the corner |
+| c3 | F | 1.5e-12 | qd_filter's own part (AC run) plus the oscillator's and comparator's load |
+| vtune_capacitance | F | 0.428e-12 | core run of the lock band at the lock vtune, plus the comparator input from the pump run |
+| tuning | TuningCurve per band | 150 MHz/V through 5 GHz at 0.6 V, band 16 | core runs, six vtune points across the window per band that reaches 5 GHz |
+| band, window | –, V | 16, (0.35, 0.85) | band at lock, vref_lo and vref_hi of qd_bias |
+| divider_delay | s | 0 | divider runs at 5 and 1 GHz, clock edge to fdiv edge |
+| noise.pump_current | A²/Hz | none | .noise of qd_cp and qd_bias with both sources on at the lock vcp, times reset_pulse/T |
+| noise.detector_timing, noise.divider_timing | s²/Hz | none | not fitted yet (.noise of the receiver and dividers, output voltage noise over the edge's slew rate squared) |
+| noise.oscillator_phase | rad²/Hz | none | oscillator_phase_from_isf, from 20 charge kicks across the period (the impulse sensitivity function) and .noise of the core at 12 points of the cycle |
 | noise.temperature | K | 300.15 | corner temperature |
 
 The model bench must compare the model with the ten-cycle transistor run through the rows of simulate: the time error each cycle, the net pulse (up_width − down_width) and the vtune step.
@@ -139,3 +139,94 @@ The functions below form the interface for the model bench. Times are in seconds
 | LoopParameters.with_vtune_capacitance(measured), kvco_at_lock(), lock_vtune() | fitted copy, slope and vtune at lock |
 
 A ModelError is raised for a missing, garbled or out-of-range input (negative capacitance, a value that is not finite, an empty or falling tuning table, an absent band, noise not fitted, a run that has not settled).
+
+## 7. Model bench
+
+The model bench (quelldrift/bench/model.py, bench model) runs short schematic simulations of the blocks at one corner through the corner's header and netlist, fits a LoopParameters to them and prints the model's rows. Independent runs go to worker threads, each of which starts one single-threaded ngspice. The bench shares no result with another bench and keeps nothing between runs.
+
+### 7.1 Runs and fits
+
+The runs and what each fits are given in the next table.
+
+| Run | Circuit | Fits |
+|---|---|---|
+| window | .op of qd_bias with the pump's reference diode on iref | vref_lo, vmid, vref_hi |
+| core_bandN | qd_vco_core, qd_coils and qd_bias, the four qd_outbuf slices into 125 fF, band N and fine code 8. Kicked start as in the vco bench, then vtune through 100 Ω in six levels from vref_lo to vref_hi, 3 ns on the first and 1 ns on each other after a 0.4 ns ramp | frequency at each level (rising tank crossings over the last 0.8 ns), vtune capacitance from the charge over each ramp |
+| pump | qd_cp with qd_bias, the detector outputs, trim and vcp sources of the pump block bench up to its trim windows (830 ns), then a 0.1 V vtune step | the pump block bench's own figures (blk_cp.pump_figures), idle current at each vcp level, switching charge, comparator input capacitance |
+| detector | the detector block bench's deck, run whole | reset pulse, the in-phase minimum pulse of blk_pfd.figures |
+| divider_fast, divider_slow | the qd_div2 block bench's deck (qd_div2 into qd_div16) with its clocks at 5 GHz for 12 ns and at 1 GHz for 36 ns | divider delay |
+| filter | two copies of qd_filter, AC at 1 MHz, one driven at vcp with vtune held, the other driven at vtune with vcp held | R1, C1, C2, R3 and C3 at the corner's rppd and cap_cmim |
+| pump_noise | qd_cp and qd_bias, UP and DN both on, vcp and vtune held at the lock vtune, .noise of the current into vcp | pump current noise |
+| kicks | as core_bandN, in the lock band with vtune held at the lock vtune, then 20 kicks of 25 fC into the I tank, 2.05 periods apart | phase sensitivity dφ/dq over the cycle |
+| core_noiseK | qd_vco_core, qd_coils and qd_bias with the eight tank and gate nodes held at 12 points of one cycle of the kicks run, .noise of the differential current into the I tank | device noise current at each point |
+
+The filter's values follow from two admittances and one node. The held copy's vtune admittance is 1/R3 + jωC3. The node between R1 and C1 gives R1·C1, and the driven copy's admittance less 1/R3 then splits into C1 and C2. C3 is the plate and wire of qd_filter. The loop's C3 adds the oscillator's vtune capacitance at the lock vtune and the comparator's input.
+
+The divider delay is longer than half a 5 GHz period, so the 5 GHz run gives it only modulo that half period. In the 1 GHz run every stage (clk0 to div2, and the ripple of qd_div16) switches within half its input period, so the stage delays add up to the whole delay without ambiguity. The delay is the 5 GHz phase plus the number of half periods that brings it nearest that sum. At tt the sum is 587 ps at 1 GHz and the delay 585 ps at 5 GHz.
+
+The pump's switching charge is the net charge of the equal pulses less the mismatch over their 100 ps. The model's pulses are rectangles, so the spur row spreads the switching charge over the cycle as an added leakage. That puts all of it into the spur, while the real charge comes at the pulses and largely cancels with them, so the row's figure is on the safe side. spur_without_switching_dbc gives the spur without it.
+
+### 7.2 Band at lock and window margin
+
+The logic counts each band at vmid after the preset and ends on the code that counted nearer the target (design review DR-4). The lock band is therefore the band whose vmid frequency is nearest 5 GHz. A band that has not been run is predicted from the nearest one run, shifted by the band step, and the bench runs the lock band and every band predicted to reach 5 GHz within 5 MHz. At tt three rounds run bands 16, 17 and 18.
+
+A tank offset moves every band alike. Across one band step of tank offset, the search stays on one band while its vmid frequency, offset included, is within half a step of 5 GHz, so the loop locks where the band's fitted curve runs from half a step below its vmid frequency to half a step above. window_margin_mv is the least distance of those two lock points from vref_lo and vref_hi, taken over every band that reaches 5 GHz. Beyond the six levels the curve is carried on along its end secant, because the monotone cubic gives a zero end slope where the curve bends over at the window's top.
+
+### 7.3 Local gain
+
+bandwidth_mhz and phase_margin_deg are taken over the local Kvco between neighbouring levels (0.1 V apart at 1.2 V), five values in every band that reaches 5 GHz. The tuning curve's own end slopes are not used, for the reason above. Both bandwidth rows read the two printed values (lowest and highest). The bench also prints the bandwidth and margin at the lock point alone.
+
+### 7.4 Noise
+
+jitter_ps holds the pump (.noise at the lock vcp, times the reset pulse over the period), the filter resistors R1 and R3 at the corner's temperature, and the oscillator. It leaves out the reference receiver, the detector's timing noise and the dividers, which have no fit yet. The bench prints a note line saying so.
+
+The oscillator's phase noise comes from the kicks and the 12 points of the cycle. With w the sensitivity at a point's phase (interpolated, periodic) and S(f) its current density, the noise at an offset f reaches the phase through the mean of w·√S(f), and the noise near the carrier and its harmonics through the rest of the mean of w²·S(f0):
+
+S_φ(f) = 2·[⟨w√S(f)⟩² + ⟨w²S(f0)⟩ − ⟨w√S(f0)⟩²] / (2πf)²
+
+The factor 2 takes the Q cell's devices as equal to the I cell's. At tt the current density is about 150 pA/√Hz from 100 kHz to 10 MHz and 42 pA/√Hz at 5 GHz, the sensitivity has an rms of 0.47 rad/pC and a mean of 0.12 rad/pC, and the phase noise is −107.4 dBc/Hz at 1 MHz.
+
+### 7.5 Figures per corner
+
+The model bench printed the figures below at each corner (`signoff sim signoff/quelldrift.toml model --corner C`, schematic runs, commit COMMIT_REF). The spec rows come first, then the fitted figures.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| bandwidth_mhz, lowest | TT_bwl | 0.185 | 0.298 | ≥ 1.0 |
+| bandwidth_mhz, highest | TT_bwh | 2.098 | 3.512 | ≤ 2.0 |
+| phase_margin_deg, worst | TT_pm | 32.1 | 33.2 | ≥ 55 |
+| spur_dbc | TT_spur | −116.9 | −89.8 | ≤ −40 (slow) |
+| jitter_ps | TT_jit | 1.173 | 0.520 | ≤ 1.5 (tt) |
+| window_margin_mv | TT_wm | −746.8 | 175.1 | ≥ 0 |
+| pump up / down (µA) | TT_pump | 86.30 / 87.13 | 121.70 / 121.75 | |
+| pump mismatch (%) | TT_mis | −0.96 | −0.04 | |
+| pump leakage (nA) | TT_leak | −10.4 | −9.1 | |
+| pump switching charge (fC) | TT_qsw | −0.33 | −0.62 | |
+| spur without switching charge (dBc) | TT_spur0 | −131.2 | −111.1 | |
+| icp_trim | 1 | 1 | 1 | |
+| reset pulse (ps) | TT_reset | 294.3 | 148.9 | |
+| band at lock, bands reaching 5 GHz | TT_band | 17, 2 | 15, 4 | |
+| vtune at lock (V) | TT_vlock | 0.671 | 0.624 | |
+| Kvco at lock, least, most (MHz/V) | TT_kvco | 27.7, 11.3, 227.5 | 243.3, 17.0, 342.7 | |
+| vtune capacitance, oscillator at lock and comparator (fF) | TT_cvt | 287.0, 8.2 | 343.7, 6.8 | |
+| band step at vmid (MHz) | TT_step | 31.7 | 25.1 | |
+| window, vref_lo to vref_hi (V) | TT_window | 0.332 to 0.807 | 0.367 to 0.892 | |
+| ICP·R1·Kvco at lock (MHz) | TT_gain | 35.0 | 343.4 | |
+| bandwidth and margin at lock (MHz, °) | TT_lockbw | 0.323, 46.7 | 2.500, 61.9 | |
+| R1, C1, C2, R3 (kΩ, pF) | TT_filter | 14.58, 61.69, 1.658, 3.014 | 11.60, 50.46, 1.357, 2.417 | |
+| C3 in total (pF) | TT_c3 | 1.497 | 1.338 | |
+| divider delay (ps) | TT_div | 795.1 | 445.8 | |
+| jitter of the pump, R1, R3, oscillator (fs) | TT_jparts | 468, 48, 22, 1075 | 443, 92, 45, 252 | |
+| oscillator phase noise at 1 MHz (dBc/Hz) | TT_pn | −103.1 | −106.3 | |
+
+The bandwidth, margin and window rows miss at every corner, and they miss through the tuning curve alone. The first cut's inversion-mode varactor gives a local Kvco of about 230 to 340 MHz/V at the window's foot and only 11 to 17 MHz/V at its top, where the curve bends over (design review R3-2). A spread of 20 to 1 in the loop gain cannot hold the bandwidth within 1 to 2 MHz. The flat top also leaves each band short of half a band step above its vmid frequency at tt and slow, so a tank offset there puts the lock vtune far beyond vref_hi (window_margin_mv, carried along the end secant). At the lock point itself the loop is near its design only at fast (2.5 MHz, 61.9°), and at tt and slow it sits on the flat part (ICP·R1·Kvco a quarter to a sixth of the plan's 195 MHz). The accumulation varactor with the narrower window is the change that these rows wait for, and the bench fits whatever varactor the core holds.
+
+The spur and jitter rows are met. The spur is worst at fast, where the pump's current and the local Kvco are highest, and the slow corner that the row judges is 77 dB inside its limit. At slow the oscillator's noise dominates the jitter, because the lock point's low Kvco narrows the loop to 0.32 MHz and leaves more of the free-running noise in the band. The jitter figure holds the pump, R1, R3 and the oscillator only.
+
+### 7.6 Faults met
+
+- oscillator_phase_from_isf returned L, half of S_φ, so the oscillator's noise was 3 dB low. The white term is now isf_rms²·i²/(q_max²·ω²), and its test checks L = −125.0 dBc/Hz for the case worked by hand.
+- The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level now holds for 3 ns.
+- The first .noise of the pump stopped on a singular-matrix warning at its operating point with the Sparse solver (KLU breaks .noise). The noise decks now go straight to gmin stepping (noopiter).
+- The monotone cubic set a zero slope at the window's top, where the curve bends over, and the model refused it. The bench takes the slopes between levels, and its window margin follows the end secants.
+

@@ -27,3 +27,18 @@ The block benches of qd_cp and qd_order_flop were timed at the crossings of the 
 | blk_order_flop | two 6 ns transients at up to 1 ps steps | 53 s | 56 s | about 4.5 s per simulated ns |
 
 The loop model (quelldrift.model) runs no ngspice. Its numba kernel compiles in about 9 s on first use and is then cached beside the source. After that a phase step of 800 reference cycles takes about 6 ms and the 6000-cycle spur run about 25 ms. `python -m quelldrift.model.report` took 12.2 s from a clean tree and 2.3 s with the cache, and tests/test_model.py took 12.0 s and 3.5 s, so the whole unit suite took 21 to 25 s from a clean tree.
+
+The model bench was timed with `signoff sim signoff/quelldrift.toml model` at each corner. Each run's wall time is logged by the script, and the table below gives its rate, from the slow corner's run with one worker (seconds of ngspice per simulated nanosecond, or per run where nothing is simulated in time).
+
+| Run | Simulated | Wall time | Rate |
+|---|---|---|---|
+| core_bandN, one a band (three at tt and two or three elsewhere) | 10.0 ns | 109 to 125 s | 10.9 to 12.4 s/ns |
+| kicks | 10.4 ns | 134 s | 12.9 s/ns |
+| divider_slow | 36 ns | 83 s | 2.3 s/ns |
+| divider_fast | 12 ns | 32 s | 2.7 s/ns |
+| detector | 66 ns | 71 s | 1.08 s/ns |
+| pump | 830 ns | 5.9 s | 7 ms/ns |
+| core_noise, 12 points | .noise | 1.0 to 1.2 s each | |
+| window, filter, pump_noise | .op, AC, .noise | 0.3 to 1.1 s each | |
+
+The core runs set the cost, because the four output slices on the tank take about as long as the core itself. A corner comes to TALLY_CPU of ngspice. CI runs three corners, so the bench adds about TALLY_CI to the whole run, which stays within 5 CPU-hours (about 3.5 CPU-hours before it). With two workers the tt run took TALLY_WALL of wall time, against the 30-minute limit of one bench.
