@@ -188,36 +188,36 @@ The factor 2 takes the Q cell's devices as equal to the I cell's. At tt the curr
 
 ### 7.5 Figures per corner
 
-The model bench printed the figures below at each corner (`signoff sim signoff/quelldrift.toml model --corner C`, schematic runs, commit COMMIT_REF). The spec rows come first, then the fitted figures.
+The model bench printed the figures below at each corner (`signoff sim signoff/quelldrift.toml model --corner C`, schematic runs at the commit that added this section; tt with two workers, slow and fast with one). The spec rows come first, then the fitted figures.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| bandwidth_mhz, lowest | TT_bwl | 0.185 | 0.298 | ≥ 1.0 |
-| bandwidth_mhz, highest | TT_bwh | 2.098 | 3.512 | ≤ 2.0 |
-| phase_margin_deg, worst | TT_pm | 32.1 | 33.2 | ≥ 55 |
-| spur_dbc | TT_spur | −116.9 | −89.8 | ≤ −40 (slow) |
-| jitter_ps | TT_jit | 1.173 | 0.520 | ≤ 1.5 (tt) |
-| window_margin_mv | TT_wm | −746.8 | 175.1 | ≥ 0 |
-| pump up / down (µA) | TT_pump | 86.30 / 87.13 | 121.70 / 121.75 | |
-| pump mismatch (%) | TT_mis | −0.96 | −0.04 | |
-| pump leakage (nA) | TT_leak | −10.4 | −9.1 | |
-| pump switching charge (fC) | TT_qsw | −0.33 | −0.62 | |
-| spur without switching charge (dBc) | TT_spur0 | −131.2 | −111.1 | |
+| bandwidth_mhz, lowest | 0.222 | 0.185 | 0.298 | ≥ 1.0 |
+| bandwidth_mhz, highest | 2.760 | 2.098 | 3.512 | ≤ 2.0 |
+| phase_margin_deg, worst | 31.5 | 32.1 | 33.2 | ≥ 55 |
+| spur_dbc | −108.0 | −116.9 | −89.8 | ≤ −40 (slow) |
+| jitter_ps | 0.643 | 1.173 | 0.520 | ≤ 1.5 (tt) |
+| window_margin_mv | −255.0 | −746.8 | 175.1 | ≥ 0 |
+| pump up / down (µA) | 102.03 / 102.64 | 86.30 / 87.13 | 121.70 / 121.75 | |
+| pump mismatch (%) | −0.60 | −0.96 | −0.04 | |
+| pump leakage (nA) | −7.1 | −10.4 | −9.1 | |
+| pump switching charge (fC) | −0.54 | −0.33 | −0.62 | |
+| spur without switching charge (dBc) | −129.8 | −131.2 | −111.1 | |
 | icp_trim | 1 | 1 | 1 | |
-| reset pulse (ps) | TT_reset | 294.3 | 148.9 | |
-| band at lock, bands reaching 5 GHz | TT_band | 17, 2 | 15, 4 | |
-| vtune at lock (V) | TT_vlock | 0.671 | 0.624 | |
-| Kvco at lock, least, most (MHz/V) | TT_kvco | 27.7, 11.3, 227.5 | 243.3, 17.0, 342.7 | |
-| vtune capacitance, oscillator at lock and comparator (fF) | TT_cvt | 287.0, 8.2 | 343.7, 6.8 | |
-| band step at vmid (MHz) | TT_step | 31.7 | 25.1 | |
-| window, vref_lo to vref_hi (V) | TT_window | 0.332 to 0.807 | 0.367 to 0.892 | |
-| ICP·R1·Kvco at lock (MHz) | TT_gain | 35.0 | 343.4 | |
-| bandwidth and margin at lock (MHz, °) | TT_lockbw | 0.323, 46.7 | 2.500, 61.9 | |
-| R1, C1, C2, R3 (kΩ, pF) | TT_filter | 14.58, 61.69, 1.658, 3.014 | 11.60, 50.46, 1.357, 2.417 | |
-| C3 in total (pF) | TT_c3 | 1.497 | 1.338 | |
-| divider delay (ps) | TT_div | 795.1 | 445.8 | |
-| jitter of the pump, R1, R3, oscillator (fs) | TT_jparts | 468, 48, 22, 1075 | 443, 92, 45, 252 | |
-| oscillator phase noise at 1 MHz (dBc/Hz) | TT_pn | −103.1 | −106.3 | |
+| reset pulse (ps) | 210.0 | 294.3 | 148.9 | |
+| band at lock, bands reaching 5 GHz | 16, 3 | 17, 2 | 15, 4 | |
+| vtune at lock (V) | 0.699 | 0.671 | 0.624 | |
+| Kvco at lock, least, most (MHz/V) | 41.7, 12.7, 285.1 | 27.7, 11.3, 227.5 | 243.3, 17.0, 342.7 | |
+| vtune capacitance, oscillator at lock and comparator (fF) | 284.0, 8.0 | 287.0, 8.2 | 343.7, 6.8 | |
+| band step at vmid (MHz) | 28.5 | 31.7 | 25.1 | |
+| window, vref_lo to vref_hi (V) | 0.350 to 0.849 | 0.332 to 0.807 | 0.367 to 0.892 | |
+| ICP·R1·Kvco at lock (MHz) | 55.4 | 35.0 | 343.4 | |
+| bandwidth and margin at lock (MHz, °) | 0.474, 50.9 | 0.323, 46.7 | 2.500, 61.9 | |
+| R1, C1, C2, R3 (kΩ, pF) | 13.00, 56.07, 1.507, 2.698 | 14.58, 61.69, 1.658, 3.014 | 11.60, 50.46, 1.357, 2.417 | |
+| C3 in total (pF) | 1.386 | 1.497 | 1.338 | |
+| divider delay (ps) | 584.9 | 795.1 | 445.8 | |
+| jitter of the pump, R1, R3, oscillator (fs) | 394, 47, 22, 506 | 468, 48, 22, 1075 | 443, 92, 45, 252 | |
+| oscillator phase noise at 1 MHz (dBc/Hz) | −107.4 | −103.1 | −106.3 | |
 
 The bandwidth, margin and window rows miss at every corner, and they miss through the tuning curve alone. The first cut's inversion-mode varactor gives a local Kvco of about 230 to 340 MHz/V at the window's foot and only 11 to 17 MHz/V at its top, where the curve bends over (design review R3-2). A spread of 20 to 1 in the loop gain cannot hold the bandwidth within 1 to 2 MHz. The flat top also leaves each band short of half a band step above its vmid frequency at tt and slow, so a tank offset there puts the lock vtune far beyond vref_hi (window_margin_mv, carried along the end secant). At the lock point itself the loop is near its design only at fast (2.5 MHz, 61.9°), and at tt and slow it sits on the flat part (ICP·R1·Kvco a quarter to a sixth of the plan's 195 MHz). The accumulation varactor with the narrower window is the change that these rows wait for, and the bench fits whatever varactor the core holds.
 

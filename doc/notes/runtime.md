@@ -32,7 +32,7 @@ The model bench was timed with `signoff sim signoff/quelldrift.toml model` at ea
 
 | Run | Simulated | Wall time | Rate |
 |---|---|---|---|
-| core_bandN, one a band (three at tt and two or three elsewhere) | 10.0 ns | 109 to 125 s | 10.9 to 12.4 s/ns |
+| core_bandN, one a band (three at tt and slow, five at fast) | 10.0 ns | 109 to 125 s | 10.9 to 12.4 s/ns |
 | kicks | 10.4 ns | 134 s | 12.9 s/ns |
 | divider_slow | 36 ns | 83 s | 2.3 s/ns |
 | divider_fast | 12 ns | 32 s | 2.7 s/ns |
@@ -41,4 +41,4 @@ The model bench was timed with `signoff sim signoff/quelldrift.toml model` at ea
 | core_noise, 12 points | .noise | 1.0 to 1.2 s each | |
 | window, filter, pump_noise | .op, AC, .noise | 0.3 to 1.1 s each | |
 
-The core runs set the cost, because the four output slices on the tank take about as long as the core itself. A corner comes to TALLY_CPU of ngspice. CI runs three corners, so the bench adds about TALLY_CI to the whole run, which stays within 5 CPU-hours (about 3.5 CPU-hours before it). With two workers the tt run took TALLY_WALL of wall time, against the 30-minute limit of one bench.
+The core runs set the cost, because the four output slices on the tank take about as long as the core itself. A corner came to 687 s of ngspice at slow (three core runs), 741 s at tt (three) and 980 s at fast (five, four of which reach 5 GHz), 11 to 16 CPU-minutes with the script's own time. One worker took 11 min 31 s at slow, 12 min 25 s at tt and 16 min 26 s at fast. CI runs three corners, so the bench adds about 40 CPU-minutes to the whole run, which stays within 5 CPU-hours (about 3.5 CPU-hours before it). With two workers the tt run took 10 min 57 s of wall time (958 s of ngspice, as the two runs at a time slowed each other), against the 30-minute limit of one bench. Two workers gain little, because the band search runs its core runs in up to three rounds, one after the other, and the charge kicks wait for the lock band.
