@@ -87,3 +87,18 @@ The table below adds up the CPU time of a whole sign-off run as the benches now 
 The wall times above were taken with more runs than cores, so they overstate the CPU time. During the fast loop run its ngspice processes had 65 to 77% of a core (ps). The startup change saves about 50 CPU-minutes. The loop bench costs about 35 CPU-minutes more than before over its three corners, because its settling run is twice as long, its band search sweeps two bands at once, and the loaded machine slowed every run. That leaves about 1.4 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
 
 The loop bench stays close to the 30-minute limit. At tt it took 30 min 53 s and then 27 min 45 s, and at fast, with more load on the machine, 37 min 34 s, nearly all of it the sweep and then the transistor run. At the 19.7 s per ns of the first whole run, the transistor run takes 22 to 23 minutes and the bench about 27 minutes. The settling run ran with time to spare at both corners (it settled in 3.10 µs at tt and 0.58 µs at fast), so 4 µs would save about 7 CPU-minutes a corner, with less margin at the corner where the local Kvco is lowest.
+
+The model bench was timed with `signoff sim signoff/quelldrift.toml model` at each corner. Each run's wall time is logged by the script, and the table below gives its rate, from the slow corner's run with one worker (seconds of ngspice per simulated nanosecond, or per run where nothing is simulated in time).
+
+| Run | Simulated | Wall time | Rate |
+|---|---|---|---|
+| core_bandN, one a band (three at tt and slow, five at fast) | 10.0 ns | 109 to 125 s | 10.9 to 12.4 s/ns |
+| kicks | 10.4 ns | 134 s | 12.9 s/ns |
+| divider_slow | 36 ns | 83 s | 2.3 s/ns |
+| divider_fast | 12 ns | 32 s | 2.7 s/ns |
+| detector | 66 ns | 71 s | 1.08 s/ns |
+| pump | 830 ns | 5.9 s | 7 ms/ns |
+| core_noise, 12 points | .noise | 1.0 to 1.2 s each | |
+| window, filter, pump_noise | .op, AC, .noise | 0.3 to 1.1 s each | |
+
+The core runs set the cost, because the four output slices on the tank take about as long as the core itself. A corner came to 687 s of ngspice at slow (three core runs), 741 s at tt (three) and 980 s at fast (five, four of which reach 5 GHz), 11 to 16 CPU-minutes with the script's own time. One worker took 11 min 31 s at slow, 12 min 25 s at tt and 16 min 26 s at fast. CI runs three corners, so the bench adds about 40 CPU-minutes to the whole run, which stays within 5 CPU-hours (about 3.5 CPU-hours before it). With two workers the tt run took 10 min 57 s of wall time (958 s of ngspice, as the two runs at a time slowed each other), against the 30-minute limit of one bench. Two workers gain little, because the band search runs its core runs in up to three rounds, one after the other, and the charge kicks wait for the lock band.
