@@ -14,6 +14,7 @@ import numpy as np
 
 from quelldrift import measure, spice
 from quelldrift.bench import blk_cp, blk_pfd, oscfit
+from quelldrift.cosim.run import CosimRunError, lock_time_us
 from quelldrift.measure import MeasureError
 from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
                               bandwidth_extremes, bandwidth_hz, jitter_budget,
@@ -931,7 +932,7 @@ def print_results(bandwidth, figures, left_out):
         measure.print_figures({"bandwidth_mhz": value / 1e6})
     measure.print_figures(figures)
     print("note: jitter_ps leaves out " + ", ".join(left_out) + ", which are not fitted yet")
-    print("note: lock_time_us and ramp_slips need the logic in the loop and are not printed")
+    print("note: ramp_slips needs the tank's drift fitted at the corner and is not printed")
 
 
 # ----------------------------------------------------------------------------
@@ -1041,8 +1042,11 @@ def main(argv=None):
         scheduler = Scheduler(c["folder"], args.workers)
         parameters, fits, fitted, left_out = fit_corner(c, scheduler)
         bandwidth, figures = loop_figures(parameters, fits, fitted)
+
+        # cold start with the logic itself in the loop, through cocotb
+        figures["lock_time_us"] = lock_time_us(parameters, c["folder"] / "cosim")
         print_results(bandwidth, figures, left_out)
-    except (SpiceError, MeasureError, ModelError) as error:
+    except (SpiceError, MeasureError, ModelError, CosimRunError) as error:
         stop(scheduler)
         print(f"model: {error}", file=sys.stderr)
         return 1
