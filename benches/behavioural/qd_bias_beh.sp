@@ -6,7 +6,7 @@
 bvg    vg      vss v = 0.5 * v(bias_en) / v(vdd)
 biref  iref    vss i = 20u * v(bias_en) / v(vdd)
 bvbn   vbn     vss v = 0.55 * v(bias_en) / v(vdd)
-bvmid  vmid    vss v = 0.5 * v(vdd)
-bvhi   vref_hi vss v = 0.85 / 1.2 * v(vdd)
-bvlo   vref_lo vss v = 0.35 / 1.2 * v(vdd)
+bvmid  vmid    vss v = 23 / 48 * v(vdd)
+bvhi   vref_hi vss v = 31 / 48 * v(vdd)
+bvlo   vref_lo vss v = 15 / 48 * v(vdd)
 .ends qd_bias_beh

@@ -19,17 +19,17 @@ vdd_a   vdd_a   0 {vdd}
 vdd_b   vdd_b   0 {vdd}
 vdd_ref vdd_ref 0 {vdd}
 
-* threshold ladder, 10 uA at 1.2 V
-rlad1 vdd_ref vref_hi 35k
-rlad2 vref_hi vmid    25k
-rlad3 vmid    vref_lo 25k
-rlad4 vref_lo 0       35k
+* threshold ladder as in qd_bias (15, 23 and 31 of 48), 10 uA at 1.2 V
+rlad1 vdd_ref vref_hi 42.5k
+rlad2 vref_hi vmid    20k
+rlad3 vmid    vref_lo 20k
+rlad4 vref_lo 0       37.5k
 
 * own ladder for the preset pump, which loads vmid while it settles
-rlad1b vdd_ref vref_hi_b 35k
-rlad2b vref_hi_b vmid_b  25k
-rlad3b vmid_b  vref_lo_b 25k
-rlad4b vref_lo_b 0       35k
+rlad1b vdd_ref vref_hi_b 42.5k
+rlad2b vref_hi_b vmid_b  20k
+rlad3b vmid_b  vref_lo_b 20k
+rlad4b vref_lo_b 0       37.5k
 
 * 20 uA sinks as in qd_bias, an NMOS mirror fed from an ideal current. Both
 * sides sit under a cascode on vmid, so that the pump sees 20 uA within
@@ -114,10 +114,10 @@ vpre_a preset_a 0 0
 vhold_a vcp_a 0 pwl(0 0.35 100n 0.35 101n 0.6 200n 0.6 201n 0.85 300n 0.85 301n 0.6)
 
 vtune_src vts 0 pwl(0 0.6 1u 0.6 1.002u 0.7 1.3u 0.7 1.302u 0.6 1.5u 0.6
-+ 1.7u {0.2917*vdd+0.06} 4.1u {0.2917*vdd-0.06} 4.3u 0.3 5.0u 0.3
-+ 5.2u {0.2917*vdd-0.06} 7.6u {0.2917*vdd+0.06} 7.9u {0.7083*vdd-0.06}
-+ 10.3u {0.7083*vdd+0.06} 10.5u 0.9 11.2u 0.9
-+ 11.4u {0.7083*vdd+0.06} 13.8u {0.7083*vdd-0.06} 14u 0.6)
++ 1.7u {0.3125*vdd+0.06} 4.1u {0.3125*vdd-0.06} 4.3u 0.3 5.0u 0.3
++ 5.2u {0.3125*vdd-0.06} 7.6u {0.3125*vdd+0.06} 7.9u {0.6458*vdd-0.06}
++ 10.3u {0.6458*vdd+0.06} 10.5u 0.9 11.2u 0.9
++ 11.4u {0.6458*vdd+0.06} 13.8u {0.6458*vdd-0.06} 14u 0.6)
 rtune vts vtune_a 100
 
 xa up_a upb_a dn_a dnb_a vcp_a vtune_a iref_a vmid vref_hi vref_lo preset_a

@@ -1,6 +1,6 @@
 # qd_bias design notes
 
-qd_bias makes the oscillator gate bias, the charge pump's reference current, the CML tail bias and the three vdd-ratiometric levels. It uses no bandgap. Every current is a copy of (7/24)·vdd over an rppd resistor, so ICP·R1 follows vdd only. vg comes from a diode-connected slice of the oscillator switch and follows its threshold.
+qd_bias makes the oscillator gate bias, the charge pump's reference current, the CML tail bias and the three vdd-ratiometric levels. It uses no bandgap. Every current is a copy of (15/48)·vdd over an rppd resistor, so ICP·R1 follows vdd only. vg comes from a diode-connected slice of the oscillator switch and follows its threshold.
 
 ## 1. Ports
 
@@ -12,16 +12,16 @@ The ports are listed below in the order of the subcircuit.
 | vg | output | oscillator gate bias, gate load only, 4 pF on chip |
 | iref | input (sink) | 20 µA into qd_bias, held by the pump's PMOS diode |
 | vbn | output | gate of the CML tails, 20 µA per W=2 µm L=0.5 µm unit |
-| vmid | output | vdd/2, preset level of vtune |
-| vref_hi | output | (17/24)·vdd, 0.85 V at 1.2 V |
-| vref_lo | output | (7/24)·vdd, 0.35 V at 1.2 V |
+| vmid | output | (23/48)·vdd, 0.575 V at 1.2 V, preset level of vtune and centre of the window |
+| vref_hi | output | (31/48)·vdd, 0.775 V at 1.2 V |
+| vref_lo | output | (15/48)·vdd, 0.375 V at 1.2 V and 0.356 V at 1.14 V |
 | vdd, vss | supply | 1.2 V ±5% |
 
 ## 2. Design
 
 ### 2.1 Current reference
 
-A PMOS-input amplifier holds the top of a 17.1 kΩ rppd (xrref) at vref_lo. The amplifier drives a common-source NMOS (xmdrv) into a PMOS diode, and a 1:1 PMOS copy (xmref) feeds xrref, which closes the loop. A second NMOS on the amplifier output (xmsink) sinks iref from the pump. Both NMOS drains sit under PMOS diodes of equal W/L (W/L = 8), so they see the same Vds. Further PMOS copies feed the vbn unit and the vg replica.
+A PMOS-input amplifier holds the top of an 18.3 kΩ rppd (xrref) at vref_lo. The amplifier drives a common-source NMOS (xmdrv) into a PMOS diode, and a 1:1 PMOS copy (xmref) feeds xrref, which closes the loop. A second NMOS on the amplifier output (xmsink) sinks iref from the pump. Both NMOS drains sit under PMOS diodes of equal W/L (W/L = 8), so they see the same Vds. Further PMOS copies feed the vbn unit and the vg replica.
 
 A source follower onto the resistor was ruled out by hand analysis. Its gate would need vref_lo plus Vgs with body effect, about 0.8 V, which is above what a PMOS-input stage at 0.35 V can deliver (about 0.7 V at the tail). The common-source driver needs only about 0.47 V.
 
@@ -35,7 +35,7 @@ The replica is one 2 µm finger at L = 0.13 µm carrying 120 µA (60 µA/µm, si
 
 ### 2.3 Levels
 
-vref_hi and vref_lo come from a ladder of 24 equal 4.17 kΩ units (100 kΩ, 12 µA). A 20 µm PMOS switch at the top adds 0.1%. vmid has its own 8 kΩ divider between a 20 µm PMOS switch and an always-on 6 µm NMOS of equal resistance, so vmid stays at vdd/2. It must charge the discharged 60 pF filter through the preset gate, and its 2 kΩ source with 62 pF gives 124 ns before the gate's own resistance.
+vref_hi and vref_lo come from a ladder of 48 equal 2.08 kΩ units (100 kΩ, 12 µA), tapped at 15 and 31 units. The window is 0.375 to 0.775 V at 1.2 V, so its bottom stays at 0.356 V at 1.14 V and its top stays below the crest of the tank's half sine, where the varactor's gain falls (notes on the oscillator, section 2). A 20 µm PMOS switch at the top adds 0.1%. vmid has its own 7.8 kΩ divider of 25 over 23 units between a 20 µm PMOS switch and an always-on 6 µm NMOS of equal resistance, so vmid sits at 23/48 of vdd, the centre of the window. It must charge the discharged 60 pF filter through the preset gate, and its 2 kΩ source with 62 pF gives 124 ns before the gate's own resistance.
 
 ### 2.4 Disable
 
@@ -49,7 +49,7 @@ The first cut failed in the ways listed below. Each was fixed as described.
 |---|---|---|
 | vref_lo 5.5 mV high (+1.6%) | One 10 kΩ ladder for all levels, with about 110 Ω in each end switch | Thresholds moved to a 100 kΩ ladder, where the switch is 0.1% |
 | vg and iref settled only with vmid, in about 1 µs | The 60 pF preset load on the shared ladder also pulled vref_lo | vmid on its own divider |
-| iref 19.58 µA at typical (−2.1%) | xmref runs at about 0.25 V more Vds than the diode it copies | xrref shortened from 17.5 kΩ to 17.1 kΩ |
+| iref 19.58 µA at typical (−2.1%) | xmref runs at about 0.25 V more Vds than the diode it copies | xrref shortened from 17.5 kΩ to 17.1 kΩ (18.3 kΩ since the window moved to 15/48 of vdd) |
 | vmid settling 1122 ns at slow | 10 kΩ divider with 5 kΩ halves | Divider cut to 8 kΩ |
 | The oscillator does not sustain on vg = 0.50 V | A replica near threshold gives the switches too little drive for the whole tank current they carry | Replica at 60 µA/µm on a 2 µm finger, vg 0.717 V at typical |
 
