@@ -17,20 +17,19 @@ xmqn qn gqn vss vss sg13_lv_nmos w=168u l=0.13u ng=20 as=34.44p ad=31.92p ps=193
 * ----------------------------------------------------------------------------
 * Varactors
 * ----------------------------------------------------------------------------
-* Inversion mode, gate on the tank and source and drain on vtune, so that a
-* higher vtune shortens the inverted part of each cycle and raises the
-* frequency. 52/0.5 um gives about 0.1 pF/V each, 150 MHz/V at mid window.
-xvip vtune ip vtune vss sg13_lv_nmos w=52u l=0.5u ng=10 rfmode=1 as=11.44p ad=9.88p ps=66.8u pd=55.8u
-xvin vtune in vtune vss sg13_lv_nmos w=52u l=0.5u ng=10 rfmode=1 as=11.44p ad=9.88p ps=66.8u pd=55.8u
-xvqp vtune qp vtune vss sg13_lv_nmos w=52u l=0.5u ng=10 rfmode=1 as=11.44p ad=9.88p ps=66.8u pd=55.8u
-xvqn vtune qn vtune vss sg13_lv_nmos w=52u l=0.5u ng=10 rfmode=1 as=11.44p ad=9.88p ps=66.8u pd=55.8u
+* Accumulation mode, both gates on the tank and the n-well on vtune. The
+* capacitance of a gate steps where its tank node crosses vtune, low on the
+* half sine, so the gain stays flat across the window. 8.9/0.8 um, nx = 8:
+* about 48 fF/V of differential tank capacitance, 150 MHz/V at mid window.
+xvari ip vtune in vss qd_varactor l=0.8u w=8.9u nx=8
+xvarq qp vtune qn vss qd_varactor l=0.8u w=8.9u nx=8
 
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* 41 fF: puts band 16 at 5.0 GHz at tt
-xcfi ip in cap_cmim w=5.2u l=5.2u
-xcfq qp qn cap_cmim w=5.2u l=5.2u
+* 15 fF: puts band 16 at 5.0 GHz at tt, mid window
+xcfi ip in cap_cmim w=3.0u l=3.0u
+xcfq qp qn cap_cmim w=3.0u l=3.0u
 
 * ----------------------------------------------------------------------------
 * Coarse bank, cell I
@@ -159,9 +158,9 @@ cw_vtune vtune vss 15f   $ wire, to all four varactors, 150 um
 * resistors carry no tank current.
 
 .subckt qd_vco_coarse p n sw vss
-* 31 fF each, 30 to 40 MHz a cell, bottom plates on the tank
-xcp a p cap_cmim w=4.5u l=4.5u
-xcn b n cap_cmim w=4.5u l=4.5u
+* 27 fF each, about 24 MHz a cell at 5 GHz, bottom plates on the tank
+xcp a p cap_cmim w=4.2u l=4.2u
+xcn b n cap_cmim w=4.2u l=4.2u
 * 16 um: about 40 ohm on, a cell Q near 50
 xms a sw b vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 50 kohm: 50 times the capacitor's 1 kohm at 5 GHz
@@ -172,9 +171,9 @@ cw_b b vss 1f   $ wire
 .ends qd_vco_coarse
 
 .subckt qd_vco_fine p n sw vss
-* one third of a coarse cell: 10.6 fF and 5.4 um
-xcp a p cap_cmim w=2.6u l=2.6u
-xcn b n cap_cmim w=2.6u l=2.6u
+* one third of a coarse cell: 9.3 fF and 5.4 um
+xcp a p cap_cmim w=2.4u l=2.4u
+xcn b n cap_cmim w=2.4u l=2.4u
 xms a sw b vss sg13_lv_nmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
 xra a vss vss rppd w=0.5u l=96u
 xrb b vss vss rppd w=0.5u l=96u
