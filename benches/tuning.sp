@@ -1,16 +1,36 @@
 quelldrift tuning bench
 * ============================================================================
-* tuning.sp      Every band at both ends of the tuning window
+* tuning.sp      Band coverage and local tuning gain
 * ============================================================================
 
 .include ../circuits/qd_vco_core.sp
 .include ../circuits/qd_coils.sp
 
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+* Band 16 sits at 5.0 GHz at tt and mid window, a coarse step is 28 to
+* 35 MHz, and process, temperature and MIM move the bank by about 3 codes
+* either way. The rows ask for 4.82 to 5.12 GHz, 6 steps below and 4 above
+* 5 GHz with the window, so codes 6 to 25 hold every band that can reach the
+* rows at any corner. The post fails when the run bands do not span them.
+
 .param fine   = 8
-.param window = 0.291667
+.param first  = 0
 .param start  = 6n
 .param dwell  = 2.5n
 .param edge   = 100p
+.param load   = 40f
+
+* Band lines and the staircase are tanh edges centred one edge time after
+* each code or level ends, with no breakpoints.
+* PWL corners at the code edges stopped runs at -40 C and at 125 C with
+* 'Timestep too small' and a 5e-24 s step.
+
+* window end (0 low, 1 high), and the staircase run at one band
+.param end    = 0
+.param local  = 0
+.param hold   = 16
 
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
@@ -19,85 +39,101 @@ vvss  vss  0   0
 vvdd  vdd  vss {vdd}
 vvosc vosc vss {vosc}
 
-* gate bias from the bias block, on from the operating point, with the
-* pump's reference diode on iref
+* gate bias and window thresholds from the bias block, on from the operating
+* point, with the pump's reference diode on iref
 vbias_en bias_en vss {vdd}
 xbias    bias_en vg iref vbn vmid vref_hi vref_lo vdd vss qd_bias
 xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* vtune held at a window end through 100 ohm, with the made-up part of C3
-vvcp  vcp  vss {window*vdd}
+* ----------------------------------------------------------------------------
+* vtune
+* ----------------------------------------------------------------------------
+* vtune follows the bias block's thresholds through 100 ohm and the made-up
+* part of C3. The staircase run steps it from vref_lo to vref_hi in sixths,
+* one level a dwell. Every brace is in parentheses because ngspice pastes
+* its expression into a B source unbracketed.
+bstep0 step0 vss v = (1 + tanh((time - ({start+edge})) / ({edge/4}))) / 12
+bstep1 step1 vss v = (1 + tanh((time - ({start+dwell+edge})) / ({edge/4}))) / 12
+bstep2 step2 vss v = (1 + tanh((time - ({start+2*dwell+edge})) / ({edge/4}))) / 12
+bstep3 step3 vss v = (1 + tanh((time - ({start+3*dwell+edge})) / ({edge/4}))) / 12
+bstep4 step4 vss v = (1 + tanh((time - ({start+4*dwell+edge})) / ({edge/4}))) / 12
+bstep5 step5 vss v = (1 + tanh((time - ({start+5*dwell+edge})) / ({edge/4}))) / 12
+bstair stair vss v = v(step0) + v(step1) + v(step2) + v(step3) + v(step4) + v(step5)
+bvcp  vcp  vss v = v(vref_lo) + (v(vref_hi) - v(vref_lo)) * ({end} + {local} * v(stair))
 rr3   vcp  vtune 100
-cc3   vtune vss 1.1p
+cc3   vtune vss 0.5p
 
 * ----------------------------------------------------------------------------
 * Band and fine lines
 * ----------------------------------------------------------------------------
-* The band code counts up from 0 to 31 in one run, so that each step switches
-* one coarse cell out and the oscillator never restarts. Code 0 holds until
-* start and each later code for one dwell, and line K falls as code 31 - K
-* begins.
-vband0  band0_drive  vss pwl(0 {vdd} {start+30*dwell} {vdd} {start+30*dwell+edge} 0)
+* The band code counts up from first to last in one run, so that each step
+* switches one coarse cell out and the oscillator never restarts. Code first
+* holds until start and each later code for one dwell, and line K falls as
+* code 31 - K begins. The staircase run holds code hold throughout.
+.func bandon(k)   {local ? (k < 31 - hold ? vdd : 0) : (k < 31 - first ? vdd : 0)}
+.func bandfall(k) {local ? 1 : max(start + (30 - k - first) * dwell, -1n)}
+
+bband0  band0_drive  vss v = {bandon(0)/2} * (1 - tanh((time - ({bandfall(0)+edge})) / ({edge/4})))
 rband0  band0_drive  band0  200
-vband1  band1_drive  vss pwl(0 {vdd} {start+29*dwell} {vdd} {start+29*dwell+edge} 0)
+bband1  band1_drive  vss v = {bandon(1)/2} * (1 - tanh((time - ({bandfall(1)+edge})) / ({edge/4})))
 rband1  band1_drive  band1  200
-vband2  band2_drive  vss pwl(0 {vdd} {start+28*dwell} {vdd} {start+28*dwell+edge} 0)
+bband2  band2_drive  vss v = {bandon(2)/2} * (1 - tanh((time - ({bandfall(2)+edge})) / ({edge/4})))
 rband2  band2_drive  band2  200
-vband3  band3_drive  vss pwl(0 {vdd} {start+27*dwell} {vdd} {start+27*dwell+edge} 0)
+bband3  band3_drive  vss v = {bandon(3)/2} * (1 - tanh((time - ({bandfall(3)+edge})) / ({edge/4})))
 rband3  band3_drive  band3  200
-vband4  band4_drive  vss pwl(0 {vdd} {start+26*dwell} {vdd} {start+26*dwell+edge} 0)
+bband4  band4_drive  vss v = {bandon(4)/2} * (1 - tanh((time - ({bandfall(4)+edge})) / ({edge/4})))
 rband4  band4_drive  band4  200
-vband5  band5_drive  vss pwl(0 {vdd} {start+25*dwell} {vdd} {start+25*dwell+edge} 0)
+bband5  band5_drive  vss v = {bandon(5)/2} * (1 - tanh((time - ({bandfall(5)+edge})) / ({edge/4})))
 rband5  band5_drive  band5  200
-vband6  band6_drive  vss pwl(0 {vdd} {start+24*dwell} {vdd} {start+24*dwell+edge} 0)
+bband6  band6_drive  vss v = {bandon(6)/2} * (1 - tanh((time - ({bandfall(6)+edge})) / ({edge/4})))
 rband6  band6_drive  band6  200
-vband7  band7_drive  vss pwl(0 {vdd} {start+23*dwell} {vdd} {start+23*dwell+edge} 0)
+bband7  band7_drive  vss v = {bandon(7)/2} * (1 - tanh((time - ({bandfall(7)+edge})) / ({edge/4})))
 rband7  band7_drive  band7  200
-vband8  band8_drive  vss pwl(0 {vdd} {start+22*dwell} {vdd} {start+22*dwell+edge} 0)
+bband8  band8_drive  vss v = {bandon(8)/2} * (1 - tanh((time - ({bandfall(8)+edge})) / ({edge/4})))
 rband8  band8_drive  band8  200
-vband9  band9_drive  vss pwl(0 {vdd} {start+21*dwell} {vdd} {start+21*dwell+edge} 0)
+bband9  band9_drive  vss v = {bandon(9)/2} * (1 - tanh((time - ({bandfall(9)+edge})) / ({edge/4})))
 rband9  band9_drive  band9  200
-vband10 band10_drive vss pwl(0 {vdd} {start+20*dwell} {vdd} {start+20*dwell+edge} 0)
+bband10 band10_drive vss v = {bandon(10)/2} * (1 - tanh((time - ({bandfall(10)+edge})) / ({edge/4})))
 rband10 band10_drive band10 200
-vband11 band11_drive vss pwl(0 {vdd} {start+19*dwell} {vdd} {start+19*dwell+edge} 0)
+bband11 band11_drive vss v = {bandon(11)/2} * (1 - tanh((time - ({bandfall(11)+edge})) / ({edge/4})))
 rband11 band11_drive band11 200
-vband12 band12_drive vss pwl(0 {vdd} {start+18*dwell} {vdd} {start+18*dwell+edge} 0)
+bband12 band12_drive vss v = {bandon(12)/2} * (1 - tanh((time - ({bandfall(12)+edge})) / ({edge/4})))
 rband12 band12_drive band12 200
-vband13 band13_drive vss pwl(0 {vdd} {start+17*dwell} {vdd} {start+17*dwell+edge} 0)
+bband13 band13_drive vss v = {bandon(13)/2} * (1 - tanh((time - ({bandfall(13)+edge})) / ({edge/4})))
 rband13 band13_drive band13 200
-vband14 band14_drive vss pwl(0 {vdd} {start+16*dwell} {vdd} {start+16*dwell+edge} 0)
+bband14 band14_drive vss v = {bandon(14)/2} * (1 - tanh((time - ({bandfall(14)+edge})) / ({edge/4})))
 rband14 band14_drive band14 200
-vband15 band15_drive vss pwl(0 {vdd} {start+15*dwell} {vdd} {start+15*dwell+edge} 0)
+bband15 band15_drive vss v = {bandon(15)/2} * (1 - tanh((time - ({bandfall(15)+edge})) / ({edge/4})))
 rband15 band15_drive band15 200
-vband16 band16_drive vss pwl(0 {vdd} {start+14*dwell} {vdd} {start+14*dwell+edge} 0)
+bband16 band16_drive vss v = {bandon(16)/2} * (1 - tanh((time - ({bandfall(16)+edge})) / ({edge/4})))
 rband16 band16_drive band16 200
-vband17 band17_drive vss pwl(0 {vdd} {start+13*dwell} {vdd} {start+13*dwell+edge} 0)
+bband17 band17_drive vss v = {bandon(17)/2} * (1 - tanh((time - ({bandfall(17)+edge})) / ({edge/4})))
 rband17 band17_drive band17 200
-vband18 band18_drive vss pwl(0 {vdd} {start+12*dwell} {vdd} {start+12*dwell+edge} 0)
+bband18 band18_drive vss v = {bandon(18)/2} * (1 - tanh((time - ({bandfall(18)+edge})) / ({edge/4})))
 rband18 band18_drive band18 200
-vband19 band19_drive vss pwl(0 {vdd} {start+11*dwell} {vdd} {start+11*dwell+edge} 0)
+bband19 band19_drive vss v = {bandon(19)/2} * (1 - tanh((time - ({bandfall(19)+edge})) / ({edge/4})))
 rband19 band19_drive band19 200
-vband20 band20_drive vss pwl(0 {vdd} {start+10*dwell} {vdd} {start+10*dwell+edge} 0)
+bband20 band20_drive vss v = {bandon(20)/2} * (1 - tanh((time - ({bandfall(20)+edge})) / ({edge/4})))
 rband20 band20_drive band20 200
-vband21 band21_drive vss pwl(0 {vdd} {start+9*dwell} {vdd} {start+9*dwell+edge} 0)
+bband21 band21_drive vss v = {bandon(21)/2} * (1 - tanh((time - ({bandfall(21)+edge})) / ({edge/4})))
 rband21 band21_drive band21 200
-vband22 band22_drive vss pwl(0 {vdd} {start+8*dwell} {vdd} {start+8*dwell+edge} 0)
+bband22 band22_drive vss v = {bandon(22)/2} * (1 - tanh((time - ({bandfall(22)+edge})) / ({edge/4})))
 rband22 band22_drive band22 200
-vband23 band23_drive vss pwl(0 {vdd} {start+7*dwell} {vdd} {start+7*dwell+edge} 0)
+bband23 band23_drive vss v = {bandon(23)/2} * (1 - tanh((time - ({bandfall(23)+edge})) / ({edge/4})))
 rband23 band23_drive band23 200
-vband24 band24_drive vss pwl(0 {vdd} {start+6*dwell} {vdd} {start+6*dwell+edge} 0)
+bband24 band24_drive vss v = {bandon(24)/2} * (1 - tanh((time - ({bandfall(24)+edge})) / ({edge/4})))
 rband24 band24_drive band24 200
-vband25 band25_drive vss pwl(0 {vdd} {start+5*dwell} {vdd} {start+5*dwell+edge} 0)
+bband25 band25_drive vss v = {bandon(25)/2} * (1 - tanh((time - ({bandfall(25)+edge})) / ({edge/4})))
 rband25 band25_drive band25 200
-vband26 band26_drive vss pwl(0 {vdd} {start+4*dwell} {vdd} {start+4*dwell+edge} 0)
+bband26 band26_drive vss v = {bandon(26)/2} * (1 - tanh((time - ({bandfall(26)+edge})) / ({edge/4})))
 rband26 band26_drive band26 200
-vband27 band27_drive vss pwl(0 {vdd} {start+3*dwell} {vdd} {start+3*dwell+edge} 0)
+bband27 band27_drive vss v = {bandon(27)/2} * (1 - tanh((time - ({bandfall(27)+edge})) / ({edge/4})))
 rband27 band27_drive band27 200
-vband28 band28_drive vss pwl(0 {vdd} {start+2*dwell} {vdd} {start+2*dwell+edge} 0)
+bband28 band28_drive vss v = {bandon(28)/2} * (1 - tanh((time - ({bandfall(28)+edge})) / ({edge/4})))
 rband28 band28_drive band28 200
-vband29 band29_drive vss pwl(0 {vdd} {start+1*dwell} {vdd} {start+1*dwell+edge} 0)
+bband29 band29_drive vss v = {bandon(29)/2} * (1 - tanh((time - ({bandfall(29)+edge})) / ({edge/4})))
 rband29 band29_drive band29 200
-vband30 band30_drive vss pwl(0 {vdd} {start+0*dwell} {vdd} {start+0*dwell+edge} 0)
+bband30 band30_drive vss v = {bandon(30)/2} * (1 - tanh((time - ({bandfall(30)+edge})) / ({edge/4})))
 rband30 band30_drive band30 200
 
 vfine0  fine0_drive  vss {(0 < 15-fine) ? vdd : 0}
@@ -141,11 +177,11 @@ xcore ip in qp qn gip gin gqp gqn vtune vdd vss band0 band1 band2 band3 band4
 + fine8 fine9 fine10 fine11 fine12 fine13 fine14 qd_vco_core
 xcoils ip in qp qn gip gin gqp gqn vg vosc vss qd_coils
 
-* input of one output slice on each tank node
-cbuf_ip ip vss 30f
-cbuf_in in vss 30f
-cbuf_qp qp vss 30f
-cbuf_qn qn vss 30f
+* output slices, their measured input load on each tank node
+cbuf_ip ip vss {load}
+cbuf_in in vss {load}
+cbuf_qp qp vss {load}
+cbuf_qn qn vss {load}
 
 * ----------------------------------------------------------------------------
 * Start
@@ -163,17 +199,24 @@ ikickq qp qn pwl(0 30m 50p 30m 52p 0)
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* One run for each window end, 4 ps steps (50 points a cycle). The post
-* measures the last 1.5 ns of each code.
+* One band run for each window end and one staircase run, 4 ps steps (50
+* points a cycle). The stop times are start plus (last - first) dwells and
+* start plus six dwells. The post measures the last 1.5 ns of each code or
+* level.
 .control
 set wr_singlescale
 set wr_vecnames
 tran 4p 83.5n 4n
 wrdata tuning_low.txt v(ip) v(in) v(qp) v(qn) v(vtune)
-alterparam window = 0.708333
+alterparam end = 1
 reset
 tran 4p 83.5n 4n
 wrdata tuning_high.txt v(ip) v(in) v(qp) v(qn) v(vtune)
+alterparam end = 0
+alterparam local = 1
+reset
+tran 4p 21n 4n
+wrdata tuning_local.txt v(ip) v(in) v(qp) v(qn) v(vtune)
 .endc
 
 .end

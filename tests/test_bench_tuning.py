@@ -10,7 +10,7 @@ from quelldrift.measure import MeasureError
 
 
 def write_sweep(path, freqs, vtune=0.35, steps=40, freq_q=None, amp_q=1.0, stop=None):
-    """A run whose band code steps through freqs, one code a dwell."""
+    """A run whose band code or vtune level steps through freqs, one a dwell."""
     stop = tuning.START + (len(freqs) - 1) * tuning.DWELL if stop is None else stop
     t = np.arange(0.0, stop, 1.0 / (max(freqs) * steps))
     code = np.clip(np.ceil((t - tuning.START) / tuning.DWELL), 0, len(freqs) - 1).astype(int)
@@ -21,11 +21,12 @@ def write_sweep(path, freqs, vtune=0.35, steps=40, freq_q=None, amp_q=1.0, stop=
         phase_q = phase_q + 2 * np.pi * (freq_q - freq) * t
     cell_i = np.sin(phase + 0.3)
     cell_q = amp_q * np.sin(phase_q + 0.3)
+    level = np.broadcast_to(np.asarray(vtune, dtype=float), (len(freqs),))[code]
     rows = [" time v(ip) v(in) v(qp) v(qn) v(vtune)"]
     for k in range(t.size):
         ip, qp = max(cell_i[k], 0.0), max(cell_q[k], 0.0)
         rows.append(f" {t[k]:.10e} {ip:.8e} {ip - cell_i[k]:.8e} {qp:.8e} "
-                    f"{qp - cell_q[k]:.8e} {vtune:.6e}")
+                    f"{qp - cell_q[k]:.8e} {level[k]:.6e}")
     path.write_text("\n".join(rows) + "\n")
 
 
@@ -94,18 +95,33 @@ def test_plan_rejects_bad_input(fault):
 # Runs
 # ----------------------------------------------------------------------------
 
-def plan_frequencies(span=0.0):
-    return [4.6e9 + 30e6 * code + span for code in range(tuning.BANDS)]
+RUN_BANDS = tuning.LAST - tuning.FIRST + 1
+LOCAL_VTUNE = 0.375 + 0.4 * np.arange(tuning.LEVELS) / (tuning.LEVELS - 1)
+
+
+def plan_frequencies(span=0.0, start=4.7e9):
+    return [start + 30e6 * k + span for k in range(RUN_BANDS)]
+
+
+def local_frequencies(gains, f_mid=5.0e9):
+    """Levels whose slopes are gains (Hz/V), with the middle level at f_mid."""
+    freqs = np.concatenate(([0.0], np.cumsum(np.asarray(gains) * np.diff(LOCAL_VTUNE))))
+    return freqs - freqs[tuning.LEVELS // 2] + f_mid
+
+
+def at_lock(gains, freqs):
+    """gains referred to 5 GHz from the mean frequency of each step."""
+    return np.asarray(gains) * (5e9 / (0.5 * (freqs[1:] + freqs[:-1]))) ** 3
 
 
 def test_sweep_known_answer(tmp_path):
     path = tmp_path / "tuning_low.txt"
     write_sweep(path, plan_frequencies(), vtune=0.36)
     points = tuning.sweep(path)
-    assert len(points) == tuning.BANDS
-    for code in (0, 17, 31):
-        assert points[code][0] == pytest.approx(4.6e9 + 30e6 * code, rel=1e-5)
-        assert points[code][1] == pytest.approx(0.36)
+    assert len(points) == RUN_BANDS
+    for k in (0, 11, RUN_BANDS - 1):
+        assert points[k][0] == pytest.approx(4.7e9 + 30e6 * k, rel=1e-5)
+        assert points[k][1] == pytest.approx(0.36)
 
 
 @pytest.mark.parametrize("fault", ["stopped", "unlocked", "short"])
@@ -128,6 +144,82 @@ def test_sweep_rejects_a_missing_column(tmp_path):
         tuning.sweep(path)
 
 
+# ----------------------------------------------------------------------------
+# Reach of the run bands
+# ----------------------------------------------------------------------------
+
+def test_reach_accepts_bands_past_both_row_ends():
+    tuning.check_reach(plan_frequencies(), plan_frequencies(60e6))
+
+
+@pytest.mark.parametrize("start, match", [
+    (4.83e9, "lower codes"),
+    (5.11e9 - 60e6 - 30e6 * (RUN_BANDS - 1), "higher codes"),
+])
+def test_reach_rejects_bands_short_of_a_row_end(start, match):
+    with pytest.raises(MeasureError, match=match):
+        tuning.check_reach(plan_frequencies(start=start), plan_frequencies(60e6, start=start))
+
+
+# ----------------------------------------------------------------------------
+# Local gain
+# ----------------------------------------------------------------------------
+
+def test_local_gain_known_answer():
+    gains = [120e6, 140e6, 150e6, 150e6, 140e6, 110e6]
+    freqs = 1e9 + np.concatenate(([0.0], np.cumsum(np.asarray(gains) * np.diff(LOCAL_VTUNE))))
+    vtunes, local = tuning.local_gain(freqs, LOCAL_VTUNE, centre=1e9 * (1 + 1e-12))
+    assert vtunes == pytest.approx(0.5 * (LOCAL_VTUNE[1:] + LOCAL_VTUNE[:-1]))
+    # near 1 GHz the f^3 scale is set by each step's own mean frequency
+    scale = (1e9 / (0.5 * (freqs[1:] + freqs[:-1]))) ** 3
+    assert local == pytest.approx(np.asarray(gains) * scale, rel=1e-9)
+
+
+def test_local_gain_scales_as_frequency_cubed():
+    gains = np.full(tuning.LEVELS - 1, 150e6)
+    _, at_centre = tuning.local_gain(local_frequencies(gains), LOCAL_VTUNE)
+    _, low_band = tuning.local_gain(local_frequencies(gains, 4.9e9), LOCAL_VTUNE)
+    assert at_centre == pytest.approx(150e6, rel=0.02)
+    assert low_band / at_centre == pytest.approx((5.0 / 4.9) ** 3, rel=0.002)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_local_gain_extremes_in_either_order(order):
+    gains = [100e6, 130e6, 150e6, 160e6, 170e6, 200e6][::order]
+    freqs = local_frequencies(gains)
+    _, local = tuning.local_gain(freqs, LOCAL_VTUNE)
+    expected = at_lock(gains, freqs)
+    assert local.min() == pytest.approx(expected.min(), rel=1e-9)
+    assert local.max() == pytest.approx(expected.max(), rel=1e-9)
+    assert np.argmax(local) == (5 if order == 1 else 0)
+
+
+@pytest.mark.parametrize("fault", ["falling", "vtune", "short"])
+def test_local_gain_rejects_bad_input(fault):
+    freqs = local_frequencies(np.full(tuning.LEVELS - 1, 150e6))
+    vtunes = LOCAL_VTUNE.copy()
+    if fault == "falling":
+        freqs[3] = freqs[2] - 1e6
+    elif fault == "vtune":
+        vtunes[4] = vtunes[3]
+    else:
+        freqs = freqs[:1]
+        vtunes = vtunes[:1]
+    with pytest.raises(MeasureError):
+        tuning.local_gain(freqs, vtunes)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def write_runs(folder):
+    write_sweep(folder / "tuning_low.txt", plan_frequencies(), vtune=0.375)
+    write_sweep(folder / "tuning_high.txt", plan_frequencies(60e6), vtune=0.775)
+    gains = [130e6, 145e6, 150e6, 155e6, 150e6, 140e6]
+    write_sweep(folder / "tuning_local.txt", local_frequencies(gains), vtune=LOCAL_VTUNE)
+
+
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
     write_sweep(tmp_path / "tuning_low.txt", plan_frequencies())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -135,13 +227,28 @@ def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
         tuning.main()
 
 
+def test_main_fails_on_a_missing_staircase(tmp_path, monkeypatch):
+    write_runs(tmp_path)
+    (tmp_path / "tuning_local.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="tuning_local"):
+        tuning.main()
+
+
 def test_main_prints_the_plan(tmp_path, monkeypatch, capsys):
-    write_sweep(tmp_path / "tuning_low.txt", plan_frequencies(), vtune=0.35)
-    write_sweep(tmp_path / "tuning_high.txt", plan_frequencies(60e6), vtune=0.85)
+    write_runs(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     tuning.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["f_low_ghz"]) == pytest.approx(4.6, rel=1e-5)
-    assert float(printed["f_high_ghz"]) == pytest.approx(5.59, rel=1e-5)
+    assert float(printed["f_low_ghz"]) == pytest.approx(4.7, rel=1e-5)
+    assert float(printed["f_high_ghz"]) == pytest.approx(4.7 + 0.03 * (RUN_BANDS - 1) + 0.06, rel=1e-5)
     assert float(printed["overlap_min_mhz"]) == pytest.approx(30, rel=1e-3)
-    assert float(printed["kvco_max_mhz_v"]) == pytest.approx(120, rel=1e-3)
+    assert float(printed["kvco_max_mhz_v"]) == pytest.approx(150, rel=1e-3)
+    gains = [130e6, 145e6, 150e6, 155e6, 150e6, 140e6]
+    expected = at_lock(gains, local_frequencies(gains)) / 1e6
+    assert float(printed["kvco_local_min_mhz_v"]) == pytest.approx(expected.min(), rel=0.01)
+    assert float(printed["kvco_local_max_mhz_v"]) == pytest.approx(expected.max(), rel=0.01)
+    assert float(printed["local3_kvco_mhz_v"]) == pytest.approx(expected[3], rel=0.01)
+    assert expected[3] == pytest.approx(155, rel=0.02)
+    assert float(printed["local0_vtune_v"]) == pytest.approx(0.375 + 0.4 / 12, rel=1e-4)
+    assert float(printed["local_band_ghz"]) == pytest.approx(5.0, rel=1e-5)

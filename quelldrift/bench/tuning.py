@@ -11,15 +11,23 @@ import numpy as np
 from quelldrift import measure
 from quelldrift.measure import MeasureError
 
-BANDS = 32
+FIRST = 0
+LAST = 31
 ENDS = ("low", "high")
 CENTRE_HZ = 5.0e9
 
-# code timing of the deck: code B ends at START + B * DWELL and its last
-# MEASURED seconds are settled
+# the rows' range, which the run bands must reach at both ends
+ROW_LOW_HZ = 4.82e9
+ROW_HIGH_HZ = 5.12e9
+
+# code timing of the deck: code FIRST + k ends at START + k * DWELL and its
+# last MEASURED seconds are settled
 START = 6e-9
 DWELL = 2.5e-9
 MEASURED = 1.5e-9
+
+# staircase run, vref_lo to vref_hi in sixths at band 16
+LEVELS = 7
 
 # a cell below this differential amplitude is taken as stopped
 MIN_AMPLITUDE_V = 0.3
@@ -54,16 +62,21 @@ def band_point(table, t0, t1, name):
     return f_i, float(np.trapezoid(vtune, t) / (t[-1] - t[0]))
 
 
-def sweep(path):
-    """Frequency and vtune of every band code from one window end's run."""
+def steps(path, count, what):
+    """Frequency and vtune of each of count steps, one a dwell, from one run."""
     table = measure.read_wrdata(path, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vtune)"])
-    if table["time"][-1] < START + (BANDS - 1) * DWELL - 0.01 * DWELL:
-        raise MeasureError(f"{path}: the run ends at {table['time'][-1]:.4g} s, before the last code")
+    if table["time"][-1] < START + (count - 1) * DWELL - 0.01 * DWELL:
+        raise MeasureError(f"{path}: the run ends at {table['time'][-1]:.4g} s, before the last {what}")
     points = []
-    for code in range(BANDS):
-        end = START + code * DWELL
-        points.append(band_point(table, end - MEASURED, end, f"{path} band {code}"))
+    for k in range(count):
+        end = START + k * DWELL
+        points.append(band_point(table, end - MEASURED, end, f"{path} {what} {k}"))
     return points
+
+
+def sweep(path):
+    """Frequency and vtune of every run band code from one window end's run."""
+    return steps(path, LAST - FIRST + 1, "band")
 
 
 # ----------------------------------------------------------------------------
@@ -116,15 +129,63 @@ def band_plan(low, high, vtune_low, vtune_high, centre=CENTRE_HZ):
     }
 
 
+def check_reach(low, high):
+    """The run bands must span the rows' range, or a figure would hide a band left out."""
+    if low[0] > ROW_LOW_HZ:
+        raise MeasureError(f"the lowest band run starts at {low[0] / 1e9:.4f} GHz, above "
+                           f"{ROW_LOW_HZ / 1e9} GHz; run lower codes")
+    if high[-1] < ROW_HIGH_HZ:
+        raise MeasureError(f"the highest band run ends at {high[-1] / 1e9:.4f} GHz, below "
+                           f"{ROW_HIGH_HZ / 1e9} GHz; run higher codes")
+
+
+# ----------------------------------------------------------------------------
+# Local gain
+# ----------------------------------------------------------------------------
+
+def local_gain(freqs, vtunes, centre=CENTRE_HZ):
+    """Slopes between adjacent staircase levels, referred to the centre frequency.
+
+    At a fixed coil the gain goes as f^3 times the varactor's capacitance
+    slope, so a band that sits a few percent off the centre is scaled by
+    (centre / f)^3 to give the gain at lock, where the tank is the same in
+    every band.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    vtunes = np.asarray(vtunes, dtype=float)
+    if freqs.size < 2 or freqs.shape != vtunes.shape:
+        raise MeasureError("local gain needs at least two levels, each with its vtune")
+    if np.any(np.diff(vtunes) <= 0):
+        raise MeasureError("the staircase levels do not rise")
+    slope = np.diff(freqs) / np.diff(vtunes)
+    if np.any(slope <= 0):
+        raise MeasureError(f"the frequency does not rise at level {int(np.nonzero(slope <= 0)[0][0]) + 1}")
+    scale = (centre / (0.5 * (freqs[1:] + freqs[:-1]))) ** 3
+    return 0.5 * (vtunes[1:] + vtunes[:-1]), slope * scale
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
 def figures(folder):
     points = {end: sweep(Path(folder) / f"tuning_{end}.txt") for end in ENDS}
-    plan = band_plan([f for f, _ in points["low"]], [f for f, _ in points["high"]],
-                     [v for _, v in points["low"]], [v for _, v in points["high"]])
-    return {
+    low = [f for f, _ in points["low"]]
+    high = [f for f, _ in points["high"]]
+    check_reach(low, high)
+    plan = band_plan(low, high, [v for _, v in points["low"]], [v for _, v in points["high"]])
+
+    levels = steps(Path(folder) / "tuning_local.txt", LEVELS, "level")
+    vtunes, gains = local_gain([f for f, _ in levels], [v for _, v in levels])
+    local = {
+        "kvco_local_min_mhz_v": gains.min() / 1e6,
+        "kvco_local_max_mhz_v": gains.max() / 1e6,
+        "local_band_ghz": levels[LEVELS // 2][0] / 1e9,
+    }
+    for k, (vtune, gain) in enumerate(zip(vtunes, gains)):
+        local[f"local{k}_vtune_v"] = vtune
+        local[f"local{k}_kvco_mhz_v"] = gain / 1e6
+    return local | {
         "f_low_ghz": plan["f_low"] / 1e9,
         "f_high_ghz": plan["f_high"] / 1e9,
         "overlap_min_mhz": plan["overlap_min"] / 1e6,
