@@ -82,7 +82,7 @@ def behavioural_includes(beh):
 # ----------------------------------------------------------------------------
 
 def settle_deck(c, fit, stop, beh=()):
-    f_start = fit["f0"] + fit["kvco"] * (c["vdd"] / 2 - fit["v0"])
+    f_start = fit["f0"] + fit["kvco"] * (oscfit.MID * c["vdd"] - fit["v0"])
     phase0 = 1 - f_start / NDIV * FIRST_FDIV
     return f"""* quelldrift loop settling, behavioural oscillator and dividers
 .include {c['header']}

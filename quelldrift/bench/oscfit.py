@@ -11,8 +11,9 @@ from quelldrift.spice import ROOT
 TARGET = 5e9
 BAND_START = 16
 FINE_MID = 8
-STEP_GUESS = 40e6           # coarse step at typical, refined from the runs
+STEP_GUESS = 31e6           # coarse step at typical, refined from the runs
 DELTA = 0.05                # vtune offset either side of mid, at 1.2 V
+MID = 23 / 48               # vmid over vdd, the centre of the window in qd_bias
 LOAD = "125f"               # serializer input and wire, divider or flop input
 
 # hold low, ramp, hold high (seconds)
@@ -54,7 +55,7 @@ def tank_kick(prefix=""):
 # ----------------------------------------------------------------------------
 
 def deck(c, band):
-    v0 = c["vdd"] / 2
+    v0 = MID * c["vdd"]
     low, high = v0 - DELTA * c["vdd"] / 1.2, v0 + DELTA * c["vdd"] / 1.2
     return f"""* quelldrift oscillator fit, band {band}
 .include {c['header']}
