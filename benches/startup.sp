@@ -25,9 +25,9 @@ xbias    bias_en vg iref vbn vmid vref_hi vref_lo vdd vss qd_bias
 xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * vtune held at mid window through R3 and C3
-vvcp  vcp  vss {0.5*vdd}
+vvcp  vcp  vss {23/48*vdd}
 rr3   vcp  vtune 2.7k
-cc3   vtune vss 1.1p
+cc3   vtune vss 0.6p
 
 * ----------------------------------------------------------------------------
 * Oscillator

@@ -30,9 +30,10 @@ xc2 vcp vss cap_cmim w=31.6u l=31.6u    ; C2 1.5 pF
 xr3 vcp vtune vss rppd w=1u l=10.23u    ; R3 2.7 kOhm
 
 * C3 is 1.5 pF in total on vtune. The plate makes up the rest after the
-* oscillator's 0.40 pF (vco bench, tt), the comparator's 8 fF and the wire
-* below, so it shrinks when the measured vtune capacitance goes up.
-xc3 vtune vss cap_cmim w=26.7u l=26.7u    ; 1.07 pF
+* oscillator's 0.86 pF (vco bench, tt, 817 fF at 125 C and 898 fF at -40 C),
+* the comparator's 8 fF and the wire below, so it shrinks when the measured
+* vtune capacitance goes up.
+xc3 vtune vss cap_cmim w=20.0u l=20.0u    ; 0.60 pF
 
 cw_vtune vtune vss 20f    ; wire, 200 um to the oscillator
 

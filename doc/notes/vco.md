@@ -1,6 +1,6 @@
 # Oscillator core and coils
 
-qd_vco_core holds two class-D cells on a 0.4 V rail, each with two 168/0.13 µm switches whose gates hang on the secondary of a 1:1 transformer. The floating tank of each cell is a 31-cell coarse bank, a 15-cell fine bank, two inversion-mode varactors on vtune and a small fixed cap_cmim. qd_coils models the two transformers and the 2.4 nH top inductor that joins both primary centre taps and pulls the cells into quadrature. Every figure below is from the schematic.
+qd_vco_core holds two class-D cells on a 0.4 V rail, each with two 168/0.13 µm switches whose gates hang on the secondary of a 1:1 transformer. The floating tank of each cell is a 31-cell coarse bank, a 15-cell fine bank, one accumulation varactor (qd_varactor, both gates on the tank and the n-well on vtune) and a small fixed cap_cmim. qd_coils models the two transformers and the 2.4 nH top inductor that joins both primary centre taps and pulls the cells into quadrature. Every figure below is from the schematic.
 
 ## 1. Hand analysis
 
@@ -13,9 +13,9 @@ The sizes were set from the numbers in this table, for a 1.2 nH primary (1.27 nH
 | switch Cgs limit | C/5 = 160 fF | Cgs is 0.8 fF/µm at Vgs = vdd, so W ≤ 200 µm. 168 µm keeps about 9% margin at the fast corner, where the tank is 780 fF |
 | switch current | peak ωCÂ ≈ 25 mA, the whole tank current | see below |
 | swing | Â ≈ π·V(centre tap)/(1 + ωC·Reff) | Reff is about three times the 3.6 Ω of a fully driven switch, because the gate drive is a sine, so the ratio is near 0.8 |
-| varactor slope | 2C·Kvco/f = 48 fF/V differential for 150 MHz/V | about 0.1 pF/V for each of the four, 52/0.5 µm |
-| coarse cell | C1/2 less the off capacitance ≈ 12 fF | 31 fF capacitors and a 16 µm switch (40 Ω, cell Q near 50), 30 to 40 MHz a cell |
-| fine cell | one third of a coarse cell | 10.6 fF and 5.4 µm |
+| varactor slope | 2C·Kvco/f = 48 fF/V differential for 150 MHz/V | one qd_varactor a cell, 8.9/0.8 µm with nx = 8 (section 2) |
+| coarse cell | C1/2 less the off capacitance | 27 fF capacitors and a 16 µm switch (40 Ω, cell Q near 50), 20 to 32 MHz a cell |
+| fine cell | one third of a coarse cell | 9.3 fF and 5.4 µm |
 | bank inner nodes | at vss through 50 kΩ rppd | the off cell swings −0.25 to +0.4 V, under threshold and inside the junction's forward voltage |
 | coil loss | ωL/Q at 5 GHz in the series branch | 1.7 Ω per primary half at 5 GHz and 0.4 Ω at DC. The top inductor has 6.9 Ω and 1.2 Ω. The skin branch corner is at 1.7 GHz |
 | self-resonance | winding capacitance 40 fF per primary end, 30 fF per secondary end, 20 fF per top end | 26 GHz for the primary |
@@ -23,9 +23,36 @@ The sizes were set from the numbers in this table, for a 1.2 nH primary (1.27 nH
 
 Note that the swing estimate of the quelldrift architecture, section 4 (A ≈ π(vosc − I·Ron − 2I·Rtop) with I the DC current of a cell) leaves out that each switch carries the whole circulating tank current. Ron is then worth ωC·Ron of the swing, and only the Cgs rule bounds the width.
 
-The gate bias must sit about 0.3 V above threshold. The figures of section 2 were taken with vg from one diode-connected finger of the switch (8.4/0.13 µm) at 70 µA/µm (588 µA) in the benches, which gives 0.71 V at tt, 0.73 V at slow and 0.68 V at fast. The vco, tuning and startup benches now take vg from qd_bias, whose replica gives 0.717 V at tt. With it the vco bench at tt gave swing_ratio 0.807, Kvco 158 MHz/V and 394 fF on vtune, and the tuning bench at tt gave the same coverage (4.514 to 5.451 GHz at −40 °C, 46.7 MHz least overlap). The cgs_ratio figure is Cgs of a copy of the switch in the vco bench, from an AC run at 5 GHz with the gate at vdd, drain at 0 V and the source driven, over the tank capacitance 1/(ω²Lp). Here ω is the oscillation frequency and Lp the primary inductance from the AC run of qd_coils at 5 GHz, so the tank includes the reflected gate load. The total gate load (Cgg with the drain swinging against it) is about twice Cgs.
+The gate bias must sit about 0.3 V above threshold. The first-cut figures of section 3 were taken with vg from one diode-connected finger of the switch (8.4/0.13 µm) at 70 µA/µm (588 µA) in the benches, which gives 0.71 V at tt, 0.73 V at slow and 0.68 V at fast. The vco, tuning and startup benches now take vg from qd_bias, whose replica gives 0.717 V at tt. With it and the first cut's inversion varactor the vco bench at tt gave swing_ratio 0.807, Kvco 158 MHz/V and 394 fF on vtune, and the tuning bench at tt gave the same coverage (4.514 to 5.451 GHz at −40 °C, 46.7 MHz least overlap). The cgs_ratio figure is Cgs of a copy of the switch in the vco bench, from an AC run at 5 GHz with the gate at vdd, drain at 0 V and the source driven, over the tank capacitance 1/(ω²Lp). Here ω is the oscillation frequency and Lp the primary inductance from the AC run of qd_coils at 5 GHz, so the tank includes the reflected gate load. The total gate load (Cgg with the drain swinging against it) is about twice Cgs.
 
-## 2. Measured figures
+## 2. Varactor and tuning window
+
+### 2.1 The varactor cell
+
+The fine control is the kit's accumulation varactor, sg13_hv_svaricap. In a transient the kit's cell stops above about 50 °C ('Timestep too small ... xv:dsubw'), because the junction potential of its well-to-substrate diode (vj = 0.1 V) reaches zero when ngspice scales it with temperature. qd_varactor is a copy of the kit's cell that keeps its two mosvar gates, its well and coupling parasitics and its model card, and raises only that diode's area junction potential to 0.457 V, the value of its own sidewall. The area term carries under 1e-25 F, so the change moves no capacitance that counts. The model card is renamed, because signoff reads an instance that names a kit cell as a subcircuit call.
+
+The blk_varactor bench holds the copy to the kit's cell at 27 °C. Both take the same DC levels, gate 1 carries a 1 V AC drive at 5 GHz and gate 2 sits at the same level, and the tank level is swept from 0 to 1.4 V in 0.1 V steps at well (vtune) levels of 0.3, 0.45, 0.6, 0.75 and 0.9 V, 75 points in all (nx = 4, 9.74/0.8 µm). The results at tt are in the table below, and the rows varactor_copy and varactor_copy_current hold them.
+
+| Figure | Result (tt, schematic) |
+|---|---|
+| largest gate capacitance difference | 0% (0.1% allowed) |
+| largest gate current difference | 0 nA (0.01 nA allowed) |
+| largest well current difference | 0.7 pA |
+| gate capacitance over the sweep | 72.1 to 128.6 fF |
+
+The well current differs by under a picoampere because the diode's reverse current follows its junction potential. The gate capacitance depends on the gate-to-well voltage alone and rises smoothly over about 2 V, from 72 fF at −0.9 V to 129 fF at +1.1 V for this size, with its steepest part near −0.04 V.
+
+### 2.2 Size and window
+
+Each tank node is a half sine of peak A (about 1.0 V at tt, 0.93 V at slow) and sits at 0 V for the other half period, when it carries no varactor current. The frequency follows the varactor's capacitance weighted at the fundamental, so a capacitance step at level v moves it by a share that goes as √(1 − v²/A²). Weighted this way over the smooth C-V curve of section 2.1, the gain is nearly flat from 0.35 to 0.8 V and falls on either side, so the window needs no AC-coupled gate bias. The effective slope is about 22 fF/V of differential tank capacitance for nx = 4 at 9.74/0.8 µm, against the 48 fF/V that 150 MHz/V needs, so the first try was one cell of nx = 9 on each tank. At band 16 it gave 148 to 166 MHz/V at 4.73 GHz at tt, which is 176 to 197 MHz/V at 5 GHz because the gain at a fixed coil goes as f³. The cell was cut to nx = 8 at 8.9/0.8 µm (0.81 of the area).
+
+The window is 15/48 to 31/48 of vdd from the ladder of qd_bias (0.375 to 0.775 V at 1.2 V, 0.356 to 0.736 V at 1.14 V), with vmid at its centre (23/48). Its bottom stays above 0.35 V at every supply, and its top stays 0.2 V below the crest, where the gain falls.
+
+### 2.3 Bank
+
+The coarse cells were cut from 31 fF to 27 fF and the fine cells to 9.3 fF, and the fixed capacitor to 15 fF, so that band 16 runs at 5.0 GHz at mid window at tt with the larger varactor. A coarse step is then 20 MHz at the bottom of the bank and 32 MHz at the top, against a window span of 45 to 60 MHz, which leaves 21 MHz or more of overlap at every corner. The tuning bench loads each tank node with 40 fF, the measured input load of the output slices.
+
+## 3. Measured figures
 
 The vco bench runs band 16, fine code 8 and vtune at vdd/2. The table lists its figures (schematic) at each corner.
 
@@ -57,7 +84,7 @@ Across the tuning runs the swing ratio stays between 0.73 (125 °C, low window e
 
 Kvco at mid window moves from 107 to 232 MHz/V between slow and fast, which is far wider than the ±25% that the quelldrift architecture, section 5, allows for ICP·R1·Kvco. The inversion varactor only inverts near the crest of the half sine, so its slope follows threshold and amplitude. The measured vtune capacitance (371 to 430 fF) is below the 0.5 to 0.9 pF assumed there, and the benches make C3 up with 1.1 pF.
 
-## 3. Start-up and phase order
+## 4. Start-up and phase order
 
 Starts from rest were run at slow and at fast (−40 °C), band 16, with vosc up, vtune through R3 and C3, a 2 pF bias decoupling capacitor and vg ramping from 0 V within 0.5 ns. A 10 µA, 20 ps pulse across each tank seeds the start. The results are in this table.
 
@@ -72,11 +99,11 @@ Starts from rest were run at slow and at fast (−40 °C), band 16, with vosc up
 
 The order follows whichever cell starts first. The in-phase state is unstable, but an exactly symmetric start takes 25 ns to leave it. Both benches start with Q a quarter period behind I, and every bench run came up with I leading Q (90.2° in the vco bench at slow).
 
-## 4. Run times
+## 5. Run times
 
 The tuning bench takes about 6 min for one corner and temperature (6 min 8 s to 6 min 21 s wall time a corner, with the two temperatures run side by side, one single-threaded ngspice process each). The vco bench takes 1 min 14 s a corner.
 
-## 5. Design failures
+## 6. Design failures
 
 - **.ic on the tank nodes.** The coils short the tank nodes at DC, so the operating point that holds a .ic forced about 6e9 A through a 1 nH test coil. Fix: each primary carries its peak current in the operating point from a current source across the tank, released at t = 0 for cell I and a quarter period later for cell Q.
 - **Gate bias at threshold.** With vg = 0.45 V and 80 µm switches, the kicked oscillation decayed from 0.58 V to 0.39 V in 5 ns. Fix: vg near 0.7 V and 168 µm switches.
@@ -87,3 +114,8 @@ The tuning bench takes about 6 min for one corner and temperature (6 min 8 s to 
 - **vtune capacitance from one ramp.** The slow settling current made the charge depend on the window (−68 to 1085 fF). Fix: vcp steps up and back down and the post solves for a constant drift.
 - **Trapezoidal frequency error.** A 4 ps step reads 5 MHz low against a 2 ps step at 4.8 GHz. The tuning bench keeps 4 ps, because the error is common to all bands, and the vco bench uses 2 ps.
 - **Bank cells at file level.** signoff placed the bank cell subcircuits both in its cell file and in the deck, and ngspice warned of redefinitions. Fix: the cells are defined inside qd_vco_core.
+- **Varactor copy read as a subcircuit call.** With the kit's model name kept, signoff turned the copy's mosvar instances into subcircuit calls and ngspice stopped with 'unknown subckt'. Fix: the copied model card has its own name.
+- **Accumulation varactor too large.** One cell of nx = 9 at 9.74/0.8 µm put band 16 at 4.73 GHz and the gain at 176 to 197 MHz/V referred to 5 GHz. Fix: nx = 8 at 8.9/0.8 µm, coarse cells from 31 fF to 27 fF, fine cells to 9.3 fF and the fixed capacitor from 41 fF to 15 fF.
+- **Bank too short with 25 fF cells.** Coarse cells of 25 fF gave steps of 16 to 22 MHz, a bank of about 640 MHz at 125 °C, against about 240 MHz of corner spread plus the 300 MHz of the range rows. Fix: 27 fF cells (20 to 32 MHz a step).
+- **Timestep too small at code edges.** With PWL band lines the tuning runs stopped at a code edge with a 5e-24 s step and 'trouble with node vvdd#branch', at 13.5 ns at −40 °C and at 48.5 ns at 125 °C, while shorter runs of the same deck passed the same edge. Fix: the band lines and the staircase are tanh edges, which set no breakpoints.
+- **Braces pasted unbracketed into B sources.** ngspice writes {start+edge} into a B-source expression as start + edge without parentheses, so time − {start+edge} became time − start + edge and the staircase came out wrong. Fix: every brace in a B-source expression sits in parentheses.
