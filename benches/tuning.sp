@@ -9,14 +9,15 @@ quelldrift tuning bench
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* Band 16 sits at 5.0 GHz at tt and mid window, a coarse step is 28 to
-* 35 MHz, and process, temperature and MIM move the bank by about 3 codes
-* either way. The rows ask for 4.82 to 5.12 GHz, 6 steps below and 4 above
-* 5 GHz with the window, so codes 6 to 25 hold every band that can reach the
-* rows at any corner. The post fails when the run bands do not span them.
+* Frequency rises with the code at every corner, so only the codes whose
+* bands can reach the rows' range (4.82 to 5.12 GHz) matter. The extremes
+* are fast at 125 C, whose code 4 starts at 4.82 GHz, and slow at -40 C,
+* whose code 24 ends at 5.14 GHz, so codes 2 to 26 hold every such band
+* with one code to spare. The post fails when the run bands do not span the
+* range.
 
 .param fine   = 8
-.param first  = 0
+.param first  = 2
 .param start  = 6n
 .param dwell  = 2.5n
 .param edge   = 100p
@@ -200,17 +201,17 @@ ikickq qp qn pwl(0 30m 50p 30m 52p 0)
 * Runs
 * ----------------------------------------------------------------------------
 * One band run for each window end and one staircase run, 4 ps steps (50
-* points a cycle). The stop times are start plus (last - first) dwells and
+* points a cycle). The stop times are start plus 24 dwells (codes 2 to 26) and
 * start plus six dwells. The post measures the last 1.5 ns of each code or
 * level.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 83.5n 4n
+tran 4p 66n 4n
 wrdata tuning_low.txt v(ip) v(in) v(qp) v(qn) v(vtune)
 alterparam end = 1
 reset
-tran 4p 83.5n 4n
+tran 4p 66n 4n
 wrdata tuning_high.txt v(ip) v(in) v(qp) v(qn) v(vtune)
 alterparam end = 0
 alterparam local = 1

@@ -11,8 +11,8 @@ import numpy as np
 from quelldrift import measure
 from quelldrift.measure import MeasureError
 
-FIRST = 0
-LAST = 31
+FIRST = 2
+LAST = 26
 ENDS = ("low", "high")
 CENTRE_HZ = 5.0e9
 

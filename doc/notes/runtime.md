@@ -16,3 +16,14 @@ The loop bench at tt sets the length of CI. Its transistor run covers ten refere
 A second whole run (commit 97267a5), in which the fast corner's transistor run no longer stops at its operating point, took 47 min 9 s. Its loop bench took 36 min 10 s at tt, 38 min 34 s at fast and 15 min 43 s at slow, where it still stops at the first-edge run (lock_corners in signoff/pending).
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
+
+With the accumulation varactor the oscillator benches cost more per step. The runs in the table below were single benches on a shared machine, not a whole run, and each temperature is one single-threaded ngspice process.
+
+| Bench | Run | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| tuning, codes 0 to 31 | slow, both temperatures side by side | 188 ns a temperature | 17 min 16 s | 5.5 s wall |
+| tuning, codes 2 to 26 | tt, both temperatures, beside the loop bench | 153 ns a temperature | 13 min 0 s | 5.1 s wall, 3.5 s CPU |
+| vco | tt, both temperatures | 9 ns and 7 ns, plus an AC point | 2 min 3 s | |
+| blk_varactor | tt | 75 operating and AC points | under 1 s | |
+
+Running only the codes that can reach the rows' range (notes on the oscillator, section 3.3) cuts the tuning bench by about a third of its CPU time, 9 CPU-minutes a corner and temperature against 13 (25 min 36 s of CPU for both temperatures at slow with all codes).

@@ -54,35 +54,56 @@ The coarse cells were cut from 31 fF to 27 fF and the fine cells to 9.3 fF, and 
 
 ## 3. Measured figures
 
-The vco bench runs band 16, fine code 8 and vtune at vdd/2. The table lists its figures (schematic) at each corner.
+### 3.1 Band plan
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| f_ghz | 4.988 | 4.945 | 5.049 |
-| swing_ratio | 0.807 | 0.777 | 0.817 |
-| cgs_ratio | 0.169 | 0.158 | 0.183 |
-| stress_v | 1.341 | 1.304 | 1.357 |
-| coil_q | 11.13 | 10.15 | 12.11 |
-| coil_dc_drop_mv | 12.3 | 15.5 | 11.2 |
-| vtune_cap_ff | 397 | 371 | 430 |
-| kvco_mhz_v (mid window) | 164 | 107 | 232 |
-| power_mw (vosc rail) | 4.12 | 4.89 | 3.94 |
-| tank_cap_ff | 798 | 809 | 780 |
+The tuning bench runs the bands at both window ends with fine code 8, vtune from the thresholds of qd_bias at that corner and 40 fF of slice load on each tank node. The slow and fast runs below covered all 32 codes (commit e406aec, schematic). The tt run (the bench as committed) covered codes 2 to 26, the codes that matter for the rows (section 3.3), so its f_low and f_high are the ends of those codes.
 
-The tuning bench runs every band at both window ends with fine code 8. Its figures (schematic) at each corner and temperature are in the next table.
+| Run | Codes | f_low_ghz | f_high_ghz | overlap_min_mhz | kvco_min_mhz_v | kvco_max_mhz_v | step_max_mhz |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 2 to 26 | 4.6433 | 5.2413 | 33.4 | 129.6 | 179.6 | 26.2 |
+| tt, 125 °C | 2 to 26 | 4.7009 | 5.3083 | 30.4 | 121.9 | 170.7 | 27.1 |
+| slow, −40 °C | 0 to 31 | 4.5205 | 5.3597 | 25.0 | 117.0 | 187.1 | 31.7 |
+| slow, 125 °C | 0 to 31 | 4.5746 | 5.4322 | 21.3 | 108.8 | 175.9 | 32.6 |
+| fast, −40 °C | 0 to 31 | 4.6910 | 5.3985 | 41.9 | 137.6 | 201.8 | 24.4 |
+| fast, 125 °C | 0 to 31 | 4.7511 | 5.4619 | 37.7 | 129.7 | 192.6 | 25.3 |
 
-| Run | f_low_ghz | f_high_ghz | overlap_min_mhz | kvco_min_mhz_v | kvco_max_mhz_v | step_max_mhz |
-|---|---|---|---|---|---|---|
-| tt, −40 °C | 4.5145 | 5.4594 | 43.5 | 123.7 | 187.5 | 36.0 |
-| tt, 125 °C | 4.5618 | 5.5313 | 48.6 | 136.3 | 189.1 | 37.4 |
-| slow, −40 °C | 4.4384 | 5.4093 | 18.6 | 81.6 | 137.4 | 39.9 |
-| slow, 125 °C | 4.4804 | 5.4893 | 25.1 | 97.8 | 149.2 | 41.3 |
-| fast, −40 °C | 4.5966 | 5.5063 | 75.8 | 179.7 | 232.8 | 32.0 |
-| fast, 125 °C | 4.6521 | 5.5621 | 74.6 | 179.1 | 219.7 | 33.1 |
+Every run covers 4.82 to 5.12 GHz with at least 21 MHz of overlap. The kvco columns are the window-end slopes of every band, which follow the band's own frequency as f³. They are not the gain at lock.
 
-Across the tuning runs the swing ratio stays between 0.73 (125 °C, low window end) and 0.83, and Q lags I by 90.0° to 90.5°. The frequency inside each measured window drifts by at most 3.4 MHz, and by 5.5 MHz at fast, 125 °C.
+### 3.2 Local gain at lock
 
-Kvco at mid window moves from 107 to 232 MHz/V between slow and fast, which is far wider than the ±25% that the quelldrift architecture, section 5, allows for ICP·R1·Kvco. The inversion varactor only inverts near the crest of the half sine, so its slope follows threshold and amplitude. The measured vtune capacitance (371 to 430 fF) is below the 0.5 to 0.9 pF assumed there, and the benches make C3 up with 1.1 pF.
+The gain that sets the loop is the local slope at the lock point, where the output is exactly 5 GHz in whatever band. The tuning bench holds band 16 and steps vtune from vref_lo to vref_hi in six equal steps. Each slope between two levels is referred to 5 GHz by (5 GHz / f)³, because at a fixed coil the gain goes as f³ times the varactor's capacitance slope. The table lists the local gain (MHz/V) at the middle of each step, with the band's frequency at mid window (schematic, same runs as section 3.1).
+
+| Run | band 16 at mid (GHz) | step 1 | step 2 | step 3 | step 4 | step 5 | step 6 | min | max |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 4.938 | 151.3 | 155.4 | 158.4 | 158.0 | 155.4 | 152.6 | 151.3 | 158.4 |
+| tt, 125 °C | 5.002 | 141.7 | 141.4 | 144.3 | 147.2 | 144.2 | 136.6 | 136.6 | 147.2 |
+| slow, −40 °C | 4.876 | 145.0 | 147.2 | 158.0 | 151.2 | 150.8 | 151.6 | 145.0 | 158.0 |
+| slow, 125 °C | 4.938 | 134.0 | 136.3 | 138.0 | 140.6 | 139.8 | 136.2 | 134.0 | 140.6 |
+| fast, −40 °C | 4.999 | 155.8 | 163.2 | 164.3 | 165.1 | 161.4 | 155.9 | 155.8 | 165.1 |
+| fast, 125 °C | 5.062 | 149.7 | 147.3 | 149.3 | 150.7 | 148.9 | 142.3 | 142.3 | 150.7 |
+
+The step midpoints are 0.388 to 0.704 V at slow (vdd 1.14 V), 0.408 to 0.741 V at tt and 0.428 to 0.778 V at fast (vdd 1.26 V). Over every corner, both temperatures and the whole window the local gain stays within 134 to 165 MHz/V. The continuous-time loop of quelldrift.loopdesign (ICP 100 µA, filter at nominal, C3 1.5 pF) gives a bandwidth of 1.25 MHz at 134 MHz/V and 1.51 MHz at 165 MHz/V, inside 1.0 to 2.0 MHz with room for R, C and ICP at their corners, so the varactor gates need no AC coupling and icp_trim stays at its nominal code.
+
+### 3.3 Codes that matter
+
+Frequency rises with the band code at every corner, so a code matters for the rows only if its band can reach 4.82 to 5.12 GHz at some corner. The extreme runs above are fast at 125 °C, whose code 4 starts at 4.82 GHz, and slow at −40 °C, whose code 24 ends at 5.14 GHz. The bench therefore runs codes 2 to 26, one code to spare at each end, and its post fails when the lowest band run starts above 4.82 GHz or the highest ends below 5.12 GHz. Applied to codes 2 to 26 of the fast runs, the post gives f_low 4.7227 and 4.7803 GHz and overlap_min 42.1 and 37.7 MHz at −40 and 125 °C.
+
+### 3.4 Oscillator at mid band
+
+The vco bench (band 16, fine code 8, vtune at vdd/2, 30 fF a node) at tt with the accumulation varactor gave the figures below (commit e406aec, schematic). The slow and fast columns of the first cut (inversion varactor, 31 fF cells) were not run again.
+
+| Figure | tt, −40 °C | tt, 125 °C |
+|---|---|---|
+| f_ghz | 4.9917 | 5.0547 |
+| swing_ratio | 0.832 | 0.813 |
+| cgs_ratio | 0.172 | 0.171 |
+| stress_v | 1.388 | 1.297 |
+| vtune_cap_ff | 898 | 817 |
+| kvco_mhz_v (mid window) | 151.4 | 146.7 |
+| power_mw (vosc rail) | 3.71 | 4.51 |
+| tank_cap_ff | 796 | 777 |
+
+The vtune capacitance is the two varactors' gates seen from the well, averaged over the cycle, and their well diodes. It is about twice the first cut's, so the cap_cmim part of C3 in qd_filter went from 1.07 pF to 0.60 pF. C3 is then 1.5 pF in total with the oscillator's 0.86 pF, the comparator's 8 fF and 20 fF of wire.
 
 ## 4. Start-up and phase order
 
@@ -101,7 +122,7 @@ The order follows whichever cell starts first. The in-phase state is unstable, b
 
 ## 5. Run times
 
-The tuning bench takes about 6 min for one corner and temperature (6 min 8 s to 6 min 21 s wall time a corner, with the two temperatures run side by side, one single-threaded ngspice process each). The vco bench takes 1 min 14 s a corner.
+The tuning bench runs both temperatures of a corner side by side, one single-threaded ngspice process each, on a shared machine. With all 32 codes (two runs of 83.5 ns and the 21 ns staircase, 188 ns a temperature) it took 17 min 16 s at slow and about 19 min at fast, about 5.5 s of wall time per simulated ns. With codes 2 to 26 (two runs of 66 ns and the staircase, 153 ns) it took 13 min 0 s at tt beside the loop bench, 5.1 s per ns of wall time and 3.5 s per ns of CPU time (17 min 46 s of CPU for both temperatures). The accumulation varactor's OSDI model costs more per step than the first cut's inversion varactor, whose bench ran 167 ns in about 6 min (2.2 s per ns). The vco bench took 2 min 3 s at tt.
 
 ## 6. Design failures
 
