@@ -55,21 +55,21 @@ The first cut failed in the ways listed below. Each was fixed as described.
 
 ## 4. Measured figures
 
-These figures are from the blk_bias testbench on the schematic. The testbench loads iref with a W=4 µm L=0.5 µm PMOS diode, vg with 2 pF and two 100 µm switches, vbn with one tail unit at 0.4 V drain, and vmid with an NMOS 4 µm and PMOS 8 µm transmission gate into 60 pF that starts discharged. icp_r1_norm is iref·R1/vdd over 20 µA·13 kΩ/1.2 V, with R1 a 13 kΩ rppd of the same width measured at the same corner. Settling is to 1% of the final value, counted from the bias_en edge. Supply power includes the 20 µA iref branch.
+These figures are from the blk_bias testbench on the schematic. The testbench loads iref with a W=4 µm L=0.5 µm PMOS diode, vg with 2 pF and two 100 µm switches, vbn with one tail unit at 0.4 V drain, and vmid with an NMOS 4 µm and PMOS 8 µm transmission gate into 60 pF that starts discharged. icp_r1_norm is iref·R1/vdd over 20 µA·13 kΩ/1.2 V, with R1 a 13 kΩ rppd of the same width measured at the same corner. Settling is to 1% of the final value, counted from the bias_en edge. Supply power includes the 20 µA iref branch. The tt, slow and fast columns of iref, icp_r1_norm and the levels are from the window at 15/48 to 31/48 of vdd (commit e406aec). The two temperature columns are from the earlier ladder at 7/24 to 17/24 and were not run again.
 
 | Figure | tt | slow | fast | tt, −40 °C | tt, 125 °C |
 |---|---|---|---|---|---|
 | vg_v | 0.717 | 0.717 | 0.709 | 0.744 | 0.681 |
 | switch_gm_us_per_um | 414.9 | 314.7 | 500.1 | 446.6 | 351.9 |
-| iref_ua | 20.00 | 16.99 | 23.43 | 20.14 | 19.63 |
-| icp_r1_norm | 1.000 | 1.003 | 0.995 | 0.998 | 1.001 |
+| iref_ua | 20.02 | 17.00 | 23.46 | 20.14 | 19.63 |
+| icp_r1_norm | 1.001 | 1.004 | 0.997 | 0.998 | 1.001 |
 | vbn_v | 0.457 | 0.463 | 0.440 | 0.475 | 0.429 |
 | tail_ua | 19.73 | 16.66 | 23.46 | 19.67 | 19.65 |
-| vmid_v | 0.600 | 0.571 | 0.632 | 0.600 | 0.601 |
-| vref_hi_v | 0.849 | 0.807 | 0.892 | 0.849 | 0.849 |
-| vref_lo_v | 0.350 | 0.332 | 0.367 | 0.350 | 0.350 |
+| vmid_v | 0.576 | 0.548 | 0.606 | 0.600 | 0.601 |
+| vref_hi_v | 0.774 | 0.735 | 0.813 | 0.849 | 0.849 |
+| vref_lo_v | 0.375 | 0.356 | 0.393 | 0.350 | 0.350 |
 | vg_settle_ns | 147 | 196 | 111 | 147 | 150 |
-| vmid_settle_ns | 780 | 966 | 635 | 847 | 745 |
+| vmid_settle_ns | 763 | 937 | 627 | 847 | 745 |
 | power_uw | 438 | 351 | 542 | 441 | 430 |
 | power_off_nw | 8.8 | 84 | 5.5 | 2.8 | 302 |
 
