@@ -27,3 +27,5 @@ With the accumulation varactor the oscillator benches cost more per step. The ru
 | blk_varactor | tt | 75 operating and AC points | under 1 s | |
 
 Running only the codes that can reach the rows' range (notes on the oscillator, section 3.3) cuts the tuning bench by about a third of its CPU time, 9 CPU-minutes a corner and temperature against 13 (25 min 36 s of CPU for both temperatures at slow with all codes).
+
+The loop bench at tt on the accumulation varactor (commit aa259ba) took 49 min 26 s beside the tuning and startup benches: fit 2 min, settling run about 10 min, first-edge run 5 min, and the transistor run (70.7 ns at 2 ps steps) 33 min, about 28 s per simulated ns. It printed locked = 1 (settle 0.40 µs, static error 9.1 ps, vtune 0.522 V, fit 5.0076 GHz, 145.6 MHz/V, 723 fF on vtune). The startup bench at tt, −40 °C took about 34 min for its 400 ns (about 5 s per ns), against 12 to 17 min with the first cut's varactor, and started in 117.6 ns.
