@@ -88,8 +88,8 @@ def band_result(band, step=40e6, kvco=100e6, offset=0.0):
 
 
 def test_search_from_one_band_guesses_the_step():
-    # 40 MHz a code and 50 MHz across the window: 18 locks, and alone reaches
-    lock, wanted = model.bands_wanted({16: band_result(16, offset=-85e6)}, 0.6)
+    # 31 MHz a code and 50 MHz across the window: 18 locks, and alone reaches
+    lock, wanted = model.bands_wanted({16: band_result(16, offset=-62e6)}, 0.6)
     assert lock == 18
     assert wanted == {18}
 

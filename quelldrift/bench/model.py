@@ -22,6 +22,8 @@ from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum
                               worst_phase_margin)
 from quelldrift.spice import ROOT, SpiceError
 
+CLOCK_LOAD = "125f"         # serializer input and wire, divider or flop input
+
 TARGET = 5e9
 FREF = 156.25e6
 NDIV = 32
@@ -210,10 +212,10 @@ xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
 xbuf180 in ip 0 vdd clk180 vdd 0 qd_outbuf
 xbuf90  qp qn 0 vdd clk90  vdd 0 qd_outbuf
 xbuf270 qn qp 0 vdd clk270 vdd 0 qd_outbuf
-cl0   clk0   0 {oscfit.LOAD}
-cl90  clk90  0 {oscfit.LOAD}
-cl180 clk180 0 {oscfit.LOAD}
-cl270 clk270 0 {oscfit.LOAD}
+cl0   clk0   0 {CLOCK_LOAD}
+cl90  clk90  0 {CLOCK_LOAD}
+cl180 clk180 0 {CLOCK_LOAD}
+cl270 clk270 0 {CLOCK_LOAD}
 
 {oscfit.tank_kick()}
 {start}

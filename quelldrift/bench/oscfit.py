@@ -17,6 +17,8 @@ FDIV_LOAD = "5f"            # detector input
 CML_SWING = 0.4             # qd_div2 latch swing below vdd
 DIVIDER_HOLD = 1e-3         # sink on the low latch nodes, twice the tail current
 DIVIDER_RELEASE = 3.0e-9    # the slices' coupling has settled by then
+MID = 23 / 48               # vmid over vdd, the centre of the window in qd_bias
+STEP_GUESS = 31e6           # coarse step at typical, refined from the runs
 
 # sweep run: mid window while fdiv first rises, then low end to high end (seconds)
 SWEEP_HOLD = 4.5e-9

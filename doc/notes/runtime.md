@@ -102,3 +102,16 @@ The model bench was timed with `signoff sim signoff/quelldrift.toml model` at ea
 | window, filter, pump_noise | .op, AC, .noise | 0.3 to 1.1 s each | |
 
 The core runs set the cost, because the four output slices on the tank take about as long as the core itself. A corner came to 687 s of ngspice at slow (three core runs), 741 s at tt (three) and 980 s at fast (five, four of which reach 5 GHz), 11 to 16 CPU-minutes with the script's own time. One worker took 11 min 31 s at slow, 12 min 25 s at tt and 16 min 26 s at fast. CI runs three corners, so the bench adds about 40 CPU-minutes to the whole run, which stays within 5 CPU-hours (about 3.5 CPU-hours before it). With two workers the tt run took 10 min 57 s of wall time (958 s of ngspice, as the two runs at a time slowed each other), against the 30-minute limit of one bench. Two workers gain little, because the band search runs its core runs in up to three rounds, one after the other, and the charge kicks wait for the lock band.
+
+With the accumulation varactor the oscillator benches cost more per step. The runs in the table below were single benches on a shared machine, not a whole run, and each temperature is one single-threaded ngspice process.
+
+| Bench | Run | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| tuning, codes 0 to 31 | slow, both temperatures side by side | 188 ns a temperature | 17 min 16 s | 5.5 s wall |
+| tuning, codes 2 to 26 | tt, both temperatures, beside the loop bench | 153 ns a temperature | 13 min 0 s | 5.1 s wall, 3.5 s CPU |
+| vco | tt, both temperatures | 9 ns and 7 ns, plus an AC point | 2 min 3 s | |
+| blk_varactor | tt | 75 operating and AC points | under 1 s | |
+
+Running only the codes that can reach the rows' range (notes on the oscillator, section 3.3) cuts the tuning bench by about a third of its CPU time, 9 CPU-minutes a corner and temperature against 13 (25 min 36 s of CPU for both temperatures at slow with all codes).
+
+The loop bench at tt on the accumulation varactor (commit aa259ba) took 49 min 26 s beside the tuning and startup benches: fit 2 min, settling run about 10 min, first-edge run 5 min, and the transistor run (70.7 ns at 2 ps steps) 33 min, about 28 s per simulated ns. It printed locked = 1 (settle 0.40 µs, static error 9.1 ps, vtune 0.522 V, fit 5.0076 GHz, 145.6 MHz/V, 723 fF on vtune). The startup bench at tt, −40 °C took about 34 min for its 400 ns (about 5 s per ns), against 12 to 17 min with the first cut's varactor, and started in 117.6 ns.
