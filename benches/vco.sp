@@ -306,16 +306,18 @@ wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune
 + v(xcore.xfq0.a) v(xcore.xfq0.b) v(xcore.xfq14.a) v(xcore.xfq14.b)
 
 * bands that reach 5 GHz
-* Two periods at the end of each point decide, with 2 MHz to spare, so that
+* signoff takes every "name = value" line of the log for a figure, so the
+* measures of this section go to vco_meas.log.
+* One period at the end of each point decides, with 2 MHz to spare, so that
 * every band that the post finds bracketing 5 GHz has had its gain run.
 let first = -1
 let count = 0
 let band = 0
 while band < 32
   let from = start + (band + 1)*dwell - 0.5n
-  meas tran span_low trig v(celli) val=0 rise=1 td=$&from targ v(celli) val=0 rise=2 td=$&from
+  meas tran span_low trig v(celli) val=0 rise=1 td=$&from targ v(celli) val=0 rise=2 td=$&from >> vco_meas.log
   let from = start + (64 - band)*dwell + move - 0.5n
-  meas tran span_high trig v(celli) val=0 rise=1 td=$&from targ v(celli) val=0 rise=2 td=$&from
+  meas tran span_high trig v(celli) val=0 rise=1 td=$&from targ v(celli) val=0 rise=2 td=$&from >> vco_meas.log
   if 1/span_low < 5.002e9
     if 1/span_high > 4.998e9
       if first < 0
@@ -350,8 +352,8 @@ wrdata vco_kvco.txt v(ip) v(in) v(qp) v(qn) v(vtune) v(code) v(select) i(vmtune)
 * gate node over the last cycle before the first ramp
 set kvco_plot = $curplot
 let from = start - 0.5n
-meas tran cycle_start when v(celli)=0 rise=1 td=$&from
-meas tran cycle_end when v(celli)=0 rise=2 td=$&from
+meas tran cycle_start when v(celli)=0 rise=1 td=$&from >> vco_meas.log
+meas tran cycle_end when v(celli)=0 rise=2 td=$&from >> vco_meas.log
 
 alter rlink_ip  = 1e12
 alter rlink_in  = 1e12
@@ -375,15 +377,15 @@ set appendwrite
 let sample = 0
 while sample < 16
   let at = cycle_start + sample*(cycle_end - cycle_start)/16
-  meas tran at_ip    find v(ip)         at=$&at
-  meas tran at_in    find v(in)         at=$&at
-  meas tran at_qp    find v(qp)         at=$&at
-  meas tran at_qn    find v(qn)         at=$&at
-  meas tran at_gip   find v(gip)        at=$&at
-  meas tran at_gin   find v(gin)        at=$&at
-  meas tran at_gqp   find v(gqp)        at=$&at
-  meas tran at_gqn   find v(gqn)        at=$&at
-  meas tran at_vtune find v(vtune_core) at=$&at
+  meas tran at_ip    find v(ip)         at=$&at >> vco_meas.log
+  meas tran at_in    find v(in)         at=$&at >> vco_meas.log
+  meas tran at_qp    find v(qp)         at=$&at >> vco_meas.log
+  meas tran at_qn    find v(qn)         at=$&at >> vco_meas.log
+  meas tran at_gip   find v(gip)        at=$&at >> vco_meas.log
+  meas tran at_gin   find v(gin)        at=$&at >> vco_meas.log
+  meas tran at_gqp   find v(gqp)        at=$&at >> vco_meas.log
+  meas tran at_gqn   find v(gqn)        at=$&at >> vco_meas.log
+  meas tran at_vtune find v(vtune_core) at=$&at >> vco_meas.log
   alter vforce_ip    = $&at_ip
   alter vforce_in    = $&at_in
   alter vforce_qp    = $&at_qp
