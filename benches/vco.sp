@@ -45,7 +45,9 @@ xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 * back for each of up to four bands from kvfirst. select is 0 at vref_lo and
 * 1 at vref_hi. A step of vtune across the window rings the amplitude for
 * about 5 ns (ltop against the cells' stored energy, near 0.8 GHz), so vtune
-* only ever moves by slow ramps.
+* only ever moves by slow ramps. The gain run starts from code 0 and moves to
+* kvfirst within one edge, because its operating point with part of the bank
+* off did not converge at slow, -40 C.
 
 vcode_sweep code_sweep vss pwl(
 + 0 0 {start+1*dwell} 0 {start+1*dwell+edge} 1 {start+2*dwell} 1
@@ -81,7 +83,7 @@ vcode_sweep code_sweep vss pwl(
 + {start+61*dwell+move+edge} 2 {start+62*dwell+move} 2 {start+62*dwell+move+edge} 1 {start+63*dwell+move} 1
 + {start+63*dwell+move+edge} 0)
 vselect_sweep select_sweep vss pwl(0 0 {start+32*dwell} 0 {start+32*dwell+move-hold} 1)
-vcode_kvco code_kvco vss pwl(0 {kvfirst} {start+2*ramp} {kvfirst} {start+2*ramp+edge} {kvfirst+1}
+vcode_kvco code_kvco vss pwl(0 0 {edge} {kvfirst} {start+2*ramp} {kvfirst} {start+2*ramp+edge} {kvfirst+1}
 + {start+4*ramp+hold} {kvfirst+1} {start+4*ramp+hold+edge} {kvfirst+2}
 + {start+6*ramp+2*hold} {kvfirst+2} {start+6*ramp+2*hold+edge} {kvfirst+3})
 vselect_kvco select_kvco vss pwl(0 0 {start} 0 {start+ramp} 1 {start+2*ramp} 0

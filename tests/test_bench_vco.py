@@ -260,6 +260,16 @@ def test_kvco_refuses_a_stuck_vtune():
         vco.kvco_points(table)
 
 
+def test_reference_point_refuses_an_unsettled_start():
+    table = kvco_table(drift=0)
+    t = table["time"]
+    grow = 1 + 0.05 * (t - vco.START) / 1e-9
+    for node in ("v(ip)", "v(in)"):
+        table[node] = table[node] * grow
+    with pytest.raises(MeasureError, match="gain run start: cell I amplitude not settled"):
+        vco.reference_point(table)
+
+
 def test_reference_point_known_answer():
     reference = vco.reference_point(kvco_table(drift=0))
     assert reference["frequency"] == pytest.approx(5.0e9, rel=1e-4)

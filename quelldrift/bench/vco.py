@@ -118,12 +118,7 @@ def sweep_point(table, j):
     amplitudes = {}
     for cell, (plus, minus) in (("I", ("ip", "in")), ("Q", ("qp", "qn"))):
         wave = table[f"v({plus})"] - table[f"v({minus})"]
-        middle = t1 - 0.5 * SETTLE_SPAN
-        early = measure.amplitude(t[t <= middle], wave[t <= middle], t1 - SETTLE_SPAN)
-        late = measure.amplitude(t[t <= t1], wave[t <= t1], middle)
-        if abs(late - early) > SETTLE_TOLERANCE * late:
-            raise MeasureError(f"{name}: cell {cell} amplitude not settled "
-                               f"({early:.4g} then {late:.4g} V)")
+        settled_amplitude(t, wave, t1, f"{name}: cell {cell}")
         edges = whole_cycles(t, wave, t1 - MEASURED, t1)
         amplitudes[cell] = float(np.mean(cycle_amplitudes(t, wave, edges)))
         if cell == "I":
@@ -312,10 +307,21 @@ def coil_figures(ac):
     return {"coil_q": impedance.imag / impedance.real, "inductance": impedance.imag / omega}
 
 
+def settled_amplitude(t, wave, t1, name):
+    """Amplitude over the last SETTLE_SPAN before t1, refused unless both halves agree."""
+    middle = t1 - 0.5 * SETTLE_SPAN
+    early = measure.amplitude(t[t <= middle], wave[t <= middle], t1 - SETTLE_SPAN)
+    late = measure.amplitude(t[t <= t1], wave[t <= t1], middle)
+    if abs(late - early) > SETTLE_TOLERANCE * late:
+        raise MeasureError(f"{name} amplitude not settled ({early:.4g} then {late:.4g} V)")
+    return late
+
+
 def reference_point(table):
     """Frequency, coil drop and rail power over the settled cycles before the first ramp."""
     t = table["time"]
     wave = table["v(ip)"] - table["v(in)"]
+    settled_amplitude(t, wave, START, "gain run start: cell I")
     edges = whole_cycles(t, wave, START - MEASURED, START)
     t0, t1 = edges[0], edges[-1]
     return {
