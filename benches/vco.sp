@@ -8,7 +8,7 @@ quelldrift vco bench
 
 .param fine    = 8
 .param cslice  = 40f
-.param start   = 3.5n
+.param start   = 4.5n
 .param dwell   = 0.7n
 .param move    = 2.5n
 .param ramp    = 3n
@@ -42,7 +42,7 @@ xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 * The sweep steps the band code up from 0 to 31 at the window bottom, one
 * code a dwell, moves vtune to the top and steps back down, so that the
 * oscillator never restarts. The gain run ramps vtune across the window and
-* back for each of up to four bands from kvfirst. select is 0 at vref_lo and
+* back for each of up to five bands from kvfirst. select is 0 at vref_lo and
 * 1 at vref_hi. A step of vtune across the window rings the amplitude for
 * about 5 ns (ltop against the cells' stored energy, near 0.8 GHz), so vtune
 * only ever moves by slow ramps. The gain run starts from code 0 and moves to
@@ -85,11 +85,13 @@ vcode_sweep code_sweep vss pwl(
 vselect_sweep select_sweep vss pwl(0 0 {start+32*dwell} 0 {start+32*dwell+move-hold} 1)
 vcode_kvco code_kvco vss pwl(0 0 {edge} {kvfirst} {start+2*ramp} {kvfirst} {start+2*ramp+edge} {kvfirst+1}
 + {start+4*ramp+hold} {kvfirst+1} {start+4*ramp+hold+edge} {kvfirst+2}
-+ {start+6*ramp+2*hold} {kvfirst+2} {start+6*ramp+2*hold+edge} {kvfirst+3})
++ {start+6*ramp+2*hold} {kvfirst+2} {start+6*ramp+2*hold+edge} {kvfirst+3}
++ {start+8*ramp+3*hold} {kvfirst+3} {start+8*ramp+3*hold+edge} {kvfirst+4})
 vselect_kvco select_kvco vss pwl(0 0 {start} 0 {start+ramp} 1 {start+2*ramp} 0
 + {start+2*ramp+hold} 0 {start+3*ramp+hold} 1 {start+4*ramp+hold} 0
 + {start+4*ramp+2*hold} 0 {start+5*ramp+2*hold} 1 {start+6*ramp+2*hold} 0
-+ {start+6*ramp+3*hold} 0 {start+7*ramp+3*hold} 1 {start+8*ramp+3*hold} 0)
++ {start+6*ramp+3*hold} 0 {start+7*ramp+3*hold} 1 {start+8*ramp+3*hold} 0
++ {start+8*ramp+4*hold} 0 {start+9*ramp+4*hold} 1 {start+10*ramp+4*hold} 0)
 
 bcode   code   vss v = ({sweep})*v(code_sweep) + ({1-sweep})*v(code_kvco)
 bselect select vss v = ({sweep})*v(select_sweep) + ({1-sweep})*v(select_kvco)
@@ -336,8 +338,8 @@ if first < 0
   let first = 15
   let count = 1
 end
-if count > 4
-  let count = 4
+if count > 5
+  let count = 5
 end
 set kvfirst_code = $&first
 let stop = start + count*(2*ramp + hold) - hold
