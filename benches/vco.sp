@@ -42,7 +42,7 @@ xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 * The sweep steps the band code up from 0 to 31 at the window bottom, one
 * code a dwell, moves vtune to the top and steps back down, so that the
 * oscillator never restarts. The gain run ramps vtune across the window and
-* back for each of up to five bands from kvfirst. select is 0 at vref_lo and
+* back for each of up to six bands from kvfirst. select is 0 at vref_lo and
 * 1 at vref_hi. A step of vtune across the window rings the amplitude for
 * about 5 ns (ltop against the cells' stored energy, near 0.8 GHz), so vtune
 * only ever moves by slow ramps. The gain run starts from code 0 and moves to
@@ -86,12 +86,14 @@ vselect_sweep select_sweep vss pwl(0 0 {start+32*dwell} 0 {start+32*dwell+move-h
 vcode_kvco code_kvco vss pwl(0 0 {edge} {kvfirst} {start+2*ramp} {kvfirst} {start+2*ramp+edge} {kvfirst+1}
 + {start+4*ramp+hold} {kvfirst+1} {start+4*ramp+hold+edge} {kvfirst+2}
 + {start+6*ramp+2*hold} {kvfirst+2} {start+6*ramp+2*hold+edge} {kvfirst+3}
-+ {start+8*ramp+3*hold} {kvfirst+3} {start+8*ramp+3*hold+edge} {kvfirst+4})
++ {start+8*ramp+3*hold} {kvfirst+3} {start+8*ramp+3*hold+edge} {kvfirst+4}
++ {start+10*ramp+4*hold} {kvfirst+4} {start+10*ramp+4*hold+edge} {kvfirst+5})
 vselect_kvco select_kvco vss pwl(0 0 {start} 0 {start+ramp} 1 {start+2*ramp} 0
 + {start+2*ramp+hold} 0 {start+3*ramp+hold} 1 {start+4*ramp+hold} 0
 + {start+4*ramp+2*hold} 0 {start+5*ramp+2*hold} 1 {start+6*ramp+2*hold} 0
 + {start+6*ramp+3*hold} 0 {start+7*ramp+3*hold} 1 {start+8*ramp+3*hold} 0
-+ {start+8*ramp+4*hold} 0 {start+9*ramp+4*hold} 1 {start+10*ramp+4*hold} 0)
++ {start+8*ramp+4*hold} 0 {start+9*ramp+4*hold} 1 {start+10*ramp+4*hold} 0
++ {start+10*ramp+5*hold} 0 {start+11*ramp+5*hold} 1 {start+12*ramp+5*hold} 0)
 
 bcode   code   vss v = ({sweep})*v(code_sweep) + ({1-sweep})*v(code_kvco)
 bselect select vss v = ({sweep})*v(select_sweep) + ({1-sweep})*v(select_kvco)
@@ -338,8 +340,8 @@ if first < 0
   let first = 15
   let count = 1
 end
-if count > 5
-  let count = 5
+if count > 6
+  let count = 6
 end
 set kvfirst_code = $&first
 let stop = start + count*(2*ramp + hold) - hold
