@@ -87,3 +87,60 @@ The tuning bench takes about 6 min for one corner and temperature (6 min 8 s to 
 - **vtune capacitance from one ramp.** The slow settling current made the charge depend on the window (−68 to 1085 fF). Fix: vcp steps up and back down and the post solves for a constant drift.
 - **Trapezoidal frequency error.** A 4 ps step reads 5 MHz low against a 2 ps step at 4.8 GHz. The tuning bench keeps 4 ps, because the error is common to all bands, and the vco bench uses 2 ps.
 - **Bank cells at file level.** signoff placed the bank cell subcircuits both in its cell file and in the deck, and ngspice warned of redefinitions. Fix: the cells are defined inside qd_vco_core.
+
+## 6. Oscillator bench over the bands
+
+The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node (`.param cslice`, the measured input of one output slice), at −40 and 125 °C at every corner. It takes the window ends from the comparator thresholds of qd_bias (vref_lo and vref_hi), probes the core at its ports and its switches by instance name, and does not name the varactors. Each run holds two transients at 2 ps steps and a set of AC probes, described in the table below.
+
+| Part | Run | Figures |
+|---|---|---|
+| sweep | 4.5 ns from the kick at band 0, band code 0 to 31 at vref_lo, one code every 0.7 ns, vtune ramped to vref_hi in 1.5 ns, then 31 back to 0 | swing_ratio (lowest and highest cell amplitude over π·vosc), stress_v |
+| gain | each band whose window ends bracket 5.0 GHz (up to six, chosen in the control section from the sweep), vtune ramped across the window and back in 3 ns each way | kvco_min_mhz_v, kvco_max_mhz_v, vtune_cap_ff (largest local value), the points in vco_kvco_points.txt |
+| gate probe | 16 instants of the last settled cycle before the first ramp, coils detached, every core port forced to its value, AC at gip at 5 GHz with the other ports held | cgs_ratio, gate_cap_ff, gate_drain_cap_ff |
+| coil | AC run of a spare primary at 5 GHz | coil_q, and Lp for the tank 1/(ω²Lp) |
+
+A sweep point counts only when its amplitude is settled. Each half of the last 0.6 ns of the point must give the same half peak-to-peak value within 1%, and the two cells must agree within 5%, or the run fails. The amplitude is the mean over the whole cycles of the last 0.5 ns. The local gain at each of six points from 0.1 to 0.9 of the window is fitted over the cycles within 0.1 of the window on either side, with its own offset for the up and the down ramp, so that drift and lag drop out. The vtune capacitance is fitted over the same cycles from the current that the core draws against the slope of vtune. The post refuses a gain run that misses a band that it finds bracketing 5.0 GHz.
+
+The gate figure is the capacitance of the node gip of the running core, worst over the cycle: the switch's whole gate capacitance, the wire and anything else tapped there. With the drain held, Cgd counts once, which is how it acts while the switch is on and holds its own drain near vss. stress_v is the largest of |vg − vd| and |vg| of the four switches, tank node against vtune and vss (the varactor terminals of the present core), and line against each inner node and vss for the first and last cell of every bank, which are on and off between them at every code, over the sweep after the start.
+
+### 6.1 Figures
+
+The next table gives the figures of the vco bench runs (`signoff sim`, schematic) at each corner and temperature.
+
+| Figure | tt, −40 °C | tt, 125 °C | slow, −40 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
+|---|---|---|---|---|---|---|
+| f_ghz | 4.937 | 4.917 | 4.954 | 4.953 | 4.904 | 4.896 |
+| swing_ratio, lowest | 0.7873 | 0.7334 | 0.7847 | 0.733 | 0.7854 | 0.725 |
+| swing_ratio, highest | 0.8193 | 0.781 | 0.8069 | 0.7702 | 0.8315 | 0.7938 |
+| cgs_ratio | 0.3436 | 0.3302 | 0.3348 | 0.3242 | 0.3515 | 0.3394 |
+| gate_cap_ff | 279.8 | 271 | 269.9 | 261.5 | 290.7 | 281.7 |
+| gate_drain_cap_ff | 137.7 | 133.3 | 132.9 | 128.6 | 143 | 138.6 |
+| tank_cap_ff | 814.2 | 820.7 | 806 | 806.5 | 827.1 | 829.9 |
+| stress_v | 1.394 | 1.284 | 1.378 | 1.277 | 1.404 | 1.349 |
+| kvco_min_mhz_v | 11.82 | 19.05 | 9.266 | 12.95 | 16.73 | 44.22 |
+| kvco_max_mhz_v | 347 | 299.9 | 304 | 253.7 | 373.1 | 334.3 |
+| vtune_cap_ff | 495.7 | 510.9 | 472.1 | 481.9 | 514.4 | 535.7 |
+| coil_q | 11.13 | 11.13 | 10.15 | 10.15 | 12.11 | 12.11 |
+| coil_dc_drop_mv | 13.74 | 17.68 | 11.37 | 15.84 | 14.94 | 20.07 |
+| power_mw | 4.459 | 5.811 | 3.959 | 4.949 | 5.08 | 6.777 |
+| window_low_v | 0.3497 | 0.3496 | 0.3321 | 0.3321 | 0.3672 | 0.3672 |
+| window_high_v | 0.8492 | 0.8491 | 0.8066 | 0.8065 | 0.8918 | 0.8917 |
+| gain bands | 18 to 20 | 15 to 18 | 20 to 21 | 18 to 19 | 15 to 19 | 12 to 17 |
+
+### 6.2 Rows missed
+
+Two rows are missed on the present core. cgs_share is missed in every run. The gate node of the running core holds 262 to 291 fF at the top of the gate swing, against a tank of 806 to 830 fF, which gives 0.324 to 0.352. About half of it (129 to 143 fF) is Cgd, which the first-cut sizing from Cgs at 0.8 fF/µm left out. A switch of about 100 µm would meet 0.20 at the present tank, at some cost in swing.
+
+swing is missed at 125 °C in every corner. The lowest cell amplitude, at the window bottom, is 0.733 of π·vosc at tt and at slow and 0.725 at fast, with 40 fF of slice load on each tank node. At −40 °C the lowest is 0.785.
+
+The local gain of the inversion varactor falls from 250 to 370 MHz/V at the window bottom to 9 to 44 MHz/V at the top in every run, so kvco_max_mhz_v is 7 to 33 times kvco_min_mhz_v. No row holds these figures yet. They are meant for the bandwidth and phase-margin rows of the loop model.
+
+### 6.3 Bench faults met
+
+- **vtune steps ring the amplitude.** A step across the window, or the kick at the start, left the amplitude ringing at about 0.8 GHz for 5 ns (ltop against the energy stored in both tanks, π² times the tank capacitance, at a Q near 3.4), ±1.5% after 0.8 ns. Fix: vtune moves only by ramps, the sweep steps the band code alone at each end, and the kick is 20 mA.
+- **Parameter arithmetic in a B source.** `{1-sweep}*v(x)` was substituted as `1-1*v(x)`. Fix: parentheses around each substituted parameter.
+- **Measure past the end of the run.** Two periods measured from 0.5 ns before the last point's end ran past the stop time at 4.5 GHz and voided the run. Fix: one period.
+- **Gain run operating point.** With part of the bank off at t = 0, the operating point did not converge at slow, −40 °C (gmin and source stepping failed). Fix: the gain run starts at code 0, as the sweep does, and moves to its first band within one edge.
+- **Start at fast.** At fast, 125 °C, band 0 still moved by 1.2% in the last 0.6 ns of a 3.5 ns start. Fix: 4.5 ns.
+- **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run takes up to six.
+
