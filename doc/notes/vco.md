@@ -109,20 +109,20 @@ The next table gives the figures of the vco bench runs (`signoff sim`, schematic
 
 | Figure | tt, −40 °C | tt, 125 °C | slow, −40 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
 |---|---|---|---|---|---|---|
-| f_ghz | 4.937 | 4.917 | 4.954 | 4.953 | 4.904 | 4.896 |
-| swing_ratio, lowest | 0.7873 | 0.7334 | 0.7847 | 0.733 | 0.7854 | 0.725 |
-| swing_ratio, highest | 0.8193 | 0.781 | 0.8069 | 0.7702 | 0.8315 | 0.7938 |
-| cgs_ratio | 0.3436 | 0.3302 | 0.3348 | 0.3242 | 0.3515 | 0.3394 |
+| f_ghz | 4.937 | 4.917 | 4.955 | 4.953 | 4.904 | 4.896 |
+| swing_ratio, lowest | 0.7873 | 0.7334 | 0.7845 | 0.733 | 0.7854 | 0.725 |
+| swing_ratio, highest | 0.8193 | 0.781 | 0.8067 | 0.7702 | 0.8315 | 0.7938 |
+| cgs_ratio | 0.3436 | 0.3302 | 0.3349 | 0.3242 | 0.3515 | 0.3394 |
 | gate_cap_ff | 279.8 | 271 | 269.9 | 261.5 | 290.7 | 281.7 |
 | gate_drain_cap_ff | 137.7 | 133.3 | 132.9 | 128.6 | 143 | 138.6 |
-| tank_cap_ff | 814.2 | 820.7 | 806 | 806.5 | 827.1 | 829.9 |
+| tank_cap_ff | 814.2 | 820.7 | 805.8 | 806.5 | 827.1 | 829.9 |
 | stress_v | 1.394 | 1.284 | 1.378 | 1.277 | 1.404 | 1.349 |
-| kvco_min_mhz_v | 11.82 | 19.05 | 9.266 | 12.95 | 16.73 | 44.22 |
-| kvco_max_mhz_v | 347 | 299.9 | 304 | 253.7 | 373.1 | 334.3 |
-| vtune_cap_ff | 495.7 | 510.9 | 472.1 | 481.9 | 514.4 | 535.7 |
+| kvco_min_mhz_v | 11.82 | 19.05 | 8.477 | 12.95 | 16.73 | 44.22 |
+| kvco_max_mhz_v | 347 | 299.9 | 306.7 | 253.7 | 373.1 | 334.3 |
+| vtune_cap_ff | 495.7 | 510.9 | 472.2 | 481.9 | 514.4 | 535.7 |
 | coil_q | 11.13 | 11.13 | 10.15 | 10.15 | 12.11 | 12.11 |
-| coil_dc_drop_mv | 13.74 | 17.68 | 11.37 | 15.84 | 14.94 | 20.07 |
-| power_mw | 4.459 | 5.811 | 3.959 | 4.949 | 5.08 | 6.777 |
+| coil_dc_drop_mv | 13.74 | 17.68 | 12.82 | 15.84 | 14.94 | 20.07 |
+| power_mw | 4.459 | 5.811 | 3.935 | 4.949 | 5.08 | 6.777 |
 | window_low_v | 0.3497 | 0.3496 | 0.3321 | 0.3321 | 0.3672 | 0.3672 |
 | window_high_v | 0.8492 | 0.8491 | 0.8066 | 0.8065 | 0.8918 | 0.8917 |
 | gain bands | 18 to 20 | 15 to 18 | 20 to 21 | 18 to 19 | 15 to 19 | 12 to 17 |
@@ -133,7 +133,7 @@ Two rows are missed on the present core. cgs_share is missed in every run. The g
 
 swing is missed at 125 °C in every corner. The lowest cell amplitude, at the window bottom, is 0.733 of π·vosc at tt and at slow and 0.725 at fast, with 40 fF of slice load on each tank node. At −40 °C the lowest is 0.785.
 
-The local gain of the inversion varactor falls from 250 to 370 MHz/V at the window bottom to 9 to 44 MHz/V at the top in every run, so kvco_max_mhz_v is 7 to 33 times kvco_min_mhz_v. No row holds these figures yet. They are meant for the bandwidth and phase-margin rows of the loop model.
+The local gain of the inversion varactor falls from 250 to 370 MHz/V at the window bottom to 8 to 44 MHz/V at the top in every run, so kvco_max_mhz_v is 7 to 36 times kvco_min_mhz_v. No row holds these figures yet. They are meant for the bandwidth and phase-margin rows of the loop model.
 
 ### 6.3 Bench faults met
 
