@@ -17,7 +17,7 @@ A second whole run (commit 97267a5), in which the fast corner's transistor run n
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
 
-The vco bench runs at −40 and 125 °C at every corner, six runs of one core each. The oscillator with qd_bias and the coils takes 5.5 s per simulated ns at 2 ps steps (10 ns alone in 55 s, with five other ngspice runs on the 8 cores), and 4.3 to 6.7 s per ns inside the bench runs, with eight to eleven ngspice runs on the machine. A run simulates 51.8 ns of band sweep and 3.5 ns plus 7 ns for each band of the gain run that brackets 5 GHz (two at slow, up to six at fast), 70 to 97 ns in all, and 16 AC probe runs of a few seconds. The wall time of each run (`signoff sim`, two runs side by side) is given in the table below.
+The vco bench runs at −40 and 125 °C at every corner, six runs of one core each. The oscillator with qd_bias and the coils takes 5.5 s per simulated ns at 2 ps steps (10 ns alone in 55 s, with five other ngspice runs on the 8 cores), and 4.3 to 6.7 s per ns inside the bench runs, with eight to eleven ngspice runs on the machine. A run simulates 51.8 ns of band sweep and 3.5 ns plus 7 ns for each band of the gain run that brackets 5 GHz (two at slow, up to six at fast), 70 to 97 ns in all, and 16 AC probe runs of a few seconds. The wall time of each run (`signoff sim`, most of them beside a second run) is given in the table below.
 
 | Run | Gain bands | Simulated | Wall time | Per simulated ns |
 |---|---|---|---|---|
