@@ -17,6 +17,17 @@ A second whole run (commit 97267a5), in which the fast corner's transistor run n
 
 Each bench run above uses one core, so the whole run is about 3.5 CPU-hours, within the plan's estimate, and the critical path is the tt loop bench.
 
+With the accumulation varactor the oscillator benches cost more per step. The runs in the table below were single benches on a shared machine, not a whole run, and each temperature is one single-threaded ngspice process.
+
+| Bench | Run | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| tuning, codes 0 to 31 | slow, both temperatures side by side | 188 ns a temperature | 17 min 16 s | 5.5 s wall |
+| tuning, codes 2 to 26 | tt, both temperatures, beside the loop bench | 153 ns a temperature | 13 min 0 s | 5.1 s wall, 3.5 s CPU |
+| vco | tt, both temperatures | 9 ns and 7 ns, plus an AC point | 2 min 3 s | |
+| blk_varactor | tt | 75 operating and AC points | under 1 s | |
+
+Running only the codes that can reach the rows' range (notes on the oscillator, section 3.3) cuts the tuning bench by about a third of its CPU time, 9 CPU-minutes a corner and temperature against 13 (25 min 36 s of CPU for both temperatures at slow with all codes).
+
 The vco bench runs at −40 and 125 °C at every corner, six runs of one core each. The oscillator with qd_bias and the coils takes 5.5 s per simulated ns at 2 ps steps (10 ns alone in 55 s, with five other ngspice runs on the 8 cores), and 4.3 to 6.7 s per ns inside the bench runs, with eight to eleven ngspice runs on the machine. A run simulates 51.8 ns of band sweep and 3.5 ns plus 7 ns for each band of the gain run that brackets 5 GHz (two at slow, up to six at fast), 70 to 97 ns in all, and 16 AC probe runs of a few seconds. The wall time of each run (`signoff sim`, most of them beside a second run) is given in the table below.
 
 | Run | Gain bands | Simulated | Wall time | Per simulated ns |
