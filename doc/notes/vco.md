@@ -154,11 +154,11 @@ The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node 
 
 A sweep point counts only when its amplitude is settled. Each half of the last 0.6 ns of the point must give the same half peak-to-peak value within 1%, and the two cells must agree within 5%, or the run fails. The amplitude is the mean over the whole cycles of the last 0.5 ns. The local gain at each of six points from 0.1 to 0.9 of the window is fitted over the cycles within 0.1 of the window on either side, with its own offset for the up and the down ramp, so that drift and lag drop out. The vtune capacitance is fitted over the same cycles from the current that the core draws against the slope of vtune. The post refuses a gain run that misses a band that it finds bracketing 5.0 GHz.
 
-The gate figure is the capacitance of the node gip of the running core, worst over the cycle: the switch's whole gate capacitance, the wire and anything else tapped there. With the drain held, Cgd counts once, which is how it acts while the switch is on and holds its own drain near vss. stress_v is the largest of |vg − vd| and |vg| of the four switches, tank node against vtune and vss (the varactor terminals of the present core), and line against each inner node and vss for the first and last cell of every bank, which are on and off between them at every code, over the sweep after the start.
+The gate figure is the capacitance of the node gip of the running core, worst over the cycle: the switch's whole gate capacitance, the wire and anything else tapped there. With the drain held, Cgd counts once, which is how it acts while the switch is on and holds its own drain near vss. stress_v is the largest of |vg − vd| and |vg| of the four switches, tank node against vtune and vss (the varactor terminals, which the accumulation varactor's thick oxide does not need but which never set the peak), and line against each inner node and vss for the first and last cell of every bank, which are on and off between them at every code, over the sweep after the start.
 
 ### 7.1 Figures
 
-The next table gives the figures of the vco bench runs (`signoff sim`, schematic) at each corner and temperature.
+The next table gives the figures of the vco bench runs (`signoff sim`, schematic) at each corner and temperature. They were taken on the core with the inversion-mode varactors, before the accumulation varactor of section 2.
 
 | Figure | tt, −40 °C | tt, 125 °C | slow, −40 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
 |---|---|---|---|---|---|---|
