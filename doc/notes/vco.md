@@ -180,6 +180,8 @@ The next table gives the figures of the vco bench runs (`signoff sim`, schematic
 | window_high_v | 0.8492 | 0.8491 | 0.8066 | 0.8065 | 0.8918 | 0.8917 |
 | gain bands | 18 to 20 | 15 to 18 | 20 to 21 | 18 to 19 | 15 to 19 | 12 to 17 |
 
+One tt run on the core with the accumulation varactor (`signoff sim`, schematic) gave these figures at −40 °C: swing_ratio 0.819 to 0.827, cgs_ratio 0.347 (280 fF on gip, 138 fF of it Cgd, against 807 fF), stress_v 1.399 V, kvco_min_mhz_v 149.5 and kvco_max_mhz_v 168.4 over a window of 0.375 to 0.774 V, vtune_cap_ff 968, coil_dc_drop_mv 14.3 and power_mw 3.74. At 125 °C the run failed its settle check at bands 0 and 1 at the window bottom (0.9875 then 1.001 V), so the 4.5 ns start is too short for this core at 125 °C. The other points of that run give swing_ratio 0.782 to 0.792 and stress_v 1.293 V, which no row takes.
+
 ### 7.2 Rows missed
 
 Two rows are missed on the present core. cgs_share is missed in every run. The gate node of the running core holds 262 to 291 fF at the top of the gate swing, against a tank of 806 to 830 fF, which gives 0.324 to 0.352. About half of it (129 to 143 fF) is Cgd, which the first-cut sizing from Cgs at 0.8 fF/µm left out. A switch of about 100 µm would meet 0.20 at the present tank, at some cost in swing.
