@@ -115,3 +115,17 @@ With the accumulation varactor the oscillator benches cost more per step. The ru
 Running only the codes that can reach the rows' range (notes on the oscillator, section 3.3) cuts the tuning bench by about a third of its CPU time, 9 CPU-minutes a corner and temperature against 13 (25 min 36 s of CPU for both temperatures at slow with all codes).
 
 The loop bench at tt on the accumulation varactor (commit aa259ba) took 49 min 26 s beside the tuning and startup benches: fit 2 min, settling run about 10 min, first-edge run 5 min, and the transistor run (70.7 ns at 2 ps steps) 33 min, about 28 s per simulated ns. It printed locked = 1 (settle 0.40 µs, static error 9.1 ps, vtune 0.522 V, fit 5.0076 GHz, 145.6 MHz/V, 723 fF on vtune). The startup bench at tt, −40 °C took about 34 min for its 400 ns (about 5 s per ns), against 12 to 17 min with the first cut's varactor, and started in 117.6 ns.
+
+The vco bench runs at −40 and 125 °C at every corner, six runs of one core each. The oscillator with qd_bias and the coils takes 5.5 s per simulated ns at 2 ps steps (10 ns alone in 55 s, with five other ngspice runs on the 8 cores), and 4.3 to 6.7 s per ns inside the bench runs, with eight to eleven ngspice runs on the machine. A run simulates 51.8 ns of band sweep and 3.5 ns plus 7 ns for each band of the gain run that brackets 5 GHz (two at slow, up to six at fast), 70 to 97 ns in all, and 16 AC probe runs of a few seconds. The wall time of each run (`signoff sim`, most of them beside a second run) is given in the table below.
+
+| Run | Gain bands | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| tt, −40 °C | 3 | 76.3 ns | 6 min 30 s | 5.1 s |
+| tt, 125 °C | 4 | 83.3 ns | 6 min 32 s | 4.7 s |
+| slow, −40 °C | 2 | 69.3 ns | 5 min 0 s | 4.3 s |
+| slow, 125 °C | 2 | 69.3 ns | 5 min 30 s | 4.8 s |
+| fast, −40 °C | 5 | 90.3 ns | 10 min 4 s | 6.7 s |
+| fast, 125 °C | 6 | 97.3 ns | 7 min 15 s | 4.5 s |
+
+The six runs come to about 45 CPU-minutes, against 5 CPU-minutes for the three runs of the bench at one point.
+
