@@ -21,7 +21,7 @@ quelldrift tuning bench
 .param start  = 6n
 .param dwell  = 2.5n
 .param edge   = 100p
-.param load   = 40f
+.param load   = 46f
 
 * Band lines and the staircase are tanh edges centred one edge time after
 * each code or level ends, with no breakpoints.

@@ -7,8 +7,8 @@ quelldrift vco bench
 .include ../circuits/qd_coils.sp
 
 .param fine    = 8
-.param cslice  = 40f
-.param start   = 4.5n
+.param cslice  = 46f
+.param start   = 7n
 .param dwell   = 0.7n
 .param move    = 2.5n
 .param ramp    = 3n

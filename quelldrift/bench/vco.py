@@ -18,7 +18,7 @@ from quelldrift.measure import MeasureError, mean_over, read_ac
 # Sweep point j holds band j at the window bottom for j < 32 and band 63 - j
 # at the top after the move. The gain run ramps vtune up and down once a
 # band, with a hold between bands.
-START = 4.5e-9
+START = 7e-9
 DWELL = 0.7e-9
 MOVE  = 2.5e-9
 RAMP  = 3e-9
