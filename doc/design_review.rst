@@ -123,7 +123,9 @@ the row says so, and the bench stands in signoff/pending.
      - Kvco at five or more vtune points across the window for the bands
        that reach 5 GHz, and the bandwidth and margin rows from the local
        slope extremes.
-     - COVER_R2_3
+     - vco bench: local Kvco at six points across the window for every band
+       that reaches 5 GHz; model bench: bandwidth and margin from the
+       extremes of the local slope.
    * - R2-4
      - No bench measures output high, low or duty cycle, so reduced clocks
        into the serializer would pass every row.
@@ -131,7 +133,9 @@ the row says so, and the bench stands in signoff/pending.
      - Own rows for output high, low and duty cycle on the four slices
        running on the core, at every corner, both temperatures and both
        select settings.
-     - COVER_R2_4
+     - outbuf bench: rows clock_high, clock_low, clock_duty_min,
+       clock_duty_max and div2_count at -40 and 125 C at every corner, in
+       both select settings. The slow corner stands in pending.
    * - R2-5
      - A timeout of eight windows after loop closure (13.1 us) is shorter
        than 8 us of settling and four exact windows, so a good start can
@@ -139,13 +143,16 @@ the row says so, and the bench stands in signoff/pending.
      - major
      - No lock within ten windows raises cal_fail, and a good start never
        raises it.
-     - COVER_R2_5
+     - Logic bench: no lock within ten windows raises cal_fail, and the case
+       with 8 us of settling locks with cal_fail low throughout.
    * - R2-6
      - The planned varactor (sg13_lv_nmos) works in depletion and inversion
        only, not in accumulation.
      - major
      - The kit's n-well accumulation varactor (sg13_hv_svaricap) in the core.
-     - COVER_R2_6
+     - qd_varactor, a copy of the kit's sg13_hv_svaricap that differs only in
+       its well diode, in qd_vco_core; rows varactor_copy and
+       varactor_copy_current hold the copy to the kit's cell at 27 C.
    * - R3-1
      - At ss, 125 C, 1.14 V the slice's receiver on one AC-coupled half sine
        sits 0.67 V above its trip point but 0.35 V below, and six stages
@@ -154,7 +161,9 @@ the row says so, and the bench stands in signoff/pending.
      - blocker
      - A receiver on a symmetric waveform, four stages or fewer at a fanout
        near 1.5, select and enable out of the chain.
-     - COVER_R3_1
+     - outbuf bench rows and the loop bench at slow. The new slice gives
+       clocks at tt, fast and slow at 125 C, but not at slow and -40 C
+       (pending).
    * - R3-2
      - The inversion-mode varactor gives 107 to 232 MHz/V at mid window over
        the corners, which puts the bandwidth at about 0.95 MHz at slow and
@@ -163,21 +172,26 @@ the row says so, and the bench stands in signoff/pending.
      - The accumulation varactor through a wrapper that changes only its
        well diode, a window of about 0.35 to 0.77 V scaled with vdd, local
        Kvco across the window, icp_trim at its nominal code.
-     - COVER_R3_2
+     - tuning bench: local Kvco of 134 to 165 MHz/V over the corners and
+       temperatures; model bench: bandwidth_low, bandwidth_high and
+       phase_margin.
    * - R3-3
      - swing was judged at band 16, mid window, at each corner's own
        temperature, while 125 C at the low window end gave 0.73.
      - major
      - swing, cgs_share and oxide_stress at -40 and 125 C at every corner,
        swing the worst over the bands and both window ends.
-     - COVER_R3_3
+     - vco bench: swing worst over every band at both window ends, at -40 and
+       125 C at every corner.
    * - R3-4
      - cgs_share was measured on a copy of the switch in the deck, in deep
        triode, so a wider core switch would not move it.
      - major
      - The capacitance of the core's own gate node over the cycle, counting
        everything tapped there and wire.
-     - COVER_R3_4
+     - vco bench: cgs_ratio from AC probes of the running core's gip node at
+       16 instants of the cycle. It now reads 0.32 to 0.35, because Cgd
+       counts too, and stands in pending.
    * - R3-5
      - The settling run's dividers carried no fitted delay, the oscillator
        was fitted 50 mV around vdd/2 while the loop locks elsewhere, and a
@@ -186,7 +200,10 @@ the row says so, and the bench stands in signoff/pending.
      - Divider delay from short divider runs, Kvco around the lock point,
        the transistor run from the fit's lock voltage, the model compared
        with the ten-cycle transistor run as well.
-     - COVER_R3_5
+     - loop bench: sweep and hold fit with the dividers on transistors, the
+       transistor run from the sweep's lock voltage, and the phase step,
+       net pulse and vtune step printed for the comparison, which waits for
+       the model's step response (pending).
    * - R3-6
      - The whole run took 47 minutes and 3.5 CPU-hours before the iq,
        order, model, logic and flow benches.
@@ -194,33 +211,40 @@ the row says so, and the bench stands in signoff/pending.
      - The whole run within 5 CPU-hours and 30 minutes of critical path,
        every bench tallied from seconds per simulated ns, independent runs
        side by side, start-up runs ended once settled.
-     - COVER_R3_6
+     - Per-bench times and the CPU tally in the notes on run time; the loop
+       bench runs its independent runs side by side and the start-up runs
+       stop once settled.
    * - R3-7
      - The loop bench's runner missed ngspice lines such as an ignored
        invalid line, a missing include or an undefined parameter, so a deck
        that lost a line could still print locked = 1.
      - major
      - The runner fails on each of them.
-     - COVER_R3_7
+     - tests/test_spice.py: one deck and one test for each kind of ngspice
+       line that voids a run.
    * - R3-8
      - The oscillator benches put 30 fF on each tank node, where the slices
        put 36 to 40 fF.
      - major
      - The slices' measured load in every oscillator bench.
-     - COVER_R3_8
+     - tuning and vco benches load each tank node with 46 fF, the slices'
+       measured load at tt (41.5 fF at slow, 51.8 fF at fast); the load is
+       not yet set per corner.
    * - R3-9
      - The replica current follows rppd, 51 uA/um at slow and 70 uA/um at
        fast, against a working window of 60 to 70 uA/um.
      - margin
      - Swing at slow and the start from rest at fast and hot run with
        qd_bias in place.
-     - COVER_R3_9
+     - vco and startup benches run with qd_bias in place at every corner and
+       both temperatures.
    * - R3-10
      - qd_div2 was only clocked by ideal 50% clocks, while the slices gave
        61.9% duty at fast, 125 C, 1.14 V.
      - margin
      - qd_div2 counts the slices' own clocks in the outbuf bench.
-     - COVER_R3_10
+     - outbuf bench: qd_div2 counts the slices' own clocks (div2_count). It
+       does not divide at slow (pending).
    * - R3-11
      - The power row leaves out the logic.
      - margin
@@ -234,14 +258,18 @@ the row says so, and the bench stands in signoff/pending.
      - major
      - Gain share as the square root of 1 - v^2/A^2, window top well under
        the crest.
-     - COVER_R3_2
+     - tuning bench: local Kvco of 134 to 165 MHz/V over the corners and
+       temperatures; model bench: bandwidth_low, bandwidth_high and
+       phase_margin.
    * - P4-2
      - Receivers on the secondary gate nodes add 30 to 37 fF to the 143 fF
        switch at fast, 0.22 to 0.23 of the tank.
      - major
      - cgs_share counts everything on the gate node; a tank-pair receiver
        rejects the common-mode dip.
-     - COVER_R3_4
+     - vco bench: cgs_ratio from AC probes of the running core's gip node at
+       16 instants of the cycle. It now reads 0.32 to 0.35, because Cgd
+       counts too, and stands in pending.
    * - P4-3
      - A gain measured by counting on the start path costs 61 to 79 us of
        lock time.
@@ -256,10 +284,14 @@ the row says so, and the bench stands in signoff/pending.
      - major
      - 5 CPU-hours with each bench tallied; iq samples and order starts from
        a settled state.
-     - COVER_R3_6
+     - Per-bench times and the CPU tally in the notes on run time; the loop
+       bench runs its independent runs side by side and the start-up runs
+       stop once settled.
    * - P4-5
      - An agreement check against the settling run alone shares the model's
        fitted Kvco, so a 3.4-fold error would pass.
      - major
      - The model is compared with the ten-cycle transistor run too.
-     - COVER_P4_5
+     - loop bench prints the ten-cycle transistor run's phase step, net pump
+       pulse and vtune step; the comparison itself waits for the model's
+       step response (pending).
