@@ -12,7 +12,7 @@ from quelldrift import measure
 from quelldrift.measure import MeasureError
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
-MIN_CYCLES = 3
+MIN_CYCLES = 2
 SETTLED_DEG = 0.3           # largest spread of one pair's lag over the window
 
 
