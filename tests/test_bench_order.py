@@ -95,8 +95,8 @@ def test_counts_over_starts():
         order.start_figures(start(-90.0, first_read=0), VDD),
         order.start_figures(start(-90.0, 90.0, first_read=1, last_read=1, inverted=True), VDD),
     ]
-    assert order.totals(starts) == {"wrong_starts": 1, "reversed_starts": 3, "misread_starts": 1,
-                                    "check_fails": 1, "starts": 4}
+    assert order.totals(starts) == {"wrong_starts": 1, "reversed_starts": 2, "raw_reversed_starts": 3,
+                                    "misread_starts": 1, "check_fails": 1, "starts": 4}
 
 
 def test_counts_in_the_other_order():
@@ -104,8 +104,8 @@ def test_counts_in_the_other_order():
         order.start_figures(start(-90.0, first_read=0), VDD),
         order.start_figures(start(90.0), VDD),
     ]
-    assert order.totals(starts) == {"wrong_starts": 1, "reversed_starts": 1, "misread_starts": 1,
-                                    "check_fails": 0, "starts": 2}
+    assert order.totals(starts) == {"wrong_starts": 1, "reversed_starts": 0, "raw_reversed_starts": 1,
+                                    "misread_starts": 1, "check_fails": 0, "starts": 2}
 
 
 # ----------------------------------------------------------------------------

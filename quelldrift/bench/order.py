@@ -203,10 +203,15 @@ def start_figures(table, vdd):
 
 
 def totals(starts):
-    """Counts over all starts."""
+    """Counts over all starts.
+
+    A reversed start counts as exercising the select only if q_invert was
+    set, so a flop that misses the reversed order cannot meet order_exercised.
+    """
     return {
         "wrong_starts": sum(not start["right"] for start in starts),
-        "reversed_starts": sum(start["reversed"] for start in starts),
+        "reversed_starts": sum(start["reversed"] and start["inverted"] for start in starts),
+        "raw_reversed_starts": sum(start["reversed"] for start in starts),
         "misread_starts": sum(start["first_read"] != int(start["reversed"]) for start in starts),
         "check_fails": sum(start["last_read"] != 0 for start in starts),
         "starts": len(starts),

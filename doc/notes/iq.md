@@ -1,0 +1,92 @@
+# Quadrature error and phase order
+
+Two benches hold the specification's I/Q error and phase order rows. Both run the oscillator core and coils at band 16, fine code 8 and vtune at vmid from qd_bias (through R3 and C3), with the four output slices wired as in the top level, 100 fF on every output, the order flop and the qd_div2 clock inputs. The blocks are instantiated by their subcircuit names and ports only, so the benches run unchanged on a new slice or core. Every figure below is from the schematic.
+
+## 1. iq bench
+
+### 1.1 Start and measurement
+
+The deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. With every switch on, the operating point also puts about 150 mA through the top inductor, and its decay to the running current rang the amplitude (1.38 V, 0.75 V, 1.10 V) and the output phases (±0.7°) for about 4 ns. A source at the centre tap therefore holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps. The amplitude then settles within 1% in about 1 ns.
+
+What settles last is the self-bias of the slice receivers. After the kick, clk180 comes about 35° early against clk0 and the error decays with a time constant near 0.4 ns, followed by a slower tail. The run therefore lasts 3.8 ns at 2 ps steps and the post reads the last 0.8 ns (about four cycles). Compared with a 10 ns run of the same deck, the figures at 3.0 to 3.8 ns are within 0.12°.
+
+The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
+
+### 1.2 Results
+
+The iq bench was run with `signoff sim` at each corner with two mismatch samples (seeds 1 and 2), and once at tt without mismatch. The figures are listed in the following table.
+
+| Run | error_deg | clk0_clk90 | clk90_clk180 | clk180_clk270 | clk270_clk0 | core_error_deg |
+|---|---|---|---|---|---|---|
+| tt, no mismatch | 0.83 | +0.69 | −0.83 | +0.33 | −0.16 | +0.11 |
+| tt, sample 1 | 16.49 | −5.05 | +16.49 | −7.32 | −4.11 | +1.52 |
+| tt, sample 2 | 2.45 | −1.83 | −1.57 | +0.97 | +2.45 | +0.05 |
+| fast, sample 1 | 8.23 | −3.13 | +8.23 | −5.61 | +0.53 | +1.72 |
+| fast, sample 2 | 0.95 | +0.37 | −0.95 | +0.22 | +0.37 | −0.08 |
+| slow, samples 1 and 2 | no output | | | | | +1.26, +0.10 (read from the tank) |
+
+The iq_error row (at most 4° in every one of 30 samples at each corner) is missed at tt and fast by sample 1 and cannot be measured at slow. The full 30-sample run at each corner was not made here.
+
+### 1.3 Load of the order flop and the divider
+
+The tt run without mismatch was repeated from the same deck with the order flop removed, and once with qd_div2 removed. The results are given in the next table.
+
+| Loads on the outputs | error_deg | clk0_clk90 | clk90_clk180 | clk180_clk270 | clk270_clk0 |
+|---|---|---|---|---|---|
+| flop and divider (the bench) | 0.83 | +0.69 | −0.83 | +0.33 | −0.16 |
+| divider, no flop | 0.90 | +0.76 | −0.90 | +0.40 | −0.23 |
+| flop, no divider | 0.37 | +0.16 | −0.28 | −0.22 | +0.37 |
+
+The flop with its dummy inputs moves every pair by less than 0.1°, so it loads the four outputs evenly. The divider adds about 0.5° of systematic error, with clk90 late against both neighbours (section 3).
+
+## 2. order bench
+
+### 2.1 Starts
+
+Each start is one ngspice run from rest. The bias is on from the operating point and the tanks are still. A 10 µA, 20 ps current pulse across each tank seeds the start, the chosen cell first and the other after a lead of 1, 5, 20 or 50 ps. Four starts seed cell I first and four seed cell Q first. The runs use 4 ps steps.
+
+A bench sequencer drives buf_en and q_invert through 200 Ω, with 100 ps edges, in the order that qd_sequencer uses. Its states are cut from hundreds of nanoseconds to the few that the oscillator and the slices need. The timeline is given in the following table.
+
+| Time (ns) | Step |
+|---|---|
+| 0.1 | seed pulses |
+| 2.5 | buf_en rises, q_invert low |
+| 5.5 | order is read |
+| 5.6 | buf_en falls, if order read 1 |
+| 6.0 | q_invert rises, if order read 1 |
+| 6.4 | buf_en rises again |
+| 8.4 | order read again, end of run |
+
+The raw order is the sign of the lag of cell Q behind cell I over the nanosecond before the first read. A start is right when every adjacent pair of outputs lags by 45° to 135° over the last nanosecond, which is I leading Q at the outputs, read from the output waveforms. The post prints the figures in the following table.
+
+| Figure | Counts the starts |
+|---|---|
+| wrong_starts | after which I does not lead Q at the outputs |
+| reversed_starts | whose raw order came up reversed and which set q_invert, so that the select was exercised |
+| raw_reversed_starts | whose raw order came up reversed |
+| misread_starts | whose first read differs from the raw order |
+| check_fails | whose second read is not 0 |
+
+### 2.2 Results
+
+The order bench figures from `signoff sim` are given in the next table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wrong_starts | 0 | 8 | |
+| reversed_starts | 4 | 0 | |
+| raw_reversed_starts | 4 | 4 | |
+| misread_starts | 0 | 4 | |
+| check_fails | 0 | 0 | |
+
+At tt and slow every start came up in the order of the cell seeded first, also with a lead of 1 ps. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4). With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
+
+## 3. Design failures
+
+**Slice mismatch.** The slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of architecture section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The iq bench must then be rerun with 30 samples at each corner.
+
+**No output at slow.** At ss, 125 °C and 1.14 V every output sits at vdd (iq, both samples), as found before for the slice alone. The same fix applies.
+
+**Divider dummy inputs.** The qd_div2 dummies on clk90 and clk270 are transistors with drain and source on the tail node. They match the charge of a clock switch but not its timing, because a real clock switch steers the tail current and its drain moves during the edge. clk90 lands about 0.5° late at tt without mismatch. Fix: a dummy that switches like the clock pair, for example a copy of the clocked pair on a dummy tail with the same drain loads.
+
+**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side.
