@@ -26,7 +26,9 @@ STARTS = [(cell, lead) for cell in ("i", "q") for lead in (1e-12, 5e-12, 20e-12,
 # Sequencer timeline (s)
 # ----------------------------------------------------------------------------
 # The sequencer's states keep their order but are cut from hundreds of
-# nanoseconds to the few that the oscillator and the slices need.
+# nanoseconds to the few that the oscillator and the slices need. The first
+# read waits for full quadrature (about 5.3 ns after a 1 ps lead), because the
+# flop reads Q leading only once clk90 leads clk0 by about 80 degrees.
 
 SEED_AT    = 0.1e-9
 SEED_WIDTH = 20e-12
