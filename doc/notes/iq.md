@@ -27,6 +27,8 @@ The iq bench was run with `signoff sim` at each corner with two mismatch samples
 
 The iq_error row (at most 4° in every one of 30 samples at each corner) is missed at tt and fast by sample 1 and cannot be measured at slow. The full 30-sample run at each corner was not made here.
 
+A tt run without mismatch at 4 ps steps gave error_deg 0.83 (every pair within 0.03° of the 2 ps run) in 50 s against 67 s, but fast sample 1 read 7.99° against 8.23°, so the bench keeps 2 ps.
+
 ### 1.3 Load of the order flop and the divider
 
 The tt run without mismatch was repeated from the same deck with the order flop removed, and once with qd_div2 removed. The results are given in the next table.
@@ -73,13 +75,13 @@ The order bench figures from `signoff sim` are given in the next table.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| wrong_starts | 0 | 8 | |
-| reversed_starts | 4 | 0 | |
-| raw_reversed_starts | 4 | 4 | |
-| misread_starts | 0 | 4 | |
-| check_fails | 0 | 0 | |
+| wrong_starts | 0 | 8 | 0 |
+| reversed_starts | 4 | 0 | 4 |
+| raw_reversed_starts | 4 | 4 | 4 |
+| misread_starts | 0 | 4 | 0 |
+| check_fails | 0 | 0 | 0 |
 
-At tt and slow every start came up in the order of the cell seeded first, also with a lead of 1 ps. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4). With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
+At every corner every start came up in the order of the cell seeded first, also with a lead of 1 ps. The phase_order and order_exercised rows are met at tt and fast and missed at slow. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4). With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
 
 ## 3. Design failures
 

@@ -38,7 +38,7 @@ The cocotb runs spend most of their time in Icarus, which takes about 13 ms of w
 
 At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had and 92 s with the 0.5 ms ramp (commit 38e5759).
 
-The iq and order benches were timed with `signoff sim` on one core (`-j 1`), commit ORDERCOMMIT and before. Each iq run is one mismatch sample of 3.8 ns at 2 ps steps. A 2 ns run of its deck at tt spent 40.6 s in the transient (1024 points, 3.2 iterations a point, 32 s of it loading the PSP devices), and a 4 ns run 72.9 s, so the deck costs 18 to 20 s per simulated ns, and each run about 5 s more to read the models. Each order start runs 8.4 ns from rest at 4 ps steps, about 8.9 s per simulated ns (a 14 ns start at tt took 124 s in the transient). The wall times are given in the following table.
+The iq and order benches were timed with `signoff sim` on one core (`-j 1`), at commits 4162a59 and before. Each iq run is one mismatch sample of 3.8 ns at 2 ps steps. A 2 ns run of its deck at tt spent 40.6 s in the transient (1024 points, 3.2 iterations a point, 32 s of it loading the PSP devices), and a 4 ns run 72.9 s, so the deck costs 18 to 20 s per simulated ns, and each run about 5 s more to read the models. Each order start runs 8.4 ns from rest at 4 ps steps, about 8.9 s per simulated ns (a 14 ns start at tt took 124 s in the transient). The wall times are given in the following table.
 
 | Bench | Runs | Wall time | A run |
 |---|---|---|---|
@@ -47,7 +47,7 @@ The iq and order benches were timed with `signoff sim` on one core (`-j 1`), com
 | iq | slow, 2 samples | 2 min 39 s | 1 min 20 s |
 | iq | fast, 2 samples | 3 min 1 s | 1 min 31 s |
 | order | tt, 8 starts | 12 min 24 s | 1 min 33 s a start |
-| order | slow, 8 starts | ORDERSLOW | |
-| order | fast, 8 starts | ORDERFAST | |
+| order | slow, 8 starts | 11 min 53 s | 1 min 29 s a start |
+| order | fast, 8 starts | 10 min 27 s | 1 min 18 s a start |
 
-At these rates the 90 iq runs of a whole sign-off run take about 2.1 CPU-hours (30 samples of 76 to 91 s at each of the three corners), and the three order runs about 38 CPU-minutes. Together with the 3.5 CPU-hours of the first whole run, this is over the 5 CPU-hour limit. The order bench takes a `--workers` option that runs its starts side by side, which shortens its wall time but not its CPU time.
+At these rates the 90 iq runs of a whole sign-off run take about 2.1 CPU-hours (30 samples of 76 to 91 s at each of the three corners), and the three order runs about 35 CPU-minutes. Together with the 3.5 CPU-hours of the first whole run, this is over the 5 CPU-hour limit. The order bench takes a `--workers` option that runs its starts side by side, which shortens its wall time but not its CPU time.
