@@ -8,7 +8,7 @@ Two benches hold the specification's I/Q error and phase order rows. Both run th
 
 The deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. With every switch on, the operating point also puts about 150 mA through the top inductor, and its decay to the running current rang the amplitude (1.38 V, 0.75 V, 1.10 V) and the output phases (±0.7°) for about 4 ns. A source at the centre tap therefore holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps. The amplitude is then within 2% of its final value after about 1 ns.
 
-What settles last is the self-bias of the slice receivers. After the kick, clk0 and clk180 start about 35° away from their 180° spacing, and the error decays with a time constant near 0.4 ns, followed by a slower tail. The run therefore lasts 3.8 ns at 2 ps steps and the post reads the last 0.8 ns (about four cycles). Compared with a 10 ns run of the same deck, the figures at 3.0 to 3.8 ns are within 0.12°.
+What settles last is the self-bias of the slice receivers. After the kick, clk0 and clk180 start about 35° away from their 180° spacing, and the error decays with a time constant near 0.4 ns, followed by a slower tail. The run therefore lasts 3.8 ns at 2 ps steps and the post reads the last 0.8 ns (about four cycles). Compared with the last nanoseconds of a 10 ns run of the deck's first version (the kick alone), the figures at 3.0 to 3.8 ns at tt without mismatch are within 0.1°.
 
 The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
 
