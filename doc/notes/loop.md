@@ -42,38 +42,61 @@ The last two swaps, the dividers and the oscillator with its coils and output sl
 
 ## 3. Loop bench
 
-The loop bench (quelldrift.bench.loop) runs at each corner:
+The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on transistors at its corner, then makes the two runs that the specification allows side by side, each in its own single-threaded ngspice.
 
-1. The oscillator fit: the transistor core, coils, qd_bias and the four output slices into 100 fF each, with vtune stepped 50 mV either side of vdd/2. It finds the band nearest 5 GHz at mid window and returns f0, Kvco and the vtune capacitance there.
-2. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural and fitted in step 1 (vtune capacitance included), from the preset (vtune at vmid) with the reference 1 ns late, for 3 µs. It prints settle_locked, settle_time_us and the static error.
-3. The transistor run: circuits/quelldrift.sp whole, started in lock (the filter at the settling run's final vtune, the tanks kicked to full amplitude in quadrature), with the reference 1% of its period after fdiv, for ten reference cycles. A shorter run without the reference first finds fdiv's first edge, because the divider starts from an unknown state. It prints the edge counts, the clk0 edges in each fdiv period, the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The varactors follow vtune about 0.35 ns late, so the ramped curve lies 20 to 25 mV high, and it is moved onto the static point that the still part at mid window gives. The band search sweeps bands 16 and 15 at once and then any band that the step between them points to, and keeps the band nearest 5 GHz at mid window. Its curve gives the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench.
+2. The hold fit: the same deck at that band, with vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16.
+3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv and runs for 6 µs, because the local Kvco at the lock voltage is about a quarter of the mid-window value (section 3.2).
+4. The transistor run: circuits/quelldrift.sp whole, with the filter at the sweep's lock voltage, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the sweep measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+
+The transistor run needs only the sweep, so it starts as soon as the sweep ends and runs beside the hold fit and the settling run. At most two ngspice runs are active at once.
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
 Every deck of the bench runs through quelldrift.spice, which fails the bench when ngspice exits non-zero or is killed, and on any log line of these kinds: an error, an aborted analysis, a timestep too small, a singular matrix, a device line reported as not valid and ignored, an include or input file that cannot be opened, an undefined parameter, a subcircuit instance with the wrong number of nodes or parameters, and a failed measure. Note that ngspice 45 prints nothing for an instance that passes a parameter under a name its subcircuit does not declare, when the subcircuit declares others, so the runner cannot catch that slip. The fit, settling and first-edge runs of the loop bench at tt (commit 93da051) showed none of these lines.
 
-The loop bench gave these figures in the whole run of `.ci/run` at commit 97267a5.
+### 3.1 Divider start
 
-| Figure | tt | fast | slow | Run |
+qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it, so the first loop bench spent a 10 ns run of the whole loop (5 min 16 s at tt) to find fdiv's first edge. Both dividers now start from a set state (.ic with every output low and the qd_div2 master equal to its slave), so fdiv rises on the first div2 edge. Setting the state at t = 0 was not enough. The output slices' AC coupling settles over the first 2 ns after the kick, and clk0 stopped for 0.6 ns near 1 ns in both the sweep and a trial transistor run, so the divider's count moved by whole clock periods in one run and not the other. Bench current sinks of 1 mA on the qd_div2 master and slave low nodes now hold the set state until 3 ns and release it over 50 ps. In a 5 ns trial of the transistor run at tt fdiv then rose at 3.724 ns, 6 ps before the sweep's 3.730 ns.
+
+### 3.2 Results
+
+The loop bench gave the figures below (`signoff sim signoff/quelldrift.toml loop --corner CORNER`, schematic). The tt run was made before the pump pulse and vtune step were taken over the ten cycles between reference edges, and before the band search swept two bands at once, so its two figures in that row were read from its own waveforms with the bench's present measure, which also gave the same count, first error, phase step and power as the bench printed. The fast run is the bench as it now stands, except for the lag of the sweep and the later hold windows described below, and the third column is the present bench at tt.
+
+| Figure | tt | fast | tt, present bench | Run |
 |---|---|---|---|---|
-| osc_band, osc_f0_ghz | 16, 4.9911 | 15, 5.0007 | not printed | fit |
-| osc_kvco_mhz_v, osc_cvt_ff | 131.9, 358.5 | 199.9, 376.3 | | fit |
-| settle_locked, settle_time_us | 1, 1.33 | 1, 0.52 | 1, 1.79 | settling run |
-| settle_error_ps (mean of the last 20 cycles) | 16.9 | 9.6 | 9.0 | settling run |
-| settle_vtune_v | 0.667 | 0.626 | 0.636 | settling run |
-| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | no fdiv edge | transistor run |
-| tr_first_error_ps | −64.4 | −64.4 | | transistor run |
-| tr_net_pulse_ps, tr_vtune_step_mv | −896, −13.0 | −960, −21.8 | | transistor run |
-| power_mw | 21.4 | 25.5 | | transistor run, both rails, outputs into 100 fF |
-| locked | 1 | 1 | error | both runs |
+| osc_band, osc_f_mid_ghz | 16, 4.9899 | 15, 4.9969 | 16, 4.9931 | sweep |
+| osc_window_low_v, osc_window_high_v | 0.350, 0.849 | 0.367, 0.892 | 0.350, 0.849 | sweep |
+| div_first_fdiv_ns | 3.730 | 3.524 | 3.730 | sweep |
+| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.673, 5.0007 at 0.698 | 0.612, 5.0045 at 0.640 | 0.686, 4.9997 at 0.678 | hold fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 28.9, 261 | 161.2, 332 | 32.8, 305 | hold fit |
+| osc_cvg_ff, div_tail_ff | 1080, 606 | 1037, 632 | 1078, 606 | hold fit |
+| div2_delay_ps, div16_delay_ps, div_delay_ps | 181, 391, 572 | 144, 287, 430 | 181, 391, 572 | hold fit |
+| settle_locked, settle_time_us | 1, 3.10 | 1, 0.58 | 1, 2.87 | settling run |
+| settle_error_ps (mean of the last 20 cycles), settle_error_max_ps | −19.8, 23.5 | 8.6, 8.6 | 10.1, 13.1 | settling run |
+| settle_vtune_v | 0.661 | 0.612 | 0.677 | settling run |
+| tr_vtune_start_v | 0.698 | 0.641 | 0.678 | transistor run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | 11, 11, 32 | 11, 11, 32 | transistor run |
+| tr_first_error_ps, tr_phase_step_ps | −70.6, +1.40 | −67.0, −0.23 | −69.6, +2.78 | transistor run |
+| tr_net_pulse_ps, tr_vtune_step_mv | −900, −10.9 | −1020, −26.6 | −824, −12.1 | transistor run |
+| power_mw | 21.4 | 25.5 | 21.4 | transistor run, both rails, outputs into 100 fF |
+| locked | 1 | 1 | 1 | both runs |
 
-The bench stops at the first failure and prints no figure, so the slow values above were read from its settling run's waveforms with the bench's own lock measure. At slow the output slices give no clock (notes on the output slice, section 3), so fdiv never toggles. In the first whole run (commit a21e59a) the fast corner's transistor run also stopped, at its operating point (section 5).
+At tt the local gain at the lock voltage is 28.9 MHz/V, against 131.9 MHz/V from the earlier fit at mid window, and the measured gate and tail loads (1.08 pF and 0.61 pF) replace the assumed 0.7 pF and 50 fF. With the lower gain the settling run took 3.10 µs to settle, against 1.33 µs with the mid-window fit, which is why it now runs for 6 µs. The vtune capacitance at the lock voltage is 261 fF, against 358 fF at mid window, because the inversion-mode varactor is near the end of its swing there.
 
-In the transistor run at tt the oscillator ran at 4.997 to 5.001 GHz from the settling run's final vtune, within 0.1% of the fit, and slowed as the pump lowered vtune.
+With the gain and the vtune capacitance at the lock voltage, the continuous-time loop (quelldrift.loopdesign, C3 of 1.07 pF with the oscillator's 261 fF and 28 fF of comparator and wire) crosses over at 0.24 MHz with 44° of margin and a −3 dB bandwidth of 0.36 MHz at tt, against 0.82 MHz, 63° and 1.23 MHz with the mid-window fit. The bandwidth rows (1.0 to 2.0 MHz) therefore miss at tt too with the inversion-mode varactor, which is the case for the flatter C(V) of section 4.
+
+The tt and fast runs above were made before the sweep took out the varactors' lag, so their transistor runs started at a lock voltage 25 mV high (0.698 V at tt, 0.641 V at fast). On the same sweep tables the present measure gives 0.678 V at tt and 0.616 V at fast, within 5 mV of the hold fits (0.673 V and 0.612 V).
+
+The transistor run at tt started 70.6 ps early, 6 ps from the 64 ps that was placed, because fdiv's first edge was taken from the sweep, where vtune starts at mid window. Its phase error then shrank by 1.40 ps a cycle. The pump's net pulse over ten cycles (−900 ps at 100 µA) moved vtune by −10.9 mV, which at the fitted gain would move the error by less than 0.4 ps a cycle. Most of the step comes from the oscillator itself. clk0 ran at 4.99993 GHz over 4 to 20 ns of the run, 0.8 MHz below the hold fit at the same vtune, and at 4.99888 GHz over 40 to 68 ns, while vtune fell by only 11 mV. Every oscillator run starts from the kick with the 4 pF on vg away from its settled value, and the frequency follows vg steeply (12 MHz for the 20 mV step on the gate port in the fast hold run). On the flat part of the curve that drift is as large as the step that the hold fit measures. At fast the transistor run started where the hold fit gives 4.5 MHz above 5 GHz, so fdiv gained on the reference and the pump held the error between −67 and −75 ps (−0.23 ps a cycle).
+
+The present bench at tt (third column) takes out the sweep's lag and uses the later hold windows described below. It started the transistor run at 0.678 V, where the hold fit gives 4.9997 GHz, and locked with 32.8 MHz/V in the settling run (2.87 µs). Its phase step per cycle (+2.78 ps) is again mostly the oscillator's own drift.
+
+The hold windows now start 3.4 ns after the kick instead of 2 ns. A hold run at tt with them, made through quelldrift.bench.oscfit outside signoff at band 16 around 0.678 V, gave 32.8 MHz/V and 305 fF, and the same gate and tail loads and divider delay. A model compared with the transistor run must start from the run's own frequency offset, read from its phase step, and not from 5 GHz, and the comparison of Kvco within 20% needs vg settled first (a start of vg at its running value, or a longer hold).
 
 ## 4. Full loop on transistors
 
-`make loop-full` runs the loop_full bench at tt: the fit and the settling run as in section 3, then circuits/quelldrift.sp whole from the settling run's final vtune, with the reference 1 ns after fdiv, for 0.6 µs.
+`make loop-full` runs the loop_full bench at tt: the sweep, the hold fit and a 6 µs settling run as in section 3, then circuits/quelldrift.sp whole from the hold fit's lock voltage with the dividers set, with the reference 1 ns after fdiv, for 0.6 µs. The runs below were made before the fit moved to the lock voltage, from the settling run's final vtune, and the full run has not been made again since.
 
 The first run (commit a8d299b, 4 ps steps) took 2 h 5 min for the 0.6 µs and did not lock. The phase error went from −998 ps through zero at about 210 ns and then grew again, to +553 ps at 580 ns, while vtune rose from 0.53 V to 0.76 V and was still rising. The bench then stopped on an index error in its lock measure, which has been mended (section 5), so the figures below were read from its waveforms.
 
@@ -96,4 +119,5 @@ The flat upper window matters beyond this run. The tuning bench takes Kvco from 
 - **Lock measure at the end of a run outside the band.** The lock measure took the settling time from the edge after the last one outside the band, which does not exist when the run ends outside it, and the first full run stopped there. Fix: no settling time is printed for such a run, and a unit test holds the case.
 - **Count of the first transistor run.** The first loop run at tt counted 11 edges against ten cycles and printed `locked = 0`, although it counted 11 reference and 11 fdiv edges with 32 clk0 edges in each fdiv period. Fix: ten cycles hold eleven edges, and the count compares with cycles + 1.
 - **Whole-loop operating point at fast.** At ff and −40 °C the operating point of the whole loop failed in gmin stepping, source stepping and the transient start, so the transistor run stopped at time zero. The blocks' own benches converge at fast. Fix: `.options rshunt=1e9` in the transistor decks, 1 GΩ from every node to ground (1.3 nA at vdd), with which the operating point converged in a trial run of the same deck.
+- **Divider count moved by the output slices' start.** The dividers set by .ic at t = 0 gave fdiv's first edge at 1.31 ns in the sweep and none within 2 ns in a trial transistor run, because the output slices stop for about 0.6 ns while their AC coupling settles and the two runs counted different numbers of clock edges through it. Fix: bench current sinks hold qd_div2 in its set state until 3 ns (section 3.1).
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.
