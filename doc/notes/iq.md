@@ -25,7 +25,7 @@ The iq bench was run with `signoff sim` at each corner with two mismatch samples
 | fast, sample 2 | 0.95 | +0.37 | −0.95 | +0.22 | +0.37 | −0.08 |
 | slow, samples 1 and 2 | no output | | | | | +1.26, +0.10 (read from the tank) |
 
-The iq_error row (at most 4° in every one of 30 samples at each corner) is missed at tt and fast by sample 1 and cannot be measured at slow. The full 30-sample run at each corner was not made here.
+The whole 30-sample run was then made at tt (`signoff sim --samples 30`, two runs at a time). error_deg ranged from 2.09° to 24.27° (median 11.8°), and 27 of the 30 samples exceed 4°. core_error_deg stayed within ±2.9° in every sample (mean +0.32°, standard deviation 1.23°), so the core alone holds the row at tt and the slices do not. The iq_error row (at most 4° in every one of 30 samples at each corner) is therefore missed at tt and fast and cannot be measured at slow. The 30-sample runs at slow and fast were not made.
 
 A tt run without mismatch at 4 ps steps gave error_deg 0.83 (every pair within 0.03° of the 2 ps run) in 50 s against 67 s, but fast sample 1 read 7.99° against 8.23°, so the bench keeps 2 ps.
 
