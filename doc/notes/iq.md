@@ -12,9 +12,9 @@ What settles last is the self-bias of the slice receivers. After the kick, clk0 
 
 The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
 
-### 1.2 Results
+### 1.2 Results with the first slice
 
-The iq bench was run with `signoff sim` at each corner with two mismatch samples (seeds 1 and 2), and once at tt without mismatch. The figures are listed in the following table.
+The first slice had one self-biased receiver a slice on the own tank node and a six-stage chain. The iq bench was run on it with `signoff sim` at each corner with two mismatch samples (seeds 1 and 2), and once at tt without mismatch. The figures are listed in the following table.
 
 | Run | error_deg | clk0_clk90 | clk90_clk180 | clk180_clk270 | clk270_clk0 | core_error_deg |
 |---|---|---|---|---|---|---|
@@ -29,9 +29,20 @@ The whole 30-sample run was then made at tt (`signoff sim --samples 30`, two run
 
 A tt run without mismatch at 4 ps steps gave error_deg 0.83 (every pair within 0.03° of the 2 ps run) in 50 s against 67 s, but fast sample 1 read 7.99° against 8.23°, so the bench keeps 2 ps.
 
-### 1.3 Load of the order flop and the divider
+### 1.3 Results with the slice on the tank pair
 
-The tt run without mismatch was repeated from the same deck with the order flop removed, and once with qd_div2 removed. The results are given in the next table.
+The slice was then replaced by the one that drives an edge interpolator from receivers on both tank nodes (notes on the output slice, section 1), and the bench was rerun at tt, unchanged, once without mismatch and with ten samples (seeds 1 to 10). Without mismatch error_deg is 0.52° (clk0_clk90 +0.35°, clk90_clk180 −0.52°, clk180_clk270 +0.26°, clk270_clk0 −0.10°) and core_error_deg +0.11°. The ten samples are listed in the following table.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error_deg | 4.00 | 4.18 | 2.73 | 2.29 | 3.00 | 5.32 | 5.18 | 2.48 | 1.91 | 8.41 |
+| core_error_deg | +1.69 | +0.03 | −0.13 | −0.37 | −1.58 | −1.66 | −0.32 | −0.79 | −0.24 | +1.19 |
+
+Four of the ten samples exceed 4°, so the row is still missed at tt, although the worst error fell from 24.3° to 8.4°. At slow both samples (seeds 1 and 2) failed the settling check of the post. Over the last 0.8 ns the pairs still moved by up to 0.67° and stood 16° to 18° (sample 1) and 18° to 53° (sample 2) from 90°, with the outputs reaching only 0.86 to 1.17 V against 1.14 V, while core_error_deg was +1.62° and +0.13°.
+
+### 1.4 Load of the order flop and the divider
+
+The first slice's tt run without mismatch was repeated from the same deck with the order flop removed, and once with qd_div2 removed. The results are given in the next table.
 
 | Loads on the outputs | error_deg | clk0_clk90 | clk90_clk180 | clk180_clk270 | clk270_clk0 |
 |---|---|---|---|---|---|
@@ -71,24 +82,26 @@ The raw order is the sign of the lag of cell Q behind cell I over the nanosecond
 
 ### 2.2 Results
 
-The order bench figures from `signoff sim` are given in the next table.
+The order bench figures from `signoff sim` are given in the next table. The first three columns are with the first slice, the last two with the slice on the tank pair.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| wrong_starts | 0 | 8 | 0 |
-| reversed_starts | 4 | 0 | 4 |
-| raw_reversed_starts | 4 | 4 | 4 |
-| misread_starts | 0 | 4 | 0 |
-| check_fails | 0 | 0 | 0 |
+| Figure | tt | slow | fast | tt, new slice | slow, new slice |
+|---|---|---|---|---|---|
+| wrong_starts | 0 | 8 | 0 | 0 | 4 |
+| reversed_starts | 4 | 0 | 4 | 4 | 0 |
+| raw_reversed_starts | 4 | 4 | 4 | 4 | 4 |
+| misread_starts | 0 | 4 | 0 | 0 | 4 |
+| check_fails | 0 | 0 | 0 | 0 | 3 |
 
-At every corner every start came up in the order of the cell seeded first, also with a lead of 1 ps. The phase_order and order_exercised rows are met at tt and fast and missed at slow. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4). With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
+At every corner every start came up in the order of the cell seeded first, also with a lead of 1 ps. The phase_order and order_exercised rows are met at tt and fast and missed at slow. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4).
+
+With the slice on the tank pair every start at tt came up right, and at slow the four starts seeded I first did. The four starts seeded Q first came up reversed, but the flop still read 0 at 5.5 ns, so q_invert was never set and I did not lead Q. In the start with a 5 ps lead, clk90 led clk0 by 49.9 to 51.3 ps from 4.7 ns on, and order rose only at 6.94 ns. Three of these starts read 1 at the end (check_fails), which the sequencer would flag as order_fail. With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
 
 ## 3. Design failures
 
-**Slice mismatch.** The slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of architecture section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The iq bench must then be rerun with 30 samples at each corner.
+**Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly), and the bench must then run its 30 samples at each corner.
 
-**No output at slow.** At ss, 125 °C and 1.14 V every output sits at vdd (iq, both samples), as found before for the slice alone. The same fix applies.
+**No output at slow.** With the first slice, every output sits at vdd at ss, 125 °C and 1.14 V (iq, both samples), as found before for the slice alone. With the slice on the tank pair the outputs switch at slow, but with mismatch they stay 16° to 53° from quadrature and do not reach the rails (section 1.3). The fix of the slice mismatch above applies.
 
 **Divider dummy inputs.** The qd_div2 dummies on clk90 and clk270 are transistors with drain and source on the tail node. They match the charge of a clock switch but not its timing, because a real clock switch steers the tail current and its drain moves during the edge. clk90 lands about 0.5° late at tt without mismatch. Fix: a dummy that switches like the clock pair, for example a copy of the clocked pair on a dummy tail with the same drain loads.
 
-**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side.
+**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this at tt. At slow with the slice on the tank pair the flop reads a Q lead of about 50 ps only after more than 2 ns, or not at all, so four of eight starts are wrong there (section 2.2). The real sequencer reads after about 2 µs, which may let the flop settle, but a flop that decides at 90° has no margin. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side.

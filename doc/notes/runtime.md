@@ -88,7 +88,7 @@ The wall times above were taken with more runs than cores, so they overstate the
 
 The loop bench stays close to the 30-minute limit. At tt it took 30 min 53 s and then 27 min 45 s, and at fast, with more load on the machine, 37 min 34 s, nearly all of it the sweep and then the transistor run. At the 19.7 s per ns of the first whole run, the transistor run takes 22 to 23 minutes and the bench about 27 minutes. The settling run ran with time to spare at both corners (it settled in 3.10 µs at tt and 0.58 µs at fast), so 4 µs would save about 7 CPU-minutes a corner, with less margin at the corner where the local Kvco is lowest.
 
-The iq and order benches were timed with `signoff sim` on one core (`-j 1`), at commits 4162a59 and before. Each iq run is one mismatch sample of 3.8 ns at 2 ps steps. A 2 ns run of its deck at tt spent 40.6 s in the transient (1024 points, 3.2 iterations a point, 32 s of it loading the PSP devices), and a 4 ns run 72.9 s, so the deck costs 18 to 20 s per simulated ns, and each run about 5 s more to read the models. Each order start runs 8.4 ns from rest at 4 ps steps, about 8.9 s per simulated ns (a 14 ns start at tt took 124 s in the transient). The wall times are given in the following table.
+The iq and order benches were timed with `signoff sim` on one core (`-j 1`), at commits 4162a59 and before, and at 218f964 for the slice on the tank pair. Each iq run is one mismatch sample of 3.8 ns at 2 ps steps. A 2 ns run of its deck at tt spent 40.6 s in the transient (1024 points, 3.2 iterations a point, 32 s of it loading the PSP devices), and a 4 ns run 72.9 s, so the deck costs 18 to 20 s per simulated ns, and each run about 5 s more to read the models. Each order start runs 8.4 ns from rest at 4 ps steps, about 8.9 s per simulated ns (a 14 ns start at tt took 124 s in the transient). The wall times are given in the following table.
 
 | Bench | Runs | Wall time | A run |
 |---|---|---|---|
@@ -99,5 +99,9 @@ The iq and order benches were timed with `signoff sim` on one core (`-j 1`), at 
 | order | tt, 8 starts | 12 min 24 s | 1 min 33 s a start |
 | order | slow, 8 starts | 11 min 53 s | 1 min 29 s a start |
 | order | fast, 8 starts | 10 min 27 s | 1 min 18 s a start |
+| iq | tt, 30 samples, two at a time | 23 min 3 s | 1 min 13 s of CPU |
+| iq, slice on the tank pair | tt, no mismatch | 46 s | 46 s |
+| iq, slice on the tank pair | tt, 10 samples | 8 min 44 s | 52 s |
+| order, slice on the tank pair | tt, 8 starts | 7 min 32 s | 56 s a start |
 
-At these rates the 90 iq runs of a whole sign-off run take about 2.1 CPU-hours (30 samples of 76 to 91 s at each of the three corners), and the three order runs about 35 CPU-minutes. Together with the 3.5 CPU-hours of the first whole run, this is over the 5 CPU-hour limit. The order bench takes a `--workers` option that runs its starts side by side, which shortens its wall time but not its CPU time.
+With the first slice the 90 iq runs of a whole sign-off run would take about 2.1 CPU-hours (30 samples of 76 to 91 s at each of the three corners) and the three order runs about 35 CPU-minutes, which together with the 3.5 CPU-hours of the first whole run is over the 5 CPU-hour limit. The slice on the tank pair has fewer devices, and at tt an iq sample then takes 52 s and an order run 7.5 minutes, so the 90 iq runs come to about 1.3 CPU-hours and the three order runs to about 23 CPU-minutes, if slow and fast scale as they did with the first slice. The order bench takes a `--workers` option that runs its starts side by side, which shortens its wall time but not its CPU time.
