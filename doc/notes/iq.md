@@ -92,7 +92,7 @@ The order bench figures from `signoff sim` are given in the next table. The firs
 | misread_starts | 0 | 4 | 0 | 0 | 4 |
 | check_fails | 0 | 0 | 0 | 0 | 3 |
 
-At every corner every start came up in the order of the cell seeded first, also with a lead of 1 ps. The phase_order and order_exercised rows are met at tt and fast and missed at slow. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4).
+At every corner every start came up in the order of the cell seeded first, also with a lead of 1 ps. With the first slice the phase_order and order_exercised rows are met at tt and fast and missed at slow. At slow no output switches, so the flop reads 0 in every start, the select is never exercised and no start has I leading Q at the outputs. The slow figures of reversed_starts and raw_reversed_starts were read from the same waveforms after the post was changed to count only starts that set q_invert (the run itself printed 4).
 
 With the slice on the tank pair every start at tt came up right, and at slow the four starts seeded I first did. The four starts seeded Q first came up reversed, but the flop still read 0 at 5.5 ns, so q_invert was never set and I did not lead Q. In the start with a 5 ps lead, clk90 led clk0 by 49.9 to 51.3 ps from 4.7 ns on, and order rose only at 6.94 ns. Three of these starts read 1 at the end (check_fails), which the sequencer would flag as order_fail. With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
 
