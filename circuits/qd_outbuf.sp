@@ -47,10 +47,10 @@ xccn    inn      gate_n   cap_cmim w=8.5u l=8.5u                      $ as xccp
 xrbp    gate_p   rx_a     vss  rppd w=0.5u l=19u                     $ 10 k, corner near 100 MHz
 xrbn    gate_n   rx_b     vss  rppd w=0.5u l=19u                     $ as xrbp
 
-xmrxan  rx_a     gate_p   vss      vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u       $ fanout near 1.5 into inv_a and two halves
-xmrxap  rx_a     gate_p   vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ four times n, the gate low sits only 0.3 V under the trip
-xmrxbn  rx_b     gate_n   vss      vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u       $ as xmrxan
-xmrxbp  rx_b     gate_n   vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u    $ as xmrxap
+xmrxan  rx_a     gate_p   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ fanout near 1.3 into inv_a and two halves
+xmrxap  rx_a     gate_p   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ twice n
+xmrxbn  rx_b     gate_n   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmrxan
+xmrxbp  rx_b     gate_n   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ as xmrxap
 
 xminan  inv_a    rx_a     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ drives one interpolator half
 xminap  inv_a    rx_a     vdd      vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ twice n
@@ -74,18 +74,18 @@ cw_inv_b inv_b    vss  1f        $ wire, 10 um
 * average, and the extra stage only delays both edges alike. The opposite
 * phase swaps the roles of rx_a and rx_b.
 
-xmt1n   pick     rx_a     foot_own vss  sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u   $ half of the own pair
-xmt1p   pick     rx_a     head_own vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u          $ 2.2 times n, pick near the predriver trip before the trim
-xmt2n   pick     inv_b    foot_own vss  sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u   $ as xmt1n
+xmt1n   pick     rx_a     foot_own vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ half of the own pair
+xmt1p   pick     rx_a     head_own vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ 2.3 times n, pick centred on the trip of the predriver
+xmt2n   pick     inv_b    foot_own vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmt1n
 xmt2p   pick     inv_b    head_own vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
-xmt3n   pick     rx_b     foot_opp vss  sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u   $ half of the opposite pair
+xmt3n   pick     rx_b     foot_opp vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ half of the opposite pair
 xmt3p   pick     rx_b     head_opp vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
-xmt4n   pick     inv_a    foot_opp vss  sg13_lv_nmos w=6.5u l=0.13u ng=2 as=2.21p ad=1.235p ps=14.36u pd=7.26u   $ as xmt3n
+xmt4n   pick     inv_a    foot_opp vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmt3n
 xmt4p   pick     inv_a    head_opp vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
 
-xmfown  foot_own own      vss      vss  sg13_lv_nmos w=26u l=0.13u ng=8 as=5.915p ad=4.94p ps=36.14u pd=29.04u   $ twice both halves, small drop
+xmfown  foot_own own      vss      vss  sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ twice both halves, small drop
 xmhown  head_own own_n    vdd      vdd  sg13_lv_pmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u   $ twice both halves, small drop
-xmfopp  foot_opp opp      vss      vss  sg13_lv_nmos w=26u l=0.13u ng=8 as=5.915p ad=4.94p ps=36.14u pd=29.04u   $ as xmfown
+xmfopp  foot_opp opp      vss      vss  sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ as xmfown
 xmhopp  head_opp opp_n    vdd      vdd  sg13_lv_pmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u   $ as xmhown
 xmhold  pick     en_n     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ holds pick, and out, low while en is low
 
@@ -94,24 +94,6 @@ cw_foot_own foot_own vss 1f      $ wire
 cw_head_own head_own vss 1f      $ wire
 cw_foot_opp foot_opp vss 1f      $ wire
 cw_head_opp head_opp vss 1f      $ wire
-
-* ----------------------------------------------------------------------------
-* Duty-cycle trim
-* ----------------------------------------------------------------------------
-* pick sits at the fight level of the two powered halves for part of each
-* edge, and that level drifts against the predriver trip with temperature at
-* slow. A small inverter from the averaged output onto pick pulls the fight
-* level back, so the duty cycle settles near the trip of the trim. Its header
-* keeps pick held low while en is low.
-
-xmtrimn pick     trim     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u       $ about a quarter of the pair pull-down
-xmtrimp pick     trim     trim_head vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u      $ twice n
-xmtrimh trim_head en_n    vdd      vdd  sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u      $ static, off while en is low
-xrtrim  out      trim     vss  rppd w=0.5u l=19u                     $ 10 k
-xctrim  trim     vss      cap_cmim w=9u l=9u                          $ 121 fF, time constant near 1.4 ns
-
-cw_trim  trim     vss  1f        $ wire, 10 um
-cw_trim_head trim_head vss 0.5f  $ wire
 
 * ----------------------------------------------------------------------------
 * Predriver and driver

@@ -81,7 +81,15 @@ The flop was also run at the crossings of the ranges with `signoff sim signoff/q
 
 **NAND gates of the select crossed.** In one version the pull-up of the own-select NAND took sel while its pull-down took sel_n, so own_n sat between the rails and the headers half conducted. Fix: both networks of each NAND take the same inputs.
 
-**No clock at slow and −40 °C.** pick is centred near 0.5 V and the predriver trip moves with threshold. At slow and −40 °C the predriver output spent 61 % of the period above vdd/2 and clk0 reached only 0.72 V. An AC-coupled predriver biased at its own trip point (182 fF, 10 kΩ) brought the duty cycle there to 42.9 to 44.7 %, and a driver pull-up of 2.4 times n then to 50.5 to 53.2 %, but some cycles still reached only 0.70 of vdd, and at slow and 125 °C that version lost the levels too (lowest high 0.74, highest low 0.20 of vdd). It was taken back. Not fixed: the slow-corner chain has too little margin on its edges, and a duty-cycle corrector with a settling time of a few ns, or one more stage, is the next step.
+**No clock at slow and −40 °C.** pick is centred near 0.5 V and the predriver trip moves with threshold. At slow and −40 °C the predriver output spent 61 % of the period above vdd/2 and clk0 reached only 0.72 V. An AC-coupled predriver biased at its own trip point (182 fF, 10 kΩ) brought the duty cycle there to 42.9 to 44.7 %, and a driver pull-up of 2.4 times n then to 50.5 to 53.2 %, but some cycles still reached only 0.70 of vdd, and at slow and 125 °C that version lost the levels too (lowest high 0.74, highest low 0.20 of vdd). It was taken back. The causes found next, and the versions built on them, are given in the following entries. None of them holds both slow temperatures on the core, so the slice stands as in section 1.
+
+**Receiver pull-up too weak at slow and −40 °C.** The block bench at slow and −40 °C stops on the slice of section 1 with no whole rising edge of clk0 after en (1 min 34 s). The receiver gate there swings from about 0.25 V to 1.19 V, so at its low it sits only about 0.3 V under the trip, and with a pull-up of twice n rx_a rose in about 80 ps. inv_b and pick followed as slowly, and pick swung only from 0.09 to 0.89 V (block bench, shortened to 5.6 ns with en at 0.3 ns, clk0 from 3.6 ns, schematic). Receivers of 4 / 16 µm alone gave full clocks at slow and −40 °C (57.1 to 58.3 %, lowest high 1.033, highest low 0.078), but clk0 stuck high at slow and 125 °C and the duty cycle at fast, 125 °C and 1.14 V rose to 56.0 % (same shortened bench). They were tried further only together with the trim below and were taken back with it.
+
+**One fixed ratio cannot hold both slow temperatures.** With the faster receivers, pick spends much of each edge at the fight level of the two powered halves, and the duty cycle follows that level against the predriver trip so steeply that no single ratio served both ends of the range. With n halves of 6 µm the slow −40 °C clock was good and the slow 125 °C clock stuck high. With 7 µm (footer 28 µm) slow and 125 °C gave 50.5 to 52.0 % but slow and −40 °C fell to 9.9 to 14.7 % and 0.53 of vdd. With 9 µm (footer 36 µm) every clock stuck low at both temperatures. The AC-coupled predriver put back on the faster receivers wandered from cycle to cycle (45 to 65 %, highest low 0.25 of vdd at slow and −40 °C). Tried next: halves of 6.5 µm, between the two, and a trim inverter (3 / 6 µm) from out, averaged through 10 kΩ and 121 fF (time constant near 1.4 ns), onto pick, with a header on en on its pull-up so that pick stays held low while en is low. A long high time raises the average and the trim pulls the fight level down. On the shortened block bench this version gave 47.3 to 48.1 % at slow and −40 °C (lowest high 0.964, highest low −0.005), 53.1 to 53.9 % at slow and 125 °C (0.973, 0.062), 52.7 to 53.0 % at fast, 125 °C and 1.14 V, and 50.1 to 50.7 % at tt and 125 °C, but it failed on the core (next entries).
+
+**The block bench overstates the slow swing.** The block bench drives the slices with half sines of π·vosc, 1.19 V at slow. On the core at slow the tank nodes peak at 0.92 to 0.97 V (outbuf bench, slow, both temperatures, schematic), so sizes tuned on the block bench at slow were tuned on 23 to 30 % too much swing. Fix for the bench: its amplitude parameter (0.77 to 0.82 at slow) should be set from the core's own swing before the block bench is used to size the slice again.
+
+**Trim loop cycled on the core.** With the 3 / 6 µm trim of commit dca3ff7 the outbuf bench at slow gave clk0 runs of full pulses broken by stuck stretches, repeating about every 1.2 ns, so it counted 2.29 GHz at −40 °C and 3.96 GHz at 125 °C, with lowest high 0.51 and 0.52 and highest low 0.42 and 0.49 of vdd (schematic, 2 min 46 s for both temperatures). The duty cycle moves with the fight level so steeply that a trim strong enough to cover both temperatures gives the loop its crossover near the clock rate, and each overshoot stops the clock for a few cycles. A 1 / 2 µm trim could not move the fight level far enough, and the clock stopped at both temperatures (only 5 and 2 edges after 3 ns, same bench, 2 min 39 s). A 2 / 4 µm trim gave 67.2 to 70.4 % at 125 °C with lowest high 0.84 and highest low 0.49 of vdd, and at −40 °C its first run (q_invert low) gave 2.6 GHz of clk0 edges, duty cycles of 21 to 96 %, and highest lows of 0.29 to 0.46 of vdd (same bench, 2 min 37 s; the second run at −40 °C ended without figures). Not fixed: the slice was taken back to section 1. A fight level that sets the duty cycle this steeply needs either an edge combiner without a fight, so that the duty cycle no longer hangs on a level against a trip, or a corrector whose gain is shaped for a sampled loop and which is sized on the core bench rather than on the block bench.
 
 **qd_div2 does not divide on the slice clocks at slow.** With clocks of 0.06 to 1.12 V at slow and 125 °C the master latch outputs of qd_div2 move together at the clock rate (0.92 to 1.07 V, equal on both sides) and its output stays at 0 V. An initial condition that set the latches apart did not start it. At tt and 125 °C the divider resumed only about 2 ns after its clocks had been held low, and at tt and fast it divides. The whole loop at slow stopped for the same reason (section 4). This is open and belongs to qd_div2.
 

@@ -41,3 +41,5 @@ At three corners these add about 20 to 23 minutes of CPU time to the model bench
 ## Output slice bench
 
 The outbuf bench runs the four output slices on the oscillator core with the order flop and qd_div2, two transients of 6.6 ns at 2 ps steps (one for each q_invert setting), from a start near full amplitude. Its runs on this machine took 2 min 13 s to 3 min 40 s each, 11 to 18 s per simulated ns on one core, with the spread coming from the load of the machine. Its rows hold at −40 and 125 °C, so it adds six runs, about 15 to 20 CPU-minutes, to a whole sign-off run, and no single run comes near the 30-minute limit.
+
+The outbuf bench at slow, with its two temperatures side by side, took 2 min 37 s to 2 min 46 s of wall time for both (about 13 s per simulated ns on each of two cores). The block bench blk_outbuf at slow and −40 °C took 1 min 34 s for 8 ns, about 12 s per simulated ns. A shortened form of it (5.6 ns at 1 ps steps) took 1 min 4 s to 1 min 18 s, 11 to 14 s per simulated ns.
