@@ -1045,9 +1045,15 @@ def main(argv=None):
         parameters, fits, fitted, left_out = fit_corner(c, scheduler)
         bandwidth, figures = loop_figures(parameters, fits, fitted)
 
-        # cold start with the logic itself in the loop, through cocotb
-        figures["lock_time_us"] = lock_time_us(parameters, c["folder"] / "cosim")
         print_results(bandwidth, figures, left_out)
+
+        # Cold start with the logic itself in the loop, through cocotb. A run
+        # that cannot finish leaves lock_time_us unprinted, so that its row
+        # fails alone while the fitted rows above still stand.
+        try:
+            measure.print_figures({"lock_time_us": lock_time_us(parameters, c["folder"] / "cosim")})
+        except (CosimRunError, ModelError) as error:
+            print(f"note: lock_time_us not computed: {error}")
     except (SpiceError, MeasureError, ModelError, CosimRunError) as error:
         stop(scheduler)
         print(f"model: {error}", file=sys.stderr)
