@@ -8,13 +8,13 @@
 * Master latch, tracks while clk0 is high
 * ----------------------------------------------------------------------------
 
-xrmp  vdd mp vss rppd w=2u l=5.9u                 $ 800 ohm, 0.4 V swing at 500 uA
-xrmn  vdd mn vss rppd w=2u l=5.9u                 $ 800 ohm, 0.4 V swing at 500 uA
+xrmp  vdd mp vss rppd w=2u l=7.4u                 $ 1 kohm, 0.5 V swing at 500 uA
+xrmn  vdd mn vss rppd w=2u l=7.4u                 $ 1 kohm, 0.5 V swing at 500 uA
 
-xmsm1 mn sn trackm vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ vgs 0.8 V at 500 uA keeps the tail in saturation
-xmsm2 mp sp trackm vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ vgs 0.8 V at 500 uA keeps the tail in saturation
-xmlm1 mn mp holdm  vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ steers 500 uA with 0.3 V
-xmlm2 mp mn holdm  vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ steers 500 uA with 0.3 V
+xmsm1 mn sn trackm vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ track gain 2.2 at slow and 125 C, 8 um gave 1.5
+xmsm2 mp sp trackm vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ track gain 2.2 at slow and 125 C, 8 um gave 1.5
+xmlm1 mn mp holdm  vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ hold gain 2.2 at slow and 125 C, 6 um gave 1.35
+xmlm2 mp mn holdm  vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ hold gain 2.2 at slow and 125 C, 6 um gave 1.35
 xmcm1 trackm clk0   tailm vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 0.1 V drop at 500 uA
 xmcm2 holdm  clk180 tailm vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ 0.1 V drop at 500 uA
 xmtm  tailm vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  $ 25 units of the vbn diode, 500 uA
@@ -23,13 +23,13 @@ xmtm  tailm vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u 
 * Slave latch, tracks while clk180 is high
 * ----------------------------------------------------------------------------
 
-xrsp  vdd sp vss rppd w=2u l=5.9u                 $ as master
-xrsn  vdd sn vss rppd w=2u l=5.9u                 $ as master
+xrsp  vdd sp vss rppd w=2u l=7.4u                 $ as master
+xrsn  vdd sn vss rppd w=2u l=7.4u                 $ as master
 
-xmss1 sn mp tracks vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as master
-xmss2 sp mn tracks vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u  $ as master
-xmls1 sn sp holds  vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ as master
-xmls2 sp sn holds  vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ as master
+xmss1 sn mp tracks vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as master
+xmss2 sp mn tracks vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as master
+xmls1 sn sp holds  vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as master
+xmls2 sp sn holds  vss sg13_lv_nmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as master
 xmcs1 tracks clk180 tails vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ as master
 xmcs2 holds  clk0   tails vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ as master
 xmts  tails vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u pd=53.8u  $ as master

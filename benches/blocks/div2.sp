@@ -6,12 +6,12 @@ quelldrift qd_div2 block testbench
 
 .param fclk  = 5e9
 .param tclk  = {1/fclk}
-.param tedge = 25p
 .param rsrc  = 100
 .param tstop = 12n
 
 .include ../../circuits/qd_div2.sp
 .include ../../circuits/qd_div16.sp
+.include ../../circuits/qd_bias.sp
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -24,15 +24,10 @@ vddl vddl 0 {vdd}
 vddb vddb 0 {vdd}
 
 * ----------------------------------------------------------------------------
-* Quadrature clocks from the output buffers
+* Quadrature clocks from the output slices
 * ----------------------------------------------------------------------------
-* clk0 and clk270 start high, as in a running oscillator, so the operating
-* point has the latch currents flowing.
 
-vclk0   src0   0 pulse({vdd} 0 {0.50*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclk90  src90  0 pulse(0 {vdd} {0.25*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclk180 src180 0 pulse(0 {vdd} {0.50*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
-vclk270 src270 0 pulse({vdd} 0 {0.25*tclk} {tedge} {tedge} {tclk/2-tedge} {tclk})
+.include ../lib/slice_clock.sp
 
 rsrc0   src0   clk0   {rsrc}
 rsrc90  src90  clk90  {rsrc}
@@ -40,15 +35,15 @@ rsrc180 src180 clk180 {rsrc}
 rsrc270 src270 clk270 {rsrc}
 
 * ----------------------------------------------------------------------------
-* Tail bias as made in qd_bias
+* Tail bias from qd_bias
 * ----------------------------------------------------------------------------
-* A PMOS mirror feeds 20 uA into the diode, and the vbn route carries its
-* wire capacitance.
+* The pump's diode loads iref and the oscillator gates load vg, as in the top
+* level.
 
-iref  pbias 0 20u
-xmpr  pbias pbias vddb vddb sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpo  vbn   pbias vddb vddb sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmdio vbn   vbn   0   0   sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+vbias_en bias_en 0 {vdd}
+xbias    bias_en vg iref vbn vmid vref_hi vref_lo vddb 0 qd_bias
+xpdiode  iref iref vddb vddb sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+cvg      vg 0 2p
 cw_vbn_route vbn 0 30f
 
 * ----------------------------------------------------------------------------
@@ -72,7 +67,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata div2.txt v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vclk0) i(vclk90) i(vclk180) i(vclk270) i(vdd) v(xdut.sp) v(xdut.sn) v(xdut.mp) v(xdut.mn)
+wrdata div2.txt v(vdd) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vclk0) i(vclk90) i(vclk180) i(vclk270) i(vdd) v(xdut.sp) v(xdut.sn) v(xdut.mp) v(xdut.mn)
 .endc
 
 .end

@@ -22,12 +22,14 @@ RATIO = 2
 
 def figures(run_dir):
     names = [f"v({clock})" for clock in CLOCKS] + [f"i(v{clock})" for clock in CLOCKS]
-    names += ["v(div2)", "i(vdd)"]
+    names += ["v(vdd)", "v(div2)", "i(vdd)"]
     table = measure.read_wrdata(Path(run_dir) / "div2.txt", names)
     t = table["time"]
     clk0 = table["v(clk0)"]
     out = table["v(div2)"]
-    vdd = float(np.max(clk0))
+    vdd = float(np.median(table["v(vdd)"]))
+    if not vdd > 0:
+        raise MeasureError(f"supply reads {vdd} V")
     half = 0.5 * vdd
 
     # steady division
