@@ -40,14 +40,14 @@ xmts  tails vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=11p ad=9.5p ps=64.4u 
 * Each dummy stands for one clock switch, with its channel on the tail node of
 * that switch, so it sees the same bias. clk90 and clk270 move in opposite
 * directions, so their channel charges cancel on each tail. The dummies are
-* 4% wider than the switches because a switch also takes charge through its
-* drain, which moves with the clock. At equal width the dummy pins read
-* 0.8 fF low.
+* 7% wider than the switches because a switch also takes charge through its
+* drain, which moves with the clock. On the slices' clock waveform the dummy
+* pins read 0.5 fF low at 6.25 um and match within 0.2 fF at 6.4 um.
 
-xmd90a  tailm clk90  tailm vss sg13_lv_nmos w=6.25u l=0.13u as=2.125p ad=2.125p ps=13.18u pd=13.18u  $ stands for xmcm1
-xmd270a tailm clk270 tailm vss sg13_lv_nmos w=6.25u l=0.13u as=2.125p ad=2.125p ps=13.18u pd=13.18u  $ stands for xmcm2
-xmd90b  tails clk90  tails vss sg13_lv_nmos w=6.25u l=0.13u as=2.125p ad=2.125p ps=13.18u pd=13.18u  $ stands for xmcs2
-xmd270b tails clk270 tails vss sg13_lv_nmos w=6.25u l=0.13u as=2.125p ad=2.125p ps=13.18u pd=13.18u  $ stands for xmcs1
+xmd90a  tailm clk90  tailm vss sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ stands for xmcm1
+xmd270a tailm clk270 tailm vss sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ stands for xmcm2
+xmd90b  tails clk90  tails vss sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ stands for xmcs2
+xmd270b tails clk270 tails vss sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u  $ stands for xmcs1
 
 * ----------------------------------------------------------------------------
 * CML to CMOS conversion

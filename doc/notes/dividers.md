@@ -42,7 +42,7 @@ The first converter coupled sp through 25 to 38 fF of cap_cmim into an inverter 
 
 The first testbench started all four clocks low, so the operating point had no latch current and the converter started far from its bias. The testbench now starts clk0 and clk270 high, as a running oscillator does.
 
-With the dummy channels on vbn the dummy pins read 2.6 fF below the clock pins. On the tail nodes at equal width they read 0.8 fF low, and at 6.25 µm (4% wider) they match within 0.2 fF at every corner.
+With the dummy channels on vbn the dummy pins read 2.6 fF below the clock pins. On the tail nodes at equal width they read 0.8 fF low, and at 6.25 µm (4% wider) they matched within 0.2 fF at every corner on 25 ps edges. On the slices' own waveform they read up to 0.65 fF low, and they are now 6.4 µm (section 4.1).
 
 qd_div16 was first written with its stage as a second subcircuit in the same file. signoff drops the listed cell from a testbench include but keeps the other subcircuit, and ngspice then warned of a redefinition. The chain is now written flat in one subcircuit.
 
@@ -62,15 +62,15 @@ The table below gives the runs of blk_div2 at commit 88c26d4 (`signoff sim signo
 
 The power at slow is lower than before because qd_bias gives less than 20 µA there and the tails sit just under saturation (section 2). The largest figure, 1.90 mW at fast, is within the 3.0 mW that the plan gives qd_div2 with its conversion.
 
-The input capacitance of each clock pin is the charge that the pin takes over a rising edge, within a quarter period either side of the crossing, divided by the step. The table gives it at 5 GHz from the same runs.
+The input capacitance of each clock pin is the charge that the pin takes over a rising edge, within a quarter period either side of the crossing, divided by the step. The table gives it at 5 GHz, with the dummies at 6.4 µm (commit CAPCOMMIT, runs of 58 to 64 s).
 
 | Corner | clk0 (fF) | clk90 (fF) | clk180 (fF) | clk270 (fF) |
 |---|---|---|---|---|
-| tt | 22.10 | 21.66 | 22.20 | 21.55 |
-| slow | 21.05 | 20.78 | 21.15 | 20.77 |
-| fast | 22.99 | 22.62 | 23.00 | 22.45 |
+| tt | 22.11 | 22.13 | 22.21 | 22.02 |
+| slow | 21.05 | 21.23 | 21.15 | 21.22 |
+| fast | 23.00 | 23.11 | 23.00 | 22.94 |
 
-On the recorded clock waveform the dummy pins read 0.27 to 0.65 fF below the clock pins, against 0.2 fF on the 25 ps edges of the earlier testbench. The dummies were not resized, and the difference is open for the iq bench.
+On the recorded clock waveform the dummies of 6.25 µm read 0.27 to 0.65 fF below the clock pins in the runs of the first table, against 0.2 fF on the 25 ps edges of the earlier testbench. At 6.4 µm they match within 0.18 fF at every corner. The other figures of those runs did not move beyond the last digit.
 
 vbn drives the gates of 58 units (2 × 25 in the latch tails and 8 in the converter), about 58 µm² of gate. It carries no DC load.
 
