@@ -62,7 +62,7 @@ The table below gives the runs of blk_div2 at commit 88c26d4 (`signoff sim signo
 
 The power at slow is lower than before because qd_bias gives less than 20 µA there and the tails sit just under saturation (section 2). The largest figure, 1.90 mW at fast, is within the 3.0 mW that the plan gives qd_div2 with its conversion.
 
-The input capacitance of each clock pin is the charge that the pin takes over a rising edge, within a quarter period either side of the crossing, divided by the step. The table gives it at 5 GHz, with the dummies at 6.4 µm (commit CAPCOMMIT, runs of 58 to 64 s).
+The input capacitance of each clock pin is the charge that the pin takes over a rising edge, within a quarter period either side of the crossing, divided by the step. The table gives it at 5 GHz, with the dummies at 6.4 µm (commit 5855201, runs of 58 to 64 s).
 
 | Corner | clk0 (fF) | clk90 (fF) | clk180 (fF) | clk270 (fF) |
 |---|---|---|---|---|
