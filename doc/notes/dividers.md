@@ -20,9 +20,9 @@ Each stage is a positive-edge TSPC flip-flop (p-latch, precharged n-stage, n-lat
 
 Thin-oxide NMOS at L = 0.13 µm has a threshold near 0.5 V. A 3 µm device carries 260 µA at VGS = 0.8 V and VDS = 0.3 V, and the PMOS carries about 0.45 of the NMOS current for the same width. These two facts set every size below.
 
-The latch stack must fit in 1.14 V at slow. The load drop is 0.5 V at tt (1 kΩ at 500 µA), so the low output is 0.7 V. The sense device (12 µm) needs about 0.6 V of VGS at half the tail current, so its source is near 0.35 V. The clock switch (6 µm) drops about 0.15 V in triode, which leaves about 0.19 V across the tail. That is a little under the tail's saturation voltage, so at slow and 125 °C the operating point gives 412 µA a tail rather than 25 times the diode current.
+The latch stack must fit in 1.14 V at slow. The load drop is 0.5 V at tt (1 kΩ at 500 µA), so the low output is 0.7 V. The sense device (12 µm) needs about 0.6 V of VGS at half the tail current, so its source is near 0.35 V. The clock switch (6 µm) drops about 0.15 V in triode, which leaves about 0.19 V across the tail. That is a little under the tail's saturation voltage (0.24 V in the operating point), and at slow and 125 °C each tail carries 412 µA.
 
-The latch gain is gm·R of each pair at half the tail current. At slow and 125 °C the loads read 1.11 kΩ, and the 12 µm pairs have gm = 2.0 mS at 206 µA, a gain of 2.2 in both the track and the hold phase. At tt the same figures are 0.99 kΩ, 2.6 mS at 255 µA and a gain of 2.6.
+The latch gain is gm·R of each pair at half the tail current. In an ngspice operating point with qd_bias, clk0 high and the latches balanced, at slow and 125 °C the loads read 1.11 kΩ, and the 12 µm pairs have gm = 2.0 mS at 206 µA, a gain of 2.2 in both the track and the hold phase. At tt the same figures are 0.99 kΩ, 2.6 mS at 255 µA and a gain of 2.6.
 
 The wider pairs raise the load of each latch output from about 30 fF to about 45 fF, estimated from the gate areas, a time constant of about 45 ps with 1 kΩ against a half period of 93 ps at 5.4 GHz.
 
