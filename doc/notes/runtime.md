@@ -148,3 +148,7 @@ The iq and order benches were timed with `signoff sim` on one core (`-j 1`), at 
 With the first slice the 90 iq runs of a whole sign-off run would take about 2.1 CPU-hours (30 samples of 76 to 91 s at each of the three corners) and the three order runs about 35 CPU-minutes, which together with the 3.5 CPU-hours of the first whole run is over the 5 CPU-hour limit. The slice on the tank pair has fewer devices, and at tt an iq sample then takes 52 s and an order run 7.5 minutes, so the 90 iq runs come to about 1.3 CPU-hours and the three order runs to about 23 CPU-minutes, if slow and fast scale as they did with the first slice. The order bench takes a `--workers` option that runs its starts side by side, which shortens its wall time but not its CPU time.
 
 The outbuf bench at slow, with its two temperatures side by side, took 2 min 37 s to 2 min 46 s of wall time for both (about 13 s per simulated ns on each of two cores). The block bench blk_outbuf at slow and −40 °C took 1 min 34 s for 8 ns, about 12 s per simulated ns. A shortened form of it (5.6 ns at 1 ps steps) took 1 min 4 s to 1 min 18 s, 11 to 14 s per simulated ns.
+
+## Divider block bench
+
+blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice waveform, and simulates 12 ns at up to 1 ps steps. Its runs at commit 88c26d4 took 46 to 70 s of wall time each with `signoff sim` on one core (eight runs over the corners, the crossings and 4.6 to 5.4 GHz), 4 to 6 s per simulated ns, beside one loop bench run on the same machine. At the same commit the outbuf bench took 2 min 29 s to 2 min 41 s for one temperature at tt and fast, and 3 min 33 s for both temperatures side by side at slow.
