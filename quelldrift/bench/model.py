@@ -82,7 +82,7 @@ def includes(c):
 
 
 def body_of(deck_path, keep_control=False):
-    """Lines of a block deck after its title, less its includes and, unless kept, its runs."""
+    """Lines of a block deck after its title, less its cell includes and, unless kept, its runs."""
     if not deck_path.is_file():
         raise SpiceError(f"{deck_path}: no such deck")
     lines = deck_path.read_text().splitlines()[1:]
@@ -92,6 +92,13 @@ def body_of(deck_path, keep_control=False):
         word = line.strip().lower()
         if word.startswith(".control"):
             in_control = True
+
+        # bench libraries stay, by their absolute path; signoff supplies the cells
+        if word.startswith(".include"):
+            library = (deck_path.parent / line.split()[1]).resolve()
+            if library.is_relative_to(ROOT / "benches"):
+                kept.append(f".include {library}")
+                continue
         skipped = word.startswith((".include", ".lib")) or (
             not keep_control and (in_control or word.startswith((".end", ".tran"))))
         if not skipped:
