@@ -102,10 +102,15 @@ def table(config, values, status):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        raise SystemExit("usage: python3 -m quelldrift.results CONFIG SPEC_FOLDER")
-    folder = Path(argv[1])
-    print(table(argv[0], read_values(folder / "values.csv"), read_status(folder / "table.md")))
+    if len(argv) < 2:
+        raise SystemExit("usage: python3 -m quelldrift.results CONFIG SPEC_FOLDER [SPEC_FOLDER ...]")
+
+    # a later folder, such as one bench rerun with `signoff sim`, replaces its rows
+    values, status = {}, {}
+    for folder in map(Path, argv[1:]):
+        values.update(read_values(folder / "values.csv"))
+        status.update(read_status(folder / "table.md"))
+    print(table(argv[0], values, status))
 
 
 if __name__ == "__main__":
