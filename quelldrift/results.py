@@ -105,11 +105,15 @@ def main(argv=None):
     if len(argv) < 2:
         raise SystemExit("usage: python3 -m quelldrift.results CONFIG SPEC_FOLDER [SPEC_FOLDER ...]")
 
-    # a later folder, such as one bench rerun with `signoff sim`, replaces its rows
+    # A later folder, such as one bench rerun with `signoff sim`, replaces the
+    # corners it holds, and a row keeps any status other than met.
     values, status = {}, {}
     for folder in map(Path, argv[1:]):
-        values.update(read_values(folder / "values.csv"))
-        status.update(read_status(folder / "table.md"))
+        for row, corners in read_values(folder / "values.csv").items():
+            values.setdefault(row, {}).update(corners)
+        for about, state in read_status(folder / "table.md").items():
+            if about not in status or not state.startswith("met"):
+                status[about] = state
     print(table(argv[0], values, status))
 
 
