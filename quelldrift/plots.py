@@ -30,7 +30,8 @@ def tuning_curves(spec, out):
         folder = spec("tuning") / "tuning" / f"tt_temp_{temp}"
         for end, colour in (("low", "tab:blue"), ("high", "tab:red")):
             points = tuning.sweep(folder / f"tuning_{end}.txt")
-            axis.plot(range(len(points)), [f / 1e9 for f, _ in points], style, color=colour,
+            axis.plot(range(tuning.FIRST, tuning.FIRST + len(points)), [f / 1e9 for f, _ in points],
+                      style, color=colour,
                       label=f"vtune at window {end}, {temp} C")
     axis.axhspan(4.88, 5.12, color="0.9", label="specified range")
     axis.set_xlabel("band code")
