@@ -58,7 +58,8 @@ def read_status(path):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise MeasureError(f"{path}: unparsed line {line!r}")
-        status[cells[0]] = cells[7]
+        # rows that share a description come in the order of the configuration
+        status.setdefault(cells[0], []).append(cells[7])
     return status
 
 
@@ -88,12 +89,15 @@ def worst_text(row, values):
 def table(config, values, status):
     lines = ["| Row | Limit | tt | slow | fast | Bench | Status |",
              "|---|---|---|---|---|---|---|"]
+    taken = {}
     for row in rows_of(config):
         figures = values.get(row["name"], {})
         cells = [worst_text(row, figures.get(corner, [])) if corner in row.get("corners", CORNERS)
                  else "not specified" for corner in CORNERS]
         about = row.get("about", row["name"])
-        state = status.get(about, status.get(row["name"], "not run"))
+        states = status.get(about, status.get(row["name"], ["not run"]))
+        state = states[min(taken.get(about, 0), len(states) - 1)]
+        taken[about] = taken.get(about, 0) + 1
         state = re.sub(r"\s+", " ", state)
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {row['figure'].split('.')[0]} | {state} |")
@@ -111,9 +115,12 @@ def main(argv=None):
     for folder in map(Path, argv[1:]):
         for row, corners in read_values(folder / "values.csv").items():
             values.setdefault(row, {}).update(corners)
-        for about, state in read_status(folder / "table.md").items():
-            if about not in status or not state.startswith("met"):
-                status[about] = state
+        for about, states in read_status(folder / "table.md").items():
+            if about not in status:
+                status[about] = states
+                continue
+            status[about] = [new if not new.startswith("met") else old
+                             for old, new in zip(status[about], states)]
     print(table(argv[0], values, status))
 
 

@@ -46,3 +46,16 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "table.md").write_text("| a | b |\n|---|---|\n| x | y |\n")
     with pytest.raises(MeasureError):
         read_status(tmp_path / "table.md")
+
+
+def test_rows_sharing_a_description_keep_their_own_status(tmp_path):
+    (tmp_path / "config.toml").write_text(
+        '[[spec]]\nname = "lock_typical"\nfigure = "loop.locked"\nmin = 1\nabout = "locks"\n\n'
+        '[[spec]]\nname = "lock_corners"\nfigure = "loop.locked"\nmin = 1\nabout = "locks"\n')
+    (tmp_path / "table.md").write_text(
+        "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+        "| locks | at least 1 | 1 | | tt | 1 | 1 | met on the schematic |\n"
+        "| locks | at least 1 | 0 | | slow | 0 | 1 | missed on the schematic |\n")
+    text = table(tmp_path / "config.toml", {}, read_status(tmp_path / "table.md"))
+    states = [line.split("|")[-2].strip() for line in text.splitlines()[2:]]
+    assert states == ["met on the schematic", "missed on the schematic"]
