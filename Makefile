@@ -38,7 +38,7 @@ signoff:
 
 # README results table from the last whole run
 results:
-	$(PYTHON) -m quelldrift.results $(CONFIG) build/signoff/quelldrift/spec
+	$(PYTHON) -m quelldrift.results $(CONFIG) signoff/pending build/signoff/quelldrift/spec
 
 # full transistor loop, over 30 minutes a corner
 loop-full:

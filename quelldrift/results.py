@@ -104,23 +104,35 @@ def table(config, values, status):
     return "\n".join(lines)
 
 
+def read_pending(path):
+    """Rows of the specification that stand in the pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no pending list")
+    rows = set()
+    for line in path.read_text().splitlines():
+        key = line.split()[0] if line.strip() else ""
+        if key.count(":") == 2 and key.split(":")[1] == "spec":
+            rows.add(key.split(":")[2])
+    return rows
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        raise SystemExit("usage: python3 -m quelldrift.results CONFIG SPEC_FOLDER [SPEC_FOLDER ...]")
+    if len(argv) < 3:
+        raise SystemExit("usage: python3 -m quelldrift.results CONFIG PENDING SPEC_FOLDER [SPEC_FOLDER ...]")
 
     # A later folder, such as one bench rerun with `signoff sim`, replaces the
-    # corners it holds, and a row keeps any status other than met.
-    values, status = {}, {}
-    for folder in map(Path, argv[1:]):
+    # corners it holds. The status is the pending list's, which the whole run
+    # holds to signoff's own verdict.
+    values = {}
+    for folder in map(Path, argv[2:]):
         for row, corners in read_values(folder / "values.csv").items():
             values.setdefault(row, {}).update(corners)
-        for about, states in read_status(folder / "table.md").items():
-            if about not in status:
-                status[about] = states
-                continue
-            status[about] = [new if not new.startswith("met") else old
-                             for old, new in zip(status[about], states)]
+    pending = read_pending(argv[1])
+    status = {row["name"]: ["pending" if row["name"] in pending else
+                            "stretch" if row.get("stretch") else "met"]
+              for row in rows_of(argv[0])}
     print(table(argv[0], values, status))
 
 

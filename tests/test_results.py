@@ -59,3 +59,12 @@ def test_rows_sharing_a_description_keep_their_own_status(tmp_path):
     text = table(tmp_path / "config.toml", {}, read_status(tmp_path / "table.md"))
     states = [line.split("|")[-2].strip() for line in text.splitlines()[2:]]
     assert states == ["met on the schematic", "missed on the schematic"]
+
+
+def test_pending_rows_are_read_by_their_spec_key(tmp_path):
+    from quelldrift.results import read_pending
+    (tmp_path / "pending").write_text("quelldrift:spec:iq_error   misses\nbench-flow   not built\n"
+                                      "quelldrift:faults   none\n")
+    assert read_pending(tmp_path / "pending") == {"iq_error"}
+    with pytest.raises(MeasureError):
+        read_pending(tmp_path / "missing")
