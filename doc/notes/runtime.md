@@ -152,3 +152,7 @@ The outbuf bench at slow, with its two temperatures side by side, took 2 min 37 
 ## Divider block bench
 
 blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice waveform, and simulates 12 ns at up to 1 ps steps. Its runs at commit 88c26d4 took 46 to 70 s of wall time each with `signoff sim` on one core (eight runs over the corners, the crossings and 4.6 to 5.4 GHz), 4 to 6 s per simulated ns, beside one loop bench run on the same machine. At the same commit the outbuf bench took 2 min 29 s to 2 min 41 s for one temperature at tt and fast, and 3 min 33 s for both temperatures side by side at slow.
+
+## Whole run on the accumulation-varactor design
+
+The whole `.ci/run` at commit 06e370b, on a clean clone with an empty HOME and 8 cores, spent 4715 s (78.6 minutes) in signoff's spec group, with up to six single-threaded runs of other benches beside it for much of that time, then ran the two planted faults. The longest runs were the loop bench's transistor runs (about 25 to 35 minutes each), the iq bench's 90 samples, the tuning and vco benches at six points each, and the start from rest at slow and −40 °C, which crawled until signoff's 30-minute time-out. Added up from the per-bench figures above, the run comes to about 8 to 9 CPU-hours, over the 5-hour aim. The CPU total of this run was not tallied from its run folders. The iq samples, the oscillator benches and the coil fault, which reruns the vco bench at all six points, are the first places to cut.
