@@ -203,3 +203,5 @@ The local gain of the inversion varactor falls from 250 to 370 MHz/V at the wind
 ## 8. Start from rest on the accumulation varactor
 
 In the whole run at commit 06e370b the startup bench gave no start time at three of its six points: tt at 125 °C, fast at −40 °C and slow at −40 °C. At each of them the cells were still at rest at the first check (40 ns), with vg near 0 V, which the bias also shows at 10 ns in the runs that do start. The tt and fast runs then stopped advancing, so their waveform files end at 40 ns while the check counter ran on to 2.01 µs, and the slow run advanced in ever smaller steps until signoff's time-out. The other three points started in 78 ns (fast, 125 °C), 118 ns (tt, −40 °C) and 150 ns (slow, 125 °C). The row was met at all six points before the accumulation varactor and the 48-unit bias ladder, in 165 ns at worst. The cause has not been traced yet. The two candidates are the bias start, which is slow at every point, and the bench's stop-and-resume loop, which does not check that the transient went on. The row stands in signoff/pending.
+
+The planted coil fault, which puts the top inductor's whole 5 GHz loss in series at DC, dropped the swing to 0.56 to 0.72 at five of the vco bench's six points in the same whole run, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the vtune ammeter's branch, and a run that crashes does not count as a catch. The bench must run through the faulted coil at every point before the fault counts as caught, and the fault stands in signoff/pending until then.
