@@ -69,7 +69,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 The oscillator's fine control is the accumulation varactor. Its local gain stays between 134 and 169 MHz/V across the window at every corner and temperature, so the model bench puts the bandwidth at 1.23 to 2.10 MHz with at least 63.4° of margin. The one miss is the highest local gain at fast (2.10 MHz against 2.0). At tt the loop bench fitted band 16 around its lock voltage (0.648 V) to 137.8 MHz/V with 835 fF on vtune and a divider delay of 616 ps. Its settling run (detector, pump, filter and bias on transistors, oscillator and dividers behavioural) locked 1.31 µs after the preset. Its transistor run, the whole of circuits/quelldrift.sp started in lock with the dividers set, counted 11 reference and 11 fdiv edges with 32 clk0 edges in every fdiv period and corrected in the right direction, at 24.5 mW on both rails. No figure here is a jitter figure of a transient: the runs are noiseless, and the jitter row is the model's estimate from .noise and the impulse sensitivity function of the oscillator, the pump and the filter resistors. The reference receiver, the detector and the dividers are not yet in that estimate.
 
-The rows still open stand in signoff/pending with their reasons. The slow corner has not locked on transistors yet. In the whole run the first-cut qd_div2 did not divide on the slices' clocks there, and the present qd_div2, which does, has not finished a slow loop run. The output slices give no full clock at slow and −40 °C. The start from rest gave no figure at three of its six points in the whole run, where the cells were still at rest at the bench's first check and ngspice then stopped, so osc_start, met before the accumulation varactor, stands in pending until that is traced. The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20. The slices' mismatch puts the I/Q error at up to 10.7°, while the core alone stays within 1.7°, and the order flop needs about 80° of lead to read a reversed start. Of the two planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test. The coil fault drops the swing below 0.75 at five of six points, but its run at fast and −40 °C aborts, which signoff does not count as a catch, so it stands in pending too. The design notes in doc/notes give each block's figures and each design failure.
+The rows still open stand in signoff/pending with their reasons. The slow corner has not locked on transistors yet. In the whole run the first-cut qd_div2 did not divide on the slices' clocks there, and the present qd_div2, which does, has not finished a slow loop run. The output slices give no full clock at slow and −40 °C, and at slow and 125 °C they reach only 0.84 of vdd on the accumulation-varactor core (outbuf bench, signoff sim at commit 70510a4), so qd_div2 gives no exact count there either. The start from rest gave no figure at three of its six points in the whole run, where the cells were still at rest at the bench's first check and ngspice then stopped, so osc_start, met before the accumulation varactor, stands in pending until that is traced. The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20. The slices' mismatch puts the I/Q error at up to 10.7°, while the core alone stays within 1.7°, and the order flop needs about 80° of lead to read a reversed start. Of the two planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test. The coil fault drops the swing below 0.75 at five of six points, but its run at fast and −40 °C aborts, which signoff does not count as a catch, so it stands in pending too. The design notes in doc/notes give each block's figures and each design failure.
 
 The tuning curves of the whole run at tt and the lock transient of the loop bench's settling run at tt (commit fa565c5) are in doc/plots (tuning.png and lock.png), drawn by quelldrift.plots. `make plots` draws them from fresh runs.
 
