@@ -9,12 +9,10 @@ import numpy as np
 
 from quelldrift.cosim.tank import GRID_START, GRID_STEP, Tank
 from quelldrift.model import ModelError
-from quelldrift.model.sampled import _advance, _modes, _vtune
+from quelldrift.model.sampled import _advance, _edge_time, _modes, _vtune
 
 QUEUE            = 8            # pending fdiv edges
 EDGES            = 40           # fdiv edges or reference rows a call can return
-NEWTON_TOLERANCE = 1e-19        # s
-NEWTON_LIMIT     = 60
 RAIL_LOW         = 0.1          # V, pump compliance on vcp
 RAIL_HIGH        = 1.1          # V
 
@@ -114,24 +112,7 @@ def _interval(z, clock, queue, modes, grid, constants, edges, rows):
         # oscillator count reaches ndiv first
         if phase_end >= ndiv:
             target = ndiv - phase
-            low = 0.0
-            high = dt
-            tau = min(max(target / f_a, 0.0), dt)
-            for _ in range(NEWTON_LIMIT):
-                integral = _advance(z, lam, b, out, current, tau, z_new)
-                excess = f_a * tau + k_a * (integral - v_a * tau) - target
-                if excess > 0.0:
-                    high = tau
-                else:
-                    low = tau
-                rate = f_a + k_a * (_vtune(z_new, out) - v_a)
-                step = tau - excess / rate
-                if step <= low or step >= high:
-                    step = 0.5 * (low + high)
-                if abs(step - tau) < NEWTON_TOLERANCE or high - low < NEWTON_TOLERANCE:
-                    tau = step
-                    break
-                tau = step
+            tau = _edge_time(z, lam, b, out, current, dt, z_new, target, f_a, k_a, v_a)
             _advance(z, lam, b, out, current, tau, z_new)
             z[:] = z_new
             _clamp(z, vcp_out, vcp_in, RAIL_LOW, RAIL_HIGH)

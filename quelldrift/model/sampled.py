@@ -74,6 +74,32 @@ def _tangent(v, grid_frequency, grid_slope):
 
 
 @numba.njit(cache=True)
+def _edge_time(z, lam, b, out, u, dt, z_new, target, f_a, k_a, v_a):
+    """Time within dt at which the oscillator phase has advanced by target.
+
+    Newton steps on the exact filter state, kept inside a shrinking bracket.
+    """
+    low = 0.0
+    high = dt
+    tau = min(max(target / f_a, 0.0), dt)
+    for _ in range(NEWTON_LIMIT):
+        integral = _advance(z, lam, b, out, u, tau, z_new)
+        excess = f_a * tau + k_a * (integral - v_a * tau) - target
+        if excess > 0.0:
+            high = tau
+        else:
+            low = tau
+        rate = f_a + k_a * (_vtune(z_new, out) - v_a)
+        step = tau - excess / rate
+        if step <= low or step >= high:
+            step = 0.5 * (low + high)
+        if abs(step - tau) < NEWTON_TOLERANCE or high - low < NEWTON_TOLERANCE:
+            return step
+        tau = step
+    return tau
+
+
+@numba.njit(cache=True)
 def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider_delay,
          lam, b, out, z_start, phase_start, crossings_start, grid_frequency, grid_slope,
          shift, max_step, t_stop,
@@ -118,24 +144,7 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
         # oscillator count reaches ndiv first
         if phase_end >= ndiv:
             target = ndiv - phase
-            low = 0.0
-            high = dt
-            tau = min(max(target / f_a, 0.0), dt)
-            for _ in range(NEWTON_LIMIT):
-                integral = _advance(z, lam, b, out, current, tau, z_new)
-                excess = f_a * tau + k_a * (integral - v_a * tau) - target
-                if excess > 0.0:
-                    high = tau
-                else:
-                    low = tau
-                rate = f_a + k_a * (_vtune(z_new, out) - v_a)
-                step = tau - excess / rate
-                if step <= low or step >= high:
-                    step = 0.5 * (low + high)
-                if abs(step - tau) < NEWTON_TOLERANCE or high - low < NEWTON_TOLERANCE:
-                    tau = step
-                    break
-                tau = step
+            tau = _edge_time(z, lam, b, out, current, dt, z_new, target, f_a, k_a, v_a)
             _advance(z, lam, b, out, current, tau, z_new)
             z[:] = z_new
             t += tau
