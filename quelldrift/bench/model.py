@@ -193,6 +193,17 @@ def hold_windows(levels):
     return windows
 
 
+def core_with_bias(vtune):
+    """Core, coils, bias and the pump's reference diode, vtune on the named node."""
+    return f"""xcore ip in qp qn gip gin gqp gqn {vtune} vdd 0
++ {' '.join(f'band{k}' for k in range(31))}
++ {' '.join(f'fine{k}' for k in range(15))}
++ qd_vco_core
+xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
+xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
+xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u"""
+
+
 def oscillator_deck(c, title, band, vcp, start, run):
     """Core, coils, bias and output slices, vtune from vcp through an ammeter."""
     return f"""* quelldrift model fit, {title}
@@ -206,13 +217,7 @@ vvcp   vcp   0 {vcp}
 rvcp   vcp   vtune 100
 vmtune vtune vtune_core 0
 
-xcore ip in qp qn gip gin gqp gqn vtune_core vdd 0
-+ {' '.join(f'band{k}' for k in range(31))}
-+ {' '.join(f'fine{k}' for k in range(15))}
-+ qd_vco_core
-xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
-xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
-xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+{core_with_bias('vtune_core')}
 
 * output slices into the serializer loads
 xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
@@ -700,13 +705,7 @@ vosc    vosc    0 {c['vosc']}
 vbias   bias_en 0 {c['vdd']}
 vtune   vtune   0 {vtune:.5f}
 
-xcore ip in qp qn gip gin gqp gqn vtune vdd 0
-+ {' '.join(f'band{k}' for k in range(31))}
-+ {' '.join(f'fine{k}' for k in range(15))}
-+ qd_vco_core
-xcoils ip in qp qn gip gin gqp gqn vg vosc 0 qd_coils
-xbias bias_en vg iref vbn vmid vref_hi vref_lo vdd 0 qd_bias
-xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+{core_with_bias('vtune')}
 
 {held}
 
