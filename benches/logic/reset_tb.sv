@@ -19,8 +19,8 @@ module reset_tb;
     logic [7:0] reg_rdata;
 
     logic bias_en, buf_en, preset, q_invert, trim1, trim0, lock, lol;
-    logic band0, band1, band2, band3, band4, band5, band6, band7, band8, band9, band10, band11, band12, band13, band14, band15, band16, band17, band18, band19, band20, band21, band22, band23, band24, band25, band26, band27, band28, band29, band30;
-    logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9, fine10, fine11, fine12, fine13, fine14;
+    logic [30:0] band_lines;
+    logic [14:0] fine_lines;
 
     logic [OUTPUTS-1:0] outputs;
     logic [OUTPUTS-1:0] unknown = '0;
@@ -42,82 +42,9 @@ module reset_tb;
     // Design
     // ------------------------------------------------------------------------
 
-    qd_ctrl dut (
-        .clk_ctrl (clk_ctrl),
-        .fdiv     (fdiv),
-        .rst_n    (rst_n),
-        .order    (1'b0),
-        .vt_hi    (1'b0),
-        .vt_lo    (1'b0),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_wr   (reg_wr),
-        .reg_rdata(reg_rdata),
-        .bias_en  (bias_en),
-        .buf_en   (buf_en),
-        .preset   (preset),
-        .q_invert (q_invert),
-        .trim1    (trim1),
-        .trim0    (trim0),
-        .lock     (lock),
-        .lol      (lol),
-        .band0    (band0),
-        .band1    (band1),
-        .band2    (band2),
-        .band3    (band3),
-        .band4    (band4),
-        .band5    (band5),
-        .band6    (band6),
-        .band7    (band7),
-        .band8    (band8),
-        .band9    (band9),
-        .band10   (band10),
-        .band11   (band11),
-        .band12   (band12),
-        .band13   (band13),
-        .band14   (band14),
-        .band15   (band15),
-        .band16   (band16),
-        .band17   (band17),
-        .band18   (band18),
-        .band19   (band19),
-        .band20   (band20),
-        .band21   (band21),
-        .band22   (band22),
-        .band23   (band23),
-        .band24   (band24),
-        .band25   (band25),
-        .band26   (band26),
-        .band27   (band27),
-        .band28   (band28),
-        .band29   (band29),
-        .band30   (band30),
-        .fine0    (fine0),
-        .fine1    (fine1),
-        .fine2    (fine2),
-        .fine3    (fine3),
-        .fine4    (fine4),
-        .fine5    (fine5),
-        .fine6    (fine6),
-        .fine7    (fine7),
-        .fine8    (fine8),
-        .fine9    (fine9),
-        .fine10   (fine10),
-        .fine11   (fine11),
-        .fine12   (fine12),
-        .fine13   (fine13),
-        .fine14   (fine14)
-    );
+    qd_ctrl_lines dut (.*, .order(1'b0), .vt_hi(1'b0), .vt_lo(1'b0));
 
-    assign outputs = {
-        fine14, fine13, fine12, fine11, fine10, fine9, fine8, fine7,
-        fine6, fine5, fine4, fine3, fine2, fine1, fine0, band30,
-        band29, band28, band27, band26, band25, band24, band23, band22,
-        band21, band20, band19, band18, band17, band16, band15, band14,
-        band13, band12, band11, band10, band9, band8, band7, band6,
-        band5, band4, band3, band2, band1, band0, lol, lock,
-        trim0, trim1, q_invert, preset, buf_en, bias_en, reg_rdata
-    };
+    assign outputs = {fine_lines, band_lines, lol, lock, trim0, trim1, q_invert, preset, buf_en, bias_en, reg_rdata};
 
     // ------------------------------------------------------------------------
     // Sequence

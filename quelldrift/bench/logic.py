@@ -18,6 +18,7 @@ from quelldrift.model import ModelError
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 RESET_BENCH = ROOT / "benches" / "logic" / "reset_tb.sv"
+LINES_WRAPPER = ROOT / "benches" / "logic" / "qd_ctrl_lines.sv"
 FIGURE_LINE = re.compile(r"^\s*reset_unknowns\s*=\s*(\S+)\s*$")
 
 
@@ -48,7 +49,7 @@ def run_icarus(bench, top, folder, plusargs=(), sources=None):
     image = Path(folder) / f"{top}.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-s", top, "-o", str(image),
-         *map(str, sources or rtl_sources()), str(bench)],
+         *map(str, sources or rtl_sources()), str(LINES_WRAPPER), str(bench)],
         capture_output=True, text=True)
     if build.returncode != 0:
         raise LogicBenchError(f"iverilog failed on {bench.name}:\n{build.stdout}{build.stderr}")

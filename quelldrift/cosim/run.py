@@ -14,6 +14,7 @@ from quelldrift.model import LoopParameters, ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "benches" / "logic" / "cosim_top.sv"
+LINES_WRAPPER = ROOT / "benches" / "logic" / "qd_ctrl_lines.sv"
 TOPLEVEL = "cosim_top"
 TEST_MODULE = "quelldrift.cosim.cases"
 
@@ -44,9 +45,9 @@ class CosimRunError(RuntimeError):
 
 def _sources(rtl):
     sources = sorted(Path(rtl).glob("*.sv"))
-    if not sources or not TOP.is_file():
+    if not sources or not TOP.is_file() or not LINES_WRAPPER.is_file():
         raise CosimRunError(f"{rtl}: no SystemVerilog sources, or the cosim top level is missing")
-    return [*sources, TOP]
+    return [*sources, LINES_WRAPPER, TOP]
 
 
 def read_results(path, cases):

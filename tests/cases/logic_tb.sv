@@ -58,8 +58,8 @@ module logic_tb;
     logic [7:0] reg_rdata;
 
     logic bias_en, buf_en, preset, q_invert, trim1, trim0, lock, lol;
-    logic band0, band1, band2, band3, band4, band5, band6, band7, band8, band9, band10, band11, band12, band13, band14, band15, band16, band17, band18, band19, band20, band21, band22, band23, band24, band25, band26, band27, band28, band29, band30;
-    logic fine0, fine1, fine2, fine3, fine4, fine5, fine6, fine7, fine8, fine9, fine10, fine11, fine12, fine13, fine14;
+    logic [30:0] band_lines;
+    logic [14:0] fine_lines;
 
     real    offset_hz   = 0.0;
     real    residual_hz = 0.0;
@@ -86,72 +86,7 @@ module logic_tb;
     // Design
     // ------------------------------------------------------------------------
 
-    qd_ctrl dut (
-        .clk_ctrl (clk_ctrl),
-        .fdiv     (fdiv),
-        .rst_n    (rst_n),
-        .order    (order),
-        .vt_hi    (vt_hi),
-        .vt_lo    (vt_lo),
-        .reg_addr (reg_addr),
-        .reg_wdata(reg_wdata),
-        .reg_wr   (reg_wr),
-        .reg_rdata(reg_rdata),
-        .bias_en  (bias_en),
-        .buf_en   (buf_en),
-        .preset   (preset),
-        .q_invert (q_invert),
-        .trim1    (trim1),
-        .trim0    (trim0),
-        .lock     (lock),
-        .lol      (lol),
-        .band0    (band0),
-        .band1    (band1),
-        .band2    (band2),
-        .band3    (band3),
-        .band4    (band4),
-        .band5    (band5),
-        .band6    (band6),
-        .band7    (band7),
-        .band8    (band8),
-        .band9    (band9),
-        .band10   (band10),
-        .band11   (band11),
-        .band12   (band12),
-        .band13   (band13),
-        .band14   (band14),
-        .band15   (band15),
-        .band16   (band16),
-        .band17   (band17),
-        .band18   (band18),
-        .band19   (band19),
-        .band20   (band20),
-        .band21   (band21),
-        .band22   (band22),
-        .band23   (band23),
-        .band24   (band24),
-        .band25   (band25),
-        .band26   (band26),
-        .band27   (band27),
-        .band28   (band28),
-        .band29   (band29),
-        .band30   (band30),
-        .fine0    (fine0),
-        .fine1    (fine1),
-        .fine2    (fine2),
-        .fine3    (fine3),
-        .fine4    (fine4),
-        .fine5    (fine5),
-        .fine6    (fine6),
-        .fine7    (fine7),
-        .fine8    (fine8),
-        .fine9    (fine9),
-        .fine10   (fine10),
-        .fine11   (fine11),
-        .fine12   (fine12),
-        .fine13   (fine13),
-        .fine14   (fine14)
-    );
+    qd_ctrl_lines dut (.*);
 
     // ------------------------------------------------------------------------
     // Reference and clk_ctrl
@@ -175,8 +110,8 @@ module logic_tb;
     endfunction
 
     always_comb begin
-        band_code = 31 - ones({band30, band29, band28, band27, band26, band25, band24, band23, band22, band21, band20, band19, band18, band17, band16, band15, band14, band13, band12, band11, band10, band9, band8, band7, band6, band5, band4, band3, band2, band1, band0});
-        fine_code = 15 - ones({16'b0, fine14, fine13, fine12, fine11, fine10, fine9, fine8, fine7, fine6, fine5, fine4, fine3, fine2, fine1, fine0});
+        band_code = 31 - ones(band_lines);
+        fine_code = 15 - ones({16'b0, fine_lines});
     end
 
     function automatic real tank_hz(input real v);
@@ -253,7 +188,7 @@ module logic_tb;
         $display("check q_invert_guard fail: q_invert moved at %0.1f ns with buf_en %b", $realtime, buf_en);
     end
 
-    always @(posedge dut.regs.cal_fail) if (cal_fail_at < 0) cal_fail_at = $realtime;
+    always @(posedge dut.core.regs.cal_fail) if (cal_fail_at < 0) cal_fail_at = $realtime;
 
     // ------------------------------------------------------------------------
     // Tasks
@@ -321,7 +256,7 @@ module logic_tb;
               $sformatf("lock at %0.2f us, band %0d, fine %0d", (at - released_at) / 1e3, band_code, fine_code));
         #(60000.0 - ($realtime - released_at));
         check($sformatf("no_cal_fail %0.0f MHz", offset / 1e6), cal_fail_at < 0,
-              $sformatf("cal_fail %b after 60 us", dut.regs.cal_fail));
+              $sformatf("cal_fail %b after 60 us", dut.core.regs.cal_fail));
         check($sformatf("vtune_in_window %0.0f MHz", offset / 1e6), vtune >= WINDOW_LOW && vtune <= WINDOW_HIGH,
               $sformatf("vtune %0.3f V", vtune));
         read(ADDR_STATUS, status);
@@ -339,7 +274,7 @@ module logic_tb;
         if (mode != TRACK) write(ADDR_MODE, mode);
         #(60000.0 - ($realtime - released_at));
         check("cal_fail_raised", cal_fail_at > 0 && cal_fail_at - released_at <= 60000.0,
-              $sformatf("cal_fail %b, first high %0.2f us after release", dut.regs.cal_fail,
+              $sformatf("cal_fail %b, first high %0.2f us after release", dut.core.regs.cal_fail,
                         (cal_fail_at - released_at) / 1e3));
         check("lock_low", lock === 1'b0, $sformatf("lock %b, band %0d", lock, band_code));
         read(ADDR_CAUSE, cause);
@@ -398,7 +333,7 @@ module logic_tb;
         reset();
         #5000;
         read(ADDR_CAUSE, cause);
-        check("order_fail_flagged", cause[3] == 1'b1 && dut.regs.cal_fail,
+        check("order_fail_flagged", cause[3] == 1'b1 && dut.core.regs.cal_fail,
               $sformatf("cause 0x%02h, q_invert %b", cause, q_invert));
     endtask
 
@@ -418,7 +353,7 @@ module logic_tb;
             begin
                 while (lock !== 1'b1 && $realtime - released_at < 41000.0) begin
                     @(posedge clk_ctrl);
-                    if (dut.state == 4'd7) searched = 1'b1;
+                    if (dut.core.state == 4'd7) searched = 1'b1;
                 end
             end
         join
@@ -501,7 +436,7 @@ module logic_tb;
         residual_hz = 10.0e6;
         reset();
         #60000;
-        check("residual_no_lock", lock === 1'b0 && !dut.locked, $sformatf("lock %b", lock));
+        check("residual_no_lock", lock === 1'b0 && !dut.core.locked, $sformatf("lock %b", lock));
         read(ADDR_CAUSE, cause);
         check("residual_timeout", cause[1] == 1'b1, $sformatf("cause 0x%02h", cause));
     endtask

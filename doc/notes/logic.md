@@ -139,7 +139,7 @@ Every case passed in the last run (Icarus 13, about 22 ms of wall time per simul
 
 ## 10. Bench around the loop model
 
-After the reset test, the sign-off bench logic runs twelve cocotb cases (cocotb 2.1 on Icarus 13) in which qd_ctrl closes its loops around the sampled loop model of quelldrift.model. The top level benches/logic/cosim_top.sv holds qd_ctrl, a reference whose rising edges fall on multiples of 6.4 ns and clk_ctrl 0.1 ns after every second one. The Python side is quelldrift.cosim, and it takes a LoopParameters object or its JSON (`python3 -m quelldrift.bench.logic --parameters FILE`), so the model bench can hand it the parameters it fits at each corner.
+After the reset test, the sign-off bench logic runs twelve cocotb cases (cocotb 2.1 on Icarus 13) in which qd_ctrl closes its loops around the sampled loop model of quelldrift.model. The top level benches/logic/cosim_top.sv holds qd_ctrl (through benches/logic/qd_ctrl_lines.sv, which gathers the 31 band and 15 fine lines into two buses for the reset testbench, the directed cases and the cosimulation alike), a reference whose rising edges fall on multiples of 6.4 ns and clk_ctrl 0.1 ns after every second one. The Python side is quelldrift.cosim, and it takes a LoopParameters object or its JSON (`python3 -m quelldrift.bench.logic --parameters FILE`), so the model bench can hand it the parameters it fits at each corner.
 
 ### 10.1 Harness
 
