@@ -7,9 +7,9 @@ import math
 import numba
 import numpy as np
 
-from quelldrift.cosim.tank import GRID_START, GRID_STEP, Tank
+from quelldrift.cosim.tank import Tank
 from quelldrift.model import ModelError
-from quelldrift.model.sampled import _advance, _edge_time, _modes, _vtune
+from quelldrift.model.sampled import _modes, _step, _tangent, _vtune
 
 QUEUE            = 8            # pending fdiv edges
 EDGES            = 40           # fdiv edges or reference rows a call can return
@@ -28,22 +28,6 @@ TIME, PHASE, UP, DOWN, DOWN_START, RESET_AT, REFERENCES, CROSSINGS, HEAD, TAIL =
 # bank would pump vtune without bound. Here the pump stops at RAIL_LOW and
 # RAIL_HIGH on vcp, and vcp is held there. Rows hold, for each reference edge,
 # its time, the time error, vtune and the frequency.
-
-@numba.njit(cache=True)
-def _tangent(v, grid_frequency, grid_slope, extra):
-    last = grid_frequency.size - 1
-    position = (v - GRID_START) / GRID_STEP
-    if position <= 0.0:
-        return grid_frequency[0] + extra + grid_slope[0] * (v - GRID_START), grid_slope[0]
-    if position >= last:
-        return grid_frequency[last] + extra + grid_slope[last] * (v - GRID_START - last * GRID_STEP), \
-            grid_slope[last]
-    k = int(position)
-    share = position - k
-    frequency = grid_frequency[k] + share * (grid_frequency[k + 1] - grid_frequency[k])
-    slope = grid_slope[k] + share * (grid_slope[k + 1] - grid_slope[k])
-    return frequency + extra, slope
-
 
 @numba.njit(cache=True)
 def _clamp(z, vcp_out, vcp_in, low, high):
@@ -102,22 +86,12 @@ def _interval(z, clock, queue, modes, grid, constants, edges, rows):
             if (current > 0.0 and vcp >= RAIL_HIGH) or (current < 0.0 and vcp <= RAIL_LOW):
                 current = 0.0
 
-        # interval up to the next event
-        v_a = _vtune(z, out)
-        f_a, k_a = _tangent(v_a, grid_frequency, grid_slope, extra)
-        dt = t_next - t
-        integral = _advance(z, lam, b, out, current, dt, z_new)
-        phase_end = phase + f_a * dt + k_a * (integral - v_a * dt)
-
-        # oscillator count reaches ndiv first
-        if phase_end >= ndiv:
-            target = ndiv - phase
-            tau = _edge_time(z, lam, b, out, current, dt, z_new, target, f_a, k_a, v_a)
-            _advance(z, lam, b, out, current, tau, z_new)
-            z[:] = z_new
-            _clamp(z, vcp_out, vcp_in, RAIL_LOW, RAIL_HIGH)
-            t += tau
-            phase = 0.0
+        # interval up to the next event, or the count of ndiv first
+        moved, phase, counted = _step(z, lam, b, out, current, t_next - t, z_new, phase, ndiv,
+                                      grid_frequency, grid_slope, extra)
+        _clamp(z, vcp_out, vcp_in, RAIL_LOW, RAIL_HIGH)
+        if counted:
+            t += moved
             clock[CROSSINGS] += 1.0
             if tail - head >= QUEUE:
                 raise ValueError("more fdiv edges pending than the queue holds")
@@ -125,9 +99,6 @@ def _interval(z, clock, queue, modes, grid, constants, edges, rows):
             tail += 1
             continue
 
-        z[:] = z_new
-        _clamp(z, vcp_out, vcp_in, RAIL_LOW, RAIL_HIGH)
-        phase = phase_end
         t = t_next
         if t >= t_stop:
             break

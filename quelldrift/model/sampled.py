@@ -58,19 +58,20 @@ def _vtune(z, out):
 
 
 @numba.njit(cache=True)
-def _tangent(v, grid_frequency, grid_slope):
-    """Frequency and local Kvco at v from the uniform grid."""
+def _tangent(v, grid_frequency, grid_slope, extra):
+    """Frequency, raised by extra, and local Kvco at v from the uniform grid."""
     last = grid_frequency.size - 1
     position = (v - GRID_START) / GRID_STEP
     if position <= 0.0:
-        return grid_frequency[0] + grid_slope[0] * (v - GRID_START), grid_slope[0]
+        return grid_frequency[0] + extra + grid_slope[0] * (v - GRID_START), grid_slope[0]
     if position >= last:
-        return grid_frequency[last] + grid_slope[last] * (v - GRID_STOP), grid_slope[last]
+        return grid_frequency[last] + extra + grid_slope[last] * (v - GRID_START - last * GRID_STEP), \
+            grid_slope[last]
     k = int(position)
     share = position - k
     frequency = grid_frequency[k] + share * (grid_frequency[k + 1] - grid_frequency[k])
     slope = grid_slope[k] + share * (grid_slope[k + 1] - grid_slope[k])
-    return frequency, slope
+    return frequency + extra, slope
 
 
 @numba.njit(cache=True)
@@ -97,6 +98,25 @@ def _edge_time(z, lam, b, out, u, dt, z_new, target, f_a, k_a, v_a):
             return step
         tau = step
     return tau
+
+
+@numba.njit(cache=True)
+def _step(z, lam, b, out, current, dt, z_new, phase, ndiv, grid_frequency, grid_slope, extra):
+    """Move the filter and the oscillator dt ahead, or only up to the count of ndiv.
+
+    Returns the time moved, the phase after it and whether the count was reached.
+    """
+    v_a = _vtune(z, out)
+    f_a, k_a = _tangent(v_a, grid_frequency, grid_slope, extra)
+    integral = _advance(z, lam, b, out, current, dt, z_new)
+    phase_end = phase + f_a * dt + k_a * (integral - v_a * dt)
+    if phase_end < ndiv:
+        z[:] = z_new
+        return dt, phase_end, False
+    tau = _edge_time(z, lam, b, out, current, dt, z_new, ndiv - phase, f_a, k_a, v_a)
+    _advance(z, lam, b, out, current, tau, z_new)
+    z[:] = z_new
+    return tau, 0.0, True
 
 
 @numba.njit(cache=True)
@@ -134,21 +154,11 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
         if down:
             current -= pump_down
 
-        # interval up to the next event
-        v_a = _vtune(z, out)
-        f_a, k_a = _tangent(v_a, grid_frequency, grid_slope)
-        dt = t_next - t
-        integral = _advance(z, lam, b, out, current, dt, z_new)
-        phase_end = phase + f_a * dt + k_a * (integral - v_a * dt)
-
-        # oscillator count reaches ndiv first
-        if phase_end >= ndiv:
-            target = ndiv - phase
-            tau = _edge_time(z, lam, b, out, current, dt, z_new, target, f_a, k_a, v_a)
-            _advance(z, lam, b, out, current, tau, z_new)
-            z[:] = z_new
-            t += tau
-            phase = 0.0
+        # interval up to the next event, or the count of ndiv first
+        moved, phase, counted = _step(z, lam, b, out, current, t_next - t, z_new, phase, ndiv,
+                                      grid_frequency, grid_slope, 0.0)
+        if counted:
+            t += moved
             crossings += 1
             if tail - head >= QUEUE:
                 raise ValueError("more fdiv edges pending than the queue holds")
@@ -156,8 +166,6 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
             tail += 1
             continue
 
-        z[:] = z_new
-        phase = phase_end
         t = t_next
         if t >= t_stop:
             break
@@ -172,7 +180,7 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
             down = False
             t_reset = infinity
         if t == t_reference:
-            f_now, _ = _tangent(_vtune(z, out), grid_frequency, grid_slope)
+            f_now, _ = _tangent(_vtune(z, out), grid_frequency, grid_slope, 0.0)
             time[k] = t
             vtune[k] = _vtune(z, out)
             frequency[k] = f_now
