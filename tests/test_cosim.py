@@ -44,12 +44,59 @@ def test_band_with_curve_follows_it():
     assert tank.frequency(15, 8, 0.5) == pytest.approx(4.97e9 - 15e6, abs=1.0)
 
 
-def test_missing_bands_from_neighbours():
+def inverse_square(frequency):
+    return 1.0 / np.square(frequency)
+
+
+def test_missing_bands_follow_the_tank_law():
     tank = Tank(two_band_parameters())
-    assert tank.frequency(16, 8, 0.6) == pytest.approx(5.00e9, abs=1.0)
-    assert tank.frequency(20, 8, 0.6) == pytest.approx(5.12e9, abs=1.0)
-    assert tank.frequency(0, 8, 0.6) == pytest.approx(4.52e9, abs=1.0)
-    assert tank.frequency(31, 8, 0.85) == pytest.approx(5.03e9 + 14 * 30e6 + 37.5e6, abs=1.0)
+    window = np.linspace(0.35, 0.85, 11)
+    low, high = 4.97e9 + 150e6 * (window - 0.6), 5.03e9 + 150e6 * (window - 0.6)
+    cell = np.mean(inverse_square(low) - inverse_square(high)) / 2
+    assert tank.cell_step == pytest.approx(cell, rel=1e-9)
+
+    middle = 0.5 * (inverse_square(4.97e9) + inverse_square(5.03e9))
+    assert tank.frequency(16, 8, 0.6) == pytest.approx(middle ** -0.5, abs=1.0)
+    assert tank.frequency(20, 8, 0.6) == pytest.approx((inverse_square(5.03e9) - 3 * cell) ** -0.5, abs=1.0)
+    assert tank.frequency(0, 8, 0.6) == pytest.approx((inverse_square(4.97e9) + 15 * cell) ** -0.5, abs=1.0)
+    top = 5.03e9 + 150e6 * 0.25
+    assert tank.frequency(31, 8, 0.85) == pytest.approx((inverse_square(top) - 14 * cell) ** -0.5, abs=1.0)
+
+    # 30 MHz a band at 5 GHz, rising with frequency as f^3
+    assert tank.frequency(20, 8, 0.6) - 5.03e9 == pytest.approx(94.2e6, rel=0.01)
+    assert tank.frequency(0, 8, 0.6) == pytest.approx(4.579e9, abs=1e6)
+
+
+def tt_bank():
+    """Bands 16 to 18 as the model bench fitted them at tt; band 18 rises slowest at the foot."""
+    vtune = np.array([0.3704, 0.4521, 0.5330, 0.6132, 0.6933, 0.7733])
+    curves = (
+        TuningCurve(16, vtune, 1e6 * np.array([4955.44, 4968.97, 4981.69, 4994.01, 5006.03, 5017.72])),
+        TuningCurve(17, vtune, 1e6 * np.array([4978.28, 4992.02, 5004.82, 5017.31, 5029.71, 5041.79])),
+        TuningCurve(18, vtune, 1e6 * np.array([5006.22, 5016.76, 5029.02, 5041.47, 5053.80, 5065.79])),
+    )
+    return LoopParameters(tuning=curves, band=17, window=(0.3746, 0.7742))
+
+
+def test_whole_bank_rises_with_band_and_vtune():
+    p = tt_bank()
+    tank = Tank(p)
+
+    # bands 17 and 18 carried on in frequency would fall with vtune by band 24
+    foot = np.diff(p.tuning[2].frequency[:2]) - np.diff(p.tuning[1].frequency[:2])
+    assert np.diff(p.tuning[2].frequency[:2]) + 6 * foot < 0
+
+    frequency = np.array([tank.band_grid(band)[0] for band in range(32)])
+    assert np.all(np.diff(frequency, axis=0) > 0)
+    assert np.all(np.array([tank.band_grid(band)[1] for band in range(32)]) > 0)
+    step = tank.frequency(24, 8, tank.vmid) - tank.frequency(23, 8, tank.vmid)
+    assert step == pytest.approx(27e6, rel=0.1)
+
+
+def test_bands_out_of_order_are_refused():
+    curves = (linear_curve(15, 5.03e9), linear_curve(17, 4.97e9))
+    with pytest.raises(ModelError, match="rise in frequency with the band code"):
+        Tank(LoopParameters(tuning=curves, band=15))
 
 
 def test_fine_code_is_a_third_of_a_band_and_raises_frequency():
@@ -61,10 +108,11 @@ def test_fine_code_is_a_third_of_a_band_and_raises_frequency():
 
 
 def test_offset_and_temperature_move_the_tank():
+    base = Tank(two_band_parameters()).frequency(16, 8, 0.6)
     tank = Tank(two_band_parameters(), offset=-5e6, drift=0.35e6, temperature=127.0, curve_temperature=27.0)
-    assert tank.frequency(16, 8, 0.6) == pytest.approx(5.00e9 - 5e6 + 35e6, abs=1.0)
+    assert tank.frequency(16, 8, 0.6) == pytest.approx(base - 5e6 + 35e6, abs=1.0)
     tank.temperature = -73.0
-    assert tank.frequency(16, 8, 0.6) == pytest.approx(5.00e9 - 5e6 - 35e6, abs=1.0)
+    assert tank.frequency(16, 8, 0.6) == pytest.approx(base - 5e6 - 35e6, abs=1.0)
 
 
 def test_grid_matches_the_curve():

@@ -10,14 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift.model import LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve
+from quelldrift.model.sampled import GRID_START, GRID_STEP, GRID_STOP
 
-BANDS      = 32
-FINE_CODES = 16
-FINE_MID   = 8
-FINE_SHARE = 1 / 3              # fine cell against a coarse cell
-GRID_START = -1.0               # V
-GRID_STOP  = 2.5                # V
-GRID_STEP  = 0.25e-3            # V
+BANDS         = 32
+FINE_CODES    = 16
+FINE_MID      = 8
+FINE_SHARE    = 1 / 3           # fine cell against a coarse cell
+WINDOW_POINTS = 11              # vtune points of the band step fit
 
 
 # ----------------------------------------------------------------------------
@@ -28,9 +27,12 @@ GRID_STEP  = 0.25e-3            # V
 class Tank:
     """Frequency of the oscillator from the tuning curves of the loop parameters.
 
-    A band without its own curve is carried from the two nearest bands that
-    have one, at each vtune, so fitted parameters that hold only the bands
-    around 5 GHz still give the whole bank to the band search.
+    Bands with a curve of their own follow it. The others follow the tank's
+    law, f = 1 / (2 pi sqrt(L (C0 + n Cstep + Cvar(vtune)))) with n the band
+    cells switched in (31 - band), so 1/f^2 moves by the same amount at each
+    band step. Between two fitted bands it is interpolated, and beyond them it
+    is carried from the nearest one by the step fitted to every curve, so the
+    frequency rises with the band code and with vtune across the whole bank.
     """
 
     parameters: LoopParameters
@@ -52,6 +54,21 @@ class Tank:
         self.grid = np.arange(GRID_START, GRID_STOP + 0.5 * GRID_STEP, GRID_STEP)
         self._grids = {}
         self._fine_steps = {}
+        self.cell_step = self._fit_cell_step()
+
+    def _inverse_square(self, band, vtune):
+        return 1.0 / np.square(np.asarray(self.curves[band].frequency_at(vtune), dtype=float))
+
+    def _fit_cell_step(self):
+        """Fall of 1/f^2 (s^2) a band code, least squares over every curve across the window."""
+        points = np.linspace(*self.parameters.window, WINDOW_POINTS)
+        codes = np.array(sorted(self.curves), dtype=float)
+        inverse = np.array([self._inverse_square(int(band), points) for band in codes])
+        if np.any(np.diff(inverse, axis=0) >= 0):
+            raise ModelError("the fitted bands must rise in frequency with the band code across the window")
+        centred = codes - codes.mean()
+        rise = np.sum(centred[:, None] * (inverse - inverse.mean(axis=0))) / (points.size * np.sum(centred ** 2))
+        return float(-rise)
 
     def _check_codes(self, band, fine=FINE_MID):
         if not 0 <= band < BANDS:
@@ -65,16 +82,17 @@ class Tank:
         if band in self.curves:
             return self.curves[band].frequency_at(vtune)
         known = sorted(self.curves)
-        if band < known[0]:
-            low, high = known[0], known[1]
-        elif band > known[-1]:
-            low, high = known[-2], known[-1]
+        if band < known[0] or band > known[-1]:
+            nearest = known[0] if band < known[0] else known[-1]
+            inverse = self._inverse_square(nearest, vtune) - self.cell_step * (band - nearest)
         else:
             low = max(code for code in known if code < band)
             high = min(code for code in known if code > band)
-        f_low = self.curves[low].frequency_at(vtune)
-        f_high = self.curves[high].frequency_at(vtune)
-        return f_low + (band - low) * (f_high - f_low) / (high - low)
+            share = (band - low) / (high - low)
+            inverse = (1 - share) * self._inverse_square(low, vtune) + share * self._inverse_square(high, vtune)
+        if np.any(inverse <= 0):
+            raise ModelError(f"band {band}: the tank law gives no frequency at this vtune")
+        return 1.0 / np.sqrt(inverse)
 
     def fine_step(self, band):
         """Frequency of one fine cell in a band, a third of its coarse step at vmid."""
