@@ -9,9 +9,8 @@ import numpy as np
 
 from quelldrift.cosim.tank import Tank
 from quelldrift.model import ModelError
-from quelldrift.model.sampled import _modes, _step, _tangent, _vtune
+from quelldrift.model.sampled import QUEUE, _modes, _queue_edge, _step, _tangent, _vtune
 
-QUEUE            = 8            # pending fdiv edges
 EDGES            = 40           # fdiv edges or reference rows a call can return
 RAIL_LOW         = 0.1          # V, pump compliance on vcp
 RAIL_HIGH        = 1.1          # V
@@ -93,10 +92,7 @@ def _interval(z, clock, queue, modes, grid, constants, edges, rows):
         if counted:
             t += moved
             clock[CROSSINGS] += 1.0
-            if tail - head >= QUEUE:
-                raise ValueError("more fdiv edges pending than the queue holds")
-            queue[tail % QUEUE] = t + divider_delay
-            tail += 1
+            tail = _queue_edge(queue, head, tail, t + divider_delay)
             continue
 
         t = t_next

@@ -120,6 +120,15 @@ def _step(z, lam, b, out, current, dt, z_new, phase, ndiv, grid_frequency, grid_
 
 
 @numba.njit(cache=True)
+def _queue_edge(queue, head, tail, t):
+    """Put an fdiv edge at t behind those pending; return the new tail."""
+    if tail - head >= QUEUE:
+        raise ValueError("more fdiv edges pending than the queue holds")
+    queue[tail % QUEUE] = t
+    return tail + 1
+
+
+@numba.njit(cache=True)
 def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider_delay,
          lam, b, out, z_start, phase_start, crossings_start, grid_frequency, grid_slope,
          shift, max_step, t_stop,
@@ -160,10 +169,7 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
         if counted:
             t += moved
             crossings += 1
-            if tail - head >= QUEUE:
-                raise ValueError("more fdiv edges pending than the queue holds")
-            pending[tail % QUEUE] = t + divider_delay
-            tail += 1
+            tail = _queue_edge(pending, head, tail, t + divider_delay)
             continue
 
         t = t_next
