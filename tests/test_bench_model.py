@@ -77,6 +77,58 @@ def test_staircase_covers_the_window():
         assert np.interp([start, stop], times, values) == pytest.approx([level, level])
 
 
+def drift_table(frequency, path=None):
+    t = np.arange(model.SETTLE - model.HOLD, model.DRIFT_STOP + 1e-12, 1e-12)
+    wave = 0.5 * np.sin(2 * np.pi * frequency * t)
+    table = {"time": t, "v(ip)": wave, "v(in)": -wave}
+    if path is not None:
+        rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(t, wave, -wave))
+        path.write_text("time v(ip) v(in)\n" + rows + "\n")
+    return table
+
+
+def test_drift_count_known_answer(tmp_path):
+    drift_table(5.012e9, tmp_path / "drift_hot.txt")
+    assert model.read_drift(tmp_path, "drift_hot") == pytest.approx(5.012e9, rel=1e-5)
+
+
+def test_drift_count_missing_or_short(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        model.read_drift(tmp_path, "drift_cold")
+    drift_table(1e9, tmp_path / "drift_cold.txt")
+    with pytest.raises(MeasureError, match="tank cycles"):
+        model.read_drift(tmp_path, "drift_cold")
+
+
+def test_drift_fit_in_both_directions():
+    rising = model.drift_fit({"drift_cold": 4.990e9, "drift_hot": 5.023e9}, 27.0, 5.004e9)
+    assert rising["drift"] == pytest.approx(0.2e6)
+    assert rising["bow"] == pytest.approx(5.004e9 - (4.990e9 + 67 * 0.2e6), abs=1.0)
+    falling = model.drift_fit({"drift_cold": 5.023e9, "drift_hot": 4.990e9}, 125.0, 4.990e9)
+    assert falling["drift"] == pytest.approx(-0.2e6)
+    assert falling["bow"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_drift_deck_sets_its_own_temperature():
+    c = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.2, "vosc": 0.4}
+    deck = model.drift_deck(c, 17, 0.51, -40.0, "drift_cold")
+    assert deck.index(".include h.spice") < deck.index(".temp -40\n")
+    assert "vvcp   vcp   0 0.51000" in deck
+    assert "wrdata drift_cold.txt v(ip) v(in)" in deck
+
+
+def test_ramp_figures_and_failed_checks(capsys):
+    ramp = {"figures": {"slips": 0, "lol_rises": 0, "fine_start": 12, "fine_end": 3},
+            "checks": [("ramp_start_locked", True, ""), ("ramp_no_cal_fail", False, "fail_cause 0x4")]}
+    model.print_ramp(ramp)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:4] == ["ramp_slips = 0", "ramp_lol_rises = 0", "ramp_fine_start = 12", "ramp_fine_end = 3"]
+    assert lines[4] == "note: ramp check ramp_no_cal_fail failed: fail_cause 0x4"
+    ramp["figures"]["slips"] = None
+    with pytest.raises(model.CosimRunError, match="no lock"):
+        model.print_ramp(ramp)
+
+
 # ----------------------------------------------------------------------------
 # Band search
 # ----------------------------------------------------------------------------
@@ -439,6 +491,7 @@ def corner_fits():
     fits.pump_noise = (frequency, np.full(7, 1e-21))
     fits.oscillator_phase = model.Spectrum(frequency, 1e-12 * (1e6 / frequency) ** 2)
     fits.oscillator_noise = {"isf_rms": 1e11, "isf_dc": 1e10, "white": 1e-22, "at_1mhz": 2e-22}
+    fits.drift = model.drift_fit({"drift_cold": 4.97e9, "drift_hot": 5.03e9}, 27.0, 5e9)
     return fits
 
 
@@ -469,4 +522,5 @@ def test_loop_figures_print_both_bandwidths(capsys):
     model.print_results(bandwidth, figures, left_out)
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines[:2]] == ["bandwidth_mhz", "bandwidth_mhz"]
-    assert lines[-2].startswith("note: jitter_ps leaves out detector_timing, divider_timing")
+    assert "tank_drift_mhz_per_c = 0.363636" in lines
+    assert lines[-1].startswith("note: jitter_ps leaves out detector_timing, divider_timing")

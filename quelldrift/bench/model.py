@@ -14,7 +14,7 @@ import numpy as np
 
 from quelldrift import measure, spice
 from quelldrift.bench import blk_cp, blk_pfd, oscfit
-from quelldrift.cosim.run import CosimRunError, lock_time_us
+from quelldrift.cosim.run import CosimRunError, lock_time_us, ramp_run
 from quelldrift.measure import MeasureError
 from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
                               bandwidth_extremes, bandwidth_hz, jitter_budget,
@@ -247,6 +247,14 @@ def core_run(c, band, window):
     return Run(f"core_band{band}", core_deck(c, band, window), staircase(window)[1][-1][0] + TAIL)
 
 
+def edge_frequency(edges, start, stop):
+    """Mean frequency of the rising tank crossings between start and stop."""
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"only {inside.size} tank cycles between {start:.3g} and {stop:.3g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def core_figures(table, levels):
     """Frequency at each level, and the vtune capacitance over each ramp."""
     t = table["time"]
@@ -255,10 +263,7 @@ def core_figures(table, levels):
     vtune, frequency = [], []
     windows = hold_windows(levels)
     for start, stop in windows:
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size < 3:
-            raise MeasureError(f"only {inside.size} tank cycles between {start:.3g} and {stop:.3g} s")
-        frequency.append((inside.size - 1) / (inside[-1] - inside[0]))
+        frequency.append(edge_frequency(edges, start, stop))
         vtune.append(measure.mean_over(t, table["v(vtune)"], start, stop))
 
     # charge into vtune over each ramp, less the drift of the holds beside it
@@ -288,6 +293,42 @@ def read_core(folder, band, window):
     table = measure.read_wrdata(folder / f"core_band{band}.txt",
                                 ["v(ip)", "v(in)", "v(vtune)", "i(vmtune)"])
     return core_figures(table, levels)
+
+
+# ----------------------------------------------------------------------------
+# Drift with temperature
+# ----------------------------------------------------------------------------
+# The lock band is held at the lock vtune at both ends of the temperature
+# range and counted over one hold after the same settling as the first level
+# of a core run. The tank's drift is the line through the two counts.
+
+DRIFT_TEMPERATURES = {"drift_cold": -40.0, "drift_hot": 125.0}     # degree C
+DRIFT_STOP = SETTLE + HOLD
+
+
+def drift_deck(c, band, vtune, temperature, name):
+    run = control(f"tran 2p {DRIFT_STOP:.4e} {SETTLE - HOLD:.4e}", f"{name}.txt", ["v(ip)", "v(in)"])
+    # the header's own .temp comes first, and ngspice keeps the last one
+    return oscillator_deck(c, f"oscillator band {band} at {temperature:g} C", band, f"{vtune:.5f}",
+                           f".temp {temperature:g}", run)
+
+
+def drift_run(c, band, vtune, name):
+    return Run(name, drift_deck(c, band, vtune, DRIFT_TEMPERATURES[name], name), DRIFT_STOP)
+
+
+def read_drift(folder, name):
+    table = measure.read_wrdata(folder / f"{name}.txt", ["v(ip)", "v(in)"])
+    edges = measure.crossings(table["time"], table["v(ip)"] - table["v(in)"], 0.0, "rise")
+    return edge_frequency(edges, SETTLE, DRIFT_STOP)
+
+
+def drift_fit(counts, corner_temperature, corner_frequency):
+    """Drift (Hz per degree) through the two counts, and the bow at the corner's temperature."""
+    cold, hot = (DRIFT_TEMPERATURES[name] for name in ("drift_cold", "drift_hot"))
+    drift = (counts["drift_hot"] - counts["drift_cold"]) / (hot - cold)
+    line = counts["drift_cold"] + drift * (corner_temperature - cold)
+    return {"drift": drift, "bow": corner_frequency - line, **counts}
 
 
 # ----------------------------------------------------------------------------
@@ -810,6 +851,7 @@ class Fits:
         self.pump_noise = None
         self.oscillator_phase = None
         self.oscillator_noise = None
+        self.drift = None
 
 
 def loop_parameters(c, fits):
@@ -931,6 +973,10 @@ def loop_figures(parameters, fits, fitted):
     figures["osc_isf_dc_per_pc"] = oscillator["isf_dc"] * 1e-12
     figures["osc_noise_current_pa_rthz"] = math.sqrt(oscillator["white"]) * 1e12
     figures["osc_noise_current_1mhz_pa_rthz"] = math.sqrt(oscillator["at_1mhz"]) * 1e12
+    figures["tank_drift_mhz_per_c"] = fits.drift["drift"] / 1e6
+    figures["tank_cold_mhz"] = fits.drift["drift_cold"] / 1e6
+    figures["tank_hot_mhz"] = fits.drift["drift_hot"] / 1e6
+    figures["tank_drift_bow_mhz"] = fits.drift["bow"] / 1e6
     return bandwidth, figures
 
 
@@ -940,7 +986,17 @@ def print_results(bandwidth, figures, left_out):
         measure.print_figures({"bandwidth_mhz": value / 1e6})
     measure.print_figures(figures)
     print("note: jitter_ps leaves out " + ", ".join(left_out) + ", which are not fitted yet")
-    print("note: ramp_slips needs the tank's drift fitted at the corner and is not printed")
+
+
+def print_ramp(ramp):
+    figures = ramp["figures"]
+    if figures.get("slips") is None:
+        raise CosimRunError("the ramp found no lock before the ramp began")
+    measure.print_figures({"ramp_slips": figures["slips"], "ramp_lol_rises": figures["lol_rises"],
+                           "ramp_fine_start": figures["fine_start"], "ramp_fine_end": figures["fine_end"]})
+    for name, passed, detail in ramp["checks"]:
+        if not passed:
+            print(f"note: ramp check {name} failed: {detail}")
 
 
 # ----------------------------------------------------------------------------
@@ -1024,7 +1080,10 @@ def fit_corner(c, scheduler):
     period = 1 / TARGET
     kicks = scheduler.submit(Run("kicks", kick_deck(c, *lock), kick_stop(period)),
                              lambda run: measure.read_wrdata(folder / "kicks.txt",
-                                                             [f"v({node})" for node in HELD_NODES])).result()
+                                                             [f"v({node})" for node in HELD_NODES]))
+    drifts = {name: scheduler.submit(drift_run(c, *lock, name), lambda run, name=name: read_drift(folder, name))
+              for name in DRIFT_TEMPERATURES}
+    kicks = kicks.result()
     phases, sensitivity, _ = kick_sensitivity(kicks, period)
     bias_phases, points = bias_points(kicks, period)
     spectra = [scheduler.submit(Run(f"core_noise{k}", core_noise_deck(c, *lock, point, f"core_noise{k}"), 0.0),
@@ -1033,6 +1092,8 @@ def fit_corner(c, scheduler):
     fits.oscillator_phase, fits.oscillator_noise = oscillator_phase(
         phases, sensitivity, bias_phases, [future.result() for future in spectra])
     fits.pump_noise = noise.result()
+    fits.drift = drift_fit({name: future.result() for name, future in drifts.items()}, c["temp"],
+                           float(parameters.curve.frequency_at(fitted["lock_vtune"])))
     sources, left_out = noise_sources(c, parameters, fits)
     return replace(parameters, noise=sources), fits, fitted, left_out
 
@@ -1053,13 +1114,18 @@ def main(argv=None):
 
         print_results(bandwidth, figures, left_out)
 
-        # Cold start with the logic itself in the loop, through cocotb. A run
-        # that cannot finish leaves lock_time_us unprinted, so that its row
-        # fails alone while the fitted rows above still stand.
+        # Cold start and temperature ramp with the logic itself in the loop,
+        # through cocotb. A run that cannot finish leaves its own figure
+        # unprinted, so that its row fails alone while the rows above stand.
         try:
             measure.print_figures({"lock_time_us": lock_time_us(parameters, c["folder"] / "cosim")})
-        except (CosimRunError, ModelError) as error:
+        except (CosimRunError, ModelError, MeasureError) as error:
             print(f"note: lock_time_us not computed: {error}")
+        try:
+            print_ramp(ramp_run(parameters, fits.drift["drift"], c["folder"] / "ramp",
+                                curve_temperature=c["temp"]))
+        except (CosimRunError, ModelError, MeasureError) as error:
+            print(f"note: ramp_slips not computed: {error}")
     except (SpiceError, MeasureError, ModelError, CosimRunError) as error:
         stop(scheduler)
         print(f"model: {error}", file=sys.stderr)

@@ -170,9 +170,9 @@ def window_margin_mv(parameters, points=7, folder=None):
     return 1e3 * min(margins)
 
 
-def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
-               rate=10.0, start=-40.0, stop=125.0):
-    """Cycle slips of the model through a temperature ramp with the tracker acting.
+def ramp_run(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
+             rate=10.0, start=-40.0, stop=125.0):
+    """Figures and checks of the model through a temperature ramp with the tracker acting.
 
     The tank moves drift Hz per degree from the temperature of its tuning
     curves, and the ramp runs at rate degrees per ms after a cold start at
@@ -180,7 +180,13 @@ def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=2
     """
     settings = {"drift": drift, "curve_temperature": curve_temperature, "ramp_rate": rate,
                 "ramp_from": start, "ramp_to": stop}
-    result = run_cases(parameters, ["ramp"], folder, settings)["ramp"]
+    return run_cases(parameters, ["ramp"], folder, settings)["ramp"]
+
+
+def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
+               rate=10.0, start=-40.0, stop=125.0):
+    """Cycle slips of the model through the temperature ramp of ramp_run."""
+    result = ramp_run(parameters, drift, folder, curve_temperature, rate, start, stop)
     slips = result["figures"].get("slips")
     if slips is None:
         raise CosimRunError("the ramp found no lock before the ramp began")
