@@ -52,6 +52,7 @@ swaps:
 plots:
 	signoff sim $(CONFIG) tuning --corner tt
 	signoff sim $(CONFIG) loop --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m quelldrift.plots
 
 clean:

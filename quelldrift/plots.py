@@ -1,9 +1,9 @@
 # ============================================================================
-# plots.py      Tuning curves and lock transient for the docs
+# plots.py      Tuning, lock and phase noise plots for the docs
 # ============================================================================
 # Reads the run folders that `signoff sim` leaves under build/ (or, with
 # --run, those of a whole `signoff run`) and writes small PNGs to doc/plots.
-# `make plots` runs the two benches first.
+# `make plots` runs the benches first.
 
 import argparse
 import sys
@@ -17,7 +17,10 @@ import numpy as np
 
 from quelldrift import measure
 from quelldrift.bench import loop, tuning
+from quelldrift.cosim.tank import load_parameters
 from quelldrift.measure import MeasureError
+from quelldrift.model import ModelError, phase_noise_dbc
+from quelldrift.model.figures import JITTER_BAND
 from quelldrift.spice import ROOT
 
 BUILD = ROOT / "build" / "signoff"
@@ -67,10 +70,47 @@ def lock_transient(spec, out):
     figure.savefig(out)
 
 
+NOISE_SOURCES = {"pump": "charge pump", "r1": "R1", "r3": "R3", "oscillator": "oscillator",
+                 "total": "total"}
+
+
+def phase_noise(spec, out):
+    parameters = load_parameters(spec("model") / "model" / "tt" / "cosim" / "loop_parameters.json")
+    frequency = np.logspace(3, 8, 300)
+    noise = phase_noise_dbc(parameters, frequency)
+
+    figure, axis = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, label in NOISE_SOURCES.items():
+        axis.semilogx(frequency, noise[name], "k-" if name == "total" else "-", label=label,
+                      linewidth=1.5 if name == "total" else 1.0)
+    axis.axvspan(*JITTER_BAND, color="0.93", label="jitter band")
+    axis.set_ylim(max(-170, float(np.min(noise["total"])) - 40), float(np.max(noise["total"])) + 10)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("phase noise (dBc/Hz)")
+    axis.set_title("Phase noise by source, model bench at tt, model fitted to schematic runs\n"
+                   "(detector and divider noise not fitted)", fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+PLOTS_BY_NAME = {
+    "tuning": tuning_curves,
+    "lock": lock_transient,
+    "phase_noise": phase_noise,
+}
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="plots of the tuning and loop benches")
+    parser = argparse.ArgumentParser(description="plots of the tuning, loop and model benches")
+    parser.add_argument("plots", nargs="*", default=list(PLOTS_BY_NAME),
+                        help="plots to draw (" + ", ".join(PLOTS_BY_NAME) + "), all by default")
     parser.add_argument("--run", type=Path, help="spec folder of a whole signoff run")
     args = parser.parse_args(argv)
+    unknown = [name for name in args.plots if name not in PLOTS_BY_NAME]
+    if unknown:
+        parser.error("no plot named " + ", ".join(unknown))
     if args.run:
         spec = lambda bench: args.run
     else:
@@ -78,9 +118,9 @@ def main(argv=None):
 
     PLOTS.mkdir(parents=True, exist_ok=True)
     try:
-        tuning_curves(spec, PLOTS / "tuning.png")
-        lock_transient(spec, PLOTS / "lock.png")
-    except MeasureError as error:
+        for name in args.plots:
+            PLOTS_BY_NAME[name](spec, PLOTS / f"{name}.png")
+    except (MeasureError, ModelError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

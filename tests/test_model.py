@@ -14,8 +14,8 @@ from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum
                               frequency_shift, frequency_step, integrated_rms, jitter_ps,
                               linear_phase_step, linear_response, local_slopes, lock_transient,
                               open_loop, open_loop_delayed, oscillator_phase_from_isf,
-                              output_timing_densities, phase_margin_deg, phase_step, settling_time,
-                              simulate, spur_dbc, worst_phase_margin)
+                              output_timing_densities, phase_margin_deg, phase_noise_dbc, phase_step,
+                              settling_time, simulate, spur_dbc, worst_phase_margin)
 from quelldrift.model.linear import filter_state_space
 
 DESIGN = LoopParameters()
@@ -241,6 +241,21 @@ def test_sources_shaped_by_loop():
     low, high = output_timing_densities(p, [10e3, 40e6])["oscillator"]
     assert high == pytest.approx(1e-12 / (2 * math.pi * 5e9) ** 2, rel=0.02)
     assert low < 1e-3 * high
+
+
+def test_phase_noise_by_source_known_answers():
+    # 1 pA/sqrt(Hz) on the pump inside the loop: (6.4 ns / 100 uA)^2 of timing, -130.9 dBc/Hz
+    p = replace(noise=silent_sources(pump_current=Spectrum.flat(1e-24),
+                                     oscillator_phase=Spectrum.flat(1e-12)))
+    inside, outside = 10e3, 40e6
+    noise = phase_noise_dbc(p, np.array([inside, outside]))
+    pump = 0.5 * (2 * math.pi * 5e9 * 6.4e-9 / 100e-6) ** 2 * 1e-24
+    assert noise["pump"][0] == pytest.approx(10 * math.log10(pump), abs=0.1)
+    assert noise["oscillator"][1] == pytest.approx(10 * math.log10(0.5e-12), abs=0.2)
+    assert noise["oscillator"][0] < noise["oscillator"][1] - 30
+    assert noise["detector"][0] == -math.inf
+    total = 10 * np.log10(sum(10 ** (noise[name] / 10) for name in ("pump", "r1", "r3", "oscillator")))
+    assert noise["total"] == pytest.approx(total, abs=1e-9)
 
 
 def test_oscillator_phase_from_isf_by_hand():

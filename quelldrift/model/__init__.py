@@ -3,7 +3,8 @@
 # ============================================================================
 
 from quelldrift.model.figures import (agreement, integrated_rms, jitter_budget, jitter_ps,
-                                      output_timing_densities, ripple_fundamental, settling_time,
+                                      output_timing_densities, phase_noise_dbc,
+                                      ripple_fundamental, settling_time,
                                       spur_dbc)
 from quelldrift.model.linear import (bandwidth_extremes, bandwidth_hz, closed_loop, crossover_hz,
                                      local_slopes, open_loop, open_loop_delayed, peaking_db,

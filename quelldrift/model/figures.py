@@ -107,6 +107,15 @@ def output_timing_densities(p, frequency, kvco=None):
     }
 
 
+def phase_noise_dbc(p, frequency, kvco=None):
+    """Single-sideband phase noise (dBc/Hz) of the output from each source and in total."""
+    densities = output_timing_densities(p, frequency, kvco)
+    densities["total"] = sum(densities.values())
+    scale = 0.5 * (2 * math.pi * p.target_frequency) ** 2
+    with np.errstate(divide="ignore"):
+        return {name: 10 * np.log10(scale * density) for name, density in densities.items()}
+
+
 def jitter_budget(p, kvco=None, points=4000):
     """Integrated jitter (s rms) of each source and of their sum."""
     frequency = _band(*JITTER_BAND, points)
