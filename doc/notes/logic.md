@@ -155,7 +155,7 @@ The model is stepped between reference edges by a resumable copy of the model's 
 
 The model runs with the band and fine codes of the logic. While preset is asserted the filter rests at vmid and the pump is off. The oscillator starts 1 µs after bias_en rises, with its divider at zero. The pump stops at 0.1 and 1.1 V on vcp, because the model has no compliance and a stopped reference would otherwise pump vtune without bound. An injected slip makes the divider miss one count of 32. A counter in the top level counts every change of q_invert while buf_en is high outside reset, and every case checks that it stays at zero.
 
-The oscillator frequency is the tuning curve of the band in use at fine code 8, plus a third of the band's coarse step at vmid for each step of the fine code from 8, plus a tank offset, plus a drift in MHz per degree from the temperature of the curves. A band without a curve of its own is carried from the two nearest bands that have one. The bench runs on typed-in tt parameters, which the next table lists. The pump, filter and detector are at their design values (notes on the loop model, section 4).
+The oscillator frequency is the tuning curve of the band in use at fine code 8, plus a third of the band's coarse step at vmid for each step of the fine code from 8, plus a tank offset, plus a drift in MHz per degree from the temperature of the curves. A band without a curve of its own follows the tank's law, in which 1/f² moves by the same amount at every band step (notes on the loop model, section 7.7). The bench runs on typed-in tt parameters, which the next table lists. The pump, filter and detector are at their design values (notes on the loop model, section 4).
 
 | Value | Typed in | Source |
 |---|---|---|

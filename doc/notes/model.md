@@ -159,6 +159,7 @@ The runs and what each fits are given in the next table.
 | pump_noise | qd_cp and qd_bias, UP and DN both on, vcp and vtune held at the lock vtune, .noise of the current into vcp | pump current noise |
 | kicks | as core_bandN, in the lock band with vtune held at the lock vtune, then 20 kicks of 25 fC into the I tank, 2.05 periods apart | phase sensitivity dφ/dq over the cycle |
 | core_noiseK | qd_vco_core, qd_coils and qd_bias with the eight tank and gate nodes held at 12 points of one cycle of the kicks run, .noise of the differential current into the I tank | device noise current at each point |
+| drift_cold, drift_hot | as core_bandN, in the lock band with vtune held at the lock vtune, at −40 and 125 °C, 4 ns | frequency over the last 1 ns, tank drift |
 
 The filter's values follow from two admittances and one node. The held copy's vtune admittance is 1/R3 + jωC3. The node between R1 and C1 gives R1·C1, and the driven copy's admittance less 1/R3 then splits into C1 and C2. C3 is the plate and wire of qd_filter. The loop's C3 adds the oscillator's vtune capacitance at the lock vtune and the comparator's input.
 
@@ -223,10 +224,46 @@ The bandwidth, margin and window rows miss at every corner, and they miss throug
 
 The spur and jitter rows are met. The spur is worst at fast, where the pump's current and the local Kvco are highest, and the slow corner that the row judges is 77 dB inside its limit. At slow the oscillator's noise dominates the jitter, because the lock point's low Kvco narrows the loop to 0.32 MHz and leaves more of the free-running noise in the band. The jitter figure holds the pump, R1, R3 and the oscillator only.
 
+The phase noise of each fitted source at tt, from the tt run of section 7.7 (commit e65b6a0, model fitted to schematic runs), is drawn by `python -m quelldrift.plots phase_noise` (doc/plots/phase_noise.png). The pump leads below 1 MHz and the oscillator above it, and the two lie within 1 dB of each other from 0.3 to 1 MHz, around the loop's 1.0 MHz crossover.
+
 ### 7.6 Faults met
 
 - oscillator_phase_from_isf returned L, half of S_φ, so the oscillator's noise was 3 dB low. The white term is now isf_rms²·i²/(q_max²·ω²), and its test checks L = −125.0 dBc/Hz for the case worked by hand.
 - The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level now holds for 3 ns.
 - The first .noise of the pump stopped on a singular-matrix warning at its operating point with the Sparse solver (KLU breaks .noise). The noise decks now go straight to gmin stepping (noopiter).
 - The monotone cubic set a zero slope at the window's top, where the curve bends over, and the model refused it. The bench takes the slopes between levels, and its window margin follows the end secants.
+- The cocotb tank carried each band without a curve of its own along the straight line through the two nearest fitted bands, at every vtune. At tt band 18 rises 10.5 MHz over the window's first 81 mV against 13.7 MHz for band 17, so the line through them fell with vtune (by up to 191 MHz/V) by band 24, the band search's second trial. The tank refused that band and the cold start with the logic stopped, so lock_time gave no figure at tt. The tank now follows the 1/f² law of section 7.7, and pytest checks on the tt bands that every code rises with vtune and with the code.
 
+### 7.7 Tank of the cocotb bench
+
+The cocotb bench (quelldrift.cosim) needs the frequency at every band code, because the band search of qd_ctrl tries codes far from 5 GHz (16, then 24 or 8, and so on), while the model bench runs only the bands near 5 GHz. Each band cell adds the same capacitance to the tank, so with n = 31 − B cells switched in
+
+f = 1 / (2π·√(L·(C0 + n·Cstep + Cvar(vtune))))
+
+and 1/f² moves by the same amount at each band step, whatever vtune is. The tank takes that step by least squares over every fitted curve at 11 points across the window. A band between two fitted bands is interpolated in 1/f², and a band beyond them is the nearest fitted band moved by the fitted step. The frequency therefore rises with the band code and with vtune at every code and over the whole vtune grid of the kernel (−1 to 2.5 V). Fitted bands keep their own curves.
+
+At tt the step is 3.81e-22 s² a code, which is 23.7 MHz at 5 GHz and puts band 0 at 4.648 GHz and band 31 at 5.385 GHz at vmid. The tuning bench's range at tt (4.692 GHz at code 2 and the window's foot, −40 °C, and 5.229 GHz at code 26 and its top, 125 °C) is narrower, as the law gives 4.635 and 5.313 GHz for the same points, because the step near 5 GHz is taken for the whole bank. Only the codes near 5 GHz set the lock, and the far codes need only fall on the right side of the target, which the law keeps.
+
+The drift runs hold the lock band at the lock vtune at −40 and 125 °C, with a .temp line after the corner's header, settle 3 ns as the first level of a core run does, and count the last 1 ns. The tank drifts along the line through the two counts from the corner's temperature, where its curves were fitted. The bow, which is the fitted curve's frequency at the corner's temperature less that line, shows what the line leaves out.
+
+lock_time_us is the worse of two cold starts at the corner's temperature (raw order 0 and 1), from the release of rst_n to the lock flag. For ramp_slips the logic makes a cold start at −40 °C with the tank at its −40 °C frequency, holds for 5 µs, follows the ramp to 125 °C at 10 °C per ms (16.5 ms) with the tracker acting and runs 5 µs more. ramp_slips counts the whole-period steps of the model's time error from 5 µs after the lock to the end. The bench also prints the fine code at the start and end of the ramp and the number of times lol rose, and a note for any check of the case that failed.
+
+The model bench printed the figures in the next table at each corner (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit e65b6a0, schematic runs, model).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| lock_time_us | 27.88 | 27.88 | 26.24 | ≤ 40 |
+| ramp_slips | 0 | 0 | 0 | ≤ 0 |
+| jitter_ps | 0.744 | 1.256 | 0.455 | ≤ 1.5 (tt) |
+| spur_dbc | −95.4 | −102.2 | −92.7 | ≤ −40 (slow) |
+| bandwidth_mhz, lowest and highest | 1.398, 1.619 | 1.233, 1.336 | 1.557, 2.099 | 1.0 to 2.0 |
+| phase_margin_deg, worst | 64.3 | 64.1 | 63.4 | ≥ 55 |
+| window_margin_mv | 120.0 | 94.3 | 143.9 | ≥ 0 |
+| band at lock | 17 | 17 | 15 | |
+| tank drift (MHz/°C) | 0.375 | 0.376 | 0.368 | |
+| lock band at −40 and 125 °C (MHz) | 4976.8, 5038.8 | 4938.6, 5000.7 | 5001.2, 5061.9 | |
+| bow at the corner's temperature (MHz) | −1.98 | −0.66 | −1.18 | |
+| fine code at the ramp's start and end | 8, 2 | 8, 5 | 8, 5 | |
+| rises of lol over the ramp | 0 | 0 | 0 | |
+
+Every row of the model bench is met at every corner except the highest bandwidth at fast (2.099 MHz against 2.0). The tank rises by about 62 MHz over the ramp at every corner. The tracker took three to six fine steps of it, which left two to five codes below the end code at the top of the ramp, and the rest stayed on vtune. The bow is under 2 MHz, less than a third of a fine step, so the straight line is close enough for the ramp.
