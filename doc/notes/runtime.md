@@ -170,4 +170,4 @@ The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 
 | whole bench, wall time | 15 min 15 s | 20 min 4 s | 18 min 25 s |
 | whole bench, CPU time | 14.8 min | 17.4 min | 16.4 min |
 
-The three corners come to 48.6 CPU-minutes, about 9 more than the bench without the ramp, so the tally of section 3 moves from about 40 to about 49 CPU-minutes for the model bench and the whole run stays within 5 CPU-hours. The ramp is now the longest single step of the bench (5 to 8 minutes). With one worker the slowest corner took 20 minutes against the 30-minute limit, and the configuration runs the bench with two workers (model_workers in signoff/quelldrift.toml), which shortens the fit but not the ramp.
+The three corners come to 48.6 CPU-minutes. The ramps take 19 of them and the drift runs 3, so a whole run spends about 22 CPU-minutes more on the model bench than it did without them. The ramp is now the longest single step of the bench (5 to 8 minutes). With one worker the slowest corner took 20 minutes against the 30-minute limit, and the configuration runs the bench with two workers (model_workers in signoff/quelldrift.toml), which shortens the fit but not the ramp.
