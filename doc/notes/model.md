@@ -248,7 +248,7 @@ The drift runs hold the lock band at the lock vtune at −40 and 125 °C, with a
 
 lock_time_us is the worse of two cold starts at the corner's temperature (raw order 0 and 1), from the release of rst_n to the lock flag. For ramp_slips the logic makes a cold start at −40 °C with the tank at its −40 °C frequency, holds for 5 µs, follows the ramp to 125 °C at 10 °C per ms (16.5 ms) with the tracker acting and runs 5 µs more. ramp_slips counts the whole-period steps of the model's time error from 5 µs after the lock to the end. The bench also prints the fine code at the start and end of the ramp and the number of times lol rose, and a note for any check of the case that failed.
 
-The model bench printed the figures in the next table at each corner (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit e65b6a0, schematic runs, model).
+The model bench printed the figures in the next table at each corner (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1`, schematic runs, model, tt at commit e65b6a0 and slow and fast at 77513bf, whose bench code is the same).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|

@@ -159,7 +159,7 @@ The whole `.ci/run` at commit 06e370b, on a clean clone with an empty HOME and 8
 
 ## Model bench with the logic in the loop
 
-The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 °C), then runs the cold starts of lock_time and the −40 to 125 °C ramp of ramp_slips through cocotb on the fitted parameters. The runs in the next table were made with `signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit e65b6a0, one corner at a time beside five to seven single-threaded ngspice runs of other benches on the 8-core machine. The CPU time is the user and system time of every process that the bench started, read from /proc of the signoff process when it ended.
+The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 °C), then runs the cold starts of lock_time and the −40 to 125 °C ramp of ramp_slips through cocotb on the fitted parameters. The runs in the next table were made with `signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` (tt at commit e65b6a0, slow and fast at 77513bf, with the same bench code), one corner at a time beside five to seven single-threaded ngspice runs of other benches on the 8-core machine. The CPU time is the user and system time of every process that the bench started, read from /proc of the signoff process when it ended.
 
 | Run | tt | slow | fast |
 |---|---|---|---|
