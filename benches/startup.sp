@@ -62,13 +62,18 @@ iseedq qp qn pwl(0 0 2.05n 0 2.06n 10u 2.08n 10u 2.09n 0)
 * stops once both cells have held their amplitude within 1% over three 10 ns
 * windows in quadrature, and otherwise goes on to the 2000 ns of the row, so a
 * start that never settles still fails in the measure.
+*
+* The pauses are counted in output points (stop after), never set at a time.
+* A 'stop when time' pause plants a breakpoint on the 4 ps grid, and on a
+* quiet tank the resume from it can fail with 'Timestep too small'.
 .control
 set wr_singlescale
 set wr_vecnames
-let check   = 40n
 let settled = 0
-stop when time = 40n
+let points  = 10000
+stop after $&points
 tran 4p 2000n 0 4p
+let check = time[length(time) - 1]
 
 * half the swing of a started core, peak to peak
 let floor = pi * mean(v(vosc))
@@ -100,9 +105,17 @@ while check lt 2000n
       break
     end
   end
-  let check = check + 10n
-  stop when time = $&check
+
+  * about 10 ns more, and out if the transient no longer advances
+  let points = length(time) + 2500
+  stop after $&points
   resume
+  let last = check
+  let check = time[length(time) - 1]
+  if check le last
+    echo startup: the transient stopped at $&check s
+    break
+  end
 end
 print check settled
 wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(vg)
