@@ -63,13 +63,15 @@ iseedq qp qn pwl(0 0 2.05n 0 2.06n 10u 2.08n 10u 2.09n 0)
 * windows in quadrature, and otherwise goes on to the 2000 ns of the row, so a
 * start that never settles still fails in the measure.
 *
-* The pauses are counted in output points (stop after), never set at a time.
-* A 'stop when time' pause plants a breakpoint on the 4 ps grid, and on a
-* quiet tank the resume from it can fail with 'Timestep too small'.
+* Pause by output points (stop after), never by time. A 'stop when time'
+* pause sets a breakpoint, and resuming from it stopped or crawled on the
+* resting tank at some corners. A resume that does not advance writes no
+* waveform, so the script fails.
 .control
 set wr_singlescale
 set wr_vecnames
 let settled = 0
+let stuck   = 0
 let points  = 10000
 stop after $&points
 tran 4p 2000n 0 4p
@@ -114,11 +116,14 @@ while check lt 2000n
   let check = time[length(time) - 1]
   if check le last
     echo startup: the transient stopped at $&check s
+    let stuck = 1
     break
   end
 end
-print check settled
-wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(vg)
+print check settled stuck
+if stuck eq 0
+  wrdata startup.txt v(ip) v(in) v(qp) v(qn) v(vg)
+end
 .endc
 
 .end
