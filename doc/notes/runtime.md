@@ -57,6 +57,19 @@ The table below gives the startup runs at tt.
 
 The 400 ns runs of the first whole runs took 12 to 17 minutes each, 84 CPU-minutes for the six. At the same 2.0 to 2.1 s per ns and a stop about 35 ns after the start, the six runs now come to about 30 CPU-minutes, or 40 if slow at −40 °C (165 ns start) stops near 200 ns. In both runs the swing changed by less than 0.3% between the last two windows, so a later stop would move the 90% threshold, and with it start_ns, by well under one cycle.
 
+The deck now pauses after a count of output points instead of at set times (notes on the oscillator, section 8), which left the waveform of the tt run at 125 °C unchanged. All six points were run again at commit b19dfcd with `signoff sim`, two at a time, on the same machine with a load average of 7 to 8. The following table gives each run, with the rate in wall time per simulated ns up to the stop.
+
+| Run | Stopped at (ns) | start_ns | Wall time | CPU time | s per simulated ns |
+|---|---|---|---|---|---|
+| startup, tt, −40 °C | 157.6 | 117.6 | 6 min 12 s | 5 min 30 s | 2.4 |
+| startup, tt, 125 °C | 146.9 | 108.5 | 4 min 47 s | 4 min 29 s | 2.0 |
+| startup, slow, −40 °C | 206.0 | 165.5 | 7 min 38 s | 6 min 52 s | 2.2 |
+| startup, slow, 125 °C | 186.8 | 147.5 | 8 min 6 s | 7 min 3 s | 2.6 |
+| startup, fast, −40 °C | 117.5 | 83.3 | 5 min 9 s | 4 min 58 s | 2.6 |
+| startup, fast, 125 °C | 108.1 | 78.2 | 4 min 27 s | 4 min 17 s | 2.5 |
+
+The six runs took 33 CPU-minutes and 36 minutes of wall time in all, within the 30 to 40 CPU-minutes estimated above, and the longest took 8 min 6 s. The deck at commit 1614a3e, which differs only in writing no waveform after a resume that does not advance, gave the same figures at fast and 125 °C in 3 min 43 s.
+
 The table below gives each run inside the loop bench, read from the run_times.txt that the bench writes into its run folder. The first tt run swept one band, before the band search swept two bands at once. The last column is the bench as it now stands, at tt, which used 45.8 CPU-minutes (user and system time of its ngspice runs) in 27 min 45 s.
 
 | Run | Simulated | tt wall time | tt s per ns | fast wall time | fast s per ns | tt, present bench | s per ns |
@@ -77,7 +90,7 @@ The table below adds up the CPU time of a whole sign-off run as the benches now 
 |---|---|---|---|
 | vco | 3 corners | 5 | second whole run |
 | tuning | 3 corners at −40 and 125 °C | 44 | second whole run |
-| startup | 3 corners at −40 and 125 °C | 30 to 40 | 5 minutes a run at tt, slow at −40 °C estimated |
+| startup | 3 corners at −40 and 125 °C | 33 | six runs at commit b19dfcd, measured CPU time |
 | loop, tt | 1 | 46 | present bench, measured CPU time |
 | loop, fast | 1 | 71 | runs above |
 | loop, slow | 1 | 12 | two sweeps, then no fdiv edge (lock_corners) |

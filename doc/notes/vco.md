@@ -202,6 +202,23 @@ The local gain of the inversion varactor falls from 250 to 370 MHz/V at the wind
 
 ## 8. Start from rest on the accumulation varactor
 
-In the whole run at commit 06e370b the startup bench gave no start time at three of its six points: tt at 125 °C, fast at −40 °C and slow at −40 °C. At each of them the cells were still at rest at the first check (40 ns), with vg near 0 V, which the bias also shows at 10 ns in the runs that do start. The tt and fast runs then stopped advancing, so their waveform files end at 40 ns while the check counter ran on to 2.01 µs, and the slow run advanced in ever smaller steps until signoff's time-out. The other three points started in 78 ns (fast, 125 °C), 118 ns (tt, −40 °C) and 150 ns (slow, 125 °C). The row was met at all six points before the accumulation varactor and the 48-unit bias ladder, in 165 ns at worst. The cause has not been traced yet. The two candidates are the bias start, which is slow at every point, and the bench's stop-and-resume loop, which does not check that the transient went on. The row stands in signoff/pending.
+In the whole run at commit 06e370b the startup bench gave no start time at three of its six points: tt at 125 °C, fast at −40 °C and slow at −40 °C. The tt and fast runs stopped at the first check (40 ns) with 'Timestep too small' on vvdd#branch, and the slow run advanced in ever smaller steps until signoff's time-out. The other three points started in 78 to 150 ns.
+
+The fault was in the bench, not in qd_bias or the core. The deck paused at each check with a `stop when time` condition, and ngspice sets a breakpoint at that time. At tt and 125 °C a deck with only the pause at 40 ns and one resume stopped with the same message at 40 ns, while a plain 250 ns transient of the same point without pauses ran through and started in 108.5 ns. At slow and −40 °C a single pause at 40 ns resumed without trouble, but the old deck resumed from its second pause at 50 ns and then did not reach 60 ns in 9 minutes, where the run without pauses covers 10 ns of the resting tank in under 30 s. Why the resume fails at some points and pauses and not at others was not traced further.
+
+qd_bias starts at every point, but slowly. vref_lo follows the threshold ladder (100 kΩ with 1 pF on each tap), and the amplifier pulls the mirror gate down only as vref_lo nears its level. In the run without pauses at tt and 125 °C, vg was 2 mV at 60 ns, 0.10 V at 80 ns, 0.42 V at 100 ns and 0.64 V at 120 ns, and the cells grew from what was left of the seed once vg passed about 0.45 V. The cells are therefore still at rest at 40 ns at every point, also in the runs that started. Because the seed has decayed by then, it does not set the order, and the runs below came up in either order.
+
+The deck now pauses after a count of output points (`stop after`), which sets no breakpoint, and takes each check time from the last point. The first pause comes after 10000 points (about 39 ns) and each later one 2500 points on (about 10 ns). If a resume does not advance the transient, the loop ends with a message, so the run fails in the script at once instead of running on to the time-out. At tt and 125 °C the paused run gave the same start time as the run without pauses (108.54 ns). The six points gave the figures in the following table (startup bench, schematic, commit b19dfcd).
+
+| Point | start_ns | Swing ratio, I | Q behind I (°) | Stopped at (ns) | Wall time |
+|---|---|---|---|---|---|
+| tt, −40 °C | 117.6 | 0.825 | −89.9 | 157.6 | 6 min 12 s |
+| tt, 125 °C | 108.5 | 0.792 | 89.9 | 146.9 | 4 min 47 s |
+| slow, −40 °C | 165.5 | 0.812 | 89.9 | 206.0 | 7 min 38 s |
+| slow, 125 °C | 147.5 | 0.778 | −89.9 | 186.8 | 8 min 6 s |
+| fast, −40 °C | 83.3 | 0.836 | −89.9 | 117.5 | 5 min 9 s |
+| fast, 125 °C | 78.2 | 0.799 | −89.9 | 108.1 | 4 min 27 s |
+
+The osc_start row is met at all six points, in 165.5 ns at worst against 2000 ns.
 
 The planted coil fault, which puts the top inductor's whole 5 GHz loss in series at DC, dropped the swing to 0.56 to 0.72 at five of the vco bench's six points in the same whole run, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the vtune ammeter's branch, and a run that crashes does not count as a catch. The bench must run through the faulted coil at every point before the fault counts as caught, and the fault stands in signoff/pending until then.
