@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from quelldrift import measure, spice
-from quelldrift.bench import oscfit
+from quelldrift.bench import loopmodel, oscfit
 from quelldrift.measure import MeasureError
 from quelldrift.spice import ROOT, SpiceError
 
@@ -147,6 +147,8 @@ def lock_figures(t, ref, fdiv, vdd):
         "error_max_ps": float(np.max(np.abs(last))) * 1e12,
         "ref_edges": counted_ref,
         "fdiv_edges": counted_div,
+        "ref_times": ref_edges,
+        "errors": errors,
     }
 
 
@@ -155,6 +157,8 @@ def settle(c, fit, folder, stop, beh=(), run=spice.run):
     table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(vtune)"][-1])
+    figures["vtune_start_v"] = loopmodel.settle_start(table["time"], table["v(vtune)"],
+                                                      figures["ref_times"], figures["errors"])
     return figures
 
 
@@ -333,6 +337,33 @@ def settle_figures(settled, prefix="settle_"):
     return {name: value for name, value in figures.items() if value is not None}
 
 
+def model_agreement(fit, fitted_blocks, settled, on_transistors):
+    """Step errors of the model against both runs, or none if a comparison cannot be made.
+
+    A comparison that fails leaves every step_error figure unprinted, so
+    that model_agreement fails alone while the lock figures still stand.
+    """
+    try:
+        p = loopmodel.loop_parameters(fit, fitted_blocks)
+        settle_pct = loopmodel.settle_comparison(p, settled["errors"], settled["vtune_start_v"])
+        modelled = loopmodel.transistor_model(p, on_transistors["tr_ref_edges"],
+                                              on_transistors["tr_first_error_ps"] * 1e-12,
+                                              on_transistors["tr_vtune_start_v"])
+        figures = loopmodel.step_errors(settle_pct, modelled, on_transistors)
+    except MeasureError as error:
+        print(f"note: step_error_pct not computed: {error}")
+        return {}
+    return {
+        **figures,
+        "model_pump_up_ua": p.pump_up * 1e6,
+        "model_pump_down_ua": p.pump_down * 1e6,
+        "model_leakage_na": p.leakage * 1e9,
+        "model_reset_pulse_ps": p.reset_pulse * 1e12,
+        "model_c3_pf": p.c3 * 1e12,
+        "settle_vtune_start_v": settled["vtune_start_v"],
+    }
+
+
 # behavioural first, then one block at a time on transistors
 SWAPS = [BLOCKS, ["pfd", "cp", "bias"], ["pfd", "bias"], ["bias"], []]
 
@@ -388,11 +419,13 @@ def bench(c, folder, args, run):
             held = oscfit.hold(c, swept, folder / "fit", run)
             fit = {**swept, **held}
             settled = settle(c, fit, folder / "settle", args.settle_us * 1e-6, run=run)
+            fitted_blocks = loopmodel.block_runs(c, folder / "model", run)
             on_transistors = on_transistors.result()
         figures.update(settle_figures(settled))
         figures.update(on_transistors)
         figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
                                 and on_transistors["tr_correction_ok"])
+        figures.update(model_agreement(fit, fitted_blocks, settled, on_transistors))
     return {**sweep_figures(swept), **hold_figures(fit), **figures}
 
 

@@ -12,4 +12,4 @@ from quelldrift.model.parameters import (LoopParameters, ModelError, NoiseSource
                                          TuningCurve, oscillator_phase_from_isf)
 from quelldrift.model.sampled import (Trace, frequency_shift, frequency_step, linear_phase_step,
                                       linear_response, lock_transient, phase_shift, phase_step,
-                                      simulate)
+                                      simulate, vtune_between)

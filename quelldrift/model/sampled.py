@@ -245,6 +245,8 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
 
     curve = p.curve
     start = p.lock_vtune() if vtune_start is None else float(vtune_start)
+    if not math.isfinite(start):
+        raise ModelError(f"vtune_start is not finite ({vtune_start})")
     lam, b, out, inverse = _modes(p)
     z_start = inverse @ np.full(3, start)
 
@@ -267,6 +269,51 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
          grid_frequency, grid_slope, shift, max_step_share * period,
          (cycles - 0.5) * period + shift[-1], *rows)
     return Trace(*rows, period=period)
+
+
+def vtune_between(p, trace, vtune_start, times):
+    """vtune at the given times (s), from a filter at rest at vtune_start half a period before the run.
+
+    The pump pulses come from the trace, which keeps only the pairs closed in
+    the run. A time that a pair left open could reach fails, because that
+    pulse would be missed.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)):
+        raise ModelError("times must be a non-empty list of finite values")
+    start = -0.5 * trace.period
+    if np.any(times < start) or np.any(np.diff(times) < 0):
+        raise ModelError("times must rise and lie after the start of the run")
+    closed = np.isfinite(trace.up_width) & np.isfinite(trace.down_width)
+    if np.any(~closed & (trace.time - 0.5 * trace.period < times[-1])):
+        raise ModelError("a time lies after a pulse pair that the run left open")
+
+    # pump current changes at each pulse edge
+    edges = [(start, 0.0)]
+    for k in np.nonzero(closed)[0]:
+        for offset, width, current in ((trace.up_offset[k], trace.up_width[k], p.pump_up),
+                                       (trace.down_offset[k], trace.down_width[k], -p.pump_down)):
+            edges.append((trace.time[k] + offset, current))
+            edges.append((trace.time[k] + offset + width, -current))
+    edges.sort()
+
+    lam, b, out, inverse = _modes(p)
+    z = inverse @ np.full(3, float(vtune_start))
+    z_new = np.empty_like(z)
+    t, current = start, p.leakage
+    values = np.empty(times.size)
+    k = 0
+    for when, change in edges[1:] + [(np.inf, 0.0)]:
+        while k < times.size and times[k] <= when:
+            _advance(z, lam, b, out, current, times[k] - t, z_new)
+            values[k] = _vtune(z_new, out)
+            k += 1
+        if k == times.size:
+            break
+        _advance(z, lam, b, out, current, when - t, z_new)
+        z[:] = z_new
+        t, current = when, current + change
+    return values
 
 
 def _after_lead(p, shift, lead):
