@@ -48,8 +48,9 @@ The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on t
 2. The hold fit: the same deck at that band, with vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16.
 3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv and runs for 6 µs, because the local Kvco at the lock voltage is about a quarter of the mid-window value (section 3.2).
 4. The transistor run: circuits/quelldrift.sp whole, with the filter at the sweep's lock voltage, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the sweep measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+5. The block runs for the model: the pump, detector and filter decks of the model bench (quelldrift.bench.model), about 80 s in all after the settling run. They give the pump currents and leakage at the lock voltage, the comparator's load on vtune, the detector's reset pulse and the filter's R and C at the corner.
 
-The transistor run needs only the sweep, so it starts as soon as the sweep ends and runs beside the hold fit and the settling run. At most two ngspice runs are active at once.
+The transistor run needs only the sweep, so it starts as soon as the sweep ends and runs beside the hold fit, the settling run and the block runs. At most two ngspice runs are active at once.
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
@@ -93,6 +94,61 @@ The transistor run at tt started 70.6 ps early, 6 ps from the 64 ps that was pla
 The present bench at tt (third column) takes out the sweep's lag and uses the later hold windows described below. It started the transistor run at 0.678 V, where the hold fit gives 4.9997 GHz, and locked with 32.8 MHz/V in the settling run (2.87 µs). Its phase step per cycle (+2.78 ps) is again mostly the oscillator's own drift.
 
 The hold windows now start 3.4 ns after the kick instead of 2 ns. A hold run at tt with them, made through quelldrift.bench.oscfit outside signoff at band 16 around 0.678 V, gave 32.8 MHz/V and 305 fF, and the same gate and tail loads and divider delay. A model compared with the transistor run must start from the run's own frequency offset, read from its phase step, and not from 5 GHz, and the comparison of Kvco within 20% needs vg settled first (a start of vg at its running value, or a longer hold).
+
+### 3.3 Model agreement
+
+The loop bench compares the sampled model (quelldrift.model) with both of its runs at the same corner. The model is built from the same bench run: the hold fit's f0 and Kvco as a straight tuning line through v0, its vtune capacitance with the comparator's load added to C3, its divider delay, and the pump currents, leakage, reset pulse and filter values of the block runs. From the run it is compared with, the model takes only that run's start.
+
+The settling run shares the model's oscillator, so it checks the model's detector, pump and filter but cannot see an error in the fitted oscillator. The model starts from the settling run's vtune 0.2 ns ahead of its first pump pulse and from its first phase error, and runs as many reference cycles as the settling run holds. The two phase errors (fdiv − ref, wrapped as the detector sees them) are compared cycle by cycle, and the largest difference over the run is given in percent of the first phase error, which is the step (about 1.08 ns).
+
+The transistor run has the oscillator and dividers on transistors, so it checks the fitted oscillator as well. The model starts from that run's lock voltage and first phase error and runs its eleven reference edges. Three quantities are taken from the model exactly as the bench takes them from the transistor run: the least-squares slope of the phase error over the eleven edges, the net up minus dn pulse of the first ten cycles, and the vtune step from a quarter period ahead of the first edge to a quarter period ahead of the last. Each difference is given in percent of the transistor run's value. A transistor value of zero has no percentage and fails the comparison.
+
+The bench prints the figures in the table below. When a comparison cannot be made, every step_error figure is left out, so model_agreement fails alone and the lock figures still stand.
+
+| Figure | Run | Definition |
+|---|---|---|
+| step_error_settle_pct | settling run | largest difference of the phase error over the run, in percent of the first phase error |
+| step_error_tr_phase_step_pct | transistor run | difference of the phase step per cycle, in percent of tr_phase_step_ps |
+| step_error_tr_net_pulse_pct | transistor run | difference of the net pump pulse, in percent of tr_net_pulse_ps |
+| step_error_tr_vtune_step_pct | transistor run | difference of the vtune step, in percent of tr_vtune_step_mv |
+| step_error_transistor_pct | transistor run | largest of the three transistor parts |
+| step_error_pct | both runs | larger of step_error_settle_pct and step_error_transistor_pct, the figure of model_agreement |
+| model_phase_step_ps, model_net_pulse_ps, model_vtune_step_mv | model from the transistor run's start | the model's values of the three transistor quantities |
+
+Note that a phase step per cycle near zero gives a large percentage for a small difference in picoseconds, because the phase step is compared in percent of its own value.
+
+RESULTS_PLACEHOLDER
+
+### 3.4 Slow corner
+
+The slow corner runs at 125 °C and vdd of 1.14 V. Its attempts at lock_corners are numbered below.
+
+1. With the first-cut qd_div2, fdiv never toggled, so no loop run was made.
+2. With the present qd_div2 (commit 88c26d4), a loop bench with a first-edge run found fdiv's first edge at 6.54 ns, and its transistor run stopped at 10.5 of 72 ns with no output when the command that ran the bench ended after 16 min 34 s.
+3. The present bench (`signoff sim signoff/quelldrift.toml loop --corner slow`, commit a8c9ac8) ran to the end in 19 min 20 s. Its transistor run simulated 68.6 ns in 914.9 s, and its log holds no problem line. The stop of attempt 2 was therefore the end of the calling command, and neither ngspice nor the bench. This run printed `locked = 0` for the reason below.
+
+The figures of attempt 3 are given in the following table (schematic).
+
+| Figure | Value | Run |
+|---|---|---|
+| osc_band, osc_f_mid_ghz | 17, 4.9997 | sweep |
+| osc_window_low_v, osc_window_high_v | 0.356, 0.735 | sweep |
+| div_first_fdiv_ns | 4.078 | sweep |
+| osc_vlock_v, osc_f0_ghz at osc_v0_v | 0.545, 5.0001 at 0.546 | hold fit |
+| osc_kvco_mhz_v, osc_cvt_ff | 136.9, 843 | hold fit |
+| div_delay_ps | 798 | hold fit |
+| settle_locked, settle_time_us, settle_error_ps | 1, 0.80, −16.3 | settling run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32.2 | transistor run |
+| tr_first_error_ps, tr_error_max_ps | −52.0, 384.1 | transistor run |
+| tr_phase_step_ps, tr_net_pulse_ps, tr_vtune_step_mv | +14.0, +3090, +51.3 | transistor run |
+| power_mw | 19.26 | transistor run |
+| locked | 0 | both runs |
+
+The first fdiv period of the transistor run holds 34 clk0 edges and every later one 32, so fdiv's second edge came two clock periods (about 400 ps) late. The phase error went from −52.0 ps at the first reference edge to +384.1 ps at the second, and the loop then pumped up, correctly for that error, and brought it down to +328.0 ps at the eleventh edge (−6.3 ps a cycle from the second edge on). The count check and the direction check, which takes its sign from the first edge, both failed on that first period.
+
+The cycle is lost in qd_div2 just after the bench releases its set state at 3.0 to 3.05 ns. The sweeps at bands 16 and 17 and the hold fit at band 17 show the same 34 clk0 edges in the first fdiv period. At band 15 div2 first rose only at 4.225 ns, so the lost toggles came before the first fdiv edge (4.771 ns) and the first period held 32. In the sweep at band 17, div2 rose at 3.532 ns and next at 4.367 ns, four clk0 edges later instead of two, and sat between 0.35 and 0.50 V from 3.9 to 4.1 ns. The held set state puts 1.12 V across the qd_div2 slave, while the slave swings only ±0.25 V once it divides at slow, so after the release the slave difference falls to 0.1 to 0.3 V and its output stage misses one toggle while the latch, with its gain of 2.2 at slow, regrows. In the transistor run clk0 also stopped from 2.58 to 3.17 ns, the slices' late start at slow, so the release fell in a gap of the clock.
+
+The cause stands for now. The set state is a bench choice that works at tt and fast, and a gentler hold (a current that holds the slave near its running swing, or a release over several clock periods) or a later release is the bench change to try. It needs another slow run of the whole bench, which was not made. A qd_div2 with more latch gain at slow would remove the cause in the circuit. Note that the loop itself corrected in the right direction after the lost cycle.
 
 ## 4. Full loop on transistors
 
