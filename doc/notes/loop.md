@@ -117,7 +117,33 @@ The bench prints the figures in the table below. When a comparison cannot be mad
 
 Note that a phase step per cycle near zero gives a large percentage for a small difference in picoseconds, because the phase step is compared in percent of its own value.
 
-RESULTS_PLACEHOLDER
+The figures below are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 316f74a (schematic). The slow run was made before the comparison was added (section 3.4, attempt 3), so its column was computed afterwards from that run's own tables and the hold fit figures it printed, with the pump, detector and filter decks run outside signoff on the same header and cells. Its transistor run holds the lost divider cycle of section 3.4, so its transistor parts do not measure the model.
+
+| Figure | tt | fast | slow, after the run |
+|---|---|---|---|
+| step_error_settle_pct | 7.58 | 8.20 | 7.88 |
+| step_error_tr_phase_step_pct | 48.4 | 51.1 | 95.6 |
+| step_error_tr_net_pulse_pct | 36.4 | 40.3 | 116.3 |
+| step_error_tr_vtune_step_pct | 41.1 | 74.7 | 113.7 |
+| step_error_transistor_pct | 48.4 | 74.7 | 116.3 |
+| step_error_pct | 48.4 | 74.7 | 116.3 |
+| model_phase_step_ps against tr_phase_step_ps | +1.36, +0.91 | +2.41, +1.60 | +0.62, +14.0 |
+| model_net_pulse_ps against tr_net_pulse_ps | −666, −1046 | −627, −1051 | −503, +3090 |
+| model_vtune_step_mv against tr_vtune_step_mv | −11.0, −18.7 | −11.5, −45.6 | −7.0, +51.3 |
+| model_pump_up_ua, model_pump_down_ua | 102.7, 102.8 | 121.6, 121.9 | 87.5, 86.9 |
+| model_reset_pulse_ps, model_leakage_na | 210, −8.2 | 149, −8.2 | 294, −7.3 |
+| model_c3_pf | 1.467 | 1.431 | 1.535 |
+| locked, power_mw | 1, 24.47 | 1, 28.55 | 0, 19.26 |
+
+The settling comparison agrees within 8.2% at every corner. Its largest difference (82 ps at tt, 85 ps at slow) comes 0.11 to 0.15 µs after the start, where the run's error falls more slowly than the model's (−566 ps against −484 ps at tt). At the end the model holds a static error within 1.4 ps of zero, while the settling run holds +14.0 ps at tt and −16.3 ps at slow.
+
+The transistor comparison misses at every corner, for three reasons found in the runs' waveforms.
+
+1. The loop's detector makes dn 28 to 30 ps a cycle wider than up, against the phase error between ref_in and fdiv at tt. Over ten cycles that gives about −290 ps of the −380 ps gap in the net pulse. The detector deck at the same corner measured 18 ps (phase_dn 228 ps against phase_up 210 ps), and the model has one reset pulse for both outputs.
+2. vtune is not at rest at the first sample. The tank kick moves vtune through the varactors from 0.648 V to 0.593 V and then 0.695 V within 2 ns at tt, and it is still relaxing a quarter period ahead of the first reference edge. At tt vtune then rose 10.4 mV in the first cycle against a net dn pulse, and at fast it fell 13.1 mV in the first cycle and 7.9 mV in the second, against about 1.1 mV a cycle from the pump.
+3. The phase error first grows for three cycles (−71 to −80 ps at tt, −68 to −77 ps at fast) and then falls, because the oscillator runs fast while vtune and vg settle after the kick (section 3.2). The model starts at rest and its error falls from the first cycle.
+
+A model with a separate dn width (the detector deck's phase_dn − phase_up) would remove most of the first cause. The other two need the transistor run compared from a later reference edge, once vtune and vg have settled, with the model started from the run's filter state there (vcp, the R1 node and vtune). Neither change was made or run.
 
 ### 3.4 Slow corner
 
@@ -148,7 +174,15 @@ The first fdiv period of the transistor run holds 34 clk0 edges and every later 
 
 The cycle is lost in qd_div2 just after the bench releases its set state at 3.0 to 3.05 ns. The sweeps at bands 16 and 17 and the hold fit at band 17 show the same 34 clk0 edges in the first fdiv period. At band 15 div2 first rose only at 4.225 ns, so the lost toggles came before the first fdiv edge (4.771 ns) and the first period held 32. In the sweep at band 17, div2 rose at 3.532 ns and next at 4.367 ns, four clk0 edges later instead of two, and sat between 0.35 and 0.50 V from 3.9 to 4.1 ns. The held set state puts 1.12 V across the qd_div2 slave, while the slave swings only ±0.25 V once it divides at slow, so after the release the slave difference falls to 0.1 to 0.3 V and its output stage misses one toggle while the latch, with its gain of 2.2 at slow, regrows. In the transistor run clk0 also stopped from 2.58 to 3.17 ns, the slices' late start at slow, so the release fell in a gap of the clock.
 
-The cause stands for now. The set state is a bench choice that works at tt and fast, and a gentler hold (a current that holds the slave near its running swing, or a release over several clock periods) or a later release is the bench change to try. It needs another slow run of the whole bench, which was not made. A qd_div2 with more latch gain at slow would remove the cause in the circuit. Note that the loop itself corrected in the right direction after the lost cycle.
+Two trial decks, the band 17 sweep of this run with only the hold changed, were run outside signoff. The results are given in the following table.
+
+| Hold on the qd_div2 low nodes | First div2 rise (ns) | First fdiv edge (ns) | clk0 edges in the first fdiv period | Wall time |
+|---|---|---|---|---|
+| 1 mA, released over 50 ps (the bench) | 3.532 | 4.078 | 34 | 101 s |
+| 1 mA, released over 0.4 ns | 4.362 | 4.907 | 32 | 182 s |
+| 0.2 mA, released over 50 ps | 3.348 | 3.893 | 36 | 127 s |
+
+The cause stands for now. The slower release moved the lost toggles ahead of the first fdiv edge in this deck, and a weaker hold made them worse. The slower release is the bench change to try, but it changes the start at tt and fast too and needs the whole bench at all three corners, which was not run. A qd_div2 with more latch gain at slow would remove the cause in the circuit. Note that the loop itself corrected in the right direction after the lost cycle.
 
 ## 4. Full loop on transistors
 

@@ -69,6 +69,21 @@ The table below gives each run inside the loop bench, read from the run_times.tx
 
 The critical path is the sweep and then the transistor run, which needs only the sweep's band, lock voltage and first fdiv edge. The hold fit and the settling run ended about four minutes before it. Against the 38 min 31 s of the first loop bench at tt (fit, settling run, first-edge run and transistor run in series), the bench is now about 8 minutes shorter, and the first-edge run (5 min 16 s) is gone. The transistor run itself took 27 minutes here against 22 minutes in the first whole run, 23.4 against 19.7 s per ns, with 8 ngspice runs on the 8 cores.
 
+The loop bench now also runs the model's block decks (pump, detector and filter) after the settling run, beside the transistor run, so they add CPU time but no wall time. The table below gives its runs at tt and fast (commit 316f74a) and at slow (commit a8c9ac8, before the block runs were added), read from run_times.txt, with load averages of 7 to 8 on the 8 cores. The rate is wall time per simulated nanosecond (per microsecond for the settling run).
+
+| Run | Simulated | tt | fast | slow |
+|---|---|---|---|---|
+| sweep, two bands at once, then a third at tt and slow | 12 ns each | 149 s each, 12.4 s/ns | 125 and 138 s, 10.9 s/ns | 99 to 101 s, 8.3 s/ns |
+| hold fit | 11.2 ns | 153 s, 13.6 s/ns | 136 s, 12.1 s/ns | 123 s, 10.9 s/ns |
+| settling run | 6 µs | 927 s, 155 s/µs | 1188 s, 198 s/µs | 833 s, 139 s/µs |
+| pump, detector, filter | 830 ns, 66 ns, AC | 8.9, 70.3, 0.4 s | 8.7, 105.0, 0.6 s | not run |
+| transistor run | 68.2 to 68.6 ns | 1090 s, 15.9 s/ns | 1220 s, 17.9 s/ns | 915 s, 13.3 s/ns |
+| ngspice CPU, all runs | | 2454 s | 2529 s | 2011 s |
+| whole bench, `signoff sim` | | 24 min 23 s | 26 min 21 s | 19 min 20 s |
+
+The block runs for the model cost 80 to 115 s of CPU a corner, and the critical path is still the sweep and then the transistor run.
+
+
 ## 3. CPU tally
 
 The table below adds up the CPU time of a whole sign-off run as the benches now stand, one core a run. The vco, tuning and fault figures are from the second whole run, the startup and loop figures from the runs above.
@@ -78,11 +93,11 @@ The table below adds up the CPU time of a whole sign-off run as the benches now 
 | vco | 3 corners | 5 | second whole run |
 | tuning | 3 corners at −40 and 125 °C | 44 | second whole run |
 | startup | 3 corners at −40 and 125 °C | 30 to 40 | 5 minutes a run at tt, slow at −40 °C estimated |
-| loop, tt | 1 | 46 | present bench, measured CPU time |
-| loop, fast | 1 | 71 | runs above |
-| loop, slow | 1 | 12 | two sweeps, then no fdiv edge (lock_corners) |
+| loop, tt | 1 | 41 | present bench with the model's block runs, measured CPU time |
+| loop, fast | 1 | 42 | present bench with the model's block runs, measured CPU time |
+| loop, slow | 1 | 35 | bench without the block runs (34 minutes), plus about 1.5 for them |
 | fault coil_loss_at_dc | 3 vco runs | 1 | second whole run |
-| total | | about 215, 3.6 CPU-hours | |
+| total | | about 203, 3.4 CPU-hours | |
 
 The wall times above were taken with more runs than cores, so they overstate the CPU time. During the fast loop run its ngspice processes had 65 to 77% of a core (ps). The startup change saves about 50 CPU-minutes. The loop bench costs about 35 CPU-minutes more than before over its three corners, because its settling run is twice as long, its band search sweeps two bands at once, and the loaded machine slowed every run. That leaves about 1.4 CPU-hours within the 5 CPU-hours for the iq, order, outbuf, model, logic and flow benches.
 
