@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-* 84/0.13 um, ten 8.4 um fingers: the whole gate node (Cgs, Cgd and wire,
-* about 150 fF at fast) stays under a fifth of the 0.8 pF tank.
-xmip ip gip vss vss sg13_lv_nmos w=84u l=0.13u ng=10 as=18.48p ad=15.96p ps=105.2u pd=87.8u
-xmin in gin vss vss sg13_lv_nmos w=84u l=0.13u ng=10 as=18.48p ad=15.96p ps=105.2u pd=87.8u
-xmqp qp gqp vss vss sg13_lv_nmos w=84u l=0.13u ng=10 as=18.48p ad=15.96p ps=105.2u pd=87.8u
-xmqn qn gqn vss vss sg13_lv_nmos w=84u l=0.13u ng=10 as=18.48p ad=15.96p ps=105.2u pd=87.8u
+* 92.4/0.13 um, eleven 8.4 um fingers: the whole gate node (Cgs, Cgd and
+* wire, about 162 fF at fast) stays under a fifth of the 0.8 pF tank.
+xmip ip gip vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
+xmin in gin vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
+xmqp qp gqp vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
+xmqn qn gqn vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
 
 * ----------------------------------------------------------------------------
 * Varactors
@@ -27,10 +27,10 @@ xvarq qp vtune qn vss qd_varactor l=0.8u w=8.9u nx=8
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* 75 fF: takes back the reflected gate load that the narrower switches
+* 143 fF: takes back the gate and drain load that the narrower switches
 * dropped, so that band 16 stays near 5.0 GHz at tt, mid window
-xcfi ip in cap_cmim w=7.0u l=7.0u
-xcfq qp qn cap_cmim w=7.0u l=7.0u
+xcfi ip in cap_cmim w=9.7u l=9.7u
+xcfq qp qn cap_cmim w=9.7u l=9.7u
 
 * ----------------------------------------------------------------------------
 * Coarse bank, cell I
