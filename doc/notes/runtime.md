@@ -184,3 +184,16 @@ The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 
 | whole bench, CPU time | 14.8 min | 17.4 min | 16.4 min |
 
 The three corners come to 48.6 CPU-minutes. The ramps take 19 of them and the drift runs 3, so a whole run spends about 22 CPU-minutes more on the model bench than it did without them. The ramp is now the longest single step of the bench (5 to 8 minutes). With one worker the slowest corner took 20 minutes against the 30-minute limit, and the configuration runs the bench with two workers (model_workers in signoff/quelldrift.toml), which shortens the fit but not the ramp.
+
+## Oscillator bench with narrower switches
+
+The vco bench was run at slow, 125 °C and at fast, −40 °C with 84 µm and with 92.4 µm core switches (notes on the oscillator, section 9), two runs side by side in two worktrees with `signoff sim`, on the 8-core machine at a load average of 7.5 to 9. A run simulates the 54.3 ns sweep and a gain run of 6 ns plus 7 ns for each band that brackets 5 GHz, with 16 AC probe runs. The wall time of each run is given in the following table.
+
+| Run | Gain bands | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| 84 µm, slow, 125 °C | 3 | 81.3 ns | 11 min 0 s | 8.1 s |
+| 84 µm, fast, −40 °C | 4 | 88.3 ns | 12 min 55 s | 8.8 s |
+| 92.4 µm, slow, 125 °C | 3 | 81.3 ns | 8 min 53 s | 6.6 s |
+| 92.4 µm, fast, −40 °C | 5, stopped at 18.2 ns of the gain run | 65.5 ns | 8 min 22 s | 7.7 s |
+
+These rates are higher than the 4.3 to 6.7 s per ns of the earlier vco runs, mostly from the heavier load on the machine. No bench run comes near the 30-minute limit.

@@ -184,7 +184,7 @@ One tt run on the core with the accumulation varactor (`signoff sim`, schematic)
 
 ### 7.2 Rows missed
 
-Two rows are missed on the present core. cgs_share is missed in every run. The gate node of the running core holds 262 to 291 fF at the top of the gate swing, against a tank of 806 to 830 fF, which gives 0.324 to 0.352. About half of it (129 to 143 fF) is Cgd, which the first-cut sizing from Cgs at 0.8 fF/µm left out. A switch of about 100 µm would meet 0.20 at the present tank, at some cost in swing.
+Two rows are missed on the present core. cgs_share is missed in every run. The gate node of the running core holds 262 to 291 fF at the top of the gate swing, against a tank of 806 to 830 fF, which gives 0.324 to 0.352. About half of it (129 to 143 fF) is Cgd, which the first-cut sizing from Cgs at 0.8 fF/µm left out. A switch of about 92 µm meets 0.20 at the present tank, but it misses the swing row at slow, 125 °C (section 9).
 
 swing is missed at 125 °C in every corner. The lowest cell amplitude, at the window bottom, is 0.733 of π·vosc at tt and at slow and 0.725 at fast, with 40 fF of slice load on each tank node. At −40 °C the lowest is 0.785.
 
@@ -222,3 +222,36 @@ The deck now pauses after a count of output points (`stop after`), which sets no
 The osc_start row is met at all six points, in 165.5 ns at worst against 2000 ns.
 
 The planted coil fault, which puts the top inductor's whole 5 GHz loss in series at DC, dropped the swing to 0.56 to 0.72 at five of the vco bench's six points in the same whole run, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the vtune ammeter's branch, and a run that crashes does not count as a catch. The bench must run through the faulted coil at every point before the fault counts as caught, and the fault stands in signoff/pending until then.
+
+## 9. Gate-node share and switch width
+
+The cgs_share row holds the capacitance of the switch gate node (gip) to a fifth of the tank capacitance. The 168 µm switches were sized from Cgs alone at 0.8 fF/µm (section 1), but the node that the vco bench probes also holds Cgd, the gate-to-bulk capacitance and 4 fF of wire. At the top of the cycle this comes to 1.54 fF/µm at slow, 125 °C and 1.71 fF/µm at fast, −40 °C, and Cgd is about half of it. The second resonance of a capacitively loaded transformer (Guha Roy et al., "350 mV, 5 GHz Class-D Enhanced Swing Differential and Quadrature VCOs in 65 nm CMOS", section II-C) is set by everything across the secondary, so the whole node counts as switch load. The secondary's own winding capacitance (30 fF an end in qd_coils) is not part of the figure, because the probe detaches the coils, and it belongs to the transformer's self-resonance in the same way as the primary's. The secondary carries no fixed capacitor in this design, so nothing on the gate side has to follow the width. The primary tank does, because a narrower switch also drops its drain capacitance and the reflected gate load, and the fixed floating capacitor must take that back to keep the band plan of section 3.
+
+### 9.1 Swing against width
+
+Each switch carries the whole circulating tank current, so its effective resistance goes as 1/W, and the lowest swing at slow, 125 °C follows k/(1 + a/W). The 168 µm and 92.4 µm runs of the table in section 9.2 give k = 0.891 and a = 27.0 µm, which predicts 0.674 at 84 µm against the 0.676 that was measured. The swing row then needs W ≥ 144 µm, while cgs_share at fast, −40 °C needs W ≤ 92 µm, so no width of this switch meets both rows.
+
+Resizing the tank does not help either. The gate share goes as W/C and the swing loss a/W as C/W, so their product (ω times the gate capacitance times the effective resistance) depends on the device and its gate drive alone. It is 0.052 to 0.053 at slow, 125 °C at all three widths, and meeting both rows needs 0.038 or less. Only a lower effective resistance for the same gate capacitance, for example more gate overdrive, could close the gap of about 30%. Note that the squegging limit of section 6 bounds vg at slow, 125 °C.
+
+### 9.2 Attempt 1 on cgs_share
+
+The switches were cut to 84 µm (ten 8.4 µm fingers), which the gate capacitance per µm puts at 0.18 of the tank at fast, −40 °C, and then to 92.4 µm (eleven fingers), the widest that meets 0.20 at that point. The fixed capacitor went to 75 fF for the first width. That left every band 3.8 to 4.9% high at slow, 125 °C and 5.4 to 6.4% high at fast, −40 °C, so it went to 143 fF for the second width. The figures of the vco bench at the two points are given in the following table (`signoff sim`, schematic). The 168 µm columns are from the whole run at commit 06e370b.
+
+| Figure | 168 µm, slow, 125 °C | 168 µm, fast, −40 °C | 84 µm, slow, 125 °C | 84 µm, fast, −40 °C | 92.4 µm, slow, 125 °C | 92.4 µm, fast, −40 °C |
+|---|---|---|---|---|---|---|
+| commit | 06e370b | 06e370b | ffd23ae | ffd23ae | c5e9646 | c5e9646 |
+| fixed capacitor (fF) | 15 | 15 | 75 | 75 | 143 | 143 |
+| swing_ratio, lowest | 0.767 | 0.831 | 0.676 | 0.773 | 0.689 | 0.784 |
+| swing_ratio, highest | 0.785 | 0.836 | 0.712 | 0.780 | 0.722 | 0.791 |
+| cgs_ratio | 0.326 | 0.357 | 0.165 | 0.183 | 0.182 | 0.199 |
+| gate_cap_ff | 262.4 | 291.4 | 133.9 | 149.0 | 146.8 | 163.2 |
+| gate_drain_cap_ff | 128.9 | 143.3 | 65.1 | 72.5 | 71.5 | 79.6 |
+| tank_cap_ff | 804.9 | 815.2 | 809.5 | 815.3 | 808.0 | 819.2 |
+| stress_v | 1.287 | 1.409 | 1.197 | 1.337 | 1.212 | 1.353 |
+| band 16, window bottom (GHz) | 4.926 | 4.966 | 5.165 | 5.284 | 4.893 | 5.040 |
+
+The run at 92.4 µm and fast, −40 °C stopped in the gain run at 18.2 ns with 'Timestep too small' on vvdd#branch, while band 11 ramped down the window, so signoff gave it no figure. Its sweep had run through, and its gate probe comes from the cycle before the first ramp, so the figures in its column were read from the run's own files with the bench's post functions. They are not sign-off figures.
+
+The cgs_share row is met at both widths and both points, and oxide_stress stays at 1.35 V or less. The swing row is missed at slow, 125 °C by 0.074 at 84 µm and by 0.061 at 92.4 µm, so the tuning bench was not run and the core keeps its 168 µm switches and 15 fF fixed capacitor.
+
+At 92.4 µm with 143 fF, band 16 sits 0.7% below the 168 µm core at slow, 125 °C and 1.5% above it at fast, −40 °C. The fast corner loses more capacitance with the width, so the corner spread grows by about 2.2% (about 110 MHz) of the 175 MHz that the whole run leaves between range_low (4.776 GHz at fast, 125 °C) and range_high (5.191 GHz at slow, −40 °C). Scaled by those shifts, range_low would be near 4.85 GHz and range_high near 5.16 GHz. This is an estimate from the vco sweep, not a tuning run.
