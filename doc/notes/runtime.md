@@ -196,4 +196,4 @@ The vco bench was run at slow, 125 °C and at fast, −40 °C with 84 µm and wi
 | 92.4 µm, slow, 125 °C | 3 | 81.3 ns | 8 min 53 s | 6.6 s |
 | 92.4 µm, fast, −40 °C | 5, stopped at 18.2 ns of the gain run | 65.5 ns | 8 min 22 s | 7.7 s |
 
-These rates are higher than the 4.3 to 6.7 s per ns of the earlier vco runs, mostly from the heavier load on the machine. No bench run comes near the 30-minute limit.
+These rates are above the 4.3 to 6.7 s per ns of the earlier vco runs, and the cause was not traced. No run came near the 30-minute limit.
