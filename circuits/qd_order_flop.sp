@@ -1,143 +1,98 @@
 * ============================================================================
-* qd_order_flop.sp      Phase order sampling flop
+* qd_order_flop.sp      Phase order sense-amplifier flop
 * ============================================================================
 
 .subckt qd_order_flop clk0 clk90 clk180 clk270 order vdd vss
 
 * ----------------------------------------------------------------------------
-* Sampler
+* Wires
 * ----------------------------------------------------------------------------
-* Two static master-slave flops in series sample clk90 on the rising edge of
-* clk0, the second one resolving a metastable first. The switch clocks come
-* from clk0 and clk180 through equal buffers, so they stay complementary at
-* 5 GHz, and the data passes the same two stages, so the sampling point stays
-* near the clk0 edge, 50 ps from either clk90 edge. Every pin drives two
-* equal input inverters (sampler and dummy), each loaded alike.
 
-cw_clk0     clk0     vss  2f   $ wire, 20 um from the slice
-cw_clk90    clk90    vss  2f   $ wire, 20 um from the slice
-cw_smp_ck   smp_ck   vss  1f   $ wire, 10 um
-cw_smp_ck_n smp_ck_n vss  1f   $ wire, 10 um
-cw_order    order    vss  5f   $ wire, 50 um to the logic
-
-xmscan smp_ck_a clk0     vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ 3.5 fF on the pin, the same on every pin
-xmscap smp_ck_a clk0     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ twice n
-xmscbn smp_ck   smp_ck_a vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ drives 10 fF of switch gates
-xmscbp smp_ck   smp_ck_a vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
-xmsnan smp_ckn_a clk180   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the clock, from the opposite phase
-xmsnap smp_ckn_a clk180   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice n
-xmsnbn smp_ck_n smp_ckn_a vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the clock
-xmsnbp smp_ck_n smp_ckn_a vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ twice n
-xmsdan smp_d_a  clk90    vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ as the clock input
-xmsdap smp_d_a  clk90    vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ twice n
-xmsdbn smp_d    smp_d_a  vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the clock, so data and clock arrive together
-xmsdbp smp_d    smp_d_a  vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
-xmsxan smp_x_a  clk270   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ spare input, balances the pins
-xmsxap smp_x_a  clk270   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ twice n
-xmsxbn smp_x    smp_x_a  vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ load of the spare input, as on the others
-xmsxbp smp_x    smp_x_a  vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
-
-xmsm1n smp_m1   smp_ck_n smp_d    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ master, open while the clock is low, overrides the keeper
-xmsm1p smp_m1   smp_ck   smp_d    vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ master, open while the clock is low, overrides the keeper
-xmsmi1n smp_mb1  smp_m1   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 3 fF storage node
-xmsmi1p smp_mb1  smp_m1   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice n
-xmsmf1n smp_mf1  smp_mb1  vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmsmf1p smp_mf1  smp_mb1  vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmsmk1n smp_m1   smp_ck   smp_mf1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmsmk1p smp_m1   smp_ck_n smp_mf1  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmss1n smp_s1   smp_ck   smp_mb1  vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ slave, open while the clock is high
-xmss1p smp_s1   smp_ck_n smp_mb1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ slave, open while the clock is high
-xmssi1n smp_q1   smp_s1   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 3 fF storage node
-xmssi1p smp_q1   smp_s1   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice n
-xmssf1n smp_sf1  smp_q1   vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmssf1p smp_sf1  smp_q1   vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmssk1n smp_s1   smp_ck_n smp_sf1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmssk1p smp_s1   smp_ck   smp_sf1  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-
-xmsm2n smp_m2   smp_ck_n smp_q1   vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ master, open while the clock is low, overrides the keeper
-xmsm2p smp_m2   smp_ck   smp_q1   vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ master, open while the clock is low, overrides the keeper
-xmsmi2n smp_mb2  smp_m2   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 3 fF storage node
-xmsmi2p smp_mb2  smp_m2   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice n
-xmsmf2n smp_mf2  smp_mb2  vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmsmf2p smp_mf2  smp_mb2  vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmsmk2n smp_m2   smp_ck   smp_mf2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmsmk2p smp_m2   smp_ck_n smp_mf2  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmss2n smp_s2   smp_ck   smp_mb2  vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ slave, open while the clock is high
-xmss2p smp_s2   smp_ck_n smp_mb2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ slave, open while the clock is high
-xmssi2n smp_q2   smp_s2   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ 3 fF storage node
-xmssi2p smp_q2   smp_s2   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ twice n
-xmssf2n smp_sf2  smp_q2   vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmssf2p smp_sf2  smp_q2   vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ weak keeper
-xmssk2n smp_s2   smp_ck_n smp_sf2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-xmssk2p smp_s2   smp_ck   smp_sf2  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ keeper switch
-
-xmson  order    smp_s2   vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ drives the logic input and 50 um of wire
-xmsop  order    smp_s2   vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
+cw_clk0    clk0     vss  2f   $ wire, 20 um from the slice
+cw_clk90   clk90    vss  2f   $ wire, 20 um from the slice
+cw_clk180  clk180   vss  2f   $ wire, 20 um from the slice
+cw_clk270  clk270   vss  2f   $ wire, 20 um from the slice
+cw_hold    hold     vss  1f   $ wire, 10 um
+cw_track   track    vss  1f   $ wire, 10 um
+cw_smp_d   smp_d    vss  1f   $ wire, 10 um
+cw_smp_db  smp_db   vss  1f   $ wire, 10 um
+cw_order   order    vss  5f   $ wire, 50 um to the logic
 
 * ----------------------------------------------------------------------------
-* Dummy
+* Input inverters
 * ----------------------------------------------------------------------------
-* A copy of the sampler, clocked by clk180 and sampling clk270, so that all
-* four phases carry the same load. Its output is left open.
+* Every pin drives one equal inverter. The inversion swaps the data lines, so
+* smp_d comes from clk270 and is high while clk90 is high.
 
-cw_clk180   clk180   vss  2f   $ wire, 20 um from the slice
-cw_clk270   clk270   vss  2f   $ wire, 20 um from the slice
-cw_dum_ck   dum_ck   vss  1f   $ wire, 10 um
-cw_dum_ck_n dum_ck_n vss  1f   $ wire, 10 um
-cw_dum_out  dum_out  vss  0.5f $ wire
+xmicn    hold_a   clk0     vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ 7 fF on the pin, as the two input inverters of the static flop
+xmicp    hold_a   clk0     vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
+xmixn    track_a  clk180   vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as clk0
+xmixp    track_a  clk180   vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
+xmidn    smp_d    clk270   vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as clk0
+xmidp    smp_d    clk270   vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
+xmibn    smp_db   clk90    vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as clk0
+xmibp    smp_db   clk90    vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
 
-xmdcan dum_ck_a clk180   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ as the sampler
-xmdcap dum_ck_a clk180   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdcbn dum_ck   dum_ck_a vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdcbp dum_ck   dum_ck_a vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the sampler
-xmdnan dum_ckn_a clk0     vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the sampler
-xmdnap dum_ckn_a clk0     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdnbn dum_ck_n dum_ckn_a vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdnbp dum_ck_n dum_ckn_a vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           $ as the sampler
-xmddan dum_d_a  clk270   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ as the sampler
-xmddap dum_d_a  clk270   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmddbn dum_d    dum_d_a  vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmddbp dum_d    dum_d_a  vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the sampler
-xmdxan dum_x_a  clk90    vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ as the sampler
-xmdxap dum_x_a  clk90    vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdxbn dum_x    dum_x_a  vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdxbp dum_x    dum_x_a  vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the sampler
+* ----------------------------------------------------------------------------
+* Hold switches
+* ----------------------------------------------------------------------------
+* The switches track the data while clk0 is low and open one gate delay after
+* its rising edge, which makes up for the data inverter and for the switch
+* opening before its gate crosses mid supply. The sense amplifier fires on the
+* same edge and so compares held levels. A data edge during its evaluation
+* then cannot turn a late decision into a missed one.
 
-xmdm1n dum_m1   dum_ck_n dum_d    vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ as the sampler
-xmdm1p dum_m1   dum_ck   dum_d    vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdmi1n dum_mb1  dum_m1   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the sampler
-xmdmi1p dum_mb1  dum_m1   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdmf1n dum_mf1  dum_mb1  vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmf1p dum_mf1  dum_mb1  vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmk1n dum_m1   dum_ck   dum_mf1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmk1p dum_m1   dum_ck_n dum_mf1  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmds1n dum_s1   dum_ck   dum_mb1  vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ as the sampler
-xmds1p dum_s1   dum_ck_n dum_mb1  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdsi1n dum_q1   dum_s1   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the sampler
-xmdsi1p dum_q1   dum_s1   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdsf1n dum_sf1  dum_q1   vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsf1p dum_sf1  dum_q1   vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsk1n dum_s1   dum_ck_n dum_sf1  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsk1p dum_s1   dum_ck   dum_sf1  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
+xmcbn    hold     hold_a   vss      vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ drives the p switches and a copy of the clock inverter
+xmcbp    hold     hold_a   vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ twice n
+xmxbn    track    track_a  vss      vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as on hold
+xmxbp    track    track_a  vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ twice n
 
-xmdm2n dum_m2   dum_ck_n dum_q1   vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ as the sampler
-xmdm2p dum_m2   dum_ck   dum_q1   vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdmi2n dum_mb2  dum_m2   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the sampler
-xmdmi2p dum_mb2  dum_m2   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdmf2n dum_mf2  dum_mb2  vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmf2p dum_mf2  dum_mb2  vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmk2n dum_m2   dum_ck   dum_mf2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdmk2p dum_m2   dum_ck_n dum_mf2  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmds2n dum_s2   dum_ck   dum_mb2  vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u       $ as the sampler
-xmds2p dum_s2   dum_ck_n dum_mb2  vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdsi2n dum_q2   dum_s2   vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         $ as the sampler
-xmdsi2p dum_q2   dum_s2   vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u           $ as the sampler
-xmdsf2n dum_sf2  dum_q2   vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsf2p dum_sf2  dum_q2   vdd      vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsk2n dum_s2   dum_ck_n dum_sf2  vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
-xmdsk2p dum_s2   dum_ck   dum_sf2  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       $ as the sampler
+xmhdn    hld_d    track    smp_d    vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ opens as clk180 falls
+xmhdp    hld_d    hold     smp_d    vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ opens as clk0 rises, together with the n half
+xmhbn    hld_db   track    smp_db   vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the other line
+xmhbp    hld_db   hold     smp_db   vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the other line
 
-xmdon  dum_out  dum_s2   vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the sampler
-xmdop  dum_out  dum_s2   vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the sampler
+xmcxn    track_x  track    vss      vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ load of track, as the sense amplifier clock on hold
+xmcxp    track_x  track    vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ twice n
+
+* ----------------------------------------------------------------------------
+* Sense amplifier
+* ----------------------------------------------------------------------------
+* A StrongARM latch compares smp_d with smp_db while smp_ck is high and
+* precharges while it is low. Comparing clk90 with clk270 puts the decision
+* at their crossing, so a duty error of the Q slices does not move it.
+
+xmsat    sa_tail  hold     vss      vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ tail, twice the input pair
+xmsidn   sa_xn    hld_d    sa_tail  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ input pair
+xmsibn   sa_xp    hld_db   sa_tail  vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the other input
+xmsln    sa_n     sa_p     sa_xn    vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ cross-coupled pair, as the input
+xmslp    sa_p     sa_n     sa_xp    vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the other half
+xmsun    sa_n     sa_p     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ cross-coupled pair, holds the result high
+xmsup    sa_p     sa_n     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ as the other half
+xmspn    sa_n     hold     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ precharge, restores sa_n and its inner node within 50 ps
+xmspp    sa_p     hold     vdd      vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ precharge
+xmspxn   sa_xn    hold     vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ precharge of the inner node, clears the last decision
+xmspxp   sa_xp    hold     vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ precharge of the inner node
+
+* ----------------------------------------------------------------------------
+* Output latch
+* ----------------------------------------------------------------------------
+* A NAND latch holds the last decision while the sense amplifier precharges.
+
+xmlqpa   lat_q    sa_n     vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ set side, sa_n falls when clk90 is high
+xmlqpb   lat_q    lat_qb   vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ feedback
+xmlqna   lat_q    sa_n     lat_qm   vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ series pair, light on sa_n
+xmlqnb   lat_qm   lat_qb   vss      vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ series pair
+xmlbpa   lat_qb   sa_p     vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ reset side, as the set side
+xmlbpb   lat_qb   lat_q    vdd      vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u          $ feedback
+xmlbna   lat_qb   sa_p     lat_qbm  vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ series pair, light on sa_p
+xmlbnb   lat_qbm  lat_q    vss      vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ series pair
+
+xmobn    lat_qb_x lat_qb   vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ load of lat_qb, as on lat_q
+xmobp    lat_qb_x lat_qb   vdd      vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ twice n
+xmoan    out_a    lat_q    vss      vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u        $ minimum load on the latch, so it flips within the sampling phase
+xmoap    out_a    lat_q    vdd      vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u        $ twice n
+xmon     order    out_a    vss      vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ drives the logic input and 50 um of wire
+xmop     order    out_a    vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ twice n
 
 .ends qd_order_flop
