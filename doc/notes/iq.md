@@ -96,6 +96,66 @@ At every corner every start came up in the order of the cell seeded first, also 
 
 With the slice on the tank pair every start at tt came up right, and at slow the four starts seeded I first did. The four starts seeded Q first came up reversed, but the flop still read 0 at 5.5 ns, so q_invert was never set and I did not lead Q. In the start with a 5 ps lead, clk90 led clk0 by 49.9 to 51.3 ps from 4.7 ns on, and order rose only at 6.94 ns. Three of these starts read 1 at the end (check_fails), which the sequencer would flag as order_fail. With 1 ps at tt the amplitude is full at 1.3 ns and the lag passes 45° at about 3.5 ns and 89° at 5.3 ns. At slow the lag grows at about the same rate (87° at 5.3 ns).
 
+### 2.3 Sampling window of the static flop
+
+The static flop was swept in its block testbench at tt, slow and fast. Ideal pulse sources drove the four pins through the 150 Ω and 100 fF of a slice, and the delay of clk90 and clk270 was searched by bisection to 0.8 ps, with each point run for 1.2 ns from the operating point (ngspice outside signoff, schematic, commit a8c9ac8). An ideal flop reads Q leading for every Q lead between 0° and 180°. The leads at which the static flop changed its reading are given in the following table.
+
+| Corner | Reads Q leading from | Reads Q leading up to | Margin at 90° of lead |
+|---|---|---|---|
+| tt | 76.6° | 214.5° | 13.4° (7.4 ps) |
+| fast | 41.5° | 228.5° | 41.5° (23.1 ps) |
+| slow | no change within 1.2 ns | | |
+
+The window is narrower than a half period and lies early. At tt the clock reaches the pass gates 73.5 ps after the clk0 and clk180 pins (smp_ck rising, smp_ck_n falling), and the data reaches the master 59.6 ps (rising) and 63.6 ps (falling) after clk90. The unequal loads of the two buffers (10 fF of switch gates against pass-gate diffusion) thus put the data 10 to 14 ps ahead, which on its own would move the sampling point after the clk0 edge. The flips instead put the data edge 56 ps (rising) and 29 ps (falling) ahead of the gates closing. The threshold is therefore set by the setup time of the static master, which for rising data is longer than the 50 ps that a quarter period leaves. Sharper source edges (10 ps from 20 to 80% instead of 30 ps) moved the rising flip by 0.8 ps, so the slope of the pin edges does not set it. The sources are equal and ideal, so the skew of the slices is not part of it either, and the 77° found here agrees with the 80° of the order bench at tt (section 3).
+
+At slow the static flop does not make one decision a cycle. In the block run at slow with I leading by 90°, its output took 1.75 ns (nine cycles) to fall from its initial level, so a lead that changes during a start is read late or not at all.
+
+### 2.4 Hold switches and a sense amplifier
+
+The flop was redrawn to compare held levels of clk90 and clk270 (schematic, commit 4e568e8). Every pin drives one inverter of 1 / 2 µm, which keeps the 7 fF of the two input inverters of the static flop. The inverters on clk270 and clk90 make smp_d and smp_db. Those on clk0 and clk180 drive a second inverter of 2 / 4 µm each, which give hold and track. Pass gates (1 / 2 µm) between the data lines and the hold nodes open as clk0 rises, one gate delay after the data lines settle from the same edge. A StrongARM latch clocked by hold (tail 4 µm, input pair and cross-coupled n pair 2 µm) compares the two hold nodes, and a NAND latch keeps its decision while it precharges. Because clk90 is compared with clk270, a duty error of the Q slices does not move the decision.
+
+The block testbench now searches the flips. Each search point first runs 0.8 ns at the 90° order that sets the output to the other value, because the flop keeps its last decision near a flip, then 1.0 ns at the searched delay, and order is read over the last 0.2 ns. Five halvings give each flip to 1.6 ps (2.8°). The lower flip is the Q lead above which the flop reads Q leading (ideal 0°), and the upper flip the Q lead above which it reads I leading again (ideal 180°). The figures are listed in the following table (blk_order_flop with `signoff sim`, commit 4e568e8, schematic).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| order, I leading Q | 0 | 0 | 0 |
+| order, Q leading I | 1 | 1 | 1 |
+| toggles of order | 0 | 0 | 0 |
+| lower flip, started at 0 (flip_0_from_0_deg) | 2.8° | 2.8° | 2.8° |
+| lower flip, started at 1 (flip_0_from_1_deg) | −64.7° | −75.9° | −59.1° |
+| upper flip, started at 0 (flip_180_from_0_deg) | 115.3° | 109.7° | 120.9° |
+| upper flip, started at 1 (flip_180_from_1_deg) | 182.8° | 188.4° | 182.8° |
+| margin at 90° of lead (margin_deg) | 25.3° | 14.1° | 30.9° |
+| input capacitance, clk0 and clk180 (fF) | 7.10 to 7.11 | 6.48 | 7.73 to 7.76 |
+| input capacitance, clk90 and clk270 (fF) | 7.65 to 7.92 | 6.65 to 7.10 | 8.29 to 8.32 |
+| largest difference (fF) | 0.82 | 0.62 | 0.59 |
+| wall time of the bench run | 1 min 23 s | 1 min 14 s | 1 min 2 s |
+
+A clk90 edge that comes before the clk0 edge is read correctly from either state. An edge that comes up to 36 ps after it at tt (42 ps at slow, 33 ps at fast) leaves the old reading in place, so the flop keeps its last decision across a band of about 37 ps, and both 90° points lie 14 ps from its far end at tt. The likely cause is that the sense amplifier fires from the same edge that opens the pass gates, while the hold nodes still follow the data, so it decides slowly on a small difference and precharges before the NAND latch has flipped. At slow the output settles over several cycles near each flip (points read between 0.2 and 0.8 of vdd after 1.0 ns). The margin at 90° is 25.3° (14 ps) at tt against 13.4° (7.4 ps) for the static flop. The data pins now carry up to 0.8 fF more than the clock pins because their inverters drive the pass gates rather than a copy of the clock load.
+
+The order bench was then run with `signoff sim signoff/quelldrift.toml order` at each corner (commit 4e568e8, schematic, slice on the tank pair). Its figures are given in the following table.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wrong_starts | 1 | 4 | 0 |
+| reversed_starts | 4 | 4 | 4 |
+| raw_reversed_starts | 4 | 4 | 4 |
+| misread_starts | 1 | 4 | 0 |
+| check_fails | 1 | 4 | 0 |
+| wall time | 6 min 26 s | 5 min 51 s | 6 min 42 s |
+
+At fast every start now comes up right. At tt the start seeded I first by 1 ps reads 1 at 5.5 ns, because clk90 then follows clk0 by only 41 ps (74°) and the flop still holds the 1 that it took while the lead was small. At slow the flop reads 1 in every start. The four starts seeded Q first set q_invert as they should, which exercises the select, but their check reads 1 again, and the four seeded I first set q_invert wrongly. At slow the clocks at the flop reach 1.05 to 1.14 V, and the flop does not leave its first reading in the 3 ns between buf_en rising and the first read.
+
+Three changes of the clock timing were tried in the block testbench and not kept. The figures are given in the next table (ngspice outside signoff, schematic, the same testbench).
+
+| Change | margin_deg, tt | slow | fast |
+|---|---|---|---|
+| data inverters of 0.5 / 1 µm with a dummy of the same size on the pin, to delay the data | 25.3° | 2.8° | 42.2° |
+| pass gates driven from the first clock inverters, one stage before the sense amplifier fires | 25.3° | 2.8° | 59.1° |
+| the same with clock inverters of 0.5 / 1 µm and a dummy on the pin, to delay the opening | 2.8° (stuck at 1) | 2.8° (stuck at 0) | 2.8° |
+
+Driving the pass gates one stage before the sense amplifier fires narrowed the band to about 25 ps at tt but moved the window 39° early, and the slower clock inverter that was to move it back could not drive its load at 5 GHz. Two drafts before the hold switches also failed. A sense amplifier on the buffered lines decided about one gate delay after its clock and kept its old reading unless the data had been stable for 20 to 30 ps after the clock. A third clock inverter to fire the sense amplifier after the switches opened swung only 0.47 to 1.21 V at slow, and the latch never flipped.
+
 ## 3. Design failures
 
 **Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly), and the bench must then run its 30 samples at each corner.
@@ -104,4 +164,4 @@ With the slice on the tank pair every start at tt came up right, and at slow the
 
 **Divider dummy inputs.** The qd_div2 dummies on clk90 and clk270 are transistors with drain and source on the tail node. They match the charge of a clock switch but not its timing, because a real clock switch steers the tail current and its drain moves during the edge. clk90 lands about 0.5° late at tt without mismatch. Fix: a dummy that switches like the clock pair, for example a copy of the clocked pair on a dummy tail with the same drain loads.
 
-**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this at tt. At slow with the slice on the tank pair the flop reads a Q lead of about 50 ps only after more than 2 ns, or not at all, so four of eight starts are wrong there (section 2.2). The real sequencer reads after about 2 µs, which may let the flop settle, but a flop that decides at 90° has no margin. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side.
+**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this at tt. At slow with the slice on the tank pair the flop reads a Q lead of about 50 ps only after more than 2 ns, or not at all, so four of eight starts are wrong there (section 2.2). The real sequencer reads after about 2 µs, which may let the flop settle, but a flop that decides at 90° has no margin. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side. The block testbench traced the 80° to the setup time of the static master, and the flop was replaced by hold switches and a sense amplifier (sections 2.3 and 2.4). That flop decides a clk90 edge before the clk0 edge correctly, but it keeps its old reading for about 36 ps after the edge, so its margin at 90° is 25° at tt and 14° at slow, and at slow it does not leave its first reading in the order bench. The next fix must let the sense amplifier fire only on settled hold nodes while the window stays centred on the clk0 edge, for example pass gates opened by the first clock inverters together with a delay of the data lines that does not slow their edges, and a NAND latch that flips on a shorter low pulse.

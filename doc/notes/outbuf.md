@@ -45,9 +45,9 @@ An inverter switches about 2 fF of gate charge per µm of n plus p, Miller inclu
 
 ## 2. qd_order_flop
 
-Two static master-slave flops in series sample clk90 on the rising edge of clk0. The second flop resolves a metastable first. order is 0 when I leads Q. The switch clocks come from clk0 and clk180 through equal two-inverter buffers, so they stay complementary at 5 GHz, and clk90 passes the same two stages, so the sampling point stays near the clk0 edge, 50 ps from either clk90 edge. The pass gates (0.75 / 1 µm) override 0.3 µm keepers.
+qd_order_flop compares held levels of clk90 and clk270 on the rising edge of clk0, so that the sequencer can read the phase order. order is 0 when I leads Q. Pass gates open as clk0 rises and hold the two data lines, a StrongARM latch compares the held levels, and a NAND latch keeps the decision. Every pin drives one inverter of 1 / 2 µm. The design, its sampling window and its results are given in the notes on quadrature error and phase order, section 2.
 
-A copy of the sampler, clocked by clk180 and sampling clk270 with clk0 as its inverted clock, is the dummy. Each pin therefore drives two equal input inverters (0.5 / 1 µm), each loaded by one 1 / 2 µm inverter. The dummy output is left open.
+The static master-slave flop that it replaced is described here, because the figures below are of that flop. Two static master-slave flops in series sampled clk90 on the rising edge of clk0, with the switch clocks from clk0 and clk180 through equal two-inverter buffers and clk90 through the same two stages. A copy of the sampler, clocked by clk180 and sampling clk270, was the dummy, so each pin drove two input inverters (0.5 / 1 µm).
 
 The input capacitance of each pin is given below (blk_order_flop, schematic, charge over each rising edge of the I-leads run).
 

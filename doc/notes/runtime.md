@@ -156,3 +156,19 @@ blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice 
 ## Whole run on the accumulation-varactor design
 
 The whole `.ci/run` at commit 06e370b, on a clean clone with an empty HOME and 8 cores, spent 4715 s (78.6 minutes) in signoff's spec group, with up to six single-threaded runs of other benches beside it for much of that time, then ran the two planted faults. The longest runs were the loop bench's transistor runs (about 25 to 35 minutes each), the iq bench's 90 samples, the tuning and vco benches at six points each, and the start from rest at slow and −40 °C, which crawled until signoff's 30-minute time-out. Added up from the per-bench figures above, the run comes to about 8 to 9 CPU-hours, over the 5-hour aim. The CPU total of this run was not tallied from its run folders. The iq samples, the oscillator benches and the coil fault, which reruns the vco bench at all six points, are the first places to cut.
+
+## Order flop benches
+
+The block bench blk_order_flop now runs its two 6 ns transients and then 20 search points of 1.8 ns, 48 ns in all at up to 1 ps steps. The order bench runs eight starts of 8.4 ns at 4 ps steps. The runs with `signoff sim` on one core at commit 4e568e8 (sense-amplifier flop, slice on the tank pair) are given in the following table, with other helpers' single-threaded runs on the same machine.
+
+| Bench | Corner | Wall time | s per simulated ns |
+|---|---|---|---|
+| blk_order_flop | tt | 1 min 23 s | 1.7 |
+| blk_order_flop | slow | 1 min 14 s | 1.5 |
+| blk_order_flop | fast | 1 min 2 s | 1.3 |
+| order | tt | 6 min 26 s | 5.7 |
+| order | slow | 5 min 51 s | 5.2 |
+| order | fast | 6 min 42 s | 6.0 |
+
+The search points of the block bench, run outside signoff for the trials in the notes on quadrature error and phase order (section 2.4), took 54 to 88 s for the whole bench.
+
