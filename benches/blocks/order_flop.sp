@@ -93,6 +93,8 @@ wrdata order_q_leads.txt v(clk0) v(clk90) v(clk180) v(clk270) v(order) i(vpin0) 
 * 150 ps, and each starts from the state named. The search variables live in
 * the const plot, because every tran opens a plot of its own.
 setplot const
+
+* rise, started at 0
 let lo = -50
 let hi = 50
 let k = 0
@@ -114,6 +116,8 @@ while k < 5
   end
   let k = k + 1
 end
+
+* rise, started at 1
 let lo = -50
 let hi = 50
 let k = 0
@@ -135,6 +139,8 @@ while k < 5
   end
   let k = k + 1
 end
+
+* fall, started at 0
 let lo = -150
 let hi = -50
 let k = 0
@@ -156,6 +162,8 @@ while k < 5
   end
   let k = k + 1
 end
+
+* fall, started at 1
 let lo = -150
 let hi = -50
 let k = 0
@@ -177,6 +185,7 @@ while k < 5
   end
   let k = k + 1
 end
+
 .endc
 
 .end
