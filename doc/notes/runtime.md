@@ -212,3 +212,19 @@ The vco bench was run at slow, 125 °C and at fast, −40 °C with 84 µm and wi
 | 92.4 µm, fast, −40 °C | 5, stopped at 18.2 ns of the gain run | 65.5 ns | 8 min 22 s | 7.7 s |
 
 These rates are above the 4.3 to 6.7 s per ns of the earlier vco runs, and the cause was not traced. No run came near the 30-minute limit.
+
+## Order flop benches
+
+The block bench blk_order_flop now runs its two 6 ns transients and then 20 search points of 1.8 ns, 48 ns in all at up to 1 ps steps. The order bench runs eight starts of 8.4 ns at 4 ps steps. The runs with `signoff sim` on one core at commit 4e568e8 (sense-amplifier flop, slice on the tank pair) are given in the following table, with other helpers' single-threaded runs on the same machine.
+
+| Bench | Corner | Wall time | s per simulated ns |
+|---|---|---|---|
+| blk_order_flop | tt | 1 min 23 s | 1.7 |
+| blk_order_flop | slow | 1 min 14 s | 1.5 |
+| blk_order_flop | fast | 1 min 2 s | 1.3 |
+| order | tt | 6 min 26 s | 5.7 |
+| order | slow | 5 min 51 s | 5.2 |
+| order | fast | 6 min 42 s | 6.0 |
+
+The search points of the block bench, run outside signoff for the trials in the notes on quadrature error and phase order (section 2.4), took 54 to 88 s for the whole bench.
+
