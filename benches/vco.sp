@@ -16,6 +16,10 @@ quelldrift vco bench
 .param edge    = 100p
 .param sweep   = 1
 .param kvfirst = 16
+.param late    = 1u
+
+.param sweep_late = {(1-sweep)*late}
+.param kvco_late  = {sweep*late}
 
 .csparam start = {start}
 .csparam dwell = {dwell}
@@ -47,7 +51,8 @@ xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 * about 5 ns (ltop against the cells' stored energy, near 0.8 GHz), so vtune
 * only ever moves by slow ramps. The gain run starts from code 0 and moves to
 * kvfirst within one edge, because its operating point with part of the bank
-* off did not converge at slow, -40 C.
+* off did not converge at slow, -40 C. The sources of the idle sequence move
+* past the stop, so that their corners set no breakpoints in the other run.
 
 vcode_sweep code_sweep vss pwl(
 + 0 0 {start+1*dwell} 0 {start+1*dwell+edge} 1 {start+2*dwell} 1
@@ -81,19 +86,19 @@ vcode_sweep code_sweep vss pwl(
 + {start+57*dwell+move+edge} 6 {start+58*dwell+move} 6 {start+58*dwell+move+edge} 5 {start+59*dwell+move} 5
 + {start+59*dwell+move+edge} 4 {start+60*dwell+move} 4 {start+60*dwell+move+edge} 3 {start+61*dwell+move} 3
 + {start+61*dwell+move+edge} 2 {start+62*dwell+move} 2 {start+62*dwell+move+edge} 1 {start+63*dwell+move} 1
-+ {start+63*dwell+move+edge} 0)
-vselect_sweep select_sweep vss pwl(0 0 {start+32*dwell} 0 {start+32*dwell+move-hold} 1)
++ {start+63*dwell+move+edge} 0) td={sweep_late}
+vselect_sweep select_sweep vss pwl(0 0 {start+32*dwell} 0 {start+32*dwell+move-hold} 1) td={sweep_late}
 vcode_kvco code_kvco vss pwl(0 0 {edge} {kvfirst} {start+2*ramp} {kvfirst} {start+2*ramp+edge} {kvfirst+1}
 + {start+4*ramp+hold} {kvfirst+1} {start+4*ramp+hold+edge} {kvfirst+2}
 + {start+6*ramp+2*hold} {kvfirst+2} {start+6*ramp+2*hold+edge} {kvfirst+3}
 + {start+8*ramp+3*hold} {kvfirst+3} {start+8*ramp+3*hold+edge} {kvfirst+4}
-+ {start+10*ramp+4*hold} {kvfirst+4} {start+10*ramp+4*hold+edge} {kvfirst+5})
++ {start+10*ramp+4*hold} {kvfirst+4} {start+10*ramp+4*hold+edge} {kvfirst+5}) td={kvco_late}
 vselect_kvco select_kvco vss pwl(0 0 {start} 0 {start+ramp} 1 {start+2*ramp} 0
 + {start+2*ramp+hold} 0 {start+3*ramp+hold} 1 {start+4*ramp+hold} 0
 + {start+4*ramp+2*hold} 0 {start+5*ramp+2*hold} 1 {start+6*ramp+2*hold} 0
 + {start+6*ramp+3*hold} 0 {start+7*ramp+3*hold} 1 {start+8*ramp+3*hold} 0
 + {start+8*ramp+4*hold} 0 {start+9*ramp+4*hold} 1 {start+10*ramp+4*hold} 0
-+ {start+10*ramp+5*hold} 0 {start+11*ramp+5*hold} 1 {start+12*ramp+5*hold} 0)
++ {start+10*ramp+5*hold} 0 {start+11*ramp+5*hold} 1 {start+12*ramp+5*hold} 0) td={kvco_late}
 
 bcode   code   vss v = ({sweep})*v(code_sweep) + ({1-sweep})*v(code_kvco)
 bselect select vss v = ({sweep})*v(select_sweep) + ({1-sweep})*v(select_kvco)
@@ -201,17 +206,19 @@ rfine14 fine14_drive fine14 200
 * Tuning voltage
 * ----------------------------------------------------------------------------
 * The window ends are the comparator thresholds of the bias block. R3 is
-* 20 ohm, so vtune trails the ramps by a few mV. vmtune is an ammeter for the
-* charge that the core draws on vtune.
-bvcp   vcp   vss v = v(vref_lo) + v(select)*(v(vref_hi) - v(vref_lo))
-rr3    vcp   vtune 20
-cc3    vtune vss 1.1p
-vmtune vtune vtune_core 0
+* 20 ohm, so vtune trails the ramps by a few mV. vmtune reads the charge into
+* vtune, the core's and that of cc3, which the post takes off. The ammeter
+* sits in series with R3 because, straight across the capacitive vtune node,
+* its current failed to converge at a breakpoint and the transient stopped.
+bvcp   vcp       vss v = v(vref_lo) + v(select)*(v(vref_hi) - v(vref_lo))
+vmtune vcp       vcp_sense 0
+rr3    vcp_sense vtune     20
+cc3    vtune     vss       1.1p
 
 * ----------------------------------------------------------------------------
 * Oscillator
 * ----------------------------------------------------------------------------
-xcore ip in qp qn gip gin gqp gqn vtune_core vdd vss band0 band1 band2
+xcore ip in qp qn gip gin gqp gqn vtune vdd vss band0 band1 band2
 + band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14
 + band15 band16 band17 band18 band19 band20 band21 band22 band23 band24 band25
 + band26 band27 band28 band29 band30 fine0 fine1 fine2 fine3 fine4 fine5 fine6
@@ -268,7 +275,7 @@ rforce_gip   force_gip   gip        1e12
 rforce_gin   force_gin   gin        1e12
 rforce_gqp   force_gqp   gqp        1e12
 rforce_gqn   force_gqn   gqn        1e12
-rforce_vtune force_vtune vtune_core 1e12
+rforce_vtune force_vtune vtune      1e12
 
 * ----------------------------------------------------------------------------
 * Start
@@ -292,7 +299,9 @@ icoilac cn cp dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 2 ps steps (100 a cycle) keep the trapezoidal frequency error near 1 MHz.
+* 3 ps steps (67 a cycle) read the frequency about 4 MHz low, the error of
+* the trapezoidal rule. Swing, gate load and stress move by under 0.15%
+* against 2 ps steps, which cost half as much again.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -303,7 +312,7 @@ wrdata vco_ac.txt v(cp) v(cn)
 
 * every band at both window ends
 let stop = start + 64*dwell + move
-tran 2p $&stop
+tran 3p $&stop
 wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune)
 + v(vosc) v(code) v(select) v(band0) v(band30) v(fine0) v(fine14)
 + v(xcore.xbi0.a) v(xcore.xbi0.b) v(xcore.xbi30.a) v(xcore.xbi30.b)
@@ -351,7 +360,7 @@ set kvco_stop = $&stop
 alterparam sweep = 0
 alterparam kvfirst = $kvfirst_code
 reset
-tran 2p $kvco_stop
+tran 3p $kvco_stop
 wrdata vco_kvco.txt v(ip) v(in) v(qp) v(qn) v(vtune) v(code) v(select) i(vmtune)
 + v(vosc) v(xcoils.ctr) i(vvosc) v(vref_lo) v(vref_hi)
 
@@ -391,7 +400,7 @@ while sample < 16
   meas tran at_gin   find v(gin)        at=$&at >> vco_meas.log
   meas tran at_gqp   find v(gqp)        at=$&at >> vco_meas.log
   meas tran at_gqn   find v(gqn)        at=$&at >> vco_meas.log
-  meas tran at_vtune find v(vtune_core) at=$&at >> vco_meas.log
+  meas tran at_vtune find v(vtune) at=$&at >> vco_meas.log
   alter vforce_ip    = $&at_ip
   alter vforce_in    = $&at_in
   alter vforce_qp    = $&at_qp

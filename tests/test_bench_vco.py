@@ -212,7 +212,7 @@ def kvco_table(gain=lambda v: 150e6 + 0 * v, capacitance=lambda v: 0.4e-12 + 0 *
         "time": t, "v(ip)": np.maximum(cell, 0), "v(in)": np.maximum(-cell, 0),
         "v(qp)": np.maximum(-np.cos(phase), 0), "v(qn)": np.maximum(np.cos(phase), 0),
         "v(vtune)": vtune, "v(code)": code, "v(select)": select,
-        "i(vmtune)": capacitance(vtune) * slope + leak + 5e-4 * np.sin(2 * phase),
+        "i(vmtune)": (capacitance(vtune) + vco.VTUNE_BENCH_CAP) * slope + leak + 5e-4 * np.sin(2 * phase),
         "v(vosc)": np.full_like(t, VOSC), "v(xcoils.ctr)": np.full_like(t, VOSC - 0.012),
         "i(vvosc)": -power_current,
         "v(vref_lo)": np.full_like(t, LOW), "v(vref_hi)": np.full_like(t, HIGH),

@@ -45,6 +45,9 @@ KVCO_SPAN   = 0.2
 
 GATE_SAMPLES = 16
 
+# cc3 of the deck, whose charge the vtune ammeter reads with the core's
+VTUNE_BENCH_CAP = 1.1e-12
+
 TANK     = ("ip", "in", "qp", "qn")
 SWITCHES = (("gip", "ip"), ("gin", "in"), ("gqp", "qp"), ("gqn", "qn"))
 BANK_CELLS = (("band0", "xbi0"), ("band30", "xbi30"), ("fine0", "xfi0"), ("fine14", "xfi14"),
@@ -247,7 +250,8 @@ def kvco_points(table):
         for fraction in KVCO_POINTS:
             centre = low + fraction * (high - low)
             gain, capacitance = local_fit(cycles, centre, 0.5 * KVCO_SPAN * (high - low))
-            points.append({"band": band, "vtune": centre, "gain": gain, "capacitance": capacitance})
+            points.append({"band": band, "vtune": centre, "gain": gain,
+                           "capacitance": capacitance - VTUNE_BENCH_CAP})
     return points, low, high
 
 
