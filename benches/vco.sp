@@ -30,7 +30,10 @@ quelldrift vco bench
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
 * ----------------------------------------------------------------------------
-vvss  vss  0   0
+* vss reaches ground through a resistor, not a 0 V source. Nothing else
+* touches ground, so the source's current was only the rounding residue of
+* all the others, and its convergence test near 1 pA stopped a faulted run.
+rvss  vss  0   1m
 vvdd  vdd  vss {vdd}
 vvosc vosc vss {vosc}
 
@@ -301,7 +304,7 @@ icoilac cn cp dc 0 ac 1
 * ----------------------------------------------------------------------------
 * 3 ps steps (67 a cycle) read the frequency about 4 MHz low, the error of
 * the trapezoidal rule. Swing, gate load and stress move by under 0.15%
-* against 2 ps steps, which cost half as much again.
+* against 2 ps steps, which take a third more CPU time.
 .control
 set wr_singlescale
 set wr_vecnames
