@@ -118,3 +118,23 @@ The pump, the comparators and the preset work at both crossings, with comparator
 ## 4. Open points
 
 The net charge of −0.5 fC per cycle has not been traced to its source. DN alone delivers more charge per 100 ps pulse than UP alone, although the static currents at vcp 0.6 V agree within 0.5%. The slow-corner mismatch of 4.1% at vcp 0.35 V comes from the DN cascode running short of headroom near the low end of the window. The pump takes 0.54 mW at tt, mostly in the two follower tails, which is a third of the power line shared with qd_pfd and qd_bias.
+
+## 5. Planted pump fault
+
+The planted pump fault narrows the base UP source (xmp_up_b) from 110u to 11u, as a dropped zero would, so that UP carries about a fifth of its current while DN keeps its own. It is listed against the bandwidth_low row, because the loop gain follows the mean of the two currents, which falls to about 60%.
+
+The spur row cannot catch a pump mismatch of any size. At −40 dBc and a local gain of 150 MHz/V the ripple at fref must be about 21 mV, and through the filter's transimpedance at fref (126 Ω with the slow values) that needs about 80 µA of net current in the pulses. A mismatch moves no net charge at lock, because the loop widens the weaker pulse, so it reaches the spur only through the shape of the pulses.
+
+The model bench was run at slow without the fault at commit 678c270 and with it on a copy of commit a8c9ac8 (`signoff sim signoff/quelldrift.toml model --corner slow`, schematic). Nothing that the model bench reads changed between the two commits. The figures are given in the following table.
+
+| Figure | Without the fault | With the fault | Row |
+|---|---|---|---|
+| bandwidth_mhz, lowest | 1.233 | 0.764 | ≥ 1.0 (bandwidth_low) |
+| bandwidth_mhz, highest | 1.336 | 0.820 | ≤ 2.0 (bandwidth_high) |
+| phase_margin_deg | 64.1 | 62.6 | ≥ 55 |
+| spur_dbc | −102.2 | −71.3 | ≤ −40 |
+| pump up / down at lock (µA) | 87.48 / 86.93 | 19.46 / 87.05 | |
+| pump mismatch (%) | 0.63 | −126.9 | |
+| bandwidth and margin at lock (MHz, °) | 1.315, 64.2 | 0.808, 63.0 | |
+
+The lowest bandwidth falls to 0.76 of the row's 1.0 MHz, so the fault is caught, and the spur stays 31 dB inside its limit. Each run took 6 min 17 s to 6 min 44 s of wall time on one core.

@@ -156,3 +156,22 @@ blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice 
 ## Whole run on the accumulation-varactor design
 
 The whole `.ci/run` at commit 06e370b, on a clean clone with an empty HOME and 8 cores, spent 4715 s (78.6 minutes) in signoff's spec group, with up to six single-threaded runs of other benches beside it for much of that time, then ran the two planted faults. The longest runs were the loop bench's transistor runs (about 25 to 35 minutes each), the iq bench's 90 samples, the tuning and vco benches at six points each, and the start from rest at slow and −40 °C, which crawled until signoff's 30-minute time-out. Added up from the per-bench figures above, the run comes to about 8 to 9 CPU-hours, over the 5-hour aim. The CPU total of this run was not tallied from its run folders. The iq samples, the oscillator benches and the coil fault, which reruns the vco bench at all six points, are the first places to cut.
+
+## 4. Oscillator bench at 3 ps steps
+
+The vco bench stored a point at its 2 ps step cap for 94% of its steps, so its cost followed the cap. At commit 63231db its two transients run at 3 ps, and at commit 678c270 vss reaches ground through a resistor instead of a 0 V source (notes on the oscillator, section 9). The first 14 ns of the sweep (tt, −40 °C, unfaulted) were run as standalone ngspice processes to compare the changes by ngspice's own counts, which do not depend on the machine's load. The results are given in the table below. The first two rows ran side by side, the third alone with a load average near 8.
+
+| Deck | Accepted points | Rejected points | Newton iterations | CPU time | Per simulated ns |
+|---|---|---|---|---|---|
+| 2 ps, 0 V source on vss | 7265 | 90 | 39727 | 80.3 s | 5.7 s |
+| 3 ps, 0 V source on vss | 4948 | 99 | 31516 | 59.0 s | 4.2 s |
+| 3 ps, 1 mΩ on vss | 4737 | 0 | 15779 | 49.4 s | 3.5 s |
+
+The whole bench at tt with both temperatures side by side (`signoff sim signoff/quelldrift.toml vco --corner tt -j 2`) was timed before and after the changes in the following table, at similar loads (load average 7 to 8).
+
+| Run | Stored points, −40 and 125 °C | Wall time | CPU time, both runs | Sweep, s per simulated ns | Gain run, s per simulated ns |
+|---|---|---|---|---|---|
+| commit a8c9ac8 | 42376 and 45970 | 7 min 33 s | 818 s | 4.9 and 4.8 | 5.1 and 5.4 |
+| commit 678c270 | 27529 and 29874 | 5 min 7 s | 535 s | 3.9 and 3.9 | 2.7 and 2.5 |
+
+The rates are wall time per simulated ns of each transient, read from the times of its output files. The bench takes 35% less CPU time at tt. Its six runs took about 86 CPU-minutes in the loaded whole run at commit 06e370b, and the coil fault reruns all six, so the two come to about 112 CPU-minutes against 172.
