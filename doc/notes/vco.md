@@ -143,7 +143,7 @@ The tuning bench runs both temperatures of a corner side by side, one single-thr
 
 ## 7. Oscillator bench over the bands
 
-The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node (`.param cslice`, the measured input of one output slice), at −40 and 125 °C at every corner. It takes the window ends from the comparator thresholds of qd_bias (vref_lo and vref_hi), probes the core at its ports and its switches by instance name, and does not name the varactors. Each run holds two transients at 2 ps steps and a set of AC probes, described in the table below.
+The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node (`.param cslice`, the measured input of one output slice), at −40 and 125 °C at every corner. It takes the window ends from the comparator thresholds of qd_bias (vref_lo and vref_hi), probes the core at its ports and its switches by instance name, and does not name the varactors. Each run holds two transients at 3 ps steps and a set of AC probes, described in the table below.
 
 | Part | Run | Figures |
 |---|---|---|
@@ -152,7 +152,7 @@ The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node 
 | gate probe | 16 instants of the last settled cycle before the first ramp, coils detached, every core port forced to its value, AC at gip at 5 GHz with the other ports held | cgs_ratio, gate_cap_ff, gate_drain_cap_ff |
 | coil | AC run of a spare primary at 5 GHz | coil_q, and Lp for the tank 1/(ω²Lp) |
 
-A sweep point counts only when its amplitude is settled. Each half of the last 0.6 ns of the point must give the same half peak-to-peak value within 1%, and the two cells must agree within 5%, or the run fails. The amplitude is the mean over the whole cycles of the last 0.5 ns. The local gain at each of six points from 0.1 to 0.9 of the window is fitted over the cycles within 0.1 of the window on either side, with its own offset for the up and the down ramp, so that drift and lag drop out. The vtune capacitance is fitted over the same cycles from the current that the core draws against the slope of vtune. The post refuses a gain run that misses a band that it finds bracketing 5.0 GHz.
+A sweep point counts only when its amplitude is settled. Each half of the last 0.6 ns of the point must give the same half peak-to-peak value within 1%, and the two cells must agree within 5%, or the run fails. The amplitude is the mean over the whole cycles of the last 0.5 ns. The local gain at each of six points from 0.1 to 0.9 of the window is fitted over the cycles within 0.1 of the window on either side, with its own offset for the up and the down ramp, so that drift and lag drop out. The vtune capacitance is fitted over the same cycles from the current into vtune against the slope of vtune, less the 1.1 pF of the bench's own cc3, which the ammeter also feeds. The post refuses a gain run that misses a band that it finds bracketing 5.0 GHz.
 
 The gate figure is the capacitance of the node gip of the running core, worst over the cycle: the switch's whole gate capacitance, the wire and anything else tapped there. With the drain held, Cgd counts once, which is how it acts while the switch is on and holds its own drain near vss. stress_v is the largest of |vg − vd| and |vg| of the four switches, tank node against vtune and vss (the varactor terminals, which the accumulation varactor's thick oxide does not need but which never set the peak), and line against each inner node and vss for the first and last cell of every bank, which are on and off between them at every code, over the sweep after the start.
 
@@ -198,10 +198,63 @@ The local gain of the inversion varactor falls from 250 to 370 MHz/V at the wind
 - **Gain run operating point.** With part of the bank off at t = 0, the operating point did not converge at slow, −40 °C (gmin and source stepping failed). Fix: the gain run starts at code 0, as the sweep does, and moves to its first band within one edge.
 - **Start at fast.** At fast, 125 °C, band 0 still moved by 1.2% in the last 0.6 ns of a 3.5 ns start. Fix: 4.5 ns.
 - **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run takes up to six.
+- **0 V sources on vtune and vss.** The vtune ammeter straight across vtune, and the source from vss to ground, stopped runs of the faulted coil at breakpoints (section 9). Fix: the ammeter is in series with R3, the post subtracts cc3, and vss reaches ground through 1 mΩ.
 
 
 ## 8. Start from rest on the accumulation varactor
 
 In the whole run at commit 06e370b the startup bench gave no start time at three of its six points: tt at 125 °C, fast at −40 °C and slow at −40 °C. At each of them the cells were still at rest at the first check (40 ns), with vg near 0 V, which the bias also shows at 10 ns in the runs that do start. The tt and fast runs then stopped advancing, so their waveform files end at 40 ns while the check counter ran on to 2.01 µs, and the slow run advanced in ever smaller steps until signoff's time-out. The other three points started in 78 ns (fast, 125 °C), 118 ns (tt, −40 °C) and 150 ns (slow, 125 °C). The row was met at all six points before the accumulation varactor and the 48-unit bias ladder, in 165 ns at worst. The cause has not been traced yet. The two candidates are the bias start, which is slow at every point, and the bench's stop-and-resume loop, which does not check that the transient went on. The row stands in signoff/pending.
 
-The planted coil fault, which puts the top inductor's whole 5 GHz loss in series at DC, dropped the swing to 0.56 to 0.72 at five of the vco bench's six points in the same whole run, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the vtune ammeter's branch, and a run that crashes does not count as a catch. The bench must run through the faulted coil at every point before the fault counts as caught, and the fault stands in signoff/pending until then.
+The planted coil fault aborted the vco bench at one point of the same whole run. Section 9 gives the cause and the fix.
+
+
+## 9. Planted coil fault
+
+The planted coil fault puts the top inductor's whole 5 GHz loss in series at DC, which the swing row must refuse. In the whole run at commit 06e370b it dropped the swing to 0.56 to 0.72 at five of the vco bench's six points, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the branch of the vtune ammeter vmtune, and a run that aborts is no catch.
+
+### 9.1 Cause
+
+The abort was repeated with `signoff sim` at fast and −40 °C on a copy of commit a8c9ac8 with the fault applied, and then in 130 s with ngspice alone on the generated deck, cut to the gain run. It comes in the gain run, not in the sweep. The sweep had found bands 14 to 17 bracketing 5 GHz, and at 22.4 ns vtune was ramping up through 0.58 V in band 16, with no corner in the gain run's own sources. 22.4 ns is a corner of the sweep's code source (code 21 to 22), which stayed in the deck during the gain run and set a breakpoint there. After a breakpoint ngspice takes a step of a tenth of the last one and restarts its integration. The ammeter was a 0 V source straight between vtune, which carries cc3, and the wells of the varactors, so its current was the charging current of a capacitive node and had to converge within reltol of its own value. The step was cut from 2 ps down to 2.5e-24 s without convergence. Moving the ammeter in series with R3, with every breakpoint left in place, took the same cut-down run through 23.5 ns.
+
+With that change and 3 ps steps the faulted bench ran through four of its six points, but stopped in the same way at slow, 125 °C (30.9 ns in the sweep, on the branch of vvss) and at fast, 125 °C (31.0 ns in the gain run, on the branch of vvdd). Both times came at a corner of the vtune ramp. vvss was a 0 V source from vss to ground, and nothing else touches ground, so its current is only the rounding residue of every other current. That residue was 0.2 to 0.8 pA in the operating point, against the 1 pA that the convergence test allows. Tying vss to ground through 1 mΩ took both cut-down runs through the time where they had stopped, and it halved the Newton iterations of every step (notes on run time, section 4), so the residue had held back convergence all along. The aborts depend on where a breakpoint falls in the cycle, which any design can meet, and the unfaulted core had not met one.
+
+### 9.2 Fix
+
+The bench was changed as follows at commits 63231db and 678c270. No row, limit or circuit was changed.
+
+- vss reaches ground through 1 mΩ instead of a 0 V source.
+- vmtune sits between the vcp source and R3, so it is in series with 20 Ω, and reads the charge into cc3 as well as into the core. The post subtracts cc3 (1.1 pF) from the fitted vtune capacitance, which is exact for the per-cycle means of the fit.
+- The code and select sources of the sequence that is not running are delayed by 1 µs (td), so that their corners set no breakpoints in the other run.
+- Both transients run at 3 ps steps instead of 2 ps (notes on run time, section 4).
+
+The next table compares the unfaulted bench at tt before and after the change (`signoff sim signoff/quelldrift.toml vco --corner tt`, schematic, commits a8c9ac8 and 678c270).
+
+| Figure | −40 °C, before | −40 °C, after | 125 °C, before | 125 °C, after |
+|---|---|---|---|---|
+| swing_ratio, lowest | 0.81875 | 0.81858 | 0.78252 | 0.78216 |
+| swing_ratio, highest | 0.82607 | 0.82564 | 0.79167 | 0.79091 |
+| cgs_ratio | 0.34580 | 0.34539 | 0.33551 | 0.33514 |
+| stress_v | 1.3971 | 1.3970 | 1.2924 | 1.2921 |
+| gate_cap_ff | 280.30 | 280.26 | 272.26 | 272.23 |
+| tank_cap_ff | 810.6 | 811.4 | 811.5 | 812.3 |
+| vtune_cap_ff | 952.0 | 952.0 | 935.2 | 935.0 |
+| kvco_min_mhz_v | 141.2 | 136.0 | 130.7 | 127.5 |
+| kvco_max_mhz_v | 170.5 | 168.9 | 158.2 | 161.8 |
+| f_ghz | 4.9476 | 4.9450 | 4.9449 | 4.9424 |
+| gain bands in the post | 17 to 19 | 17 to 19 | 14 to 17 | 15 to 17 |
+
+The row figures move by under 0.15%. The frequency reads 2.5 to 2.6 MHz lower, the added error of the trapezoidal rule at 3 ps, and at 125 °C that moved band 14 (its top end within 3 MHz of 5 GHz) out of the bands that the post finds bracketing 5 GHz. The local gain of one point differs by 3.8 to 5.3 MHz/V rms between the two runs, while neighbouring bands at the same point scatter by 3.9 to 5.7 MHz/V within one run, so kvco_min_mhz_v and kvco_max_mhz_v, which take the extreme of 18 such points, move within that scatter. vtune_cap_ff agrees within 0.3 fF, which shows that the subtraction of cc3 is right.
+
+### 9.3 Figures under the fault
+
+The faulted bench was run at all six points on a copy of commit 678c270 with the fault applied (`signoff sim signoff/quelldrift.toml vco --corner tt,slow,fast`, schematic). Every run went through, and the swing row refuses every point, as the following table gives.
+
+| Figure | tt, −40 °C | tt, 125 °C | slow, −40 °C | slow, 125 °C | fast, −40 °C | fast, 125 °C |
+|---|---|---|---|---|---|---|
+| swing_ratio, lowest | 0.6951 | 0.6042 | 0.6615 | 0.5645 | 0.7255 | 0.6365 |
+| swing_ratio, highest | 0.7191 | 0.6464 | 0.6967 | 0.6235 | 0.7402 | 0.6596 |
+| coil_dc_drop_mv | 65.7 | 89.1 | 70.0 | 93.4 | 61.4 | 85.9 |
+| cgs_ratio | 0.3446 | 0.3321 | 0.3328 | 0.3223 | 0.3563 | 0.3454 |
+| stress_v | 1.313 | 1.268 | 1.293 | 1.204 | 1.341 | 1.330 |
+
+At tt the drop across the faulted coil is 5.8 and 6.6 times that of the good one (11.3 and 13.5 mV), and the lowest swing falls from 0.819 and 0.782 to 0.695 and 0.604. The six runs took 1515 s of CPU time in all, about 4.5 minutes of wall time each, one at a time in each of two copies.
