@@ -14,7 +14,9 @@ quelldrift startup bench
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-vvss  vss  0   0
+* vss reaches ground through a resistor, since a 0 V source there carries
+* only the rounding residue of every other current and slows convergence.
+rvss  vss  0   1m
 vvdd  vdd  vss {vdd}
 vvosc vosc vss {vosc}
 
