@@ -76,16 +76,25 @@ ikickq qp qn pwl(0 32m 50p 32m 52p 0)
 * in the operating point, and lets go within 2 ps.
 bctr vss xcoils.ctr i = max(0, 1 - time / 2p) * 1000 * (-i(vvosc) - 10m)
 
+* The receiver gates start at their settled bias, so that the coupling
+* capacitors need not charge through 10 k after the kick. make iq-state
+* writes these values after any change to the circuits.
+.include lib/iq_state.sp
+
 .options method=trap
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 .control
-set wr_singlescale
-set wr_vecnames
-tran 2p 3.8n 3n
-wrdata iq.txt v(clk0) v(clk90) v(clk180) v(clk270) v(ip) v(in) v(qp) v(qn) v(order)
+if iq_state_found = 0
+  echo Error: benches/lib/iq_state.sp has no settled state for this qcoil
+else
+  set wr_singlescale
+  set wr_vecnames
+  tran 2p 3.2n 0
+  wrdata iq.txt v(clk0) v(clk90) v(clk180) v(clk270) v(ip) v(in) v(qp) v(qn) v(order)
+end
 .endc
 
 .end
