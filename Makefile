@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIG := signoff/quelldrift.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots synth logic-test clean
+.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state clean
 
 # typical lock on transistors
 all: lock
@@ -39,6 +39,11 @@ signoff:
 # README results table from the last whole run
 results:
 	$(PYTHON) -m quelldrift.results $(CONFIG) signoff/pending build/signoff/quelldrift/spec
+
+# settled start of the iq bench, after any change to the circuits
+iq-state:
+	rm -f benches/iq_state/*.txt
+	signoff sim $(CONFIG) iq_state --corner tt,slow,fast --samples 0 -j 2
 
 # full transistor loop, over 30 minutes a corner
 loop-full:

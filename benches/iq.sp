@@ -64,35 +64,62 @@ cdiv2 div2 vss 5f
 * ----------------------------------------------------------------------------
 * Start
 * ----------------------------------------------------------------------------
-* Each primary carries its peak current in the operating point and is
-* released at t = 0 (cell I) and a quarter period later (cell Q), because a
-* .ic on the tank nodes would force amperes through the coils.
-ikicki ip in pwl(0 32m 2p 0)
-ikickq qp qn pwl(0 32m 50p 32m 52p 0)
-
-* With every switch on, the operating point puts about 150 mA through the
-* top inductor, and its decay to the running current rings the amplitude for
-* 4 ns. This source holds the top inductor at the running current (10 mA)
-* in the operating point, and lets go within 2 ps.
-bctr vss xcoils.ctr i = max(0, 1 - time / 2p) * 1000 * (-i(vvosc) - 10m)
-
-* The receiver gates start at their settled bias, so that the coupling
-* capacitors need not charge through 10 k after the kick. make iq-state
-* writes these values after any change to the circuits.
+* Every sample starts from the settled nominal state of its corner. The
+* operating point holds each node at its settled voltage, and a source across
+* each inductor sets its settled current until 1 fs.
 .include lib/iq_state.sp
 
-.options method=trap
+* Every node gets 10 aF. Without it a node with no capacitor of its own can
+* jump when the hold lets go on a mismatch sample, and ngspice stops there
+* with a time step too small.
+.options method=trap cshunt=1e-17
 
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
+* The winding resistors are opened for the operating point only. An inductor
+* is a short there, so held tank nodes on either side of a winding would
+* otherwise drive amperes through it. They are closed at the first time point,
+* before the coil sources let go.
 .control
 if iq_state_found = 0
   echo Error: benches/lib/iq_state.sp has no settled state for this qcoil
 else
+  let winding_rpia = @r.xcoils.rpia[resistance]
+  let winding_rpib = @r.xcoils.rpib[resistance]
+  let winding_rpqa = @r.xcoils.rpqa[resistance]
+  let winding_rpqb = @r.xcoils.rpqb[resistance]
+  let winding_rsia = @r.xcoils.rsia[resistance]
+  let winding_rsib = @r.xcoils.rsib[resistance]
+  let winding_rsqa = @r.xcoils.rsqa[resistance]
+  let winding_rsqb = @r.xcoils.rsqb[resistance]
+  let winding_rtp  = @r.xcoils.rtp[resistance]
+  alter @r.xcoils.rpia[resistance] = 1e12
+  alter @r.xcoils.rpib[resistance] = 1e12
+  alter @r.xcoils.rpqa[resistance] = 1e12
+  alter @r.xcoils.rpqb[resistance] = 1e12
+  alter @r.xcoils.rsia[resistance] = 1e12
+  alter @r.xcoils.rsib[resistance] = 1e12
+  alter @r.xcoils.rsqa[resistance] = 1e12
+  alter @r.xcoils.rsqb[resistance] = 1e12
+  alter @r.xcoils.rtp[resistance]  = 1e12
+
+  stop when time > 0
+  tran 2p 2n 0
+  alter @r.xcoils.rpia[resistance] = $&winding_rpia
+  alter @r.xcoils.rpib[resistance] = $&winding_rpib
+  alter @r.xcoils.rpqa[resistance] = $&winding_rpqa
+  alter @r.xcoils.rpqb[resistance] = $&winding_rpqb
+  alter @r.xcoils.rsia[resistance] = $&winding_rsia
+  alter @r.xcoils.rsib[resistance] = $&winding_rsib
+  alter @r.xcoils.rsqa[resistance] = $&winding_rsqa
+  alter @r.xcoils.rsqb[resistance] = $&winding_rsqb
+  alter @r.xcoils.rtp[resistance]  = $&winding_rtp
+  delete all
+  resume
+
   set wr_singlescale
   set wr_vecnames
-  tran 2p 3.2n 0
   wrdata iq.txt v(clk0) v(clk90) v(clk180) v(clk270) v(ip) v(in) v(qp) v(qn) v(order)
 end
 .endc

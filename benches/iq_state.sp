@@ -82,12 +82,9 @@ bctr vss xcoils.ctr i = max(0, 1 - time / 2p) * 1000 * (-i(vvosc) - 10m)
 * Run
 * ----------------------------------------------------------------------------
 .control
-set wr_singlescale
-set wr_vecnames
-tran 2p 8n
-wrdata iq_state.txt v(ip) v(in) v(qp) v(qn)
-+ v(xbuf0.gate_p) v(xbuf0.gate_n) v(xbuf180.gate_p) v(xbuf180.gate_n)
-+ v(xbuf90.gate_p) v(xbuf90.gate_n) v(xbuf270.gate_p) v(xbuf270.gate_n)
+set filetype=ascii
+tran 2p 8n 7.98n
+write iq_state.raw
 .endc
 
 .end

@@ -14,6 +14,7 @@ from quelldrift.measure import MeasureError
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 MIN_CYCLES = 2
 SETTLED_DEG = 0.3           # largest spread of one pair's lag over the window
+WINDOW_FROM = 1.0e-9        # the run settles before this, and is read after it
 
 
 def wrap_deg(angle):
@@ -62,6 +63,10 @@ def core_error(t, table):
 def figures(run_dir, vdd):
     names = [f"v({name})" for name in CLOCKS] + ["v(ip)", "v(in)", "v(qp)", "v(qn)"]
     table = measure.read_wrdata(Path(run_dir) / "iq.txt", names)
+    window = table["time"] >= WINDOW_FROM
+    if np.count_nonzero(window) < 2:
+        raise MeasureError(f"the run ends at {1e9 * table['time'][-1]:.2f} ns, before the window at {1e9 * WINDOW_FROM:.1f} ns")
+    table = {name: values[window] for name, values in table.items()}
     t = table["time"]
     level = 0.5 * vdd
     clocks = {name: table[f"v({name})"] for name in CLOCKS}

@@ -1,120 +1,166 @@
 # ============================================================================
-# iq_state.py      Settled receiver bias for the iq bench
+# iq_state.py      Settled start of the iq bench, one corner a run
 # ============================================================================
 
 import os
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from quelldrift import measure
-from quelldrift.measure import MeasureError
-
 STATE_DIR = Path("benches/iq_state")
 INCLUDE = Path("benches/lib/iq_state.sp")
+COILS = Path("circuits/qd_coils.sp")
+COIL_INSTANCE = "xcoils"
 
 # Each corner has its own coil Q, so qcoil picks the corner inside the deck.
 CORNER_KEYS = {"slow": 10, "tt": 11, "fast": 12}
 
-# slice, its inp and inn, and the cell whose phase it follows
-SLICES = (("xbuf0", "ip", "in", "i"), ("xbuf180", "in", "ip", "i"),
-          ("xbuf90", "qp", "qn", "q"), ("xbuf270", "qn", "qp", "q"))
-TANK = {"i": ("ip", "in"), "q": ("qp", "qn")}
-RELEASE = {"i": 0.0, "q": 52e-12}   # end of each kick in the deck
-WINDOW = 2e-9                       # settled part of the run that is averaged
-MIN_CYCLES = 4
+# Nodes held by the bench's own sources take no .ic.
+SOURCE_NODES = {"vdd", "vss", "vosc", "bias_en", "buf_en", "q_invert"}
+
+# Inside the coils only the centre node under the top inductor has a
+# capacitor. The other inner nodes are tied to a held node by an inductor,
+# which is a short in the operating point.
+HELD_COIL_NODES = {"ctr"}
+
+
+class StateError(Exception):
+    pass
 
 
 # ----------------------------------------------------------------------------
-# Coupling capacitor voltage
+# Raw file
 # ----------------------------------------------------------------------------
 
-def gate_names():
-    return [(slice_, side) for slice_, *_ in SLICES for side in ("gate_p", "gate_n")]
+def read_last_point(path):
+    """Names and values of the last point of an ascii ngspice raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise StateError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise StateError(f"{path} is not an ascii raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    fields = [field for line in lines[values_at:] for field in line.split()]
+    if points < 1 or len(names) != count or len(fields) != points * (count + 1):
+        raise StateError(f"{path} holds {len(fields)} fields, {points} points of {count} expected")
+    try:
+        return dict(zip(names, map(float, fields[-count:])))
+    except ValueError as error:
+        raise StateError(f"{path}: unparsed value ({error})") from None
 
 
-def settled_gates(table):
-    """Gate voltage for each receiver at the start of the kick.
+def split_state(point):
+    """Node voltages to hold and coil currents of one point.
 
-    The receiver's coupling capacitor is its slow state. Its voltage is read
-    in the settled end of the run at the phase at which each cell leaves its
-    kick, and subtracted from the tank node's operating point, so that the
-    capacitor starts charged as it will run.
+    ngspice takes no .ic on a device's inner node (name#node), and the
+    operating point solves those from the held nodes around them.
     """
-    t = table["time"]
-    if t[-1] - t[0] < 2 * WINDOW:
-        raise MeasureError(f"the run covers {1e9 * (t[-1] - t[0]):.2f} ns, {2e9 * WINDOW:.1f} ns needed")
-    gates = {}
-    for slice_, inp, inn, cell in SLICES:
-        pos, neg = TANK[cell]
-        d = table[f"v({pos})"] - table[f"v({neg})"]
-        after = t >= RELEASE[cell] + 20e-12
-        if not after.any():
-            raise MeasureError(f"no point after the release of cell {cell}")
-        edge = "rise" if d[np.argmax(after)] > d[0] else "fall"
-        times = measure.crossings(t, d, 0.0, edge)
-        times = times[times >= t[-1] - WINDOW]
-        if times.size < MIN_CYCLES:
-            raise MeasureError(f"cell {cell} crosses zero {times.size} times in the window, {MIN_CYCLES} needed")
-        for side, node in (("gate_p", inp), ("gate_n", inn)):
-            cap = table[f"v({node})"] - table[f"v({slice_}.{side})"]
-            gates[f"{slice_}.{side}"] = float(table[f"v({node})"][0] - np.mean(np.interp(times, t, cap)))
-    return gates
+    nodes, coils = {}, {}
+    for name, value in point.items():
+        coil = re.fullmatch(rf"i\(l\.{COIL_INSTANCE}\.(\w+)\)", name)
+        node = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if coil:
+            coils[coil.group(1)] = value
+        elif node:
+            name = node.group(1)
+            inner = name.startswith(COIL_INSTANCE + ".")
+            if name in SOURCE_NODES or name.endswith("_drive"):
+                continue
+            if not inner or name.split(".", 1)[1] in HELD_COIL_NODES:
+                nodes[name] = value
+    if not nodes or not coils:
+        raise StateError(f"found {len(nodes)} nodes and {len(coils)} coil currents, both are needed")
+    return nodes, coils
+
+
+def coil_terminals(path=COILS):
+    """Deck nodes at either end of every inductor of the coils."""
+    text = Path(path).read_text()
+    ports = re.search(r"(?im)^\.subckt\s+\S+\s+(.*)$", text)
+    if not ports:
+        raise StateError(f"{path} has no .subckt line")
+    ports = set(ports.group(1).split())
+
+    def deck_name(node):
+        return node if node in ports else f"{COIL_INSTANCE}.{node}"
+
+    return {match.group(1).lower(): (deck_name(match.group(2)), deck_name(match.group(3)))
+            for match in re.finditer(r"(?im)^(l\w+)\s+(\S+)\s+(\S+)", text)}
 
 
 # ----------------------------------------------------------------------------
 # State files
 # ----------------------------------------------------------------------------
 
-def write_corner(corner, gates, folder=STATE_DIR):
+def write_corner(corner, time, nodes, coils, folder=STATE_DIR):
     folder.mkdir(parents=True, exist_ok=True)
-    lines = [f"# Settled receiver gates of the iq bench at {corner}, nominal.",
+    lines = [f"# Settled state of the iq bench at {corner}, nominal, at {time * 1e9:.3f} ns.",
              "# Written by quelldrift/bench/iq_state.py from benches/iq_state.sp (make iq-state)."]
-    lines += [f"{name} {value:.6f}" for name, value in sorted(gates.items())]
+    lines += [f"v {name} {value:.9e}" for name, value in sorted(nodes.items())]
+    lines += [f"i {name} {value:.9e}" for name, value in sorted(coils.items())]
     (folder / f"{corner}.txt").write_text("\n".join(lines) + "\n")
 
 
 def read_corner(path):
-    gates = {}
+    nodes, coils = {}, {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line or line.startswith("#"):
             continue
         fields = line.split()
         try:
-            gates[fields[0]] = float(fields[1])
-        except (IndexError, ValueError):
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: unreadable line {line!r}")
-    missing = {f"{slice_}.{side}" for slice_, side in gate_names()} - set(gates)
-    if missing:
-        raise MeasureError(f"{path} has no value for {', '.join(sorted(missing))}")
-    return gates
+            if len(fields) != 3 or fields[0] not in ("v", "i"):
+                raise ValueError
+            (nodes if fields[0] == "v" else coils)[fields[1]] = float(fields[2])
+        except ValueError:
+            raise StateError(f"{path}:{number}: unreadable line {line!r}") from None
+    return nodes, coils
 
 
-def write_include(folder=STATE_DIR, path=INCLUDE):
-    """Deck lines that start each receiver gate at its settled bias."""
-    states = {}
+def by_corner(values, name):
+    """Ternary on qcoil over the corners, tt last."""
+    expression = f"{values['tt'][name]:.7g}"
+    for corner in ("fast", "slow"):
+        expression = f"qcoil == {CORNER_KEYS[corner]} ? {values[corner][name]:.7g} : {expression}"
+    return "{" + expression + "}"
+
+
+def write_include(folder=STATE_DIR, path=INCLUDE, coils_path=COILS):
+    """Deck lines that hold the settled state of each corner in the operating point."""
+    nodes, coils = {}, {}
     for corner in CORNER_KEYS:
         if not (folder / f"{corner}.txt").is_file():
-            raise MeasureError(f"no state for {corner} in {folder}, run make iq-state")
-        states[corner] = read_corner(folder / f"{corner}.txt")
+            raise StateError(f"no state for {corner} in {folder}, run make iq-state")
+        nodes[corner], coils[corner] = read_corner(folder / f"{corner}.txt")
+    node_names = set.intersection(*(set(values) for values in nodes.values()))
+    coil_names = set.intersection(*(set(values) for values in coils.values()))
+    terminals = coil_terminals(coils_path)
+    if coil_names != set(terminals):
+        raise StateError(f"the states hold coils {sorted(coil_names)}, {coils_path} has {sorted(terminals)}")
+    if len(node_names) != len(nodes["tt"]):
+        raise StateError("the corners' states hold different nodes, run make iq-state")
+
     known = " + ".join(f"(qcoil == {key})" for key in CORNER_KEYS.values())
     lines = ["* " + "=" * 76,
-             f"* {path.name}      Settled receiver bias of the iq bench",
+             f"* {path.name}      Settled state of the iq bench",
              "* " + "=" * 76,
              "* Written by quelldrift/bench/iq_state.py from benches/iq_state.sp and",
              "* benches/iq_state/*.txt (make iq-state).",
              "",
              f".csparam iq_state_found = {{{known}}}",
-             ""]
-    for slice_, side in gate_names():
-        name = f"{slice_}.{side}"
-        expression = f"{states['tt'][name]:.6f}"
-        for corner in ("fast", "slow"):
-            expression = f"qcoil == {CORNER_KEYS[corner]} ? {states[corner][name]:.6f} : {expression}"
-        lines.append(f".ic v({name}) = {{{expression}}}")
+             "",
+             "* node voltages"]
+    lines += [f".ic v({name}) = {by_corner(nodes, name)}" for name in sorted(node_names)]
+    lines += ["", "* coil currents, each from a source across its inductor until 1 fs"]
+    for name in sorted(coil_names):
+        first, second = terminals[name]
+        current = by_corner(coils, name)
+        lines.append(f"istate_{name} {second} {first} pwl(0 {current} 1f {current} 2f 0)")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -131,18 +177,17 @@ def main():
     if corner not in CORNER_KEYS:
         print(f"iq_state: no key for corner {corner}", file=sys.stderr)
         return 2
-    names = [f"v({node})" for node in ("ip", "in", "qp", "qn")]
-    names += [f"v({slice_}.{side})" for slice_, side in gate_names()]
     try:
-        gates = settled_gates(measure.read_wrdata(Path(run_dir) / "iq_state.txt", names))
-        write_corner(corner, gates)
+        point = read_last_point(Path(run_dir) / "iq_state.raw")
+        nodes, coils = split_state(point)
+        write_corner(corner, point["time"], nodes, coils)
         if all((STATE_DIR / f"{name}.txt").is_file() for name in CORNER_KEYS):
             write_include()
-    except MeasureError as error:
+    except StateError as error:
         print(f"iq_state: {error}", file=sys.stderr)
         return 1
-    for name, value in sorted(gates.items()):
-        print(f"{name.replace('.', '_')}_v = {value:.4f}")
+    print(f"state_nodes = {len(nodes)}")
+    print(f"state_coils = {len(coils)}")
     return 0
 
 
