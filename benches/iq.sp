@@ -105,7 +105,7 @@ else
   alter @r.xcoils.rtp[resistance]  = 1e12
 
   stop when time > 0
-  tran 2p 2n 0
+  tran 2p 2.8n 0
   alter @r.xcoils.rpia[resistance] = $&winding_rpia
   alter @r.xcoils.rpib[resistance] = $&winding_rpib
   alter @r.xcoils.rpqa[resistance] = $&winding_rpqa
