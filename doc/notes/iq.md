@@ -6,9 +6,13 @@ Two benches hold the specification's I/Q error and phase order rows. Both run th
 
 ### 1.1 Start and measurement
 
-The deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. With every switch on, the operating point also puts about 150 mA through the top inductor, and its decay to the running current rang the amplitude (1.38 V, 0.75 V, 1.10 V) and the output phases (±0.7°) for about 4 ns. A source at the centre tap therefore holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps. The amplitude is then within 2% of its final value after about 1 ns.
+Every sample starts from the settled state of the nominal circuit at its corner, so that only the change that its mismatch makes has to settle. The state is made by a separate deck (benches/iq_state.sp, bench iq_state, which no row reads). It starts the nominal circuit with the kick described below and runs 8 ns, and its post (quelldrift/bench/iq_state.py) takes the node voltages and the 18 coil currents at the last point. `make iq-state` runs it at tt, slow and fast and writes benches/iq_state/CORNER.txt and the deck lines in benches/lib/iq_state.sp, which pick the corner by its qcoil. It must be rerun after any change to a block in the bench.
 
-What settles last is the self-bias of the slice receivers. After the kick, clk0 and clk180 start about 35° away from their 180° spacing, and the error decays with a time constant near 0.4 ns, followed by a slower tail. The run therefore lasts 3.8 ns at 2 ps steps and the post reads the last 0.8 ns (about four cycles). Compared with the last nanoseconds of a 10 ns run of the deck's first version (the kick alone), the figures at 3.0 to 3.8 ns at tt without mismatch are within 0.1°.
+The state deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. A source at the centre tap holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps, because the 150 mA that the operating point would otherwise put through it rang the amplitude for about 4 ns. The amplitude is then within 2% of its final value after about 1 ns, and the receiver self-bias, which settles last, decays with a time constant near 0.4 ns and a slower tail. The iq deck itself started this way until the settled start, ran 3.8 ns and read the last 0.8 ns. The results of sections 1.2 and 1.3 were made so.
+
+The iq deck holds every node at its state voltage by .ic in the operating point, and a current source across each inductor sets that inductor's state current until 1 fs, when it lets go. An inductor is a short in the operating point, so the deck opens the nine winding resistors of qd_coils (1 TΩ) for the operating point and closes them at the first time point, before the coil sources let go. Otherwise the held tank nodes on either side of a winding would drive amperes through it. Inner device nodes (the PSP gate and source nodes) cannot take a .ic, and with uic they would start at 0 V and pull the band lines and bias nodes down for nanoseconds, so the operating point solves them instead. Every node also carries 10 aF (cshunt). Without it, two of three mismatch samples stopped at the first femtoseconds with a time step too small, on nodes that have no capacitor of their own and jump when the hold lets go.
+
+Without mismatch the amplitude and the four pair errors then stay within 0.1° from the first cycle on (tt, 1.6 ns). With mismatch the receiver self-bias moves to the sample's own level with a time constant near 0.6 ns. In a tt sample at 2 ns, a pair still moved by 0.43° over 1 to 2 ns and stood about 0.4° short of its end value. The run therefore lasts 2.8 ns at 2 ps steps, and the post reads 2.0 to 2.8 ns (four cycles).
 
 The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
 
