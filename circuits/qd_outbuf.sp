@@ -47,10 +47,10 @@ xccn    inn      gate_n   cap_cmim w=8.5u l=8.5u                      $ as xccp
 xrbp    gate_p   rx_a     vss  rppd w=0.5u l=19u                     $ 10 k, corner near 100 MHz
 xrbn    gate_n   rx_b     vss  rppd w=0.5u l=19u                     $ as xrbp
 
-xmrxan  rx_a     gate_p   vss      vss  sg13_lv_nmos w=3.9u l=0.2u ng=2 as=1.326p ad=0.741p ps=9.16u pd=4.66u     $ gate area of 6 / 0.13 at 0.2 um, so the 2 nm length mismatch counts less
-xmrxap  rx_a     gate_p   vdd      vdd  sg13_lv_pmos w=7.8u l=0.2u ng=4 as=2.067p ad=1.482p ps=13.82u pd=9.32u    $ twice n
-xmrxbn  rx_b     gate_n   vss      vss  sg13_lv_nmos w=3.9u l=0.2u ng=2 as=1.326p ad=0.741p ps=9.16u pd=4.66u     $ as xmrxan
-xmrxbp  rx_b     gate_n   vdd      vdd  sg13_lv_pmos w=7.8u l=0.2u ng=4 as=2.067p ad=1.482p ps=13.82u pd=9.32u    $ as xmrxap
+xmrxan  rx_a     gate_p   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ fanout near 1.3 into inv_a and two halves
+xmrxap  rx_a     gate_p   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ twice n
+xmrxbn  rx_b     gate_n   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmrxan
+xmrxbp  rx_b     gate_n   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ as xmrxap
 
 xminan  inv_a    rx_a     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ drives one interpolator half
 xminap  inv_a    rx_a     vdd      vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ twice n
