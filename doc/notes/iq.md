@@ -56,6 +56,47 @@ The first slice's tt run without mismatch was repeated from the same deck with t
 
 The flop with its dummy inputs moves every pair by less than 0.1°, so it loads the four outputs evenly. The divider adds about 0.5° of systematic error, with clk90 late against both neighbours (section 3).
 
+### 1.5 Sources of the slice skew
+
+The skew of the slices was split by stage at tt, with four samples a run (seeds 1 to 4, 2 ns runs read from 1 ns, `signoff sim` on a copy of qd_outbuf that was not kept). In each run only one group of devices in the four slices kept its mismatch (mm_ok=0 on every other device of qd_outbuf), while the core, the order flop and the divider kept theirs. The slice delays were taken from the four pair errors and core_error_deg, and their spread about the mean of the four slices is given in the following table.
+
+| Mismatch in | Samples | Spread of the slice delays (deg, rms) |
+|---|---|---|
+| every device (the 30 samples of section 1.7) | 30 | 2.60 |
+| receivers (rx_a, rx_b, coupling capacitors, bias resistors) | 4 | 1.47 |
+| predriver and driver | 4 | 1.33 |
+| interpolator, with its headers and footers | 4 | 1.15 |
+| inverse stage | 4 | 0.87 |
+
+No stage dominates. The four shares add in squares to 2.45°, and the rest comes from the loads on the outputs and from the few samples. The receiver's input offset is a small part of its share, because a 4 mV offset on a gate slew near 21 mV/ps moves the edge by 0.2 ps (0.35°) and the self-bias takes up part of it. Most of the share is the receiver's delay into the inverse and two interpolator halves (about 75 fF), which carries the mismatch of its drive current. With each receiver split into separate 3 µm devices (two n, four p), which the kit draws one by one, the receivers' share fell to 1.16° over the same seeds. The length mismatch of the kit (2 nm, the same at any width) is therefore a large part of it. This split was not taken as a design change, because the kit gives a device of several fingers a single draw, so splitting it lowers the figure in the model without a known change in silicon.
+
+Each pair error holds the core's error as well, and at tt core_error_deg alone spread by 1.7° rms and reached −3.97° (section 1.7). An error of 4° in every one of 30 samples needs a spread of the pair errors near 1.3°, so the row cannot be met by the slices alone, and the slice delays would have to spread by well under 1° even with a better core. Area would need about 16 times the gate area in every stage for the threshold share and leaves the length share as it is, and the receivers cannot grow without more load on the tank nodes, where cgs_share is already missed.
+
+### 1.6 Attempt 3: receivers at 0.2 µm
+
+The first two attempts are the slices of sections 1.2 and 1.3. The third kept the receivers' gate area, and with it their load on the tank, and traded width for length, n 3.9 µm and p 7.8 µm at 0.2 µm in place of 6 and 12 µm at 0.13 µm. The length mismatch then counts for 1.0% of the length against 1.5%, and the steep threshold roll-off near the minimum length is avoided. It was run at tt from its own settled state (`make iq-state`, then `signoff sim signoff/quelldrift.toml iq --corner tt`, schematic, commit bdf9981), and stopped after four samples, listed in the following table.
+
+| Sample | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| error_deg, attempt 3 | 15.42 | 9.41 | 15.12 | 4.18 |
+| error_deg, slice of section 1.3 | 5.32 | 3.28 | 2.16 | 3.57 |
+
+The slice delays spread by 7.3° rms over the first three samples against 2.8° before, so the attempt failed and was taken back (commit 2cc819b). The receivers at 0.2 µm drive the same 75 fF with about half the current, so their delay and every mismatch in it grow more than the length mismatch falls. The outbuf bench was not run on it.
+
+### 1.7 Results from the settled start
+
+The iq bench was run with its 30 samples at each corner from the settled start on the slice of section 1.3 (`signoff sim signoff/quelldrift.toml iq --corner CORNER`, schematic, commit 2cc819b, tt with two runs at a time and slow and fast beside each other with one each). The figures are given in the following table.
+
+| Corner | Samples with a figure | error_deg, worst | Samples over 4° | core_error_deg | Wall time |
+|---|---|---|---|---|---|
+| tt | 30 | 10.64 (sample 15) | 23 | −3.97 to +2.95, 1.7 rms | 9 min 7 s |
+SLOWROW
+FASTROW
+
+SLOWTEXT
+
+The row is missed at tt and fast, and at slow it gives no figure. At tt the worst sample (15) had core_error_deg −3.87°, so the core's own error is close to the limit there before the slices add theirs.
+
 ## 2. order bench
 
 ### 2.1 Starts
@@ -102,7 +143,9 @@ With the slice on the tank pair every start at tt came up right, and at slow the
 
 ## 3. Design failures
 
-**Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly), and the bench must then run its 30 samples at each corner.
+**Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly). The 30 samples at each corner have since been run from the settled start (section 1.7).
+
+**Receivers at 0.2 µm.** Trading receiver width for length at the same gate area, against the kit's 2 nm length mismatch, tripled the spread of the slice delays at tt (15.4° in two of four samples, section 1.6), because the receivers then drive their 75 fF with about half the current. Fix: taken back. The skew comes from every stage in about equal shares (section 1.5), and a fix that keeps the tank load must change the slice's structure rather than its sizes, for example fewer stages after the receivers, and the core's own share must shrink too.
 
 **No output at slow.** With the first slice, every output sits at vdd at ss, 125 °C and 1.14 V (iq, both samples), as found before for the slice alone. With the slice on the tank pair the outputs switch at slow, but with mismatch they stay 16° to 53° from quadrature and do not reach the rails (section 1.3). The fix of the slice mismatch above applies.
 

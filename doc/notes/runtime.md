@@ -149,6 +149,20 @@ With the first slice the 90 iq runs of a whole sign-off run would take about 2.1
 
 The outbuf bench at slow, with its two temperatures side by side, took 2 min 37 s to 2 min 46 s of wall time for both (about 13 s per simulated ns on each of two cores). The block bench blk_outbuf at slow and −40 °C took 1 min 34 s for 8 ns, about 12 s per simulated ns. A shortened form of it (5.6 ns at 1 ps steps) took 1 min 4 s to 1 min 18 s, 11 to 14 s per simulated ns.
 
+## iq bench from the settled state
+
+Each iq sample now starts from the settled nominal state of its corner (notes on quadrature error, section 1.1) and simulates 2.8 ns at 2 ps steps in place of 3.8 ns from a kick, of which 2.0 to 2.8 ns is read. The runs below were made with `signoff sim` in this worktree beside other single-threaded runs (load average 7 to 10 on 8 cores). CPU time is the user and system time of the whole `signoff sim` call, divided by the runs in it.
+
+| Run | Simulated | CPU time a run | Per simulated ns |
+|---|---|---|---|
+| kick start, tt, no mismatch | 3.8 ns | 50.5 s | 13.3 s |
+| settled start, tt, no mismatch | 1.6 ns | 27.9 s | 17.4 s |
+| settled start, tt, 2 samples | 1.6 ns | 20.4 s | 12.8 s |
+| settled start, tt, 20 samples of the stage split | 2.0 ns | 25.9 s | 12.9 s |
+COSTROWS
+
+The settled state itself costs one 8 ns run a corner, about 110 s of CPU on a quiet machine and up to 9 minutes of wall time with the machine loaded, and it is made once after a change to a block in the bench (`make iq-state`), not in a sign-off run. A whole sign-off run thus spends about TOTAL CPU-minutes on the 90 iq samples, against about 165 CPU-minutes from the kick.
+
 ## Divider block bench
 
 blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice waveform, and simulates 12 ns at up to 1 ps steps. Its runs at commit 88c26d4 took 46 to 70 s of wall time each with `signoff sim` on one core (eight runs over the corners, the crossings and 4.6 to 5.4 GHz), 4 to 6 s per simulated ns, beside one loop bench run on the same machine. At the same commit the outbuf bench took 2 min 29 s to 2 min 41 s for one temperature at tt and fast, and 3 min 33 s for both temperatures side by side at slow.
