@@ -10,7 +10,7 @@ Every sample starts from the settled state of the nominal circuit at its corner,
 
 The state deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. A source at the centre tap holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps, because the 150 mA that the operating point would otherwise put through it rang the amplitude for about 4 ns. The amplitude is then within 2% of its final value after about 1 ns, and the receiver self-bias, which settles last, decays with a time constant near 0.4 ns and a slower tail. The iq deck itself started this way until the settled start, ran 3.8 ns and read the last 0.8 ns. The results of sections 1.2 and 1.3 were made so.
 
-The iq deck holds every node at its state voltage by .ic in the operating point, and a current source across each inductor sets that inductor's state current until 1 fs, when it lets go. An inductor is a short in the operating point, so the deck opens the nine winding resistors of qd_coils (1 TΩ) for the operating point and closes them at the first time point, before the coil sources let go. Otherwise the held tank nodes on either side of a winding would drive amperes through it. Inner device nodes (the PSP gate and source nodes) cannot take a .ic, and with uic they would start at 0 V and pull the band lines and bias nodes down for nanoseconds, so the operating point solves them instead. Every node also carries 10 aF (cshunt). Without it, two of three mismatch samples stopped at the first femtoseconds with a time step too small, on nodes that have no capacitor of their own and jump when the hold lets go.
+The iq deck holds every node at its state voltage by .ic in the operating point, and a current source across each inductor sets that inductor's state current until 1 fs, when it lets go. An inductor is a short in the operating point, so the deck opens the nine winding resistors of qd_coils (1 TΩ) for the operating point and closes them at the first time point, before the coil sources let go. Otherwise the held tank nodes on either side of a winding would drive amperes through it. Inner device nodes (the PSP gate and source nodes) cannot take a .ic, so the operating point solves them. A first form with uic started them at 0 V, the band lines fell from 1.2 V to 0.02 V at the first step, and the amplitude then rang between 0.92 and 1.10 V for more than 3 ns (tt, no mismatch). Every node also carries 10 aF (cshunt). Without it, all three mismatch samples tried at tt stopped within the first femtoseconds with a time step too small, on nodes that have no capacitor of their own and jump when the hold lets go.
 
 Without mismatch the amplitude and the four pair errors then stay within 0.1° from the first cycle on (tt, 1.6 ns). With mismatch the receiver self-bias moves to the sample's own level with a time constant near 0.6 ns. In a tt sample at 2 ns, a pair still moved by 0.43° over 1 to 2 ns and stood about 0.4° short of its end value. The run therefore lasts 2.8 ns at 2 ps steps, and the post reads 2.0 to 2.8 ns (four cycles).
 
@@ -81,7 +81,7 @@ The first two attempts are the slices of sections 1.2 and 1.3. The third kept th
 | error_deg, attempt 3 | 15.42 | 9.41 | 15.12 | 4.18 |
 | error_deg, slice of section 1.3 | 5.32 | 3.28 | 2.16 | 3.57 |
 
-The slice delays spread by 7.3° rms over the first three samples against 2.8° before, so the attempt failed and was taken back (commit 2cc819b). The receivers at 0.2 µm drive the same 75 fF with about half the current, so their delay and every mismatch in it grow more than the length mismatch falls. The outbuf bench was not run on it.
+The slice delays spread by 7.3° rms over the first three samples, against 2.6° over the 30 samples of section 1.7, so the attempt failed and was taken back (commit 2cc819b). The receivers at 0.2 µm drive the same 75 fF with about half the current, so their delay and every mismatch in it grow more than the length mismatch falls. The outbuf bench was not run on it.
 
 ### 1.7 Results from the settled start
 
@@ -90,10 +90,10 @@ The iq bench was run with its 30 samples at each corner from the settled start o
 | Corner | Samples with a figure | error_deg, worst | Samples over 4° | core_error_deg | Wall time |
 |---|---|---|---|---|---|
 | tt | 30 | 10.64 (sample 15) | 23 | −3.97 to +2.95, 1.7 rms | 9 min 7 s |
-SLOWROW
-FASTROW
+| slow | 0 | none settles | | −3.44 to +2.68 (read from the waveforms) | 16 min 55 s |
+| fast | 30 | 9.70 (sample 15) | 14 | −4.65 to +3.42, 2.0 rms | 16 min 23 s |
 
-SLOWTEXT
+At slow every sample failed the settling check. Read from the waveforms over the same window, the worst pair of each sample stood 17° to 265° from 90°, the pairs still moved by up to 2.5°, and in sample 26 clk270 did not switch. As in section 1.3, the slices give no usable clock at slow with mismatch, so the settled start cannot give a figure there.
 
 The row is missed at tt and fast, and at slow it gives no figure. At tt the worst sample (15) had core_error_deg −3.87°, so the core's own error is close to the limit there before the slices add theirs.
 

@@ -155,13 +155,15 @@ Each iq sample now starts from the settled nominal state of its corner (notes on
 
 | Run | Simulated | CPU time a run | Per simulated ns |
 |---|---|---|---|
-| kick start, tt, no mismatch | 3.8 ns | 50.5 s | 13.3 s |
+| kick start, tt, no mismatch, quiet machine | 3.8 ns | 50.5 s | 13.3 s |
 | settled start, tt, no mismatch | 1.6 ns | 27.9 s | 17.4 s |
 | settled start, tt, 2 samples | 1.6 ns | 20.4 s | 12.8 s |
 | settled start, tt, 20 samples of the stage split | 2.0 ns | 25.9 s | 12.9 s |
-COSTROWS
+| settled start, tt, 30 samples, two at a time (9 min 7 s) | 2.8 ns | 34.8 s | 12.4 s |
+| settled start, slow, 30 samples, one at a time (16 min 55 s) | 2.8 ns | 32.8 s | 11.7 s |
+| settled start, fast, 30 samples, one at a time (16 min 23 s) | 2.8 ns | 31.6 s | 11.3 s |
 
-The settled state itself costs one 8 ns run a corner, about 110 s of CPU on a quiet machine and up to 9 minutes of wall time with the machine loaded, and it is made once after a change to a block in the bench (`make iq-state`), not in a sign-off run. A whole sign-off run thus spends about TOTAL CPU-minutes on the 90 iq samples, against about 165 CPU-minutes from the kick.
+The settled state itself costs one 8 ns run a corner, about 110 s of CPU on a quiet machine and up to 9 minutes of wall time with the machine loaded, and it is made once after a change to a block in the bench (`make iq-state`), not in a sign-off run. A whole sign-off run thus spends about 50 CPU-minutes on the 90 iq samples (2977 s in the three runs above), against about 165 CPU-minutes from the kick, and each corner takes 16 to 17 CPU-minutes. The slow samples cost as much as the others although none of them gives a figure (notes on quadrature error, section 1.7).
 
 ## Divider block bench
 
