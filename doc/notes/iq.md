@@ -6,9 +6,13 @@ Two benches hold the specification's I/Q error and phase order rows. Both run th
 
 ### 1.1 Start and measurement
 
-The deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. With every switch on, the operating point also puts about 150 mA through the top inductor, and its decay to the running current rang the amplitude (1.38 V, 0.75 V, 1.10 V) and the output phases (±0.7°) for about 4 ns. A source at the centre tap therefore holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps. The amplitude is then within 2% of its final value after about 1 ns.
+Every sample starts from the settled state of the nominal circuit at its corner, so that only the change that its mismatch makes has to settle. The state is made by a separate deck (benches/iq_state.sp, bench iq_state, which no row reads). It starts the nominal circuit with the kick described below and runs 8 ns, and its post (quelldrift/bench/iq_state.py) takes the node voltages and the 18 coil currents at the last point. `make iq-state` runs it at tt, slow and fast and writes benches/iq_state/CORNER.txt and the deck lines in benches/lib/iq_state.sp, which pick the corner by its qcoil. It must be rerun after any change to a block in the bench.
 
-What settles last is the self-bias of the slice receivers. After the kick, clk0 and clk180 start about 35° away from their 180° spacing, and the error decays with a time constant near 0.4 ns, followed by a slower tail. The run therefore lasts 3.8 ns at 2 ps steps and the post reads the last 0.8 ns (about four cycles). Compared with the last nanoseconds of a 10 ns run of the deck's first version (the kick alone), the figures at 3.0 to 3.8 ns at tt without mismatch are within 0.1°.
+The state deck starts near full amplitude with the cells 90° apart. Each primary carries 32 mA in the operating point from a current source across its tank, released at t = 0 for cell I and 50 ps later for cell Q. A source at the centre tap holds the top inductor at 10 mA, close to the running current, in the operating point and lets go within 2 ps, because the 150 mA that the operating point would otherwise put through it rang the amplitude for about 4 ns. The amplitude is then within 2% of its final value after about 1 ns, and the receiver self-bias, which settles last, decays with a time constant near 0.4 ns and a slower tail. The iq deck itself started this way until the settled start, ran 3.8 ns and read the last 0.8 ns. The results of sections 1.2 and 1.3 were made so.
+
+The iq deck holds every node at its state voltage by .ic in the operating point, and a current source across each inductor sets that inductor's state current until 1 fs, when it lets go. An inductor is a short in the operating point, so the deck opens the nine winding resistors of qd_coils (1 TΩ) for the operating point and closes them at the first time point, before the coil sources let go. Otherwise the held tank nodes on either side of a winding would drive amperes through it. Inner device nodes (the PSP gate and source nodes) cannot take a .ic, so the operating point solves them. A first form with uic started them at 0 V, the band lines fell from 1.2 V to 0.02 V at the first step, and the amplitude then rang between 0.92 and 1.10 V for more than 3 ns (tt, no mismatch). Every node also carries 10 aF (cshunt). Without it, all three mismatch samples tried at tt stopped within the first femtoseconds with a time step too small, on nodes that have no capacitor of their own and jump when the hold lets go.
+
+Without mismatch the amplitude and the four pair errors then stay within 0.1° from the first cycle on (tt, 1.6 ns). With mismatch the receiver self-bias moves to the sample's own level with a time constant near 0.6 ns. In a tt sample at 2 ns, a pair still moved by 0.43° over 1 to 2 ns and stood about 0.4° short of its end value. The run therefore lasts 2.8 ns at 2 ps steps, and the post reads 2.0 to 2.8 ns (four cycles).
 
 The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
 
@@ -51,6 +55,47 @@ The first slice's tt run without mismatch was repeated from the same deck with t
 | flop, no divider | 0.37 | +0.16 | −0.28 | −0.22 | +0.37 |
 
 The flop with its dummy inputs moves every pair by less than 0.1°, so it loads the four outputs evenly. The divider adds about 0.5° of systematic error, with clk90 late against both neighbours (section 3).
+
+### 1.5 Sources of the slice skew
+
+The skew of the slices was split by stage at tt, with four samples a run (seeds 1 to 4, 2 ns runs read from 1 ns, `signoff sim` on a copy of qd_outbuf that was not kept). In each run only one group of devices in the four slices kept its mismatch (mm_ok=0 on every other device of qd_outbuf), while the core, the order flop and the divider kept theirs. The slice delays were taken from the four pair errors and core_error_deg, and their spread about the mean of the four slices is given in the following table.
+
+| Mismatch in | Samples | Spread of the slice delays (deg, rms) |
+|---|---|---|
+| every device (the 30 samples of section 1.7) | 30 | 2.60 |
+| receivers (rx_a, rx_b, coupling capacitors, bias resistors) | 4 | 1.47 |
+| predriver and driver | 4 | 1.33 |
+| interpolator, with its headers and footers | 4 | 1.15 |
+| inverse stage | 4 | 0.87 |
+
+No stage dominates. The four shares add in squares to 2.45°, and the rest comes from the loads on the outputs and from the few samples. The receiver's input offset is a small part of its share, because a 4 mV offset on a gate slew near 21 mV/ps moves the edge by 0.2 ps (0.35°) and the self-bias takes up part of it. Most of the share is the receiver's delay into the inverse and two interpolator halves (about 75 fF), which carries the mismatch of its drive current. With each receiver split into separate 3 µm devices (two n, four p), which the kit draws one by one, the receivers' share fell to 1.16° over the same seeds. The length mismatch of the kit (2 nm, the same at any width) is therefore a large part of it. This split was not taken as a design change, because the kit gives a device of several fingers a single draw, so splitting it lowers the figure in the model without a known change in silicon.
+
+Each pair error holds the core's error as well, and at tt core_error_deg alone spread by 1.7° rms and reached −3.97° (section 1.7). An error of 4° in every one of 30 samples needs a spread of the pair errors near 1.3°, so the row cannot be met by the slices alone, and the slice delays would have to spread by well under 1° even with a better core. Area would need about 16 times the gate area in every stage for the threshold share and leaves the length share as it is, and the receivers cannot grow without more load on the tank nodes, where cgs_share is already missed.
+
+### 1.6 Attempt 3: receivers at 0.2 µm
+
+The first two attempts are the slices of sections 1.2 and 1.3. The third kept the receivers' gate area, and with it their load on the tank, and traded width for length, n 3.9 µm and p 7.8 µm at 0.2 µm in place of 6 and 12 µm at 0.13 µm. The length mismatch then counts for 1.0% of the length against 1.5%, and the steep threshold roll-off near the minimum length is avoided. It was run at tt from its own settled state (`make iq-state`, then `signoff sim signoff/quelldrift.toml iq --corner tt`, schematic, commit bdf9981), and stopped after four samples, listed in the following table.
+
+| Sample | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| error_deg, attempt 3 | 15.42 | 9.41 | 15.12 | 4.18 |
+| error_deg, slice of section 1.3 | 5.32 | 3.28 | 2.16 | 3.57 |
+
+The slice delays spread by 7.3° rms over the first three samples, against 2.6° over the 30 samples of section 1.7, so the attempt failed and was taken back (commit 2cc819b). The receivers at 0.2 µm drive the same 75 fF with about half the current, so their delay and every mismatch in it grow more than the length mismatch falls. The outbuf bench was not run on it.
+
+### 1.7 Results from the settled start
+
+The iq bench was run with its 30 samples at each corner from the settled start on the slice of section 1.3 (`signoff sim signoff/quelldrift.toml iq --corner CORNER`, schematic, commit 2cc819b, tt with two runs at a time and slow and fast beside each other with one each). The figures are given in the following table.
+
+| Corner | Samples with a figure | error_deg, worst | Samples over 4° | core_error_deg | Wall time |
+|---|---|---|---|---|---|
+| tt | 30 | 10.64 (sample 15) | 23 | −3.97 to +2.95, 1.7 rms | 9 min 7 s |
+| slow | 0 | none settles | | −3.44 to +2.68 (read from the waveforms) | 16 min 55 s |
+| fast | 30 | 9.70 (sample 15) | 14 | −4.65 to +3.42, 2.0 rms | 16 min 23 s |
+
+At slow every sample failed the settling check. Read from the waveforms over the same window, the worst pair of each sample stood 17° to 265° from 90°, the pairs still moved by up to 2.5°, and in sample 26 clk270 did not switch. As in section 1.3, the slices give no usable clock at slow with mismatch, so the settled start cannot give a figure there.
+
+The row is missed at tt and fast, and at slow it gives no figure. At tt the worst sample (15) had core_error_deg −3.87°, so the core's own error is close to the limit there before the slices add theirs.
 
 ## 2. order bench
 
@@ -158,7 +203,9 @@ Driving the pass gates one stage before the sense amplifier fires narrowed the b
 
 ## 3. Design failures
 
-**Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly), and the bench must then run its 30 samples at each corner.
+**Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly). The 30 samples at each corner have since been run from the settled start (section 1.7).
+
+**Receivers at 0.2 µm.** Trading receiver width for length at the same gate area, against the kit's 2 nm length mismatch, tripled the spread of the slice delays at tt (15.4° in two of four samples, section 1.6), because the receivers then drive their 75 fF with about half the current. Fix: taken back. The skew comes from every stage in about equal shares (section 1.5), and a fix that keeps the tank load must change the slice's structure rather than its sizes, for example fewer stages after the receivers, and the core's own share must shrink too.
 
 **No output at slow.** With the first slice, every output sits at vdd at ss, 125 °C and 1.14 V (iq, both samples), as found before for the slice alone. With the slice on the tank pair the outputs switch at slow, but with mismatch they stay 16° to 53° from quadrature and do not reach the rails (section 1.3). The fix of the slice mismatch above applies.
 
