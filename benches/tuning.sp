@@ -15,13 +15,20 @@ quelldrift tuning bench
 * whose code 24 ends at 5.14 GHz, so codes 2 to 26 hold every such band
 * with one code to spare. The post fails when the run bands do not span the
 * range.
+* After each code step the frequency keeps rising for several ns, because the
+* inner nodes of the cell that switched off charge through its 50 kohm rppd.
+* A reading with a 1.2 ns dwell is therefore about 10 MHz below the settled
+* band, nearly the same at every code after the first few, so it cancels in
+* the overlaps and only lowers f_high. The staircase keeps 2.5 ns a level,
+* because its slopes come from steps of about 10 MHz.
 
-.param fine   = 8
-.param first  = 2
-.param start  = 6n
-.param dwell  = 2.5n
-.param edge   = 100p
-.param load   = 46f
+.param fine        = 8
+.param first       = 2
+.param start       = 6n
+.param dwell       = 1.2n
+.param level_dwell = 2.5n
+.param edge        = 100p
+.param load        = 46f
 
 * Band lines and the staircase are tanh edges centred one edge time after
 * each code or level ends, with no breakpoints.
@@ -29,9 +36,9 @@ quelldrift tuning bench
 * 'Timestep too small' and a 5e-24 s step.
 
 * window end (0 low, 1 high), and the staircase run at one band
-.param end    = 0
-.param local  = 0
-.param hold   = 16
+.param end         = 0
+.param local       = 0
+.param hold        = 16
 
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
@@ -51,14 +58,14 @@ xpdiode  iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd
 * ----------------------------------------------------------------------------
 * vtune follows the bias block's thresholds through 100 ohm and the made-up
 * part of C3. The staircase run steps it from vref_lo to vref_hi in sixths,
-* one level a dwell. Every brace is in parentheses because ngspice pastes
-* its expression into a B source unbracketed.
+* one level every level_dwell. Every brace is in parentheses because ngspice
+* pastes its expression into a B source unbracketed.
 bstep0 step0 vss v = (1 + tanh((time - ({start+edge})) / ({edge/4}))) / 12
-bstep1 step1 vss v = (1 + tanh((time - ({start+dwell+edge})) / ({edge/4}))) / 12
-bstep2 step2 vss v = (1 + tanh((time - ({start+2*dwell+edge})) / ({edge/4}))) / 12
-bstep3 step3 vss v = (1 + tanh((time - ({start+3*dwell+edge})) / ({edge/4}))) / 12
-bstep4 step4 vss v = (1 + tanh((time - ({start+4*dwell+edge})) / ({edge/4}))) / 12
-bstep5 step5 vss v = (1 + tanh((time - ({start+5*dwell+edge})) / ({edge/4}))) / 12
+bstep1 step1 vss v = (1 + tanh((time - ({start+level_dwell+edge})) / ({edge/4}))) / 12
+bstep2 step2 vss v = (1 + tanh((time - ({start+2*level_dwell+edge})) / ({edge/4}))) / 12
+bstep3 step3 vss v = (1 + tanh((time - ({start+3*level_dwell+edge})) / ({edge/4}))) / 12
+bstep4 step4 vss v = (1 + tanh((time - ({start+4*level_dwell+edge})) / ({edge/4}))) / 12
+bstep5 step5 vss v = (1 + tanh((time - ({start+5*level_dwell+edge})) / ({edge/4}))) / 12
 bstair stair vss v = v(step0) + v(step1) + v(step2) + v(step3) + v(step4) + v(step5)
 bvcp  vcp  vss v = v(vref_lo) + (v(vref_hi) - v(vref_lo)) * ({end} + {local} * v(stair))
 rr3   vcp  vtune 100
@@ -202,16 +209,16 @@ ikickq qp qn pwl(0 30m 50p 30m 52p 0)
 * ----------------------------------------------------------------------------
 * One band run for each window end and one staircase run, 4 ps steps (50
 * points a cycle). The stop times are start plus 24 dwells (codes 2 to 26) and
-* start plus six dwells. The post measures the last 1.5 ns of each code or
-* level.
+* start plus six levels. The post measures the last 0.8 ns of each code and
+* the last 1.5 ns of each level.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 66n 4n
+tran 4p 34.8n 4n
 wrdata tuning_low.txt v(ip) v(in) v(qp) v(qn) v(vtune)
 alterparam end = 1
 reset
-tran 4p 66n 4n
+tran 4p 34.8n 4n
 wrdata tuning_high.txt v(ip) v(in) v(qp) v(qn) v(vtune)
 alterparam end = 0
 alterparam local = 1

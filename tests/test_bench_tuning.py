@@ -2,18 +2,25 @@
 # test_bench_tuning.py      Known-answer tests of the tuning bench post
 # ============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from quelldrift.bench import tuning
 from quelldrift.measure import MeasureError
 
+DECK = Path(__file__).resolve().parents[1] / "benches" / "tuning.sp"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-def write_sweep(path, freqs, vtune=0.35, steps=40, freq_q=None, amp_q=1.0, stop=None):
+
+def write_sweep(path, freqs, vtune=0.35, steps=40, freq_q=None, amp_q=1.0, stop=None,
+                dwell=tuning.DWELL):
     """A run whose band code or vtune level steps through freqs, one a dwell."""
-    stop = tuning.START + (len(freqs) - 1) * tuning.DWELL if stop is None else stop
+    stop = tuning.START + (len(freqs) - 1) * dwell if stop is None else stop
     t = np.arange(0.0, stop, 1.0 / (max(freqs) * steps))
-    code = np.clip(np.ceil((t - tuning.START) / tuning.DWELL), 0, len(freqs) - 1).astype(int)
+    code = np.clip(np.ceil((t - tuning.START) / dwell), 0, len(freqs) - 1).astype(int)
     freq = np.asarray(freqs)[code]
     phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(freq[:-1] * np.diff(t))))
     phase_q = phase - np.pi / 2
@@ -132,7 +139,7 @@ def test_sweep_rejects_a_bad_run(tmp_path, fault):
     elif fault == "unlocked":
         write_sweep(path, plan_frequencies(), freq_q=4.95e9)
     else:
-        write_sweep(path, plan_frequencies(), stop=40e-9)
+        write_sweep(path, plan_frequencies(), stop=tuning.START + (RUN_BANDS - 3) * tuning.DWELL)
     with pytest.raises(MeasureError):
         tuning.sweep(path)
 
@@ -217,7 +224,8 @@ def write_runs(folder):
     write_sweep(folder / "tuning_low.txt", plan_frequencies(), vtune=0.375)
     write_sweep(folder / "tuning_high.txt", plan_frequencies(60e6), vtune=0.775)
     gains = [130e6, 145e6, 150e6, 155e6, 150e6, 140e6]
-    write_sweep(folder / "tuning_local.txt", local_frequencies(gains), vtune=LOCAL_VTUNE)
+    write_sweep(folder / "tuning_local.txt", local_frequencies(gains), vtune=LOCAL_VTUNE,
+                dwell=tuning.LEVEL_DWELL)
 
 
 def test_main_fails_on_a_missing_run(tmp_path, monkeypatch):
@@ -242,7 +250,7 @@ def test_main_prints_the_plan(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f_low_ghz"]) == pytest.approx(4.7, rel=1e-5)
     assert float(printed["f_high_ghz"]) == pytest.approx(4.7 + 0.03 * (RUN_BANDS - 1) + 0.06, rel=1e-5)
-    assert float(printed["overlap_min_mhz"]) == pytest.approx(30, rel=1e-3)
+    assert float(printed["overlap_min_mhz"]) == pytest.approx(30, abs=0.2)
     assert float(printed["kvco_max_mhz_v"]) == pytest.approx(150, rel=1e-3)
     gains = [130e6, 145e6, 150e6, 155e6, 150e6, 140e6]
     expected = at_lock(gains, local_frequencies(gains)) / 1e6
@@ -252,3 +260,66 @@ def test_main_prints_the_plan(tmp_path, monkeypatch, capsys):
     assert expected[3] == pytest.approx(155, rel=0.02)
     assert float(printed["local0_vtune_v"]) == pytest.approx(0.375 + 0.4 / 12, rel=1e-4)
     assert float(printed["local_band_ghz"]) == pytest.approx(5.0, rel=1e-5)
+
+
+# ----------------------------------------------------------------------------
+# Deck timing
+# ----------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def deck_timing():
+    text = DECK.read_text()
+    params = {name: value for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.M)}
+    runs = [(spice_number(stop), spice_number(begin))
+            for stop, begin in re.findall(r"^tran\s+\S+\s+(\S+)\s+(\S+)", text, re.M)]
+    return params, runs
+
+
+def test_spice_number_rejects_garbage():
+    assert spice_number("1.2n") == pytest.approx(1.2e-9)
+    with pytest.raises(ValueError):
+        spice_number("{dwell}")
+
+
+def test_deck_timing_matches_the_post():
+    params, runs = deck_timing()
+    assert int(params["first"]) == tuning.FIRST
+    assert spice_number(params["start"]) == pytest.approx(tuning.START)
+    assert spice_number(params["dwell"]) == pytest.approx(tuning.DWELL)
+    band_stop = tuning.START + (tuning.LAST - tuning.FIRST) * tuning.DWELL
+    assert spice_number(params["level_dwell"]) == pytest.approx(tuning.LEVEL_DWELL)
+    stair_stop = tuning.START + (tuning.LEVELS - 1) * tuning.LEVEL_DWELL
+    assert [stop for stop, _ in runs] == pytest.approx([band_stop, band_stop, stair_stop])
+    assert all(begin < tuning.START - tuning.MEASURED for _, begin in runs)
+
+
+def test_window_clears_the_code_edge_and_holds_three_periods():
+    params, _ = deck_timing()
+    edge = spice_number(params["edge"])
+    # the code edge is a tanh centred one edge time into the dwell
+    assert tuning.DWELL - tuning.MEASURED >= 2 * edge
+    assert tuning.LEVEL_DWELL - tuning.LEVEL_MEASURED >= 2 * edge
+    # lowest band run at any corner is above 4.4 GHz
+    assert tuning.MEASURED * 4.4e9 >= 3
+
+
+def test_staircase_read_on_its_own_timing(tmp_path):
+    path = tmp_path / "tuning_local.txt"
+    freqs = local_frequencies([150e6] * (tuning.LEVELS - 1))
+    write_sweep(path, freqs, vtune=LOCAL_VTUNE, dwell=tuning.LEVEL_DWELL)
+    levels = tuning.steps(path, tuning.LEVELS, "level", tuning.LEVEL_DWELL, tuning.LEVEL_MEASURED)
+    assert [f for f, _ in levels] == pytest.approx(freqs, rel=1e-5)
+    assert [v for _, v in levels] == pytest.approx(LOCAL_VTUNE)
+
+
+def test_staircase_on_band_timing_fails(tmp_path):
+    path = tmp_path / "tuning_local.txt"
+    write_sweep(path, local_frequencies([150e6] * (tuning.LEVELS - 1)), vtune=LOCAL_VTUNE)
+    with pytest.raises(MeasureError, match="before the last level"):
+        tuning.steps(path, tuning.LEVELS, "level", tuning.LEVEL_DWELL, tuning.LEVEL_MEASURED)

@@ -21,13 +21,15 @@ ROW_LOW_HZ = 4.82e9
 ROW_HIGH_HZ = 5.12e9
 
 # code timing of the deck: code FIRST + k ends at START + k * DWELL and its
-# last MEASURED seconds are settled
+# last MEASURED seconds are read
 START = 6e-9
-DWELL = 2.5e-9
-MEASURED = 1.5e-9
+DWELL = 1.2e-9
+MEASURED = 0.8e-9
 
-# staircase run, vref_lo to vref_hi in sixths at band 16
+# staircase run, vref_lo to vref_hi in sixths at band 16, on its own timing
 LEVELS = 7
+LEVEL_DWELL = 2.5e-9
+LEVEL_MEASURED = 1.5e-9
 
 # a cell below this differential amplitude is taken as stopped
 MIN_AMPLITUDE_V = 0.3
@@ -62,15 +64,15 @@ def band_point(table, t0, t1, name):
     return f_i, float(np.trapezoid(vtune, t) / (t[-1] - t[0]))
 
 
-def steps(path, count, what):
+def steps(path, count, what, dwell=DWELL, measured=MEASURED):
     """Frequency and vtune of each of count steps, one a dwell, from one run."""
     table = measure.read_wrdata(path, ["v(ip)", "v(in)", "v(qp)", "v(qn)", "v(vtune)"])
-    if table["time"][-1] < START + (count - 1) * DWELL - 0.01 * DWELL:
+    if table["time"][-1] < START + (count - 1) * dwell - 0.01 * dwell:
         raise MeasureError(f"{path}: the run ends at {table['time'][-1]:.4g} s, before the last {what}")
     points = []
     for k in range(count):
-        end = START + k * DWELL
-        points.append(band_point(table, end - MEASURED, end, f"{path} {what} {k}"))
+        end = START + k * dwell
+        points.append(band_point(table, end - measured, end, f"{path} {what} {k}"))
     return points
 
 
@@ -175,7 +177,7 @@ def figures(folder):
     check_reach(low, high)
     plan = band_plan(low, high, [v for _, v in points["low"]], [v for _, v in points["high"]])
 
-    levels = steps(Path(folder) / "tuning_local.txt", LEVELS, "level")
+    levels = steps(Path(folder) / "tuning_local.txt", LEVELS, "level", LEVEL_DWELL, LEVEL_MEASURED)
     vtunes, gains = local_gain([f for f, _ in levels], [v for _, v in levels])
     local = {
         "kvco_local_min_mhz_v": gains.min() / 1e6,
