@@ -17,10 +17,10 @@ quelldrift tuning bench
 * range.
 * After each code step the frequency keeps rising for several ns, because the
 * inner nodes of the cell that switched off charge through its 50 kohm rppd.
-* A reading with a 1.2 ns dwell is therefore about 10 MHz below the settled
-* band, nearly the same at every code after the first few, so it cancels in
-* the overlaps and only lowers f_high. The staircase keeps 2.5 ns a level,
-* because its slopes come from steps of about 10 MHz.
+* A reading with a 1.2 ns dwell is therefore up to about 10 MHz below the
+* settled band, nearly the same at every code after the first few, so it
+* cancels in the overlaps and lowers f_high. The staircase keeps 2.5 ns a
+* level, because its slopes come from steps of about 10 MHz.
 
 .param fine        = 8
 .param first       = 2

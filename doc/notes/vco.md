@@ -88,6 +88,23 @@ The step midpoints are 0.388 to 0.704 V at slow (vdd 1.14 V), 0.408 to 0.741 V a
 
 Frequency rises with the band code at every corner, so a code matters for the rows only if its band can reach 4.82 to 5.12 GHz at some corner. The extreme runs above are fast at 125 °C, whose code 4 starts at 4.82 GHz, and slow at −40 °C, whose code 24 ends at 5.14 GHz. The bench therefore runs codes 2 to 26, one code to spare at each end, and its post fails when the lowest band run starts above 4.82 GHz or the highest ends below 5.12 GHz. Applied to codes 2 to 26 of the fast runs, the post gives f_low 4.7227 and 4.7803 GHz and overlap_min 42.1 and 37.7 MHz at −40 and 125 °C.
 
+The bench holds each code for 1.2 ns and reads the frequency over its last 0.8 ns, which holds at least three periods at every code. It held each code for 2.5 ns and read the last 1.5 ns before. Over so few periods the count resolves the frequency to about 0.1 MHz, but the band has not settled. After every code step the frequency keeps rising for several nanoseconds, because the inner nodes of the coarse cell that has just switched off charge to their rectified level through the cell's 50 kΩ rppd (a time constant near 1.7 ns). In the tt run at 125 °C with the 2.5 ns dwell the frequency of a band still rose by about 3 MHz across the measured window. A reading is therefore below the settled band. With the 1.2 ns dwell, which leaves the previous codes less time to settle as well, the readings at tt fall a further 1 to 3 MHz at −40 °C and 5 to 7 MHz at 125 °C from the fourth code on, and less at the second and third codes. The first code is read after the 6 ns start, as before, and moved by 0.5 MHz.
+
+Because the shift is nearly the same at neighbouring codes, it cancels in the overlaps and steps, and it makes f_high lower, which is the stricter side of range_high. The pair overlaps scatter by about ±1.5 MHz between the two dwells. The first two pairs of a run read 1 to 2.5 MHz more than they did, because their lower code has settled for longer, as the first pair already did with the 2.5 ns dwell. These pairs lie below 4.8 GHz at tt and slow. At fast and 125 °C codes 2 and 3 reach into the range, and their pair reads 47.4 MHz against 38.9 MHz for the least overlap of that run, so no figure rests on it. At slow and 125 °C the least overlap is the second pair (codes 3 and 4, near 4.65 GHz), and the pairs from the fourth code on keep 22.4 MHz or more. Every run still reaches past 4.82 and 5.12 GHz and keeps 20 MHz or more of overlap, far above the 5 MHz of band_overlap. The staircase of section 3.2 keeps its 2.5 ns levels and 1.5 ns windows, because its slopes come from level steps of about 10 MHz, and a 0.8 ns window moved them by up to 6% in a trial at tt.
+
+The table below compares the row figures of the two dwells (`signoff sim`, schematic, 46 fF a tank node). The 2.5 ns rows are the bench at commit f248e57, which was run at tt only. The 1.2 ns rows at tt come from the trial with 1.2 ns levels, whose band runs are the same as the bench's.
+
+| Run | Dwell | f_low_ghz | f_high_ghz | overlap_min_mhz |
+|---|---|---|---|---|
+| tt, −40 °C | 2.5 ns | 4.6341 | 5.2287 | 33.48 |
+| tt, −40 °C | 1.2 ns | 4.6337 | 5.2265 | 33.44 |
+| tt, 125 °C | 2.5 ns | 4.6920 | 5.2953 | 30.11 |
+| tt, 125 °C | 1.2 ns | 4.6916 | 5.2888 | 29.75 |
+| slow, −40 °C | 1.2 ns | 4.5521 | 5.1908 | 25.60 |
+| slow, 125 °C | 1.2 ns | 4.6071 | 5.2574 | 21.92 |
+| fast, −40 °C | 1.2 ns | 4.7149 | 5.2564 | 42.59 |
+| fast, 125 °C | 1.2 ns | 4.7751 | 5.3110 | 38.93 |
+
 ### 3.4 Oscillator at mid band
 
 The vco bench (band 16, fine code 8, vtune at vdd/2, 30 fF a node) at tt with the accumulation varactor gave the figures below (commit e406aec, schematic). The slow and fast columns of the first cut (inversion varactor, 31 fF cells) were not run again.
@@ -122,7 +139,7 @@ The order follows whichever cell starts first. The in-phase state is unstable, b
 
 ## 5. Run times
 
-The tuning bench runs both temperatures of a corner side by side, one single-threaded ngspice process each, on a shared machine. With all 32 codes (two runs of 83.5 ns and the 21 ns staircase, 188 ns a temperature) it took 17 min 16 s at slow and about 19 min at fast, about 5.5 s of wall time per simulated ns. With codes 2 to 26 (two runs of 66 ns and the staircase, 153 ns) it took 13 min 0 s at tt beside the loop bench, 5.1 s per ns of wall time and 3.5 s per ns of CPU time (17 min 46 s of CPU for both temperatures). The accumulation varactor's OSDI model costs more per step than the first cut's inversion varactor, whose bench ran 167 ns in about 6 min (2.2 s per ns). The vco bench took 2 min 3 s at tt.
+The tuning bench runs both temperatures of a corner side by side, one single-threaded ngspice process each, on a shared machine. With all 32 codes (two runs of 83.5 ns and the 21 ns staircase, 188 ns a temperature) it took 17 min 16 s at slow and about 19 min at fast, about 5.5 s of wall time per simulated ns. With codes 2 to 26 (two runs of 66 ns and the staircase, 153 ns) it took 13 min 0 s at tt beside the loop bench, 5.1 s per ns of wall time and 3.5 s per ns of CPU time (17 min 46 s of CPU for both temperatures). With 1.2 ns a code (two runs of 34.8 ns and the staircase, 90.6 ns) a temperature took 4 min 47 s to 6 min 27 s on one core (notes on run time). The accumulation varactor's OSDI model costs more per step than the first cut's inversion varactor, whose bench ran 167 ns in about 6 min (2.2 s per ns). The vco bench took 2 min 3 s at tt.
 
 ## 6. Design failures
 
