@@ -184,3 +184,17 @@ The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 
 | whole bench, CPU time | 14.8 min | 17.4 min | 16.4 min |
 
 The three corners come to 48.6 CPU-minutes. The ramps take 19 of them and the drift runs 3, so a whole run spends about 22 CPU-minutes more on the model bench than it did without them. The ramp is now the longest single step of the bench (5 to 8 minutes). With one worker the slowest corner took 20 minutes against the 30-minute limit, and the configuration runs the bench with two workers (model_workers in signoff/quelldrift.toml), which shortens the fit but not the ramp.
+
+## Tuning bench on short code dwells
+
+The tuning bench now holds each band code for 1.2 ns instead of 2.5 ns (notes on the oscillator, section 3.3), so a band run simulates 34.8 ns instead of 66 ns. The staircase keeps its 21 ns, and a temperature simulates 90.6 ns instead of 153 ns. The runs in the table below were made with `signoff sim signoff/quelldrift.toml tuning --corner C -j 1`, one ngspice process at a time, beside six to eight single-threaded runs of other work on the 8-core machine. The CPU time is the user and system time of the whole command (/usr/bin/time), and the rate is the wall time of each temperature's three transients over its simulated time.
+
+| Run | Simulated a temperature | −40 °C | 125 °C | CPU time, both temperatures |
+|---|---|---|---|---|
+| tt, 2.5 ns codes (commit f248e57) | 153 ns | 9 min 40 s, 3.8 s/ns | 10 min 34 s, 4.1 s/ns | 1212 s |
+| tt, 1.2 ns codes and levels (trial) | 82.8 ns | 5 min 27 s, 3.9 s/ns | 4 min 54 s, 3.6 s/ns | 620 s |
+| slow, 1.2 ns codes | 90.6 ns | 5 min 7 s, 3.4 s/ns | 5 min 40 s, 3.8 s/ns | 628 s |
+| fast, 1.2 ns codes | 90.6 ns | 4 min 47 s, 3.2 s/ns | 6 min 27 s, 4.3 s/ns | 675 s |
+| tt, 1.2 ns codes | 90.6 ns | 6 min 13 s, 4.1 s/ns | 6 min 36 s, 4.4 s/ns | 769 s |
+
+The bench as it now stands took 2072 s of CPU at the three corners, about 35 CPU-minutes, against about 61 CPU-minutes for three corners at the 1212 s of the tt run before, so a whole sign-off run spends about 26 CPU-minutes (about 40%) less on it. The machine was more loaded during the last tt run, so its rate per simulated ns was higher than in the trial. The 1.2 ns staircase of the trial saved another 8 ns a temperature (about 1 CPU-minute a corner), but it moved the local gain by up to 6%, so it was not kept.

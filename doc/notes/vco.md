@@ -92,7 +92,7 @@ The bench holds each code for 1.2 ns and reads the frequency over its last 0.8 n
 
 Because the shift is nearly the same at neighbouring codes, it cancels in the overlaps and steps, and it makes f_high lower, which is the stricter side of range_high. The pair overlaps scatter by about ±1.5 MHz between the two dwells. The first two pairs of a run read 1 to 2.5 MHz more than they did, because their lower code has settled for longer, as the first pair already did with the 2.5 ns dwell. These pairs lie below 4.8 GHz at tt and slow. At fast and 125 °C codes 2 and 3 reach into the range, and their pair reads 47.4 MHz against 38.9 MHz for the least overlap of that run, so no figure rests on it. At slow and 125 °C the least overlap is the second pair (codes 3 and 4, near 4.65 GHz), and the pairs from the fourth code on keep 22.4 MHz or more. Every run still reaches past 4.82 and 5.12 GHz and keeps 20 MHz or more of overlap, far above the 5 MHz of band_overlap. The staircase of section 3.2 keeps its 2.5 ns levels and 1.5 ns windows, because its slopes come from level steps of about 10 MHz, and a 0.8 ns window moved them by up to 6% in a trial at tt.
 
-The table below compares the row figures of the two dwells (`signoff sim`, schematic, 46 fF a tank node). The 2.5 ns rows are the bench at commit f248e57, which was run at tt only. The 1.2 ns rows at tt come from the trial with 1.2 ns levels, whose band runs are the same as the bench's.
+The table below compares the row figures of the two dwells (`signoff sim`, schematic, 46 fF a tank node). The 2.5 ns rows are the bench at commit f248e57, which was run at tt only. At tt the bench wrote the same band waveforms, byte for byte, as the trial with 1.2 ns levels and the same staircase waveforms as commit f248e57, so its local gain figures did not move.
 
 | Run | Dwell | f_low_ghz | f_high_ghz | overlap_min_mhz |
 |---|---|---|---|---|
