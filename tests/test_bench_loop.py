@@ -296,6 +296,8 @@ def transistor_table(fdiv_offset, up_width, dn_width, vtune_end, drop_clk=False)
         "v(xq.up)": square(t, ref_edges, up_width),
         "v(xq.dn)": square(t, ref_edges, dn_width),
         "v(xq.vtune)": np.linspace(0.6, vtune_end, t.size),
+        "v(xq.vcp)": np.linspace(0.61, vtune_end + 0.01, t.size),
+        "v(xq.xfilter.rz)": np.linspace(0.62, vtune_end + 0.02, t.size),
         "i(vdd)": np.full(t.size, -10e-3),
         "i(vosc)": np.full(t.size, -5e-3),
     }
@@ -355,6 +357,37 @@ def test_transistor_run_phase_step():
     figures = loop.transistor_figures(table, CORNER, 10)
     assert figures["tr_phase_step_ps"] == pytest.approx(4, abs=0.05)
     assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=0.5)
+
+
+def test_transistor_run_late_window():
+    table = transistor_table(-50e-12, 10e-12, 60e-12, 0.59)
+    ref_edges = 2e-9 + loop.TREF * np.arange(11)
+    table["v(fdiv)"] = square(table["time"], ref_edges - 50e-12 + 4e-12 * np.arange(11) ** 2, loop.TREF / 2)
+    figures = loop.transistor_figures(table, CORNER, 10)
+    start = ref_edges[loop.COMPARE_FROM] - loop.TREF / 2
+    share = start / table["time"][-1]
+    assert figures["tr_late_ref_edges"] == 11 - loop.COMPARE_FROM
+    assert figures["tr_late_first_error_ps"] == pytest.approx(-50 + 4 * loop.COMPARE_FROM ** 2, abs=0.5)
+    late = np.arange(loop.COMPARE_FROM, 11)
+    assert figures["tr_late_phase_step_ps"] == pytest.approx(np.polyfit(late, 4.0 * late ** 2, 1)[0], abs=0.1)
+    assert figures["tr_late_net_pulse_ps"] == pytest.approx(-50 * (10 - loop.COMPARE_FROM), rel=0.01)
+    assert figures["tr_late_vtune_v"] == pytest.approx(0.6 - 0.01 * share, abs=1e-4)
+    assert figures["tr_late_vcp_v"] == pytest.approx(0.61 - 0.01 * share, abs=1e-4)
+    assert figures["tr_late_r1_node_v"] == pytest.approx(0.62 - 0.01 * share, abs=1e-4)
+
+
+def test_transistor_run_late_window_needs_its_edges_and_nodes():
+    table = transistor_table(-50e-12, 10e-12, 60e-12, 0.59)
+    del table["v(xq.xfilter.rz)"]
+    with pytest.raises(KeyError):
+        loop.transistor_figures(table, CORNER, 10)
+    ref_edges = 2e-9 + loop.TREF * np.arange(loop.COMPARE_FROM + 1)
+    t = np.arange(0, ref_edges[-1] + loop.TREF / 4, 2e-12)
+    short = {name: np.interp(t, table["time"], values) for name, values in transistor_table(
+        -50e-12, 10e-12, 60e-12, 0.59).items() if name != "time"}
+    short["time"] = t
+    with pytest.raises(MeasureError, match="needs"):
+        loop.transistor_figures(short, CORNER, loop.COMPARE_FROM)
 
 
 def test_figures_name_their_fit():

@@ -23,6 +23,7 @@ def fitted_blocks(pump=100e-6, r1=13e3, r3=2.7e3):
         "pump": {"vcp": np.array([0.35, 0.6, 0.85]), "up": np.array([90e-6, pump, 110e-6]),
                  "down": np.full(3, pump), "idle": np.zeros(3), "comparator_capacitance": 8e-15},
         "reset_pulse": 210e-12,
+        "down_extra": 0.0,
         "filter": {"r1": r1, "c1": 56e-12, "c2": 1.5e-12, "r3": r3, "c3": 1.07e-12},
     }
 
@@ -224,17 +225,21 @@ def test_settle_start_before_first_pulse():
 def bench_inputs():
     p = loopmodel.loop_parameters(fit(), fitted_blocks())
     settled = {"errors": settled_errors(p), "vtune_start_v": 0.55}
-    on_transistors = {"tr_ref_edges": 11, "tr_first_error_ps": -60.0, "tr_vtune_start_v": VLOCK,
-                      **loopmodel.transistor_model(p, 11, -60e-12, VLOCK)}
-    on_transistors = {name.replace("model_", "tr_"): value for name, value in on_transistors.items()}
+    start = [VLOCK + 0.02, VLOCK + 0.01, VLOCK]
+    late = loopmodel.transistor_model(p, 8, -60e-12, VLOCK, start)
+    on_transistors = {"tr_late_ref_edges": 8, "tr_late_first_error_ps": -60.0, "tr_late_vcp_v": start[0],
+                      "tr_late_r1_node_v": start[1], "tr_late_vtune_v": start[2],
+                      **{name.replace("model_", "tr_late_"): value for name, value in late.items()}}
     return settled, on_transistors
 
 
 def test_bench_figures_name_their_runs():
     settled, on_transistors = bench_inputs()
-    on_transistors["tr_net_pulse_ps"] *= 1.3
+    on_transistors["tr_late_net_pulse_ps"] *= 1.3
     figures = loop.model_agreement(fit(), fitted_blocks(), settled, on_transistors)
     assert figures["step_error_settle_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["step_error_tr_phase_step_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["step_error_tr_vtune_step_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["step_error_tr_net_pulse_pct"] == pytest.approx(100 * 0.3 / 1.3)
     assert figures["step_error_pct"] == figures["step_error_transistor_pct"] \
         == figures["step_error_tr_net_pulse_pct"]
@@ -243,6 +248,58 @@ def test_bench_figures_name_their_runs():
 
 def test_bench_figures_left_out_when_a_comparison_fails(capsys):
     settled, on_transistors = bench_inputs()
-    on_transistors["tr_vtune_step_mv"] = 0.0
+    on_transistors["tr_late_vtune_step_mv"] = 0.0
     assert loop.model_agreement(fit(), fitted_blocks(), settled, on_transistors) == {}
     assert "step_error_pct not computed" in capsys.readouterr().out
+
+
+def test_bench_figures_compare_from_the_late_state():
+    # the same measured window against a model started from rest at vtune differs
+    settled, on_transistors = bench_inputs()
+    on_transistors["tr_late_vcp_v"] = on_transistors["tr_late_r1_node_v"] = VLOCK
+    figures = loop.model_agreement(fit(), fitted_blocks(), settled, on_transistors)
+    assert figures["step_error_tr_vtune_step_pct"] > 20
+
+
+def test_bench_figures_without_late_window_fail(capsys):
+    settled, on_transistors = bench_inputs()
+    del on_transistors["tr_late_r1_node_v"]
+    assert loop.model_agreement(fit(), fitted_blocks(), settled, on_transistors) == {}
+    assert "gave no tr_late_r1_node_v" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Separate dn width
+# ----------------------------------------------------------------------------
+
+def test_down_extra_from_the_detector_run():
+    assert loopmodel.down_extra({"phase_up_ps": 210.0, "phase_dn_ps": 228.0}) == pytest.approx(18e-12)
+    assert loopmodel.down_extra({"phase_up_ps": 228.0, "phase_dn_ps": 210.0}) == pytest.approx(-18e-12)
+
+
+@pytest.mark.parametrize("detector", [{"phase_up_ps": 210.0}, {"phase_dn_ps": 228.0},
+                                      {"phase_up_ps": 210.0, "phase_dn_ps": float("nan")}])
+def test_down_extra_bad_detector_run_fails(detector):
+    with pytest.raises(MeasureError, match="phase_"):
+        loopmodel.down_extra(detector)
+
+
+def test_parameters_carry_down_extra():
+    blocks = fitted_blocks()
+    blocks["down_extra"] = 18e-12
+    assert loopmodel.loop_parameters(fit(), blocks).down_extra == pytest.approx(18e-12)
+    del blocks["down_extra"]
+    with pytest.raises(KeyError):
+        loopmodel.loop_parameters(fit(), blocks)
+
+
+def test_transistor_model_down_extra_widens_dn():
+    # Open loop, so every cycle's dn gains exactly down_extra on up.
+    blocks = fitted_blocks(r1=10.0, r3=10.0)
+    p = loopmodel.loop_parameters(fit(offset=1e6, kvco=1.0), blocks)
+    base = loopmodel.transistor_model(p, 11, -50e-12, VLOCK)["model_net_pulse_ps"]
+    for extra in (30e-12, 60e-12, -30e-12):
+        blocks["down_extra"] = extra
+        p = loopmodel.loop_parameters(fit(offset=1e6, kvco=1.0), blocks)
+        net = loopmodel.transistor_model(p, 11, -50e-12, VLOCK)["model_net_pulse_ps"]
+        assert net - base == pytest.approx(-10 * extra * 1e12, rel=1e-3)

@@ -13,7 +13,7 @@ from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum
                               agreement, bandwidth_extremes, bandwidth_hz, crossover_hz,
                               frequency_shift, frequency_step, integrated_rms, jitter_ps,
                               linear_phase_step, linear_response, local_slopes, lock_transient,
-                              open_loop, open_loop_delayed, oscillator_phase_from_isf,
+                              open_loop, open_loop_delayed, oscillator_phase_from_isf, vtune_between,
                               output_timing_densities, phase_margin_deg, phase_noise_dbc, phase_step,
                               settling_time, simulate, spur_dbc, worst_phase_margin)
 from quelldrift.model.linear import filter_state_space
@@ -353,3 +353,52 @@ def test_missing_inputs_fail():
         simulate(DESIGN, 3, reference_shift=[0.0, -7e-9, -7e-9])
     with pytest.raises(ModelError, match="not settled"):
         settling_time([0, 1, 2], [1, 1, 1], 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Separate dn width and a filter started off rest
+# ----------------------------------------------------------------------------
+
+def test_down_extra_default_leaves_the_run_alone():
+    plain = simulate(LoopParameters(), 40, initial_error=-200e-12, vtune_start=0.6)
+    zero = simulate(LoopParameters(down_extra=0.0), 40, initial_error=-200e-12, vtune_start=0.6)
+    assert np.array_equal(plain.error, zero.error)
+    assert np.array_equal(plain.down_width, zero.down_width)
+
+
+def test_down_extra_widens_one_output():
+    for extra in (25e-12, 50e-12, -25e-12):
+        trace = simulate(LoopParameters(down_extra=extra), 3, initial_error=-100e-12, vtune_start=0.6)
+        up, down = trace.up_width[0], trace.down_width[0]
+        # fdiv 100 ps early, so dn leads by that and then outlasts up by the extra
+        assert down - up == pytest.approx(100e-12 + extra, abs=0.5e-12)
+        assert up == pytest.approx(210e-12 + max(-extra, 0.0), abs=0.5e-12)
+
+
+@pytest.mark.parametrize("extra", [float("nan"), 3.1e-9, "30p"])
+def test_down_extra_bad_values_fail(extra):
+    with pytest.raises(ModelError, match="down_extra"):
+        LoopParameters(down_extra=extra)
+
+
+def test_filter_start_at_rest_matches_vtune_start():
+    p = LoopParameters()
+    rest = simulate(p, 30, initial_error=-300e-12, vtune_start=0.62)
+    nodes = simulate(p, 30, initial_error=-300e-12, vtune_start=0.62, filter_start=[0.62, 0.62, 0.62])
+    assert np.allclose(rest.error, nodes.error, rtol=0, atol=1e-15)
+
+
+def test_filter_start_off_rest_moves_vtune():
+    # vcp and the R1 node above vtune charge C3 through R3, so vtune rises with the pump off
+    p = LoopParameters()
+    trace = simulate(p, 3, initial_error=-1e-12, vtune_start=0.6, filter_start=[0.62, 0.62, 0.6])
+    values = vtune_between(p, trace, 0.6, [trace.time[0]], filter_start=[0.62, 0.62, 0.6])
+    assert 0.606 < values[0] < 0.610
+    lower = vtune_between(p, trace, 0.6, [trace.time[0]], filter_start=[0.58, 0.58, 0.6])
+    assert 0.590 < lower[0] < 0.594
+
+
+@pytest.mark.parametrize("nodes", [[0.6, 0.6], [0.6, float("nan"), 0.6], "0.6"])
+def test_filter_start_bad_values_fail(nodes):
+    with pytest.raises(ModelError, match="filter_start"):
+        simulate(LoopParameters(), 3, vtune_start=0.6, filter_start=nodes)

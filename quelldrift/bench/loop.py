@@ -26,6 +26,7 @@ REF_HALF_RAMP = 83.5e-12
 TAIL = 0.5e-9               # after the last reference edge, for its pump pulse
 PRESET_RELEASE = 0.5e-9
 SETTLE_FOR_FULL = 6e-6
+COMPARE_FROM = 3            # reference edge where the model comparison starts
 WORKERS = 2                 # ngspice runs at once
 LOAD = "100f"               # serializer clock input and wire
 
@@ -213,6 +214,7 @@ set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.4e} 0 {step}
 wrdata loop.txt v(ref_in) v(fdiv) v(clk0) v(xq.vtune) v(xq.up) v(xq.dn) i(vdd) i(vosc)
++ v(xq.vcp) v(xq.xfilter.rz)
 .endc
 .end
 """
@@ -240,6 +242,41 @@ def phase_step(errors):
     return float(np.polyfit(np.arange(errors.size), errors, 1)[0])
 
 
+def pump_window(t, table, ref_edges, level):
+    """Net up minus dn pulse and vtune step between the first and the last reference edge.
+
+    Each window end is a quarter period ahead of its edge, where no pulse
+    runs. numpy adds booleans as a logical or, so the pulses are made float
+    first.
+    """
+    w0, w1 = ref_edges[0] - TREF / 4, ref_edges[-1] - TREF / 4
+    up = measure.integral(t, (table["v(xq.up)"] > level).astype(float), w0, w1)
+    dn = measure.integral(t, (table["v(xq.dn)"] > level).astype(float), w0, w1)
+    vtune = table["v(xq.vtune)"]
+    return up - dn, np.interp(w1, t, vtune) - np.interp(w0, t, vtune)
+
+
+def late_figures(table, ref_edges, errors, level):
+    """The transistor quantities from COMPARE_FROM on, and the filter state half a period ahead."""
+    if ref_edges.size < COMPARE_FROM + 2:
+        raise MeasureError(f"the comparison from reference edge {COMPARE_FROM} needs "
+                           f"{COMPARE_FROM + 2} edges, the run has {ref_edges.size}")
+    t = table["time"]
+    edges = ref_edges[COMPARE_FROM:]
+    net, vtune_step = pump_window(t, table, edges, level)
+    start = edges[0] - TREF / 2
+    return {
+        "tr_late_ref_edges": edges.size,
+        "tr_late_first_error_ps": errors[COMPARE_FROM] * 1e12,
+        "tr_late_phase_step_ps": phase_step(errors[COMPARE_FROM:]) * 1e12,
+        "tr_late_net_pulse_ps": net * 1e12,
+        "tr_late_vtune_step_mv": vtune_step * 1e3,
+        "tr_late_vcp_v": float(np.interp(start, t, table["v(xq.vcp)"])),
+        "tr_late_r1_node_v": float(np.interp(start, t, table["v(xq.xfilter.rz)"])),
+        "tr_late_vtune_v": float(np.interp(start, t, table["v(xq.vtune)"])),
+    }
+
+
 def transistor_figures(table, c, cycles):
     """Count, correction and power of the run started in lock."""
     t = table["time"]
@@ -254,15 +291,7 @@ def transistor_figures(table, c, cycles):
         raise MeasureError("fdiv has fewer than two edges beside the reference's")
     count_clk = measure.count_edges(t, table["v(clk0)"], level, div_edges[0], div_edges[-1])
 
-    # Pump pulses and vtune over the cycles between the first and the last
-    # reference edge, each window a quarter period ahead of its edge, where
-    # no pulse runs. numpy adds booleans as a logical or, so the pulses are
-    # made float first.
-    w0, w1 = ref_edges[0] - TREF / 4, ref_edges[-1] - TREF / 4
-    up = measure.integral(t, (table["v(xq.up)"] > level).astype(float), w0, w1)
-    dn = measure.integral(t, (table["v(xq.dn)"] > level).astype(float), w0, w1)
-    vtune = table["v(xq.vtune)"]
-    vtune_step = np.interp(w1, t, vtune) - np.interp(w0, t, vtune)
+    net, vtune_step = pump_window(t, table, ref_edges, level)
     current = c["vdd"] * measure.mean_over(t, table["i(vdd)"], ref_edges[0], ref_edges[-1]) \
         + c["vosc"] * measure.mean_over(t, table["i(vosc)"], ref_edges[0], ref_edges[-1])
     errors = measure.edge_errors(ref_edges, div_edges)
@@ -270,15 +299,16 @@ def transistor_figures(table, c, cycles):
 
     # fdiv early asks for dn, which must lower vtune; fdiv late the opposite
     sign = -1 if errors[0] < 0 else 1
-    corrected = sign * (up - dn) > 0 and sign * vtune_step > 0
+    corrected = sign * net > 0 and sign * vtune_step > 0
     return {
+        **late_figures(table, ref_edges, errors, level),
         "tr_ref_edges": ref_edges.size,
         "tr_fdiv_edges": div_edges.size,
         "tr_clk0_per_fdiv": count_clk / (div_edges.size - 1),
         "tr_count_ok": int(counted),
         "tr_first_error_ps": errors[0] * 1e12,
         "tr_phase_step_ps": phase_step(errors) * 1e12,
-        "tr_net_pulse_ps": (up - dn) * 1e12,
+        "tr_net_pulse_ps": net * 1e12,
         "tr_vtune_step_mv": vtune_step * 1e3,
         "tr_correction_ok": int(corrected),
         "tr_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
@@ -337,6 +367,10 @@ def settle_figures(settled, prefix="settle_"):
     return {name: value for name, value in figures.items() if value is not None}
 
 
+LATE = ["tr_late_ref_edges", "tr_late_first_error_ps", "tr_late_phase_step_ps", "tr_late_net_pulse_ps",
+        "tr_late_vtune_step_mv", "tr_late_vcp_v", "tr_late_r1_node_v", "tr_late_vtune_v"]
+
+
 def model_agreement(fit, fitted_blocks, settled, on_transistors):
     """Step errors of the model against both runs, or none if a comparison cannot be made.
 
@@ -346,10 +380,17 @@ def model_agreement(fit, fitted_blocks, settled, on_transistors):
     try:
         p = loopmodel.loop_parameters(fit, fitted_blocks)
         settle_pct = loopmodel.settle_comparison(p, settled["errors"], settled["vtune_start_v"])
-        modelled = loopmodel.transistor_model(p, on_transistors["tr_ref_edges"],
-                                              on_transistors["tr_first_error_ps"] * 1e-12,
-                                              on_transistors["tr_vtune_start_v"])
-        figures = loopmodel.step_errors(settle_pct, modelled, on_transistors)
+        missing = [name for name in LATE if name not in on_transistors]
+        if missing:
+            raise MeasureError(f"the transistor run gave no {', '.join(missing)}")
+        late = {name: on_transistors[name] for name in LATE}
+        filter_start = [late["tr_late_vcp_v"], late["tr_late_r1_node_v"], late["tr_late_vtune_v"]]
+        modelled = loopmodel.transistor_model(p, late["tr_late_ref_edges"],
+                                              late["tr_late_first_error_ps"] * 1e-12,
+                                              late["tr_late_vtune_v"], filter_start)
+        measured = {name: late[name.replace("tr_", "tr_late_")] for name in
+                    ("tr_phase_step_ps", "tr_net_pulse_ps", "tr_vtune_step_mv")}
+        figures = loopmodel.step_errors(settle_pct, modelled, measured)
     except MeasureError as error:
         print(f"note: step_error_pct not computed: {error}")
         return {}
@@ -359,6 +400,7 @@ def model_agreement(fit, fitted_blocks, settled, on_transistors):
         "model_pump_down_ua": p.pump_down * 1e6,
         "model_leakage_na": p.leakage * 1e9,
         "model_reset_pulse_ps": p.reset_pulse * 1e12,
+        "model_down_extra_ps": p.down_extra * 1e12,
         "model_c3_pf": p.c3 * 1e12,
         "settle_vtune_start_v": settled["vtune_start_v"],
     }

@@ -31,7 +31,17 @@ def block_runs(c, folder, run=spice.run):
     detector = blocks.read_detector(folder)
     run(blocks.filter_deck(c), folder, "filter")
     values = blocks.filter_values(measure.read_ac(folder / "filter.txt", blocks.FILTER_COLUMNS))
-    return {"pump": pump, "reset_pulse": detector["min_pulse_ps"] * 1e-12, "filter": values}
+    return {"pump": pump, "reset_pulse": detector["min_pulse_ps"] * 1e-12,
+            "down_extra": down_extra(detector), "filter": values}
+
+
+def down_extra(detector):
+    """dn's width over up's with the detector's inputs in phase, in seconds."""
+    for name in ("phase_up_ps", "phase_dn_ps"):
+        if name not in detector:
+            raise MeasureError(f"the detector run gave no {name}")
+        finite(name, detector[name])
+    return (detector["phase_dn_ps"] - detector["phase_up_ps"]) * 1e-12
 
 
 def loop_parameters(fit, fitted_blocks):
@@ -46,6 +56,7 @@ def loop_parameters(fit, fitted_blocks):
     return LoopParameters(
         reference_frequency=FREF, divide_ratio=NDIV,
         pump_up=up, pump_down=down, leakage=idle, reset_pulse=fitted_blocks["reset_pulse"],
+        down_extra=fitted_blocks["down_extra"],
         r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],
         c3=values["c3"] + vtune_capacitance, vtune_capacitance=vtune_capacitance,
         tuning=(curve,), band=fit["band"], window=tuple(fit["window"]),
@@ -99,21 +110,23 @@ def settle_comparison(p, errors, vtune_start):
     return 100 * share
 
 
-def transistor_model(p, cycles, first_error, vtune_start):
+def transistor_model(p, cycles, first_error, vtune_start, filter_start=None):
     """The model's phase step, net pulse and vtune step over the transistor run's cycles.
 
-    cycles counts the reference edges of the run. The pulses of the first
+    cycles counts the reference edges compared. The pulses of the first
     cycles - 1 edges count, and vtune is read a quarter period ahead of the
-    first and the last edge, as the transistor run does.
+    first and the last edge, as the transistor run does. filter_start holds
+    the run's vcp, R1 node and vtune half a period ahead of the first edge.
     """
     if isinstance(cycles, bool) or not isinstance(cycles, (int, np.integer)) or cycles < 2:
         raise MeasureError(f"the transistor run needs two reference edges or more, not {cycles!r}")
     try:
-        trace = simulate(p, int(cycles), initial_error=first_error, vtune_start=vtune_start)
+        trace = simulate(p, int(cycles), initial_error=first_error, vtune_start=vtune_start,
+                         filter_start=filter_start)
         pulses = slice(0, cycles - 1)
         net = np.sum(trace.up_width[pulses] - trace.down_width[pulses])
         ends = trace.time[[0, cycles - 1]] - p.period / 4
-        vtune = vtune_between(p, trace, vtune_start, ends)
+        vtune = vtune_between(p, trace, vtune_start, ends, filter_start=filter_start)
     except ModelError as error:
         raise MeasureError(f"transistor comparison: {error}") from None
     if not math.isfinite(net):

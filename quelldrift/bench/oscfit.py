@@ -17,6 +17,7 @@ FDIV_LOAD = "5f"            # detector input
 CML_SWING = 0.4             # qd_div2 latch swing below vdd
 DIVIDER_HOLD = 1e-3         # sink on the low latch nodes, twice the tail current
 DIVIDER_RELEASE = 3.0e-9    # the slices' coupling has settled by then
+DIVIDER_RAMP = 0.4e-9       # hold falls to zero over this
 MID = 23 / 48               # vmid over vdd, the centre of the window in qd_bias
 STEP_GUESS = 31e6           # coarse step at typical, refined from the runs
 
@@ -94,8 +95,10 @@ def divider_state(c, prefix=""):
     # The slices' AC coupling settles over the first 2 ns, and their glitches
     # would move the divider's state by whole clock periods, differently in
     # every run. Sinks on the low latch nodes hold qd_div2, and with it
-    # qd_div16, until then.
-    release = f"pwl(0 {DIVIDER_HOLD} {DIVIDER_RELEASE} {DIVIDER_HOLD} {DIVIDER_RELEASE + 50e-12} 0)"
+    # qd_div16, until then. The hold is released slowly, because a 50 ps
+    # release kicked the qd_div2 slave out of its held 1.1 V split faster than
+    # the latch regrows at slow, and it missed a toggle.
+    release = f"pwl(0 {DIVIDER_HOLD} {DIVIDER_RELEASE} {DIVIDER_HOLD} {DIVIDER_RELEASE + DIVIDER_RAMP} 0)"
     for node in ("mn", "sn"):
         lines.append(f"ihold_{node} {prefix}xdiv2.{node} 0 {release}")
     return "\n".join(lines)

@@ -158,6 +158,8 @@ class SteppedLoop:
             raise ModelError("SteppedLoop needs a Tank")
         self.tank = tank
         p = tank.parameters
+        if p.down_extra != 0:
+            raise ModelError("SteppedLoop has one reset pulse for up and dn, so down_extra must be 0")
         self.p = p
         lam, b, out, inverse = _modes(p)
         vectors = np.linalg.inv(inverse)

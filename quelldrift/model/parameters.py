@@ -201,6 +201,7 @@ class LoopParameters:
     pump_down: float = 100e-6               # A
     leakage: float = 0.0                    # A into vcp, positive raises vtune
     reset_pulse: float = 210e-12            # s, both sources on after the later edge
+    down_extra: float = 0.0                 # s, dn on after up resets, negative for up
 
     # filter, C3 total with the vtune capacitance in it
     r1: float = 13e3
@@ -229,6 +230,8 @@ class LoopParameters:
         _number("leakage", self.leakage)
         if _non_negative("reset_pulse", self.reset_pulse) >= 0.5 / fref:
             raise ModelError("reset_pulse must be shorter than half a reference period")
+        if self.reset_pulse + abs(_number("down_extra", self.down_extra)) >= 0.5 / fref:
+            raise ModelError("reset_pulse and down_extra must together be shorter than half a reference period")
         if _non_negative("vtune_capacitance", self.vtune_capacitance) > self.c3:
             raise ModelError("vtune_capacitance is part of c3 and cannot exceed it")
         if _non_negative("divider_delay", self.divider_delay) >= 0.5 / fref:

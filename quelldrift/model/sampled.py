@@ -129,7 +129,7 @@ def _queue_edge(queue, head, tail, t):
 
 
 @numba.njit(cache=True)
-def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider_delay,
+def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, down_extra, divider_delay,
          lam, b, out, z_start, phase_start, crossings_start, grid_frequency, grid_slope,
          shift, max_step, t_stop,
          time, error, vtune, frequency, up_offset, up_width, down_offset, down_width):
@@ -148,6 +148,8 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
     down_start = 0.0
     last_reference = 0.0
     t_reset = infinity
+    t_up_off = infinity
+    t_down_off = infinity
     pending = np.full(QUEUE, infinity)
     head = 0
     tail = 0
@@ -155,7 +157,7 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
     while True:
         t_reference = k * period + shift[k] if k < cycles else infinity
         t_divider = pending[head % QUEUE] if head < tail else infinity
-        t_next = min(t_reference, t_divider, t_reset, t + max_step, t_stop)
+        t_next = min(t_reference, t_divider, t_up_off, t_down_off, t + max_step, t_stop)
 
         current = leakage
         if up:
@@ -177,13 +179,17 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
             break
 
         # detector events
-        if t == t_reset:
+        if t == t_up_off:
             up_offset[k - 1] = up_start - last_reference
             up_width[k - 1] = t - up_start
+            up = False
+            t_up_off = infinity
+        if t == t_down_off:
             down_offset[k - 1] = down_start - last_reference
             down_width[k - 1] = t - down_start
-            up = False
             down = False
+            t_down_off = infinity
+        if t_up_off == infinity and t_down_off == infinity:
             t_reset = infinity
         if t == t_reference:
             f_now, _ = _tangent(_vtune(z, out), grid_frequency, grid_slope, 0.0)
@@ -203,6 +209,8 @@ def _run(cycles, period, ndiv, pump_up, pump_down, leakage, reset_pulse, divider
                 down_start = t
         if up and down and t_reset == infinity:
             t_reset = t + reset_pulse
+            t_up_off = t_reset + max(-down_extra, 0.0)
+            t_down_off = t_reset + max(down_extra, 0.0)
 
 
 # ----------------------------------------------------------------------------
@@ -244,8 +252,19 @@ def _modes(p):
     return lam, inverse @ inputs[:, 0], vectors[2].copy(), inverse
 
 
-def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=None, max_step_share=0.125):
-    """Run the loop for whole reference cycles from a filter at rest at vtune_start."""
+def _start_state(inverse, vtune_start, filter_start):
+    """Modes of a filter at rest at vtune_start, or at the node voltages (vcp, R1 node, vtune)."""
+    if filter_start is None:
+        return inverse @ np.full(3, float(vtune_start))
+    nodes = np.asarray(filter_start, dtype=float)
+    if nodes.shape != (3,) or not np.all(np.isfinite(nodes)):
+        raise ModelError(f"filter_start must hold three finite voltages (vcp, R1 node, vtune), not {filter_start!r}")
+    return inverse @ nodes
+
+
+def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=None, max_step_share=0.125,
+             filter_start=None):
+    """Run the loop for whole reference cycles from a filter at rest at vtune_start, or in filter_start."""
     if not isinstance(cycles, (int, np.integer)) or cycles < 1:
         raise ModelError(f"cycles must be a whole number of 1 or more, not {cycles!r}")
     period = p.period
@@ -262,7 +281,9 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
     if not math.isfinite(start):
         raise ModelError(f"vtune_start is not finite ({vtune_start})")
     lam, b, out, inverse = _modes(p)
-    z_start = inverse @ np.full(3, start)
+    z_start = _start_state(inverse, start, filter_start)
+    if filter_start is not None:
+        start = float(filter_start[2])
 
     # place the first crossing so that fdiv comes initial_error after the first reference edge
     lead = 0.5 * period + shift[0] + initial_error - p.divider_delay
@@ -279,13 +300,13 @@ def simulate(p, cycles, reference_shift=None, initial_error=0.0, vtune_start=Non
 
     rows = [np.full(cycles, np.nan) for _ in range(8)]
     _run(cycles, period, p.divide_ratio, p.pump_up, p.pump_down, p.leakage, p.reset_pulse,
-         p.divider_delay, lam, b, out, z_start, phase_start, crossings_start,
+         p.down_extra, p.divider_delay, lam, b, out, z_start, phase_start, crossings_start,
          grid_frequency, grid_slope, shift, max_step_share * period,
          (cycles - 0.5) * period + shift[-1], *rows)
     return Trace(*rows, period=period)
 
 
-def vtune_between(p, trace, vtune_start, times):
+def vtune_between(p, trace, vtune_start, times, filter_start=None):
     """vtune at the given times (s), from a filter at rest at vtune_start half a period before the run.
 
     The pump pulses come from the trace, which keeps only the pairs closed in
@@ -312,7 +333,7 @@ def vtune_between(p, trace, vtune_start, times):
     edges.sort()
 
     lam, b, out, inverse = _modes(p)
-    z = inverse @ np.full(3, float(vtune_start))
+    z = _start_state(inverse, vtune_start, filter_start)
     z_new = np.empty_like(z)
     t, current = start, p.leakage
     values = np.empty(times.size)
