@@ -58,7 +58,7 @@ Every deck of the bench runs through quelldrift.spice, which fails the bench whe
 
 ### 3.1 Divider start
 
-qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it, so the first loop bench spent a 10 ns run of the whole loop (5 min 16 s at tt) to find fdiv's first edge. Both dividers now start from a set state (.ic with every output low and the qd_div2 master equal to its slave), so fdiv rises on the first div2 edge. Setting the state at t = 0 was not enough. The output slices' AC coupling settles over the first 2 ns after the kick, and clk0 stopped for 0.6 ns near 1 ns in both the sweep and a trial transistor run, so the divider's count moved by whole clock periods in one run and not the other. Bench current sinks of 1 mA on the qd_div2 master and slave low nodes now hold the set state until 3 ns and release it over 50 ps. In a 5 ns trial of the transistor run at tt fdiv then rose at 3.724 ns, 6 ps before the sweep's 3.730 ns.
+qd_div16 has no reset and qd_div2 starts wherever the operating point leaves it, so the first loop bench spent a 10 ns run of the whole loop (5 min 16 s at tt) to find fdiv's first edge. Both dividers now start from a set state (.ic with every output low and the qd_div2 master equal to its slave), so fdiv rises on the first div2 edge. Setting the state at t = 0 was not enough. The output slices' AC coupling settles over the first 2 ns after the kick, and clk0 stopped for 0.6 ns near 1 ns in both the sweep and a trial transistor run, so the divider's count moved by whole clock periods in one run and not the other. Bench current sinks of 1 mA on the qd_div2 master and slave low nodes now hold the set state until 3 ns and release it over 0.4 ns (section 3.4). With the first release over 50 ps, a 5 ns trial of the transistor run at tt gave fdiv's first edge at 3.724 ns, 6 ps before the sweep's 3.730 ns.
 
 ### 3.2 Results
 
@@ -101,7 +101,9 @@ The loop bench compares the sampled model (quelldrift.model) with both of its ru
 
 The settling run shares the model's oscillator, so it checks the model's detector, pump and filter but cannot see an error in the fitted oscillator. The model starts from the settling run's vtune 0.2 ns ahead of its first pump pulse and from its first phase error, and runs as many reference cycles as the settling run holds. The two phase errors (fdiv − ref, wrapped as the detector sees them) are compared cycle by cycle, and the largest difference over the run is given in percent of the first phase error, which is the step (about 1.08 ns).
 
-The transistor run has the oscillator and dividers on transistors, so it checks the fitted oscillator as well. The model starts from that run's lock voltage and first phase error and runs its eleven reference edges. Three quantities are taken from the model exactly as the bench takes them from the transistor run: the least-squares slope of the phase error over the eleven edges, the net up minus dn pulse of the first ten cycles, and the vtune step from a quarter period ahead of the first edge to a quarter period ahead of the last. Each difference is given in percent of the transistor run's value. A transistor value of zero has no percentage and fails the comparison.
+The transistor run has the oscillator and dividers on transistors, so it checks the fitted oscillator as well. The tank kick moves vtune and vg over the first cycles, so the comparison starts at the fourth reference edge (COMPARE_FROM = 3 in the bench) and runs to the last, eight edges in all. The model starts from the run's own filter state half a period ahead of that edge (vcp, the R1 node and vtune, tr_late_vcp_v, tr_late_r1_node_v and tr_late_vtune_v) and from the run's phase error at that edge. Three quantities are taken from the model exactly as the bench takes them from the transistor run over the same edges: the least-squares slope of the phase error, the net up minus dn pulse, and the vtune step from a quarter period ahead of the first edge to a quarter period ahead of the last. Each difference is given in percent of the transistor run's value. A transistor value of zero has no percentage and fails the comparison. The figures of the whole run (tr_phase_step_ps and the rest) are still printed, and `locked` still uses them.
+
+The model's detector holds dn on after up resets by the detector deck's phase_dn − phase_up (model_down_extra_ps), so up and dn have their own widths. The parameter is down_extra in quelldrift.model, negative when up is the wider. It defaults to zero, so the model bench's figures do not change.
 
 The bench prints the figures in the table below. When a comparison cannot be made, every step_error figure is left out, so model_agreement fails alone and the lock figures still stand.
 
@@ -113,11 +115,18 @@ The bench prints the figures in the table below. When a comparison cannot be mad
 | step_error_tr_vtune_step_pct | transistor run | difference of the vtune step, in percent of tr_vtune_step_mv |
 | step_error_transistor_pct | transistor run | largest of the three transistor parts |
 | step_error_pct | both runs | larger of step_error_settle_pct and step_error_transistor_pct, the figure of model_agreement |
-| model_phase_step_ps, model_net_pulse_ps, model_vtune_step_mv | model from the transistor run's start | the model's values of the three transistor quantities |
+| model_phase_step_ps, model_net_pulse_ps, model_vtune_step_mv | model from the transistor run's state at the fourth edge | the model's values of the three transistor quantities |
+| tr_late_phase_step_ps, tr_late_net_pulse_ps, tr_late_vtune_step_mv | transistor run from the fourth edge | the measured values that the model is compared with |
+| model_down_extra_ps | detector deck | dn width over up width with the inputs in phase |
 
 Note that a phase step per cycle near zero gives a large percentage for a small difference in picoseconds, because the phase step is compared in percent of its own value.
 
-The figures below are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 316f74a (schematic). The slow run was made before the comparison was added (section 3.4, attempt 3), so its column was computed afterwards from that run's own tables and the hold fit figures it printed, with the pump, detector and filter decks run outside signoff on the same header and cells. Its transistor run holds the lost divider cycle of section 3.4, so its transistor parts do not measure the model.
+The attempts at model_agreement are numbered below.
+
+1. The comparison over all eleven edges from the lock voltage at rest, with one reset pulse for up and dn (commit 316f74a). It missed at every corner (table below).
+2. The comparison from the fourth edge, from the run's own filter state, with the separate dn width (commit 9eaeecb). The net pulse and the vtune step agree within 8%, and the phase step misses (second table below).
+
+The figures of attempt 1 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 316f74a (schematic). The slow run was made before the comparison was added (section 3.4, attempt 3), so its column was computed afterwards from that run's own tables and the hold fit figures it printed, with the pump, detector and filter decks run outside signoff on the same header and cells. Its transistor run holds the lost divider cycle of section 3.4, so its transistor parts do not measure the model.
 
 | Figure | tt | fast | slow, after the run |
 |---|---|---|---|
@@ -143,7 +152,26 @@ The transistor comparison misses at every corner, for three reasons found in the
 2. vtune is not at rest at the first sample. The tank kick moves vtune through the varactors from 0.648 V to 0.593 V and then 0.695 V within 2 ns at tt, and it is still relaxing a quarter period ahead of the first reference edge. At tt vtune then rose 10.4 mV in the first cycle against a net dn pulse, and at fast it fell 13.1 mV in the first cycle and 7.9 mV in the second, against about 1.1 mV a cycle from the pump.
 3. The phase error first grows for three cycles (−71 to −80 ps at tt, −68 to −77 ps at fast) and then falls, because the oscillator runs fast while vtune and vg settle after the kick (section 3.2). The model starts at rest and its error falls from the first cycle.
 
-A model with a separate dn width (the detector deck's phase_dn − phase_up) would remove most of the first cause. The other two need the transistor run compared from a later reference edge, once vtune and vg have settled, with the model started from the run's filter state there (vcp, the R1 node and vtune). Neither change was made or run.
+The figures of attempt 2 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 9eaeecb (schematic), tt and slow side by side.
+
+| Figure | tt | slow |
+|---|---|---|
+| step_error_settle_pct | 8.31 | 8.75 |
+| step_error_tr_phase_step_pct | 65.6 | 102.9 |
+| step_error_tr_net_pulse_pct | 6.13 | 3.88 |
+| step_error_tr_vtune_step_pct | 1.41 | 7.22 |
+| step_error_transistor_pct, step_error_pct | 65.6 | 102.9 |
+| model_phase_step_ps against tr_late_phase_step_ps | +0.77, +2.23 | −0.02, +0.64 |
+| model_net_pulse_ps against tr_late_net_pulse_ps | −717, −764 | −481, −500 |
+| model_vtune_step_mv against tr_late_vtune_step_mv | −19.7, −20.0 | −11.0, −10.2 |
+| tr_late_first_error_ps | −84.5 | −48.4 |
+| tr_late_vcp_v, tr_late_r1_node_v, tr_late_vtune_v | 0.654, 0.649, 0.658 | 0.552, 0.546, 0.551 |
+| model_reset_pulse_ps, model_down_extra_ps | 210.0, 18.3 | 294.3, 19.0 |
+| model_pump_up_ua, model_pump_down_ua | 102.7, 102.8 | 87.5, 86.9 |
+
+With the separate dn width and the start from the run's filter state, the pump's charge and the filter now follow the transistor run within 8%. The detector deck's 18 to 19 ps of extra dn width is smaller than the 28 to 30 ps seen in the loop, which leaves a net pulse gap of 47 ps at tt and 19 ps at slow over the seven cycles.
+
+The phase step still misses. The model's oscillator follows the hold fit's tuning line at the run's vtune, while the transistor run's error rises by 1.5 ps (tt) and 0.7 ps (slow) a cycle more than the model's. That is the oscillator running 1.1 MHz (tt) and 0.5 MHz (slow) below the hold fit at the same vtune, the drift of vg and the tank after the kick that section 3.2 describes, which is not settled by the fourth edge. Because the phase step is compared in percent of its own small value, 0.7 ps a cycle is 103% at slow. The comparison needs the oscillator settled (vg started at its running value, or a transistor run long enough to start the comparison after the drift), and not a model of the drift.
 
 ### 3.4 Slow corner
 
@@ -182,7 +210,28 @@ Two trial decks, the band 17 sweep of this run with only the hold changed, were 
 | 1 mA, released over 0.4 ns | 4.362 | 4.907 | 32 | 182 s |
 | 0.2 mA, released over 50 ps | 3.348 | 3.893 | 36 | 127 s |
 
-The cause stands for now. The slower release moved the lost toggles ahead of the first fdiv edge in this deck, and a weaker hold made them worse. The slower release is the bench change to try, but it changes the start at tt and fast too and needs the whole bench at all three corners, which was not run. A qd_div2 with more latch gain at slow would remove the cause in the circuit. Note that the loop itself corrected in the right direction after the lost cycle.
+The slower release moved the lost toggles ahead of the first fdiv edge in this deck, and a weaker hold made them worse.
+
+4. The bench now releases the hold over 0.4 ns in every deck that starts the dividers from the set state (the sweeps, the hold fit and the transistor run). The loop bench at slow (commit 9eaeecb, 27 min 31 s) printed `locked = 1`, and the tt run beside it stayed locked (section 3.3, attempt 2).
+
+The set state stands for the dividers' reset state, and the hold is the bench's forcing that puts them there. A release over 50 ps pulls 1 mA out of the latch nodes faster than the latch can regrow at slow, so the kick that cost the toggle came from the bench's source and not from the circuit. With the slower release the set state is handed over to the latch, which then divides from its own state. The figures of attempt 4 are given in the following table (schematic).
+
+| Figure | Value | Run |
+|---|---|---|
+| osc_band, osc_f_mid_ghz | 17, 4.9997 | sweep |
+| div_first_fdiv_ns | 4.907 | sweep |
+| clk0 edges in the first fdiv period | 32 in the sweeps at bands 15, 16 and 17 | sweep, read from its table |
+| osc_vlock_v, osc_f0_ghz, osc_kvco_mhz_v | 0.545, 5.0001, 136.8 | hold fit |
+| div2_delay_ps, div16_delay_ps, div_delay_ps | 82, 545, 627 | hold fit |
+| settle_locked, settle_time_us, settle_error_ps | 1, 0.80, −16.3 | settling run |
+| tr_ref_edges, tr_fdiv_edges, tr_clk0_per_fdiv | 11, 11, 32 | transistor run |
+| tr_first_error_ps, tr_error_max_ps | −70.1, 70.1 | transistor run |
+| tr_phase_step_ps, tr_net_pulse_ps, tr_vtune_step_mv | +1.22, −734, −24.7 | transistor run |
+| tr_count_ok, tr_correction_ok | 1, 1 | transistor run |
+| power_mw | 19.28 | transistor run |
+| locked | 1 | both runs |
+
+The first phase error (−70.1 ps) is 18 ps further from zero than in attempt 3 because fdiv's first edge was taken from the sweep, where vtune starts at mid window. The error then stayed between −44 and −49 ps over the other ten edges. A qd_div2 with more latch gain at slow would still give more margin against a disturbance of its state.
 
 ## 4. Full loop on transistors
 
@@ -211,3 +260,4 @@ The flat upper window matters beyond this run. The tuning bench takes Kvco from 
 - **Whole-loop operating point at fast.** At ff and −40 °C the operating point of the whole loop failed in gmin stepping, source stepping and the transient start, so the transistor run stopped at time zero. The blocks' own benches converge at fast. Fix: `.options rshunt=1e9` in the transistor decks, 1 GΩ from every node to ground (1.3 nA at vdd), with which the operating point converged in a trial run of the same deck.
 - **Divider count moved by the output slices' start.** The dividers set by .ic at t = 0 gave fdiv's first edge at 1.31 ns in the sweep and none within 2 ns in a trial transistor run, because the output slices stop for about 0.6 ns while their AC coupling settles and the two runs counted different numbers of clock edges through it. Fix: bench current sinks hold qd_div2 in its set state until 3 ns (section 3.1).
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.
+- **Divider toggle lost at the hold's release.** At slow, the bench's 1 mA hold on the qd_div2 low nodes, released over 50 ps at 3 ns, left the slave latch with too little difference to regrow before the next clock, so the first fdiv period held 34 clk0 edges and the transistor run failed its count and direction checks. Fix: the hold is released over 0.4 ns (section 3.4, attempt 4).

@@ -96,6 +96,18 @@ The loop bench now also runs the model's block decks (pump, detector and filter)
 
 The block runs for the model cost 80 to 115 s of CPU a corner, and the critical path is still the sweep and then the transistor run.
 
+With the divider hold released over 0.4 ns and the later model comparison (commit 9eaeecb), the loop bench was run at tt and slow side by side in two worktrees, with a load average of 8.6 to 9.0 on the 8 cores. The table below gives its runs, read from run_times.txt. The transistor run is about 0.8 ns longer at slow than before, because fdiv's first edge now comes at 4.91 ns instead of 4.08 ns.
+
+| Run | Simulated | tt | slow |
+|---|---|---|---|
+| sweep, bands 15 and 16 at once, then 17 | 12 ns each | 225, 232 and 139 s, up to 19.3 s/ns | 229, 232 and 138 s, up to 19.4 s/ns |
+| hold fit | 11.2 ns | 186 s, 16.6 s/ns | 181 s, 16.2 s/ns |
+| settling run | 6 µs | 1017 s, 170 s/µs | 1008 s, 168 s/µs |
+| pump, detector, filter | 830 ns, 66 ns, AC | 8.2, 64.5, 0.4 s | 8.4, 77.0, 0.3 s |
+| transistor run | 68.5 and 69.4 ns | 1142 s, 16.7 s/ns | 1150 s, 16.6 s/ns |
+| ngspice CPU, all runs | | 2526 s | 2526 s |
+| whole bench, `signoff sim` | | 27 min 42 s | 27 min 31 s |
+
 
 ## 3. CPU tally
 
