@@ -152,24 +152,25 @@ The transistor comparison misses at every corner, for three reasons found in the
 2. vtune is not at rest at the first sample. The tank kick moves vtune through the varactors from 0.648 V to 0.593 V and then 0.695 V within 2 ns at tt, and it is still relaxing a quarter period ahead of the first reference edge. At tt vtune then rose 10.4 mV in the first cycle against a net dn pulse, and at fast it fell 13.1 mV in the first cycle and 7.9 mV in the second, against about 1.1 mV a cycle from the pump.
 3. The phase error first grows for three cycles (−71 to −80 ps at tt, −68 to −77 ps at fast) and then falls, because the oscillator runs fast while vtune and vg settle after the kick (section 3.2). The model starts at rest and its error falls from the first cycle.
 
-The figures of attempt 2 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 9eaeecb (schematic), tt and slow side by side.
+The figures of attempt 2 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 9eaeecb (schematic), tt and slow side by side and then fast. All three printed `locked = 1`.
 
-| Figure | tt | slow |
-|---|---|---|
-| step_error_settle_pct | 8.31 | 8.75 |
-| step_error_tr_phase_step_pct | 65.6 | 102.9 |
-| step_error_tr_net_pulse_pct | 6.13 | 3.88 |
-| step_error_tr_vtune_step_pct | 1.41 | 7.22 |
-| step_error_transistor_pct, step_error_pct | 65.6 | 102.9 |
-| model_phase_step_ps against tr_late_phase_step_ps | +0.77, +2.23 | −0.02, +0.64 |
-| model_net_pulse_ps against tr_late_net_pulse_ps | −717, −764 | −481, −500 |
-| model_vtune_step_mv against tr_late_vtune_step_mv | −19.7, −20.0 | −11.0, −10.2 |
-| tr_late_first_error_ps | −84.5 | −48.4 |
-| tr_late_vcp_v, tr_late_r1_node_v, tr_late_vtune_v | 0.654, 0.649, 0.658 | 0.552, 0.546, 0.551 |
-| model_reset_pulse_ps, model_down_extra_ps | 210.0, 18.3 | 294.3, 19.0 |
-| model_pump_up_ua, model_pump_down_ua | 102.7, 102.8 | 87.5, 86.9 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| step_error_settle_pct | 8.31 | 8.75 | 8.76 |
+| step_error_tr_phase_step_pct | 65.6 | 102.9 | 41.8 |
+| step_error_tr_net_pulse_pct | 6.13 | 3.88 | 12.3 |
+| step_error_tr_vtune_step_pct | 1.41 | 7.22 | 18.7 |
+| step_error_transistor_pct, step_error_pct | 65.6 | 102.9 | 41.8 |
+| model_phase_step_ps against tr_late_phase_step_ps | +0.77, +2.23 | −0.02, +0.64 | +1.84, +3.15 |
+| model_net_pulse_ps against tr_late_net_pulse_ps | −717, −764 | −481, −500 | −660, −752 |
+| model_vtune_step_mv against tr_late_vtune_step_mv | −19.7, −20.0 | −11.0, −10.2 | −20.4, −17.2 |
+| tr_late_first_error_ps | −84.5 | −48.4 | −83.2 |
+| tr_late_vcp_v, tr_late_r1_node_v, tr_late_vtune_v | 0.654, 0.649, 0.658 | 0.552, 0.546, 0.551 | 0.652, 0.645, 0.653 |
+| model_reset_pulse_ps, model_down_extra_ps | 210.0, 18.3 | 294.3, 19.0 | 148.9, 14.3 |
+| model_pump_up_ua, model_pump_down_ua | 102.7, 102.8 | 87.5, 86.9 | 121.6, 121.9 |
+| locked, power_mw | 1, 24.47 | 1, 19.28 | 1, 28.55 |
 
-With the separate dn width and the start from the run's filter state, the pump's charge and the filter now follow the transistor run within 8%. The detector deck's 18 to 19 ps of extra dn width is smaller than the 28 to 30 ps seen in the loop, which leaves a net pulse gap of 47 ps at tt and 19 ps at slow over the seven cycles.
+With the separate dn width and the start from the run's filter state, the pump's charge and the filter now follow the transistor run within 8% at tt and slow and within 19% at fast. The detector deck's 18 to 19 ps of extra dn width is smaller than the 28 to 30 ps seen in the loop, which leaves a net pulse gap of 47 ps at tt and 19 ps at slow over the seven cycles.
 
 The phase step still misses. The model's oscillator follows the hold fit's tuning line at the run's vtune, while the transistor run's error rises by 1.5 ps (tt) and 0.7 ps (slow) a cycle more than the model's. That is the oscillator running 1.1 MHz (tt) and 0.5 MHz (slow) below the hold fit at the same vtune, the drift of vg and the tank after the kick that section 3.2 describes, which is not settled by the fourth edge. Because the phase step is compared in percent of its own small value, 0.7 ps a cycle is 103% at slow. The comparison needs the oscillator settled (vg started at its running value, or a transistor run long enough to start the comparison after the drift), and not a model of the drift.
 

@@ -108,6 +108,8 @@ With the divider hold released over 0.4 ns and the later model comparison (commi
 | ngspice CPU, all runs | | 2526 s | 2526 s |
 | whole bench, `signoff sim` | | 27 min 42 s | 27 min 31 s |
 
+The fast run followed on the same commit with one other loop run fewer on the machine. Its sweeps took 165 and 167 s, the hold fit 139 s, the settling run 924 s, the block runs 60 s and the transistor run 1036 s, with 2483 s of ngspice CPU and 21 min 34 s for the whole bench.
+
 
 ## 3. CPU tally
 
