@@ -40,54 +40,62 @@ the row says so, and the bench stands in signoff/pending.
      - blocker
      - cal_fail from the search's end codes and from no lock within eight
        windows.
-     - Logic bench, not built yet (pending).
+     - Logic bench: tank_high_track, tank_low_track, tank_high_search and
+       tank_low_search put the tank 300 MHz beyond each end of the bank and
+       expect cal_fail within 60 us with lock low (row logic_cal_fail).
    * - DR-3
      - A window of 256 with one count of tolerance shows lock at a 10 MHz
        error and misses a single slip.
      - major
      - Count sampled half a reference period from the fdiv edge, lock at
        exactly 256, lol on any window off by one.
-     - Logic bench, not built yet (pending).
+     - Logic bench: residual_error (10 MHz, lock stays low) and single_slip
+       (lol rises) (row logic_bench).
    * - DR-4
      - The search can end one band away, so vtune settles outside its window.
      - major
      - End on the nearer of the two bracketing codes.
-     - Model and logic benches (lock_in_window), not built yet (pending).
+     - Model bench: window_margin_mv over tank offsets across one band step,
+       with the logic in the loop (row lock_in_window, met at every corner).
    * - DR-5
      - Power-down then frozen bank restarts the oscillator with a stale
        q_invert.
      - major
      - Every oscillator start runs the phase-order step.
-     - Logic bench, not built yet (pending).
+     - Logic bench: power_down_frozen restarts through power-down into frozen
+       bank in both raw orders (row logic_bench).
    * - DR-6
      - A stopped reference leaves lock asserted.
      - major
      - An fdiv-domain watchdog clears lock and sets lol.
-     - Logic bench and Icarus reset test, not built yet (pending).
+     - Logic bench: reference_stop (lock falls within 1 us, lol set, lock back
+       after four good windows); the Icarus reset test counts unknown outputs
+       after reset (row logic_reset).
    * - DR-7
      - The varactors' 0.5 to 0.9 pF on vtune, left out of C3, costs the
        margin down to 54 degrees at slow.
      - major
      - C3 is 1.5 pF in total with the measured vtune capacitance, R3 2.7 kOhm,
        C2 1.5 pF. The behavioural oscillator carries the measured capacitance.
-     - vco bench prints vtune_cap_ff; the loop bench fits it at each corner.
-       The phase_margin row waits for the model (pending).
+     - vco bench prints vtune_cap_ff; the loop and model benches fit it at
+       each corner; model bench row phase_margin, met at every corner.
    * - DR-8
      - A band-keyed icp_trim reads the band shift of a corner as a gain change
        and cuts the bandwidth.
      - major
      - icp_trim held at its nominal code; ICP times R1 held by the vdd over
        rppd reference.
-     - Loop bench runs at the nominal code; the bandwidth rows wait for the
-       model (pending).
+     - Loop and model benches run at the nominal code; model bench rows
+       bandwidth_low (met) and bandwidth_high (2.10 MHz at fast, pending).
    * - DR-9
      - The order flop loads clk0 and clk90 only, about 0.8 degrees of I/Q
        error.
      - major
      - Dummy clock and data inputs on clk180 and clk270, and a dummy divider
        input on clk90 and clk270.
-     - Block benches of the flop and divider print each pin's capacitance;
-       the iq bench is not built yet (pending).
+     - Block benches of the flop and divider print each pin's capacitance, and
+       the iq bench runs the core with the four slices, the order flop and the
+       divider input (row iq_error, pending).
    * - DR-10
      - Benches on PSP devices at 5 GHz run over the 30-minute aim.
      - major
@@ -103,9 +111,9 @@ the row says so, and the bench stands in signoff/pending.
        order.
      - major
      - The sequencer clears q_invert before each order read and requires a
-       0 after correction. The rule stands in the logic's pending row.
-     - Logic bench with both raw orders after a restart at q_invert = 1, not
-       built yet (pending).
+       0 after correction. The logic bench holds the rule.
+     - Logic bench: restart_inverted restarts with q_invert at 1 in both raw
+       orders (row logic_bench).
    * - R2-2
      - Every oscillator run started near full amplitude, so a gate bias too
        low to start the core would pass every bench. It held: with vg from a
@@ -163,7 +171,7 @@ the row says so, and the bench stands in signoff/pending.
        near 1.5, select and enable out of the chain.
      - outbuf bench rows and the loop bench at slow. The new slice gives
        clocks at tt, fast and slow at 125 C, but not at slow and -40 C
-       (pending).
+       (pending); the loop locks at slow (lock_corners).
    * - R3-2
      - The inversion-mode varactor gives 107 to 232 MHz/V at mid window over
        the corners, which puts the bandwidth at about 0.95 MHz at slow and
@@ -190,8 +198,9 @@ the row says so, and the bench stands in signoff/pending.
      - The capacitance of the core's own gate node over the cycle, counting
        everything tapped there and wire.
      - vco bench: cgs_ratio from AC probes of the running core's gip node at
-       16 instants of the cycle. It now reads 0.32 to 0.35, because Cgd
-       counts too, and stands in pending.
+       16 instants of the cycle. It reads 0.32 to 0.36, because Cgd counts
+       too; narrower switches met it but missed swing at slow, 125 C (notes on
+       the oscillator, section 9), so the row stands in pending.
    * - R3-5
      - The settling run's dividers carried no fitted delay, the oscillator
        was fitted 50 mV around vdd/2 while the loop locks elsewhere, and a
@@ -201,9 +210,9 @@ the row says so, and the bench stands in signoff/pending.
        the transistor run from the fit's lock voltage, the model compared
        with the ten-cycle transistor run as well.
      - loop bench: sweep and hold fit with the dividers on transistors, the
-       transistor run from the sweep's lock voltage, and the phase step,
-       net pulse and vtune step printed for the comparison, which waits for
-       the model's step response (pending).
+       transistor run from the sweep's lock voltage, and step_error_pct
+       against the settling run and the ten-cycle transistor run (row
+       model_agreement, pending on the phase step).
    * - R3-6
      - The whole run took 47 minutes and 3.5 CPU-hours before the iq,
        order, model, logic and flow benches.
@@ -211,9 +220,10 @@ the row says so, and the bench stands in signoff/pending.
      - The whole run within 5 CPU-hours and 30 minutes of critical path,
        every bench tallied from seconds per simulated ns, independent runs
        side by side, start-up runs ended once settled.
-     - Per-bench times and the CPU tally in the notes on run time; the loop
-       bench runs its independent runs side by side and the start-up runs
-       stop once settled.
+     - Per-bench times and the CPU tally of the last whole run in the notes on
+       run time. The iq samples start from a settled state, the startup runs
+       stop once settled, the tuning bench dwells 1.2 ns a code, and the loop
+       bench runs its independent runs side by side.
    * - R3-7
      - The loop bench's runner missed ngspice lines such as an ignored
        invalid line, a missing include or an undefined parameter, so a deck
@@ -244,7 +254,7 @@ the row says so, and the bench stands in signoff/pending.
      - margin
      - qd_div2 counts the slices' own clocks in the outbuf bench.
      - outbuf bench: qd_div2 counts the slices' own clocks (div2_count). It
-       does not divide at slow (pending).
+       does not count at slow, where the slices give no full clock (pending).
    * - R3-11
      - The power row leaves out the logic.
      - margin
@@ -268,30 +278,29 @@ the row says so, and the bench stands in signoff/pending.
      - cgs_share counts everything on the gate node; a tank-pair receiver
        rejects the common-mode dip.
      - vco bench: cgs_ratio from AC probes of the running core's gip node at
-       16 instants of the cycle. It now reads 0.32 to 0.35, because Cgd
-       counts too, and stands in pending.
+       16 instants of the cycle; the slices receive on the tank pair and add
+       nothing there. The row stands in pending (see R3-4).
    * - P4-3
      - A gain measured by counting on the start path costs 61 to 79 us of
        lock time.
      - major
      - No gain measurement on the start path; icp_trim stays at its nominal
        code.
-     - Held by the logic (icp_trim at 01); the lock_time row waits for the
-       model (pending).
+     - Held by the logic (icp_trim at 01); model bench row lock_time, 26 to 28
+       us at every corner with the logic in the loop.
    * - P4-4
      - Loop, startup, tuning, vco and iq alone need about 241 CPU-minutes
        as they ran.
      - major
      - 5 CPU-hours with each bench tallied; iq samples and order starts from
        a settled state.
-     - Per-bench times and the CPU tally in the notes on run time; the loop
-       bench runs its independent runs side by side and the start-up runs
-       stop once settled.
+     - Per-bench times and the CPU tally of the last whole run in the notes on
+       run time; the iq samples start from a settled state of their corner.
    * - P4-5
      - An agreement check against the settling run alone shares the model's
        fitted Kvco, so a 3.4-fold error would pass.
      - major
      - The model is compared with the ten-cycle transistor run too.
-     - loop bench prints the ten-cycle transistor run's phase step, net pump
-       pulse and vtune step; the comparison itself waits for the model's
-       step response (pending).
+     - loop bench: step_error_pct compares the model with the settling run and
+       with the ten-cycle transistor run from its fourth reference edge (row
+       model_agreement, pending on the phase step).
