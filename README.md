@@ -71,7 +71,7 @@ The oscillator's fine control is the accumulation varactor. Its local gain stays
 
 The rows still open stand in signoff/pending with their reasons. The slow corner has not locked on transistors yet. In the whole run the first-cut qd_div2 did not divide on the slices' clocks there, and the present qd_div2, which does, has not finished a slow loop run. The output slices give no full clock at slow and −40 °C, and at slow and 125 °C they reach only 0.84 of vdd on the accumulation-varactor core (outbuf bench, signoff sim at commit 70510a4), so qd_div2 gives no exact count there either. The start from rest gave no figure at three of its six points in the whole run, where the cells were still at rest at the bench's first check and ngspice then stopped, so osc_start, met before the accumulation varactor, stands in pending until that is traced. The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20. The slices' mismatch puts the I/Q error at up to 10.7°, while the core alone stays within 1.7°, and the order flop needs about 80° of lead to read a reversed start. Of the two planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test. The coil fault drops the swing below 0.75 at five of six points, but its run at fast and −40 °C aborts, which signoff does not count as a catch, so it stands in pending too. The design notes in doc/notes give each block's figures and each design failure.
 
-The tuning curves of the whole run at tt and the lock transient of the loop bench's settling run at tt (commit fa565c5) are in doc/plots (tuning.png and lock.png), drawn by quelldrift.plots. `make plots` draws them from fresh runs.
+The tuning curves of the whole run at tt and the lock transient of the loop bench's settling run at tt (commit fa565c5) are in doc/plots (tuning.png and lock.png), with the phase noise by source of the model bench at tt (commit e65b6a0, the model fitted to schematic runs) in phase_noise.png, all drawn by quelldrift.plots. `make plots` draws them from fresh runs.
 
 ## 3. Ports
 
@@ -142,7 +142,7 @@ Two commands do all the set-up and checking:
 | `make` | the loop bench at the typical corner, which prints `locked` |
 | `make test` | the unit tests, then `signoff run signoff/quelldrift.toml` whole, and prints signoff/pending |
 
-Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png and doc/plots/lock.png, from fresh runs at tt), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test and directed cases) and `make results` (the results table of section 2 from the last whole run).
+Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test and directed cases) and `make results` (the results table of section 2 from the last whole run).
 
 The loop model uses numba, and the logic bench runs cocotb on Icarus, as the specification names them.
 
