@@ -40,7 +40,7 @@ The cocotb runs spend most of their time in Icarus, which takes about 13 ms of w
 
 At three corners these add about 20 to 23 minutes of CPU time to the model bench, and the ramp alone holds a model bench run above 6 minutes. tests/test_cosim.py takes 48 s (a 0.5 ms ramp, the lock time, the window margin at three offsets and a copy of the logic without its end-code check), and the whole unit suite took 105 s with the 1 ms ramp it first had and 92 s with the 0.5 ms ramp (commit 38e5759).
 
-## Output slice bench
+### 1.1 Output slice bench
 
 The outbuf bench runs the four output slices on the oscillator core with the order flop and qd_div2, two transients of 6.6 ns at 2 ps steps (one for each q_invert setting), from a start near full amplitude. Its runs on this machine took 2 min 13 s to 3 min 40 s each, 11 to 18 s per simulated ns on one core, with the spread coming from the load of the machine. Its rows hold at −40 and 125 °C, so it adds six runs, about 15 to 20 CPU-minutes, to a whole sign-off run, and no single run comes near the 30-minute limit.
 
@@ -191,7 +191,7 @@ With the first slice the 90 iq runs of a whole sign-off run would take about 2.1
 
 The outbuf bench at slow, with its two temperatures side by side, took 2 min 37 s to 2 min 46 s of wall time for both (about 13 s per simulated ns on each of two cores). The block bench blk_outbuf at slow and −40 °C took 1 min 34 s for 8 ns, about 12 s per simulated ns. A shortened form of it (5.6 ns at 1 ps steps) took 1 min 4 s to 1 min 18 s, 11 to 14 s per simulated ns.
 
-## iq bench from the settled state
+### 3.1 iq bench from the settled state
 
 Each iq sample now starts from the settled nominal state of its corner (notes on quadrature error, section 1.1) and simulates 2.8 ns at 2 ps steps in place of 3.8 ns from a kick, of which 2.0 to 2.8 ns is read. The runs below were made with `signoff sim` in this worktree beside other single-threaded runs (load average 7 to 10 on 8 cores). CPU time is the user and system time of the whole `signoff sim` call, divided by the runs in it.
 
@@ -207,15 +207,15 @@ Each iq sample now starts from the settled nominal state of its corner (notes on
 
 The settled state itself costs one 8 ns run a corner, about 110 s of CPU on a quiet machine and up to 9 minutes of wall time with the machine loaded, and it is made once after a change to a block in the bench (`make iq-state`), not in a sign-off run. A whole sign-off run thus spends about 50 CPU-minutes on the 90 iq samples (2977 s in the three runs above), against about 165 CPU-minutes from the kick, and each corner takes 16 to 17 CPU-minutes. The slow samples cost as much as the others although none of them gives a figure (notes on quadrature error, section 1.7).
 
-## Divider block bench
+### 3.2 Divider block bench
 
 blk_div2 now takes its bias from qd_bias and its clocks from the recorded slice waveform, and simulates 12 ns at up to 1 ps steps. Its runs at commit 88c26d4 took 46 to 70 s of wall time each with `signoff sim` on one core (eight runs over the corners, the crossings and 4.6 to 5.4 GHz), 4 to 6 s per simulated ns, beside one loop bench run on the same machine. At the same commit the outbuf bench took 2 min 29 s to 2 min 41 s for one temperature at tt and fast, and 3 min 33 s for both temperatures side by side at slow.
 
-## Whole run on the accumulation-varactor design
+### 3.3 Whole run on the accumulation-varactor design
 
 The whole `.ci/run` at commit 06e370b, on a clean clone with an empty HOME and 8 cores, spent 4715 s (78.6 minutes) in signoff's spec group, with up to six single-threaded runs of other benches beside it for much of that time, then ran the two planted faults. The longest runs were the loop bench's transistor runs (about 25 to 35 minutes each), the iq bench's 90 samples, the tuning and vco benches at six points each, and the start from rest at slow and −40 °C, which crawled until signoff's 30-minute time-out. Added up from the per-bench figures above, the run comes to about 8 to 9 CPU-hours, over the 5-hour aim. The CPU total of this run was not tallied from its run folders. The iq samples, the oscillator benches and the coil fault, which reruns the vco bench at all six points, are the first places to cut.
 
-## Model bench with the logic in the loop
+### 3.4 Model bench with the logic in the loop
 
 The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 °C), then runs the cold starts of lock_time and the −40 to 125 °C ramp of ramp_slips through cocotb on the fitted parameters. The runs in the next table were made with `signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` (tt at commit e65b6a0, slow and fast at 77513bf, with the same bench code), one corner at a time beside five to seven single-threaded ngspice runs of other benches on the 8-core machine. The CPU time is the user and system time of every process that the bench started, read from /proc of the signoff process when it ended.
 
@@ -230,7 +230,7 @@ The model bench now adds two 4 ns drift runs of the lock band (at −40 and 125 
 
 The three corners come to 48.6 CPU-minutes. The ramps take 19 of them and the drift runs 3, so a whole run spends about 22 CPU-minutes more on the model bench than it did without them. The ramp is now the longest single step of the bench (5 to 8 minutes). With one worker the slowest corner took 20 minutes against the 30-minute limit, and the configuration runs the bench with two workers (model_workers in signoff/quelldrift.toml), which shortens the fit but not the ramp.
 
-## Oscillator bench with narrower switches
+### 3.5 Oscillator bench with narrower switches
 
 The vco bench was run at slow, 125 °C and at fast, −40 °C with 84 µm and with 92.4 µm core switches (notes on the oscillator, section 9), two runs side by side in two worktrees with `signoff sim`, on the 8-core machine at a load average of 7.5 to 9. A run simulates the 54.3 ns sweep and a gain run of 6 ns plus 7 ns for each band that brackets 5 GHz, with 16 AC probe runs. The wall time of each run is given in the following table.
 
@@ -243,7 +243,7 @@ The vco bench was run at slow, 125 °C and at fast, −40 °C with 84 µm and wi
 
 These rates are above the 4.3 to 6.7 s per ns of the earlier vco runs, and the cause was not traced. No run came near the 30-minute limit.
 
-## Order flop benches
+### 3.6 Order flop benches
 
 The block bench blk_order_flop now runs its two 6 ns transients and then 20 search points of 1.8 ns, 48 ns in all at up to 1 ps steps. The order bench runs eight starts of 8.4 ns at 4 ps steps. The runs with `signoff sim` on one core at commit 4e568e8 (sense-amplifier flop, slice on the tank pair) are given in the following table, with other helpers' single-threaded runs on the same machine.
 
@@ -277,7 +277,7 @@ The whole bench at tt with both temperatures side by side (`signoff sim signoff/
 
 The rates are wall time per simulated ns of each transient, read from the times of its output files. The bench takes 35% less CPU time at tt. Its six runs took about 86 CPU-minutes in the loaded whole run at commit 06e370b, and the coil fault reruns all six, so the two come to about 112 CPU-minutes against 172.
 
-## Tuning bench on short code dwells
+### 4.1 Tuning bench on short code dwells
 
 The tuning bench now holds each band code for 1.2 ns instead of 2.5 ns (notes on the oscillator, section 3.3), so a band run simulates 34.8 ns instead of 66 ns. The staircase keeps its 21 ns, and a temperature simulates 90.6 ns instead of 153 ns. The runs in the table below were made with `signoff sim signoff/quelldrift.toml tuning --corner C -j 1`, one ngspice process at a time, beside six to eight single-threaded runs of other work on the 8-core machine. The CPU time is the user and system time of the whole command (/usr/bin/time), and the rate is the wall time of each temperature's three transients over its simulated time.
 
