@@ -290,3 +290,24 @@ The tuning bench now holds each band code for 1.2 ns instead of 2.5 ns (notes on
 | tt, 1.2 ns codes | 90.6 ns | 6 min 13 s, 4.1 s/ns | 6 min 36 s, 4.4 s/ns | 769 s |
 
 The bench as it now stands took 2072 s of CPU at the three corners, about 35 CPU-minutes, against about 61 CPU-minutes for three corners at the 1212 s of the tt run before, so a whole sign-off run spends about 26 CPU-minutes (about 40%) less on it. The machine was more loaded during the last tt run, so its rate per simulated ns was higher than in the trial. The 1.2 ns staircase of the trial saved another 8 ns a temperature (about 1 CPU-minute a corner), but it moved the local gain by up to 6%, so it was not kept.
+
+## 5. Whole run at commit 9d875a6
+
+The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 9d875a6 took 74 min 58 s from install to verdict, and its processes used 431 CPU-minutes (7.2 CPU-hours, user time of the whole run, including 1.4 minutes of unit tests). It ended SIGNOFF OPEN. The spec check took 3087 s and the faults check 1288 s. The table below gives each bench's runs, read from the run folders (the time from each run's command file to its last output file). The load average stayed between 8 and 11, so the wall time of a single-threaded run is at least its CPU time.
+
+| Bench | Runs | Wall time, all runs | Longest run | Note |
+|---|---|---|---|---|
+| loop | 3 corners | 92.7 min | 33 min 5 s (tt) | ngspice CPU 2612 s at tt, 2565 s at slow, 2427 s at fast; settling and transistor runs about 1300 s each |
+| model | 3 corners | 61.8 min | 21 min 29 s | two workers |
+| iq | 90 samples | 49.7 min | 38 s | settled start, 2.8 ns a sample |
+| tuning | 6 | 39.5 min | 7 min 33 s | |
+| startup | 6 | 35.7 min | 7 min 16 s | |
+| vco | 6 | 30.2 min | 5 min 27 s | |
+| order | 3 corners | 29.9 min | 10 min 29 s | eight starts a corner |
+| outbuf | 6 | 19.1 min | 3 min 22 s | |
+| logic | 1 | 1.1 min | | |
+| fault pump_up_width | model bench at 3 corners | 32.4 min | | |
+| fault coil_loss_at_dc | vco bench at 6 points | 21.5 min | | |
+| fault q_invert_unreset | logic bench | 0.6 min | | |
+
+The whole run is still over the 5 CPU-hours by about 2.2 CPU-hours, and the loop bench at tt took 33 minutes, over the 30 minutes of one bench. The loop bench holds 127 CPU-minutes over its three corners, of which the 6 µs settling run and the ten-cycle transistor run take about 21 minutes each a corner. The settling run locked in 0.4 to 3.1 µs in the runs recorded in the notes on the loop, so a settling run cut at 4 µs would save about 7 CPU-minutes a corner. The pump fault runs the model bench at every corner because bandwidth_low holds at every corner, 32 CPU-minutes for one catch. These are the next cuts to make, with the model bench's core runs (three to five a corner).
