@@ -12,9 +12,6 @@ from quelldrift.measure import MeasureError
 from quelldrift.model import (LoopParameters, ModelError, TuningCurve, agreement, simulate,
                               vtune_between)
 
-FREF = 156.25e6
-TREF = 1 / FREF
-NDIV = 32
 CURVE_SPAN = (-1.0, 2.5)        # V, the behavioural oscillator is linear everywhere
 BEFORE_PULSE = 0.2e-9           # vtune read this far ahead of the first pump pulse
 
@@ -54,7 +51,7 @@ def loop_parameters(fit, fitted_blocks):
     vtune_capacitance = fit["cvt"] + fitted_blocks["pump"]["comparator_capacitance"]
     values = fitted_blocks["filter"]
     return LoopParameters(
-        reference_frequency=FREF, divide_ratio=NDIV,
+        reference_frequency=blocks.FREF, divide_ratio=blocks.NDIV,
         pump_up=up, pump_down=down, leakage=idle, reset_pulse=fitted_blocks["reset_pulse"],
         down_extra=fitted_blocks["down_extra"],
         r1=values["r1"], c1=values["c1"], c2=values["c2"], r3=values["r3"],

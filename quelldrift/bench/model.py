@@ -14,7 +14,7 @@ import numpy as np
 
 from quelldrift import measure, spice
 from quelldrift.bench import blk_cp, blk_pfd, oscfit
-from quelldrift.cosim.run import CosimRunError, lock_time_us, ramp_run
+from quelldrift.cosim.run import CosimRunError, lock_time_us, locked_slips, ramp_run
 from quelldrift.measure import MeasureError
 from quelldrift.model import (LoopParameters, ModelError, NoiseSources, Spectrum, TuningCurve,
                               bandwidth_extremes, bandwidth_hz, jitter_budget,
@@ -990,9 +990,7 @@ def print_results(bandwidth, figures, left_out):
 
 def print_ramp(ramp):
     figures = ramp["figures"]
-    if figures.get("slips") is None:
-        raise CosimRunError("the ramp found no lock before the ramp began")
-    measure.print_figures({"ramp_slips": figures["slips"], "ramp_lol_rises": figures["lol_rises"],
+    measure.print_figures({"ramp_slips": locked_slips(ramp), "ramp_lol_rises": figures["lol_rises"],
                            "ramp_fine_start": figures["fine_start"], "ramp_fine_end": figures["fine_end"]})
     for name, passed, detail in ramp["checks"]:
         if not passed:

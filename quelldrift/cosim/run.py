@@ -187,7 +187,11 @@ def ramp_run(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.
 def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
                rate=10.0, start=-40.0, stop=125.0):
     """Cycle slips of the model through the temperature ramp of ramp_run."""
-    result = ramp_run(parameters, drift, folder, curve_temperature, rate, start, stop)
+    return locked_slips(ramp_run(parameters, drift, folder, curve_temperature, rate, start, stop))
+
+
+def locked_slips(result):
+    """Slips of a ramp run, which exist only if the loop locked before the ramp."""
     slips = result["figures"].get("slips")
     if slips is None:
         raise CosimRunError("the ramp found no lock before the ramp began")
