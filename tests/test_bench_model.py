@@ -258,8 +258,28 @@ def divider_table(clock_period, stages):
 
 def test_divider_stages_add_up():
     stages = [176e-12, 80e-12, 86e-12, 86e-12, 158e-12]
-    table = divider_table(1e-9, stages)
-    assert model.divider_stages(table, VDD) == pytest.approx(sum(stages), abs=1e-12)
+    fast = divider_table(0.2e-9, [176e-12 + 30e-12] + stages[1:])
+    slow = divider_table(1e-9, stages)
+    assert model.divider_stages(fast, slow, VDD) == pytest.approx(sum(stages), abs=1e-12)
+
+    # the first stage comes from the slow run, the others from the fast run
+    slow_only = divider_table(1e-9, [176e-12, 100e-12, 100e-12, 100e-12, 100e-12])
+    fast_only = divider_table(0.2e-9, [50e-12, 80e-12, 86e-12, 86e-12, 158e-12])
+    assert model.divider_stages(fast_only, slow_only, VDD) == pytest.approx(sum(stages), abs=1e-12)
+
+
+def test_divider_runs_hold_one_edge_after_the_start():
+    fast_stop, slow_stop = model.DIVIDER_RUNS["fast"][1], model.DIVIDER_RUNS["slow"][1]
+    assert fast_stop - model.DIVIDER_START > model.NDIV / model.TARGET
+    assert slow_stop - model.DIVIDER_START > 2 / model.DIVIDER_SLOW
+    stages = [176e-12, 80e-12, 86e-12, 86e-12, 158e-12]
+    fast = divider_table(0.2e-9, stages)
+    slow = divider_table(1e-9, stages)
+    for table, stop in ((fast, fast_stop), (slow, slow_stop)):
+        inside = table["time"] <= stop
+        for name in table:
+            table[name] = table[name][inside]
+    assert model.divider_stages(fast, slow, VDD) == pytest.approx(sum(stages), abs=1e-12)
 
 
 def test_divider_delay_from_phase_and_stages():
@@ -271,11 +291,57 @@ def test_divider_delay_from_phase_and_stages():
     assert model.divider_delay(phase, sum(stages) - 30e-12) == pytest.approx(sum(stages), abs=1e-12)
 
 
-def test_divider_without_fdiv_edge():
-    table = divider_table(1e-9, [1e-10] * 5)
-    table["v(fdiv)"] = np.zeros_like(table["time"])
+def test_divider_without_fdiv_or_div2_edge():
+    fast = divider_table(0.2e-9, [1e-10] * 5)
+    slow = divider_table(1e-9, [1e-10] * 5)
+    fast["v(fdiv)"] = np.zeros_like(fast["time"])
     with pytest.raises(MeasureError, match="fdiv does not rise"):
-        model.divider_stages(table, VDD)
+        model.divider_stages(fast, slow, VDD)
+    fast = divider_table(0.2e-9, [1e-10] * 5)
+    slow["v(div2)"] = np.zeros_like(slow["time"])
+    with pytest.raises(MeasureError, match="div2 does not rise"):
+        model.divider_stages(fast, slow, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+def detector_table(up_width, dn_width, pulses=5):
+    t = np.arange(0, model.DETECTOR_STOP + 6.4e-9 * (pulses - model.DETECTOR_PULSES), 1e-12)
+    table = {"time": t, "v(vdd_phase)": np.full_like(t, VDD)}
+    edges = 1.3e-9 + 6.4e-9 * np.arange(pulses + 2)
+    for output, width in (("up", up_width), ("dn", dn_width)):
+        high = np.zeros_like(t, dtype=bool)
+        for edge in edges:
+            high |= (t >= edge) & (t < edge + width)
+        table[f"v({output}_phase)"] = VDD * high
+    return table
+
+
+def test_detector_pulse_takes_the_shorter_in_both_orders():
+    assert model.detector_pulse(detector_table(210e-12, 228e-12))["min_pulse_ps"] == pytest.approx(210, abs=0.5)
+    assert model.detector_pulse(detector_table(228e-12, 210e-12))["min_pulse_ps"] == pytest.approx(210, abs=0.5)
+    assert model.detector_pulse(detector_table(228e-12, 210e-12, pulses=3))["phase_up_ps"] == \
+        pytest.approx(228, abs=0.5)
+
+
+def test_detector_pulse_needs_its_pulses():
+    table = detector_table(210e-12, 228e-12, pulses=3)
+    inside = table["time"] < model.DETECTOR_STOP - 6.4e-9
+    with pytest.raises(MeasureError, match="pulses after settling"):
+        model.detector_pulse({name: values[inside] for name, values in table.items()})
+    table["v(up_phase)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError, match="no whole pulse"):
+        model.detector_pulse(table)
+
+
+def test_detector_deck_keeps_the_in_phase_copy_alone():
+    deck = model.detector_deck({"header": "header.spice", "netlist": "cells.spice"})
+    assert "xphase " in deck and ".ic v(xphase.yu)" in deck
+    for case in ("late", "early", "equal"):
+        assert f"x{case} " not in deck and f"_{case} " not in deck
+    assert f"tran 10p {model.DETECTOR_STOP:.4e}" in deck
 
 
 # ----------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 import json
 import math
 import shutil
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -12,7 +13,8 @@ import numpy as np
 import pytest
 
 from quelldrift.bench.logic import LogicBenchError, case_lines
-from quelldrift.cosim.harness import CosimError, Harness, Outputs
+from quelldrift.cosim.harness import (LOCKED_SPAN, SETTLED_MOVE, SETTLED_SPAN, SLOTS, STATE_TRACK,
+                                      CosimError, Harness, Outputs)
 from quelldrift.cosim.loop import RAIL_LOW, SteppedLoop
 from quelldrift.cosim.run import (BEYOND_BANK_CASES, CosimRunError, lock_time_us, ramp_slips,
                                   read_results, run_cases, window_margin_mv)
@@ -251,7 +253,48 @@ def test_plan_refuses_past_or_too_many_edges():
     with pytest.raises(CosimError, match="cannot be planned"):
         harness._plan(np.array([[11.0e-9, 5e9]]), 12.0)
     with pytest.raises(CosimError, match="fdiv edges in one interval"):
-        harness._plan(np.tile([[20e-9, 5e9]], (25, 1)), 12.0)
+        harness._plan(np.tile([[20e-9, 5e9]], (SLOTS + 1, 1)), 12.0)
+
+
+def test_slips_count_whole_periods_across_wakes():
+    harness, _ = planning_harness()
+    harness.counting_slips, harness.slip_base, harness.slips = True, None, 0
+    period = harness.p.period
+    rows = np.zeros((4, 4))
+    rows[:, 1] = np.array([0.1, 0.2, 1.1, 0.9]) * period
+    harness._rows(rows, False)
+    assert harness.slips == 1
+    rows[:, 1] = np.array([-0.1, -1.2, -0.8, -2.1]) * period
+    harness._rows(rows, False)
+    assert harness.slips == 4
+    harness._rows(rows * 5, True)
+    assert harness.slips == 4
+
+
+def span_harness(vtune):
+    harness = Harness.__new__(Harness)
+    harness.reference_on = True
+    harness.locked_span, harness.settled_span = LOCKED_SPAN, SETTLED_SPAN
+    harness._span_codes = harness._span_vtune = None
+    harness.loop = SimpleNamespace(vtune=vtune)
+    return harness
+
+
+def test_span_grows_only_while_codes_and_vtune_rest():
+    locked = Outputs(band=17, fine=8, q_invert=0, preset=0, buf_en=1, bias_en=1, lol=0, lock=1,
+                     state=STATE_TRACK, cause=0)
+    harness = span_harness(0.5)
+    assert harness._span(locked) == LOCKED_SPAN
+    assert harness._span(locked) == SETTLED_SPAN
+    harness.loop.vtune += 2 * SETTLED_MOVE
+    assert harness._span(locked) == LOCKED_SPAN
+    assert harness._span(replace(locked, fine=7)) == LOCKED_SPAN
+    assert harness._span(replace(locked, fine=7)) == SETTLED_SPAN
+    assert harness._span(replace(locked, lock=0)) == 1
+    assert harness._span(replace(locked, fine=7)) == LOCKED_SPAN
+    harness.settled_span = None
+    assert harness._span(locked) == LOCKED_SPAN
+    assert harness._span(locked) == LOCKED_SPAN
 
 
 # ----------------------------------------------------------------------------
@@ -341,9 +384,14 @@ def test_read_results(tmp_path):
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):
+    with pytest.raises(CosimRunError, match="no simulator 'xcelium'"):
+        run_cases(typical_parameters(), ["good_start"], tmp_path, simulator="xcelium")
+    with pytest.raises(CosimRunError, match="no such build folder"):
+        run_cases(typical_parameters(), ["good_start"], tmp_path, build=tmp_path / "absent")
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(CosimRunError, match="not on PATH"):
-        run_cases(typical_parameters(), ["good_start"], tmp_path)
+    for simulator in ("icarus", "verilator"):
+        with pytest.raises(CosimRunError, match="not on PATH"):
+            run_cases(typical_parameters(), ["good_start"], tmp_path, simulator=simulator)
 
 
 # ----------------------------------------------------------------------------
@@ -351,8 +399,11 @@ def test_missing_simulator_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_lock_time(tmp_path):
-    lock = lock_time_us(typical_parameters(), tmp_path)
+    lock = lock_time_us(typical_parameters(), tmp_path / "icarus")
     assert 20.0 < lock < 40.0
+
+    # the model bench runs the logic in Verilator, which must lock at the same edge
+    assert lock_time_us(typical_parameters(), tmp_path / "verilator", "verilator") == pytest.approx(lock, abs=1e-3)
 
 
 def test_window_margin(tmp_path):

@@ -6,7 +6,7 @@
 
 module cosim_top;
 
-    localparam int SLOTS = 24;
+    localparam int SLOTS = 72;
 
     // ------------------------------------------------------------------------
     // Signals
@@ -21,7 +21,7 @@ module cosim_top;
     logic [3:0]          reg_addr   = '0;
     logic [7:0]          reg_wdata  = '0;
     logic                reg_wr     = 1'b0;
-    logic [4:0]          plan_count = '0;
+    logic [6:0]          plan_count = '0;
     logic [32*SLOTS-1:0] plan_rise  = '0;
     logic [32*SLOTS-1:0] plan_fall  = '0;
     logic                plan       = 1'b0;

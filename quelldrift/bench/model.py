@@ -55,6 +55,10 @@ FILTER_PROBE = 1e6              # Hz
 DIVIDER_SLOW = 1e9              # Hz, clock of the coarse delay run
 NOISE_BAND = (1e3, 1e9)
 
+# Verilator runs qd_ctrl about twenty times faster than Icarus, which sets
+# the time of the 16.5 ms ramp.
+COSIM_SIMULATOR = "verilator"
+
 
 class Run:
     """One ngspice run: its deck, folder and wall time."""
@@ -462,17 +466,48 @@ def pump_at(pump, vcp):
 # ----------------------------------------------------------------------------
 
 PFD_DECK = ROOT / "benches" / "blocks" / "pfd.sp"
+DETECTOR_PULSES = 3
+DETECTOR_STOP = blk_pfd.SETTLE + (DETECTOR_PULSES - 0.5) * blk_pfd.PERIOD
+DETECTOR_COLUMNS = ["v(vdd_phase)", "v(up_phase)", "v(dn_phase)"]
 
 
 def detector_deck(c):
-    return f"* quelldrift model fit, detector\n{includes(c)}\n{body_of(PFD_DECK, keep_control=True)}"
+    """The in-phase copy of the detector block bench alone, for three pulses after its settling."""
+    others = [case for case in (*blk_pfd.CASES, "equal") if case != "phase"]
+    kept = []
+    for line in body_of(PFD_DECK).splitlines():
+        words = line.split()
+        name = words[0].lower() if words else ""
+        other_copy = any(name.endswith(f"_{case}") or name == f"x{case}" for case in others)
+        other_start = name == ".ic" and "xphase." not in line
+        if not (other_copy or other_start):
+            kept.append(line)
+    body = "\n".join(kept)
+    if "xphase " not in body:
+        raise SpiceError(f"{PFD_DECK}: no in-phase copy xphase")
+    return f"""* quelldrift model fit, detector
+{includes(c)}
+{body}
+{control(f"tran 10p {DETECTOR_STOP:.4e} 0 10p", "pfd.txt", DETECTOR_COLUMNS)}"""
+
+
+def detector_pulse(table):
+    """Mean UP and DN pulse of the in-phase copy after settling, and the shorter of the two."""
+    t = table["time"]
+    level = 0.5 * float(np.mean(table["v(vdd_phase)"]))
+    result = {}
+    for output in ("up", "dn"):
+        widths = measure.pulse_widths(t, table[f"v({output}_phase)"], level, blk_pfd.SETTLE)
+        if widths.size < DETECTOR_PULSES:
+            raise MeasureError(f"{output}_phase: {widths.size} pulses after settling, "
+                               f"expected {DETECTOR_PULSES}")
+        result[f"phase_{output}_ps"] = 1e12 * float(np.mean(widths))
+    result["min_pulse_ps"] = min(result["phase_up_ps"], result["phase_dn_ps"])
+    return result
 
 
 def read_detector(folder):
-    names = ["v(vdd_phase)", "i(vsup_phase)", "v(ref_phase)", "v(fdiv_phase)", "v(clk_phase)",
-             "v(ref_equal)", "v(fdiv_equal)", "v(up_equal)", "v(dn_equal)"]
-    names += [f"v({output}_{case})" for case in blk_pfd.CASES for output in ("up", "upb", "dn", "dnb")]
-    return blk_pfd.figures(measure.read_wrdata(folder / "pfd.txt", names))
+    return detector_pulse(measure.read_wrdata(folder / "pfd.txt", DETECTOR_COLUMNS))
 
 
 # ----------------------------------------------------------------------------
@@ -480,15 +515,20 @@ def read_detector(folder):
 # ----------------------------------------------------------------------------
 # The delay from the clock edge that completes the count to fdiv is longer
 # than half a 5 GHz period, so the 5 GHz run gives it only modulo that half
-# period. A run at 1 GHz, slow enough that every stage switches within half
-# its input period, adds up the stages from clk0 through div2 and the ripple
-# of qd_div16. The whole delay is the 5 GHz phase plus the number of half
-# periods that brings it nearest that sum.
+# period. Only the first stage (clk0 to div2) takes that long. The ripple
+# stages of qd_div16 each switch well within half their input period, so the
+# 5 GHz run adds them up back from fdiv to div2. A short run at 1 GHz, slow
+# enough for qd_div2 too, gives the clk0 to div2 delay. The whole delay is the
+# 5 GHz phase plus the number of half periods that brings it nearest that sum.
 
 DIV2_DECK = ROOT / "benches" / "blocks" / "div2.sp"
-DIVIDER_RUNS = {"fast": (TARGET, 12e-9), "slow": (DIVIDER_SLOW, 36e-9)}
 DIVIDER_CHAIN = ["v(clk0)", "v(div2)", "v(xload.d2)", "v(xload.d4)", "v(xload.d8)", "v(fdiv)"]
 DIVIDER_START = 3e-9
+
+# The fast run ends just after one whole fdiv period past DIVIDER_START, and
+# the slow run after one whole div2 period.
+DIVIDER_RUNS = {"fast": (TARGET, DIVIDER_START + NDIV / TARGET + 0.4e-9),
+                "slow": (DIVIDER_SLOW, DIVIDER_START + 2 / DIVIDER_SLOW + 0.3e-9)}
 
 
 def divider_deck(c, name):
@@ -500,7 +540,7 @@ def divider_deck(c, name):
     return f"""* quelldrift model fit, divider delay at {clock / 1e9:g} GHz
 {includes(c)}
 {body}
-{control(f"tran 0.5p {stop:.4e} 0 1p", f"divider_{name}.txt", DIVIDER_CHAIN)}"""
+{control(f"tran 1p {stop:.4e} 0 2p", f"divider_{name}.txt", DIVIDER_CHAIN)}"""
 
 
 def last_fdiv_edge(table, vdd):
@@ -526,19 +566,33 @@ def divider_phase(table, vdd, half_period):
     return edge - clock[-1]
 
 
-def divider_stages(table, vdd):
-    """Sum of stage delays back from the last fdiv rise, each from its input's last crossing."""
+def first_stage(table, vdd):
+    """Delay of the last div2 rise from the clk0 crossing before it."""
     t = table["time"]
-    edge = last_fdiv_edge(table, vdd)
+    rises = measure.crossings(t, table["v(div2)"], vdd / 2, "rise")
+    rises = rises[rises > DIVIDER_START]
+    if rises.size == 0:
+        raise MeasureError(f"div2 does not rise after {DIVIDER_START * 1e9:g} ns")
+    clock = crossings_both(t, table["v(clk0)"], vdd / 2)
+    clock = clock[clock < rises[-1]]
+    if clock.size == 0:
+        raise MeasureError("clk0 does not switch before the div2 edge")
+    return rises[-1] - clock[-1]
+
+
+def divider_stages(fast, slow, vdd):
+    """Sum of stage delays: div2 to fdiv back from the fast run's last fdiv rise, clk0 to div2 from the slow run."""
+    t = fast["time"]
+    edge = last_fdiv_edge(fast, vdd)
     total = 0.0
-    for source in reversed(DIVIDER_CHAIN[:-1]):
-        both = crossings_both(t, table[source], vdd / 2)
+    for source in reversed(DIVIDER_CHAIN[1:-1]):
+        both = crossings_both(t, fast[source], vdd / 2)
         before = both[both < edge]
         if before.size == 0:
             raise MeasureError(f"{source} does not switch before the stage after it")
         total += edge - before[-1]
         edge = before[-1]
-    return total
+    return total + first_stage(slow, vdd)
 
 
 def divider_delay(phase, stages, half_period=0.5 / TARGET):
@@ -1043,7 +1097,7 @@ def fit_corner(c, scheduler):
     others = {
         "pump": scheduler.submit(Run("pump", pump_deck(c), PUMP_STOP),
                                  lambda run: pump_fit(measure.read_wrdata(folder / "cp_tran.txt", PUMP_COLUMNS))),
-        "detector": scheduler.submit(Run("detector", detector_deck(c), 66e-9),
+        "detector": scheduler.submit(Run("detector", detector_deck(c), DETECTOR_STOP),
                                      lambda run: read_detector(folder)),
         "filter": scheduler.submit(Run("filter", filter_deck(c), 0.0),
                                    lambda run: filter_values(measure.read_ac(folder / "filter.txt", FILTER_COLUMNS))),
@@ -1066,9 +1120,10 @@ def fit_corner(c, scheduler):
     fits.pump = others["pump"].result()
     fits.detector = others["detector"].result()
     fits.filter = others["filter"].result()
+    fast, slow = others["divider_fast"].result(), others["divider_slow"].result()
     fits.divider = {
-        "phase": divider_phase(others["divider_fast"].result(), c["vdd"], 0.5 / TARGET),
-        "stages": divider_stages(others["divider_slow"].result(), c["vdd"]),
+        "phase": divider_phase(fast, c["vdd"], 0.5 / TARGET),
+        "stages": divider_stages(fast, slow, c["vdd"]),
     }
     parameters, fitted = loop_parameters(c, fits)
 
@@ -1115,13 +1170,16 @@ def main(argv=None):
         # Cold start and temperature ramp with the logic itself in the loop,
         # through cocotb. A run that cannot finish leaves its own figure
         # unprinted, so that its row fails alone while the rows above stand.
+        cosim = c["folder"] / "cosim"
         try:
-            measure.print_figures({"lock_time_us": lock_time_us(parameters, c["folder"] / "cosim")})
+            measure.print_figures({"lock_time_us": lock_time_us(parameters, cosim, COSIM_SIMULATOR)})
         except (CosimRunError, ModelError, MeasureError) as error:
             print(f"note: lock_time_us not computed: {error}")
+        built = cosim / "cosim_build"
         try:
             print_ramp(ramp_run(parameters, fits.drift["drift"], c["folder"] / "ramp",
-                                curve_temperature=c["temp"]))
+                                curve_temperature=c["temp"], simulator=COSIM_SIMULATOR,
+                                build=built if built.is_dir() else None))
         except (CosimRunError, ModelError, MeasureError) as error:
             print(f"note: ramp_slips not computed: {error}")
     except (SpiceError, MeasureError, ModelError, CosimRunError) as error:

@@ -10,8 +10,8 @@ import cocotb
 
 from quelldrift.cosim.harness import (ADDRESS_BAND, ADDRESS_BAND_SET, ADDRESS_CAUSE, ADDRESS_FINE,
                                       ADDRESS_FINE_SET, ADDRESS_MODE, ADDRESS_STATUS, FROZEN,
-                                      POWER_DOWN, SEARCH, STATE_CLOSE, STATE_SEARCH, TRACK, WINDOW_NS,
-                                      Harness)
+                                      POWER_DOWN, SEARCH, SETTLED_SPAN, STATE_CLOSE, STATE_SEARCH, TRACK,
+                                      WINDOW_NS, Harness)
 from quelldrift.cosim.loop import RAIL_HIGH
 from quelldrift.cosim.tank import Tank, load_parameters
 
@@ -361,6 +361,7 @@ async def ramp(dut):
     cold, hot = settings.get("ramp_from", -40.0), settings.get("ramp_to", 125.0)
     rate = settings.get("ramp_rate", 10.0) / 1e6        # degree per ns
     bench = await _bench(dut, temperature=cold)
+    bench.settled_span = SETTLED_SPAN
     released, locked = await _lock_start(bench, 0, "ramp_start")
     await bench.run_ns(5_000.0)
     bench.count_slips()

@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -13,8 +15,10 @@ from quelldrift.cosim.tank import Tank
 REFERENCE_NS = 6.4
 CONTROL_NS = 2 * REFERENCE_NS
 WAKE_LEAD_NS = 5.4              # wake before the interval it plans
-SLOTS = 24                      # fdiv edges a plan can hold
+SLOTS = 72                      # fdiv edges a plan can hold
 LOCKED_SPAN = 8                 # control periods a wake covers while locked
+SETTLED_SPAN = 32               # the same, once vtune and the codes rest, if enabled
+SETTLED_MOVE = 1e-3             # V, largest vtune move over a wake that counts as resting
 OSCILLATOR_START_NS = 1000.0    # bias_en to a running oscillator
 HYSTERESIS = 0.013              # V, window comparator at tt
 WINDOW_NS = 128 * CONTROL_NS    # lock detection window
@@ -36,6 +40,11 @@ STATE_HOLD   = 11
 
 class CosimError(RuntimeError):
     """The harness met a state it cannot model, or the simulator gave garbage."""
+
+
+def _packed(values):
+    """Whole numbers below 2^32 as one integer, 32 bits each, the first lowest."""
+    return int.from_bytes(np.asarray(values, dtype="<u4").tobytes(), "little")
 
 
 # ----------------------------------------------------------------------------
@@ -105,7 +114,10 @@ class Harness:
         self.watchers = []
         self.interval_start_ns = None
         self.locked_span = LOCKED_SPAN
+        self.settled_span = None
         self.span = 1
+        self._span_codes = None
+        self._span_vtune = None
         self._words = {}
 
     # ------------------------------------------------------------------------
@@ -146,11 +158,23 @@ class Harness:
         return self._guard_count() - self.guard_base
 
     def _span(self, outputs):
-        """Control periods up to the next wake: more of them once the codes rest."""
-        if self.reference_on and outputs is not None and outputs.lock \
-                and outputs.state in (STATE_TRACK, STATE_HOLD):
-            return self.locked_span
-        return 1
+        """Control periods up to the next wake: more of them once the codes rest.
+
+        With settled_span set, a wake covers that many periods while the codes
+        are those of the last wake and vtune has moved less than SETTLED_MOVE
+        since, so that a code step still reaches the model and the comparator
+        within locked_span periods while the loop moves after it.
+        """
+        if not (self.reference_on and outputs is not None and outputs.lock
+                and outputs.state in (STATE_TRACK, STATE_HOLD)):
+            self._span_codes = None
+            return 1
+        codes = (outputs.band, outputs.fine)
+        vtune = self.loop.vtune
+        resting = self.settled_span is not None and codes == self._span_codes \
+            and abs(vtune - self._span_vtune) < SETTLED_MOVE
+        self._span_codes, self._span_vtune = codes, vtune
+        return self.settled_span if resting else self.locked_span
 
     async def step(self):
         word = self.dut.monitor.value
@@ -217,32 +241,24 @@ class Harness:
     def _plan(self, edges, now_ns):
         if len(edges) > SLOTS:
             raise CosimError(f"{len(edges)} fdiv edges in one interval at {now_ns:.1f} ns")
-        rise = fall = 0
-        half_divide = 0.5 * self.p.divide_ratio
-        for k, (time, frequency) in enumerate(edges):
-            delay = round(time * 1e15 - now_ns * 1e6)
-            width = round(half_divide / frequency * 1e15)
-            if delay <= 0 or delay + width >= 1 << 32:
-                raise CosimError(f"fdiv edge {delay} fs from the wake cannot be planned")
-            rise |= delay << (32 * k)
-            fall |= (delay + width) << (32 * k)
+        delay = np.rint(edges[:, 0] * 1e15 - now_ns * 1e6)
+        fall = delay + np.rint(0.5 * self.p.divide_ratio / edges[:, 1] * 1e15)
+        if delay.min() <= 0 or fall.max() >= 1 << 32:
+            raise CosimError(f"an fdiv edge {delay.min():.0f} fs from the wake cannot be planned")
         self.dut.plan_count.value = len(edges)
-        self.dut.plan_rise.value = rise
-        self.dut.plan_fall.value = fall
+        self.dut.plan_rise.value = _packed(delay)
+        self.dut.plan_fall.value = _packed(fall)
         self.plan ^= 1
         self.dut.plan.value = self.plan
 
     def _rows(self, rows, preset):
-        period = self.p.period
-        for time, error, vtune, frequency in rows:
-            if preset or not self.counting_slips:
-                continue
-            whole = round(error / period)
-            if self.slip_base is None:
-                self.slip_base = whole
-            elif whole != self.slip_base:
-                self.slips += abs(whole - self.slip_base)
-                self.slip_base = whole
+        if preset or not self.counting_slips:
+            return
+        whole = np.rint(rows[:, 1] / self.p.period)
+        if self.slip_base is None:
+            self.slip_base = whole[0]
+        self.slips += int(abs(whole[0] - self.slip_base) + np.abs(whole[1:] - whole[:-1]).sum())
+        self.slip_base = whole[-1]
 
     def count_slips(self, on=True):
         """Count whole-period steps of the model's error from the next edge on."""

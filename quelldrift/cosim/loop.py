@@ -11,7 +11,7 @@ from quelldrift.cosim.tank import Tank
 from quelldrift.model import ModelError
 from quelldrift.model.sampled import QUEUE, _modes, _queue_edge, _step, _tangent, _vtune
 
-EDGES            = 40           # fdiv edges or reference rows a call can return
+EDGES            = 80           # fdiv edges or reference rows a call can return
 RAIL_LOW         = 0.1          # V, pump compliance on vcp
 RAIL_HIGH        = 1.1          # V
 

@@ -72,11 +72,25 @@ def read_results(path, cases):
     return entries
 
 
-def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl"):
-    """Run the named cocotb cases on the loop parameters; return their results by case."""
+SIMULATORS = {"icarus": ("iverilog", "vvp"), "verilator": ("verilator", "make")}
+
+# Verilator warns of the RTL's files without a timescale and of lint points
+# that Icarus accepts, none of which changes the simulation.
+VERILATOR_ARGUMENTS = ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "-Wno-TIMESCALEMOD"]
+
+
+def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl", simulator="icarus",
+              build=None):
+    """Run the named cocotb cases on the loop parameters; return their results by case.
+
+    build names the build folder of an earlier run on the same simulator and
+    RTL, which is then used as it stands.
+    """
     if not isinstance(parameters, LoopParameters):
         raise ModelError("run_cases needs LoopParameters")
-    for tool in ("iverilog", "vvp"):
+    if simulator not in SIMULATORS:
+        raise CosimRunError(f"no simulator {simulator!r}; known are {', '.join(SIMULATORS)}")
+    for tool in SIMULATORS[simulator]:
         if shutil.which(tool) is None:
             raise CosimRunError(f"{tool} is not on PATH")
     try:
@@ -86,7 +100,7 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl"):
 
     if folder is None:
         with tempfile.TemporaryDirectory() as scratch:
-            return run_cases(parameters, cases, scratch, settings, rtl)
+            return run_cases(parameters, cases, scratch, settings, rtl, simulator, build)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "loop_parameters.json"
@@ -96,14 +110,21 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl"):
     settings_file.write_text(json.dumps(settings or {}))
     results_file.unlink(missing_ok=True)
 
-    runner = get_runner("icarus")
-    build = folder / "cosim_build"
-    try:
-        runner.build(sources=_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=build,
-                     build_args=["-g2012"], timescale=("1ns", "1fs"),
-                     log_file=folder / "cosim_build.log")
-    except (SystemExit, Exception) as error:
-        raise CosimRunError(f"Icarus build failed ({error}); see {folder / 'cosim_build.log'}") from None
+    runner = get_runner(simulator)
+    if build is not None:
+        build = Path(build).resolve()
+        if not build.is_dir():
+            raise CosimRunError(f"{build}: no such build folder")
+    else:
+        build = folder / "cosim_build"
+        arguments = ["-g2012"] if simulator == "icarus" else VERILATOR_ARGUMENTS
+        try:
+            runner.build(sources=_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=build,
+                         build_args=arguments, timescale=("1ns", "1fs"),
+                         log_file=folder / "cosim_build.log")
+        except (SystemExit, Exception) as error:
+            raise CosimRunError(f"{simulator} build failed ({error}); see {folder / 'cosim_build.log'}") \
+                from None
 
     # The runner hands the caller's sys.path to the simulator, which runs in
     # another folder, so the project root must be on it as an absolute path.
@@ -134,12 +155,12 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl"):
 # Figures for the model bench
 # ----------------------------------------------------------------------------
 
-def lock_time_us(parameters, folder=None):
+def lock_time_us(parameters, folder=None, simulator="icarus"):
     """Worst cold-start lock time (us) from the release of rst_n over both raw orders.
 
     A start that has not locked 60 us after release gives inf.
     """
-    result = run_cases(parameters, ["lock_time"], folder)["lock_time"]
+    result = run_cases(parameters, ["lock_time"], folder, simulator=simulator)["lock_time"]
     times = result["figures"].get("lock_us")
     if not isinstance(times, list) or len(times) != 2:
         raise CosimRunError(f"lock_time gave no pair of lock times: {times!r}")
@@ -172,7 +193,7 @@ def window_margin_mv(parameters, points=7, folder=None):
 
 
 def ramp_run(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
-             rate=10.0, start=-40.0, stop=125.0):
+             rate=10.0, start=-40.0, stop=125.0, simulator="icarus", build=None):
     """Figures and checks of the model through a temperature ramp with the tracker acting.
 
     The tank moves drift Hz per degree from the temperature of its tuning
@@ -181,7 +202,7 @@ def ramp_run(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.
     """
     settings = {"drift": drift, "curve_temperature": curve_temperature, "ramp_rate": rate,
                 "ramp_from": start, "ramp_to": stop}
-    return run_cases(parameters, ["ramp"], folder, settings)["ramp"]
+    return run_cases(parameters, ["ramp"], folder, settings, simulator=simulator, build=build)["ramp"]
 
 
 def ramp_slips(parameters, drift=TYPICAL_DRIFT, folder=None, curve_temperature=27.0,
