@@ -386,8 +386,6 @@ def test_read_results(tmp_path):
 def test_missing_simulator_fails(tmp_path, monkeypatch):
     with pytest.raises(CosimRunError, match="no simulator 'xcelium'"):
         run_cases(typical_parameters(), ["good_start"], tmp_path, simulator="xcelium")
-    with pytest.raises(CosimRunError, match="no such build folder"):
-        run_cases(typical_parameters(), ["good_start"], tmp_path, build=tmp_path / "absent")
     monkeypatch.setenv("PATH", str(tmp_path))
     for simulator in ("icarus", "verilator"):
         with pytest.raises(CosimRunError, match="not on PATH"):
@@ -403,7 +401,9 @@ def test_lock_time(tmp_path):
     assert 20.0 < lock < 40.0
 
     # the model bench runs the logic in Verilator, which must lock at the same edge
-    assert lock_time_us(typical_parameters(), tmp_path / "verilator", "verilator") == pytest.approx(lock, abs=1e-3)
+    build = tmp_path / "verilator_build"
+    assert lock_time_us(typical_parameters(), tmp_path / "first", "verilator", build) == pytest.approx(lock, abs=1e-3)
+    assert lock_time_us(typical_parameters(), tmp_path / "again", "verilator", build) == pytest.approx(lock, abs=1e-3)
 
 
 def test_window_margin(tmp_path):

@@ -1170,16 +1170,15 @@ def main(argv=None):
         # Cold start and temperature ramp with the logic itself in the loop,
         # through cocotb. A run that cannot finish leaves its own figure
         # unprinted, so that its row fails alone while the rows above stand.
-        cosim = c["folder"] / "cosim"
+        build = c["folder"] / "cosim_build"
         try:
-            measure.print_figures({"lock_time_us": lock_time_us(parameters, cosim, COSIM_SIMULATOR)})
+            measure.print_figures({"lock_time_us": lock_time_us(parameters, c["folder"] / "cosim",
+                                                                COSIM_SIMULATOR, build)})
         except (CosimRunError, ModelError, MeasureError) as error:
             print(f"note: lock_time_us not computed: {error}")
-        built = cosim / "cosim_build"
         try:
             print_ramp(ramp_run(parameters, fits.drift["drift"], c["folder"] / "ramp",
-                                curve_temperature=c["temp"], simulator=COSIM_SIMULATOR,
-                                build=built if built.is_dir() else None))
+                                curve_temperature=c["temp"], simulator=COSIM_SIMULATOR, build=build))
         except (CosimRunError, ModelError, MeasureError) as error:
             print(f"note: ramp_slips not computed: {error}")
     except (SpiceError, MeasureError, ModelError, CosimRunError) as error:

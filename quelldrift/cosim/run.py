@@ -83,8 +83,8 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl", s
               build=None):
     """Run the named cocotb cases on the loop parameters; return their results by case.
 
-    build names the build folder of an earlier run on the same simulator and
-    RTL, which is then used as it stands.
+    build names a build folder that runs on the same simulator share, whose
+    own build step then redoes only what has changed.
     """
     if not isinstance(parameters, LoopParameters):
         raise ModelError("run_cases needs LoopParameters")
@@ -111,20 +111,14 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl", s
     results_file.unlink(missing_ok=True)
 
     runner = get_runner(simulator)
-    if build is not None:
-        build = Path(build).resolve()
-        if not build.is_dir():
-            raise CosimRunError(f"{build}: no such build folder")
-    else:
-        build = folder / "cosim_build"
-        arguments = ["-g2012"] if simulator == "icarus" else VERILATOR_ARGUMENTS
-        try:
-            runner.build(sources=_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=build,
-                         build_args=arguments, timescale=("1ns", "1fs"),
-                         log_file=folder / "cosim_build.log")
-        except (SystemExit, Exception) as error:
-            raise CosimRunError(f"{simulator} build failed ({error}); see {folder / 'cosim_build.log'}") \
-                from None
+    build = folder / "cosim_build" if build is None else Path(build).resolve()
+    arguments = ["-g2012"] if simulator == "icarus" else VERILATOR_ARGUMENTS
+    try:
+        runner.build(sources=_sources(rtl), hdl_toplevel=TOPLEVEL, build_dir=build,
+                     build_args=arguments, timescale=("1ns", "1fs"),
+                     log_file=folder / "cosim_build.log")
+    except (SystemExit, Exception) as error:
+        raise CosimRunError(f"{simulator} build failed ({error}); see {folder / 'cosim_build.log'}") from None
 
     # The runner hands the caller's sys.path to the simulator, which runs in
     # another folder, so the project root must be on it as an absolute path.
@@ -155,12 +149,12 @@ def run_cases(parameters, cases, folder=None, settings=None, rtl=ROOT / "rtl", s
 # Figures for the model bench
 # ----------------------------------------------------------------------------
 
-def lock_time_us(parameters, folder=None, simulator="icarus"):
+def lock_time_us(parameters, folder=None, simulator="icarus", build=None):
     """Worst cold-start lock time (us) from the release of rst_n over both raw orders.
 
     A start that has not locked 60 us after release gives inf.
     """
-    result = run_cases(parameters, ["lock_time"], folder, simulator=simulator)["lock_time"]
+    result = run_cases(parameters, ["lock_time"], folder, simulator=simulator, build=build)["lock_time"]
     times = result["figures"].get("lock_us")
     if not isinstance(times, list) or len(times) != 2:
         raise CosimRunError(f"lock_time gave no pair of lock times: {times!r}")

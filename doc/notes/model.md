@@ -153,8 +153,8 @@ The runs and what each fits are given in the next table.
 | window | .op of qd_bias with the pump's reference diode on iref | vref_lo, vmid, vref_hi |
 | core_bandN | qd_vco_core, qd_coils and qd_bias, the four qd_outbuf slices into 125 fF, band N and fine code 8. Kicked start as in the vco bench, then vtune through 100 Ω in six levels from vref_lo to vref_hi, 3 ns on the first and 1 ns on each other after a 0.4 ns ramp | frequency at each level (rising tank crossings over the last 0.8 ns), vtune capacitance from the charge over each ramp |
 | pump | qd_cp with qd_bias, the detector outputs, trim and vcp sources of the pump block bench up to its trim windows (830 ns), then a 0.1 V vtune step | the pump block bench's own figures (blk_cp.pump_figures), idle current at each vcp level, switching charge, comparator input capacitance |
-| detector | the detector block bench's deck, run whole | reset pulse, the in-phase minimum pulse of blk_pfd.figures |
-| divider_fast, divider_slow | the qd_div2 block bench's deck (qd_div2 into qd_div16) with its clocks at 5 GHz for 12 ns and at 1 GHz for 36 ns | divider delay |
+| detector | the in-phase copy of the detector block bench alone, 29.8 ns (two periods to settle, then three pulses) | reset pulse, the shorter of the mean UP and DN pulses |
+| divider_fast, divider_slow | the qd_div2 block bench's deck (qd_div2 into qd_div16) with its clocks at 5 GHz for 9.8 ns and at 1 GHz for 5.3 ns, at up to 2 ps steps | divider delay |
 | filter | two copies of qd_filter, AC at 1 MHz, one driven at vcp with vtune held, the other driven at vtune with vcp held | R1, C1, C2, R3 and C3 at the corner's rppd and cap_cmim |
 | pump_noise | qd_cp and qd_bias, UP and DN both on, vcp and vtune held at the lock vtune, .noise of the current into vcp | pump current noise |
 | kicks | as core_bandN, in the lock band with vtune held at the lock vtune, then 20 kicks of 25 fC into the I tank, 2.05 periods apart | phase sensitivity dφ/dq over the cycle |
@@ -163,7 +163,9 @@ The runs and what each fits are given in the next table.
 
 The filter's values follow from two admittances and one node. The held copy's vtune admittance is 1/R3 + jωC3. The node between R1 and C1 gives R1·C1, and the driven copy's admittance less 1/R3 then splits into C1 and C2. C3 is the plate and wire of qd_filter. The loop's C3 adds the oscillator's vtune capacitance at the lock vtune and the comparator's input.
 
-The divider delay is longer than half a 5 GHz period, so the 5 GHz run gives it only modulo that half period. In the 1 GHz run every stage (clk0 to div2, and the ripple of qd_div16) switches within half its input period, so the stage delays add up to the whole delay without ambiguity. The delay is the 5 GHz phase plus the number of half periods that brings it nearest that sum. At tt the sum is 587 ps at 1 GHz and the delay 585 ps at 5 GHz.
+The divider delay is longer than half a 5 GHz period, so the 5 GHz run gives it only modulo that half period (100 ps). Only the first stage (clk0 to div2, 157 to 261 ps over the corners) takes longer than half its input period. The ripple stages of qd_div16 take 60 to 223 ps each, and each is shorter than half its input period (200 ps at div2, doubling at each stage after), so the 5 GHz run adds them up back from its fdiv edge to div2. The 1 GHz run gives the clk0 to div2 delay from its last div2 rise, which needs only one div2 period after the 3 ns start. The delay is the 5 GHz phase plus the number of half periods that brings it nearest the sum of the stages. That sum must be right to within 50 ps only, and qd_div2 is 8 to 16 ps faster at 1 GHz than at 5 GHz. The fast run ends 0.4 ns after one whole fdiv period past the start, so it always holds exactly one fdiv rise after 3 ns.
+
+The detector's pulses repeat to within 0.05 ps from the second reference period on, so the bench runs only the in-phase copy of the block bench, for three pulses after the block bench's two periods of settling.
 
 The pump's switching charge is the net charge of the equal pulses less the mismatch over their 100 ps. The model's pulses are rectangles, so the spur row spreads the switching charge over the cycle as an added leakage. That puts all of it into the spur, while the real charge comes at the pulses and largely cancels with them, so the row's figure is on the safe side. spur_without_switching_dbc gives the spur without it.
 
@@ -247,6 +249,8 @@ At tt the step is 3.81e-22 s² a code, which is 23.7 MHz at 5 GHz and puts band 
 The drift runs hold the lock band at the lock vtune at −40 and 125 °C, with a .temp line after the corner's header, settle 3 ns as the first level of a core run does, and count the last 1 ns. The tank drifts along the line through the two counts from the corner's temperature, where its curves were fitted. The bow, which is the fitted curve's frequency at the corner's temperature less that line, shows what the line leaves out.
 
 lock_time_us is the worse of two cold starts at the corner's temperature (raw order 0 and 1), from the release of rst_n to the lock flag. For ramp_slips the logic makes a cold start at −40 °C with the tank at its −40 °C frequency, holds for 5 µs, follows the ramp to 125 °C at 10 °C per ms (16.5 ms) with the tracker acting and runs 5 µs more. ramp_slips counts the whole-period steps of the model's time error from 5 µs after the lock to the end. The bench also prints the fine code at the start and end of the ramp and the number of times lol rose, and a note for any check of the case that failed.
+
+The model bench runs both cases in Verilator (with --timing, one build a corner shared by the two), while the logic bench keeps Icarus. qd_ctrl evaluates its thermometer lines in loops at every clk_ctrl edge, which costs Icarus about 12 s of CPU per simulated ms and Verilator about 0.5 s. The clk_ctrl, reference and fdiv edges reach the logic as before, each at its own instant. The harness wakes once every 8 control periods while the logic is locked and tracking, and plans the fdiv edges of that span. In the ramp a wake covers 32 periods (410 ns) once the codes are those of the wake before and vtune has moved less than 1 mV since. A code step then reaches the model within 410 ns, half the tracker's 64-period hold, and the comparator follows vtune every 8 periods while the loop settles after it.
 
 The model bench printed the figures in the next table at each corner (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1`, schematic runs, model, tt at commit e65b6a0 and slow and fast at 77513bf, whose bench code is the same).
 
