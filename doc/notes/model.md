@@ -271,3 +271,19 @@ The model bench printed the figures in the next table at each corner (`signoff s
 | rises of lol over the ramp | 0 | 0 | 0 | |
 
 Every row of the model bench is met at every corner except the highest bandwidth at fast (2.099 MHz against 2.0). The tank rises by about 62 MHz over the ramp at every corner. The tracker took three to six fine steps of it, which left two to five codes below the end code at the top of the ramp, and the rest stayed on vtune. The bow is under 2 MHz, less than a third of a fine step, so the straight line is close enough for the ramp.
+
+### 7.8 Short runs
+
+The divider and detector runs were shortened and the cocotb cases moved to Verilator to cut the bench's run time (notes on run time, section 6). The figures that these runs feed are given in the next table, from the whole run at commit 9d875a6 (before, Icarus) and from `signoff sim signoff/quelldrift.toml model --corner C` at commit d712d8e (after, Verilator), both schematic runs and model. The stage sum is counted in 100 ps half periods from the 5 GHz phase, and the delay takes the nearest whole number.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| reset_pulse_ps | 209.951 | 209.946 | 294.344 | 294.346 | 148.902 | 148.900 |
+| stage sum less phase (half periods) | 5.91 | 5.92 | 7.85 | 7.86 | 3.95 | 3.96 |
+| divider_delay_ps | 618.202 | 618.326 | 847.567 | 847.729 | 463.385 | 463.460 |
+| jitter_ps | 0.744385 | 0.744381 | 1.25585 | 1.25585 | 0.454603 | 0.454600 |
+| phase_margin_deg | 64.2665 | 64.2664 | 64.133 | 64.1329 | 63.4028 | 63.4028 |
+| lock_time_us | 27.8784 | 27.8784 | 27.8784 | 27.8784 | 26.24 | 26.24 |
+| ramp_slips, lol rises, fine code at start and end | 0, 0, 8 to 2 | 0, 0, 8 to 2 | 0, 0, 8 to 5 | 0, 0, 8 to 5 | 0, 0, 8 to 5 | 0, 0, 8 to 5 |
+
+The divider delay moves by at most 0.16 ps, which changes the phase margin by less than 0.001°, and the stage sum stays 36 to 46 ps from a rounding boundary. The reset pulse moves by 0.005 ps at most. Every other figure that the bench prints is the same as before, or moves in its sixth digit (jitter_pump_fs, jitter_r1_fs and bandwidth_lock_mhz), and Verilator gives the same lock times, slips, lol rises and fine codes as Icarus.

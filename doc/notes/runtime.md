@@ -311,3 +311,41 @@ The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running o
 | fault q_invert_unreset | logic bench | 0.6 min | | |
 
 The whole run is still over the 5 CPU-hours by about 2.2 CPU-hours, and the loop bench at tt took 33 minutes, over the 30 minutes of one bench. The loop bench holds 127 CPU-minutes over its three corners, of which the 6 µs settling run and the ten-cycle transistor run take about 21 minutes each a corner. The settling run locked in 0.4 to 3.1 µs in the runs recorded in the notes on the loop, so a settling run cut at 4 µs would save about 7 CPU-minutes a corner. The pump fault runs the model bench at every corner because bandwidth_low holds at every corner, 32 CPU-minutes for one catch. These are the next cuts to make, with the model bench's core runs (three to five a corner).
+
+## 6. Model bench on short runs and Verilator
+
+The model bench now runs the dividers and the detector for less simulated time, runs its two cocotb cases in Verilator from one build a corner, and lets the ramp's harness wake every 32 control periods while the loop rests (notes on the loop model, sections 7.1, 7.7 and 7.8). The runs below were made with `signoff sim signoff/quelldrift.toml model --corner C` and two workers, one corner at a time, beside single-threaded runs of other work on the 8-core machine (load average 5 to 9). The ngspice times are the bench's own tally (wall time of each run, so a loaded machine inflates them). The cocotb times are the real time that cocotb reports for each case. The CPU time is the user and system time of the whole `signoff sim` call (/usr/bin/time), which holds every process of the bench.
+
+The next table compares the runs at tt before the change (commit 5843538) and after it (commit d712d8e).
+
+| Run | Before | After |
+|---|---|---|
+| core_band16, 17 and 18, 10 ns each | 68.0, 84.7 and 84.8 s | 71.8, 68.3 and 72.9 s |
+| pump, 830 ns | 6.7 s | 8.1 s |
+| detector | 64.2 s for 66 ns, four copies | 4.8 s for 29.8 ns, the in-phase copy alone |
+| divider_fast, 5 GHz | 54.0 s for 12 ns at 1 ps steps (4.50 s/ns) | 40.8 s for 9.8 ns at 2 ps steps (4.16 s/ns) |
+| divider_slow, 1 GHz | 130.4 s for 36 ns at 1 ps steps (3.62 s/ns) | 13.9 s for 5.3 ns at 2 ps steps (2.62 s/ns) |
+| kicks, 10.4 ns | 96.7 s | 84.6 s |
+| drift_cold and drift_hot, 4 ns each | 37.2 and 42.9 s | 32.5 and 30.2 s |
+| noise runs, 13 | 10.5 s | 14.2 s |
+| ngspice in all | 680.6 s | 443.3 s |
+| lock_time, two cold starts (55.7 µs) | 11.7 s in Icarus | 2.0 s in Verilator, after its build |
+| ramp, 16.54 ms | 398.9 s in Icarus (24.1 s per simulated ms) | 78.0 s in Verilator (4.72 s per simulated ms) |
+| whole bench, wall time | 13 min 40 s | 6 min 54 s |
+| whole bench, CPU time | 1026 s (17.1 min) | 566 s (9.4 min) |
+
+The slow and fast corners after the change are given in the next table. The planted pump fault (tests/faults/pump_up_width.patch) was applied to a copy of the tree and the bench run at slow, where bandwidth_low failed at 0.764 MHz against its 1 MHz limit (1.233 MHz without the fault).
+
+| Run | slow | fast | slow with the pump fault |
+|---|---|---|---|
+| ngspice in all | 504.9 s | 494.2 s | 398.6 s |
+| lock_time | 1.8 s | 2.0 s | |
+| ramp, 16.54 ms | 72.1 s (4.36 s per simulated ms) | 68.8 s (4.16 s per simulated ms) | |
+| whole bench, wall time | 7 min 24 s | 6 min 25 s | 5 min 51 s |
+| whole bench, CPU time | 602 s (10.0 min) | 578 s (9.6 min) | 484 s (8.1 min) |
+
+In the whole run at commit 9d875a6, with the CI machine fully loaded, the bench spent 1111 to 1268 s in ngspice and 513 to 555 s on the ramp at each corner, 86 minutes over the three corners for those two alone, and the pump fault ran the bench at every corner again. The three corners now take 29 CPU-minutes on this machine.
+
+The ramp costs 4.2 to 4.7 s per simulated ms in Verilator, against 24 s in Icarus. Of Icarus's time about 12 s per ms goes to qd_ctrl itself, because Icarus interprets the loops that set the thermometer lines at every clk_ctrl edge. An Icarus run of qd_ctrl outside the tree, with the lines set by a shift instead, took half as long. The rest was Python at every wake, which the numpy packing of the plan and the 32-period wakes cut by about three. In Verilator the ramp's time is mostly the loop model's own kernel (about 7.6 µs a reference cycle) and cocotb's work at each wake. A Verilator build takes about 40 s of CPU (four compiler processes for about 15 s), once a corner.
+
+The core runs, the kicks and the drift runs were left as they were. In the core runs of the whole run the frequency over the last 0.4 ns of a hold differs from that over its first 0.4 ns by 3 to 4 MHz on the second level and by 10 to 15 MHz on the first, so a shorter hold or settling would move the tuning curves. Taking every other kick of that run's kick data moved the oscillator's phase noise at 1 MHz by up to 2.7 dB, so the 20 kicks stay.
