@@ -5,7 +5,6 @@
 from dataclasses import dataclass
 
 import numpy as np
-
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
@@ -162,8 +161,8 @@ class Harness:
 
         With settled_span set, a wake covers that many periods while the codes
         are those of the last wake and vtune has moved less than SETTLED_MOVE
-        since, so that a code step still reaches the model and the comparator
-        within locked_span periods while the loop moves after it.
+        since. A code step then reaches the model within settled_span periods,
+        and the wakes fall back to locked_span while the loop moves after it.
         """
         if not (self.reference_on and outputs is not None and outputs.lock
                 and outputs.state in (STATE_TRACK, STATE_HOLD)):
