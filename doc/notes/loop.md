@@ -12,7 +12,7 @@ The plan's loop assumed Kvco = 150 MHz/V and 0.5 to 0.9 pF on vtune. The oscilla
 | slow | 107 | 82 to 149 | 371 |
 | fast | 232 | 179 to 233 | 430 |
 
-The vtune capacitance is smaller than the plan's estimate, so the cap_cmim part of C3 in qd_filter was raised from 0.78 pF to 1.07 pF. C3 is then 1.5 pF in total with the oscillator's 0.40 pF, the comparator's 8 fF and 20 fF of wire. R1, C1, C2 and R3 stay at 13 kΩ, 56 pF, 1.5 pF and 2.7 kΩ. The accumulation varactor that replaced the first cut's puts 0.86 pF on vtune at tt and holds the local gain at 134 to 165 MHz/V over the corners, both temperatures and the window (notes on the oscillator, section 3), so the plate is now 0.60 pF and the estimated bandwidth 1.25 to 1.51 MHz.
+The vtune capacitance is smaller than the plan's estimate, so the cap_cmim part of C3 in qd_filter was raised from 0.78 pF to 1.07 pF. C3 is then 1.5 pF in total with the oscillator's 0.40 pF, the comparator's 8 fF and 20 fF of wire. C1, C2 and R3 stay at 56 pF, 1.5 pF and 2.7 kΩ. R1 was later lowered from 13 kΩ to 11.4 kΩ to bring the highest bandwidth at fast under 2.0 MHz (notes on the loop model, section 8). The accumulation varactor that replaced the first cut's puts 0.86 pF on vtune at tt and holds the local gain at 134 to 165 MHz/V over the corners, both temperatures and the window (notes on the oscillator, section 3), so the plate is now 0.60 pF and the estimated bandwidth 1.25 to 1.51 MHz.
 
 The continuous-time loop (quelldrift.loopdesign, with ICP scaled by vdd over rppd and the filter's R and C at their corners) gives these figures with the measured Kvco at mid window.
 

@@ -1,6 +1,6 @@
 # Loop model
 
-quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. The figures of sections 2 and 3 are from the model alone, made by `python -m quelldrift.model.report` at commit 2db9f95, with the parameter values given beside them. Those of section 7 are from the model bench, which fits the model to its own schematic runs at each corner, and each names its run.
+quelldrift.model is a sampled model of the charge-pump loop in Python (numpy, scipy and numba). It takes one step per reference cycle and follows the detector's pulses exactly inside each cycle, and its linear part is the exact z-domain transfer of the same loop. All of its parameters sit in one dataclass (LoopParameters), so that the model bench can fit them from the block benches at each corner. The figures of sections 2 and 3 are from the model alone, made by `python -m quelldrift.model.report` at commit 2db9f95, with the parameter values given beside them. Those of sections 7 and 8 are from the model bench, which fits the model to its own schematic runs at each corner, and each names its run.
 
 ## 1. Equations
 
@@ -267,3 +267,50 @@ The model bench printed the figures in the next table at each corner (`signoff s
 | rises of lol over the ramp | 0 | 0 | 0 | |
 
 Every row of the model bench is met at every corner except the highest bandwidth at fast (2.099 MHz against 2.0). The tank rises by about 62 MHz over the ramp at every corner. The tracker took three to six fine steps of it, which left two to five codes below the end code at the top of the ramp, and the rest stayed on vtune. The bow is under 2 MHz, less than a third of a fine step, so the straight line is close enough for the ramp.
+
+## 8. Bandwidth over the local gain
+
+The two bandwidth rows judge the closed-loop bandwidth at every local Kvco of section 7.3, so they hold the spread of the loop gain over the corners and across the window at once. Above the zero the open-loop gain goes as ICP·R1·Kvco/N, and near the design point the model's bandwidth follows that product almost in proportion. Both rows can therefore be met only while the highest bandwidth over every corner and slope is less than twice the lowest, and a change of ICP or R1 common to every corner then places the spread between the limits.
+
+### 8.1 Margins
+
+The runs of section 7.7 (R1 13.0 kΩ) gave the extremes in the next table. The highest over the lowest is 2.099/1.233 = 1.70, which leaves 17.5% against the limits' ratio of 2.0. The spread itself fits, and only its place is wrong. A loop gain lower by any factor from 0.81 to 0.95 puts every bandwidth inside 1.0 to 2.0 MHz, and 0.88 leaves about 8% to each limit.
+
+| Corner | Lowest bandwidth (MHz) | Highest bandwidth (MHz) | Worst phase margin (°) |
+|---|---|---|---|
+| tt | 1.398 | 1.619 | 64.3 |
+| slow | 1.233 | 1.336 | 64.1 |
+| fast | 1.557 | 2.099 | 63.4 |
+
+The pump current and R1 act on the gain alike. R1 was chosen because it is one rppd length in qd_filter, while a lower ICP would change the 4 µA units of qd_cp, its trim steps and the planted pump fault. R1 alone moves the zero from 219 kHz to 250 kHz at tt, which took 0.3° to 1.2° from the worst margin (section 8.3). Scaling C1 up with R1 would have gained about 1.6° in the model for about 8 pF more of cap_cmim, which the 62° that remain do not need. icp_trim stays at its nominal code.
+
+### 8.2 Attempts
+
+The attempts at bandwidth_high are numbered below.
+
+1. The accumulation varactor with its window on the comparator thresholds and R1 at 13.0 kΩ (section 7.7). The highest bandwidth at fast was 2.099 MHz, and the row missed.
+2. R1 lowered to 11.4 kΩ (rppd 1u × 44.09u, commit 45f1596). Before any run, the model was given the fitted filter and pump values of section 7.5 and the local slopes that reproduce the bandwidths of section 7.7 (204.6 MHz/V at fast and 135.3 MHz/V at slow), and it predicted 1.840 MHz at fast, 1.235 to 1.420 MHz at tt and 1.084 MHz at slow. The model bench then gave 1.838, 1.235 to 1.419 and 1.084 MHz. Every row of the bench is met at every corner.
+
+The spread did not need to be narrowed, so the varactor gates were left DC-coupled.
+
+### 8.3 Figures at R1 11.4 kΩ
+
+The model bench printed the figures in the next table (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit 45f1596, schematic runs, model).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| bandwidth_mhz, lowest and highest | 1.235, 1.419 | 1.084, 1.170 | 1.385, 1.838 | 1.0 to 2.0 |
+| phase_margin_deg, worst | 63.5 | 63.8 | 62.2 | ≥ 55 |
+| spur_dbc | −95.4 | −102.2 | −92.7 | ≤ −40 (slow) |
+| jitter_ps | 0.749 | 1.284 | 0.451 | ≤ 1.5 (tt) |
+| lock_time_us | 27.88 | 27.88 | 26.24 | ≤ 40 |
+| window_margin_mv | 120.0 | 94.3 | 143.9 | ≥ 0 |
+| ramp_slips | 0 | 0 | 0 | ≤ 0 |
+| local Kvco, least and most (MHz/V) | 146.1, 168.7 | 135.5, 146.4 | 153.5, 206.0 | |
+| R1 fitted (kΩ) | 11.40 | 12.78 | 10.17 | |
+| pump up / down (µA) | 103.57 / 102.50 | 87.48 / 86.93 | 121.52 / 121.90 | |
+| ICP·R1·Kvco at lock (MHz) | 184.0 | 160.7 | 202.8 | |
+| bandwidth and margin at lock (MHz, °) | 1.321, 63.8 | 1.152, 64.0 | 1.471, 62.6 | |
+| jitter of the pump, R1, R3, oscillator (fs) | 527, 91, 46, 522 | 680, 109, 56, 1082 | 381, 75, 38, 227 | |
+
+Every bandwidth fell by 0.876 to 0.883 of its value at 13.0 kΩ, as R1 did (0.877). The highest bandwidth is 8.1% under its limit at fast and the lowest 8.4% over its limit at slow, and the ratio of the two is 1.70 as before. The highest comes from the steepest slope at fast (206.0 MHz/V, between the window's first two levels in band 16). The spur, lock time, window margin and ramp did not move, because they depend on the pump and the tuning curve and not on R1. The narrower loop leaves a little more of the oscillator's noise in band, so the jitter rose by 0.005 ps at tt and 0.028 ps at slow.

@@ -258,6 +258,20 @@ The block bench blk_order_flop now runs its two 6 ns transients and then 20 sear
 
 The search points of the block bench, run outside signoff for the trials in the notes on quadrature error and phase order (section 2.4), took 54 to 88 s for the whole bench.
 
+### 3.7 Model bench at R1 11.4 kΩ
+
+The model bench was run once at each corner with `signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit 45f1596 (notes on the loop model, section 8), one corner at a time beside five to seven single-threaded runs of other benches on the 8-core machine (load average about 6.5). The CPU time is the user and system time of the signoff process and every process it started, from /usr/bin/time. The results are given in the next table.
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| core runs, 10 ns each | 3 bands, 5.4 to 7.1 s/ns | 3 bands, 7.6 to 8.5 s/ns | 4 bands, 6.6 to 8.1 s/ns |
+| kicks, 10.4 ns | 66 s (6.4 s/ns) | 97 s (9.3 s/ns) | 74 s (7.2 s/ns) |
+| ngspice, all runs of the fit | 557 s | 714 s | 669 s |
+| whole bench, wall time | 14 min 30 s | 18 min 54 s | 18 min 20 s |
+| whole bench, CPU time | 14.5 min | 18.6 min | 18.3 min |
+
+The three corners come to 51.3 CPU-minutes, within 3 CPU-minutes of section 3.4, since the filter change moves no run's length.
+
 ## 4. Oscillator bench at 3 ps steps
 
 The vco bench stored a point at its 2 ps step cap for 94% of its steps, so its cost followed the cap. At commit 63231db its two transients run at 3 ps, and at commit 678c270 vss reaches ground through a resistor instead of a 0 V source (notes on the oscillator, section 10). The first 14 ns of the sweep (tt, −40 °C, unfaulted) were run as standalone ngspice processes to compare the changes by ngspice's own counts, which do not depend on the machine's load. The results are given in the table below. The first two rows ran side by side, the third alone with a load average near 8.
