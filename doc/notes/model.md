@@ -289,9 +289,9 @@ The pump current and R1 act on the gain alike. R1 was chosen because it is one r
 The attempts at bandwidth_high are numbered below.
 
 1. The accumulation varactor with its window on the comparator thresholds and R1 at 13.0 kΩ (section 7.7). The highest bandwidth at fast was 2.099 MHz, and the row missed.
-2. R1 lowered to 11.4 kΩ (rppd 1u × 44.09u, commit 45f1596). Before any run, the model was given the fitted filter and pump values of section 7.5 and the local slopes that reproduce the bandwidths of section 7.7 (204.6 MHz/V at fast and 135.3 MHz/V at slow), and it predicted 1.840 MHz at fast, 1.235 to 1.420 MHz at tt and 1.084 MHz at slow. The model bench then gave 1.838, 1.235 to 1.419 and 1.084 MHz. Every row of the bench is met at every corner.
+2. R1 lowered to 11.4 kΩ (rppd 1u × 44.09u, commit 45f1596). Before the change was run, the model was given the fitted filter and pump values of section 7.5, C3 with the accumulation varactor's 0.86 pF, and the local slopes that reproduce the bandwidths of section 7.7 (204.6 MHz/V at fast and 135.3 MHz/V at slow), and it predicted 1.840 MHz at fast, 1.235 to 1.420 MHz at tt and 1.084 MHz at slow. The model bench then gave 1.838, 1.235 to 1.419 and 1.084 MHz. Every row of the bench is met at every corner.
 
-The spread did not need to be narrowed, so the varactor gates were left DC-coupled.
+The spread did not need to be narrowed, so the varactor's bias and the window were not changed.
 
 ### 8.3 Figures at R1 11.4 kΩ
 
@@ -313,4 +313,4 @@ The model bench printed the figures in the next table (`signoff sim signoff/quel
 | bandwidth and margin at lock (MHz, °) | 1.321, 63.8 | 1.152, 64.0 | 1.471, 62.6 | |
 | jitter of the pump, R1, R3, oscillator (fs) | 527, 91, 46, 522 | 680, 109, 56, 1082 | 381, 75, 38, 227 | |
 
-Every bandwidth fell by 0.876 to 0.883 of its value at 13.0 kΩ, as R1 did (0.877). The highest bandwidth is 8.1% under its limit at fast and the lowest 8.4% over its limit at slow, and the ratio of the two is 1.70 as before. The highest comes from the steepest slope at fast (206.0 MHz/V, between the window's first two levels in band 16). The spur, lock time, window margin and ramp did not move, because they depend on the pump and the tuning curve and not on R1. The narrower loop leaves a little more of the oscillator's noise in band, so the jitter rose by 0.005 ps at tt and 0.028 ps at slow.
+Every bandwidth fell to 0.876 to 0.890 of its value at 13.0 kΩ, close to the 0.877 of R1. The highest bandwidth is 8.1% under its limit at fast and the lowest 8.4% over its limit at slow, and the ratio of the two is 1.70 as before. The highest comes from the steepest slope at fast (206.0 MHz/V, between the window's first two levels in band 16). The spur, lock time, window margin and ramp did not move, because they depend on the pump and the tuning curve and not on R1. The narrower loop leaves a little more of the oscillator's noise in band, so the jitter rose by 0.005 ps at tt and 0.028 ps at slow. At fast it fell by 0.004 ps.
