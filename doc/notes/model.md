@@ -314,3 +314,5 @@ The model bench printed the figures in the next table (`signoff sim signoff/quel
 | jitter of the pump, R1, R3, oscillator (fs) | 527, 91, 46, 522 | 680, 109, 56, 1082 | 381, 75, 38, 227 | |
 
 Every bandwidth fell to 0.876 to 0.890 of its value at 13.0 kΩ, close to the 0.877 of R1. The highest bandwidth is 8.1% under its limit at fast and the lowest 8.4% over its limit at slow, and the ratio of the two is 1.70 as before. The highest comes from the steepest slope at fast (206.0 MHz/V, between the window's first two levels in band 16). The spur, lock time, window margin and ramp did not move, because they depend on the pump and the tuning curve and not on R1. The narrower loop leaves a little more of the oscillator's noise in band, so the jitter rose by 0.005 ps at tt and 0.028 ps at slow. At fast it fell by 0.004 ps.
+
+The loop bench at tt (`signoff sim signoff/quelldrift.toml loop --corner tt` at commit 45f1596, schematic) still locked with R1 at 11.4 kΩ. Its settling run settled in 1.32 µs, and its transistor run counted 32 clk0 edges in every fdiv period and corrected in the right direction (locked = 1, 24.44 mW). Its step_error_pct of 65.0% is set by the phase step of the transistor run, as before (notes on the loop, section 3.3), while the net pulse and vtune step agree within 6.3% and 2.5%.

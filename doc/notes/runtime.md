@@ -272,6 +272,8 @@ The model bench was run once at each corner with `signoff sim signoff/quelldrift
 
 The three corners come to 51.3 CPU-minutes, within 3 CPU-minutes of section 3.4, since the filter change moves no run's length.
 
+The loop bench at tt at commit 45f1596, run the same way with its two ngspice runs side by side, took 22 min 18 s of wall time and 39.7 CPU-minutes.
+
 ## 4. Oscillator bench at 3 ps steps
 
 The vco bench stored a point at its 2 ps step cap for 94% of its steps, so its cost followed the cap. At commit 63231db its two transients run at 3 ps, and at commit 678c270 vss reaches ground through a resistor instead of a 0 V source (notes on the oscillator, section 10). The first 14 ns of the sweep (tt, −40 °C, unfaulted) were run as standalone ngspice processes to compare the changes by ngspice's own counts, which do not depend on the machine's load. The results are given in the table below. The first two rows ran side by side, the third alone with a load average near 8.
