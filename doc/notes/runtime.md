@@ -272,7 +272,7 @@ The model bench was run once at each corner with `signoff sim signoff/quelldrift
 
 The three corners come to 51.3 CPU-minutes, within 3 CPU-minutes of section 3.4, since the filter change moves no run's length.
 
-The loop bench at tt at commit 45f1596, run the same way with its two ngspice runs side by side, took 22 min 18 s of wall time and 39.7 CPU-minutes.
+The loop bench at tt at commit 45f1596, run the same way with its two ngspice runs side by side, took 22 min 18 s of wall time and 39.7 CPU-minutes. The model bench at slow with the planted pump fault took 16 min 59 s and 16.9 CPU-minutes.
 
 ## 4. Oscillator bench at 3 ps steps
 
