@@ -270,7 +270,7 @@ The model bench printed the figures in the next table at each corner (`signoff s
 | fine code at the ramp's start and end | 8, 2 | 8, 5 | 8, 5 | |
 | rises of lol over the ramp | 0 | 0 | 0 | |
 
-Every row of the model bench is met at every corner except the highest bandwidth at fast (2.099 MHz against 2.0). The tank rises by about 62 MHz over the ramp at every corner. The tracker took three to six fine steps of it, which left two to five codes below the end code at the top of the ramp, and the rest stayed on vtune. The bow is under 2 MHz, less than a third of a fine step, so the straight line is close enough for the ramp.
+With R1 at 13 kΩ every row of the model bench was met at every corner except the highest bandwidth at fast (2.099 MHz against 2.0), which section 8 mends. The tank rises by about 62 MHz over the ramp at every corner. The tracker took three to six fine steps of it, which left two to five codes below the end code at the top of the ramp, and the rest stayed on vtune. The bow is under 2 MHz, less than a third of a fine step, so the straight line is close enough for the ramp.
 
 ### 7.8 Short runs
 
