@@ -20,7 +20,6 @@
 .param rsec   = 0.5
 .param rtop   = 1.2
 .param khalf  = 0.9
-.param lsec   = {lhalf*1.5625}                     $ 1:1.25 turns, gate side
 
 * loss at 5 GHz, then the skin branch that makes it up above the DC part
 .param rhalf5 = {w5g*lhalf/qcoil}
@@ -51,11 +50,11 @@ rpib  pib1 pib2  {rhalf}
 rxpib pib2 in    {rskinh}
 lxpib pib2 in    {lskinh}
 
-lsia  gin  sia1  {lsec}
+lsia  gin  sia1  {lhalf}
 rsia  sia1 sia2  {rsec}
 rxsia sia2 vg    {rskins}
 lxsia sia2 vg    {lskins}
-lsib  vg   sib1  {lsec}
+lsib  vg   sib1  {lhalf}
 rsib  sib1 sib2  {rsec}
 rxsib sib2 gip   {rskins}
 lxsib sib2 gip   {lskins}
@@ -80,11 +79,11 @@ rpqb  pqb1 pqb2  {rhalf}
 rxpqb pqb2 qn    {rskinh}
 lxpqb pqb2 qn    {lskinh}
 
-lsqa  gqn  sqa1  {lsec}
+lsqa  gqn  sqa1  {lhalf}
 rsqa  sqa1 sqa2  {rsec}
 rxsqa sqa2 vg    {rskins}
 lxsqa sqa2 vg    {lskins}
-lsqb  vg   sqb1  {lsec}
+lsqb  vg   sqb1  {lhalf}
 rsqb  sqb1 sqb2  {rsec}
 rxsqb sqb2 gqp   {rskins}
 lxsqb sqb2 gqp   {lskins}
