@@ -144,13 +144,13 @@ xcvbn   vbn vss cap_cmim w=25.8u l=25.8u                   $ 1 pF against the di
 * ----------------------------------------------------------------------------
 * Oscillator gate bias
 * ----------------------------------------------------------------------------
-* A 2 um finger of the switch at 120 uA/um holds vg about 0.45 V above
+* A 2 um finger of the switch at 60 uA/um holds vg about 0.3 V above
 * threshold, where the core starts and settles in one amplitude state. Near
 * threshold (0.45 V) the oscillation dies. The density still tracks the
 * switch over process and temperature.
 
-xmvg_p  vg pgate vdd vdd sg13_lv_pmos w=96u l=1u ng=8
-+ as=21.84e-12 ad=18.24e-12 ps=123.64e-6 pd=99.04e-6      $ 240 uA, twelve copies of 20 uA
+xmvg_p  vg pgate vdd vdd sg13_lv_pmos w=48u l=1u ng=4
++ as=12.72e-12 ad=9.12e-12 ps=74.12e-6 pd=49.52e-6        $ 120 uA, six copies of 20 uA
 xmrep   vg vg vss vss sg13_lv_nmos w=2u l=0.13u
 + as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6           $ switch replica at minimum length
 xmvg_off vg enb vss vss sg13_lv_nmos w=1u l=0.13u

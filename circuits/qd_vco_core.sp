@@ -7,12 +7,12 @@
 * ----------------------------------------------------------------------------
 * Switches
 * ----------------------------------------------------------------------------
-* 92.4/0.13 um, eleven 8.4 um fingers: the whole gate node (Cgs, Cgd and
-* wire, about 162 fF at fast) stays under a fifth of the 0.8 pF tank.
-xmip ip gip vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
-xmin in gin vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
-xmqp qp gqp vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
-xmqn qn gqn vss vss sg13_lv_nmos w=92.4u l=0.13u ng=11 as=18.816p ad=18.816p ps=105.28u pd=105.28u
+* 168/0.13 um: minimum length, and the width that keeps Cgs (about 135 fF)
+* under a fifth of the 0.8 pF tank, with margin at the fast corner.
+xmip ip gip vss vss sg13_lv_nmos w=168u l=0.13u ng=20 as=34.44p ad=31.92p ps=193u pd=175.6u
+xmin in gin vss vss sg13_lv_nmos w=168u l=0.13u ng=20 as=34.44p ad=31.92p ps=193u pd=175.6u
+xmqp qp gqp vss vss sg13_lv_nmos w=168u l=0.13u ng=20 as=34.44p ad=31.92p ps=193u pd=175.6u
+xmqn qn gqn vss vss sg13_lv_nmos w=168u l=0.13u ng=20 as=34.44p ad=31.92p ps=193u pd=175.6u
 
 * ----------------------------------------------------------------------------
 * Varactors
@@ -27,10 +27,9 @@ xvarq qp vtune qn vss qd_varactor l=0.8u w=8.9u nx=8
 * ----------------------------------------------------------------------------
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
-* 143 fF: takes back the gate and drain load that the narrower switches
-* dropped, so that band 16 stays near 5.0 GHz at tt, mid window
-xcfi ip in cap_cmim w=9.7u l=9.7u
-xcfq qp qn cap_cmim w=9.7u l=9.7u
+* 15 fF: puts band 16 at 5.0 GHz at tt, mid window
+xcfi ip in cap_cmim w=3.0u l=3.0u
+xcfq qp qn cap_cmim w=3.0u l=3.0u
 
 * ----------------------------------------------------------------------------
 * Coarse bank, cell I
