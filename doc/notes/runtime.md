@@ -274,6 +274,19 @@ The three corners come to 51.3 CPU-minutes, within 3 CPU-minutes of section 3.4,
 
 The loop bench at tt at commit 45f1596, run the same way with its two ngspice runs side by side, took 22 min 18 s of wall time and 39.7 CPU-minutes. The model bench at slow with the planted pump fault took 16 min 59 s and 16.9 CPU-minutes.
 
+### 3.8 Oscillator bench on gate-drive trials
+
+The vco bench was run at slow, 125 °C and at fast, −40 °C on two gate-drive trials of the core (notes on the oscillator, sections 9.3 and 9.4), one run at a time with `signoff sim`, on the 8-core machine at a load average of 4 to 7. A run simulates the 54.3 ns sweep and a gain run of 6 ns plus 7 ns for each band that brackets 5 GHz, with 16 AC probe runs. The wall time of each run is given in the following table.
+
+| Run | Gain bands | Simulated | Wall time | Per simulated ns |
+|---|---|---|---|---|
+| vg at 120 µA/µm, slow, 125 °C | 2 | 74.3 ns | 2 min 51 s | 2.3 s |
+| vg at 120 µA/µm, fast, −40 °C | 4 | 88.3 ns | 4 min 41 s | 3.2 s |
+| 1:1.25 transformer, slow, 125 °C | 2 | 74.3 ns | 3 min 46 s | 3.0 s |
+| 1:1.25 transformer, fast, −40 °C | 4 | 88.3 ns | 4 min 6 s | 2.8 s |
+
+The rates are the whole wall time of a run over its simulated time. They are close to the 2.5 to 3.9 s per ns of the transients at commit 678c270 (section 4).
+
 ## 4. Oscillator bench at 3 ps steps
 
 The vco bench stored a point at its 2 ps step cap for 94% of its steps, so its cost followed the cap. At commit 63231db its two transients run at 3 ps, and at commit 678c270 vss reaches ground through a resistor instead of a 0 V source (notes on the oscillator, section 10). The first 14 ns of the sweep (tt, −40 °C, unfaulted) were run as standalone ngspice processes to compare the changes by ngspice's own counts, which do not depend on the machine's load. The results are given in the table below. The first two rows ran side by side, the third alone with a load average near 8.

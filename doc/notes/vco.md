@@ -274,6 +274,52 @@ The cgs_share row is met at both widths and both points, and oxide_stress stays 
 
 At 92.4 µm with 143 fF, band 16 sits 0.7% below the 168 µm core at slow, 125 °C and 1.5% above it at fast, −40 °C. The fast corner loses more capacitance with the width, so the corner spread grows by about 2.2% (about 110 MHz) of the 175 MHz that the whole run leaves between range_low (4.776 GHz at fast, 125 °C) and range_high (5.191 GHz at slow, −40 °C). Scaled by those shifts, range_low would be near 4.85 GHz and range_high near 5.16 GHz. This is an estimate from the vco sweep, not a tuning run.
 
+### 9.3 Attempt 2 on cgs_share
+
+Attempt 2 kept the 92.4 µm switches and the 143 fF fixed capacitor of attempt 1 and raised the gate bias. The vg mirror of qd_bias was doubled to 240 µA (xmvg_p as twelve copies of 20 µA), so the 2 µm replica runs at 120 µA/µm instead of 60 µA/µm. A DC run of the replica alone, fed from a current source (ngspice, schematic), gives 0.883 V instead of 0.746 V at slow, 125 °C and 0.793 V instead of 0.690 V at fast, −40 °C. The figures of the vco bench are given in the following table (`signoff sim`, schematic, commit 73547da).
+
+| Figure | slow, 125 °C | fast, −40 °C |
+|---|---|---|
+| swing_ratio, lowest | 0.687 | 0.790 |
+| swing_ratio, highest | 0.725 | 0.811 |
+| cgs_ratio | 0.185 | 0.201 |
+| gate_cap_ff | 148.2 | 164.1 |
+| gate_drain_cap_ff | 72.3 | 80.0 |
+| tank_cap_ff | 802.7 | 817.8 |
+| stress_v | 1.356 | 1.496 |
+| power_mw | 6.07 | 5.44 |
+| band 16, window bottom (GHz) | 4.885 | 5.024 |
+
+The swing at slow, 125 °C did not move (0.687 against 0.689 at 60 µA/µm), while stress_v rose by 0.14 V. The likely cause is the on-time. The higher bias lowers the on-resistance but keeps each switch on for longer, so both switches of a cell conduct together around each zero crossing of the tank. The reference paper describes this effect of the gate bias on the on-time (Guha Roy et al., section II-A). The cause was not traced in the waveforms. The remedy that section 9.1 proposes, more gate overdrive for the same gate capacitance, therefore does not hold for this core.
+
+At fast, −40 °C the run failed its settle check at band 0 at the window bottom (1.077 then 1.042 V in the last 0.6 ns of the 4.5 ns start). After the kick the amplitude rang at about 0.6 GHz and needed about 8 ns to come within 1%, which is the slow ringing that section 6 found at high bias with the 168 µm switches. The figures in its column were read from the run's own files with the bench's post functions and the settle check left out, so they are not sign-off figures. cgs_ratio is 0.201 there, because the gate node gains about 1 fF at the higher bias.
+
+The kit's ngspice models hold one other NMOS device, the thick-oxide sg13_hv_nmos, with a 7.4 nm oxide against 2.2 nm and a default length of 0.34 µm against 0.13 µm. The product of gate capacitance and on-resistance goes as the square of the length over the mobility and the overdrive, so it is several times worse on that device, and no run was made with it.
+
+Attempt 2 misses swing by 0.063 at slow, 125 °C and cgs_share by 0.001 at fast, −40 °C, and it brings back the ringing of the high-bias state.
+
+### 9.4 Attempt 3 on cgs_share
+
+Attempt 3 raised the gate swing instead of the bias. The secondary halves of both transformers in qd_coils went from 0.6 nH to 0.9375 nH, a 1:1.25 turns ratio with the same coupling factor (0.9) and winding resistance, on the 92.4 µm switches and the 143 fF fixed capacitor, with vg back at 60 µA/µm. The figures of the vco bench are given in the following table (`signoff sim`, schematic, commit 0a39b61).
+
+| Figure | slow, 125 °C | fast, −40 °C |
+|---|---|---|
+| swing_ratio, lowest | 0.710 | 0.782 |
+| swing_ratio, highest | 0.739 | 0.794 |
+| cgs_ratio | 0.186 | 0.203 |
+| gate_cap_ff | 148.2 | 164.1 |
+| gate_drain_cap_ff | 72.1 | 79.9 |
+| tank_cap_ff | 798.9 | 806.6 |
+| stress_v | 1.345 | 1.503 |
+| power_mw | 3.14 | 3.36 |
+| band 16, window bottom (GHz) | 4.732 | 4.855 |
+
+The larger gate swing gained 0.021 of swing at slow, 125 °C over attempt 1 and halved the vosc power of attempt 2. cgs_ratio misses at fast, −40 °C by 0.003, because the tank reads 807 fF against 819 fF in attempt 1 with the same gate node. Band 16 moved down by 3.3% at slow, 125 °C and by 3.7% at fast, −40 °C against attempt 1, because the gate load reflects into the primary n² = 1.56 times as large. The fixed capacitor would have to drop to about 90 fF to put the bands back, which was not run.
+
+The step-up does not meet the purpose of the row, even where cgs_ratio reads under 0.20. In the two-mode equation of the reference (Guha Roy et al., section II-C, Eq. (3)) the second resonance depends on L2·Cgs/(L·C), so with a 1:n transformer the gate node counts n² times against the tank. The bench's figure assumes a 1:1 transformer. At 1:1.25 the share that the rule protects is 1.56 × 0.186 = 0.29 at slow, 125 °C. Held to 0.20 in those terms, the switch must narrow as 1/n², to 59 µm at 1:1.25. There the fit of section 9.1 gives a swing near 0.61, a loss of about 0.08 against the 0.021 that the larger gate swing gains.
+
+No width, gate bias or turns ratio tried so far meets both rows with sg13_lv_nmos. The best trial against both rows is attempt 1 at 92.4 µm (cgs_ratio 0.199, swing_ratio 0.689). The core keeps its 168 µm switches, the 15 fF fixed capacitor, the 1:1 transformers and vg at 60 µA/µm, and the trial commits were reverted at commits 38b9559 and ebd9840. Because the core is shared by every bench, a trial that met both rows in the vco bench would still need the tuning, startup, iq and loop benches before it could replace the core.
+
 ## 10. Planted coil fault
 
 The planted coil fault puts the top inductor's whole 5 GHz loss in series at DC, which the swing row must refuse. In the whole run at commit 06e370b it dropped the swing to 0.56 to 0.72 at five of the vco bench's six points, against the 0.75 limit. At fast and −40 °C the faulted run aborted instead, with 'Timestep too small' at 22.4 ns on the branch of the vtune ammeter vmtune, and a run that aborts is no catch.
