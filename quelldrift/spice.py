@@ -78,15 +78,32 @@ PROBLEMS = re.compile("|".join([
 ]), re.IGNORECASE)
 
 
-def problems(text):
-    """Lines of an ngspice log that void its run."""
+PAUSED = re.compile(r"^(\w+ )?simulation interrupted$", re.IGNORECASE)
+
+
+def problems(text, pauses=False):
+    """Lines of an ngspice log that void its run.
+
+    A deck that pauses by a count of points logs each pause as a doAnalyses
+    line and then an interrupted simulation. At the first pause ngspice 45
+    repeats the operating point's last message (for example too many
+    iterations, after gmin stepping converged), so with pauses every
+    doAnalyses line followed by an interruption is a pause. An aborted
+    analysis still counts.
+    """
     lines = [line.strip() for line in text.splitlines()]
+    lines = [line for line in lines if line]
+    if pauses:
+        lines = [line for k, line in enumerate(lines)
+                 if not PAUSED.match(line)
+                 and not (line.startswith("doAnalyses:") and k + 1 < len(lines)
+                          and PAUSED.match(lines[k + 1]))]
 
     # ngspice echoes the deck's title line, whose words must not count
     return [line for line in lines if PROBLEMS.search(line) and not line.startswith("Circuit:")]
 
 
-def run(deck, folder, name):
+def run(deck, folder, name, pauses=False):
     """Write deck as NAME.sp in folder, run it, and return its log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -102,7 +119,7 @@ def run(deck, folder, name):
         raise SpiceError(f"{path}: ngspice is not on PATH") from None
 
     text = log.read_text()
-    found = problems(text)
+    found = problems(text, pauses)
     if result.returncode < 0:
         raise SpiceError(f"{path}: ngspice killed by signal {-result.returncode} (log {log})")
     if found:

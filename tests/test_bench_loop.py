@@ -2,9 +2,12 @@
 # test_bench_loop.py      Lock decision and oscillator fit of the loop bench
 # ============================================================================
 
+import shutil
+
 import numpy as np
 import pytest
 
+from quelldrift import measure, spice
 from quelldrift.bench import loop, oscfit
 from quelldrift.measure import MeasureError
 
@@ -35,7 +38,7 @@ def test_locked_after_decay():
 
     # 1 ns * exp(-k/8) falls inside 2% of the period (128 ps) from cycle 17 on
     assert figures["settle_us"] == pytest.approx(17 * loop.TREF * 1e6, rel=1e-3)
-    assert figures["error_max_ps"] == pytest.approx(1e3 * np.exp(-40 / 8.0), rel=0.02)
+    assert figures["error_max_ps"] == pytest.approx(1e3 * np.exp(-40 / 8.0), rel=0.005)
 
 
 def test_late_and_early_are_signed():
@@ -68,6 +71,41 @@ def test_slipped_count_is_not_lock():
     ref_edges = 1e-9 + loop.TREF * np.arange(40)
     extra = square(t, [ref_edges[-5] + loop.TREF / 2 + 0.5e-9], 0.5e-9)
     assert not loop.lock_figures(t, ref, np.maximum(fdiv, extra), VDD)["locked"]
+
+
+def lock_stop_run(tmp_path, offset, stop=1.5e-6):
+    """Reference and fdiv sources offset apart under the settling run's stop, and its end time."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    first = 3e-9
+    high = loop.TREF / 2 - 100e-12
+    deck = f"""lock stop
+vref ref_in 0 pulse(0 {VDD} {first} 100p 100p {high} {loop.TREF})
+vdiv fdiv   0 pulse(0 {VDD} {first + offset} 100p 100p {high} {loop.TREF})
+vvt  vtune  0 0.6
+vup  up     0 0
+vdn  dn     0 0
+rref ref_in 0 1k
+rdiv fdiv   0 1k
+{loop.lock_stop({"vdd": VDD}, first, stop)}
+wrdata stop.txt v(ref_in) v(fdiv)
+.endc
+.end
+"""
+    log = spice.run(deck, tmp_path, "stop", pauses=True)
+    t = measure.read_wrdata(tmp_path / "stop.txt")["time"]
+    return t[-1], "held = 1.0" in log
+
+
+def test_settling_run_stops_once_held(tmp_path):
+    end, held = lock_stop_run(tmp_path, 50e-12)
+    assert held
+    assert (loop.HOLD_CYCLES + 1) * loop.TREF < end < 0.6e-6
+
+
+def test_settling_run_outside_band_runs_to_its_end(tmp_path):
+    end, held = lock_stop_run(tmp_path, -200e-12)
+    assert not held
+    assert end == pytest.approx(1.5e-6)
 
 
 def test_too_few_edges_fails():
@@ -116,7 +154,7 @@ def test_sweep_lag_is_taken_out():
     straight = lambda v: 5e9 + 100e6 * (v - 0.60)
     late = oscfit.measure_sweep(sweep_table(straight, lag=0.35e-9))
     ramp = 1.2 * 0.42 / (oscfit.SWEEP_STOP - oscfit.SWEEP_HOLD - oscfit.SWEEP_JUMP)
-    assert late["lag"] == pytest.approx(0.35e-9 * ramp, rel=0.02)
+    assert late["lag"] == pytest.approx(0.35e-9 * ramp, rel=0.005)
     assert late["v_lock"] == pytest.approx(0.60, abs=2e-3)
     assert late["f_mid"] == pytest.approx(straight(0.56), rel=1e-5)
 
@@ -221,7 +259,7 @@ def test_port_capacitance_known_answer():
     for capacitance, rise in ((0.5e-12, 0.02), (2e-12, -0.02)):
         t, v, i = port_table(capacitance, rise, leak=3e-6)
         assert oscfit.port_capacitance(t, v, i, oscfit.PORT_BEFORE, oscfit.PORT_AFTER) == \
-            pytest.approx(capacitance, rel=0.02)
+            pytest.approx(capacitance, rel=0.005)
 
 
 def test_port_that_does_not_move_fails():
@@ -248,11 +286,11 @@ def test_hold_fit_known_answer():
     result = oscfit.measure_hold(table)
     assert result["f0"] == pytest.approx(5.0e9, rel=1e-4)
     assert result["v0"] == pytest.approx(0.57, abs=1e-4)
-    assert result["kvco"] == pytest.approx(500e6, rel=0.02)
+    assert result["kvco"] == pytest.approx(500e6, rel=0.005)
     assert result["v_lock"] == pytest.approx(0.57, abs=1e-3)
     assert result["cvt"] == pytest.approx(0.4e-12, rel=0.01)
-    assert result["cvg"] == pytest.approx(1.5e-12, rel=0.02)
-    assert result["ctail"] == pytest.approx(0.45e-12, rel=0.02)
+    assert result["cvg"] == pytest.approx(1.5e-12, rel=0.005)
+    assert result["ctail"] == pytest.approx(0.45e-12, rel=0.005)
 
 
 def test_hold_fit_lock_voltage_off_centre():
@@ -266,6 +304,49 @@ def test_hold_fit_falling_frequency_fails():
         oscfit.measure_hold(hold_table(5.01e9, 4.99e9, 0.55, 0.59, 0.4e-12, 1e-12, 1e-12))
     with pytest.raises(MeasureError, match="did not rise"):
         oscfit.measure_hold(hold_table(4.99e9, 5.01e9, 0.59, 0.55, 0.4e-12, 1e-12, 1e-12))
+
+
+def test_settled_level_of_a_decay():
+    t = np.arange(0, 12e-9, 2e-12)
+    rising = 0.7167 - 0.006 * np.exp(-t / 5.5e-9)
+    falling = 0.7167 + 0.006 * np.exp(-t / 2.0e-9)
+    level, shortfall = oscfit.settled_level(t, rising)
+    assert level == pytest.approx(0.7167, abs=2e-5)
+    assert shortfall == pytest.approx(0.006, rel=0.005)
+    level, shortfall = oscfit.settled_level(t, falling)
+    assert level == pytest.approx(0.7167, abs=2e-5)
+    assert shortfall == pytest.approx(-0.006, rel=0.005)
+
+
+def test_settled_level_without_a_decay():
+    t = np.arange(0, 12e-9, 2e-12)
+    assert oscfit.settled_level(t, np.full(t.size, 0.71)) == (pytest.approx(0.71), 0.0)
+    growing = 0.71 + 1e-3 * np.exp(t / 5e-9)
+    last = np.mean(growing[t >= oscfit.GATE_WINDOWS[2]])
+    assert oscfit.settled_level(t, growing) == (pytest.approx(last, rel=1e-4), 0.0)
+
+
+def test_gate_start_lands_on_the_running_level():
+    t = np.arange(0, 12e-9, 2e-12)
+    vg = 0.7167 - 0.0078 * np.exp(-t / 5.7e-9)
+    vg[0] = 0.7169
+    levels = oscfit.gate_levels({"time": t, "v(vg_core)": vg})
+    assert levels["vg_op"] == 0.7169
+    assert levels["vg_settled"] == pytest.approx(0.7167, abs=2e-5)
+    assert levels["vg_start"] == pytest.approx(0.7169 + 0.0078, abs=2e-4)
+
+
+def test_settled_level_needs_its_windows():
+    t = np.arange(0, 8e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        oscfit.settled_level(t, np.full(t.size, 0.71))
+    with pytest.raises(MeasureError, match="three windows"):
+        oscfit.settled_level(t, np.full(t.size, 0.71), (1e-9, 2e-9, 3e-9))
+
+
+def test_gate_start():
+    assert oscfit.gate_start(0.71672, "xq.") == ".ic v(xq.vg)=0.71672"
+    assert not oscfit.gate_start(None).startswith(".ic")
 
 
 def test_divider_state_names_every_stage():
@@ -391,14 +472,18 @@ def test_transistor_run_late_window_needs_its_edges_and_nodes():
 
 
 def test_figures_name_their_fit():
-    swept = {"band": 16, "window": (0.35, 0.85), "f_mid": 4.99e9, "first_fdiv": 3.7e-9, "v_lock": 0.69}
+    swept = {"band": 16, "window": (0.35, 0.85), "f_mid": 4.99e9, "first_fdiv": 3.7e-9, "v_lock": 0.69,
+             "vg_op": 0.717, "vg_settled": 0.716, "vg_start": 0.724}
     held = {"v_lock": 0.68, "f0": 5e9, "v0": 0.69, "kvco": 35e6, "cvt": 0.27e-12, "cvg": 1.4e-12,
-            "ctail": 0.66e-12, "div2_delay": 180e-12, "div16_delay": 390e-12, "delay": 570e-12}
+            "ctail": 0.66e-12, "div2_delay": 180e-12, "div16_delay": 390e-12, "delay": 570e-12,
+            "first_fdiv": 3.8e-9, "vg_drift": -0.4e-3}
     figures = {**loop.sweep_figures(swept), **loop.hold_figures(held)}
     assert figures["osc_vlock_v"] == 0.68
     assert figures["osc_kvco_mhz_v"] == pytest.approx(35)
     assert figures["div_delay_ps"] == pytest.approx(570)
-    assert figures["div_first_fdiv_ns"] == pytest.approx(3.7)
+    assert figures["div_first_fdiv_ns"] == pytest.approx(3.8)
+    assert figures["osc_vg_start_v"] == 0.724
+    assert figures["osc_vg_drift_mv"] == pytest.approx(-0.4)
 
 
 # ----------------------------------------------------------------------------
@@ -413,8 +498,9 @@ def fake_sweeps(f_mid_of_band):
     asked = []
 
     def run(deck, folder, name):
-        band = int(name.removeprefix("sweep_band"))
-        asked.append(band)
+        kind, band = name.split("_band")
+        asked.append((kind, int(band)))
+        band = int(band)
         table = sweep_table(lambda v: f_mid_of_band(band) + 100e6 * (v - 0.56))
         t = table["time"][::8]
         columns = {column: values[::8] for column, values in table.items()}
@@ -434,7 +520,7 @@ def test_band_search_picks_nearest_at_mid_window(tmp_path):
     run, asked = fake_sweeps(lambda band: 4.9e9 + 40e6 * (band - 15.4))
     swept = oscfit.sweep(FIT_CORNER, tmp_path, run)
     assert swept["band"] == 18
-    assert sorted(asked) == [15, 16, 18]
+    assert sorted(asked) == [("still", 15), ("still", 16), ("still", 18), ("sweep", 18)]
     assert swept["f_mid"] == pytest.approx(5.004e9, rel=1e-4)
     assert swept["v_lock"] == pytest.approx(0.56 - 0.04, abs=3e-3)
     assert swept["first_fdiv"] == pytest.approx(3.7e-9 + 2.5e-12, abs=3e-12)
@@ -443,7 +529,7 @@ def test_band_search_picks_nearest_at_mid_window(tmp_path):
 def test_band_search_below_the_start(tmp_path):
     run, asked = fake_sweeps(lambda band: 5.0e9 + 40e6 * (band - 15) + 5e6)
     assert oscfit.sweep(FIT_CORNER, tmp_path, run)["band"] == 15
-    assert sorted(asked) == [15, 16]
+    assert sorted(asked) == [("still", 15), ("still", 16), ("sweep", 15)]
 
 
 def test_band_search_with_falling_bands_fails(tmp_path):

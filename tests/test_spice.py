@@ -101,3 +101,59 @@ def test_voided_run(tmp_path, case, text, line):
     assert text in message
     if line:
         assert line in found
+
+
+# ----------------------------------------------------------------------------
+# Decks that pause by a count of points
+# ----------------------------------------------------------------------------
+
+PAUSE_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+ Reference value :  0.00000e+00
+doAnalyses: Too many iterations without convergence
+
+tran simulation interrupted
+ Reference value :  2.00686e-07
+doAnalyses: pause requested
+
+simulation interrupted
+"""
+
+
+def test_pauses_pass_only_when_expected():
+    assert spice.problems(PAUSE_LOG, pauses=True) == []
+    assert "doAnalyses: Too many iterations without convergence" in spice.problems(PAUSE_LOG)
+
+
+def test_abort_after_a_pause_still_fails():
+    log = PAUSE_LOG + "doAnalyses: TRAN:  Timestep too small\n\ntran simulation(s) aborted\n"
+    found = spice.problems(log, pauses=True)
+    assert "doAnalyses: TRAN:  Timestep too small" in found
+    assert "tran simulation(s) aborted" in found
+
+
+def test_paused_run_passes(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = """paused rc
+v1 a 0 pulse(0 1 0 1n 1n 50n 100n)
+r1 a b 1k
+c1 b 0 1p
+.control
+let points = 200
+stop after $&points
+tran 1n 1u
+let check = time[length(time) - 1]
+while check lt 0.99u
+  let points = length(time) + 200
+  stop after $&points
+  resume
+  let check = time[length(time) - 1]
+end
+print check
+.endc
+.end
+"""
+    log = spice.run(deck, tmp_path, "paused", pauses=True)
+    assert "interrupted" in log
+    with pytest.raises(SpiceError, match="interrupted|doAnalyses"):
+        spice.run(deck, tmp_path, "paused")

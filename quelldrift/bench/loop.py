@@ -26,6 +26,8 @@ REF_HALF_RAMP = 83.5e-12
 TAIL = 0.5e-9               # after the last reference edge, for its pump pulse
 PRESET_RELEASE = 0.5e-9
 SETTLE_FOR_FULL = 6e-6
+HOLD_CYCLES = 2 * LOCK_CYCLES   # cycles in the band before the settling run stops
+CHECK_POINTS = 4400         # output points between lock checks, about 0.2 us
 COMPARE_FROM = 3            # reference edge where the model comparison starts
 WORKERS = 2                 # ngspice runs at once
 LOAD = "100f"               # serializer clock input and wire
@@ -107,14 +109,76 @@ cvg  vg  0 {fit['cvg']:.4e}
 cvbn vbn 0 {fit['ctail']:.4e}
 
 .options method=trap
-.control
-set wr_singlescale
-set wr_vecnames
-tran 10p {stop:.4e} 0 50p
-wrdata settle.txt v(ref_in) v(fdiv) v(vtune) v(up) v(dn)
+{lock_stop(c, FIRST_FDIV + REF_LATE, stop)}
+if stuck eq 0
+  wrdata settle.txt v(ref_in) v(fdiv) v(vtune) v(up) v(dn)
+end
 .endc
 .end
 """
+
+
+def lock_stop(c, first_ref, stop):
+    """Control lines that end the transient once the loop has held its band.
+
+    The run pauses after a count of output points and checks the phase
+    error at each of the last HOLD_CYCLES reference edges, latest first. It
+    stops once all of them lie within the lock band, and otherwise runs on to
+    its full length, so that a loop that never settles still fails in the
+    measure. Pauses are by points, never by time, as in the startup deck.
+    """
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+save v(ref_in) v(fdiv) v(vtune) v(up) v(dn)
+let period = {TREF:.6e}
+let band   = {LOCK_SHARE * TREF:.6e}
+let level  = {c['vdd'] / 2:.4f}
+let cycles = {HOLD_CYCLES}
+let held   = 0
+let stuck  = 0
+let points = {CHECK_POINTS}
+stop after $&points
+tran 10p {stop:.4e} 0 50p
+let check = time[length(time) - 1]
+while check lt {stop - TREF:.6e}
+
+  * phase error at the last reference edges, latest first
+  let inside = 0
+  let start = check - (cycles + 1) * period
+  if start gt {first_ref:.6e}
+    let inside = 1
+    let k = cycles
+    while k gt 0
+      let k = k - 1
+      let at = start + k * period
+      meas tran tref when v(ref_in)=$&level rise=1 td=$&at
+      let early = tref - period / 2
+      meas tran tdiv when v(fdiv)=$&level rise=1 td=$&early
+      if abs(tdiv - tref) gt band
+        let inside = 0
+        break
+      end
+    end
+  end
+  if inside
+    let held = 1
+    break
+  end
+
+  * on by a count of points, and out if the transient no longer advances
+  let points = length(time) + {CHECK_POINTS}
+  stop after $&points
+  resume
+  let last = check
+  let check = time[length(time) - 1]
+  if check le last
+    echo settle: the transient stopped at $&check s
+    let stuck = 1
+    break
+  end
+end
+print check held stuck"""
 
 
 def lock_figures(t, ref, fdiv, vdd):
@@ -154,7 +218,7 @@ def lock_figures(t, ref, fdiv, vdd):
 
 
 def settle(c, fit, folder, stop, beh=(), run=spice.run):
-    run(settle_deck(c, fit, stop, beh), folder, "settle")
+    run(settle_deck(c, fit, stop, beh), folder, "settle", pauses=True)
     table = measure.read_wrdata(folder / "settle.txt", ["v(ref_in)", "v(fdiv)", "v(vtune)"])
     figures = lock_figures(table["time"], table["v(ref_in)"], table["v(fdiv)"], c["vdd"])
     figures["vtune_v"] = float(table["v(vtune)"][-1])
@@ -203,6 +267,7 @@ cvt_lo vt_lo 0 2f
 
 {oscfit.tank_kick('xq.')}
 {oscfit.divider_state(c, 'xq.')}
+{oscfit.gate_start(fit.get('vg_start'), 'xq.')}
 {start}
 .ic v(xq.xpfd.yu)={c['vdd']} v(xq.xpfd.yd)={c['vdd']}
 
@@ -222,7 +287,7 @@ wrdata loop.txt v(ref_in) v(fdiv) v(clk0) v(xq.vtune) v(xq.up) v(xq.dn) i(vdd) i
 
 def transistor(c, fit, folder, cycles, run=spice.run):
     # The dividers start set, so fdiv's first edge comes when it did in the
-    # fit's sweep. The reference crosses mid-rail half its ramp after the
+    # hold fit, which starts vg the same way. The reference crosses mid-rail half its ramp after the
     # pulse starts, and comes 1% of its period after fdiv, so the loop must
     # pull the oscillator back.
     late = LOCK_SHARE * TREF / 2
@@ -336,7 +401,9 @@ def sweep_figures(swept):
         "osc_window_low_v": swept["window"][0],
         "osc_window_high_v": swept["window"][1],
         "osc_f_mid_ghz": swept["f_mid"] / 1e9,
-        "div_first_fdiv_ns": swept["first_fdiv"] * 1e9,
+        "osc_vg_op_v": swept["vg_op"],
+        "osc_vg_settled_v": swept["vg_settled"],
+        "osc_vg_start_v": swept["vg_start"],
     }
 
 
@@ -347,11 +414,13 @@ def hold_figures(held):
         "osc_v0_v": held["v0"],
         "osc_kvco_mhz_v": held["kvco"] / 1e6,
         "osc_cvt_ff": held["cvt"] * 1e15,
+        "osc_vg_drift_mv": held["vg_drift"] * 1e3,
         "osc_cvg_ff": held["cvg"] * 1e15,
         "div_tail_ff": held["ctail"] * 1e15,
         "div2_delay_ps": held["div2_delay"] * 1e12,
         "div16_delay_ps": held["div16_delay"] * 1e12,
         "div_delay_ps": held["delay"] * 1e12,
+        "div_first_fdiv_ns": held["first_fdiv"] * 1e9,
     }
 
 
@@ -416,10 +485,10 @@ class Timer:
     def __init__(self):
         self.seconds = {}
 
-    def __call__(self, deck, folder, name):
+    def __call__(self, deck, folder, name, pauses=False):
         start = time.monotonic()
         try:
-            return spice.run(deck, folder, name)
+            return spice.run(deck, folder, name, pauses)
         finally:
             self.seconds[f"{folder.name}/{name}"] = time.monotonic() - start
 
@@ -453,13 +522,11 @@ def bench(c, folder, args, run):
             for k, future in enumerate(runs):
                 figures.update(settle_figures(future.result(), f"swap{k}_"))
     else:
-        # The transistor run needs only the sweep, so it runs beside the
-        # hold fit and the settling run.
-        swept = oscfit.sweep(c, folder / "fit", run)
+        # The transistor run starts from the hold fit's lock voltage and
+        # first fdiv edge, and runs beside the settling run.
+        swept, fit = fitted(c, folder, run)
         with ThreadPoolExecutor(WORKERS) as pool:
-            on_transistors = pool.submit(transistor, c, swept, folder / "transistor", args.cycles, run)
-            held = oscfit.hold(c, swept, folder / "fit", run)
-            fit = {**swept, **held}
+            on_transistors = pool.submit(transistor, c, fit, folder / "transistor", args.cycles, run)
             settled = settle(c, fit, folder / "settle", args.settle_us * 1e-6, run=run)
             fitted_blocks = loopmodel.block_runs(c, folder / "model", run)
             on_transistors = on_transistors.result()

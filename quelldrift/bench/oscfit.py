@@ -29,6 +29,8 @@ SWEEP_SKIP = 0.3e-9
 SWEEP_SPAN = (-0.1, 1.1)    # shares of the window, so that its ends are read whole
 SWEEP_STILL = (2.0e-9, 4.4e-9)
 SMOOTH_CYCLES = 5
+GATE_WINDOWS = (3.58e-9, 6.38e-9, 9.18e-9, 11.98e-9)
+GATE_RATIO_MAX = 0.85       # beyond this the three windows give no usable decay
 
 # Hold run: either side of the lock voltage, then the port steps (seconds).
 # The tank and the slices' coupling drift by about 1 MHz until 3 ns after the
@@ -74,6 +76,20 @@ def tank_kick(prefix=""):
             f"ikickq {prefix}qp {prefix}qn pwl(0 30m 50p 30m 52p 0)")
 
 
+def gate_start(vg, prefix=""):
+    """vg at its running level, or left to the operating point.
+
+    The running tank holds the gate bias some 5 mV above its operating point,
+    and vg reaches that level with a time constant of about 6 ns through the
+    4 pF on the centre taps. The oscillator's frequency follows vg by about
+    0.6 MHz/mV, so a run that starts vg at the operating point drifts by
+    more than a megahertz over its first 40 ns.
+    """
+    if vg is None:
+        return "* vg from the operating point"
+    return f".ic v({prefix}vg)={vg:.5f}"
+
+
 def divider_state(c, prefix=""):
     """Dividers set with every output low, so fdiv rises on the first div2 edge.
 
@@ -108,7 +124,7 @@ def divider_state(c, prefix=""):
 # Fit decks
 # ----------------------------------------------------------------------------
 
-def deck(c, band, name, vtune_source, port_steps, stop):
+def deck(c, band, name, vtune_source, port_steps, stop, vg=None):
     """Oscillator, slices, order flop and dividers as in the loop, vtune forced."""
     if port_steps:
         step = f"pwl(0 0 {PORT_STEP[0]} 0 {PORT_STEP[1]} {PORT_RISE})"
@@ -155,6 +171,7 @@ cfdiv  fdiv   0 {FDIV_LOAD}
 
 {tank_kick()}
 {divider_state(c)}
+{gate_start(vg)}
 
 .options method=trap
 .control
@@ -169,24 +186,27 @@ wrdata {name}.txt v(ip) v(in) v(vtune_core) i(vmtune) v(clk0) v(clk180) v(div2) 
 """
 
 
-def sweep_deck(c, band):
+def sweep_deck(c, band, still=False):
     """vtune across the thresholds of qd_bias, whatever they are.
 
     vtune starts at mid window, near where the transistor run starts, so
-    that fdiv's first edge comes as it will there.
+    that fdiv's first edge comes as it will there. The still deck stops at
+    the end of the mid-window part, which is all the band search needs.
     """
     start, end = SWEEP_SPAN
     ramp = f"{SWEEP_HOLD + SWEEP_JUMP} {start} {SWEEP_STOP} {end}"
     source = (f"vsweep sweep 0 pwl(0 0.5 {SWEEP_HOLD} 0.5 {ramp})\n"
               "bvcp vcp 0 v = v(vref_lo) + (v(vref_hi) - v(vref_lo)) * v(sweep)")
+    if still:
+        return deck(c, band, f"still_band{band}", source, False, SWEEP_STILL[1])
     return deck(c, band, f"sweep_band{band}", source, False, SWEEP_STOP)
 
 
-def hold_deck(c, band, v_lock):
+def hold_deck(c, band, v_lock, vg=None):
     delta = DELTA * c["vdd"] / 1.2
     low, high = v_lock - delta, v_lock + delta
     source = f"vvcp vcp 0 pwl(0 {low} {RAMP[0]} {low} {RAMP[1]} {high})"
-    return deck(c, band, "hold", source, True, STOP)
+    return deck(c, band, "hold", source, True, STOP, vg)
 
 
 # ----------------------------------------------------------------------------
@@ -232,6 +252,14 @@ def crossing(vtune, frequency, target):
     return float(vtune[k - 1] + share * (vtune[k] - vtune[k - 1]))
 
 
+def still_frequency(table):
+    """Oscillator frequency at mid window, before the ramp."""
+    t = table["time"]
+    still = t <= SWEEP_STILL[1]
+    diff = table["v(ip)"] - table["v(in)"]
+    return measure.frequency(t[still], diff[still], 0.0, SWEEP_STILL[0])
+
+
 def measure_sweep(table, target=TARGET):
     """Frequency at mid window and the voltage where the band meets the target.
 
@@ -241,9 +269,7 @@ def measure_sweep(table, target=TARGET):
     """
     low, high = window(table)
     t = table["time"]
-    still = t < SWEEP_STILL[1]
-    diff = table["v(ip)"] - table["v(in)"]
-    f_still = measure.frequency(t[still], diff[still], 0.0, SWEEP_STILL[0])
+    f_still = still_frequency(table)
     v_still = measure.mean_over(t, table["v(vtune_core)"], *SWEEP_STILL)
 
     vtune, frequency = tuning_curve(table)
@@ -264,6 +290,45 @@ def measure_sweep(table, target=TARGET):
         "lag": lag,
         "window": (low, high),
     }
+
+
+def settled_level(t, v, edges=GATE_WINDOWS):
+    """Level that a first-order decay is heading for, and its shortfall at t = 0.
+
+    The means of three equal windows step by d1 and then d2. For a decay
+    d2/d1 is the same ratio r at every step, the rest of the way is
+    d2 r/(1 - r), and the shortfall grows by 1/r for each window width back
+    to t = 0. A ratio outside (0, GATE_RATIO_MAX) shows no usable decay, and
+    the last window's mean is taken with no shortfall.
+    """
+    if len(edges) != 4:
+        raise MeasureError("a settled level needs three windows")
+    means = [measure.mean_over(t, v, edges[k], edges[k + 1]) for k in range(3)]
+    d1, d2 = means[1] - means[0], means[2] - means[1]
+    ratio = d2 / d1 if d1 else 0.0
+    if not 0 < ratio < GATE_RATIO_MAX:
+        return means[2], 0.0
+    level = means[2] + d2 * ratio / (1 - ratio)
+    width = edges[1] - edges[0]
+    centre = 0.5 * (edges[0] + edges[1])
+
+    # a window's mean of the decay is its centre value times sinh(x)/x
+    x = -0.5 * np.log(ratio)
+    return level, (level - means[0]) * ratio ** (-centre / width) * x / np.sinh(x)
+
+
+def gate_levels(table):
+    """vg at the operating point, its running level, and the start that lands on it.
+
+    The starting tank takes charge from vg, and the bias restores it over
+    some 6 ns. Starting vg above its operating point by the shortfall that
+    the decay traces back to t = 0 leaves it near its running level after
+    the first nanosecond. A hold run at tt started 10 mV up drifted by
+    -0.55 mV over its windows, against +1.7 mV from the operating point.
+    """
+    t, v = table["time"], table["v(vg_core)"]
+    level, shortfall = settled_level(t, v)
+    return {"vg_op": float(v[0]), "vg_settled": float(level), "vg_start": float(v[0] + shortfall)}
 
 
 def first_fdiv(table, vdd):
@@ -363,6 +428,8 @@ def measure_hold(table, target=TARGET):
         "v0": v0,
         "v_lock": v0 + (target - f0) / kvco,
         "cvt": current / slope,
+        "vg_drift": measure.mean_over(t, table["v(vg_core)"], *HOLD_HIGH)
+        - measure.mean_over(t, table["v(vg_core)"], *HOLD_LOW),
         "cvg": port_capacitance(t, table["v(vg_core)"], table["i(vmvg)"], PORT_BEFORE, PORT_AFTER),
         "ctail": port_capacitance(t, table["v(vbn_div)"], table["i(vmvbn)"], PORT_BEFORE, PORT_AFTER),
     }
@@ -379,41 +446,46 @@ FIT_COLUMNS = ["v(ip)", "v(in)", "v(vtune_core)", "i(vmtune)", "v(clk0)", "v(clk
 
 
 def sweep(c, folder, run=spice.run):
-    """Band nearest the target at mid window, its lock voltage and fdiv's first edge."""
-    results = {}
-    tables = {}
+    """Band nearest the target at mid window, its lock voltage and fdiv's first edge.
 
-    def one(band):
-        run(sweep_deck(c, band), folder, f"sweep_band{band}")
-        tables[band] = measure.read_wrdata(folder / f"sweep_band{band}.txt", FIT_COLUMNS)
-        results[band] = measure_sweep(tables[band])
+    The band search reads only the mid-window part of each band, from short
+    still runs, and the chosen band alone is swept across the window.
+    """
+    f_mid = {}
+
+    def still(band):
+        run(sweep_deck(c, band, still=True), folder, f"still_band{band}")
+        f_mid[band] = still_frequency(measure.read_wrdata(folder / f"still_band{band}.txt", FIT_COLUMNS))
 
     # tt wants the start band and fast the one below, so both run at once
     with ThreadPoolExecutor(len(FIRST_BANDS)) as pool:
-        list(pool.map(one, FIRST_BANDS))
+        list(pool.map(still, FIRST_BANDS))
 
     for _ in range(4):
-        codes = sorted(results)
-        step = (results[codes[-1]]["f_mid"] - results[codes[0]]["f_mid"]) / (codes[-1] - codes[0])
+        codes = sorted(f_mid)
+        step = (f_mid[codes[-1]] - f_mid[codes[0]]) / (codes[-1] - codes[0])
         if step <= 0:
             raise MeasureError("frequency does not rise with the band code")
-        nearest = min(results, key=lambda code: abs(results[code]["f_mid"] - TARGET))
-        wanted = int(np.clip(nearest + round((TARGET - results[nearest]["f_mid"]) / step), 0, 31))
-        if wanted in results:
+        nearest = min(f_mid, key=lambda code: abs(f_mid[code] - TARGET))
+        wanted = int(np.clip(nearest + round((TARGET - f_mid[nearest]) / step), 0, 31))
+        if wanted in f_mid:
             break
-        one(wanted)
+        still(wanted)
     else:
-        raise MeasureError("the band search did not settle in four more sweeps")
+        raise MeasureError("the band search did not settle in four more still runs")
 
-    chosen = results[wanted]
+    run(sweep_deck(c, wanted), folder, f"sweep_band{wanted}")
+    table = measure.read_wrdata(folder / f"sweep_band{wanted}.txt", FIT_COLUMNS)
+    chosen = measure_sweep(table)
     if chosen["v_lock"] is None:
         raise MeasureError(f"band {wanted} does not reach {TARGET / 1e9} GHz inside the window")
-    return {**chosen, "first_fdiv": first_fdiv(tables[wanted], c["vdd"]),
+    return {**chosen, "first_fdiv": first_fdiv(table, c["vdd"]), **gate_levels(table),
             "band": wanted, "fine": FINE_MID}
 
 
 def hold(c, swept, folder, run=spice.run):
     """Gain, loads and divider delay either side of the sweep's lock voltage."""
-    run(hold_deck(c, swept["band"], swept["v_lock"]), folder, "hold")
+    run(hold_deck(c, swept["band"], swept["v_lock"], swept["vg_start"]), folder, "hold")
     table = measure.read_wrdata(folder / "hold.txt", FIT_COLUMNS)
-    return {**measure_hold(table), **divider_delays(table, c["vdd"], PORT_STEP[0])}
+    return {**measure_hold(table), **divider_delays(table, c["vdd"], PORT_STEP[0]),
+            "first_fdiv": first_fdiv(table, c["vdd"])}
