@@ -209,6 +209,30 @@ def test_settle_comparison_bad_input_fails():
         loopmodel.settle_comparison(p, errors, float("nan"))
 
 
+def test_transistor_response_known_answers():
+    p = loopmodel.loop_parameters(fit(), fitted_blocks())
+    start = [VLOCK + 0.02, VLOCK + 0.01, VLOCK]
+    errors = simulate(p, 8, initial_error=-60e-12, vtune_start=VLOCK, filter_start=start).wrapped_error
+
+    # the model's first sampled error lies 0.4 ps from its start, as in the settling comparison
+    assert loopmodel.transistor_response(p, errors, VLOCK, start) == pytest.approx(0, abs=1)
+    bumped = errors.copy()
+    bumped[5] += 6e-12
+    assert loopmodel.transistor_response(p, bumped, VLOCK, start) == pytest.approx(10, abs=1)
+    drifting = errors + 1.5e-12 * np.arange(8)
+    assert loopmodel.transistor_response(p, drifting, VLOCK, start) == pytest.approx(17.5, abs=1)
+
+
+def test_transistor_response_bad_input_fails():
+    p = loopmodel.loop_parameters(fit(), fitted_blocks())
+    with pytest.raises(MeasureError, match="two or more"):
+        loopmodel.transistor_response(p, [-60e-12], VLOCK)
+    with pytest.raises(MeasureError, match="finite"):
+        loopmodel.transistor_response(p, [-60e-12, np.nan, -50e-12], VLOCK)
+    with pytest.raises(MeasureError, match="zero error"):
+        loopmodel.transistor_response(p, [0.0, -1e-12], VLOCK)
+
+
 def test_settle_start_before_first_pulse():
     t = np.linspace(0, 10e-9, 1001)
     vtune = 0.5 + 0.01 * t / 1e-9
@@ -227,7 +251,9 @@ def bench_inputs():
     settled = {"errors": settled_errors(p), "vtune_start_v": 0.55}
     start = [VLOCK + 0.02, VLOCK + 0.01, VLOCK]
     late = loopmodel.transistor_model(p, 8, -60e-12, VLOCK, start)
-    on_transistors = {"tr_late_ref_edges": 8, "tr_late_first_error_ps": -60.0, "tr_late_vcp_v": start[0],
+    errors = simulate(p, 8, initial_error=-60e-12, vtune_start=VLOCK, filter_start=start).wrapped_error
+    on_transistors = {"tr_late_ref_edges": 8, "tr_late_first_error_ps": -60.0, "tr_late_errors": errors,
+                      "tr_late_vcp_v": start[0],
                       "tr_late_r1_node_v": start[1], "tr_late_vtune_v": start[2],
                       **{name.replace("model_", "tr_late_"): value for name, value in late.items()}}
     return settled, on_transistors
@@ -244,6 +270,7 @@ def test_bench_figures_name_their_runs():
     assert figures["step_error_pct"] == figures["step_error_transistor_pct"] \
         == figures["step_error_tr_net_pulse_pct"]
     assert figures["model_pump_up_ua"] == pytest.approx(100)
+    assert figures["step_error_tr_response_pct"] == pytest.approx(0, abs=1)
 
 
 def test_bench_figures_left_out_when_a_comparison_fails(capsys):

@@ -333,6 +333,7 @@ def late_figures(table, ref_edges, errors, level):
     return {
         "tr_late_ref_edges": edges.size,
         "tr_late_first_error_ps": errors[COMPARE_FROM] * 1e12,
+        "tr_late_errors": errors[COMPARE_FROM:],
         "tr_late_phase_step_ps": phase_step(errors[COMPARE_FROM:]) * 1e12,
         "tr_late_net_pulse_ps": net * 1e12,
         "tr_late_vtune_step_mv": vtune_step * 1e3,
@@ -437,7 +438,7 @@ def settle_figures(settled, prefix="settle_"):
 
 
 LATE = ["tr_late_ref_edges", "tr_late_first_error_ps", "tr_late_phase_step_ps", "tr_late_net_pulse_ps",
-        "tr_late_vtune_step_mv", "tr_late_vcp_v", "tr_late_r1_node_v", "tr_late_vtune_v"]
+        "tr_late_vtune_step_mv", "tr_late_vcp_v", "tr_late_r1_node_v", "tr_late_vtune_v", "tr_late_errors"]
 
 
 def model_agreement(fit, fitted_blocks, settled, on_transistors):
@@ -460,6 +461,8 @@ def model_agreement(fit, fitted_blocks, settled, on_transistors):
         measured = {name: late[name.replace("tr_", "tr_late_")] for name in
                     ("tr_phase_step_ps", "tr_net_pulse_ps", "tr_vtune_step_mv")}
         figures = loopmodel.step_errors(settle_pct, modelled, measured)
+        figures["step_error_tr_response_pct"] = loopmodel.transistor_response(
+            p, late["tr_late_errors"], late["tr_late_vtune_v"], filter_start)
     except MeasureError as error:
         print(f"note: step_error_pct not computed: {error}")
         return {}
@@ -531,7 +534,7 @@ def bench(c, folder, args, run):
             fitted_blocks = loopmodel.block_runs(c, folder / "model", run)
             on_transistors = on_transistors.result()
         figures.update(settle_figures(settled))
-        figures.update(on_transistors)
+        figures.update({name: value for name, value in on_transistors.items() if name != "tr_late_errors"})
         figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
                                 and on_transistors["tr_correction_ok"])
         figures.update(model_agreement(fit, fitted_blocks, settled, on_transistors))

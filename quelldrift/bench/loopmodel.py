@@ -136,6 +136,25 @@ def transistor_model(p, cycles, first_error, vtune_start, filter_start=None):
     }
 
 
+def transistor_response(p, errors, vtune_start, filter_start=None):
+    """Model and transistor run from the same late state, largest error difference in percent of the first.
+
+    This is the settling comparison's measure on the transistor run's
+    compared edges, the first of which is the step.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("the transistor response needs two or more finite phase errors")
+    if errors[0] == 0:
+        raise MeasureError("the transistor response starts at zero error, so no percentage exists")
+    try:
+        trace = simulate(p, errors.size, initial_error=float(errors[0]), vtune_start=vtune_start,
+                         filter_start=filter_start)
+    except ModelError as error:
+        raise MeasureError(f"transistor response: {error}") from None
+    return 100 * float(np.max(np.abs(trace.wrapped_error - errors))) / abs(errors[0])
+
+
 TRANSISTOR_PARTS = {
     "step_error_tr_phase_step_pct": ("model_phase_step_ps", "tr_phase_step_ps"),
     "step_error_tr_net_pulse_pct": ("model_net_pulse_ps", "tr_net_pulse_ps"),

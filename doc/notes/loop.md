@@ -44,13 +44,13 @@ The last two swaps, the dividers and the oscillator with its coils and output sl
 
 The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on transistors at its corner, then makes the two runs that the specification allows side by side, each in its own single-threaded ngspice.
 
-1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The varactors follow vtune about 0.35 ns late, so the ramped curve lies 20 to 25 mV high, and it is moved onto the static point that the still part at mid window gives. The band search sweeps bands 16 and 15 at once and then any band that the step between them points to, and keeps the band nearest 5 GHz at mid window. Its curve gives the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench.
-2. The hold fit: the same deck at that band, with vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16.
-3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv and runs for 6 µs, because the local Kvco at the lock voltage is about a quarter of the mid-window value (section 3.2).
-4. The transistor run: circuits/quelldrift.sp whole, with the filter at the sweep's lock voltage, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the sweep measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The varactors follow vtune about 0.35 ns late, so the ramped curve lies 20 to 25 mV high, and it is moved onto the static point that the still part at mid window gives. The band search reads only the still part. It runs bands 16 and 15 at once for 4.4 ns, then any band that the step between them points to, and keeps the band nearest 5 GHz at mid window. Only that band is then swept across the window, and its curve gives the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench. The sweep also gives the start level of vg for the later runs (section 3.5).
+2. The hold fit: the same deck at that band, with vg started at the level that the sweep gives (section 3.5) and vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16, and fdiv's first edge from the set state.
+3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv. The run pauses about every 0.2 µs (4400 output points) and stops once the phase error at each of the last 40 reference edges lies within 2% of a period, which is twice the 20 cycles that the lock decision reads. A loop that never holds the band runs on to 6 µs and fails in the measure. Note that the run then ends while the error is still falling inside the band, so settle_error_ps is the mean of the last 20 cycles at the stop and not a static error.
+4. The transistor run: circuits/quelldrift.sp whole, with the filter at the hold fit's lock voltage, vg started as in the hold fit, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the hold fit measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
 5. The block runs for the model: the pump, detector and filter decks of the model bench (quelldrift.bench.model), about 80 s in all after the settling run. They give the pump currents and leakage at the lock voltage, the comparator's load on vtune, the detector's reset pulse and the filter's R and C at the corner.
 
-The transistor run needs only the sweep, so it starts as soon as the sweep ends and runs beside the hold fit, the settling run and the block runs. At most two ngspice runs are active at once.
+The transistor run needs only the sweep and the hold fit, so it starts as soon as the hold fit ends and runs beside the settling run and the block runs. At most two ngspice runs are active at once.
 
 `locked` is 1 only when the settling run holds the phase error within 2% of a reference period over its last 20 cycles with equal edge counts, and the transistor run counts 11 reference and 11 fdiv edges with exactly 32 clk0 edges in every fdiv period and corrects in the right direction (fdiv early gives more dn and a falling vtune).
 
@@ -234,6 +234,31 @@ The set state stands for the dividers' reset state, and the hold is the bench's 
 
 The first phase error (−70.1 ps) is 18 ps further from zero than in attempt 3 because fdiv's first edge was taken from the sweep, where vtune starts at mid window. The error then stayed between −44 and −49 ps over the other ten edges. A qd_div2 with more latch gain at slow would still give more margin against a disturbance of its state.
 
+### 3.5 Gate bias at the start
+
+The tank kick starts the oscillator at full amplitude, and the starting tank takes charge from vg through the coils' centre taps. vg falls by about 10 mV within 0.3 ns and then returns to its operating point with a time constant of about 6 ns through the 4 pF on the taps, and the oscillator slows by about 0.5 MHz for each millivolt. A run of the fit deck outside signoff (tt, band 16, vtune held at 0.648 V, vg from the operating point, 40 ns) gave the figures in the following table, each over the 3 ns from the time given.
+
+| Time after the kick (ns) | Oscillator (MHz) | vg (V) |
+|---|---|---|
+| 2 | 5000.672 | 0.71241 |
+| 5 | 4999.865 | 0.71421 |
+| 8 | 4999.308 | 0.71526 |
+| 14 | 4998.782 | 0.71628 |
+| 20 | 4998.582 | 0.71668 |
+| 29 | 4998.459 | 0.71688 |
+| 38 | 4998.432 | 0.71692 |
+
+The operating point puts vg at 0.71688 V, so vg ends where it started. The hold fit reads its windows at 3.4 to 8.6 ns, in the middle of this drift, which made f0 about 1.5 MHz high and Kvco low by the drift between its two windows (vg rose 1.7 mV, about 0.9 MHz). The transistor run reads its phase step over 20 to 68 ns, where the oscillator has settled, and this is the drift that section 3.3 found in the phase step.
+
+vg is therefore started above its operating point by the charge that the start takes. The sweep's vg over three windows of 2.8 ns (3.58 to 11.98 ns) is taken as a first-order decay, which gives its running level and its shortfall traced back to t = 0. The hold fit and the transistor run start vg by .ic at the operating point plus that shortfall (osc_vg_start_v), and the hold fit prints the drift of vg between its two frequency windows (osc_vg_drift_mv). Two hold runs at tt (band 16, around 0.648 V) are compared in the following table. The first is the hold run of the whole run at commit 9d875a6 and the second a run of the same deck outside signoff with vg started 10 mV up.
+
+| Hold run | vg at t = 0 (V) | vg drift over the windows (mV) | f0 at v0 (MHz) | Kvco (MHz/V) |
+|---|---|---|---|---|
+| vg from the operating point | 0.7169 | +1.69 | 4999.95 at 0.6480 V | 137.4 |
+| vg started 10 mV up | 0.7271 | −0.55 | 4997.66 at 0.6479 V | 169.1 |
+
+The sweep of the same run gives a shortfall of 7.8 mV, so the bench starts vg at 0.7248 V at tt. Note that .ic on vg alone, at its running level of 0.7167 V, changed nothing, because the starting tank still takes the same charge.
+
 ## 4. Full loop on transistors
 
 `make loop-full` runs the loop_full bench at tt: the sweep, the hold fit and a 6 µs settling run as in section 3, then circuits/quelldrift.sp whole from the hold fit's lock voltage with the dividers set, with the reference 1 ns after fdiv, for 0.6 µs. The runs below were made before the fit moved to the lock voltage, from the settling run's final vtune, and the full run has not been made again since.
@@ -262,3 +287,4 @@ The flat upper window matters beyond this run. The tuning bench takes Kvco from 
 - **Divider count moved by the output slices' start.** The dividers set by .ic at t = 0 gave fdiv's first edge at 1.31 ns in the sweep and none within 2 ns in a trial transistor run, because the output slices stop for about 0.6 ns while their AC coupling settles and the two runs counted different numbers of clock edges through it. Fix: bench current sinks hold qd_div2 in its set state until 3 ns (section 3.1).
 - **Detector's first comparison.** Without .ic, the DC solution leaves the detector's reset loop at a metastable point that swallows the first reference edge. Fix: both flop nodes start at vdd in every loop deck.
 - **Divider toggle lost at the hold's release.** At slow, the bench's 1 mA hold on the qd_div2 low nodes, released over 50 ps at 3 ns, left the slave latch with too little difference to regrow before the next clock, so the first fdiv period held 34 clk0 edges and the transistor run failed its count and direction checks. Fix: the hold is released over 0.4 ns (section 3.4, attempt 4).
+- **Oscillator fitted while vg recovered from the start.** The starting tank pulls vg about 10 mV below its operating point, and vg returns over about 30 ns, which slowed the oscillator by 2.2 MHz at tt after the hold fit had read it. The hold fit's f0 was 1.5 MHz high and its Kvco low, and the phase step of the transistor run missed the model by 40 to 100%. Fix: vg starts above its operating point by the shortfall traced from the sweep (section 3.5).
