@@ -311,3 +311,45 @@ The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running o
 | fault q_invert_unreset | logic bench | 0.6 min | | |
 
 The whole run is still over the 5 CPU-hours by about 2.2 CPU-hours, and the loop bench at tt took 33 minutes, over the 30 minutes of one bench. The loop bench holds 127 CPU-minutes over its three corners, of which the 6 µs settling run and the ten-cycle transistor run take about 21 minutes each a corner. The settling run locked in 0.4 to 3.1 µs in the runs recorded in the notes on the loop, so a settling run cut at 4 µs would save about 7 CPU-minutes a corner. The pump fault runs the model bench at every corner because bandwidth_low holds at every corner, 32 CPU-minutes for one catch. These are the next cuts to make, with the model bench's core runs (three to five a corner).
+
+## 6. Loop bench with the stopped settling run
+
+The loop bench now finds its band from short still runs, sweeps only the chosen band across the window, and stops the settling run once the phase error has held the lock band for 40 reference cycles (notes on the loop, section 3). The transistor run now waits for the hold fit, because it starts from the hold fit's lock voltage and first fdiv edge (notes on the loop, section 3.5). The runs below were made with `signoff sim signoff/quelldrift.toml loop --corner CORNER` in this worktree, one corner at a time, with other helpers' runs on the 8-core machine (load average about 6). The per-run figures are wall times from run_times.txt. The bench's ngspice runs used 96% of the summed wall time as CPU time at tt, so on this load a run's wall time is close to its CPU time. The first column is the tt run of the whole run at commit 9d875a6 (load average 8 to 11).
+
+| Run | Simulated | tt, commit 9d875a6 | tt, commit eee32c0 | s per simulated ns, eee32c0 |
+|---|---|---|---|---|
+| band search | 12 ns a band, now 4.4 ns a band | bands 15, 16 and 17, 230, 230 and 172 s | still runs of bands 15, 16 and 17, 54, 54 and 58 s | 12.2 to 13.2 |
+| sweep of the chosen band | 12 ns | (in the band search) | 135 s | 11.3 |
+| hold fit | 11.2 ns | 197 s | 120 s | 10.7 |
+| settling run | 6 µs, now 1.61 µs | 1298 s | 292 s | 0.18 |
+| pump, detector, filter | 830 ns, 66 ns, AC | 7, 76 and 0.4 s | 7, 69 and 0.4 s | |
+| transistor run | 68.5 ns | 1323 s | 1077 s | 15.7 |
+| ngspice CPU, all runs | | 2612 s | 1799 s | |
+| whole bench, `signoff sim` | | 33 min 5 s | 24 min 9 s | |
+
+At tt the bench used 31% less CPU, and most of the saving is the settling run, which locked at 1.27 µs and stopped at 1.61 µs. The chain from the first still run to the end of the transistor run took about 24 minutes and 25 CPU-minutes, 18 of them in the transistor run. A bench of about 1300 s a corner, with 15 CPU-minutes from the first still run to the end of the transistor run, would need the transistor run at about 5 s per simulated ns.
+
+The slow and fast corners followed at commit 0c70b06, which adds only a figure computed in Python. The table below gives their runs and the whole run's runs at commit 9d875a6 for comparison, in seconds of wall time from run_times.txt.
+
+| Run | slow, 9d875a6 | slow, 0c70b06 | fast, 9d875a6 | fast, 0c70b06 |
+|---|---|---|---|---|
+| band search | sweeps of bands 15, 16 and 17, 232, 231 and 177 | still runs of bands 15, 16 and 17, 36, 37 and 36 | sweeps of bands 15 and 16, 208 and 210 | still runs of bands 15 and 16, 57 and 56 |
+| sweep of the chosen band | (in the band search) | 97 (band 17) | (in the band search) | 142 (band 15) |
+| hold fit | 181 | 94 | 172 | 102 |
+| settling run | 1266 (6 µs) | 167 (1.21 µs) | 1200 (6 µs) | 199 (1.39 µs) |
+| pump, detector, filter | 78 | 80 | 56 | 66 |
+| transistor run | 1290 | 931 (13.4 s/ns) | 1217 | 844 (12.4 s/ns) |
+| ngspice CPU, all runs | 2565 | 1453 | 2427 | 1456 |
+| whole bench, `signoff sim` | | 19 min 58 s | | 19 min 9 s |
+
+Over the three corners the loop bench now takes 4708 s of CPU (78.5 CPU-minutes) against 7604 s (127 CPU-minutes) in the whole run at commit 9d875a6, which saves about 48 CPU-minutes of the run's 7.2 CPU-hours. The lower load on the machine accounts for part of the shorter transistor runs, whose decks did not change in cost.
+
+Two changes to the transistor run were timed outside signoff on a 6 ns deck at tt, with one other run of the bench on the machine. The results are given in the following table.
+
+| Deck | Output points | CPU time |
+|---|---|---|
+| as in the bench, 2 ps steps | 3032 | 96.0 s |
+| `save` of only the written vectors | 3032 | 98.6 s |
+| 3 ps steps | 2035 | 77.2 s |
+
+Saving fewer vectors gains nothing. Steps of 3 ps cut the CPU time by 20%, and a hold run at 3 ps (96.1 s of CPU for 11.2 ns) gave the same Kvco within 0.2%, vtune capacitance within 0.2%, gate load within 0.7%, divider delay within 0.4 ps and first fdiv edge within 1.5 ps as the bench's hold run at 2 ps. Its f0 was 2.53 MHz lower, the trapezoidal rule's phase lag at the longer step, which moved the fitted lock voltage up by 15.5 mV. The bench keeps 2 ps steps, because the loop_full bench and the notes on the loop compare runs at 2 ps. A change to 3 ps in every deck of the loop bench would save about 5 CPU-minutes a corner.
