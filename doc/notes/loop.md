@@ -126,7 +126,7 @@ The attempts at model_agreement are numbered below.
 
 1. The comparison over all eleven edges from the lock voltage at rest, with one reset pulse for up and dn (commit 316f74a). It missed at every corner (table below).
 2. The comparison from the fourth edge, from the run's own filter state, with the separate dn width (commit 9eaeecb). The net pulse and the vtune step agree within 8%, and the phase step misses (second table below).
-3. The hold fit and the transistor run with vg started at its running level (section 3.5), and the transistor run from the hold fit's lock voltage (commits eee32c0 and 0c70b06). The oscillator no longer drifts, and the phase step of the transistor run is now close to zero, so its percentage misses by more than before (third table below).
+3. The hold fit and the transistor run with vg started at its running level (section 3.5), and the transistor run from the hold fit's lock voltage (commit 0c70b06). The oscillator no longer drifts, and the phase step of the transistor run is now close to zero, so its percentage misses by more than before (third table below).
 
 The figures of attempt 1 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 316f74a (schematic). The slow run was made before the comparison was added (section 3.4, attempt 3), so its column was computed afterwards from that run's own tables and the hold fit figures it printed, with the pump, detector and filter decks run outside signoff on the same header and cells. Its transistor run holds the lost divider cycle of section 3.4, so its transistor parts do not measure the model.
 
@@ -176,7 +176,7 @@ With the separate dn width and the start from the run's filter state, the pump's
 
 The phase step still misses. The model's oscillator follows the hold fit's tuning line at the run's vtune, while the transistor run's error rises by 1.5 ps (tt) and 0.7 ps (slow) a cycle more than the model's. That is the oscillator running 1.1 MHz (tt) and 0.5 MHz (slow) below the hold fit at the same vtune, the drift of vg and the tank after the kick that section 3.2 describes, which is not settled by the fourth edge. Because the phase step is compared in percent of its own small value, 0.7 ps a cycle is 103% at slow. The comparison needs the oscillator settled (vg started at its running value, or a transistor run long enough to start the comparison after the drift), and not a model of the drift.
 
-The figures of attempt 3 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER`, one corner at a time (schematic), at commit eee32c0 for tt and 0c70b06 for slow and fast. Commit 0c70b06 only adds step_error_tr_response_pct, which for tt was computed afterwards from that run's own tables with the same code. All three printed `locked = 1`. The oscillator offset row compares clk0 over 8 ns windows from 14 ns to the end of the run with the hold fit's line at the run's vtune.
+The figures of attempt 3 are from `signoff sim signoff/quelldrift.toml loop --corner CORNER` at commit 0c70b06, one corner at a time (schematic). An earlier tt run at commit eee32c0, which lacks only step_error_tr_response_pct, printed the same figures. All three printed `locked = 1`. The oscillator offset row compares clk0 over 8 ns windows from 14 ns to the end of the run with the hold fit's line at the run's vtune.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -189,17 +189,17 @@ The figures of attempt 3 are from `signoff sim signoff/quelldrift.toml loop --co
 | step_error_tr_net_pulse_pct | 10.9 | 9.58 | 16.4 |
 | step_error_tr_vtune_step_pct | 7.43 | 21.9 | 10.3 |
 | step_error_transistor_pct, step_error_pct | 1294 | 131.5 | 240.7 |
-| step_error_tr_response_pct | 6.21 | 9.46 | 8.05 |
+| step_error_tr_response_pct | 6.25 | 9.46 | 8.05 |
 | model_phase_step_ps against tr_late_phase_step_ps | +0.81, +0.06 | +0.18, −0.56 | +1.46, +0.43 |
 | model_net_pulse_ps against tr_late_net_pulse_ps | −720, −808 | −524, −580 | −712, −852 |
 | model_vtune_step_mv against tr_late_vtune_step_mv | −20.1, −18.7 | −12.4, −10.2 | −21.0, −23.4 |
 | tr_late_first_error_ps | −84.6 | −55.0 | −89.0 |
-| transistor oscillator above the hold fit's line (MHz) | +0.48 to +0.70 | +0.25 to +0.36 | +0.56 to +0.80 |
+| transistor oscillator above the hold fit's line (MHz) | +0.48 to +0.66 | +0.25 to +0.36 | +0.56 to +0.80 |
 | locked, power_mw | 1, 24.44 | 1, 19.22 | 1, 28.48 |
 
-With vg started at its running level, vg moved by less than 0.1 mV between the hold fit's windows at every corner, and the fitted Kvco at tt rose from 137.4 to 162.3 MHz/V. The transistor oscillator's offset from the fit now changes by 0.1 to 0.25 MHz over the run, against about 1.5 MHz before (section 3.5). It runs 0.3 (slow) to 0.8 MHz (fast) above the hold fit's line at the same vtune, which is 60 to 160 ppm. The cause of this offset was not traced. One difference is that the hold deck forces vtune through 100 Ω, where the loop has its filter.
+With vg started at its running level, vg moved by less than 0.1 mV between the hold fit's windows at every corner, and the fitted Kvco at tt rose from 137.4 to 162.3 MHz/V. The transistor oscillator's offset from the fit now changes by 0.1 to 0.25 MHz over the run from 14 ns, against about 1.5 MHz before (section 3.5). It runs 0.3 (slow) to 0.8 MHz (fast) above the hold fit's line at the same vtune, which is 60 to 160 ppm. The cause of this offset was not traced. One difference is that the hold deck forces vtune through 100 Ω, where the loop has its filter.
 
-The model now differs from the transistor run's phase step by 0.74 ps a cycle at tt and slow and 1.03 ps at fast, against 1.46 ps at tt in attempt 2. Because the transistor run starts at the lock voltage of a fit this close, its own phase step from the fourth edge is small (+0.06 ps a cycle at tt), so the same difference in percent of that step is larger than before, 131 to 1294%. Measured as for the settling run, the largest difference of the phase error over the compared edges is 6.2 to 9.5% of the error at the fourth edge. The net pulse agrees within 9.6 to 16.4%, and the vtune step within 7.4 to 10.3% at tt and fast but 21.9% at slow, where it agreed within 7.2% in attempt 2. The cause of that change was not traced. The phase step in percent of its own value cannot meet while the transistor run starts within a megahertz of lock, so model_agreement stays pending on it.
+The model now differs from the transistor run's phase step by 0.74 ps a cycle at tt and slow and 1.03 ps at fast, against 1.46 ps at tt in attempt 2. Because the transistor run starts at the lock voltage of a fit this close, its own phase step from the fourth edge is small (+0.06 ps a cycle at tt), so the same difference in percent of that step is larger than before, 131 to 1294%. Measured as for the settling run, the largest difference of the phase error over the compared edges is 6.3 to 9.5% of the error at the fourth edge. The net pulse agrees within 9.6 to 16.4%, and the vtune step within 7.4 to 10.3% at tt and fast but 21.9% at slow, where it agreed within 7.2% in attempt 2. The cause of that change was not traced. The phase step in percent of its own value cannot meet while the transistor run starts within a megahertz of lock, so model_agreement stays pending on it.
 
 ### 3.4 Slow corner
 
@@ -275,7 +275,7 @@ The tank kick starts the oscillator at full amplitude, and the starting tank tak
 | 29 | 4998.459 | 0.71688 |
 | 38 | 4998.432 | 0.71692 |
 
-The operating point puts vg at 0.71688 V, so vg ends where it started. The hold fit reads its windows at 3.4 to 8.6 ns, in the middle of this drift, which made f0 about 1.5 MHz high and Kvco low by the drift between its two windows (vg rose 1.7 mV, about 0.9 MHz). The transistor run reads its phase step over 20 to 68 ns, where the oscillator has settled, and this is the drift that section 3.3 found in the phase step.
+The operating point puts vg at 0.71688 V, so vg ends where it started. The hold fit reads its windows at 3.4 to 8.6 ns, in the middle of this drift, which made f0 about 1.5 MHz high and Kvco low by the drift between its two windows (vg rose 1.7 mV, about 0.9 MHz). The transistor run reads its phase step over 20 to 68 ns, after most of the drift, and this is the drift that section 3.3 found in the phase step.
 
 vg is therefore started above its operating point by the charge that the start takes. The sweep's vg over three windows of 2.8 ns (3.58 to 11.98 ns) is taken as a first-order decay, which gives its running level and its shortfall traced back to t = 0. The hold fit and the transistor run start vg by .ic at the operating point plus that shortfall (osc_vg_start_v), and the hold fit prints the drift of vg between its two frequency windows (osc_vg_drift_mv). Three hold runs at tt (band 16, around 0.648 V) are compared in the following table. The first is the hold run of the whole run at commit 9d875a6, the second a run of the same deck outside signoff with vg started 10 mV up, and the third the hold run of the loop bench at commit eee32c0, which starts vg at the operating point plus the 7.8 mV shortfall of its sweep.
 

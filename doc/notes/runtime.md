@@ -314,20 +314,20 @@ The whole run is still over the 5 CPU-hours by about 2.2 CPU-hours, and the loop
 
 ## 6. Loop bench with the stopped settling run
 
-The loop bench now finds its band from short still runs, sweeps only the chosen band across the window, and stops the settling run once the phase error has held the lock band for 40 reference cycles (notes on the loop, section 3). The transistor run now waits for the hold fit, because it starts from the hold fit's lock voltage and first fdiv edge (notes on the loop, section 3.5). The runs below were made with `signoff sim signoff/quelldrift.toml loop --corner CORNER` in this worktree, one corner at a time, with other helpers' runs on the 8-core machine (load average about 6). The per-run figures are wall times from run_times.txt. The bench's ngspice runs used 96% of the summed wall time as CPU time at tt, so on this load a run's wall time is close to its CPU time. The first column is the tt run of the whole run at commit 9d875a6 (load average 8 to 11).
+The loop bench now finds its band from short still runs, sweeps only the chosen band across the window, and stops the settling run once the phase error has held the lock band for 40 reference cycles (notes on the loop, section 3). The transistor run now waits for the hold fit, because it starts from the hold fit's lock voltage and first fdiv edge (notes on the loop, section 3.5). The runs below were made with `signoff sim signoff/quelldrift.toml loop --corner CORNER` in this worktree, one corner at a time, with other single-threaded runs on the 8-core machine (load average about 6). The per-run figures are wall times from run_times.txt. The bench's ngspice runs used 96% of the summed wall time as CPU time at tt, so on this load a run's wall time is close to its CPU time. The first column is the tt run of the whole run at commit 9d875a6 (load average 8 to 11).
 
-| Run | Simulated | tt, commit 9d875a6 | tt, commit eee32c0 | s per simulated ns, eee32c0 |
-|---|---|---|---|---|
-| band search | 12 ns a band, now 4.4 ns a band | bands 15, 16 and 17, 230, 230 and 172 s | still runs of bands 15, 16 and 17, 54, 54 and 58 s | 12.2 to 13.2 |
-| sweep of the chosen band | 12 ns | (in the band search) | 135 s | 11.3 |
-| hold fit | 11.2 ns | 197 s | 120 s | 10.7 |
-| settling run | 6 µs, now 1.61 µs | 1298 s | 292 s | 0.18 |
-| pump, detector, filter | 830 ns, 66 ns, AC | 7, 76 and 0.4 s | 7, 69 and 0.4 s | |
-| transistor run | 68.5 ns | 1323 s | 1077 s | 15.7 |
-| ngspice CPU, all runs | | 2612 s | 1799 s | |
-| whole bench, `signoff sim` | | 33 min 5 s | 24 min 9 s | |
+| Run | Simulated | tt, commit 9d875a6 | tt, commit eee32c0 | tt, commit 0c70b06 | s per simulated ns, 0c70b06 |
+|---|---|---|---|---|---|
+| band search | 12 ns a band, now 4.4 ns a band | bands 15, 16 and 17, 230, 230 and 172 s | still runs of bands 15, 16 and 17, 54, 54 and 58 s | 46, 49 and 45 s | 10.3 to 11.2 |
+| sweep of the chosen band | 12 ns | (in the band search) | 135 s | 112 s | 9.4 |
+| hold fit | 11.2 ns | 197 s | 120 s | 120 s | 10.7 |
+| settling run | 6 µs, now 1.61 µs | 1298 s | 292 s | 349 s | 0.22 |
+| pump, detector, filter | 830 ns, 66 ns, AC | 7, 76 and 0.4 s | 7, 69 and 0.4 s | 7, 68 and 0.4 s | |
+| transistor run | 68.5 ns | 1323 s | 1077 s | 907 s | 13.2 |
+| ngspice CPU, all runs | | 2612 s | 1799 s | 1572 s | |
+| whole bench, `signoff sim` | | 33 min 5 s | 24 min 9 s | 20 min 38 s | |
 
-At tt the bench used 31% less CPU, and most of the saving is the settling run, which locked at 1.27 µs and stopped at 1.61 µs. The chain from the first still run to the end of the transistor run took about 24 minutes and 25 CPU-minutes, 18 of them in the transistor run. A bench of about 1300 s a corner, with 15 CPU-minutes from the first still run to the end of the transistor run, would need the transistor run at about 5 s per simulated ns.
+The two runs at tt gave the same figures, and their times differ by the load of the machine. At tt the bench used 31 to 40% less CPU, and most of the saving is the settling run, which locked at 1.27 µs and stopped at 1.61 µs. The chain from the first still run to the end of the transistor run took 20 to 24 minutes and 21 to 25 CPU-minutes, 15 to 18 of them in the transistor run. A bench of about 1300 s a corner, with 15 CPU-minutes from the first still run to the end of the transistor run, would need the transistor run at about 5 s per simulated ns.
 
 The slow and fast corners followed at commit 0c70b06, which adds only a figure computed in Python. The table below gives their runs and the whole run's runs at commit 9d875a6 for comparison, in seconds of wall time from run_times.txt.
 
@@ -342,7 +342,7 @@ The slow and fast corners followed at commit 0c70b06, which adds only a figure c
 | ngspice CPU, all runs | 2565 | 1453 | 2427 | 1456 |
 | whole bench, `signoff sim` | | 19 min 58 s | | 19 min 9 s |
 
-Over the three corners the loop bench now takes 4708 s of CPU (78.5 CPU-minutes) against 7604 s (127 CPU-minutes) in the whole run at commit 9d875a6, which saves about 48 CPU-minutes of the run's 7.2 CPU-hours. The lower load on the machine accounts for part of the shorter transistor runs, whose decks did not change in cost.
+Over the three corners at commit 0c70b06 the loop bench now takes 4481 s of CPU (74.7 CPU-minutes, 1450 to 1570 s a corner) against 7604 s (127 CPU-minutes) in the whole run at commit 9d875a6, which saves about 52 CPU-minutes of the run's 7.2 CPU-hours. The lower load on the machine accounts for part of the shorter transistor runs, whose decks did not change in cost.
 
 Two changes to the transistor run were timed outside signoff on a 6 ns deck at tt, with one other run of the bench on the machine. The results are given in the following table.
 
