@@ -365,3 +365,45 @@ In the whole run at commit 9d875a6, with the CI machine fully loaded, the bench 
 The ramp costs 4.2 to 4.7 s per simulated ms in Verilator, against 24 s in Icarus. Of Icarus's time about 12 s per ms goes to qd_ctrl itself, because Icarus interprets the loops that set the thermometer lines at every clk_ctrl edge. An Icarus run of qd_ctrl outside the tree, with the lines set by a shift instead, took half as long. The rest was Python at every wake, which the numpy packing of the plan and the 32-period wakes cut by about three. In Verilator the ramp's time is mostly the loop model's own kernel (about 7.6 µs a reference cycle) and cocotb's work at each wake. A Verilator build takes about 40 s of CPU (four compiler processes for about 15 s), once a corner.
 
 The core runs, the kicks and the drift runs were left as they were. In the core runs of the whole run the frequency over the last 0.4 ns of a hold differs from that over its first 0.4 ns by 3 to 4 MHz on the second level and by 10 to 15 MHz on the first, so a shorter hold or settling would move the tuning curves. Taking every other kick of that run's kick data moved the oscillator's phase noise at 1 MHz by up to 2.7 dB, so the 20 kicks stay.
+
+## 7. Loop bench with the stopped settling run
+
+The loop bench now finds its band from short still runs, sweeps only the chosen band across the window, and stops the settling run once the phase error has held the lock band for 40 reference cycles (notes on the loop, section 3). The transistor run now waits for the hold fit, because it starts from the hold fit's lock voltage and first fdiv edge (notes on the loop, section 3.5). The runs below were made with `signoff sim signoff/quelldrift.toml loop --corner CORNER` in this worktree, one corner at a time, with other single-threaded runs on the 8-core machine (load average about 6). The per-run figures are wall times from run_times.txt. The bench's ngspice runs used 96% of the summed wall time as CPU time at tt, so on this load a run's wall time is close to its CPU time. The first column is the tt run of the whole run at commit 9d875a6 (load average 8 to 11).
+
+| Run | Simulated | tt, commit 9d875a6 | tt, commit eee32c0 | tt, commit 0c70b06 | s per simulated ns, 0c70b06 |
+|---|---|---|---|---|---|
+| band search | 12 ns a band, now 4.4 ns a band | bands 15, 16 and 17, 230, 230 and 172 s | still runs of bands 15, 16 and 17, 54, 54 and 58 s | 46, 49 and 45 s | 10.3 to 11.2 |
+| sweep of the chosen band | 12 ns | (in the band search) | 135 s | 112 s | 9.4 |
+| hold fit | 11.2 ns | 197 s | 120 s | 120 s | 10.7 |
+| settling run | 6 µs, now 1.61 µs | 1298 s | 292 s | 349 s | 0.22 |
+| pump, detector, filter | 830 ns, 66 ns, AC | 7, 76 and 0.4 s | 7, 69 and 0.4 s | 7, 68 and 0.4 s | |
+| transistor run | 68.5 ns | 1323 s | 1077 s | 907 s | 13.2 |
+| ngspice CPU, all runs | | 2612 s | 1799 s | 1572 s | |
+| whole bench, `signoff sim` | | 33 min 5 s | 24 min 9 s | 20 min 38 s | |
+
+The two runs at tt gave the same figures, and their times differ by the load of the machine. At tt the bench used 31 to 40% less CPU, and most of the saving is the settling run, which locked at 1.27 µs and stopped at 1.61 µs. The chain from the first still run to the end of the transistor run took 20 to 24 minutes and 21 to 25 CPU-minutes, 15 to 18 of them in the transistor run. A bench of about 1300 s a corner, with 15 CPU-minutes from the first still run to the end of the transistor run, would need the transistor run at about 5 s per simulated ns.
+
+The slow and fast corners followed at commit 0c70b06, which adds only a figure computed in Python. The table below gives their runs and the whole run's runs at commit 9d875a6 for comparison, in seconds of wall time from run_times.txt.
+
+| Run | slow, 9d875a6 | slow, 0c70b06 | fast, 9d875a6 | fast, 0c70b06 |
+|---|---|---|---|---|
+| band search | sweeps of bands 15, 16 and 17, 232, 231 and 177 | still runs of bands 15, 16 and 17, 36, 37 and 36 | sweeps of bands 15 and 16, 208 and 210 | still runs of bands 15 and 16, 57 and 56 |
+| sweep of the chosen band | (in the band search) | 97 (band 17) | (in the band search) | 142 (band 15) |
+| hold fit | 181 | 94 | 172 | 102 |
+| settling run | 1266 (6 µs) | 167 (1.21 µs) | 1200 (6 µs) | 199 (1.39 µs) |
+| pump, detector, filter | 78 | 80 | 56 | 66 |
+| transistor run | 1290 | 931 (13.4 s/ns) | 1217 | 844 (12.4 s/ns) |
+| ngspice CPU, all runs | 2565 | 1453 | 2427 | 1456 |
+| whole bench, `signoff sim` | | 19 min 58 s | | 19 min 9 s |
+
+Over the three corners at commit 0c70b06 the loop bench now takes 4481 s of CPU (74.7 CPU-minutes, 1450 to 1570 s a corner) against 7604 s (127 CPU-minutes) in the whole run at commit 9d875a6, which saves about 52 CPU-minutes of the run's 7.2 CPU-hours. The lower load on the machine accounts for part of the shorter transistor runs, whose decks did not change in cost.
+
+Two changes to the transistor run were timed outside signoff on a 6 ns deck at tt, with one other run of the bench on the machine. The results are given in the following table.
+
+| Deck | Output points | CPU time |
+|---|---|---|
+| as in the bench, 2 ps steps | 3032 | 96.0 s |
+| `save` of only the written vectors | 3032 | 98.6 s |
+| 3 ps steps | 2035 | 77.2 s |
+
+Saving fewer vectors gains nothing. Steps of 3 ps cut the CPU time by 20%, and a hold run at 3 ps (96.1 s of CPU for 11.2 ns) gave the same Kvco within 0.2%, vtune capacitance within 0.2%, gate load within 0.7%, divider delay within 0.4 ps and first fdiv edge within 1.5 ps as the bench's hold run at 2 ps. Its f0 was 2.53 MHz lower, the trapezoidal rule's phase lag at the longer step, which moved the fitted lock voltage up by 15.5 mV. The bench keeps 2 ps steps, because the loop_full bench and the notes on the loop compare runs at 2 ps. A change to 3 ps in every deck of the loop bench would save about 5 CPU-minutes a corner.
