@@ -60,7 +60,7 @@ iseedq qp qn pwl(0 0 2.05n 0 2.06n 10u 2.08n 10u 2.09n 0)
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* 4 ps steps keep 50 points a cycle, which serves amplitude and order. The run
+* 8 ps steps keep 25 points a cycle, enough for the swing and the lag. The run
 * stops once both cells have held their amplitude within 1% over three 10 ns
 * windows in quadrature, and otherwise goes on to the 2000 ns of the row, so a
 * start that never settles still fails in the measure.
@@ -74,9 +74,9 @@ set wr_singlescale
 set wr_vecnames
 let settled = 0
 let stuck   = 0
-let points  = 10000
+let points  = 5000
 stop after $&points
-tran 4p 2000n 0 4p
+tran 8p 2000n 0 8p
 let check = time[length(time) - 1]
 
 * half the swing of a started core, peak to peak
@@ -111,7 +111,7 @@ while check lt 2000n
   end
 
   * about 10 ns more, and out if the transient no longer advances
-  let points = length(time) + 2500
+  let points = length(time) + 1250
   stop after $&points
   resume
   let last = check
