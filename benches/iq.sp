@@ -17,7 +17,9 @@ quelldrift iq bench
 * ----------------------------------------------------------------------------
 * Supplies and bias
 * ----------------------------------------------------------------------------
-vvss  vss  0   0
+* vss reaches ground through a resistor, since a 0 V source there carries
+* only the rounding residue of every other current and slows convergence.
+rvss  vss  0   1m
 vvdd  vdd  vss {vdd}
 vvosc vosc vss {vosc}
 
@@ -105,7 +107,7 @@ else
   alter @r.xcoils.rtp[resistance]  = 1e12
 
   stop when time > 0
-  tran 2p 2.8n 0
+  tran 2p 2.3n 0
   alter @r.xcoils.rpia[resistance] = $&winding_rpia
   alter @r.xcoils.rpib[resistance] = $&winding_rpib
   alter @r.xcoils.rpqa[resistance] = $&winding_rpqa

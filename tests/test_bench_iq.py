@@ -18,7 +18,7 @@ def trapezoid(t, delay):
     return VDD * np.clip(0.5 + np.minimum(x, 0.5 - x) / (F * 20e-12), 0.0, 1.0)
 
 
-def clocks(delays_ps, t_stop=2.8e-9, step=0.5e-12):
+def clocks(delays_ps, t_stop=2.3e-9, step=0.5e-12):
     t = np.arange(0.0, t_stop, step)
     return t, {name: trapezoid(t, delay * 1e-12) for name, delay in zip(iq.CLOCKS, delays_ps)}
 
@@ -118,24 +118,24 @@ def test_stuck_output_fails(tmp_path):
 
 
 def test_too_short_run_fails(tmp_path):
-    t, waves = clocks([0.0, 50.0, 100.0, 150.0], t_stop=2.4e-9)
+    t, waves = clocks([0.0, 50.0, 100.0, 150.0], t_stop=1.8e-9)
     write(tmp_path, t, waves)
     with pytest.raises(MeasureError, match="rising edges|whole cycles"):
         iq.figures(tmp_path, VDD)
 
 
 def test_run_ending_before_the_window_fails(tmp_path):
-    t, waves = clocks([0.0, 50.0, 100.0, 150.0], t_stop=1.9e-9)
+    t, waves = clocks([0.0, 50.0, 100.0, 150.0], t_stop=1.5e-9)
     write(tmp_path, t, waves)
     with pytest.raises(MeasureError, match="before the window"):
         iq.figures(tmp_path, VDD)
 
 
 def test_start_before_the_window_is_left_out(tmp_path):
-    # clk90 is 10 ps late until 1.9 ns, then on time
+    # clk90 is 10 ps late until 1.5 ns, then on time
     t, waves = clocks([0.0, 50.0, 100.0, 150.0])
     late = clocks([0.0, 60.0, 100.0, 150.0])[1]["clk90"]
-    waves["clk90"] = np.where(t < 1.9e-9, late, waves["clk90"])
+    waves["clk90"] = np.where(t < 1.5e-9, late, waves["clk90"])
     write(tmp_path, t, waves)
     assert iq.figures(tmp_path, VDD)["error_deg"] == pytest.approx(0.0, abs=0.05)
 

@@ -14,7 +14,7 @@ from quelldrift.measure import MeasureError
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 MIN_CYCLES = 2
 SETTLED_DEG = 0.3           # largest spread of one pair's lag over the window
-WINDOW_FROM = 2.0e-9        # the run settles before this, and is read after it
+WINDOW_FROM = 1.6e-9        # the run settles before this, and is read after it
 
 
 def wrap_deg(angle):

@@ -12,7 +12,7 @@ The state deck starts near full amplitude with the cells 90° apart. Each primar
 
 The iq deck holds every node at its state voltage by .ic in the operating point, and a current source across each inductor sets that inductor's state current until 1 fs, when it lets go. An inductor is a short in the operating point, so the deck opens the nine winding resistors of qd_coils (1 TΩ) for the operating point and closes them at the first time point, before the coil sources let go. Otherwise the held tank nodes on either side of a winding would drive amperes through it. Inner device nodes (the PSP gate and source nodes) cannot take a .ic, so the operating point solves them. A first form with uic started them at 0 V, the band lines fell from 1.2 V to 0.02 V at the first step, and the amplitude then rang between 0.92 and 1.10 V for more than 3 ns (tt, no mismatch). Every node also carries 10 aF (cshunt). Without it, all three mismatch samples tried at tt stopped within the first femtoseconds with a time step too small, on nodes that have no capacitor of their own and jump when the hold lets go.
 
-Without mismatch the amplitude and the four pair errors then stay within 0.1° from the first cycle on (tt, 1.6 ns). With mismatch the receiver self-bias moves to the sample's own level with a time constant near 0.6 ns. In a tt sample at 2 ns, a pair still moved by 0.43° over 1 to 2 ns and stood about 0.4° short of its end value. The run therefore lasts 2.8 ns at 2 ps steps, and the post reads 2.0 to 2.8 ns (four cycles).
+Without mismatch the amplitude and the four pair errors then stay within 0.1° from the first cycle on (tt, 1.6 ns). With mismatch the receiver self-bias moves to the sample's own level with a time constant near 0.6 ns. In a tt sample at 2 ns, a pair still moved by 0.43° over 1 to 2 ns and stood about 0.4° short of its end value. The run therefore lasted 2.8 ns at 2 ps steps, and the post read 2.0 to 2.8 ns (four cycles). It now lasts 2.3 ns and the post reads 1.6 to 2.3 ns (three and a half cycles, section 1.8).
 
 The post takes the rising edges of the four outputs at vdd/2. For each adjacent pair (clk0 to clk90, clk90 to clk180, clk180 to clk270, clk270 to clk0) it averages the lag over the whole cycles in the window and subtracts 90°. error_deg is the largest magnitude of the four. The run fails if any pair's lag moves by more than 0.3° within the window, because that run has not settled, and if an output does not cross vdd/2. core_error_deg is the same deviation between the two differential tank voltages, so that the share of the core can be told from that of the slices.
 
@@ -96,6 +96,20 @@ The iq bench was run with its 30 samples at each corner from the settled start o
 At slow every sample failed the settling check. Read from the waveforms over the same window, the worst pair of each sample stood 17° to 265° from 90°, the pairs still moved by up to 2.5°, and in sample 26 clk270 did not switch. As in section 1.3, the slices give no usable clock at slow with mismatch, so the settled start cannot give a figure there.
 
 The row is missed at tt and fast, and at slow it gives no figure. At tt the worst sample (15) had core_error_deg −3.87°, so the core's own error is close to the limit there before the slices add theirs.
+
+### 1.8 Shorter samples
+
+Each sample now runs 2.3 ns instead of 2.8 ns, and the post reads 1.6 to 2.3 ns. The window must hold more than three periods, because at 4.98 GHz a window of 0.6 ns holds only two rising edges of a clock at some phases, and the post needs three. The 90 samples of the whole run at commit 9d875a6 (schematic) were read again over the shorter window from their own waveforms, which are the same up to 2.3 ns in a shorter run because the step is held at 2 ps. The results are given in the following table.
+
+| Corner | Samples with a figure | error_deg, worst, 2.0 to 2.8 ns | error_deg, worst, 1.6 to 2.3 ns | Samples over 4°, both windows | Largest change of error_deg | Largest change of a pair | Largest spread in the window |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 10.52 | 10.41 | 23 | −0.11° to +0.07° | 0.15° | 0.14° |
+| fast | 30 | 9.64 | 9.53 | 14 | −0.11° to +0.04° | 0.14° | 0.20° |
+| slow | 0 | none settles | none settles | | | | |
+
+core_error_deg moved by at most 0.13°. No sample changed sides of the 4° limit, and the sample nearest to it (tt, sample 6) read 4.13° and 4.11°. At slow every sample still fails the settling check, as before. A change of 0.15° is small against the 4° of the row and against the spread of error_deg between samples (0.7° to 10.5° at tt).
+
+vss now reaches ground through 1 mΩ instead of a 0 V source, as in the oscillator benches. Six tt samples run with both changes (`signoff sim signoff/quelldrift.toml iq --corner tt --samples 6`, schematic) read error_deg 5.415, 3.428, 2.140, 3.784, 9.562 and 4.089 against 5.420, 3.434, 2.206, 3.720, 9.535 and 4.127 for the bench before, within 0.07°, and core_error_deg within 0.05°.
 
 ## 2. order bench
 
