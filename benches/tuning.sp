@@ -43,7 +43,9 @@ quelldrift tuning bench
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
 * ----------------------------------------------------------------------------
-vvss  vss  0   0
+* vss reaches ground through a resistor, since a 0 V source there carries
+* only the rounding residue of every other current and slows convergence.
+rvss  vss  0   1m
 vvdd  vdd  vss {vdd}
 vvosc vosc vss {vosc}
 
