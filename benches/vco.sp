@@ -17,6 +17,7 @@ quelldrift vco bench
 .param sweep   = 1
 .param kvfirst = 16
 .param late    = 1u
+.param gain_bands = 0
 
 .param sweep_late = {(1-sweep)*late}
 .param kvco_late  = {sweep*late}
@@ -26,6 +27,8 @@ quelldrift vco bench
 .csparam move  = {move}
 .csparam ramp  = {ramp}
 .csparam hold  = {hold}
+.csparam edge  = {edge}
+.csparam gain_bands = {gain_bands}
 
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
@@ -302,9 +305,9 @@ icoilac cn cp dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
-* 3 ps steps (67 a cycle) read the frequency about 4 MHz low, the error of
-* the trapezoidal rule. Swing, gate load and stress move by under 0.15%
-* against 2 ps steps, which take a third more CPU time.
+* 4 ps steps (50 a cycle) read the frequency about 8 MHz low, the error of
+* the trapezoidal rule. Swing, gate load and stress move by under 0.2%
+* against 3 ps steps and under 0.3% against 2 ps, at half the CPU time.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -315,7 +318,7 @@ wrdata vco_ac.txt v(cp) v(cn)
 
 * every band at both window ends
 let stop = start + 64*dwell + move
-tran 3p $&stop
+tran 4p $&stop
 wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune)
 + v(vosc) v(code) v(select) v(band0) v(band30) v(fine0) v(fine14)
 + v(xcore.xbi0.a) v(xcore.xbi0.b) v(xcore.xbi30.a) v(xcore.xbi30.b)
@@ -328,6 +331,9 @@ wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune
 * measures of this section go to vco_meas.log.
 * One period at the end of each point decides, with 2 MHz to spare, so that
 * every band that the post finds bracketing 5 GHz has had its gain run.
+* With gain_bands at 0 the gain run stops one edge after the start, in the
+* first band at 5 GHz, because no row reads the local gain. The tuning bench
+* measures it over every band, and 6 here ramps each band at 5 GHz again.
 let first = -1
 let count = 0
 let band = 0
@@ -352,18 +358,21 @@ if first < 0
   let first = 15
   let count = 1
 end
-if count > 6
-  let count = 6
+if count > gain_bands
+  let count = gain_bands
 end
 set kvfirst_code = $&first
-let stop = start + count*(2*ramp + hold) - hold
+let stop = start + edge
+if count > 0
+  let stop = start + count*(2*ramp + hold) - hold
+end
 set kvco_stop = $&stop
 
 * gain across the window
 alterparam sweep = 0
 alterparam kvfirst = $kvfirst_code
 reset
-tran 3p $kvco_stop
+tran 4p $kvco_stop
 wrdata vco_kvco.txt v(ip) v(in) v(qp) v(qn) v(vtune) v(code) v(select) i(vmtune)
 + v(vosc) v(xcoils.ctr) i(vvosc) v(vref_lo) v(vref_hi)
 
