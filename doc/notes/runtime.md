@@ -349,3 +349,47 @@ In the whole run at commit 9d875a6, with the CI machine fully loaded, the bench 
 The ramp costs 4.2 to 4.7 s per simulated ms in Verilator, against 24 s in Icarus. Of Icarus's time about 12 s per ms goes to qd_ctrl itself, because Icarus interprets the loops that set the thermometer lines at every clk_ctrl edge. An Icarus run of qd_ctrl outside the tree, with the lines set by a shift instead, took half as long. The rest was Python at every wake, which the numpy packing of the plan and the 32-period wakes cut by about three. In Verilator the ramp's time is mostly the loop model's own kernel (about 7.6 µs a reference cycle) and cocotb's work at each wake. A Verilator build takes about 40 s of CPU (four compiler processes for about 15 s), once a corner.
 
 The core runs, the kicks and the drift runs were left as they were. In the core runs of the whole run the frequency over the last 0.4 ns of a hold differs from that over its first 0.4 ns by 3 to 4 MHz on the second level and by 10 to 15 MHz on the first, so a shorter hold or settling would move the tuning curves. Taking every other kick of that run's kick data moved the oscillator's phase noise at 1 MHz by up to 2.7 dB, so the 20 kicks stay.
+
+## 7. iq, tuning, startup and vco benches cut
+
+In the whole run at commit 9d875a6 the iq, tuning, startup and vco benches and the coil fault took 176.6 CPU-minutes between them. Each was cut where a run simulated more than its rows read, or where a step control cost time without changing the waveform that is measured. The changes are listed in the following table, and the notes on each bench give the figures.
+
+| Bench | Change | Notes |
+|---|---|---|
+| iq | 2.3 ns a sample instead of 2.8 ns, read from 1.6 ns instead of 2.0 ns, and vss to ground through 1 mΩ | quadrature error and phase order, section 1.8 |
+| tuning | vss to ground through 1 mΩ instead of a 0 V source | oscillator core and coils, section 3.5 |
+| startup | 8 ps steps instead of 4 ps, with the checks still every 10 ns | oscillator core and coils, section 8.1 |
+| vco | the gain run stops one code edge after its 7 ns start, in the band that the gate probe needs, and both transients run at 4 ps steps instead of 3 ps | oscillator core and coils, sections 7.4 and 7.5 |
+
+The runs below were made with `signoff sim` on the 8-core machine beside single-threaded runs of other work (load average 5 to 9), before and after each change at the same point, side by side or one after the other. The CPU time is the user time of the whole `signoff sim` call (/usr/bin/time), and the rate is that time over the simulated time of the run. The next table gives the results.
+
+| Run | Simulated, before | CPU, before | s per ns, before | Simulated, after | CPU, after | s per ns, after |
+|---|---|---|---|---|---|---|
+| tuning, tt, −40 °C | 90.6 ns | 296 s | 3.3 | 90.6 ns | 197 s | 2.2 |
+| tuning, fast, 125 °C | | | | 90.6 ns | 164 s | 1.8 |
+| startup, tt, −40 °C | 149.9 ns | 266 s | 1.8 | 153.8 ns | 136 s | 0.89 |
+| startup, slow, −40 °C | | | | 199.4 ns | 153 s | 0.77 |
+| startup, tt, 125 °C | | | | 144.3 ns | 117 s | 0.81 |
+| vco, tt, −40 °C, gain run cut | 81.3 ns | 248 s | 3.0 | 61.4 ns | 186 s | 3.0 |
+| vco, tt, −40 °C, 4 ps | 61.4 ns | 186 s | 3.0 | 61.4 ns | 128 s | 2.1 |
+| vco, slow, 125 °C, 4 ps | | | | 61.4 ns | 112 s | 1.8 |
+| vco with the coil fault, fast, −40 °C | | | | 61.4 ns | 201 s at 3 ps, 121 s at 4 ps | 3.3, 2.0 |
+| vco with the coil fault, fast, 125 °C, 3 ps | | | | 61.4 ns | 150 s | 2.4 |
+| iq, tt, six samples | 2.8 ns each | 162 s | 9.6 | 2.3 ns each | 151 s | 10.9 |
+
+The iq samples cost more per simulated ns than the rest, because the operating point with its 909 .ic lines and the first steps take about 5 s of each sample. To compare the iq deck without the load of the machine, sample 1 at tt of each run was run again with ngspice alone, one after the other, with `rusage` at the end. The deck before took 1423 time points, 4472 Newton iterations and 33.1 s of CPU, and the deck after took 1173 points, 3692 iterations and 29.6 s. The 0 V source on vss had no cost in the iq deck (3.1 iterations a point both times), while in the tuning deck the 1 mΩ path cut the time by a third, as it did in the vco deck (section 4). The startup bench at 8 ps and the vco bench at 4 ps take about half and two thirds of the CPU time of their former steps.
+
+The coil fault stays caught. With the patch applied to a copy of the tree and the gain run cut, the vco bench at fast gave swing_ratio 0.7255 at −40 °C and 0.6365 at 125 °C at 3 ps, the same figures as in the whole run at commit 9d875a6, and 0.7251 at −40 °C at 4 ps, all below the 0.75 of the swing row. Every run went through.
+
+The expected saving in a whole sign-off run is given in the next table. It scales the per-bench times of the whole run at commit 9d875a6 by the cuts measured above. For the vco bench and the coil fault the CPU time of a run fell from 248 s to 128 s at tt, and from the 251 s of wall time of the faulted run at fast and −40 °C in the whole run to 121 s, so both are taken to about half.
+
+| Bench | CPU-minutes at commit 9d875a6 | Expected saving (CPU-minutes) |
+|---|---|---|
+| iq | 49.7 | 5 to 9 |
+| tuning | 39.5 | 13 |
+| startup | 35.7 | 17 |
+| vco | 30.2 | 14 |
+| fault coil_loss_at_dc | 21.5 | 10 |
+| total | 176.6 | 59 to 63 |
+
+The iq range comes from the CPU time of the sample run alone (11%) and from its Newton iterations (17%).

@@ -122,6 +122,19 @@ The vco bench (band 16, fine code 8, vtune at vdd/2, 30 fF a node) at tt with th
 
 The vtune capacitance is the two varactors' gates seen from the well, averaged over the cycle, and their well diodes. It is about twice the first cut's, so the cap_cmim part of C3 in qd_filter went from 1.07 pF to 0.60 pF. C3 is then 1.5 pF in total with the oscillator's 0.86 pF, the comparator's 8 fF and 20 fF of wire.
 
+### 3.5 vss of the tuning bench
+
+The tuning bench now ties vss to ground through 1 mΩ instead of a 0 V source, as the vco bench does (section 10). The source carried only the rounding residue of every other current, and its convergence test cost Newton iterations at every step. The bench was run before (commit a9bb89c) and after the change with `signoff sim`, and the figures are given in the following table (schematic).
+
+| Point | Run | f_low_ghz | f_high_ghz | overlap_min_mhz | kvco_local_min_mhz_v | kvco_local_max_mhz_v | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | before | 4.63369 | 5.22650 | 33.44 | 149.1 | 160.5 | 296 s |
+| tt, −40 °C | after | 4.63377 | 5.22595 | 33.35 | 149.2 | 159.7 | 197 s |
+| fast, 125 °C | before, commit 9d875a6 | 4.77507 | 5.31095 | 38.93 | 142.6 | 154.9 | |
+| fast, 125 °C | after | 4.77498 | 5.31088 | 39.14 | 142.8 | 150.3 | 164 s |
+
+The row figures moved by under 0.6 MHz. The local gain of the staircase moved by up to 4.5 MHz/V (3%), within the scatter of its slopes from level steps of about 10 MHz (section 3.3).
+
 ## 4. Start-up and phase order
 
 Starts from rest were run at slow and at fast (−40 °C), band 16, with vosc up, vtune through R3 and C3, a 2 pF bias decoupling capacitor and vg ramping from 0 V within 0.5 ns. A 10 µA, 20 ps pulse across each tank seeds the start. The results are in this table.
@@ -160,12 +173,12 @@ The tuning bench runs both temperatures of a corner side by side, one single-thr
 
 ## 7. Oscillator bench over the bands
 
-The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node (`.param cslice`, the measured input of one output slice), at −40 and 125 °C at every corner. It takes the window ends from the comparator thresholds of qd_bias (vref_lo and vref_hi), probes the core at its ports and its switches by instance name, and does not name the varactors. Each run holds two transients at 3 ps steps and a set of AC probes, described in the table below.
+The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node (`.param cslice`, the measured input of one output slice), at −40 and 125 °C at every corner. It takes the window ends from the comparator thresholds of qd_bias (vref_lo and vref_hi), probes the core at its ports and its switches by instance name, and does not name the varactors. Each run holds two transients at 4 ps steps (section 7.5) and a set of AC probes, described in the table below.
 
 | Part | Run | Figures |
 |---|---|---|
 | sweep | 4.5 ns from the kick at band 0, band code 0 to 31 at vref_lo, one code every 0.7 ns, vtune ramped to vref_hi in 1.5 ns, then 31 back to 0 | swing_ratio (lowest and highest cell amplitude over π·vosc), stress_v |
-| gain | each band whose window ends bracket 5.0 GHz (up to six, chosen in the control section from the sweep), vtune ramped across the window and back in 3 ns each way | kvco_min_mhz_v, kvco_max_mhz_v, vtune_cap_ff (largest local value), the points in vco_kvco_points.txt |
+| gain | the first band whose window ends bracket 5.0 GHz, chosen in the control section from the sweep, run to one code edge after the start (section 7.4). With gain_bands set to 6 in the deck, each such band (up to six) has vtune ramped across the window and back in 3 ns each way | f_ghz, coil_dc_drop_mv and power_mw over the settled cycles before the first ramp, and with gain_bands set, kvco_min_mhz_v, kvco_max_mhz_v, vtune_cap_ff (largest local value) and the points in vco_kvco_points.txt |
 | gate probe | 16 instants of the last settled cycle before the first ramp, coils detached, every core port forced to its value, AC at gip at 5 GHz with the other ports held | cgs_ratio, gate_cap_ff, gate_drain_cap_ff |
 | coil | AC run of a spare primary at 5 GHz | coil_q, and Lp for the tank 1/(ω²Lp) |
 
@@ -214,8 +227,41 @@ The local gain of the inversion varactor falls from 250 to 370 MHz/V at the wind
 - **Measure past the end of the run.** Two periods measured from 0.5 ns before the last point's end ran past the stop time at 4.5 GHz and voided the run. Fix: one period.
 - **Gain run operating point.** With part of the bank off at t = 0, the operating point did not converge at slow, −40 °C (gmin and source stepping failed). Fix: the gain run starts at code 0, as the sweep does, and moves to its first band within one edge.
 - **Start at fast.** At fast, 125 °C, band 0 still moved by 1.2% in the last 0.6 ns of a 3.5 ns start. Fix: 4.5 ns.
-- **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run takes up to six.
+- **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run took up to six (gain_bands, section 7.4).
 - **0 V sources on vtune and vss.** The vtune ammeter straight across vtune, and the source from vss to ground, stopped runs of the faulted coil at breakpoints (section 10). Fix: the ammeter is in series with R3, the post subtracts cc3, and vss reaches ground through 1 mΩ.
+
+### 7.4 Gain run cut to the settled start
+
+No row reads the local gain or the vtune capacitance of the gain run. The tuning bench measures the gain of every band and the local gain at lock (section 3), and the model bench fits its own tuning curves. The gain run therefore stops one code edge (100 ps) after the 7 ns start by default, in the first band that brackets 5 GHz. That is all that cgs_ratio, f_ghz, coil_dc_drop_mv and power_mw need, because they come from the settled cycles before the first ramp. The sweep is unchanged, so swing_ratio and stress_v are unchanged too. The parameter gain_bands (0 in the deck) sets how many bands the gain run ramps, and 6 gives the run of section 7.1 back, for instance to read vtune_cap_ff again after a change to the varactor, since the cap_cmim part of C3 in qd_filter is sized from it (section 3.4). A signoff `--at` value cannot set it, because the deck's own .param comes later and wins. The post takes a gain run that ends exactly one edge after the start as one without bands and prints no gain figures, and it still refuses a run that ends anywhere else inside a ramp.
+
+The bench was run at tt and −40 °C before (commit a9bb89c) and after the cut (`signoff sim signoff/quelldrift.toml vco --corner tt --at temp=-40`, schematic), side by side in two worktrees. The results are given in the next table.
+
+| Figure or time | Before | After |
+|---|---|---|
+| swing_ratio, lowest and highest | 0.818581, 0.825637 | 0.818581, 0.825637 |
+| cgs_ratio | 0.345388 | 0.345388 |
+| stress_v | 1.39697 | 1.39697 |
+| f_ghz, coil_dc_drop_mv, power_mw | 4.94497, 11.3366, 3.73207 | 4.94497, 11.3366, 3.73207 |
+| gain run, simulated | 27.0 ns (bands 17 to 19) | 7.1 ns |
+| gain run, wall time | 84 s | 26 s |
+| whole run, CPU time | 248 s | 186 s |
+
+Every figure that both runs print is the same to six digits, except window_low_v, which is now averaged over 0.1 ns instead of 20 ns and moved by 1 µV.
+
+### 7.5 4 ps steps
+
+Both transients now run at 4 ps steps (50 points a cycle) instead of 3 ps. The next table compares the bench with the cut gain run at both steps (`signoff sim`, schematic). The 3 ps figures at slow and 125 °C and under the coil fault are from the whole run at commit 9d875a6 and from section 10.3, whose sweep and gate probe are the same as at 3 ps now.
+
+| Figure | tt, −40 °C, 3 ps | tt, −40 °C, 4 ps | slow, 125 °C, 3 ps | slow, 125 °C, 4 ps | fast, −40 °C, coil fault, 3 ps | fast, −40 °C, coil fault, 4 ps |
+|---|---|---|---|---|---|---|
+| swing_ratio, lowest | 0.818581 | 0.818495 | 0.767186 | 0.767068 | 0.725512 | 0.725101 |
+| swing_ratio, highest | 0.825637 | 0.825227 | 0.784349 | 0.783864 | 0.740197 | 0.740213 |
+| cgs_ratio | 0.345388 | 0.344827 | 0.325641 | 0.325062 | 0.356256 | 0.355821 |
+| stress_v | 1.39697 | 1.39675 | 1.28657 | 1.28568 | 1.34087 | 1.34059 |
+| f_ghz | 4.94497 | 4.94134 | 4.95530 | 4.95143 | 4.93927 | 4.93651 |
+| CPU time of the run | 186 s | 128 s | | 112 s | 201 s | 121 s |
+
+The row figures move by under 0.2%. cgs_ratio moves most, because the tank is taken from the frequency, which reads 2.8 to 3.9 MHz lower at 4 ps. The swing at slow and 125 °C, the closest to its limit, moved by 0.0001, and the faulted coil still fails the swing row by the same margin. The gate probe stayed in the same band at every point.
 
 
 ## 8. Start from rest on the accumulation varactor
@@ -238,6 +284,21 @@ The deck now pauses after a count of output points (`stop after`), which sets no
 | fast, 125 °C | 78.2 | 0.799 | −89.9 | 108.1 | 4 min 27 s |
 
 The osc_start row is met at all six points, in 165.5 ns at worst against 2000 ns.
+
+### 8.1 8 ps steps
+
+The deck now runs at 8 ps steps (25 points a cycle) instead of 4 ps. The first pause comes after 5000 points and each later one 1250 points on, so the checks still fall about 40 ns and then every 10 ns into the run. The start is read as the first cycle after which both cells hold 90% of their final amplitude in quadrature, so the step has to keep the growth of the amplitude and the final swing, not the shape of each cycle. The runs in the next table compare the two steps (`signoff sim signoff/quelldrift.toml startup`, schematic). The 4 ps figures at slow and at 125 °C are from the whole run at commit 9d875a6.
+
+| Point | Step | start_ns | swing_i_ratio | Q behind I (°) | Stopped at (ns) | CPU time |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 4 ps | 116.29 | 0.8246 | 90.3 | 149.9 | 266 s |
+| tt, −40 °C | 8 ps | 116.53 | 0.8219 | −90.3 | 153.8 | 136 s |
+| slow, −40 °C | 4 ps | 167.14 | 0.8106 | −89.9 | 189.9 | |
+| slow, −40 °C | 8 ps | 167.55 | 0.8100 | 89.9 | 199.4 | 153 s |
+| tt, 125 °C | 4 ps | 107.41 | 0.7894 | 89.7 | 129.9 | |
+| tt, 125 °C | 8 ps | 106.32 | 0.7896 | −89.9 | 144.3 | 117 s |
+
+start_ns moved by 0.2% and 0.25% at −40 °C and by 1.0% (1.1 ns) at 125 °C, a few cycles of the 5 GHz output for a row whose limit is 2000 ns. The swing reads up to 0.3% low, because the peak of a cycle falls between points more often at 25 points a cycle. The order in which the cells came up changed at every point. As found above, the seed has decayed before qd_bias lets the cells grow, so the order follows numerical detail, and the startup row reads only the magnitude of the lag. The order is held by the order bench.
 
 The planted coil fault aborted the vco bench at one point of the same whole run. Section 10 gives the cause and the fix.
 
