@@ -352,7 +352,7 @@ The core runs, the kicks and the drift runs were left as they were. In the core 
 
 ## 7. iq, tuning, startup and vco benches cut
 
-In the whole run at commit 9d875a6 the iq, tuning, startup and vco benches and the coil fault took 176.6 CPU-minutes between them. Each was cut where a run simulated more than its rows read, or where a step control cost time without changing the waveform that is measured. The changes are listed in the following table, and the notes on each bench give the figures.
+In the whole run at commit 9d875a6 the runs of the iq, tuning, startup and vco benches and of the coil fault took 176.6 minutes of wall time between them, one core each (section 5). Each was cut where a run simulated more than its rows read, or where a step control cost time without changing the waveform that is measured. The changes are listed in the following table, and the notes on each bench give the figures.
 
 | Bench | Change | Notes |
 |---|---|---|
@@ -370,20 +370,22 @@ The runs below were made with `signoff sim` on the 8-core machine beside single-
 | startup, tt, −40 °C | 149.9 ns | 266 s | 1.8 | 153.8 ns | 136 s | 0.89 |
 | startup, slow, −40 °C | | | | 199.4 ns | 153 s | 0.77 |
 | startup, tt, 125 °C | | | | 144.3 ns | 117 s | 0.81 |
+| startup, fast, 125 °C | | | | 112.4 ns | 97 s | 0.86 |
 | vco, tt, −40 °C, gain run cut | 81.3 ns | 248 s | 3.0 | 61.4 ns | 186 s | 3.0 |
 | vco, tt, −40 °C, 4 ps | 61.4 ns | 186 s | 3.0 | 61.4 ns | 128 s | 2.1 |
 | vco, slow, 125 °C, 4 ps | | | | 61.4 ns | 112 s | 1.8 |
+| vco, fast, 125 °C, 4 ps | | | | 61.4 ns | 130 s | 2.1 |
 | vco with the coil fault, fast, −40 °C | | | | 61.4 ns | 201 s at 3 ps, 121 s at 4 ps | 3.3, 2.0 |
 | vco with the coil fault, fast, 125 °C, 3 ps | | | | 61.4 ns | 150 s | 2.4 |
 | iq, tt, six samples | 2.8 ns each | 162 s | 9.6 | 2.3 ns each | 151 s | 10.9 |
 
-The iq samples cost more per simulated ns than the rest, because the operating point with its 909 .ic lines and the first steps take about 5 s of each sample. To compare the iq deck without the load of the machine, sample 1 at tt of each run was run again with ngspice alone, one after the other, with `rusage` at the end. The deck before took 1423 time points, 4472 Newton iterations and 33.1 s of CPU, and the deck after took 1173 points, 3692 iterations and 29.6 s. The 0 V source on vss had no cost in the iq deck (3.1 iterations a point both times), while in the tuning deck the 1 mΩ path cut the time by a third, as it did in the vco deck (section 4). The startup bench at 8 ps and the vco bench at 4 ps take about half and two thirds of the CPU time of their former steps.
+The iq samples cost more per simulated ns than the rest, because the operating point with its 909 .ic lines and the first steps take about 5 s of each sample. To compare the iq deck without the load of the machine, sample 1 at tt of each run was run again with ngspice alone, one after the other, with `rusage` at the end. The deck before took 1423 time points, 4472 Newton iterations and 33.1 s of CPU, and the deck after took 1173 points, 3692 iterations and 29.6 s. The 0 V source on vss cost nothing measurable in the iq deck (3.1 iterations a point both times), while in the tuning deck the 1 mΩ path cut the time by a third, as it did in the vco deck (section 4). The startup bench at 8 ps and the vco bench at 4 ps take about half and two thirds of the CPU time of their former steps.
 
 The coil fault stays caught. With the patch applied to a copy of the tree and the gain run cut, the vco bench at fast gave swing_ratio 0.7255 at −40 °C and 0.6365 at 125 °C at 3 ps, the same figures as in the whole run at commit 9d875a6, and 0.7251 at −40 °C at 4 ps, all below the 0.75 of the swing row. Every run went through.
 
 The expected saving in a whole sign-off run is given in the next table. It scales the per-bench times of the whole run at commit 9d875a6 by the cuts measured above. For the vco bench and the coil fault the CPU time of a run fell from 248 s to 128 s at tt, and from the 251 s of wall time of the faulted run at fast and −40 °C in the whole run to 121 s, so both are taken to about half.
 
-| Bench | CPU-minutes at commit 9d875a6 | Expected saving (CPU-minutes) |
+| Bench | Minutes of its runs at commit 9d875a6 | Expected saving (CPU-minutes) |
 |---|---|---|
 | iq | 49.7 | 5 to 9 |
 | tuning | 39.5 | 13 |

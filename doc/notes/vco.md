@@ -261,7 +261,7 @@ Both transients now run at 4 ps steps (50 points a cycle) instead of 3 ps. The n
 | f_ghz | 4.94497 | 4.94134 | 4.95530 | 4.95143 | 4.93927 | 4.93651 |
 | CPU time of the run | 186 s | 128 s | | 112 s | 201 s | 121 s |
 
-The row figures move by under 0.2%. cgs_ratio moves most, because the tank is taken from the frequency, which reads 2.8 to 3.9 MHz lower at 4 ps. The swing at slow and 125 °C, the closest to its limit, moved by 0.0001, and the faulted coil still fails the swing row by the same margin. The gate probe stayed in the same band at every point.
+The row figures move by under 0.2%. cgs_ratio moves most, because the tank is taken from the frequency, which reads 2.8 to 3.9 MHz lower at 4 ps. The swing at slow and 125 °C, the closest to its limit, moved by 0.0001, and the faulted coil still fails the swing row by the same margin. A run at fast and 125 °C at 4 ps gave swing_ratio 0.7864 to 0.8034, cgs_ratio 0.3472 and stress_v 1.3434, against 0.7875 to 0.8034, 0.3478 and 1.3441 in the whole run at commit 9d875a6, in 130 s of CPU. The gate probe stayed in the same band at every point.
 
 
 ## 8. Start from rest on the accumulation varactor
@@ -297,8 +297,10 @@ The deck now runs at 8 ps steps (25 points a cycle) instead of 4 ps. The first p
 | slow, −40 °C | 8 ps | 167.55 | 0.8100 | 89.9 | 199.4 | 153 s |
 | tt, 125 °C | 4 ps | 107.41 | 0.7894 | 89.7 | 129.9 | |
 | tt, 125 °C | 8 ps | 106.32 | 0.7896 | −89.9 | 144.3 | 117 s |
+| fast, 125 °C | 4 ps | 76.81 | 0.7995 | −89.9 | 109.9 | |
+| fast, 125 °C | 8 ps | 77.88 | 0.7971 | 89.9 | 112.4 | 97 s |
 
-start_ns moved by 0.2% and 0.25% at −40 °C and by 1.0% (1.1 ns) at 125 °C, a few cycles of the 5 GHz output for a row whose limit is 2000 ns. The swing reads up to 0.3% low, because the peak of a cycle falls between points more often at 25 points a cycle. The order in which the cells came up changed at every point. As found above, the seed has decayed before qd_bias lets the cells grow, so the order follows numerical detail, and the startup row reads only the magnitude of the lag. The order is held by the order bench.
+start_ns moved by 0.2% and 0.25% at −40 °C and by 1.0% and 1.4% (1.1 ns) at 125 °C, a few cycles of the 5 GHz output for a row whose limit is 2000 ns. The swing reads up to 0.3% low, because the peak of a cycle falls between points more often at 25 points a cycle. The order in which the cells came up changed at every point. As found above, the seed has decayed before qd_bias lets the cells grow, so the order follows numerical detail, and the startup row reads only the magnitude of the lag. The order is held by the order bench.
 
 The planted coil fault aborted the vco bench at one point of the same whole run. Section 10 gives the cause and the fix.
 
