@@ -104,12 +104,12 @@ Each sample now runs 2.3 ns instead of 2.8 ns, and the post reads 1.6 to 2.3 ns.
 | Corner | Samples with a figure | error_deg, worst, 2.0 to 2.8 ns | error_deg, worst, 1.6 to 2.3 ns | Samples over 4°, both windows | Largest change of error_deg | Largest change of a pair | Largest spread in the window |
 |---|---|---|---|---|---|---|---|
 | tt | 30 | 10.52 | 10.41 | 23 | −0.11° to +0.07° | 0.15° | 0.14° |
-| fast | 30 | 9.64 | 9.53 | 14 | −0.11° to +0.04° | 0.14° | 0.20° |
+| fast | 30 | 9.66 | 9.54 | 14 | −0.13° to +0.05° | 0.13° | 0.18° |
 | slow | 0 | none settles | none settles | | | | |
 
-core_error_deg moved by at most 0.13°. No sample changed sides of the 4° limit, and the sample nearest to it (tt, sample 6) read 4.13° and 4.11°. At slow every sample still fails the settling check, as before. A change of 0.15° is small against the 4° of the row and against the spread of error_deg between samples (0.7° to 10.5° at tt).
+core_error_deg moved by at most 0.13°. No sample changed sides of the 4° limit. The samples nearest to it read 4.13° and 4.11° (tt, sample 6) and 3.77° and 3.77° (fast, sample 1). At slow every sample still fails the settling check, as before. A change of 0.15° is small against the 4° of the row and against the spread of error_deg between samples (0.7° to 10.5° at tt).
 
-vss now reaches ground through 1 mΩ instead of a 0 V source, as in the oscillator benches. Six tt samples run with both changes (`signoff sim signoff/quelldrift.toml iq --corner tt --samples 6`, schematic) read error_deg 5.415, 3.428, 2.140, 3.784, 9.562 and 4.089 against 5.420, 3.434, 2.206, 3.720, 9.535 and 4.127 for the bench before, within 0.07°, and core_error_deg within 0.05°.
+vss now reaches ground through 1 mΩ instead of a 0 V source, as in the oscillator benches. Six tt samples run with both changes (`signoff sim signoff/quelldrift.toml iq --corner tt --samples 6`, schematic) read error_deg 5.415, 3.428, 2.140, 3.784, 9.562 and 4.089 against 5.420, 3.434, 2.206, 3.720, 9.535 and 4.127 for the bench before, within 0.07°, and core_error_deg within 0.05°. Four fast samples of the new deck read 3.773, 2.044, 1.250 and 3.142, within 0.001° of what the waveforms of the whole run give over the same window, so the resistor on vss moves nothing and the change comes from the window alone.
 
 ## 2. order bench
 
