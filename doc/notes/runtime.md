@@ -367,6 +367,7 @@ The runs below were made with `signoff sim` on the 8-core machine beside single-
 |---|---|---|---|---|---|---|
 | tuning, tt, −40 °C | 90.6 ns | 296 s | 3.3 | 90.6 ns | 197 s | 2.2 |
 | tuning, fast, 125 °C | | | | 90.6 ns | 164 s | 1.8 |
+| tuning, slow, −40 °C | | | | 90.6 ns | 219 s | 2.4 |
 | startup, tt, −40 °C | 149.9 ns | 266 s | 1.8 | 153.8 ns | 136 s | 0.89 |
 | startup, slow, −40 °C | | | | 199.4 ns | 153 s | 0.77 |
 | startup, tt, 125 °C | | | | 144.3 ns | 117 s | 0.81 |

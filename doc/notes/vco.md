@@ -132,6 +132,8 @@ The tuning bench now ties vss to ground through 1 mΩ instead of a 0 V source, a
 | tt, −40 °C | after | 4.63377 | 5.22595 | 33.35 | 149.2 | 159.7 | 197 s |
 | fast, 125 °C | before, commit 9d875a6 | 4.77507 | 5.31095 | 38.93 | 142.6 | 154.9 | |
 | fast, 125 °C | after | 4.77498 | 5.31088 | 39.14 | 142.8 | 150.3 | 164 s |
+| slow, −40 °C | before, commit 9d875a6 | 4.55206 | 5.19076 | 25.60 | 139.3 | 156.6 | |
+| slow, −40 °C | after | 4.55189 | 5.19034 | 25.65 | 141.8 | 155.5 | 219 s |
 
 The row figures moved by under 0.6 MHz. The local gain of the staircase moved by up to 4.5 MHz/V (3%), within the scatter of its slopes from level steps of about 10 MHz (section 3.3).
 
