@@ -252,7 +252,7 @@ Every figure that both runs print is the same to six digits, except window_low_v
 
 ### 7.5 4 ps steps
 
-Both transients now run at 4 ps steps (50 points a cycle) instead of 3 ps. The next table compares the bench with the cut gain run at both steps (`signoff sim`, schematic). The 3 ps figures at slow and 125 °C and under the coil fault are from the whole run at commit 9d875a6 and from section 10.3, whose sweep and gate probe are the same as at 3 ps now.
+Both transients now run at 4 ps steps (50 points a cycle) instead of 3 ps. The next table compares the bench with the cut gain run at both steps (`signoff sim`, schematic). The 3 ps figures at slow and 125 °C are from the whole run at commit 9d875a6, whose sweep and gate probe are the same as those of the cut bench at 3 ps. The coil fault columns are runs of the cut bench with the patch applied to a copy of the tree.
 
 | Figure | tt, −40 °C, 3 ps | tt, −40 °C, 4 ps | slow, 125 °C, 3 ps | slow, 125 °C, 4 ps | fast, −40 °C, coil fault, 3 ps | fast, −40 °C, coil fault, 4 ps |
 |---|---|---|---|---|---|---|
@@ -264,7 +264,6 @@ Both transients now run at 4 ps steps (50 points a cycle) instead of 3 ps. The n
 | CPU time of the run | 186 s | 128 s | | 112 s | 201 s | 121 s |
 
 The row figures move by under 0.2%. cgs_ratio moves most, because the tank is taken from the frequency, which reads 2.8 to 3.9 MHz lower at 4 ps. The swing at slow and 125 °C, the closest to its limit, moved by 0.0001, and the faulted coil still fails the swing row by the same margin. A run at fast and 125 °C at 4 ps gave swing_ratio 0.7864 to 0.8034, cgs_ratio 0.3472 and stress_v 1.3434, against 0.7875 to 0.8034, 0.3478 and 1.3441 in the whole run at commit 9d875a6, in 130 s of CPU. The gate probe stayed in the same band at every point.
-
 
 ## 8. Start from rest on the accumulation varactor
 
@@ -287,6 +286,8 @@ The deck now pauses after a count of output points (`stop after`), which sets no
 
 The osc_start row is met at all six points, in 165.5 ns at worst against 2000 ns.
 
+The planted coil fault aborted the vco bench at one point of the same whole run. Section 10 gives the cause and the fix.
+
 ### 8.1 8 ps steps
 
 The deck now runs at 8 ps steps (25 points a cycle) instead of 4 ps. The first pause comes after 5000 points and each later one 1250 points on, so the checks still fall about 40 ns and then every 10 ns into the run. The start is read as the first cycle after which both cells hold 90% of their final amplitude in quadrature, so the step has to keep the growth of the amplitude and the final swing, not the shape of each cycle. The runs in the next table compare the two steps (`signoff sim signoff/quelldrift.toml startup`, schematic). The 4 ps figures at slow and at 125 °C are from the whole run at commit 9d875a6.
@@ -304,7 +305,6 @@ The deck now runs at 8 ps steps (25 points a cycle) instead of 4 ps. The first p
 
 start_ns moved by 0.2% and 0.25% at −40 °C and by 1.0% and 1.4% (1.1 ns) at 125 °C, a few cycles of the 5 GHz output for a row whose limit is 2000 ns. The swing reads up to 0.3% low, because the peak of a cycle falls between points more often at 25 points a cycle. The order in which the cells came up changed at every point. As found above, the seed has decayed before qd_bias lets the cells grow, so the order follows numerical detail, and the startup row reads only the magnitude of the lag. The order is held by the order bench.
 
-The planted coil fault aborted the vco bench at one point of the same whole run. Section 10 gives the cause and the fix.
 
 ## 9. Gate-node share and switch width
 
