@@ -305,7 +305,6 @@ The deck now runs at 8 ps steps (25 points a cycle) instead of 4 ps. The first p
 
 start_ns moved by 0.2% and 0.25% at −40 °C and by 1.0% and 1.4% (1.1 ns) at 125 °C, a few cycles of the 5 GHz output for a row whose limit is 2000 ns. The swing reads up to 0.3% low, because the peak of a cycle falls between points more often at 25 points a cycle. The order in which the cells came up changed at every point. As found above, the seed has decayed before qd_bias lets the cells grow, so the order follows numerical detail, and the startup row reads only the magnitude of the lag. The order is held by the order bench.
 
-
 ## 9. Gate-node share and switch width
 
 The cgs_share row holds the capacitance of the switch gate node (gip) to a fifth of the tank capacitance. The 168 µm switches were sized from Cgs alone at 0.8 fF/µm (section 1), but the node that the vco bench probes also holds Cgd, the gate-to-bulk capacitance and 4 fF of wire. At the top of the cycle this comes to 1.54 fF/µm at slow, 125 °C and 1.71 fF/µm at fast, −40 °C, and Cgd is about half of it. The second resonance of a capacitively loaded transformer (Guha Roy et al., "350 mV, 5 GHz Class-D Enhanced Swing Differential and Quadrature VCOs in 65 nm CMOS", section II-C) is set by everything across the secondary, so the whole node counts as switch load. The secondary's own winding capacitance (30 fF an end in qd_coils) is not part of the figure, because the probe detaches the coils, and it belongs to the transformer's self-resonance in the same way as the primary's. The secondary carries no fixed capacitor in this design, so nothing on the gate side has to follow the width. The primary tank does, because a narrower switch also drops its drain capacitance and the reflected gate load, and the fixed floating capacitor must take that back to keep the band plan of section 3.
