@@ -17,7 +17,7 @@ quelldrift vco bench
 .param sweep   = 1
 .param kvfirst = 16
 .param late    = 1u
-.param gain_bands = 0
+.param gain_bands = 6
 
 .param sweep_late = {(1-sweep)*late}
 .param kvco_late  = {sweep*late}
@@ -331,9 +331,9 @@ wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune
 * measures of this section go to vco_meas.log.
 * One period at the end of each point decides, with 2 MHz to spare, so that
 * every band that the post finds bracketing 5 GHz has had its gain run.
-* With gain_bands at 0 the gain run stops one edge after the start, in the
-* first band at 5 GHz, because no row reads the local gain. The tuning bench
-* measures it over every band, and 6 here ramps each band at 5 GHz again.
+* gain_bands caps the bands that the gain run ramps. With 0 the run stops one
+* edge after the start, in the first band at 5 GHz, which is all that the gate
+* probe, f_ghz and power need, but Kvco across the window is then not printed.
 let first = -1
 let count = 0
 let band = 0

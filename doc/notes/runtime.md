@@ -417,7 +417,7 @@ In the whole run at commit 9d875a6 the runs of the iq, tuning, startup and vco b
 | iq | 2.3 ns a sample instead of 2.8 ns, read from 1.6 ns instead of 2.0 ns, and vss to ground through 1 mΩ | quadrature error and phase order, section 1.8 |
 | tuning | vss to ground through 1 mΩ instead of a 0 V source | oscillator core and coils, section 3.5 |
 | startup | 8 ps steps instead of 4 ps, with the checks still every 10 ns | oscillator core and coils, section 8.1 |
-| vco | the gain run stops one code edge after its 7 ns start, in the band that the gate probe needs, and both transients run at 4 ps steps instead of 3 ps | oscillator core and coils, sections 7.4 and 7.5 |
+| vco | both transients run at 4 ps steps instead of 3 ps; a gain run cut to one code edge after its 7 ns start was tried and left as a setting (gain_bands = 0), because the bench must print Kvco across the window | oscillator core and coils, sections 7.4 and 7.5 |
 
 The runs below were made with `signoff sim` on the 8-core machine beside single-threaded runs of other work (load average 5 to 9), before and after each change at the same point, side by side or one after the other. The CPU time is the user time of the whole `signoff sim` call (/usr/bin/time), and the rate is that time over the simulated time of the run. The next table gives the results.
 
@@ -449,8 +449,8 @@ The expected saving in a whole sign-off run is given in the next table. It scale
 | iq | 49.7 | 5 to 9 |
 | tuning | 39.5 | 13 |
 | startup | 35.7 | 17 |
-| vco | 30.2 | 14 |
-| fault coil_loss_at_dc | 21.5 | 10 |
-| total | 176.6 | 59 to 63 |
+| vco | 30.2 | 10 |
+| fault coil_loss_at_dc | 21.5 | 7 |
+| total | 176.6 | 52 to 56 |
 
-The iq range comes from the CPU time of the sample run alone (11%) and from its Newton iterations (17%).
+The iq range comes from the CPU time of the sample run alone (11%) and from its Newton iterations (17%). The vco and coil fault savings are those of the 4 ps steps alone (about a third of a run), because the gain run stays whole.
