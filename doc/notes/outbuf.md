@@ -91,6 +91,36 @@ The flop was also run at the crossings of the ranges with `signoff sim signoff/q
 
 **Trim loop cycled on the core.** With the 3 / 6 µm trim of commit dca3ff7 the outbuf bench at slow gave clk0 runs of full pulses broken by stuck stretches, repeating about every 1.2 ns, so it counted 2.29 GHz at −40 °C and 3.96 GHz at 125 °C, with lowest high 0.51 and 0.52 and highest low 0.42 and 0.49 of vdd (schematic, 2 min 46 s for both temperatures). The duty cycle moves with the fight level so steeply that a trim strong enough to cover both temperatures gives the loop its crossover near the clock rate, and each overshoot stops the clock for a few cycles. A 1 / 2 µm trim could not move the fight level far enough, and the clock stopped at both temperatures (only 5 and 2 edges after 3 ns, same bench, 2 min 39 s). A 2 / 4 µm trim gave 67.2 to 70.4 % at 125 °C with lowest high 0.84 and highest low 0.49 of vdd, and at −40 °C its first run (q_invert low) gave 2.6 GHz of clk0 edges, duty cycles of 21 to 96 %, and highest lows of 0.29 to 0.46 of vdd (same bench, 2 min 37 s; the second run at −40 °C ended without figures). Not fixed: the slice was taken back to section 1. A fight level that sets the duty cycle this steeply needs either an edge combiner without a fight, so that the duty cycle no longer hangs on a level against a trip, or a corrector whose gain is shaped for a sampled loop and which is sized on the core bench rather than on the block bench.
 
+**Attempt 3, a cross-coupled pair in place of the interpolator.** The third attempt combines the receivers in a latch rather than a fight. Each receiver drives two halves, which write two nodes, pick and pair_b. The own select powers rx_a into pick and rx_b into pair_b, and the opposite select swaps them, through static headers and footers as before. Small cross-coupled inverters between pick and pair_b hold the two nodes complementary. Both nodes are built alike and carry the same load, with a copy of the predriver on pair_b, so the pair crosses at the same point of each half period whatever the ratio of the devices, and a fight level against a trip no longer sets the duty cycle. The predriver output drive and its copy are coupled in the same way, and drive feeds the driver. While en is low a 2 µm NMOS holds pick low and a 2 µm PMOS holds pair_b high, so out is low. There are three stages from the receiver to the pad. The devices are listed in the following table.
+
+| Stage | Devices (n / p, µm) | Load and function |
+|---|---|---|
+| receiver | 8 / 16 | rx_a on inp and rx_b on inn, through 135 fF (cap_cmim 9.5 × 9.5 µm), 5 kΩ self-bias (rppd 0.5 × 9.5 µm) |
+| pair halves | 7 / 14, four | two powered by the select, headers 56 µm and footers 28 µm |
+| pair latch | 2 / 4, two | pick to pair_b and back |
+| predriver | 12 / 23, two | drive from pick, and a copy from pair_b into 45 fF |
+| predriver latch | 3 / 6, two | drive to its copy and back |
+| driver | 14 / 28 | as in section 1 |
+
+The sizes were screened on a scratch deck that replayed one settled period of the core's tank waveforms, taken from the outbuf bench at slow, into two slices (not kept), and were then run on the outbuf bench. Before the pair, DC-coupled receivers were tried on the same deck as a differential cascode voltage switch (NMOS gates on the tank nodes, cross-coupled PMOS loads). At slow and −40 °C they latched without series PMOS on the tank nodes, and with them their outputs rose only to 0.71 to 0.76 V before the next half period began, because each rising edge waits for the other side to fall. No clock reached the outputs in either form.
+
+The pair was run on the outbuf bench with a copy of qd_outbuf that was not committed, on commit 5843538 (`signoff sim signoff/quelldrift.toml outbuf --corner CORNER --at temp=T`, one temperature a run, schematic). Its figures are given in the following table, with the same definitions as in section 4.
+
+| Figure | slow, −40 °C | slow, 125 °C | tt, −40 °C | tt, 125 °C | fast, 125 °C | fast, 125 °C, 1.14 V |
+|---|---|---|---|---|---|---|
+| lowest high level (of vdd) | 0.988 | 0.872 | 1.043 | 1.009 | 1.023 | 1.019 |
+| highest low level (of vdd) | 0.120 | 0.079 | −0.035 | −0.019 | −0.020 | −0.020 |
+| duty cycle, lowest (%) | 52.5 | 47.6 | 51.5 | 50.8 | 50.4 | 50.9 |
+| duty cycle, highest (%) | 55.3 | 48.0 | 51.6 | 50.8 | 50.5 | 51.0 |
+| qd_div2 divides by 2 | yes | no | yes | yes | yes | yes |
+| power of one slice (mW) | 4.10 | 4.13 | 5.63 | 5.73 | 7.16 | 5.58 |
+| load per tank node, both slices (fF) | 46.1 to 46.3 | 47.0 to 47.2 | 54.1 to 54.4 | 55.3 to 55.5 | 62.8 to 63.0 | 59.1 to 59.2 |
+| wall time of the run | 2 min 7 s | 2 min 29 s | 2 min 4 s | 3 min 20 s | 2 min 21 s | 2 min 30 s |
+
+On the same commit the slice of section 1 gave a lowest high of 0.520 of vdd and 15.0 to 16.2 % at slow and −40 °C (1 min 57 s), and 0.841 and a highest low of 0.126 at slow and 125 °C (2 min 12 s), with qd_div2 missed at both. Two neighbours of the pair were run at slow as well. With the 10 kΩ bias of section 1 and a predriver pull-up of 22 µm, −40 °C gave 54.0 to 55.9 % with a highest low of 0.127 and 125 °C gave 50.7 to 50.9 % with a lowest high of 0.895 and a highest low of 0.138, and qd_div2 divided at both (1 min 57 s and 2 min 5 s). With a driver of 17 / 34 µm, 125 °C reached a lowest high of 0.901 and a highest low of 0.061 at 48.0 to 48.6 %, but −40 °C rose to 53.9 to 57.3 % with a highest low of 0.141, and qd_div2 missed at 125 °C (2 min 3 s and 2 min 13 s).
+
+The pair removes the steep dependence. It meets every row at tt and at fast and 125 °C, at 1.26 V and at 1.14 V, where the slice of section 1 gave 55.2 % at 1.14 V, and fast and −40 °C was not run. The duty cycle stays within 47.6 to 55.3 % over the runs in the table, and at slow and −40 °C, where the slice of section 1 gave no clock, every output switches fully. Three causes keep it from the rows at slow. The highest lows (0.10 to 0.14 of vdd) all fall in the first cycles after 3 ns, from 3.0 to 3.4 ns, while qd_div2 starts to toggle. There the duty cycle is 56 to 59 % and the low phase is too short for the driver to reach vss, and from 3.8 ns on the lows are 0.01 to 0.06 of vdd and the duty cycle 51 to 56 % cycle by cycle (slow, −40 °C, the four outputs of the first run). At slow and 125 °C the high level is 0.92 to 0.97 of vdd for most cycles but dips to 0.87 to 0.89 near 4.1 ns, because the driver pull-up is short of current at that corner, and a larger driver loads the predriver enough to push the −40 °C duty cycle over 55 %. qd_div2 at slow and 125 °C gave its first edge at 4.20 ns, 0.7 ns later than the row allows, with the 5 kΩ bias, but in time with 10 kΩ, so its start still hangs on small differences in the first clock cycles (next entry). The pair also costs more than the slice of section 1. Each tank node sees 46 to 63 fF from its two slices against 42 to 52 fF, and one slice takes 5.6 mW at tt and −40 °C against 4.15 mW. Not taken: the slice stands as in section 1. The pair needs a start that settles before 3 ns and more pull-up at slow and 125 °C without more load on the predriver before it can replace the interpolator.
+
 **qd_div2 does not divide on the slice clocks at slow.** With clocks of 0.06 to 1.12 V at slow and 125 °C the master latch outputs of qd_div2 move together at the clock rate (0.92 to 1.07 V, equal on both sides) and its output stays at 0 V. An initial condition that set the latches apart did not start it. At tt and 125 °C the divider resumed only about 2 ns after its clocks had been held low, and at tt and fast it divides. The whole loop at slow stopped for the same reason (section 4). This is open and belongs to qd_div2.
 
 **Order flop read 1 in both orders.** The first flop made its inverted clock from clk0 with one inverter less than the clock, so the two overlapped by about 30 ps, and 0.5 µm pass gates could not overwrite the storage nodes in the remaining window. Its data input (0.5 / 1 µm) also loaded clk90 2.1 fF less than clk0. Fix: the clocks from clk0 and clk180 through equal buffers, stronger pass gates against 0.3 µm keepers, and equal input inverters on every pin.
