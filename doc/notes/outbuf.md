@@ -119,7 +119,9 @@ The pair was run on the outbuf bench with a copy of qd_outbuf that was not commi
 
 On the same commit the slice of section 1 gave a lowest high of 0.520 of vdd and 15.0 to 16.2 % at slow and −40 °C (1 min 57 s), and 0.841 and a highest low of 0.126 at slow and 125 °C (2 min 12 s), with qd_div2 missed at both. Two neighbours of the pair were run at slow as well. With the 10 kΩ bias of section 1 and a predriver pull-up of 22 µm, −40 °C gave 54.0 to 55.9 % with a highest low of 0.127 and 125 °C gave 50.7 to 50.9 % with a lowest high of 0.895 and a highest low of 0.138, and qd_div2 divided at both (1 min 57 s and 2 min 5 s). With a driver of 17 / 34 µm, 125 °C reached a lowest high of 0.901 and a highest low of 0.061 at 48.0 to 48.6 %, but −40 °C rose to 53.9 to 57.3 % with a highest low of 0.141, and qd_div2 missed at 125 °C (2 min 3 s and 2 min 13 s).
 
-The pair removes the steep dependence. It meets every row at tt and at fast and 125 °C, at 1.26 V and at 1.14 V, where the slice of section 1 gave 55.2 % at 1.14 V, and fast and −40 °C was not run. The duty cycle stays within 47.6 to 55.3 % over the runs in the table, and at slow and −40 °C, where the slice of section 1 gave no clock, every output switches fully. Three causes keep it from the rows at slow. The highest lows (0.10 to 0.14 of vdd) all fall in the first cycles after 3 ns, from 3.0 to 3.4 ns, while qd_div2 starts to toggle. There the duty cycle is 56 to 59 % and the low phase is too short for the driver to reach vss, and from 3.8 ns on the lows are 0.01 to 0.06 of vdd and the duty cycle 51 to 56 % cycle by cycle (slow, −40 °C, the four outputs of the first run). At slow and 125 °C the high level is 0.92 to 0.97 of vdd for most cycles but dips to 0.87 to 0.89 near 4.1 ns, because the driver pull-up is short of current at that corner, and a larger driver loads the predriver enough to push the −40 °C duty cycle over 55 %. qd_div2 at slow and 125 °C gave its first edge at 4.20 ns, 0.7 ns later than the row allows, with the 5 kΩ bias, but in time with 10 kΩ, so its start still hangs on small differences in the first clock cycles (next entry). The pair also costs more than the slice of section 1. Each tank node sees 46 to 63 fF from its two slices against 42 to 52 fF, and one slice takes 5.6 mW at tt and −40 °C against 4.15 mW. Not taken: the slice stands as in section 1. The pair needs a start that settles before 3 ns and more pull-up at slow and 125 °C without more load on the predriver before it can replace the interpolator.
+A predriver of 15 / 29 µm (with its copy) met every row at slow and −40 °C, with a lowest high of 0.980, a highest low of 0.084, 51.1 to 53.9 % and qd_div2 dividing (2 min 6 s), but at 125 °C it gave a lowest high of 0.862 at 45.9 to 46.1 %, and qd_div2 missed its count (1 min 51 s). Without the predriver latch the two temperatures moved further apart (53.6 to 55.0 % and 43.9 to 45.0 %, 1 min 41 s and 1 min 33 s). A driver of 16 / 32 µm on that predriver gave 50.9 to 54.0 % and 45.4 to 45.7 % with a lowest high of 0.871 at 125 °C, and a driver pull-up of 36 µm gave 52.1 to 52.4 % and a lowest high of 0.929 at 125 °C but 57.1 to 61.0 % and a highest low of 0.211 at −40 °C (2 min 17 s to 2 min 33 s each). From 4.5 ns on, the share of time that pick spends above vdd/2 differs by only 0.8 % between the two slow temperatures, while drive and the driver together take 9.6 % more off the output at 125 °C than at −40 °C, mostly through the slow rise of out at 125 °C (predriver of 15 / 29 µm, first run).
+
+The pair removes the steep dependence. It meets every row at tt and at fast and 125 °C, at 1.26 V and at 1.14 V, where the slice of section 1 gave 55.2 % at 1.14 V, and fast and −40 °C was not run. The duty cycle stays within 47.6 to 55.3 % over the runs in the table, and at slow and −40 °C, where the slice of section 1 gave no clock, every output switches fully. Three causes keep it from the rows at slow. The highest lows (0.10 to 0.14 of vdd) all fall in the first cycles after 3 ns, from 3.0 to 3.4 ns, while qd_div2 starts to toggle. There the duty cycle is 56 to 59 % and the low phase is too short for the driver to reach vss, and from 3.8 ns on the lows are 0.01 to 0.06 of vdd and the duty cycle 51 to 56 % cycle by cycle (slow, −40 °C, the four outputs of the first run). At slow and 125 °C the high level is 0.92 to 0.97 of vdd for most cycles but dips to 0.87 to 0.89 near 4.1 ns, because the driver pull-up is short of current at that corner, and a larger driver loads the predriver enough to push the −40 °C duty cycle over 55 %. qd_div2 at slow and 125 °C gave its first edge at 4.20 ns, 0.7 ns later than the row allows, with the 5 kΩ bias, but in time with 10 kΩ, so its start still hangs on small differences in the first clock cycles (next entry). The pair also costs more than the slice of section 1. Each tank node sees 46 to 63 fF from its two slices against 42 to 52 fF, and one slice takes 5.6 mW at tt and −40 °C against 4.15 mW. Not taken: the slice stands as in section 1. Before the pair can replace the interpolator, the output stages after it must hold the duty cycle across temperature as the pair does, for example as a coupled pair up to the driver, and the start must settle before 3 ns.
 
 **qd_div2 does not divide on the slice clocks at slow.** With clocks of 0.06 to 1.12 V at slow and 125 °C the master latch outputs of qd_div2 move together at the clock rate (0.92 to 1.07 V, equal on both sides) and its output stays at 0 V. An initial condition that set the latches apart did not start it. At tt and 125 °C the divider resumed only about 2 ns after its clocks had been held low, and at tt and fast it divides. The whole loop at slow stopped for the same reason (section 4). This is open and belongs to qd_div2.
 

@@ -44,7 +44,7 @@ At three corners these add about 20 to 23 minutes of CPU time to the model bench
 
 The outbuf bench runs the four output slices on the oscillator core with the order flop and qd_div2, two transients of 6.6 ns at 2 ps steps (one for each q_invert setting), from a start near full amplitude. Its runs on this machine took 2 min 13 s to 3 min 40 s each, 11 to 18 s per simulated ns on one core, with the spread coming from the load of the machine. Its rows hold at −40 and 125 °C, so it adds six runs, about 15 to 20 CPU-minutes, to a whole sign-off run, and no single run comes near the 30-minute limit.
 
-The runs of the third slice attempt at commit 5843538 (notes on the output slice, section 3) took 1 min 57 s to 2 min 30 s each for one temperature, 9 to 11.5 s per simulated ns over the 13.2 ns of its two transients, with seven other ngspice processes on the machine. The scratch deck that replayed the core's tank waveforms into two slices took 22 to 45 s for 3 to 6.6 ns, about 7 s per simulated ns, and is not part of the project.
+The runs of the third slice attempt at commit 5843538 (notes on the output slice, section 3) took 1 min 32 s to 3 min 20 s each for one temperature, 7 to 15 s per simulated ns over the 13.2 ns of its two transients, with about seven other ngspice processes on the machine. The scratch deck that replayed the core's tank waveforms into two slices took 22 to 45 s for 3 to 6.6 ns, about 7 s per simulated ns, and is not part of the project.
 
 ## 2. Loop and startup after the run-time changes
 
