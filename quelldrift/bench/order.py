@@ -26,19 +26,19 @@ STARTS = [(cell, lead) for cell in ("i", "q") for lead in (1e-12, 5e-12, 20e-12,
 # Sequencer timeline (s)
 # ----------------------------------------------------------------------------
 # The sequencer's states keep their order but are cut from hundreds of
-# nanoseconds to the few that the oscillator and the slices need. The first
-# read waits for full quadrature (about 5.3 ns after a 1 ps lead), because the
-# flop reads Q leading only once clk90 leads clk0 by about 80 degrees.
+# nanoseconds to the few that the oscillator and the slices need. A start
+# seeded with a 1 ps lead is within 1 deg of quadrature only after about
+# 6.4 ns (tt and slow), and the first read leaves the flop about 1 ns more.
 
 SEED_AT    = 0.1e-9
 SEED_WIDTH = 20e-12
 SEED_AMPS  = 10e-6
 ENABLE_AT  = 2.5e-9
-READ_AT    = 5.5e-9
-MUTE_AT    = 5.6e-9
-INVERT_AT  = 6.0e-9
-UNMUTE_AT  = 6.4e-9
-CHECK_AT   = 8.4e-9
+READ_AT    = 7.5e-9
+MUTE_AT    = 7.6e-9
+INVERT_AT  = 8.0e-9
+UNMUTE_AT  = 8.4e-9
+CHECK_AT   = 10.4e-9
 EDGE       = 100e-12 / 0.6      # 100 ps from 20 to 80 %
 STEP       = "4p"
 
