@@ -46,7 +46,7 @@ xmcxp    track_x  track    vdd      vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p 
 
 * The sense amplifier follows its inputs until it has regenerated, 30 to 50 ps
 * after hold rises, so the data lines carry two stages more than the clock.
-* With the same stage count the window lay 40 to 65 deg early.
+* With one stage more the window lay 40 to 65 deg early.
 xmdmn    smp_d_m  smp_d_a  vss      vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as hold, so that clk90 sees the clk0 load
 xmdmp    smp_d_m  smp_d_a  vdd      vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u            $ twice n
 xmbmn    smp_db_m smp_db_a vss      vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            $ as the other line

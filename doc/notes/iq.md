@@ -103,17 +103,17 @@ The row is missed at tt and fast, and at slow it gives no figure. At tt the wors
 
 Each start is one ngspice run from rest. The bias is on from the operating point and the tanks are still. A 10 µA, 20 ps current pulse across each tank seeds the start, the chosen cell first and the other after a lead of 1, 5, 20 or 50 ps. Four starts seed cell I first and four seed cell Q first. The runs use 4 ps steps.
 
-A bench sequencer drives buf_en and q_invert through 200 Ω, with 100 ps edges, in the order that qd_sequencer uses. Its states are cut from hundreds of nanoseconds to the few that the oscillator and the slices need. The timeline is given in the following table.
+A bench sequencer drives buf_en and q_invert through 200 Ω, with 100 ps edges, in the order that qd_sequencer uses. Its states are cut from hundreds of nanoseconds to the few that the oscillator and the slices need. The timeline is given in the following table. The runs of sections 2.2 and 2.4 read order at 5.5 ns and ended at 8.4 ns (section 2.5).
 
 | Time (ns) | Step |
 |---|---|
 | 0.1 | seed pulses |
 | 2.5 | buf_en rises, q_invert low |
-| 5.5 | order is read |
-| 5.6 | buf_en falls, if order read 1 |
-| 6.0 | q_invert rises, if order read 1 |
-| 6.4 | buf_en rises again |
-| 8.4 | order read again, end of run |
+| 7.5 | order is read |
+| 7.6 | buf_en falls, if order read 1 |
+| 8.0 | q_invert rises, if order read 1 |
+| 8.4 | buf_en rises again |
+| 10.4 | order read again, end of run |
 
 The raw order is the sign of the lag of cell Q behind cell I over the nanosecond before the first read. A start is right when every adjacent pair of outputs lags by 45° to 135° over the last nanosecond, which is I leading Q at the outputs, read from the output waveforms. The post prints the figures in the following table.
 
@@ -201,6 +201,92 @@ Three changes of the clock timing were tried in the block testbench and not kept
 
 Driving the pass gates one stage before the sense amplifier fires narrowed the band to about 25 ps at tt but moved the window 39° early, and the slower clock inverter that was to move it back could not drive its load at 5 GHz. Two drafts before the hold switches also failed. A sense amplifier on the buffered lines decided about one gate delay after its clock and kept its old reading unless the data had been stable for 20 to 30 ps after the clock. A third clock inverter to fire the sense amplifier after the switches opened swung only 0.47 to 1.21 V at slow, and the latch never flipped.
 
+### 2.5 Attempt 3: sense amplifier on delayed data lines
+
+The order bench was first rerun on the flop of section 2.4 (`signoff sim`, commit 5843538, schematic) and gave the figures of section 2.4 again at tt and slow (6 min 0 s and 5 min 41 s). The waveforms of those runs show two separate causes.
+
+At tt the start seeded I first by 1 ps had not reached quadrature when it was read. The lag of cell Q behind cell I and of clk90 behind clk0 in that start, averaged over the 0.4 ns from each time, are given in the following table. The outputs are muted from 5.6 ns.
+
+| Time (ns) | 4.4 | 4.8 | 5.2 | 5.6 | 6.4 | 7.2 |
+|---|---|---|---|---|---|---|
+| lag of the cells (ps) | 27.3 | 36.5 | 43.0 | 46.4 | 49.1 | 49.9 |
+| lag of the outputs (ps) | 20.9 | 30.7 | 39.7 | | | |
+
+The cells still lagged by only 46 ps (83°) at the read at 5.5 ns, and the outputs by 41 to 44 ps. The bench thus read this start before it had settled, which the sequencer, with its oscillator state of about 2 µs, does not do. The bench timeline of section 2.1 assumed 5.3 ns from a run with the first core. At slow the 1 ps starts reach 49.4 ps at 6.4 ns and 50.1 ps at 7.2 ns.
+
+The flop itself also took several cycles to take a new reading in the bench. In the tt start seeded Q first by 50 ps, the outputs lagged by 50.1 to 50.3 ps from 7.2 ns after the select had been set, but order fell only at 7.6 ns. At slow, in the start seeded I first by 50 ps, the outputs were within 1 ps of quadrature from 4.4 ns, yet the flop kept the 1 that it had taken at power-up until about 5.4 ns. Probes of the inner nodes in the block testbench (ngspice outside signoff, the slice driver and load of blk_order_flop) gave three reasons:
+
+- The data passed one inverter and the clock two, so the sampling point lay one stage after the clk0 edge. hold rose 72 ps after the clk0 pin at tt and 96 ps at slow, where one stage takes about 40 ps.
+- The kickback of the sense amplifier moved the hold nodes, which carry only the input gate and the switch junctions, by about 0.3 V. With the first change below at tt, a held 1.12 V fell to 0.78 V as the amplifier fired, and its falling output reached only 0.41 V in the 100 ps evaluation phase. In the flop of section 2.4 at slow the hold nodes rose 0.1 V above vdd.
+- A partial decision moved the NAND latch only part of the way, so a change of reading took two to five cycles.
+
+Four changes were tried in the block testbench, each with `signoff sim signoff/quelldrift.toml blk_order_flop --out` on an uncommitted copy of the flop (schematic). Their margins at 90° of lead are given in the following table.
+
+| Change | margin_deg, tt | slow | fast |
+|---|---|---|---|
+| flop of section 2.4 | 25.3° | 14.1° | 30.9° |
+| data through two stages like the clock, hold switches kept | 19.7° | 19.7° | 75.9° |
+| no hold switches, data through three stages straight into the amplifier inputs, amplifier p pair of 2 µm, latch of 1.5 / 1.2 µm | 25.3° | 2.8° | 36.6° |
+| the same with four data stages (kept) | 59.1° | 25.3° | 75.9° |
+| the same with an inverter on each amplifier output and a NOR latch | 59.1° | 14.1° | not run |
+
+With two data stages the hold nodes still lagged the data lines by about 20 ps through the switches, and the kickback stayed. Without the switches the data lines drive the amplifier inputs directly and take the kickback, and no reading stuck for a whole 1 ns point. The amplifier, however, follows its inputs until it has regenerated, 30 to 50 ps after hold rises, so with three data stages the window still lay 40° to 65° early. A fourth stage centred it at tt and fast. The NOR latch removed the difference between the two starting states at slow but moved both flips there by 60° to 90°, so that the flop read 1 over 290° of lead.
+
+The kept flop compares clk90 and clk270 after four stages each (1 / 2 µm at the pin, then three of 2 / 4 µm), in a StrongARM latch clocked by hold, two stages after clk0. track is made the same way from clk180 and carries a copy of the amplifier's clock load. The amplifier's cross-coupled p pair is 2 µm, so that the losing output stays near vdd at slow, and the NAND latch has set devices of 1.5 µm (p) and 1.2 µm (n) to flip on a short low pulse. Its block figures are given in the following table (blk_order_flop with `signoff sim`, commit 2f9b081, schematic).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| order, I leading Q | 0 | 0 | 0 |
+| order, Q leading I | 1 | 1 | 1 |
+| toggles of order | 0 | 0 | 0 |
+| lower flip, started at 0 (flip_0_from_0_deg) | 25.3° | 19.7° | −14.1° |
+| lower flip, started at 1 (flip_0_from_1_deg) | −14.1° | −64.7° | −14.1° |
+| upper flip, started at 0 (flip_180_from_0_deg) | 171.6° | 154.7° | 171.6° |
+| upper flip, started at 1 (flip_180_from_1_deg) | 210.9° | 222.2° | 165.9° |
+| margin at 90° of lead (margin_deg) | 59.1° | 25.3° | 75.9° |
+| input capacitance, clk0 and clk180 (fF) | 7.06 to 7.09 | 6.47 to 6.50 | 7.71 |
+| input capacitance, clk90 and clk270 (fF) | 7.03 | 6.46 | 7.66 |
+| largest difference (fF) | 0.06 | 0.04 | 0.05 |
+| wall time of the bench run | 1 min 16 s | 1 min 20 s | 1 min 19 s |
+
+Every pin now drives one 1 / 2 µm inverter into a 2 / 4 µm inverter, so the pins differ by at most 0.06 fF against 0.82 fF before, and the load on each slice is unchanged at about 7 fF. The flop still favours the reading that it holds. Near 0° it keeps a 1 down to 14° (tt) and 65° (slow) of I lead, so the margin at slow rests on a start that begins at 1.
+
+On the old timeline (first read at 5.5 ns, commit 2f9b081) the order bench at slow gave wrong_starts 2, reversed_starts 4, raw_reversed_starts 4, misread_starts 4 and check_fails 3 (6 min 40 s). The starts seeded I first by 1 and 5 ps were read before they had settled, and in the start seeded Q first by 5 ps the flop kept its 1 for more than 1 ns after the outputs had returned in quadrature, so its check read 1 again.
+
+The bench was then corrected so that it reads each start after it has settled (commit 515fb9a). The first read moved from 5.5 to 7.5 ns and the rest of the timeline with it (section 2.1), which is still far shorter than the sequencer's own states. The order bench figures on the kept flop are given in the following table (`signoff sim signoff/quelldrift.toml order`, commit 515fb9a, schematic).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| wrong_starts | 0 | 0 | 0 |
+| reversed_starts | 4 | 4 | 4 |
+| raw_reversed_starts | 4 | 4 | 4 |
+| misread_starts | 0 | 0 | 0 |
+| check_fails | 0 | 3 | 0 |
+| wall time | 6 min 35 s | 10 min 42 s | 7 min 54 s |
+
+The phase_order and order_exercised rows are met at every corner. Every start is read right at the first read, and at tt and fast every check reads 0. At slow the checks of the starts seeded Q first by 5, 20 and 50 ps still read 1 at 10.4 ns. In the start seeded by 20 ps the outputs are back at 47.7 to 49.9 ps of lag, I leading, from 9.4 ns, but order stays at 1 to the end of the run. The same start was rerun from its deck to 16 ns (ngspice outside signoff, 1 min 42 s). order fell at about 10.9 ns, 1.5 ns (eight cycles) after the outputs had returned in quadrature, and stayed at 0 to the end. The check state of qd_sequencer lasts 0.31 µs (notes on the control logic), so these starts would pass its check, but the flop needs several cycles at slow to leave a reading that it has held.
+
+### 2.6 Crossings of the ranges
+
+The kept flop was run at the crossings of the ranges with `signoff sim signoff/quelldrift.toml blk_order_flop`, on the slow models at −40 °C and 1.14 V (`--corner slow --at temp=-40`) and on the fast models at 125 °C and 1.14 V (`--corner fast --at temp=125 --at vdd=1.14`), at commit 2f9b081 (schematic). The flop and its testbench hold no resistor or capacitor of the kit, so the res and cap settings of the corners do not reach them, and no crossing of passives against transistors was run. The figures are given in the following table.
+
+| Figure | slow, −40 °C | fast, 125 °C, 1.14 V |
+|---|---|---|
+| order, I leading Q | 0 | 0 |
+| order, Q leading I | 1 | 1 |
+| toggles of order | 0 | 0 |
+| lower flip, started at 0 (flip_0_from_0_deg) | 19.7° | −25.3° |
+| lower flip, started at 1 (flip_0_from_1_deg) | −81.6° | −25.3° |
+| upper flip, started at 0 (flip_180_from_0_deg) | 149.1° | 160.3° |
+| upper flip, started at 1 (flip_180_from_1_deg) | 222.2° | 154.7° |
+| margin at 90° of lead (margin_deg) | 8.4° | 64.7° |
+| input capacitance, clk0 and clk180 (fF) | 6.51 to 6.55 | 7.33 to 7.36 |
+| input capacitance, clk90 and clk270 (fF) | 6.51 | 7.30 |
+| largest difference (fF) | 0.04 | 0.06 |
+| wall time of the bench run | 1 min 30 s | 1 min 22 s |
+
+The flop reads the order both ways at both crossings, and its output does not toggle in the second half of either run. On the slow models when cold it keeps a 1 down to 81.6° of I lead, so the margin of a start that begins at 1 is only 8.4° there, against 25.3° at slow and 125 °C. The band near 0° in which the flop keeps its last reading is 39° wide at tt, 84° at slow and 101° at slow and −40 °C, and it is absent at fast and at fast, 125 °C. This band is the weakness left in this flop.
+
 ## 3. Design failures
 
 **Slice mismatch.** The first slices turn the mismatch of their receivers and chains into up to 16.5° of output error at tt (sample 1), while the core contributes 1.5°. In that sample clk0 and clk90 run at 57% and 58% duty against 53% and 54% on clk180 and clk270. The slice's pseudo-differential receiver switches off the zero crossing of a half sine, and its fanout-2 chain turns every rise-fall difference into duty and delay error (notes on the output slice, section 3), so a threshold shift in one slice moves its edge by several picoseconds. Fix: the slice redesign of the quelldrift architecture, section 3, a receiver on the differential tank signal and a chain whose edges stay near 30 ps. The slice on the tank pair brought the worst of ten samples at tt to 8.4°, still over 4° in four of them (section 1.3). A further fix must lower the mismatch sensitivity of the receivers and the interpolator (larger receiver devices, or a receiver that compares the two tank nodes directly). The 30 samples at each corner have since been run from the settled start (section 1.7).
@@ -211,4 +297,4 @@ Driving the pass gates one stage before the sense amplifier fires narrowed the b
 
 **Divider dummy inputs.** The qd_div2 dummies on clk90 and clk270 are transistors with drain and source on the tail node. They match the charge of a clock switch but not its timing, because a real clock switch steers the tail current and its drain moves during the edge. clk90 lands about 0.5° late at tt without mismatch. Fix: a dummy that switches like the clock pair, for example a copy of the clocked pair on a dummy tail with the same drain loads.
 
-**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this at tt. At slow with the slice on the tank pair the flop reads a Q lead of about 50 ps only after more than 2 ns, or not at all, so four of eight starts are wrong there (section 2.2). The real sequencer reads after about 2 µs, which may let the flop settle, but a flop that decides at 90° has no margin. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side. The block testbench traced the 80° to the setup time of the static master, and the flop was replaced by hold switches and a sense amplifier (sections 2.3 and 2.4). That flop decides a clk90 edge before the clk0 edge correctly, but it keeps its old reading for about 36 ps after the edge, so its margin at 90° is 25° at tt and 14° at slow, and at slow it does not leave its first reading in the order bench. The next fix must let the sense amplifier fire only on settled hold nodes while the window stays centred on the clk0 edge, for example pass gates opened by the first clock inverters together with a delay of the data lines that does not slow their edges, and a NAND latch that flips on a shorter low pulse.
+**Order flop sampling window.** In the reversed 1 ps start at tt, order first read 1 after the clk0 edge at which clk90 led by 45 ps. At the edge before, with a lead of 42 ps, it still read 0. The flop thus needs clk90 to lead by about 80° before it reads Q leading, so at 90° the margin is about 5 ps, and the output skew of a mismatched slice (up to 9 ps in sample 1) is larger than that. The order bench has no mismatch, so it cannot see this at tt. At slow with the slice on the tank pair the flop reads a Q lead of about 50 ps only after more than 2 ns, or not at all, so four of eight starts are wrong there (section 2.2). The real sequencer reads after about 2 µs, which may let the flop settle, but a flop that decides at 90° has no margin. Fix: move the sampling point to the middle of the clk90 half period, or sample a slower copy of the order (for example clk90 against a delayed clk0) so that the margin is a quarter period either side. The block testbench traced the 80° to the setup time of the static master, and the flop was replaced by hold switches and a sense amplifier (sections 2.3 and 2.4). That flop decides a clk90 edge before the clk0 edge correctly, but it keeps its old reading for about 36 ps after the edge, so its margin at 90° is 25° at tt and 14° at slow, and at slow it does not leave its first reading in the order bench. Attempt 3 (section 2.5) traced the remaining band to data that reached the sampler one stage before the clock, to kickback on the small hold nodes and to partial decisions that the NAND latch took over several cycles. Fix: the hold switches were dropped, the sense amplifier compares the data lines after four stages against its clock after two, and its p pair and the latch were made stronger, which gives margins of 59° at tt, 25° at slow and 76° at fast. The order bench had also read the 1 ps starts before they settled, and now reads at 7.5 ns. At slow the flop still keeps a 1 for about 1.5 ns of correct order after the select has been set, and on the slow models at −40 °C its margin falls to 8.4° (sections 2.5 and 2.6). A further fix must make each decision complete within one cycle at slow, for example with a stronger amplifier clock or a latch that takes every decision.

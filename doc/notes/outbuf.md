@@ -45,9 +45,9 @@ An inverter switches about 2 fF of gate charge per µm of n plus p, Miller inclu
 
 ## 2. qd_order_flop
 
-qd_order_flop compares held levels of clk90 and clk270 on the rising edge of clk0, so that the sequencer can read the phase order. order is 0 when I leads Q. Pass gates open as clk0 rises and hold the two data lines, a StrongARM latch compares the held levels, and a NAND latch keeps the decision. Every pin drives one inverter of 1 / 2 µm. The design, its sampling window and its results are given in the notes on quadrature error and phase order, section 2.
+qd_order_flop compares clk90 with clk270 on the rising edge of clk0, so that the sequencer can read the phase order. order is 0 when I leads Q. A StrongARM latch clocked two stages after clk0 compares the two data lines, which pass four stages each, and a NAND latch keeps the decision. Every pin drives one inverter of 1 / 2 µm into a 2 / 4 µm inverter. The design, its sampling window, its results and its runs at the crossings of the ranges are given in the notes on quadrature error and phase order, sections 2.5 and 2.6.
 
-The static master-slave flop that it replaced is described here, because the figures below are of that flop. Two static master-slave flops in series sampled clk90 on the rising edge of clk0, with the switch clocks from clk0 and clk180 through equal two-inverter buffers and clk90 through the same two stages. A copy of the sampler, clocked by clk180 and sampling clk270, was the dummy, so each pin drove two input inverters (0.5 / 1 µm).
+The static master-slave flop that came before the sense-amplifier flops is described here, because the figures below are of that flop. Two static master-slave flops in series sampled clk90 on the rising edge of clk0, with the switch clocks from clk0 and clk180 through equal two-inverter buffers and clk90 through the same two stages. A copy of the sampler, clocked by clk180 and sampling clk270, was the dummy, so each pin drove two input inverters (0.5 / 1 µm).
 
 The input capacitance of each pin is given below (blk_order_flop, schematic, charge over each rising edge of the I-leads run).
 

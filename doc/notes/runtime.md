@@ -258,6 +258,19 @@ The block bench blk_order_flop now runs its two 6 ns transients and then 20 sear
 
 The search points of the block bench, run outside signoff for the trials in the notes on quadrature error and phase order (section 2.4), took 54 to 88 s for the whole bench.
 
+The flop of the third attempt (notes on quadrature error and phase order, section 2.5) has eight more inverters, and the order bench now runs each start to 10.4 ns instead of 8.4 ns. The runs with `signoff sim` on one core are given in the following table (blk_order_flop at commit 2f9b081, order at commit 515fb9a), with other helpers' single-threaded runs on the same machine.
+
+| Bench | Corner | Wall time | s per simulated ns |
+|---|---|---|---|
+| blk_order_flop | tt | 1 min 16 s | 1.6 |
+| blk_order_flop | slow | 1 min 20 s | 1.7 |
+| blk_order_flop | fast | 1 min 19 s | 1.6 |
+| order | tt | 6 min 35 s | 4.7 |
+| order | slow | 10 min 42 s | 7.7 |
+| order | fast | 7 min 54 s | 5.7 |
+
+The slow order run used 8 min 31 s of CPU time (6.1 s per simulated ns), so most of its extra wall time came from the load of the machine. The three order runs come to about 25 CPU-minutes, against about 19 for the 8.4 ns starts of section 3.6 above and 30 in the whole run of section 5.
+
 ## 4. Oscillator bench at 3 ps steps
 
 The vco bench stored a point at its 2 ps step cap for 94% of its steps, so its cost followed the cap. At commit 63231db its two transients run at 3 ps, and at commit 678c270 vss reaches ground through a resistor instead of a 0 V source (notes on the oscillator, section 10). The first 14 ns of the sweep (tt, −40 °C, unfaulted) were run as standalone ngspice processes to compare the changes by ngspice's own counts, which do not depend on the machine's load. The results are given in the table below. The first two rows ran side by side, the third alone with a load average near 8.
