@@ -2,7 +2,7 @@
 
 quelldrift is a 5 GHz quadrature clock PLL on IHP SG13G2. It multiplies a 156.25 MHz reference by 32 and drives four phases at 1.2 V CMOS levels into a quarter-rate 20 Gb/s serializer. The oscillator is an enhanced-swing class-D quadrature VCO on a 0.4 V rail: two transformer-coupled class-D cells whose gate bias is set apart from the drain supply, joined by one top inductor whose second-harmonic current pulls them into quadrature. Its fine control is the kit's accumulation varactor. Everything else runs from 1.2 V.
 
-This release holds the whole loop on first-cut transistors, hand-written in SPICE with junction areas and estimated wire loads, the control logic qd_ctrl in SystemVerilog, and a sampled loop model in Python that is fitted to block runs at each corner. The loop locks on transistors at tt, slow and fast. The output slices at slow, the I/Q error, the phase-order flop, the switch gate load, the highest bandwidth at fast, the model's agreement with the transistor run and the drawn oscillator core are still open, and their rows stand in signoff/pending.
+This release holds the whole loop on first-cut transistors, hand-written in SPICE with junction areas and estimated wire loads, the control logic qd_ctrl in SystemVerilog, and a sampled loop model in Python that is fitted to block runs at each corner. The loop locks on transistors at tt, slow and fast. The output slices at slow, the I/Q error, the switch gate load, the model's agreement with the transistor run and the drawn oscillator core are still open, and their rows stand in signoff/pending.
 
 ## 1. Block diagram
 
@@ -133,7 +133,7 @@ Lock is asserted after four consecutive windows of 128 clk_ctrl cycles with exac
 
 ## 5. Use
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its PSP and varactor models compiled for ngspice), Icarus Verilog 13, Yosys with read_slang, Python 3 with numpy, scipy, numba, matplotlib, pytest and cocotb (requirements.txt), and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its PSP and varactor models compiled for ngspice), Icarus Verilog 13, Verilator 5 with --timing and a C++ compiler, Yosys with read_slang, Python 3 with numpy, scipy, numba, matplotlib, pytest and cocotb (requirements.txt), and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
 Two commands do all the set-up and checking:
 
@@ -144,7 +144,7 @@ Two commands do all the set-up and checking:
 
 Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test and directed cases) and `make results` (the results table of section 2 from the last whole run).
 
-The loop model uses numba, and the logic bench runs cocotb on Icarus, as the specification names them.
+The loop model uses numba. The logic bench and its reset test run cocotb on Icarus, and the model bench runs its two cocotb cases (lock_time and ramp_slips) on Verilator, which simulates qd_ctrl about twenty times faster.
 
 ## 6. Contents
 
