@@ -44,6 +44,8 @@ At three corners these add about 20 to 23 minutes of CPU time to the model bench
 
 The outbuf bench runs the four output slices on the oscillator core with the order flop and qd_div2, two transients of 6.6 ns at 2 ps steps (one for each q_invert setting), from a start near full amplitude. Its runs on this machine took 2 min 13 s to 3 min 40 s each, 11 to 18 s per simulated ns on one core, with the spread coming from the load of the machine. Its rows hold at −40 and 125 °C, so it adds six runs, about 15 to 20 CPU-minutes, to a whole sign-off run, and no single run comes near the 30-minute limit.
 
+The runs of the third slice attempt at commit 5843538 (notes on the output slice, section 3) took 1 min 32 s to 3 min 20 s each for one temperature, 7 to 15 s per simulated ns over the 13.2 ns of its two transients, with about seven other ngspice processes on the machine. The scratch deck that replayed the core's tank waveforms into two slices took 22 to 45 s for 3 to 6.6 ns, about 7 s per simulated ns, and is not part of the project.
+
 ## 2. Loop and startup after the run-time changes
 
 The loop bench now runs the transistor run beside the hold fit and the settling run, with the dividers started from a set state instead of a first-edge run (notes on the loop, section 3). The startup deck stops once both cells have held their swing within 1% over three 10 ns windows in quadrature, and otherwise runs on to the 2000 ns of the osc_start row. The runs below were made with `signoff sim` in this worktree on the same 8-core machine, with six to ten other single-threaded ngspice runs beside them (load average 7 to 8 for the tt runs and 9 to 11 for the fast loop run), so they are at least as loaded as a whole CI run.
@@ -274,6 +276,19 @@ The three corners come to 51.3 CPU-minutes, within 3 CPU-minutes of section 3.4,
 
 The loop bench at tt at commit 45f1596, run the same way with its two ngspice runs side by side, took 22 min 18 s of wall time and 39.7 CPU-minutes. The model bench at slow with the planted pump fault took 16 min 59 s and 16.9 CPU-minutes.
 
+The flop of the third attempt (notes on quadrature error and phase order, section 2.5) has eight more inverters, and the order bench now runs each start to 10.4 ns instead of 8.4 ns. The runs with `signoff sim` on one core are given in the following table (blk_order_flop at commit 2f9b081, order at commit 515fb9a), with other helpers' single-threaded runs on the same machine.
+
+| Bench | Corner | Wall time | s per simulated ns |
+|---|---|---|---|
+| blk_order_flop | tt | 1 min 16 s | 1.6 |
+| blk_order_flop | slow | 1 min 20 s | 1.7 |
+| blk_order_flop | fast | 1 min 19 s | 1.6 |
+| order | tt | 6 min 35 s | 4.7 |
+| order | slow | 10 min 42 s | 7.7 |
+| order | fast | 7 min 54 s | 5.7 |
+
+The slow order run used 8 min 31 s of CPU time (6.1 s per simulated ns), so most of its extra wall time came from the load of the machine. The three order runs come to about 25 CPU-minutes, against about 19 for the 8.4 ns starts of section 3.6 above and 30 in the whole run of section 5.
+
 ### 3.8 Oscillator bench on gate-drive trials
 
 The vco bench was run at slow, 125 °C and at fast, −40 °C on two gate-drive trials of the core (notes on the oscillator, sections 9.3 and 9.4), one run at a time with `signoff sim`, on the 8-core machine at a load average of 4 to 7. A run simulates the 54.3 ns sweep and a gain run of 6 ns plus 7 ns for each band that brackets 5 GHz, with 16 AC probe runs. The wall time of each run is given in the following table.
@@ -378,3 +393,92 @@ In the whole run at commit 9d875a6, with the CI machine fully loaded, the bench 
 The ramp costs 4.2 to 4.7 s per simulated ms in Verilator, against 24 s in Icarus. Of Icarus's time about 12 s per ms goes to qd_ctrl itself, because Icarus interprets the loops that set the thermometer lines at every clk_ctrl edge. An Icarus run of qd_ctrl outside the tree, with the lines set by a shift instead, took half as long. The rest was Python at every wake, which the numpy packing of the plan and the 32-period wakes cut by about three. In Verilator the ramp's time is mostly the loop model's own kernel (about 7.6 µs a reference cycle) and cocotb's work at each wake. A Verilator build takes about 40 s of CPU (four compiler processes for about 15 s), once a corner.
 
 The core runs, the kicks and the drift runs were left as they were. In the core runs of the whole run the frequency over the last 0.4 ns of a hold differs from that over its first 0.4 ns by 3 to 4 MHz on the second level and by 10 to 15 MHz on the first, so a shorter hold or settling would move the tuning curves. Taking every other kick of that run's kick data moved the oscillator's phase noise at 1 MHz by up to 2.7 dB, so the 20 kicks stay.
+
+## 7. Loop bench with the stopped settling run
+
+The loop bench now finds its band from short still runs, sweeps only the chosen band across the window, and stops the settling run once the phase error has held the lock band for 40 reference cycles (notes on the loop, section 3). The transistor run now waits for the hold fit, because it starts from the hold fit's lock voltage and first fdiv edge (notes on the loop, section 3.5). The runs below were made with `signoff sim signoff/quelldrift.toml loop --corner CORNER` in this worktree, one corner at a time, with other single-threaded runs on the 8-core machine (load average about 6). The per-run figures are wall times from run_times.txt. The bench's ngspice runs used 96% of the summed wall time as CPU time at tt, so on this load a run's wall time is close to its CPU time. The first column is the tt run of the whole run at commit 9d875a6 (load average 8 to 11).
+
+| Run | Simulated | tt, commit 9d875a6 | tt, commit eee32c0 | tt, commit 0c70b06 | s per simulated ns, 0c70b06 |
+|---|---|---|---|---|---|
+| band search | 12 ns a band, now 4.4 ns a band | bands 15, 16 and 17, 230, 230 and 172 s | still runs of bands 15, 16 and 17, 54, 54 and 58 s | 46, 49 and 45 s | 10.3 to 11.2 |
+| sweep of the chosen band | 12 ns | (in the band search) | 135 s | 112 s | 9.4 |
+| hold fit | 11.2 ns | 197 s | 120 s | 120 s | 10.7 |
+| settling run | 6 µs, now 1.61 µs | 1298 s | 292 s | 349 s | 0.22 |
+| pump, detector, filter | 830 ns, 66 ns, AC | 7, 76 and 0.4 s | 7, 69 and 0.4 s | 7, 68 and 0.4 s | |
+| transistor run | 68.5 ns | 1323 s | 1077 s | 907 s | 13.2 |
+| ngspice CPU, all runs | | 2612 s | 1799 s | 1572 s | |
+| whole bench, `signoff sim` | | 33 min 5 s | 24 min 9 s | 20 min 38 s | |
+
+The two runs at tt gave the same figures, and their times differ by the load of the machine. At tt the bench used 31 to 40% less CPU, and most of the saving is the settling run, which locked at 1.27 µs and stopped at 1.61 µs. The chain from the first still run to the end of the transistor run took 20 to 24 minutes and 21 to 25 CPU-minutes, 15 to 18 of them in the transistor run. A bench of about 1300 s a corner, with 15 CPU-minutes from the first still run to the end of the transistor run, would need the transistor run at about 5 s per simulated ns.
+
+The slow and fast corners followed at commit 0c70b06, which adds only a figure computed in Python. The table below gives their runs and the whole run's runs at commit 9d875a6 for comparison, in seconds of wall time from run_times.txt.
+
+| Run | slow, 9d875a6 | slow, 0c70b06 | fast, 9d875a6 | fast, 0c70b06 |
+|---|---|---|---|---|
+| band search | sweeps of bands 15, 16 and 17, 232, 231 and 177 | still runs of bands 15, 16 and 17, 36, 37 and 36 | sweeps of bands 15 and 16, 208 and 210 | still runs of bands 15 and 16, 57 and 56 |
+| sweep of the chosen band | (in the band search) | 97 (band 17) | (in the band search) | 142 (band 15) |
+| hold fit | 181 | 94 | 172 | 102 |
+| settling run | 1266 (6 µs) | 167 (1.21 µs) | 1200 (6 µs) | 199 (1.39 µs) |
+| pump, detector, filter | 78 | 80 | 56 | 66 |
+| transistor run | 1290 | 931 (13.4 s/ns) | 1217 | 844 (12.4 s/ns) |
+| ngspice CPU, all runs | 2565 | 1453 | 2427 | 1456 |
+| whole bench, `signoff sim` | | 19 min 58 s | | 19 min 9 s |
+
+Over the three corners at commit 0c70b06 the loop bench now takes 4481 s of CPU (74.7 CPU-minutes, 1450 to 1570 s a corner) against 7604 s (127 CPU-minutes) in the whole run at commit 9d875a6, which saves about 52 CPU-minutes of the run's 7.2 CPU-hours. The lower load on the machine accounts for part of the shorter transistor runs, whose decks did not change in cost.
+
+Two changes to the transistor run were timed outside signoff on a 6 ns deck at tt, with one other run of the bench on the machine. The results are given in the following table.
+
+| Deck | Output points | CPU time |
+|---|---|---|
+| as in the bench, 2 ps steps | 3032 | 96.0 s |
+| `save` of only the written vectors | 3032 | 98.6 s |
+| 3 ps steps | 2035 | 77.2 s |
+
+Saving fewer vectors gains nothing. Steps of 3 ps cut the CPU time by 20%, and a hold run at 3 ps (96.1 s of CPU for 11.2 ns) gave the same Kvco within 0.2%, vtune capacitance within 0.2%, gate load within 0.7%, divider delay within 0.4 ps and first fdiv edge within 1.5 ps as the bench's hold run at 2 ps. Its f0 was 2.53 MHz lower, the trapezoidal rule's phase lag at the longer step, which moved the fitted lock voltage up by 15.5 mV. The bench keeps 2 ps steps, because the loop_full bench and the notes on the loop compare runs at 2 ps. A change to 3 ps in every deck of the loop bench would save about 5 CPU-minutes a corner.
+
+## 8. iq, tuning, startup and vco benches cut
+
+In the whole run at commit 9d875a6 the runs of the iq, tuning, startup and vco benches and of the coil fault took 176.6 minutes of wall time between them, one core each (section 5). Each was cut where a run simulated more than its rows read, or where a step control cost time without changing the waveform that is measured. The changes are listed in the following table, and the notes on each bench give the figures.
+
+| Bench | Change | Notes |
+|---|---|---|
+| iq | 2.3 ns a sample instead of 2.8 ns, read from 1.6 ns instead of 2.0 ns, and vss to ground through 1 mΩ | quadrature error and phase order, section 1.8 |
+| tuning | vss to ground through 1 mΩ instead of a 0 V source | oscillator core and coils, section 3.5 |
+| startup | 8 ps steps instead of 4 ps, with the checks still every 10 ns | oscillator core and coils, section 8.1 |
+| vco | both transients run at 4 ps steps instead of 3 ps; a gain run cut to one code edge after its 7 ns start was tried and left as a setting (gain_bands = 0), because the bench must print Kvco across the window | oscillator core and coils, sections 7.4 and 7.5 |
+
+The runs below were made with `signoff sim` on the 8-core machine beside single-threaded runs of other work (load average 5 to 9), before and after each change at the same point, side by side or one after the other. The CPU time is the user time of the whole `signoff sim` call (/usr/bin/time), and the rate is that time over the simulated time of the run. The next table gives the results.
+
+| Run | Simulated, before | CPU, before | s per ns, before | Simulated, after | CPU, after | s per ns, after |
+|---|---|---|---|---|---|---|
+| tuning, tt, −40 °C | 90.6 ns | 296 s | 3.3 | 90.6 ns | 197 s | 2.2 |
+| tuning, fast, 125 °C | | | | 90.6 ns | 164 s | 1.8 |
+| tuning, slow, −40 °C | | | | 90.6 ns | 219 s | 2.4 |
+| startup, tt, −40 °C | 149.9 ns | 266 s | 1.8 | 153.8 ns | 136 s | 0.89 |
+| startup, slow, −40 °C | | | | 199.4 ns | 153 s | 0.77 |
+| startup, tt, 125 °C | | | | 144.3 ns | 117 s | 0.81 |
+| startup, fast, 125 °C | | | | 112.4 ns | 97 s | 0.86 |
+| vco, tt, −40 °C, gain run cut | 81.3 ns | 248 s | 3.0 | 61.4 ns | 186 s | 3.0 |
+| vco, tt, −40 °C, 4 ps | 61.4 ns | 186 s | 3.0 | 61.4 ns | 128 s | 2.1 |
+| vco, slow, 125 °C, 4 ps | | | | 61.4 ns | 112 s | 1.8 |
+| vco, fast, 125 °C, 4 ps | | | | 61.4 ns | 130 s | 2.1 |
+| vco with the coil fault, fast, −40 °C | | | | 61.4 ns | 201 s at 3 ps, 121 s at 4 ps | 3.3, 2.0 |
+| vco with the coil fault, fast, 125 °C, 3 ps | | | | 61.4 ns | 150 s | 2.4 |
+| iq, tt, six samples | 2.8 ns each | 162 s | 9.6 | 2.3 ns each | 151 s | 10.9 |
+
+The iq samples cost more per simulated ns than the rest, because the operating point with its 909 .ic lines and the first steps take about 5 s of each sample. To compare the iq deck without the load of the machine, sample 1 at tt of each run was run again with ngspice alone, one after the other, with `rusage` at the end. The deck before took 1423 time points, 4472 Newton iterations and 33.1 s of CPU, and the deck after took 1173 points, 3692 iterations and 29.6 s. The 0 V source on vss cost nothing measurable in the iq deck (3.1 iterations a point both times), while in the tuning deck the 1 mΩ path cut the time by a third, as it did in the vco deck (section 4). The startup bench at 8 ps and the vco bench at 4 ps take about half and two thirds of the CPU time of their former steps.
+
+The coil fault stays caught. With the patch applied to a copy of the tree and the gain run cut, the vco bench at fast gave swing_ratio 0.7255 at −40 °C and 0.6365 at 125 °C at 3 ps, the same figures as in the whole run at commit 9d875a6, and 0.7251 at −40 °C at 4 ps, all below the 0.75 of the swing row. Every run went through.
+
+The expected saving in a whole sign-off run is given in the next table. It scales the per-bench times of the whole run at commit 9d875a6 by the cuts measured above. For the vco bench and the coil fault the CPU time of a run fell from 248 s to 128 s at tt, and from the 251 s of wall time of the faulted run at fast and −40 °C in the whole run to 121 s, so both are taken to about half.
+
+| Bench | Minutes of its runs at commit 9d875a6 | Expected saving (CPU-minutes) |
+|---|---|---|
+| iq | 49.7 | 5 to 9 |
+| tuning | 39.5 | 13 |
+| startup | 35.7 | 17 |
+| vco | 30.2 | 10 |
+| fault coil_loss_at_dc | 21.5 | 7 |
+| total | 176.6 | 52 to 56 |
+
+The iq range comes from the CPU time of the sample run alone (11%) and from its Newton iterations (17%). The vco and coil fault savings are those of the 4 ps steps alone (about a third of a run), because the gain run stays whole.
