@@ -379,16 +379,21 @@ def write_run(folder, gate_values):
     return omega
 
 
-def test_main_from_files(tmp_path, monkeypatch, capsys):
-    gate_values = np.full(vco.GATE_SAMPLES, 150e-15)
-    gate_values[5] = 180e-15
-    omega = write_run(tmp_path, gate_values)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def printed_figures(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     vco.main()
     printed = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         printed.setdefault(name, []).append(float(value))
+    return printed
+
+
+def test_main_from_files(tmp_path, monkeypatch, capsys):
+    gate_values = np.full(vco.GATE_SAMPLES, 150e-15)
+    gate_values[5] = 180e-15
+    omega = write_run(tmp_path, gate_values)
+    printed = printed_figures(tmp_path, monkeypatch, capsys)
 
     # tank of a 5.0 GHz cycle on the primary's 40/omega henry
     tank = 1 / (omega ** 2 * 40 / omega)
@@ -415,12 +420,7 @@ def test_main_without_gain_bands(tmp_path, monkeypatch, capsys):
     gate_values[3] = 170e-15
     omega = write_run(tmp_path, gate_values)
     write_table(tmp_path / "vco_kvco.txt", short_gain_run(kvco_table(first=14, bands=1, drift=0)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    vco.main()
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        printed.setdefault(name, []).append(float(value))
+    printed = printed_figures(tmp_path, monkeypatch, capsys)
 
     tank = 1 / (omega ** 2 * 40 / omega)
     assert printed["cgs_ratio"] == [pytest.approx(170e-15 / tank, rel=1e-3)]
