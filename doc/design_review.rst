@@ -86,7 +86,8 @@ the row says so, and the bench stands in signoff/pending.
      - icp_trim held at its nominal code; ICP times R1 held by the vdd over
        rppd reference.
      - Loop and model benches run at the nominal code; model bench rows
-       bandwidth_low (met) and bandwidth_high (2.10 MHz at fast, pending).
+       bandwidth_low and bandwidth_high, met at every corner with R1 at
+       11.4 kOhm (1.08 to 1.84 MHz).
    * - DR-9
      - The order flop loads clk0 and clk90 only, about 0.8 degrees of I/Q
        error.
@@ -222,8 +223,10 @@ the row says so, and the bench stands in signoff/pending.
        side by side, start-up runs ended once settled.
      - Per-bench times and the CPU tally of the last whole run in the notes on
        run time. The iq samples start from a settled state, the startup runs
-       stop once settled, the tuning bench dwells 1.2 ns a code, and the loop
-       bench runs its independent runs side by side.
+       stop once settled, the tuning bench dwells 1.2 ns a code, the loop
+       bench runs its independent runs side by side and stops its settling
+       run once the lock has held for 40 cycles, and the model bench runs
+       short divider and detector runs and its cocotb cases on Verilator.
    * - R3-7
      - The loop bench's runner missed ngspice lines such as an ignored
        invalid line, a missing include or an undefined parameter, so a deck
