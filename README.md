@@ -71,6 +71,8 @@ The oscillator's fine control is the accumulation varactor. Its local gain stays
 
 The rows still open stand in signoff/pending with their reasons. The output slices give no full clock at slow and −40 °C, and at slow and 125 °C they reach only 0.84 of vdd, so qd_div2 gives no exact count there either. The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20; narrower switches meet that but lose the swing at slow and 125 °C (notes on the oscillator, section 9). The I/Q error reaches 10.6° at tt, where the slices' delay spread (2.6° rms, shared by every stage) adds to the core's own error of up to 4.7° at fast. The sense-amplifier order flop keeps its previous reading when a clk90 edge comes up to 36 ps after the clk0 edge, which leaves one wrong start of eight at tt, and at slow it reads 1 in every start. Of the three planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test, the coil fault drops the swing to 0.56 to 0.74 at all six points of the vco bench, and the pump fault (the base UP source at a tenth of its width) drops the lowest bandwidth at slow from 1.23 to 0.76 MHz. The design notes in doc/notes give each block's figures and each design failure.
 
+`make loop-full` was run once at tt at commit 5843538 (schematic, R1 at 13 kΩ). The whole loop on transistors followed the bench's settling run for its 0.6 µs, crossing zero phase error at about 274 ns and peaking at 199 ps near 540 ns, and it ended unlocked (full_locked = 0), because 0.6 µs is shorter than the loop's settling time of 1.31 µs in that run (notes on the loop, section 4.1).
+
 The tuning curves at tt and the lock transient of the loop bench's settling run at tt, both from the whole run at commit 9d875a6, are in doc/plots (tuning.png and lock.png), with the phase noise by source of the model bench at tt (commit e65b6a0, the model fitted to schematic runs) in phase_noise.png, all drawn by quelldrift.plots. `make plots` draws them from fresh runs.
 
 ## 3. Ports

@@ -289,7 +289,27 @@ The third f0 lies 0.2 MHz below the settled frequency of the 40 ns run at the sa
 
 ## 4. Full loop on transistors
 
-`make loop-full` runs the loop_full bench at tt: the sweep, the hold fit and a 6 µs settling run as in section 3, then circuits/quelldrift.sp whole from the hold fit's lock voltage with the dividers set, with the reference 1 ns after fdiv, for 0.6 µs. The runs below were made before the fit moved to the lock voltage, from the settling run's final vtune, and the full run has not been made again since.
+`make loop-full` runs the loop_full bench at tt: the sweep, the hold fit and a 6 µs settling run as in section 3, then circuits/quelldrift.sp whole from the hold fit's lock voltage with the dividers set, with the reference 1 ns after fdiv, for 0.6 µs.
+
+### 4.1 Run on the accumulation-varactor design
+
+The bench was run once at commit 5843538 (accumulation varactor, R1 at 13 kΩ, the first sense-amplifier order flop, 2 ps steps, schematic), beside other work on the 8 cores. It took 2 h 37 min of CPU for its runs, of which the full run took 8224 s (13.7 s per simulated ns), the settling run 967 s and the fit 514 s. The hold fit put the lock at 0.648 V, and the settling run locked in 1.31 µs. The full run printed full_locked = 0, with the error at 197 ps over its last cycles, because 0.6 µs is shorter than the loop's own settling time. Read from its waveforms, the phase error of the whole loop on transistors follows the settling run of the same bench in shape, with less overshoot, as the next table gives.
+
+| Time (ns) | Full run, fdiv − ref (ps) | Full run, vtune (V) | Full run, oscillator (GHz) | Settling run, fdiv − ref (ps) | Settling run, vtune (V) |
+|---|---|---|---|---|---|
+| 5 | −1007 | 0.664 | 5.003 | −1082 | 0.576 |
+| 120 | −566 | 0.493 | 4.975 | −526 | 0.436 |
+| 236 | −101 | 0.563 | 4.986 | 27 | 0.520 |
+| 312 | 69 | 0.606 | 4.992 | 241 | 0.573 |
+| 427 | 178 | 0.641 | 4.998 | 387 | 0.623 |
+| 543 | 199 | 0.655 | 5.000 | 419 | 0.648 |
+| 581 | 198 | 0.657 | 5.000 | 413 | 0.653 |
+
+The error crosses zero at about 274 ns in the full run and 233 ns in the settling run, and peaks near 540 ns at 199 ps against 419 ps, so the transistor loop is better damped than the fitted one, and it ends at 5.000 GHz with vtune 9 mV above the hold fit's lock voltage. Lock on the whole transistor loop is therefore not shown by this run. A run of about 2 µs, some 8 hours at this rate, would be needed for the lock decision's 20 cycles. The figures come from the schematic at a commit before R1 went to 11.4 kΩ and before the sense-amplifier flop of attempt 3, and the run has not been repeated on them.
+
+### 4.2 Earlier runs
+
+The runs below were made before the fit moved to the lock voltage, from the settling run's final vtune.
 
 The first run (commit a8d299b, 4 ps steps) took 2 h 5 min for the 0.6 µs and did not lock. The phase error went from −998 ps through zero at about 210 ns and then grew again, to +553 ps at 580 ns, while vtune rose from 0.53 V to 0.76 V and was still rising. The bench then stopped on an index error in its lock measure, which has been mended (section 5), so the figures below were read from its waveforms.
 
