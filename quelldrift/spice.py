@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,7 +47,13 @@ def write_spiceinit(folder):
         if not (models / name).is_file():
             raise SpiceError(f"kit model {models / name} is missing")
         lines.append(f"osdi {models / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # Runs side by side share the folder, so a reader must never see the file
+    # half written: write a copy and move it into place.
+    target = Path(folder) / ".spiceinit"
+    scratch = target.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text("\n".join(lines) + "\n")
+    os.replace(scratch, target)
 
 
 # ----------------------------------------------------------------------------

@@ -157,3 +157,31 @@ print check
     assert "interrupted" in log
     with pytest.raises(SpiceError, match="interrupted|doAnalyses"):
         spice.run(deck, tmp_path, "paused")
+
+
+def test_spiceinit_is_never_seen_half_written(tmp_path, monkeypatch):
+    spice.write_spiceinit(tmp_path)
+    target = tmp_path / ".spiceinit"
+    whole = target.read_text()
+    assert whole.startswith("set num_threads=1\n") and whole.count("osdi ") == len(spice.OSDI)
+
+    # a run starting while another rewrites the file must still read it whole
+    seen = []
+    replace = spice.os.replace
+
+    def watching_replace(source, destination):
+        seen.append(Path(destination).read_text())
+        replace(source, destination)
+
+    monkeypatch.setattr(spice.os, "replace", watching_replace)
+    spice.write_spiceinit(tmp_path)
+    assert seen == [whole]
+    assert target.read_text() == whole
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_spiceinit_needs_the_kit_models(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="is missing"):
+        spice.write_spiceinit(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
