@@ -1,0 +1,58 @@
+# Corner crossings
+
+The sign-off corners pair slow devices with the high-resistance, high-capacitance passives (wcs) and fast devices with the low ones (bcs), at one temperature and supply each. The blocks were also run where these settings cross. The temperature and supply crossings (slow devices at −40 °C and 1.14 V, fast devices at 125 °C and 1.14 V) of qd_bias, qd_pfd, the dividers, qd_outbuf, qd_cp and the order flops are given in the notes of each block. This note gives the oscillator at low supply and the passives against the transistors.
+
+## 1. Runs
+
+The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), while the faults stage of a whole run took the other cores. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
+
+| Bench | Corner | Wall time |
+|---|---|---|
+| vco | slow_bcs, −40 °C | 3 min 26 s |
+| vco | slow_bcs, 125 °C | 3 min 3 s |
+| vco | fast_wcs, −40 °C | 4 min 25 s |
+| vco | fast_wcs, 125 °C | 4 min 36 s |
+| vco | fast, 125 °C, 1.14 V | 4 min 43 s |
+| blk_cp | slow_bcs, fast_wcs | 1 min 25 s, 1 min 28 s |
+| blk_outbuf | slow_bcs, fast_wcs | 1 min 19 s, 1 min 17 s |
+| blk_bias | slow_bcs, fast_wcs | 5 s each |
+| blk_div2 | slow_bcs, fast_wcs | run side by side with the model bench |
+| model | slow_bcs, fast_wcs | about 13 min, two workers each |
+
+## 2. Oscillator
+
+The core starts, holds its swing and reaches 5 GHz at every crossing run. The figures of the vco bench are given in the following table.
+
+| Figure | slow_bcs, −40 °C | slow_bcs, 125 °C | fast_wcs, −40 °C | fast_wcs, 125 °C | fast, 125 °C, 1.14 V |
+|---|---|---|---|---|---|
+| swing_ratio, lowest | 0.820 | 0.778 | 0.815 | 0.765 | 0.785 |
+| cgs_ratio | 0.337 | 0.326 | 0.358 | 0.347 | 0.349 |
+| stress_v (V) | 1.421 | 1.333 | 1.363 | 1.343 | 1.276 |
+| f_ghz at the gate probe | 4.960 | 4.952 | 4.947 | 4.945 | 4.958 |
+| Kvco over the window (MHz/V) | 136 to 163 | 114 to 147 | 146 to 189 | 124 to 181 | 132 to 181 |
+| vtune_cap_ff | 929 | 916 | 974 | 954 | 979 |
+| power_mw | 3.71 | 4.59 | 3.80 | 5.05 | 4.77 |
+
+swing and oxide_stress hold at every crossing, with the lowest swing at fast_wcs and 125 °C (0.765 against 0.75). cgs_share misses at every crossing by the same amount as at the sign-off corners, as the notes on the oscillator (section 9) explain. The local gain at slow_bcs and 125 °C reaches down to 114 MHz/V, against 120 MHz/V at slow and 125 °C in the whole run at commit bdfa3fd, about 5% less. The model bench at that crossing finds a lower figure still (section 4).
+
+## 3. Pump, bias and slice
+
+The pump's current mismatch stays within 3.97% at slow_bcs and 2.55% at fast_wcs, under the 6.1% and 6.8% of the temperature crossings (notes on the charge pump). Its reference current is 19.9 µA and 20.3 µA. qd_bias holds ICP times R1 within 0.6% (icp_r1_norm 1.004 and 0.994), because the reference and the filter's R1 are the same rppd, and vmid settles in 826 ns and 739 ns. The slice block bench gives a duty cycle of 48.5% at slow_bcs and 53.0% at fast_wcs, with five runts after enable at slow_bcs, which the slow corner's weak slices also show on the core (notes on the output slice, section 3).
+
+The divider bench divides at both crossings, with a duty cycle of 50.9% at slow_bcs and 57.4% at fast_wcs and 21.2 to 22.9 fF on each clock pin.
+
+## 4. Loop model
+
+The model bench was run at both passives crossings (`signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs` at commit 1f960f1, model fitted to schematic runs). The cap_cmim and rppd parts move the band plan, so the loop locks in band 9 at slow_bcs and band 22 at fast_wcs, against bands 17 and 15 at the sign-off corners. The rows are given in the following table.
+
+| Row | slow_bcs | fast_wcs |
+|---|---|---|
+| bandwidth_low and bandwidth_high (MHz) | 0.935, 1.280 | 1.396, 1.719 |
+| phase_margin (°) | 58.6 | 63.6 |
+| spur (dBc) | −101.5 | −96.2 |
+| jitter (ps rms) | 0.946 | 0.503 |
+| lock_time (µs) | 27.37 | 27.37 |
+| window_margin (mV) | 115.3 | 128.9 |
+| ramp_slips | 0 | 0 |
+
+bandwidth_low misses at slow_bcs, 0.935 MHz against 1.0. ICP times R1 still tracks there (106.6 µA on a fitted R1 of 10.47 kΩ, the same product as at slow), so the loss comes from the oscillator: in band 9 the local gain falls to 110 MHz/V against 135 MHz/V in band 17 at slow. With the highest bandwidth at 1.84 MHz at fast, the spread over the corners and this crossing is 1.97, so a change of loop gain alone leaves under 2% to share between the two limits. The spread of the local gain over the bands, not the pump or the filter, is what has to narrow. This crossing is not mended and stands in signoff/pending.
