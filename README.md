@@ -69,7 +69,7 @@ The table lists every row of the specification and the project's own rows, with 
 
 The oscillator's fine control is the accumulation varactor. Its local gain spans 120 to 206 MHz/V over the bands at 5 GHz at every corner and temperature (vco and model benches), and with R1 at 11.4 kΩ the model bench puts the bandwidth at 1.08 to 1.84 MHz with at least 62.2° of phase margin. The loop bench fits the oscillator around its own lock voltage at each corner, runs the settling run (detector, pump, filter and bias on transistors, oscillator and dividers behavioural, stopped once the lock has held for 40 cycles) and the transistor run (the whole of circuits/quelldrift.sp started in lock with the dividers set and vg at its running level), and compares both with the loop model. Its transistor run counted 32 clk0 edges in every fdiv period and corrected in the right direction at every corner, at 25.2 mW on both rails at tt. The model agrees with the settling run within 8.4 to 9.0%, and from the transistor run's fourth reference edge with its net pump pulse within 9.4 to 16.4% and its vtune step within 7.7 to 20.6%, but not with its phase step per cycle, which is near zero because the run now starts within 0.8 MHz of lock (notes on the loop, section 3.3). No figure here is a jitter figure of a transient: the runs are noiseless, and the jitter row is the model's estimate from .noise and the impulse sensitivity function of the oscillator, the pump and the filter resistors. The reference receiver, the detector and the dividers are not yet in that estimate.
 
-The rows still open stand in signoff/pending with their reasons, and each row of the specification among them has three recorded attempts. The output slices give no full clock at slow and −40 °C, and at slow and 125 °C they reach only 0.84 of vdd, so qd_div2 gives no exact count there either. A slice with a cross-coupled pair in place of the interpolator gave full clocks at −40 °C but missed the high level at 125 °C (notes on the output slice, section 3). The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20. Narrower switches meet that but lose the swing at slow and 125 °C, and neither more gate bias nor a higher turns ratio wins it back (notes on the oscillator, section 9). The I/Q error reaches 10.4° at tt, where the slices' delay spread (2.6° rms, shared by every stage) adds to the core's own error of up to 4.7° at fast. The order flop reads every start right at tt, slow and fast, but at slow it takes about eight cycles to drop a reading that it holds, and on the slow models at −40 °C its margin at 90° is only 8.4°. At the crossing of slow devices with bcs passives the lowest bandwidth falls to 0.935 MHz, because the loop locks in band 9, whose local gain is lower (notes on corner crossings). Of the three planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test, the coil fault drops the swing to 0.56 to 0.73 at all six points of the vco bench, and the pump fault (the base UP source at a tenth of its width) drops the lowest bandwidth at slow from 1.08 to 0.69 MHz. The design notes in doc/notes give each block's figures and each design failure.
+The rows still open stand in signoff/pending with their reasons. Each row there that the built design misses has three recorded attempts, and the flow rows wait for the flow. The output slices give no full clock at slow and −40 °C, and at slow and 125 °C they reach only 0.84 of vdd, so qd_div2 gives no exact count there either. A slice with a cross-coupled pair in place of the interpolator gave full clocks at −40 °C but missed the high level at 125 °C (notes on the output slice, section 3). The gate node of each switch holds 0.33 to 0.36 of the tank capacitance once Cgd is counted, against 0.20. Narrower switches meet that but lose the swing at slow and 125 °C, and neither more gate bias nor a higher turns ratio wins it back (notes on the oscillator, section 9). The I/Q error reaches 10.4° at tt, where the slices' delay spread (2.6° rms, shared by every stage) adds to the core's own error of up to 4.7° at fast. The order flop reads every start right at tt, slow and fast, but at slow it takes about eight cycles to drop a reading that it holds, and on the slow models at −40 °C its margin at 90° is only 8.4°. At the crossing of slow devices with bcs passives the lowest bandwidth falls to 0.935 MHz, because the loop locks in band 9, whose local gain is lower (notes on corner crossings). Of the three planted faults, the logic fault (q_invert left out of the reset) is caught by the reset test, the coil fault drops the swing to 0.56 to 0.73 at all six points of the vco bench, and the pump fault (the base UP source at a tenth of its width) drops the lowest bandwidth at slow from 1.08 to 0.69 MHz. The design notes in doc/notes give each block's figures and each design failure.
 
 `make loop-full` was run once at tt at commit 5843538 (schematic, R1 at 13 kΩ). The whole loop on transistors followed the bench's settling run for its 0.6 µs, crossing zero phase error at about 274 ns and peaking at 199 ps near 540 ns, and it ended unlocked (full_locked = 0), because 0.6 µs is shorter than the loop's settling time of 1.31 µs in that run (notes on the loop, section 4.1).
 
