@@ -482,3 +482,24 @@ The expected saving in a whole sign-off run is given in the next table. It scale
 | total | 176.6 | 52 to 56 |
 
 The iq range comes from the CPU time of the sample run alone (11%) and from its Newton iterations (17%). The vco and coil fault savings are those of the 4 ps steps alone (about a third of a run), because the gain run stays whole.
+
+## 9. Whole run at commit 54a527e
+
+The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 54a527e took 59 min 16 s from install to verdict, and its processes used 310.8 CPU-minutes of user time and 2.6 of system time (5.2 CPU-hours, including 2.2 minutes of unit tests). It ended SIGNOFF OPEN, with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 2565 s and the faults check 806 s. For its first 15 minutes a model bench at the passives crossings (two workers) and a divider block bench ran beside it (notes on corner crossings). The table below gives each bench's runs, read from the run folders as in section 5.
+
+| Bench | Runs | Wall time, all runs | Longest run | Note |
+|---|---|---|---|---|
+| loop | 3 corners | 71.6 min | 24 min 36 s (tt) | ngspice CPU 1597 s at tt, 1579 s at slow, 1629 s at fast |
+| iq | 90 samples | 42.7 min | 36 s | 2.3 ns a sample |
+| order | 3 corners | 33.2 min | 11 min 54 s (fast) | eight starts a corner, first read at 7.5 ns |
+| model | 3 corners | 26.4 min | 8 min 54 s (tt) | two workers, cocotb cases on Verilator |
+| tuning | 6 | 25.5 min | 4 min 18 s | |
+| vco | 6 | 23.9 min | 4 min 18 s | 4 ps steps, gain run over every band at 5 GHz |
+| startup | 6 | 17.0 min | 3 min 24 s | 8 ps steps |
+| outbuf | 6 | 14.4 min | 2 min 30 s | |
+| logic | 1 | 1.2 min | | |
+| fault coil_loss_at_dc | vco bench at 6 points | 20.7 min | 3 min 42 s | |
+| fault pump_up_width | model bench at 3 corners | 20.4 min | 7 min 6 s | |
+| fault q_invert_unreset | logic bench | 1.1 min | | |
+
+The run used 120 CPU-minutes less than the run at commit 9d875a6 (section 5), and no bench took more than 25 minutes, but it is still about 13 CPU-minutes over the 5 CPU-hours. The loop bench's transistor runs (about 15 CPU-minutes a corner at 13 s per simulated ns), the iq samples and the order starts are the largest costs left. An earlier whole run at commit bdfa3fd gave the same figures and 310.6 CPU-minutes of user time, and failed in its faults check on a race that commit 54a527e mends: two runs of the model bench rewrote .spiceinit in their shared folder at the same moment, so one ngspice at slow read it half written and ran without the PSP models.
