@@ -4,7 +4,7 @@ The sign-off corners pair slow devices with the high-resistance, high-capacitanc
 
 ## 1. Runs
 
-The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), while the faults stage of a whole run took the other cores. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
+The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), while the last runs of a whole run took the other cores. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
 
 | Bench | Corner | Wall time |
 |---|---|---|
@@ -16,8 +16,8 @@ The passives crossings use two extra corners in signoff/crossings.toml, which in
 | blk_cp | slow_bcs, fast_wcs | 1 min 25 s, 1 min 28 s |
 | blk_outbuf | slow_bcs, fast_wcs | 1 min 19 s, 1 min 17 s |
 | blk_bias | slow_bcs, fast_wcs | 5 s each |
-| blk_div2 | slow_bcs, fast_wcs | run side by side with the model bench |
-| model | slow_bcs, fast_wcs | about 13 min, two workers each |
+| blk_div2 | slow_bcs, fast_wcs | 1 min 40 s for both, side by side |
+| model | slow_bcs, fast_wcs | 9 min 55 s for both, side by side, two workers each |
 
 ## 2. Oscillator
 

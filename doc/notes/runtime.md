@@ -485,7 +485,7 @@ The iq range comes from the CPU time of the sample run alone (11%) and from its 
 
 ## 9. Whole run at commit 54a527e
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 54a527e took 59 min 16 s from install to verdict, and its processes used 310.8 CPU-minutes of user time and 2.6 of system time (5.2 CPU-hours, including 2.2 minutes of unit tests). It ended SIGNOFF OPEN, with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 2565 s and the faults check 806 s. For its first 15 minutes a model bench at the passives crossings (two workers) and a divider block bench ran beside it (notes on corner crossings). The table below gives each bench's runs, read from the run folders as in section 5.
+The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 54a527e took 59 min 16 s from install to verdict, and its processes used 310.8 CPU-minutes of user time and 2.6 of system time (5.2 CPU-hours, including 2.2 minutes of unit tests). It ended SIGNOFF OPEN, with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 2565 s and the faults check 806 s. Nothing else ran on the 8 cores. The table below gives each bench's runs, read from the run folders as in section 5.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
