@@ -4,7 +4,7 @@ The sign-off corners pair slow devices with the high-resistance, high-capacitanc
 
 ## 1. Runs
 
-The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), while the last runs of a whole run took the other cores. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
+The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), partly beside the last runs of a whole run. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
 
 | Bench | Corner | Wall time |
 |---|---|---|
