@@ -17,7 +17,6 @@ quelldrift vco bench
 .param sweep   = 1
 .param kvfirst = 16
 .param late    = 1u
-.param gain_bands = 6
 
 .param sweep_late = {(1-sweep)*late}
 .param kvco_late  = {sweep*late}
@@ -27,8 +26,6 @@ quelldrift vco bench
 .csparam move  = {move}
 .csparam ramp  = {ramp}
 .csparam hold  = {hold}
-.csparam edge  = {edge}
-.csparam gain_bands = {gain_bands}
 
 * ----------------------------------------------------------------------------
 * Supplies and gate bias
@@ -331,9 +328,6 @@ wrdata vco_sweep.txt v(ip) v(in) v(qp) v(qn) v(gip) v(gin) v(gqp) v(gqn) v(vtune
 * measures of this section go to vco_meas.log.
 * One period at the end of each point decides, with 2 MHz to spare, so that
 * every band that the post finds bracketing 5 GHz has had its gain run.
-* gain_bands caps the bands that the gain run ramps. With 0 the run stops one
-* edge after the start, in the first band at 5 GHz, which is all that the gate
-* probe, f_ghz and power need, but Kvco across the window is then not printed.
 let first = -1
 let count = 0
 let band = 0
@@ -358,14 +352,11 @@ if first < 0
   let first = 15
   let count = 1
 end
-if count > gain_bands
-  let count = gain_bands
+if count > 6
+  let count = 6
 end
 set kvfirst_code = $&first
-let stop = start + edge
-if count > 0
-  let stop = start + count*(2*ramp + hold) - hold
-end
+let stop = start + count*(2*ramp + hold) - hold
 set kvco_stop = $&stop
 
 * gain across the window

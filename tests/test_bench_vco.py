@@ -253,21 +253,6 @@ def test_kvco_band_count():
         vco.kvco_band_count({name: column[keep] for name, column in table.items()})
 
 
-def short_gain_run(table):
-    """The gain run cut one code edge after the start, as the deck runs it by default."""
-    keep = table["time"] <= vco.START + vco.EDGE + 1e-15
-    return {name: column[keep] for name, column in table.items()}
-
-
-def test_kvco_band_count_of_a_run_that_stops_at_the_start():
-    table = short_gain_run(kvco_table(bands=1))
-    assert table["time"][-1] == pytest.approx(vco.START + vco.EDGE, abs=1e-15)
-    assert vco.kvco_band_count(table) == 0
-    points, low, high = vco.kvco_points(table)
-    assert points == []
-    assert (low, high) == (pytest.approx(LOW), pytest.approx(HIGH))
-
-
 def test_kvco_band_count_refuses_a_run_cut_early_in_the_first_ramp():
     table = kvco_table(bands=1)
     keep = table["time"] < vco.START + 0.5e-9
@@ -413,23 +398,6 @@ def test_main_from_files(tmp_path, monkeypatch, capsys):
     rows = (tmp_path / "vco_kvco_points.txt").read_text().splitlines()
     assert rows[0].split() == ["band", "vtune_v", "kvco_mhz_v", "vtune_cap_ff"]
     assert {int(row.split()[0]) for row in rows[1:]} == {14, 15}
-
-
-def test_main_without_gain_bands(tmp_path, monkeypatch, capsys):
-    gate_values = np.full(vco.GATE_SAMPLES, 150e-15)
-    gate_values[3] = 170e-15
-    omega = write_run(tmp_path, gate_values)
-    write_table(tmp_path / "vco_kvco.txt", short_gain_run(kvco_table(first=14, bands=1, drift=0)))
-    printed = printed_figures(tmp_path, monkeypatch, capsys)
-
-    tank = 1 / (omega ** 2 * 40 / omega)
-    assert printed["cgs_ratio"] == [pytest.approx(170e-15 / tank, rel=1e-3)]
-    assert printed["coil_dc_drop_mv"] == [pytest.approx(12, rel=1e-4)]
-    assert printed["swing_ratio"] == [pytest.approx(1.05 / (math.pi * VOSC), rel=2e-3),
-                                      pytest.approx(1.2 / (math.pi * VOSC), rel=2e-3)]
-    for name in ("kvco_min_mhz_v", "kvco_max_mhz_v", "vtune_cap_ff"):
-        assert name not in printed
-    assert not (tmp_path / "vco_kvco_points.txt").exists()
 
 
 def test_main_refuses_a_gain_run_without_every_band(tmp_path, monkeypatch):

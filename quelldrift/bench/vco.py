@@ -23,7 +23,6 @@ DWELL = 0.7e-9
 MOVE  = 2.5e-9
 RAMP  = 3e-9
 HOLD  = 1e-9
-EDGE  = 100e-12
 BANDS = 32
 
 # windows at the end of each sweep point, each half of SETTLE_SPAN longer
@@ -230,13 +229,7 @@ def local_fit(cycles, centre, half_width):
 
 
 def kvco_band_count(table):
-    """Bands in the gain run, from its length.
-
-    A run that ends one code edge after START holds no band, only the
-    settled start for the reference point and the gate probe.
-    """
-    if abs(table["time"][-1] - (START + EDGE)) < 1e-12:
-        return 0
+    """Bands in the gain run, from its length."""
     count = round((table["time"][-1] - START + HOLD) / (2 * RAMP + HOLD))
     if count < 1 or table["time"][-1] < segment_start(count - 1) + 2 * RAMP - 1e-12:
         raise MeasureError(f"the gain run ends at {table['time'][-1]:.4g} s, inside a ramp")
@@ -360,13 +353,12 @@ def figures(folder):
     reaching = bracketing_bands(points)
     if not reaching:
         raise MeasureError(f"no band brackets {TARGET_HZ / 1e9:g} GHz inside the window")
-    if gains:
-        run = sorted({point["band"] for point in gains})
-        missing = [band for band in reaching if band not in run]
-        if missing:
-            raise MeasureError(f"bands {missing} reach {TARGET_HZ / 1e9:g} GHz but the gain run holds {run}")
-        gains = [point for point in gains if point["band"] in reaching]
-        write_points(folder / "vco_kvco_points.txt", gains)
+    run = sorted({point["band"] for point in gains})
+    missing = [band for band in reaching if band not in run]
+    if missing:
+        raise MeasureError(f"bands {missing} reach {TARGET_HZ / 1e9:g} GHz but the gain run holds {run}")
+    gains = [point for point in gains if point["band"] in reaching]
+    write_points(folder / "vco_kvco_points.txt", gains)
 
     # The tank is 1/(w^2 Lp) at the settled cycle where the gate was probed,
     # with Lp the primary's inductance at 5 GHz, so it counts the gate load
@@ -375,7 +367,7 @@ def figures(folder):
     worst = int(np.argmax(gate[:, 0]))
     reference = reference_point(kvco)
     tank = 1.0 / ((2 * math.pi * reference["frequency"]) ** 2 * coil["inductance"])
-    result = {
+    return {
         "f_ghz": reference["frequency"] / 1e9,
         "swing_ratio": swing_low,
         "swing_ratio_max": swing_high,
@@ -383,22 +375,16 @@ def figures(folder):
         "stress_v": stress(sweep),
         "coil_q": coil["coil_q"],
         "coil_dc_drop_mv": reference["drop"] * 1e3,
-    }
-    if gains:
-        result.update({
-            "vtune_cap_ff": max(point["capacitance"] for point in gains) * 1e15,
-            "kvco_min_mhz_v": min(point["gain"] for point in gains) / 1e6,
-            "kvco_max_mhz_v": max(point["gain"] for point in gains) / 1e6,
-        })
-    result.update({
+        "vtune_cap_ff": max(point["capacitance"] for point in gains) * 1e15,
+        "kvco_min_mhz_v": min(point["gain"] for point in gains) / 1e6,
+        "kvco_max_mhz_v": max(point["gain"] for point in gains) / 1e6,
         "gate_cap_ff": gate[worst, 0] * 1e15,
         "gate_drain_cap_ff": gate[worst, 1] * 1e15,
         "tank_cap_ff": tank * 1e15,
         "power_mw": reference["power"] * 1e3,
         "window_low_v": window_low,
         "window_high_v": window_high,
-    })
-    return result
+    }
 
 
 def main():

@@ -445,7 +445,7 @@ In the whole run at commit 9d875a6 the runs of the iq, tuning, startup and vco b
 | iq | 2.3 ns a sample instead of 2.8 ns, read from 1.6 ns instead of 2.0 ns, and vss to ground through 1 mΩ | quadrature error and phase order, section 1.8 |
 | tuning | vss to ground through 1 mΩ instead of a 0 V source | oscillator core and coils, section 3.5 |
 | startup | 8 ps steps instead of 4 ps, with the checks still every 10 ns | oscillator core and coils, section 8.1 |
-| vco | both transients run at 4 ps steps instead of 3 ps; a gain run cut to one code edge after its 7 ns start was tried and left as a setting (gain_bands = 0), because the bench must print Kvco across the window | oscillator core and coils, sections 7.4 and 7.5 |
+| vco | both transients run at 4 ps steps instead of 3 ps; a gain run cut to one code edge after its 7 ns start was tried and taken back, because the bench must print Kvco across the window | oscillator core and coils, sections 7.4 and 7.5 |
 
 The runs below were made with `signoff sim` on the 8-core machine beside single-threaded runs of other work (load average 5 to 9), before and after each change at the same point, side by side or one after the other. The CPU time is the user time of the whole `signoff sim` call (/usr/bin/time), and the rate is that time over the simulated time of the run. The next table gives the results.
 

@@ -180,7 +180,7 @@ The vco bench runs the core with qd_bias, the coils and 40 fF on each tank node 
 | Part | Run | Figures |
 |---|---|---|
 | sweep | 4.5 ns from the kick at band 0, band code 0 to 31 at vref_lo, one code every 0.7 ns, vtune ramped to vref_hi in 1.5 ns, then 31 back to 0 | swing_ratio (lowest and highest cell amplitude over π·vosc), stress_v |
-| gain | each band whose window ends bracket 5.0 GHz (up to gain_bands, six), chosen in the control section from the sweep, with vtune ramped across the window and back in 3 ns each way (section 7.4) | f_ghz, coil_dc_drop_mv and power_mw over the settled cycles before the first ramp, kvco_min_mhz_v, kvco_max_mhz_v, vtune_cap_ff (largest local value) and the points in vco_kvco_points.txt |
+| gain | each band whose window ends bracket 5.0 GHz (up to six), chosen in the control section from the sweep, with vtune ramped across the window and back in 3 ns each way (section 7.4) | f_ghz, coil_dc_drop_mv and power_mw over the settled cycles before the first ramp, kvco_min_mhz_v, kvco_max_mhz_v, vtune_cap_ff (largest local value) and the points in vco_kvco_points.txt |
 | gate probe | 16 instants of the last settled cycle before the first ramp, coils detached, every core port forced to its value, AC at gip at 5 GHz with the other ports held | cgs_ratio, gate_cap_ff, gate_drain_cap_ff |
 | coil | AC run of a spare primary at 5 GHz | coil_q, and Lp for the tank 1/(ω²Lp) |
 
@@ -229,12 +229,12 @@ The local gain of the inversion varactor falls from 250 to 370 MHz/V at the wind
 - **Measure past the end of the run.** Two periods measured from 0.5 ns before the last point's end ran past the stop time at 4.5 GHz and voided the run. Fix: one period.
 - **Gain run operating point.** With part of the bank off at t = 0, the operating point did not converge at slow, −40 °C (gmin and source stepping failed). Fix: the gain run starts at code 0, as the sweep does, and moves to its first band within one edge.
 - **Start at fast.** At fast, 125 °C, band 0 still moved by 1.2% in the last 0.6 ns of a 3.5 ns start. Fix: 4.5 ns.
-- **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run took up to six (gain_bands, section 7.4).
+- **Bands at 5 GHz.** With the inversion varactor, up to six bands bracket 5 GHz at fast (125 °C), so the gain run takes up to six (section 7.4).
 - **0 V sources on vtune and vss.** The vtune ammeter straight across vtune, and the source from vss to ground, stopped runs of the faulted coil at breakpoints (section 10). Fix: the ammeter is in series with R3, the post subtracts cc3, and vss reaches ground through 1 mΩ.
 
 ### 7.4 Gain run and the settled start
 
-No row reads the local gain or the vtune capacitance of the gain run, but the vco bench prints Kvco at its points across the comparator window for every band at 5 GHz at each corner and temperature, and the cap_cmim part of C3 in qd_filter is sized from vtune_cap_ff (section 3.4). The gain run therefore ramps every band that brackets 5 GHz, up to six (gain_bands = 6 in the deck). With gain_bands = 0 the run stops one code edge (100 ps) after the 7 ns start, in the first such band, which is all that cgs_ratio, f_ghz, coil_dc_drop_mv and power_mw need, since they come from the settled cycles before the first ramp. That cut was tried and is kept as a setting only, because the bench then prints no Kvco. A signoff `--at` value cannot set gain_bands, because the deck's own .param comes later and wins. The post takes a gain run that ends exactly one edge after the start as one without bands and prints no gain figures, and it still refuses a run that ends anywhere else inside a ramp.
+No row reads the local gain or the vtune capacitance of the gain run, but the vco bench prints Kvco at its points across the comparator window for every band at 5 GHz at each corner and temperature, and the cap_cmim part of C3 in qd_filter is sized from vtune_cap_ff (section 3.4). The gain run therefore ramps every band that brackets 5 GHz, up to six. A cut that stopped the gain run one code edge (100 ps) after the 7 ns start, in the first such band, kept cgs_ratio, f_ghz, coil_dc_drop_mv and power_mw, which come from the settled cycles before the first ramp, but printed no Kvco, so it was taken back.
 
 The bench was run at tt and −40 °C before (commit a9bb89c) and after the cut (`signoff sim signoff/quelldrift.toml vco --corner tt --at temp=-40`, schematic), side by side in two worktrees. The results are given in the next table.
 
