@@ -33,9 +33,11 @@ NDIV = 32
 # ----------------------------------------------------------------------------
 # vtune steps across the window in a staircase. The first level holds while
 # the kicked tank settles, then each level is reached by a ramp and held.
+# After the kick the frequency rings by 3 to 5 MHz for about 6 ns, a third of
+# one level's step, so the first level is read from 7.2 ns.
 
 LEVELS = 6
-SETTLE = 3.0e-9
+SETTLE = 8.0e-9
 RAMP = 0.4e-9
 HOLD = 1.0e-9
 MEASURE_AFTER = 0.2e-9          # into a hold, before the frequency count

@@ -151,7 +151,7 @@ The runs and what each fits are given in the next table.
 | Run | Circuit | Fits |
 |---|---|---|
 | window | .op of qd_bias with the pump's reference diode on iref | vref_lo, vmid, vref_hi |
-| core_bandN | qd_vco_core, qd_coils and qd_bias, the four qd_outbuf slices into 125 fF, band N and fine code 8. Kicked start as in the vco bench, then vtune through 100 Ω in six levels from vref_lo to vref_hi, 3 ns on the first and 1 ns on each other after a 0.4 ns ramp | frequency at each level (rising tank crossings over the last 0.8 ns), vtune capacitance from the charge over each ramp |
+| core_bandN | qd_vco_core, qd_coils and qd_bias, the four qd_outbuf slices into 125 fF, band N and fine code 8. Kicked start as in the vco bench, then vtune through 100 Ω in six levels from vref_lo to vref_hi, 8 ns on the first and 1 ns on each other after a 0.4 ns ramp | frequency at each level (rising tank crossings over the last 0.8 ns), vtune capacitance from the charge over each ramp |
 | pump | qd_cp with qd_bias, the detector outputs, trim and vcp sources of the pump block bench up to its trim windows (830 ns), then a 0.1 V vtune step | the pump block bench's own figures (blk_cp.pump_figures), idle current at each vcp level, switching charge, comparator input capacitance |
 | detector | the in-phase copy of the detector block bench alone, 29.8 ns (two periods to settle, then three pulses) | reset pulse, the shorter of the mean UP and DN pulses |
 | divider_fast, divider_slow | the qd_div2 block bench's deck (qd_div2 into qd_div16) with its clocks at 5 GHz for 9.8 ns and at 1 GHz for 5.3 ns, at up to 2 ps steps | divider delay |
@@ -159,7 +159,7 @@ The runs and what each fits are given in the next table.
 | pump_noise | qd_cp and qd_bias, UP and DN both on, vcp and vtune held at the lock vtune, .noise of the current into vcp | pump current noise |
 | kicks | as core_bandN, in the lock band with vtune held at the lock vtune, then 20 kicks of 25 fC into the I tank, 2.05 periods apart | phase sensitivity dφ/dq over the cycle |
 | core_noiseK | qd_vco_core, qd_coils and qd_bias with the eight tank and gate nodes held at 12 points of one cycle of the kicks run, .noise of the differential current into the I tank | device noise current at each point |
-| drift_cold, drift_hot | as core_bandN, in the lock band with vtune held at the lock vtune, at −40 and 125 °C, 4 ns | frequency over the last 1 ns, tank drift |
+| drift_cold, drift_hot | as core_bandN, in the lock band with vtune held at the lock vtune, at −40 and 125 °C, 9 ns | frequency over the last 1 ns, tank drift |
 
 The filter's values follow from two admittances and one node. The held copy's vtune admittance is 1/R3 + jωC3. The node between R1 and C1 gives R1·C1, and the driven copy's admittance less 1/R3 then splits into C1 and C2. C3 is the plate and wire of qd_filter. The loop's C3 adds the oscillator's vtune capacitance at the lock vtune and the comparator's input.
 
@@ -231,7 +231,7 @@ The phase noise of each fitted source at tt, from the tt run of section 7.7 (com
 ### 7.6 Faults met
 
 - oscillator_phase_from_isf returned L, half of S_φ, so the oscillator's noise was 3 dB low. The white term is now isf_rms²·i²/(q_max²·ω²), and its test checks L = −125.0 dBc/Hz for the case worked by hand.
-- The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level now holds for 3 ns.
+- The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level then held for 3 ns, but the frequency still rings by 3 to 5 MHz until about 6 ns after the kick (held runs of 14 ns, `ngspice` on the model bench's own decks at fast band 16 and slow_bcs bands 9 and 11, schematic), a third of one level's step. The first slope of every band was then off by up to 60% (50 to 210 MHz/V against 140 to 170 MHz/V for the slopes after it), and it set both bandwidth extremes (section 8.2). The first level now holds for 8 ns, and the slopes of every band run smoothly (section 8.3).
 - The first .noise of the pump stopped on a singular-matrix warning at its operating point with the Sparse solver (KLU breaks .noise). The noise decks now go straight to gmin stepping (noopiter).
 - The monotone cubic set a zero slope at the window's top, where the curve bends over, and the model refused it. The bench takes the slopes between levels, and its window margin follows the end secants.
 - The cocotb tank carried each band without a curve of its own along the straight line through the two nearest fitted bands, at every vtune. At tt band 18 rises 10.5 MHz over the window's first 81 mV against 13.7 MHz for band 17, so the line through them fell with vtune (by up to 191 MHz/V) by band 24, the band search's second trial. The tank refused that band and the cold start with the logic stopped, so lock_time gave no figure at tt. The tank now follows the 1/f² law of section 7.7, and pytest checks on the tt bands that every code rises with vtune and with the code.
