@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt qd_filter_beh vcp vtune vss params: c3=0.8p
-r1 vcp n1  11.4k
+r1 vcp n1  13k
 c1 n1  vss 56p
 c2 vcp vss 1.5p
 r3 vcp vtune 2.7k

@@ -60,7 +60,7 @@ clo vref_lo 0 10f
 
 * filter R1, for ICP R1 at this corner
 vr1 r1_top 0 0.5
-xr1 r1_top 0 0 rppd w=1u l=44.09u
+xr1 r1_top 0 0 rppd w=1u l=50.32u
 
 * ----------------------------------------------------------------------------
 * Run

@@ -24,7 +24,7 @@ SETTLE_SHARE    = 0.01                # settled within 1% of the final value
 GM_STEP         = 10e-3               # gate difference of the two switch copies
 SWITCH_WIDTH_UM = 100.0
 R1_BIAS         = 0.5                 # volts across the R1 copy
-ICP_R1_NOMINAL  = 20e-6 * 11.4e3 / 1.2
+ICP_R1_NOMINAL  = 20e-6 * 13e3 / 1.2
 
 
 # ----------------------------------------------------------------------------
