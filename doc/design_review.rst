@@ -86,8 +86,8 @@ the row says so, and the bench stands in signoff/pending.
      - icp_trim held at its nominal code; ICP times R1 held by the vdd over
        rppd reference.
      - Loop and model benches run at the nominal code; model bench rows
-       bandwidth_low and bandwidth_high, met at every corner with R1 at
-       11.4 kOhm (1.08 to 1.84 MHz).
+       bandwidth_low and bandwidth_high, met at every corner and at both
+       passives crossings with R1 at 13 kOhm.
    * - DR-9
      - The order flop loads clk0 and clk90 only, about 0.8 degrees of I/Q
        error.

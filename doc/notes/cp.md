@@ -37,7 +37,7 @@ At w = 1u, rppd measures 257 Ω per µm of length plus 70 Ω for its heads (tt).
 
 | Element | Value | Devices |
 |---|---|---|
-| R1 | 11.4 kΩ | rppd 1u × 44.09u |
+| R1 | 13.0 kΩ | rppd 1u × 50.32u |
 | C1 | 56.1 pF | eight cap_cmim of 68.3 µm square (4665 µm², under the 5625 µm² of MIM.g) |
 | C2 | 1.50 pF | cap_cmim 31.6 µm square |
 | R3 | 2.70 kΩ | rppd 1u × 10.23u |

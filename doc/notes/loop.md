@@ -12,7 +12,7 @@ The plan's loop assumed Kvco = 150 MHz/V and 0.5 to 0.9 pF on vtune. The oscilla
 | slow | 107 | 82 to 149 | 371 |
 | fast | 232 | 179 to 233 | 430 |
 
-The vtune capacitance is smaller than the plan's estimate, so the cap_cmim part of C3 in qd_filter was raised from 0.78 pF to 1.07 pF. C3 is then 1.5 pF in total with the oscillator's 0.40 pF, the comparator's 8 fF and 20 fF of wire. C1, C2 and R3 stay at 56 pF, 1.5 pF and 2.7 kΩ. R1 was later lowered from 13 kΩ to 11.4 kΩ to bring the highest bandwidth at fast under 2.0 MHz (notes on the loop model, section 8). The accumulation varactor that replaced the first cut's puts 0.86 pF on vtune at tt and holds the local gain at 134 to 165 MHz/V over the corners, both temperatures and the window (notes on the oscillator, section 3), so the plate is now 0.60 pF and the estimated bandwidth 1.25 to 1.51 MHz.
+The vtune capacitance is smaller than the plan's estimate, so the cap_cmim part of C3 in qd_filter was raised from 0.78 pF to 1.07 pF. C3 is then 1.5 pF in total with the oscillator's 0.40 pF, the comparator's 8 fF and 20 fF of wire. C1, C2 and R3 stay at 56 pF, 1.5 pF and 2.7 kΩ. R1 was lowered to 11.4 kΩ for a highest bandwidth at fast that came from an unsettled slope of the model bench, and went back to 13 kΩ once that slope was read after the tank settled (notes on the loop model, section 8). The accumulation varactor that replaced the first cut's puts 0.86 pF on vtune at tt and holds the local gain at 134 to 165 MHz/V over the corners, both temperatures and the window (notes on the oscillator, section 3), so the plate is now 0.60 pF and the estimated bandwidth 1.25 to 1.51 MHz.
 
 The continuous-time loop (quelldrift.loopdesign, with ICP scaled by vdd over rppd and the filter's R and C at their corners) gives these figures with the measured Kvco at mid window.
 
@@ -305,7 +305,7 @@ The bench was run once at commit 5843538 (accumulation varactor, R1 at 13 kΩ, t
 | 543 | 199 | 0.655 | 5.000 | 419 | 0.648 |
 | 581 | 198 | 0.657 | 5.000 | 413 | 0.653 |
 
-The error crosses zero at about 274 ns in the full run and 233 ns in the settling run, and peaks near 540 ns at 199 ps against 419 ps, so the transistor loop is better damped than the fitted one, and it ends at 5.000 GHz with vtune 9 mV above the hold fit's lock voltage. Lock on the whole transistor loop is therefore not shown by this run. A run of about 2 µs, some 8 hours at this rate, would be needed for the lock decision's 20 cycles. The figures come from the schematic at a commit before R1 went to 11.4 kΩ and before the sense-amplifier flop of attempt 3, and the run has not been repeated on them.
+The error crosses zero at about 274 ns in the full run and 233 ns in the settling run, and peaks near 540 ns at 199 ps against 419 ps, so the transistor loop is better damped than the fitted one, and it ends at 5.000 GHz with vtune 9 mV above the hold fit's lock voltage. Lock on the whole transistor loop is therefore not shown by this run. A run of about 2 µs, some 8 hours at this rate, would be needed for the lock decision's 20 cycles. The run had R1 at 13 kΩ, as the design has again, but the order flop before attempt 3, and it has not been repeated since.
 
 ### 4.2 Earlier runs
 

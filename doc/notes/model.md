@@ -191,47 +191,14 @@ The factor 2 takes the Q cell's devices as equal to the I cell's. At tt the curr
 
 ### 7.5 Figures per corner
 
-The model bench printed the figures below at each corner (`signoff sim signoff/quelldrift.toml model --corner C`, schematic runs at the commit that added this section; tt with two workers, slow and fast with one). The spec rows come first, then the fitted figures.
-
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| bandwidth_mhz, lowest | 0.222 | 0.185 | 0.298 | ≥ 1.0 |
-| bandwidth_mhz, highest | 2.760 | 2.098 | 3.512 | ≤ 2.0 |
-| phase_margin_deg, worst | 31.5 | 32.1 | 33.2 | ≥ 55 |
-| spur_dbc | −108.0 | −116.9 | −89.8 | ≤ −40 (slow) |
-| jitter_ps | 0.643 | 1.173 | 0.520 | ≤ 1.5 (tt) |
-| window_margin_mv | −255.0 | −746.8 | 175.1 | ≥ 0 |
-| pump up / down (µA) | 102.03 / 102.64 | 86.30 / 87.13 | 121.70 / 121.75 | |
-| pump mismatch (%) | −0.60 | −0.96 | −0.04 | |
-| pump leakage (nA) | −7.1 | −10.4 | −9.1 | |
-| pump switching charge (fC) | −0.54 | −0.33 | −0.62 | |
-| spur without switching charge (dBc) | −129.8 | −131.2 | −111.1 | |
-| icp_trim | 1 | 1 | 1 | |
-| reset pulse (ps) | 210.0 | 294.3 | 148.9 | |
-| band at lock, bands reaching 5 GHz | 16, 3 | 17, 2 | 15, 4 | |
-| vtune at lock (V) | 0.699 | 0.671 | 0.624 | |
-| Kvco at lock, least, most (MHz/V) | 41.7, 12.7, 285.1 | 27.7, 11.3, 227.5 | 243.3, 17.0, 342.7 | |
-| vtune capacitance, oscillator at lock and comparator (fF) | 284.0, 8.0 | 287.0, 8.2 | 343.7, 6.8 | |
-| band step at vmid (MHz) | 28.5 | 31.7 | 25.1 | |
-| window, vref_lo to vref_hi (V) | 0.350 to 0.849 | 0.332 to 0.807 | 0.367 to 0.892 | |
-| ICP·R1·Kvco at lock (MHz) | 55.4 | 35.0 | 343.4 | |
-| bandwidth and margin at lock (MHz, °) | 0.474, 50.9 | 0.323, 46.7 | 2.500, 61.9 | |
-| R1, C1, C2, R3 (kΩ, pF) | 13.00, 56.07, 1.507, 2.698 | 14.58, 61.69, 1.658, 3.014 | 11.60, 50.46, 1.357, 2.417 | |
-| C3 in total (pF) | 1.386 | 1.497 | 1.338 | |
-| divider delay (ps) | 584.9 | 795.1 | 445.8 | |
-| jitter of the pump, R1, R3, oscillator (fs) | 394, 47, 22, 506 | 468, 48, 22, 1075 | 443, 92, 45, 252 | |
-| oscillator phase noise at 1 MHz (dBc/Hz) | −107.4 | −103.1 | −106.3 | |
-
-The bandwidth, margin and window rows miss at every corner, and they miss through the tuning curve alone. The first cut's inversion-mode varactor gives a local Kvco of about 230 to 340 MHz/V at the window's foot and only 11 to 17 MHz/V at its top, where the curve bends over (design review R3-2). A spread of 20 to 1 in the loop gain cannot hold the bandwidth within 1 to 2 MHz. The flat top also leaves each band short of half a band step above its vmid frequency at tt and slow, so a tank offset there puts the lock vtune far beyond vref_hi (window_margin_mv, carried along the end secant). At the lock point itself the loop is near its design only at fast (2.5 MHz, 61.9°), and at tt and slow it sits on the flat part (ICP·R1·Kvco a quarter to a sixth of the plan's 195 MHz). The accumulation varactor with the narrower window is the change that these rows wait for, and the bench fits whatever varactor the core holds.
-
-The spur and jitter rows are met. The spur is worst at fast, where the pump's current and the local Kvco are highest, and the slow corner that the row judges is 77 dB inside its limit. At slow the oscillator's noise dominates the jitter, because the lock point's low Kvco narrows the loop to 0.32 MHz and leaves more of the free-running noise in the band. The jitter figure holds the pump, R1, R3 and the oscillator only.
+The figures of the bench at R1 13 kΩ, with the settled staircase, are given in section 8.2. The first cut's inversion-mode varactor gave a local Kvco of 230 to 340 MHz/V at the window's foot and 11 to 17 MHz/V at its top, and with it the bandwidth, margin and window rows missed at every corner (design review R3-2). That table is in the history of this note.
 
 The phase noise of each fitted source at tt, from the tt run of section 7.7 (commit e65b6a0, model fitted to schematic runs), is drawn by `python -m quelldrift.plots phase_noise` (doc/plots/phase_noise.png). The pump leads below 1 MHz and the oscillator above it, and the two lie within 1 dB of each other from 0.3 to 1 MHz, around the loop's 1.0 MHz crossover.
 
 ### 7.6 Faults met
 
 - oscillator_phase_from_isf returned L, half of S_φ, so the oscillator's noise was 3 dB low. The white term is now isf_rms²·i²/(q_max²·ω²), and its test checks L = −125.0 dBc/Hz for the case worked by hand.
-- The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level then held for 3 ns, but the frequency still rings by 3 to 5 MHz until about 6 ns after the kick (held runs of 14 ns, `ngspice` on the model bench's own decks at fast band 16 and slow_bcs bands 9 and 11, schematic), a third of one level's step. The first slope of every band was then off by up to 60% (50 to 210 MHz/V against 140 to 170 MHz/V for the slopes after it), and it set both bandwidth extremes (section 8.2). The first level now holds for 8 ns, and the slopes of every band run smoothly (section 8.3).
+- The kicked start had not settled after 1.5 ns (the tank's amplitude still rang and vtune drew up to 150 µA), which put the first level's frequency 12 MHz high and its vtune capacitance at 1 pF. The first level then held for 3 ns, but the frequency still rings by 3 to 5 MHz until about 6 ns after the kick (held runs of 14 ns, `ngspice` on the model bench's own decks at fast band 16 and slow_bcs bands 9 and 11, schematic), a third of one level's step. The first slope of every band was then off by up to 60% (50 to 210 MHz/V against 140 to 170 MHz/V for the slopes after it), and it set both bandwidth extremes (section 8.1). The first level now holds for 8 ns, and the slopes of every band run smoothly (section 8.2).
 - The first .noise of the pump stopped on a singular-matrix warning at its operating point with the Sparse solver (KLU breaks .noise). The noise decks now go straight to gmin stepping (noopiter).
 - The monotone cubic set a zero slope at the window's top, where the curve bends over, and the model refused it. The bench takes the slopes between levels, and its window margin follows the end secants.
 - The cocotb tank carried each band without a curve of its own along the straight line through the two nearest fitted bands, at every vtune. At tt band 18 rises 10.5 MHz over the window's first 81 mV against 13.7 MHz for band 17, so the line through them fell with vtune (by up to 191 MHz/V) by band 24, the band search's second trial. The tank refused that band and the cold start with the logic stopped, so lock_time gave no figure at tt. The tank now follows the 1/f² law of section 7.7, and pytest checks on the tt bands that every code rises with vtune and with the code.
@@ -290,49 +257,35 @@ The divider delay moves by at most 0.16 ps, which changes the phase margin by le
 
 ## 8. Bandwidth over the local gain
 
-The two bandwidth rows judge the closed-loop bandwidth at every local Kvco of section 7.3, so they hold the spread of the loop gain over the corners and across the window at once. Above the zero the open-loop gain goes as ICP·R1·Kvco/N, and near the design point the model's bandwidth follows that product almost in proportion. Both rows can therefore be met only while the highest bandwidth over every corner and slope is less than twice the lowest, and a change of ICP or R1 common to every corner then places the spread between the limits.
+The two bandwidth rows judge the closed-loop bandwidth at every local Kvco of section 7.3, so they hold the spread of the loop gain over the corners and across the window at once. Above the zero the open-loop gain goes as ICP·R1·Kvco/N. Both rows can therefore be met only while the highest bandwidth over every corner and slope is less than twice the lowest, and a change of ICP or R1 common to every corner then places the spread between the limits. ICP comes from vref_lo across an rppd of R1's width, so ICP·R1 follows vdd only, and the spread rests on the varactor.
 
-### 8.1 Margins
+### 8.1 Attempts
 
-The runs of section 7.7 (R1 13.0 kΩ) gave the extremes in the next table. The highest over the lowest is 2.099/1.233 = 1.70, which leaves 17.5% against the limits' ratio of 2.0. The spread itself fits, and only its place is wrong. A loop gain lower by any factor from 0.81 to 0.95 puts every bandwidth inside 1.0 to 2.0 MHz, and 0.88 leaves about 8% to each limit.
+The attempts are numbered below. Each figure is from the model bench (model fitted to schematic runs).
 
-| Corner | Lowest bandwidth (MHz) | Highest bandwidth (MHz) | Worst phase margin (°) |
-|---|---|---|---|
-| tt | 1.398 | 1.619 | 64.3 |
-| slow | 1.233 | 1.336 | 64.1 |
-| fast | 1.557 | 2.099 | 63.4 |
+1. R1 at 13.0 kΩ (section 7.7). The highest bandwidth at fast was 2.099 MHz, and bandwidth_high missed.
+2. R1 lowered to 11.4 kΩ (commit 45f1596). The bandwidth was 1.084 to 1.838 MHz over tt, slow and fast, but 0.935 MHz at ss devices with bcs passives (notes on corner crossings, section 4), with a spread of 1.97 over the corners and that crossing.
+3. R1 raised to 12.29 kΩ, and then the window bottom raised from 15/48 to 16/48 of vdd with ICP held by a longer reference resistor (`signoff sim` at fast and slow_bcs, trials on the sources of commit 88b310e, not kept). Neither moved the lowest bandwidth at slow_bcs above 0.98 MHz, and the first moved the highest at fast to 1.980 MHz. The extremes moved with the window's first level rather than with vtune, which pointed at the bench.
 
-The pump current and R1 act on the gain alike. R1 was chosen because it is one rppd length in qd_filter, while a lower ICP would change the 4 µA units of qd_cp, its trim steps and the planted pump fault. R1 alone moves the zero from 219 kHz to 250 kHz at tt, which took 0.3° to 1.2° from the worst margin (section 8.3). Scaling C1 up with R1 would have gained about 1.6° in the model for about 8 pF more of cap_cmim, which the 62° that remain do not need. icp_trim stays at its nominal code.
+Both extremes came from the first step of the staircase, which was read while the kicked tank still rang (section 7.6). With the first level held for 8 ns (commit 8450e13) the local gain is 128 to 170 MHz/V over every corner, crossing and band, against 110 to 206 MHz/V before. That agrees with the tuning bench's staircase (134 to 165 MHz/V, notes on the oscillator, section 3.2). The spread of the bandwidth fell to 1.46 at R1 11.4 kΩ (1.041 MHz at slow to 1.521 MHz at fast), so R1 went back to the plan's 13.0 kΩ (rppd 1u × 50.32u, commit 772e465), which leaves 15% to 18% to the lower limit and 13% to the upper. The window and the pump reference were not changed.
 
-### 8.2 Attempts
+### 8.2 Figures at R1 13 kΩ
 
-The attempts at bandwidth_high are numbered below.
+The model bench printed the figures in the next table (`signoff sim signoff/quelldrift.toml model --corner tt,slow,fast -D model_workers=1` and `signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs` on the sources of commit 772e465, model fitted to schematic runs).
 
-1. The accumulation varactor with its window on the comparator thresholds and R1 at 13.0 kΩ (section 7.7). The highest bandwidth at fast was 2.099 MHz, and the row missed.
-2. R1 lowered to 11.4 kΩ (rppd 1u × 44.09u, commit 45f1596). Before the change was run, the model was given the fitted filter and pump values of section 7.5, C3 with the accumulation varactor's 0.86 pF, and the local slopes that reproduce the bandwidths of section 7.7 (204.6 MHz/V at fast and 135.3 MHz/V at slow), and it predicted 1.840 MHz at fast, 1.235 to 1.420 MHz at tt and 1.084 MHz at slow. The model bench then gave 1.838, 1.235 to 1.419 and 1.084 MHz. Every row of the bench is met at every corner.
+| Figure | tt | slow | fast | slow_bcs | fast_wcs | Limit |
+|---|---|---|---|---|---|---|
+| bandwidth_mhz, lowest and highest | 1.355, 1.489 | 1.181, 1.336 | 1.539, 1.721 | 1.175, 1.329 | 1.555, 1.744 | 1.0 to 2.0 |
+| phase_margin_deg, worst | 63.7 | 64.0 | 63.5 | 62.2 | 62.9 | ≥ 55 |
+| spur_dbc | −96.3 | −102.5 | −92.7 | −103.4 | −96.3 | ≤ −40 (slow) |
+| jitter_ps | 0.741 | 1.203 | 0.455 | 1.059 | 0.501 | ≤ 1.5 (tt) |
+| lock_time_us | 27.88 | 27.37 | 26.24 | 26.24 | 27.88 | ≤ 40 |
+| window_margin_mv | 121.0 | 94.8 | 144.6 | 112.4 | 130.3 | ≥ 0 |
+| ramp_slips | 0 | 0 | 0 | 0 | 0 | ≤ 0 |
+| band at lock | 17 | 17 | 15 | 9 | 22 | |
+| local Kvco, least and most (MHz/V) | 140.9, 154.7 | 129.8, 146.3 | 151.7, 169.6 | 128.0, 145.9 | 152.1, 169.9 | |
+| R1 fitted (kΩ) | 13.00 | 14.58 | 11.60 | | | |
+| ICP·R1·Kvco at lock (MHz) | 207.1 | 179.7 | 232.1 | | | |
+| jitter of the pump, R1, R3, oscillator (fs) | 542, 90, 43, 495 | 699, 108, 52, 972 | 391, 75, 36, 216 | | | |
 
-The spread did not need to be narrowed, so the varactor's bias and the window were not changed.
-
-### 8.3 Figures at R1 11.4 kΩ
-
-The model bench printed the figures in the next table (`signoff sim signoff/quelldrift.toml model --corner C -D model_workers=1` at commit 45f1596, schematic runs, model).
-
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| bandwidth_mhz, lowest and highest | 1.235, 1.419 | 1.084, 1.170 | 1.385, 1.838 | 1.0 to 2.0 |
-| phase_margin_deg, worst | 63.5 | 63.8 | 62.2 | ≥ 55 |
-| spur_dbc | −95.4 | −102.2 | −92.7 | ≤ −40 (slow) |
-| jitter_ps | 0.749 | 1.284 | 0.451 | ≤ 1.5 (tt) |
-| lock_time_us | 27.88 | 27.88 | 26.24 | ≤ 40 |
-| window_margin_mv | 120.0 | 94.3 | 143.9 | ≥ 0 |
-| ramp_slips | 0 | 0 | 0 | ≤ 0 |
-| local Kvco, least and most (MHz/V) | 146.1, 168.7 | 135.5, 146.4 | 153.5, 206.0 | |
-| R1 fitted (kΩ) | 11.40 | 12.78 | 10.17 | |
-| pump up / down (µA) | 103.57 / 102.50 | 87.48 / 86.93 | 121.52 / 121.90 | |
-| ICP·R1·Kvco at lock (MHz) | 184.0 | 160.7 | 202.8 | |
-| bandwidth and margin at lock (MHz, °) | 1.321, 63.8 | 1.152, 64.0 | 1.471, 62.6 | |
-| jitter of the pump, R1, R3, oscillator (fs) | 527, 91, 46, 522 | 680, 109, 56, 1082 | 381, 75, 38, 227 | |
-
-Every bandwidth fell to 0.876 to 0.890 of its value at 13.0 kΩ, close to the 0.877 of R1. The highest bandwidth is 8.1% under its limit at fast and the lowest 8.4% over its limit at slow, and the ratio of the two is 1.70 as before. The highest comes from the steepest slope at fast (206.0 MHz/V, between the window's first two levels in band 16). The spur, lock time, window margin and ramp did not move, because they depend on the pump and the tuning curve and not on R1. The narrower loop leaves a little more of the oscillator's noise in band, so the jitter rose by 0.005 ps at tt and 0.028 ps at slow. At fast it fell by 0.004 ps.
-
-The loop bench at tt (`signoff sim signoff/quelldrift.toml loop --corner tt` at commit 45f1596, schematic) still locked with R1 at 11.4 kΩ. Its settling run settled in 1.32 µs, and its transistor run counted 32 clk0 edges in every fdiv period and corrected in the right direction (locked = 1, 24.44 mW). Its step_error_pct of 65.0% is set by the phase step of the transistor run, as before (notes on the loop, section 3.3), while the net pulse and vtune step agree within 6.3% and 2.5%.
+The lowest bandwidth at slow is 1.181 MHz and the highest at fast 1.721 MHz, a spread of 1.46. The ramp, lock time and spur moved little, because they depend on the pump and the tuning curve's run, not on its first slope.
