@@ -139,4 +139,4 @@ The model bench was run at slow without the fault at commit 678c270 and with it 
 
 The lowest bandwidth falls to 0.76 of the row's 1.0 MHz, so the fault is caught, and the spur stays 31 dB inside its limit. Each run took 6 min 17 s to 6 min 44 s of wall time on one core.
 
-After R1 was lowered to 11.4 kΩ (notes on the loop model, section 8), the model bench was run again at slow with the fault on a copy of commit b825cc9 (`signoff sim signoff/quelldrift.toml model --corner slow -D model_workers=1`, schematic, 16 min 59 s of wall time). The lowest bandwidth fell from 1.084 MHz without the fault to 0.692 MHz with it (highest 0.740 MHz, margin 59.8°, spur −71.3 dBc), so the fault is still caught by bandwidth_low. The model had predicted 0.685 MHz from the fault-free run with UP scaled to 5.2 of its 25 units.
+In the whole run at commit f2a68d9 (R1 13 kΩ, the model bench's first level read after 8 ns, model fitted to schematic runs) the faults check ran the model bench with the fault at every corner. The lowest bandwidth fell to 0.852 MHz at tt, 0.735 MHz at slow and 0.990 MHz at fast, against 1.355, 1.181 and 1.539 MHz without the fault, with UP at 19 to 29 µA against DN at 87 to 122 µA and the spur at −71.6 to −75.1 dBc. The fault is caught by bandwidth_low at every corner.

@@ -241,7 +241,7 @@ With R1 at 13 kΩ every row of the model bench was met at every corner except th
 
 ### 7.8 Short runs
 
-The divider and detector runs were shortened and the cocotb cases moved to Verilator to cut the bench's run time (notes on run time, section 6). The figures that these runs feed are given in the next table, from the whole run at commit 9d875a6 (before, Icarus) and from `signoff sim signoff/quelldrift.toml model --corner C` at commit d712d8e (after, Verilator), both schematic runs and model. The stage sum is counted in 100 ps half periods from the 5 GHz phase, and the delay takes the nearest whole number.
+The divider and detector runs were shortened and the cocotb cases moved to Verilator to cut the bench's run time (notes on run time, section 3). The figures that these runs feed are given in the next table, from the whole run at commit 9d875a6 (before, Icarus) and from `signoff sim signoff/quelldrift.toml model --corner C` at commit d712d8e (after, Verilator), both schematic runs and model. The stage sum is counted in 100 ps half periods from the 5 GHz phase, and the delay takes the nearest whole number.
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|

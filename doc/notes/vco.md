@@ -392,7 +392,7 @@ The planted coil fault puts the top inductor's whole 5 GHz loss in series at DC,
 
 The abort was repeated with `signoff sim` at fast and −40 °C on a copy of commit a8c9ac8 with the fault applied, and then in 130 s with ngspice alone on the generated deck, cut to the gain run. It comes in the gain run, not in the sweep. The sweep had found bands 14 to 17 bracketing 5 GHz, and at 22.4 ns vtune was ramping up through 0.58 V in band 16, with no corner in the gain run's own sources. 22.4 ns is a corner of the sweep's code source (code 21 to 22), which stayed in the deck during the gain run and set a breakpoint there. After a breakpoint ngspice takes a step of a tenth of the last one and restarts its integration. The ammeter was a 0 V source straight between vtune, which carries cc3, and the wells of the varactors, so its current was the charging current of a capacitive node and had to converge within reltol of its own value. The step was cut from 2 ps down to 2.5e-24 s without convergence. Moving the ammeter in series with R3, with every breakpoint left in place, took the same cut-down run through 23.5 ns.
 
-With that change and 3 ps steps the faulted bench ran through four of its six points, but stopped in the same way at slow, 125 °C (30.9 ns in the sweep, on the branch of vvss) and at fast, 125 °C (31.0 ns in the gain run, on the branch of vvdd). Both times came at a corner of the vtune ramp. vvss was a 0 V source from vss to ground, and nothing else touches ground, so its current is only the rounding residue of every other current. That residue was 0.2 to 0.8 pA in the operating point, against the 1 pA that the convergence test allows. Tying vss to ground through 1 mΩ took both cut-down runs through the time where they had stopped, and it halved the Newton iterations of every step (notes on run time, section 4), so the residue had held back convergence all along. The aborts depend on where a breakpoint falls in the cycle, which any design can meet, and the unfaulted core had not met one.
+With that change and 3 ps steps the faulted bench ran through four of its six points, but stopped in the same way at slow, 125 °C (30.9 ns in the sweep, on the branch of vvss) and at fast, 125 °C (31.0 ns in the gain run, on the branch of vvdd). Both times came at a corner of the vtune ramp. vvss was a 0 V source from vss to ground, and nothing else touches ground, so its current is only the rounding residue of every other current. That residue was 0.2 to 0.8 pA in the operating point, against the 1 pA that the convergence test allows. Tying vss to ground through 1 mΩ took both cut-down runs through the time where they had stopped, and it halved the Newton iterations of every step (notes on run time, section 3), so the residue had held back convergence all along. The aborts depend on where a breakpoint falls in the cycle, which any design can meet, and the unfaulted core had not met one.
 
 ### 10.2 Fix
 
@@ -401,7 +401,7 @@ The bench was changed as follows at commits 63231db and 678c270. No row, limit o
 - vss reaches ground through 1 mΩ instead of a 0 V source.
 - vmtune sits between the vcp source and R3, so it is in series with 20 Ω, and reads the charge into cc3 as well as into the core. The post subtracts cc3 (1.1 pF) from the fitted vtune capacitance, which is exact for the per-cycle means of the fit.
 - The code and select sources of the sequence that is not running are delayed by 1 µs (td), so that their corners set no breakpoints in the other run.
-- Both transients run at 3 ps steps instead of 2 ps (notes on run time, section 4).
+- Both transients run at 3 ps steps instead of 2 ps (notes on run time, section 3).
 
 The next table compares the unfaulted bench at tt before and after the change (`signoff sim signoff/quelldrift.toml vco --corner tt`, schematic, commits a8c9ac8 and 678c270).
 
