@@ -9,7 +9,7 @@
 * ----------------------------------------------------------------------------
 * rppd measures 257 Ohm per um of length at w = 1u, plus 70 Ohm of heads.
 
-xr1 vcp rz vss rppd w=1u l=50.32u    ; R1 13 kOhm
+xr1 vcp rz vss rppd w=1u l=50.32u    ; R1 13 kOhm, bandwidth 1.18 to 1.72 MHz over the corners
 
 * C1 56 pF in eight plates, each under the 5625 um2 MIM.g limit
 xc1a rz vss cap_cmim w=68.3u l=68.3u    ; 7.0 pF each
