@@ -4,10 +4,12 @@
 
 SHELL  := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/quelldrift.toml
+CORE_CONFIG := signoff/qd_vco_core.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state clean
+.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core clean
 
 # typical lock on transistors
 all: lock
@@ -25,12 +27,14 @@ synth:
 logic-test:
 	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py
 
-# unit tests, then the whole sign-off
+# unit tests, the drawn core and its match, then both sign-offs whole
 test:
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) lvs-core
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@mkdir -p build
+	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
 signoff:
@@ -59,6 +63,19 @@ plots:
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m quelldrift.plots
+
+# drawn oscillator core, build/layout/qd_vco_core.gds
+layout:
+	$(PYTHON_EXE) layout/qd_vco_core.py
+
+# its own extraction, which the benches simulate, and the match that stands
+# in for the tool's LVS of the core
+extract: layout
+	$(PYTHON_EXE) layout/extract.py build/layout/qd_vco_core.gds circuits/qd_vco_core.sp \
+		build/layout/qd_vco_core.ext.spice --varactor circuits/qd_varactor.sp
+
+lvs-core: extract
+	$(PYTHON) layout/lvs.py build/layout/qd_vco_core.ext.spice circuits/qd_vco_core.sp build/layout/lvs
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ quelldrift tuning bench
 * with one code to spare. The post fails when the run bands do not span the
 * range.
 * After each code step the frequency keeps rising for several ns, because the
-* inner nodes of the cell that switched off charge through its 50 kohm rppd.
+* inner nodes of the cell that switched off charge through its 50 kohm rhigh.
 * A reading with a 1.2 ns dwell is therefore up to about 10 MHz below the
 * settled band, nearly the same at every code after the first few, so it
 * cancels in the overlaps and lowers f_high. The staircase keeps 2.5 ns a

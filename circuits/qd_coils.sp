@@ -12,10 +12,12 @@
 * ----------------------------------------------------------------------------
 * Values
 * ----------------------------------------------------------------------------
+* The inductances are 0.94 of the first plan (1.2 nH primary, 2.4 nH top),
+* which puts band 16 back at 5 GHz at tt on the drawn core's extraction.
 .param w5g    = 3.14159e10
 .param skin   = 3
-.param lhalf  = 0.6n
-.param ltop   = 2.4n
+.param lhalf  = 0.564n
+.param ltop   = 2.256n
 .param rhalf  = 0.4
 .param rsec   = 0.5
 .param rtop   = 1.2

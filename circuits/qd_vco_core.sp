@@ -137,22 +137,9 @@ xfq13 qp qn fine13 vss qd_vco_fine
 xfq14 qp qn fine14 vss qd_vco_fine
 
 * ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cw_ip    ip    vss 12f   $ wire, tank bus across the banks, 120 um
-cw_in    in    vss 12f   $ wire
-cw_qp    qp    vss 12f   $ wire
-cw_qn    qn    vss 12f   $ wire
-cw_gip   gip   vss 4f    $ wire, secondary to gate, 40 um
-cw_gin   gin   vss 4f    $ wire
-cw_gqp   gqp   vss 4f    $ wire
-cw_gqn   gqn   vss 4f    $ wire
-cw_vtune vtune vss 15f   $ wire, to all four varactors, 150 um
-
-* ----------------------------------------------------------------------------
 * Bank cells
 * ----------------------------------------------------------------------------
-* The inner nodes sit at vss through rppd when the cell is off, so that the
+* The inner nodes sit at vss through rhigh when the cell is off, so that the
 * coupled tank swing (about -0.25 to +0.4 V) never turns the switch on. When
 * the cell is on, the inner nodes are the cell's differential midpoint and the
 * resistors carry no tank current.
@@ -163,11 +150,11 @@ xcp a p cap_cmim w=4.2u l=4.2u
 xcn b n cap_cmim w=4.2u l=4.2u
 * 16 um: about 40 ohm on, a cell Q near 50
 xms a sw b vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-* 50 kohm: 50 times the capacitor's 1 kohm at 5 GHz
-xra a vss vss rppd w=0.5u l=96u
-xrb b vss vss rppd w=0.5u l=96u
-cw_a a vss 1f   $ wire
-cw_b b vss 1f   $ wire
+* 50 kohm, about 40 times the capacitor's 1.2 kohm at 5 GHz. The body is
+* rhigh at minimum width and 15.4 um long, because a 96 um rppd bar of the
+* same value put about 6 fF on the inner node.
+xra a vss vss rhigh w=0.5u l=15.4u
+xrb b vss vss rhigh w=0.5u l=15.4u
 .ends qd_vco_coarse
 
 .subckt qd_vco_fine p n sw vss
@@ -175,10 +162,9 @@ cw_b b vss 1f   $ wire
 xcp a p cap_cmim w=2.4u l=2.4u
 xcn b n cap_cmim w=2.4u l=2.4u
 xms a sw b vss sg13_lv_nmos w=5.4u l=0.13u ng=1 as=1.836p ad=1.836p ps=11.48u pd=11.48u
-xra a vss vss rppd w=0.5u l=96u
-xrb b vss vss rppd w=0.5u l=96u
-cw_a a vss 0.5f $ wire
-cw_b b vss 0.5f $ wire
+* same 50 kohm rhigh as the coarse cell
+xra a vss vss rhigh w=0.5u l=15.4u
+xrb b vss vss rhigh w=0.5u l=15.4u
 .ends qd_vco_fine
 
 .ends qd_vco_core

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -43,9 +44,23 @@ def read_wrdata(path, names=None):
     columns = {name: table[:, k] for k, name in enumerate(header)}
 
     for name in names or []:
+        if name not in columns and flat_name(name) in columns:
+            columns[name] = columns[flat_name(name)]
         if name not in columns:
             raise MeasureError(f"{path}: no column {name}")
     return columns
+
+
+def flat_name(name):
+    """A probe of a cell's inner net as it reads in the cell's flat extraction.
+
+    v(xcore.xbi0.a) becomes v(xcore.xbi0_a): the cell's instance stays, and
+    the path inside it is joined with underscores, as the extractor names it.
+    """
+    match = re.fullmatch(r"(\w\()([^.()]+)\.([^()]+)\)", name)
+    if not match:
+        return name
+    return f"{match.group(1)}{match.group(2)}.{match.group(3).replace('.', '_')})"
 
 
 def read_ac(path, names):

@@ -321,3 +321,19 @@ def test_print_figures_refuses_nan(capsys):
     assert capsys.readouterr().out.strip() == "f_ghz = 5"
     with pytest.raises(MeasureError):
         measure.print_figures({"f_ghz": float("nan")})
+
+
+def test_flat_name_of_inner_probe():
+    assert measure.flat_name("v(xcore.xbi0.a)") == "v(xcore.xbi0_a)"
+    assert measure.flat_name("v(xcore.ip)") == "v(xcore.ip)"
+    assert measure.flat_name("v(ip)") == "v(ip)"
+    assert measure.flat_name("i(vvdd)") == "i(vvdd)"
+
+
+def test_wrdata_reads_flat_column_for_inner_probe(tmp_path):
+    path = tmp_path / "flat.txt"
+    path.write_text("time v(xcore.xbi0_a) v(ip)\n0 1 2\n1e-9 3 4\n")
+    table = measure.read_wrdata(path, ["v(xcore.xbi0.a)", "v(ip)"])
+    assert list(table["v(xcore.xbi0.a)"]) == [1.0, 3.0]
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["v(xcore.xbi1.a)"])
