@@ -59,6 +59,13 @@ def test_split_keeps_held_nodes_and_coil_currents():
     assert coils == {"lpa": 0.02}
 
 
+def test_split_leaves_device_inner_nodes_to_the_operating_point():
+    point = {"time": 0.0, "v(xcore.xbi0_a)": 0.1, "v(xcore.x0.1)": 0.2, "v(xcore.x7.dt)": 27.0,
+             "v(xcore.xvaricap0.w0)": 0.5, "v(xcore.xbi0.a)": 0.3, "i(l.xcoils.lpia)": 1e-3}
+    nodes, _ = iq_state.split_state(point)
+    assert nodes == {"xcore.xbi0_a": 0.1, "xcore.xbi0.a": 0.3}
+
+
 def test_split_without_coils_fails():
     with pytest.raises(StateError, match="coil currents"):
         iq_state.split_state({"time": 0.0, "v(ip)": 0.1})

@@ -23,6 +23,11 @@ SOURCE_NODES = {"vdd", "vss", "vosc", "bias_en", "buf_en", "q_invert"}
 # which is a short in the operating point.
 HELD_COIL_NODES = {"ctr"}
 
+# Inner nodes of kit cells (a MIM's plate node, a resistor's thermal node)
+# and of the varactor copy. The operating point solves them, and a flat
+# extraction renames the path above them, so a held value could not land.
+DEVICE_INNER_NODES = {"1", "dt", "w0", "w1", "g2a", "bi1", "bi2"}
+
 
 class StateError(Exception):
     pass
@@ -71,6 +76,8 @@ def split_state(point):
             name = node.group(1)
             inner = name.startswith(COIL_INSTANCE + ".")
             if name in SOURCE_NODES or name.endswith("_drive"):
+                continue
+            if name.count(".") >= 2 and name.rsplit(".", 1)[1] in DEVICE_INNER_NODES:
                 continue
             if not inner or name.split(".", 1)[1] in HELD_COIL_NODES:
                 nodes[name] = value
