@@ -9,7 +9,7 @@ CONFIG := signoff/quelldrift.toml
 CORE_CONFIG := signoff/qd_vco_core.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core clean
+.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot clean
 
 # typical lock on transistors
 all: lock
@@ -73,6 +73,10 @@ layout:
 extract: layout
 	$(PYTHON_EXE) layout/extract.py build/layout/qd_vco_core.gds circuits/qd_vco_core.sp \
 		build/layout/qd_vco_core.ext.spice --varactor circuits/qd_varactor.sp
+
+# picture of the drawn core for the README
+layout-plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/qd_vco_core.gds -rd png=doc/plots/layout.png
 
 lvs-core: extract
 	$(PYTHON) layout/lvs.py build/layout/qd_vco_core.ext.spice circuits/qd_vco_core.sp build/layout/lvs

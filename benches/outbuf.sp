@@ -84,7 +84,10 @@ corder order vss 5f
 xdiv2 clk0 clk180 clk90 clk270 vbn div2 vdd vss qd_div2
 cdiv2 div2 vss 5f
 
-.options method=trap
+* On the extracted core the operating point at slow and -40 C ran into
+* NaN through gmin and source stepping. A 1 Tohm shunt on every node lets it
+* converge and draws under a picoampere a volt.
+.options method=trap rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Run

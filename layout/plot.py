@@ -17,5 +17,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 1000)  # noqa: F821
+view.save_image(png, 460, 1100)  # noqa: F821
 print(f"{png}: written")  # noqa: F821

@@ -56,7 +56,7 @@ LANDING_B    = LANDING_A - 3.6  # 1.9 um TopVia2 pad, TopMetal1 space 1.64
 COLUMN_N     = LANDING_B - 5.8  # bus edge 1 um clear of the landing stack
 COLUMN_WIDTH = 4.2
 BUS_EXTEND   = 0.6              # Metal5 beyond MIM
-BUS_GAP      = 8.0              # p to n bus space, Magic's sidewall halo
+BUS_GAP      = 8.0              # p to n bus space; the 2 fF left lies outside Magic's 8 um halo
 COLUMN_P     = COLUMN_N - COLUMN_WIDTH - 2 * BUS_EXTEND - BUS_GAP
 
 TOP_Y = (COARSE_CELLS + FINE_CELLS) * ROW_PITCH

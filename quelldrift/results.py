@@ -11,6 +11,7 @@ from pathlib import Path
 from quelldrift.measure import MeasureError
 
 CORNERS = ("tt", "slow", "fast")
+MODEL_BENCHES = {"model"}
 
 
 # ----------------------------------------------------------------------------
@@ -26,6 +27,42 @@ def rows_of(config):
     for name in ([include] if isinstance(include, str) else include or []):
         rows += rows_of(Path(name))
     return rows + data.get("spec", [])
+
+
+def config_parts(config):
+    """The configuration and every file it includes, parsed."""
+    config = Path(config)
+    data = tomllib.loads(config.read_text())
+    include = data.get("include")
+    parts = [part for name in ([include] if isinstance(include, str) else include or [])
+             for part in config_parts(Path(name))]
+    return parts + [data]
+
+
+def netlists(config):
+    """What each bench simulates: the drawn cells' extraction, the schematic, or the RTL.
+
+    A cell with its own layout or netlist key runs as its extraction in every
+    bench whose deck or cell list names it. The model bench fits its loop model
+    to such runs.
+    """
+    parts = config_parts(config)
+    drawn = {cell["name"] for part in parts for cell in part.get("cell", [])
+             if cell.get("netlist") or cell.get("layout")}
+    sources = {}
+    for part in parts:
+        for bench in part.get("bench", []):
+            cells = bench.get("cell", [])
+            cells = {cells} if isinstance(cells, str) else set(cells)
+            deck = Path(bench["deck"]) if bench.get("deck") else None
+            text = deck.read_text() if deck and deck.is_file() else ""
+            uses = {name for name in drawn if name in cells or re.search(rf"\b{name}\b", text)}
+            if not uses:
+                sources[bench["name"]] = "RTL" if bench.get("no_corners") and not cells else "schematic"
+            else:
+                kind = "model fitted to " if bench["name"] in MODEL_BENCHES else ""
+                sources[bench["name"]] = kind + "extracted " + ", ".join(sorted(uses))
+    return sources
 
 
 def read_values(path):
@@ -87,8 +124,9 @@ def worst_text(row, values):
 
 
 def table(config, values, status):
-    lines = ["| Row | Limit | tt | slow | fast | Bench | Status |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Row | Limit | tt | slow | fast | Bench | Netlist | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    sources = netlists(config)
     taken = {}
     for row in rows_of(config):
         figures = values.get(row["name"], {})
@@ -99,8 +137,9 @@ def table(config, values, status):
         state = states[min(taken.get(about, 0), len(states) - 1)]
         taken[about] = taken.get(about, 0) + 1
         state = re.sub(r"\s+", " ", state)
+        bench = row["figure"].split(".")[0]
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {row['figure'].split('.')[0]} | {state} |")
+                     + f" | {bench} | {sources.get(bench, 'schematic')} | {state} |")
     return "\n".join(lines)
 
 

@@ -21,7 +21,8 @@ def test_worst_of_a_minimum_row_is_the_least_at_each_corner():
     row = lines_by_row()["range_high"]
     assert row[2:5] == ["5.24", "5.2", "no figure"]
     assert row[1] == "≥ 5.12 GHz" and row[5] == "tuning"
-    assert row[6] == "met on the schematic"
+    assert row[6] == "schematic"
+    assert row[7] == "met on the schematic"
 
 
 def test_maximum_row_and_unspecified_corners():
@@ -34,7 +35,7 @@ def test_two_sided_row_gives_its_span_and_included_rows_come_first():
     rows = lines_by_row()
     assert list(rows) == ["range_high", "power", "clock_duty_min"]
     assert rows["clock_duty_min"][2] == "52.5 to 53.9"
-    assert rows["clock_duty_min"][6] == "not run"
+    assert rows["clock_duty_min"][7] == "not run"
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
@@ -68,3 +69,22 @@ def test_pending_rows_are_read_by_their_spec_key(tmp_path):
     assert read_pending(tmp_path / "pending") == {"iq_error"}
     with pytest.raises(MeasureError):
         read_pending(tmp_path / "missing")
+
+
+def test_netlist_column_names_the_extracted_cell(tmp_path):
+    deck = tmp_path / "tuning.sp"
+    deck.write_text("tuning\nxcore ip in qd_vco_core\n")
+    (tmp_path / "config.toml").write_text(
+        '[[cell]]\nname = "qd_vco_core"\nnetlist = "build/x.spice"\n\n'
+        f'[[bench]]\nname = "tuning"\ndeck = "{deck}"\n\n'
+        '[[bench]]\nname = "outbuf"\ndeck = "none.sp"\n\n'
+        '[[bench]]\nname = "model"\ncommand = "m"\ncell = ["qd_vco_core", "qd_cp"]\n\n'
+        '[[bench]]\nname = "logic"\ncommand = "l"\nno_corners = "logic"\n\n'
+        '[[spec]]\nname = "range_high"\nfigure = "tuning.f_high_ghz"\nmin = 5.12\n\n'
+        '[[spec]]\nname = "duty"\nfigure = "outbuf.duty_pct"\nmin = 45\n\n'
+        '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 1.5\n\n'
+        '[[spec]]\nname = "reset"\nfigure = "logic.reset_unknowns"\nmax = 0\n')
+    text = table(tmp_path / "config.toml", {}, {})
+    column = {line.split("|")[1].strip(): line.split("|")[7].strip() for line in text.splitlines()[2:]}
+    assert column == {"range_high": "extracted qd_vco_core", "duty": "schematic",
+                      "jitter": "model fitted to extracted qd_vco_core", "reset": "RTL"}
