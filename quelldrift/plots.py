@@ -21,9 +21,11 @@ from quelldrift.cosim.tank import load_parameters
 from quelldrift.measure import MeasureError
 from quelldrift.model import ModelError, phase_noise_dbc
 from quelldrift.model.figures import JITTER_BAND
+from quelldrift.results import netlists
 from quelldrift.spice import ROOT
 
 BUILD = ROOT / "build" / "signoff"
+CONFIG = ROOT / "signoff" / "quelldrift.toml"
 PLOTS = ROOT / "doc" / "plots"
 
 
@@ -39,7 +41,7 @@ def tuning_curves(spec, out):
     axis.axhspan(4.88, 5.12, color="0.9", label="specified range")
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("Tuning curves, schematic, tuning bench at tt, fine code 8", fontsize=9)
+    axis.set_title(f"Tuning curves, {core_netlist('tuning')}, tuning bench at tt, fine code 8", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -60,7 +62,8 @@ def lock_transient(spec, out):
                 color="0.9", label="lock band, 2% of a reference period")
     top.set_ylabel("fdiv - ref (ps)")
     top.legend(fontsize=7)
-    top.set_title("Lock transient, settling run of the loop bench at tt, schematic", fontsize=9)
+    top.set_title("Lock transient, settling run of the loop bench at tt\n"
+                  f"(oscillator fitted to the {core_netlist('loop')})", fontsize=9)
     bottom.plot(t * 1e6, table["v(vtune)"])
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")
@@ -87,7 +90,7 @@ def phase_noise(spec, out):
     axis.set_ylim(max(-170, float(np.min(noise["total"])) - 40), float(np.max(noise["total"])) + 10)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")
-    axis.set_title("Phase noise by source, model bench at tt, model fitted to schematic runs\n"
+    axis.set_title(f"Phase noise by source, model bench at tt, fitted to runs of the {core_netlist('model')}\n"
                    "(detector and divider noise not fitted)", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
@@ -100,6 +103,11 @@ PLOTS_BY_NAME = {
     "lock": lock_transient,
     "phase_noise": phase_noise,
 }
+
+
+def core_netlist(bench):
+    """'extracted core' where the bench simulates the drawn core's extraction, else 'schematic'."""
+    return "extracted core" if "extracted" in netlists(CONFIG).get(bench, "") else "schematic"
 
 
 def main(argv=None):

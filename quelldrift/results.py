@@ -56,6 +56,7 @@ def netlists(config):
             cells = {cells} if isinstance(cells, str) else set(cells)
             deck = Path(bench["deck"]) if bench.get("deck") else None
             text = deck.read_text() if deck and deck.is_file() else ""
+            text = "\n".join(re.split(r"[;$]", line)[0] for line in text.splitlines() if not line.lstrip().startswith("*"))
             uses = {name for name in drawn if name in cells or re.search(rf"\b{name}\b", text)}
             if not uses:
                 sources[bench["name"]] = "RTL" if bench.get("no_corners") and not cells else "schematic"
@@ -139,7 +140,7 @@ def table(config, values, status):
         state = re.sub(r"\s+", " ", state)
         bench = row["figure"].split(".")[0]
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {bench} | {sources.get(bench, 'schematic')} | {state} |")
+                     + f" | {bench} | {sources.get(bench, 'no bench')} | {state} |")
     return "\n".join(lines)
 
 

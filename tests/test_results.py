@@ -21,7 +21,7 @@ def test_worst_of_a_minimum_row_is_the_least_at_each_corner():
     row = lines_by_row()["range_high"]
     assert row[2:5] == ["5.24", "5.2", "no figure"]
     assert row[1] == "≥ 5.12 GHz" and row[5] == "tuning"
-    assert row[6] == "schematic"
+    assert row[6] == "no bench"
     assert row[7] == "met on the schematic"
 
 
@@ -74,17 +74,20 @@ def test_pending_rows_are_read_by_their_spec_key(tmp_path):
 def test_netlist_column_names_the_extracted_cell(tmp_path):
     deck = tmp_path / "tuning.sp"
     deck.write_text("tuning\nxcore ip in qd_vco_core\n")
+    comment = tmp_path / "outbuf.sp"
+    comment.write_text("outbuf\n* load of qd_vco_core\ncl a 0 1p ; as qd_vco_core\n")
     (tmp_path / "config.toml").write_text(
         '[[cell]]\nname = "qd_vco_core"\nnetlist = "build/x.spice"\n\n'
         f'[[bench]]\nname = "tuning"\ndeck = "{deck}"\n\n'
-        '[[bench]]\nname = "outbuf"\ndeck = "none.sp"\n\n'
+        f'[[bench]]\nname = "outbuf"\ndeck = "{comment}"\n\n'
         '[[bench]]\nname = "model"\ncommand = "m"\ncell = ["qd_vco_core", "qd_cp"]\n\n'
         '[[bench]]\nname = "logic"\ncommand = "l"\nno_corners = "logic"\n\n'
         '[[spec]]\nname = "range_high"\nfigure = "tuning.f_high_ghz"\nmin = 5.12\n\n'
         '[[spec]]\nname = "duty"\nfigure = "outbuf.duty_pct"\nmin = 45\n\n'
         '[[spec]]\nname = "jitter"\nfigure = "model.jitter_ps"\nmax = 1.5\n\n'
-        '[[spec]]\nname = "reset"\nfigure = "logic.reset_unknowns"\nmax = 0\n')
+        '[[spec]]\nname = "reset"\nfigure = "logic.reset_unknowns"\nmax = 0\n\n'
+        '[[spec]]\nname = "flow_hold"\nfigure = "flow.hold_slack_ns"\nmin = 0\n')
     text = table(tmp_path / "config.toml", {}, {})
     column = {line.split("|")[1].strip(): line.split("|")[7].strip() for line in text.splitlines()[2:]}
     assert column == {"range_high": "extracted qd_vco_core", "duty": "schematic",
-                      "jitter": "model fitted to extracted qd_vco_core", "reset": "RTL"}
+                      "jitter": "model fitted to extracted qd_vco_core", "reset": "RTL", "flow_hold": "no bench"}

@@ -43,16 +43,16 @@ The divider bench divides at both crossings, with a duty cycle of 50.9% at slow_
 
 ## 4. Loop model
 
-The model bench was run at both passives crossings (`signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs`, model fitted to schematic runs). The cap_cmim and rppd parts move the band plan, so the loop locks in band 9 at slow_bcs and band 22 at fast_wcs, against bands 17 and 15 at the sign-off corners. The rows are given in the following table, first at commit 1f960f1 (R1 11.4 kΩ, first staircase level read 3 ns after the kick), then on the sources of commit 772e465 (R1 13 kΩ, first level read after 8 ns).
+The model bench was run at both passives crossings (`signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs`, model fitted to schematic runs). The cap_cmim and rppd parts move the band plan, so the loop locks in band 9 at slow_bcs and band 22 at fast_wcs, against bands 17 and 15 at the sign-off corners. The rows are given in the following table, first at commit 1f960f1 (R1 11.4 kΩ, first staircase level read 3 ns after the kick), then on the sources of commit 772e465 (R1 13 kΩ, first level read after 8 ns), and last at commit 0aec53b, with the model fitted to runs of the drawn core's extraction and the coils re-centred (lock in band 8 at slow_bcs and band 21 at fast_wcs).
 
-| Row | slow_bcs, 1f960f1 | fast_wcs, 1f960f1 | slow_bcs, 772e465 | fast_wcs, 772e465 |
-|---|---|---|---|---|
-| bandwidth_low and bandwidth_high (MHz) | 0.935, 1.280 | 1.396, 1.719 | 1.175, 1.329 | 1.555, 1.744 |
-| phase_margin (°) | 58.6 | 63.6 | 62.2 | 62.9 |
-| spur (dBc) | −101.5 | −96.2 | −103.4 | −96.3 |
-| jitter (ps rms) | 0.946 | 0.503 | 1.059 | 0.501 |
-| lock_time (µs) | 27.37 | 27.37 | 26.24 | 27.88 |
-| window_margin (mV) | 115.3 | 128.9 | 112.4 | 130.3 |
-| ramp_slips | 0 | 0 | 0 | 0 |
+| Row | slow_bcs, 1f960f1 | fast_wcs, 1f960f1 | slow_bcs, 772e465 | fast_wcs, 772e465 | slow_bcs, 0aec53b | fast_wcs, 0aec53b |
+|---|---|---|---|---|---|---|
+| bandwidth_low and bandwidth_high (MHz) | 0.935, 1.280 | 1.396, 1.719 | 1.175, 1.329 | 1.555, 1.744 | 1.127, 1.216 | 1.467, 1.656 |
+| phase_margin (°) | 58.6 | 63.6 | 62.2 | 62.9 | 61.8 | 63.2 |
+| spur (dBc) | −101.5 | −96.2 | −103.4 | −96.3 | −103.7 | −96.9 |
+| jitter (ps rms) | 0.946 | 0.503 | 1.059 | 0.501 | 0.759 | 0.491 |
+| lock_time (µs) | 27.37 | 27.37 | 26.24 | 27.88 | 27.88 | 27.88 |
+| window_margin (mV) | 115.3 | 128.9 | 112.4 | 130.3 | 113.2 | 130.3 |
+| ramp_slips | 0 | 0 | 0 | 0 | 0 | 0 |
 
 At commit 1f960f1 bandwidth_low missed at slow_bcs, 0.935 MHz against 1.0, on a local gain of 110 MHz/V in band 9. That slope was the first step of the model bench's staircase, read while the kicked tank still rang by 3 to 5 MHz. Read after 8 ns, band 9 gives 128 to 140 MHz/V across the window, and with R1 back at 13 kΩ every row holds at both crossings (notes on the loop model, section 8).

@@ -71,7 +71,7 @@ The pump currents and leakage of the two spur rows were typed in from the notes 
 
 ## 3. Inversion-mode varactor of the first cut
 
-The local Kvco of the first cut's inversion-mode varactor was 107 to 232 MHz/V at mid window over the corners and 40 to 210 MHz/V across the window at tt (notes on the oscillator core, section 2, and on the loop closure, section 4). With the design values otherwise, the model gives the figures below.
+The local Kvco of the first cut's inversion-mode varactor was 107 to 232 MHz/V at mid window over the corners and 40 to 210 MHz/V across the window at tt (notes on the oscillator, section 2.2, and on the loop). With the design values otherwise, the model gives the figures below.
 
 | Kvco (MHz/V) | Crossover (MHz) | Bandwidth (MHz) | Phase margin (°) | Peaking (dB) |
 |---|---|---|---|---|
