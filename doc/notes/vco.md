@@ -2,7 +2,7 @@
 
 qd_vco_core holds two class-D cells on the 0.4 V rail (vosc). Each cell has two 168/0.13 µm sg13_lv_nmos switches whose gates hang on the secondary of a 1:1 transformer, centred at vg. The floating tank of each cell holds a 31-cell coarse bank, a 15-cell fine bank, one accumulation varactor (qd_varactor, n-well on vtune) and a 15 fF cap_cmim. qd_coils holds the two transformers and the top inductor, which joins both primary centre taps to vosc and pulls the cells into quadrature.
 
-The core is drawn by layout/qd_vco_core.py, and the main configuration simulates its own extraction (Magic, capacitance only, with the varicaps put back), and the schematic has dropped its estimated wire capacitors. The core's figures on the extraction are in the notes on the drawn core. The measured tables below are schematic runs of the earlier core (rppd bank resistors, 1.2 nH primary, estimated wire loads) at the commits they name.
+The core is drawn by layout/qd_vco_core.py, and the main configuration simulates its own extraction (Magic, capacitance only, with the varicaps put back). The schematic no longer holds estimated wire capacitors. The core's figures on the extraction are in the notes on the drawn core. The measured tables below are schematic runs of the earlier core (rppd bank resistors, 1.2 nH primary, estimated wire loads) at the commits they name.
 
 ## 1. Design
 
@@ -29,7 +29,7 @@ The inductances are 0.94 of the first plan, which puts band 16 back at about 5.0
 | secondary half (k = 0.9) | 0.564 nH | 0.5 Ω |
 | top inductor | 2.256 nH | 1.2 Ω |
 
-A trial with the coils at 0.93 of the plan gave the figures below, with a local gain of 114 to 158 MHz/V (vco bench at tt on the extraction, `signoff sim` at commit f402eab).
+A trial with the coils at 0.93 of the plan gave the figures below, with a local gain of 114 to 158 MHz/V (vco bench at tt on the extraction, `signoff sim` on the sources of commit f402eab with only the two inductances changed).
 
 | Figure | −40 °C | 125 °C |
 |---|---|---|
