@@ -18,25 +18,19 @@ MODEL_BENCHES = {"model"}
 # Inputs
 # ----------------------------------------------------------------------------
 
-def rows_of(config):
-    """Every [[spec]] row of a configuration and the files it includes."""
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
-    rows = []
-    include = data.get("include")
-    for name in ([include] if isinstance(include, str) else include or []):
-        rows += rows_of(Path(name))
-    return rows + data.get("spec", [])
-
-
 def config_parts(config):
-    """The configuration and every file it includes, parsed."""
+    """The configuration and every file it includes, parsed, included files first."""
     config = Path(config)
     data = tomllib.loads(config.read_text())
     include = data.get("include")
     parts = [part for name in ([include] if isinstance(include, str) else include or [])
              for part in config_parts(Path(name))]
     return parts + [data]
+
+
+def rows_of(config):
+    """Every [[spec]] row of a configuration and the files it includes."""
+    return [row for part in config_parts(config) for row in part.get("spec", [])]
 
 
 def netlists(config):
