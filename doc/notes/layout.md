@@ -97,4 +97,4 @@ With the coils re-centred, the band plan on the extraction lies within 1% of the
 
 ## 6. Run time
 
-`make extract` takes about 3 s (the layout script 0.8 s, Magic 2 s), `make lvs-core` 1 s more, and the core's sign-off run 18 s with its fault. Once the fingers are merged, the benches run faster on the extraction than they did on the schematic (the whole run at commit 9dd4082 took 2.1 CPU-hours against 3.5, notes on run time).
+`make extract` takes about 3 s (the layout script 0.8 s, Magic 2 s), `make lvs-core` 1 s more, and the core's sign-off run 18 s with its fault. Once the fingers are merged, the benches run faster on the extraction than they did on the schematic (a whole run on the extraction takes 2.1 CPU-hours against 3.5 on the schematic, notes on run time).

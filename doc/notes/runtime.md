@@ -2,26 +2,26 @@
 
 The project holds `.ci/run` within 75 minutes on 8 cores, the whole `signoff run` within 7 CPU-hours and each bench within 30 minutes. Every ngspice run is single-threaded, with fixed seeds, and every run ends by count, never by a time limit. The time of a run is read from its run folder (from its command file to its last output file), and the CPU time of a whole run is the user and system time of `.ci/run` from /usr/bin/time.
 
-## 1. Whole run at commit 9dd4082
+## 1. Whole run at commit 663dd65
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 9dd4082 took 25 min 34 s from install to verdict, and its processes used 126.8 CPU-minutes of user time and 1.4 of system time (2.1 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN in 18 s with its layout fault, after `make lvs-core` in about 4 s) and then the PLL's, which ended SIGNOFF OPEN with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 994 s and the faults check 454 s. Every bench that holds the oscillator core ran it as its own extraction. The table below gives each bench's runs.
+The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 663dd65 took 25 min 46 s from install to verdict, and its processes used 126.6 CPU-minutes of user time and 1.4 of system time (2.1 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN in about 18 s with its layout fault, after `make lvs-core` in about 4 s) and then the PLL's, which ended SIGNOFF OPEN with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1023 s and the faults check 422 s. Every bench that holds the oscillator core ran it as its own extraction, and the results table equals that of the run at commit 9dd4082 line for line. The table below gives each bench's runs.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
-| loop | 3 corners | 26.8 min | 9.3 min (tt) | ngspice CPU 616 s at tt, 581 s at slow, 589 s at fast |
-| iq | 90 samples | 15.8 min | 0.2 min | 2.3 ns a sample from the settled state |
-| model | 3 corners | 14.0 min | 4.8 min (tt) | two workers |
-| order | 3 corners | 12.3 min | 4.3 min (fast) | eight starts a corner |
-| tuning | 6 | 9.1 min | 1.6 min | |
-| vco | 6 | 9.1 min | 1.6 min | |
-| startup | 6 | 6.5 min | 1.2 min | |
-| outbuf | 6 | 5.2 min | 0.9 min | |
-| logic | 1 | 0.3 min | | |
-| fault pump_up_width | model bench at 3 corners | 11.4 min | 3.8 min | |
-| fault coil_loss_at_dc | vco bench at 6 points | 9.4 min | 1.7 min | |
-| fault q_invert_unreset | logic bench | 0.4 min | | |
+| loop | 3 corners | 27.7 min | 9.4 min (slow) | ngspice CPU 616 s at tt, 600 s at slow, 630 s at fast |
+| iq | 90 samples | 16.0 min | 0.2 min | 2.3 ns a sample from the settled state |
+| model | 3 corners | 13.7 min | 4.6 min (tt) | two workers |
+| order | 3 corners | 12.3 min | 4.4 min (tt) | eight starts a corner |
+| tuning | 6 | 9.2 min | 1.6 min | |
+| vco | 6 | 8.9 min | 1.6 min | |
+| startup | 6 | 6.8 min | 1.2 min | |
+| outbuf | 6 | 5.4 min | 0.9 min | |
+| logic | 1 | 0.4 min | | |
+| fault pump_up_width | model bench at 3 corners | 10.6 min | 3.6 min | |
+| fault coil_loss_at_dc | vco bench at 6 points | 8.8 min | 1.6 min | |
+| fault q_invert_unreset | logic bench | 0.3 min | | |
 
-Against the whole run at commit f2a68d9 on the schematic (41 min 40 s, 3.5 CPU-hours, loop bench 17.2 min at tt with 1067 to 1118 s of ngspice CPU a corner), the run took 39% less wall time on the same machine. The loop bench's ngspice time fell by nearly half and the other oscillator benches by a quarter to a third. Between the two runs the core became its extraction, with rhigh in place of the 96 µm rppd bias resistors and the estimated wire capacitors gone, and the coils became 6% smaller. Which of these changes saved the time was not traced. The loop bench's transistor runs, the iq samples and the order starts remain the largest costs.
+Against the whole run at commit f2a68d9 on the schematic (41 min 40 s, 3.5 CPU-hours, loop bench 17.2 min at tt with 1067 to 1118 s of ngspice CPU a corner), the run took 38% less wall time on the same machine. The loop bench's ngspice time fell by nearly half and the other oscillator benches by a quarter to a third. Between the two runs the core became its extraction, with rhigh in place of the 96 µm rppd bias resistors and the estimated wire capacitors gone, and the coils became 6% smaller. Which of these changes saved the time was not traced. The loop bench's transistor runs, the iq samples and the order starts remain the largest costs.
 
 ## 2. Cost of each bench
 
