@@ -9,7 +9,7 @@ CONFIG := signoff/quelldrift.toml
 CORE_CONFIG := signoff/qd_vco_core.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot clean
+.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot blocks datasheet integration flow clean
 
 # typical lock on transistors
 all: lock
@@ -25,7 +25,11 @@ synth:
 
 # synthesis check, reset test, directed cases and the bench's pieces
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py tests/test_bench_flow.py
+
+# control logic through ORFS to a routed block, and its figures
+flow:
+	$(PYTHON) -m quelldrift.bench.flow
 
 # unit tests, the drawn core and its match, then both sign-offs whole
 test:
@@ -63,6 +67,25 @@ plots:
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m quelldrift.plots
+
+# macro model against the loop model's lock time
+integration:
+	$(PYTHON) -m quelldrift.bench.integration
+
+# block benches at tt, for the datasheet's power by block
+BLOCK_BENCHES := blk_bias blk_cp blk_pfd blk_div16 blk_div2 blk_outbuf
+blocks:
+	for bench in $(BLOCK_BENCHES); do \
+		signoff sim $(CONFIG) $$bench --corner tt -j 1 --out build/blocks/$$bench || exit 1; \
+	done
+
+# datasheet tables from the last whole run of both configurations and the
+# block benches, e.g. make datasheet RUN="whole run at commit abc1234"
+datasheet:
+	test -n "$(RUN)" || { echo "make datasheet needs RUN=..." >&2; exit 1; }
+	$(PYTHON) -m quelldrift.datasheet $(CONFIG) signoff/pending build/signoff/quelldrift/spec \
+		--core-report build/signoff/qd_vco_core/report.json --blocks build/blocks \
+		--run "$(RUN)" --blocks-run "$${BLOCKS_RUN:-make blocks}" --document doc/datasheet.rst
 
 # drawn oscillator core, build/layout/qd_vco_core.gds
 layout:

@@ -14,8 +14,8 @@ R2-6). The first loop on transistors was then reviewed from its netlists,
 benches, notes and runs (R3-1 to R3-11), and the plan as changed for it was
 read once more (P4-1 to P4-5). Each fault below was shown with a failing case, and the plan was
 changed for it. The table gives the case, its severity, the fix, and the
-bench or run that covers it. Where that bench belongs to work not yet built,
-the row says so, and the bench stands in signoff/pending.
+bench or run that covers it. Where the covering row is still missed, it
+stands in signoff/pending with its reason, and the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -241,8 +241,9 @@ the row says so, and the bench stands in signoff/pending.
      - major
      - The slices' measured load in every oscillator bench.
      - tuning and vco benches load each tank node with 46 fF, the slices'
-       measured load at tt (41.5 fF at slow, 51.8 fF at fast); the load is
-       not yet set per corner.
+       measured load at tt, at every corner (the slices measure 41.5 fF at
+       slow and 51.8 fF at fast). The outbuf, iq, order and loop benches
+       run the slices themselves on the tank.
    * - R3-9
      - The replica current follows rppd, 51 uA/um at slow and 70 uA/um at
        fast, against a working window of 60 to 70 uA/um.
@@ -263,7 +264,10 @@ the row says so, and the bench stands in signoff/pending.
      - margin
      - The logic's share from the flow's power report is added in the
        datasheet, named as such.
-     - Flow and datasheet, not built yet (pending).
+     - flow bench: power_uw, the routed logic's power from the flow's
+       report at the typical Liberty corner; the datasheet's power table
+       (section 6) adds it to the loop bench's power row and names both
+       runs.
    * - P4-1
      - The plan had the tuning gain follow the half sine's time density, so
        it predicted the most gain at the crest, where a step moves the
