@@ -343,12 +343,109 @@ was simulated. The oscillator core runs as its own extraction from the drawn
 layout wherever a bench holds it, and every other block is its schematic
 (hand-written SPICE with junction areas and estimated wire loads). Model rows
 come from the sampled loop model fitted at each corner to block runs on
-those netlists, and the logic and flow rows from the RTL. A row marked
+those netlists, and the logic and flow rows from the RTL. The lock rows and
+the agreement row come from the loop bench in its two-run form: a settling
+run with the oscillator and dividers behavioural, fitted at the corner, and
+ten reference cycles of the whole loop on transistors started in lock, which
+must count 32 and correct in the right direction. A row marked
 pending stands in the project's pending list with its three recorded
 attempts (section 10). The table lists every row of the specification and
 the project's own rows.
 
 .. generated rows
+
+.. csv-table::
+   :header: "Row", "Limit", "Unit", "Corner", "Figure", "Margin", "Source", "Status"
+   :widths: 14 10 6 6 12 9 28 15
+
+   "range_low", "≤ 4.88", "GHz", "tt", "4.731 at 125 °C", "+0.1493", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_low", "≤ 4.88", "GHz", "slow", "4.65 at 125 °C", "+0.2302", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_low", "≤ 4.88", "GHz", "fast", "4.811 at 125 °C", "+0.06917", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "tt", "5.235 at -40 °C", "+0.1149", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "slow", "5.201 at -40 °C", "+0.08068", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "fast", "5.266 at -40 °C", "+0.1461", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "tt", "29.04 at 125 °C", "+24.04", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "slow", "21.31 at 125 °C", "+16.31", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "fast", "36.35 at 125 °C", "+31.35", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_div31", "≤ 4.82", "GHz", "tt", "4.731 at 125 °C", "+0.08931", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "range_div31", "≤ 4.82", "GHz", "slow", "4.65 at 125 °C", "+0.1702", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "range_div31", "≤ 4.82", "GHz", "fast", "4.811 at 125 °C", "+0.00917", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "swing", "0.75 to 1.1", "", "tt", "0.7803 at 125 °C", "+0.03034", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "swing", "0.75 to 1.1", "", "slow", "0.7633 at 125 °C", "+0.01332", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "swing", "0.75 to 1.1", "", "fast", "0.7913 at 125 °C", "+0.04135", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "cgs_share", "≤ 0.2", "", "tt", "0.3302 at -40 °C", "-0.1302", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "cgs_share", "≤ 0.2", "", "slow", "0.3215 at -40 °C", "-0.1215", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "cgs_share", "≤ 0.2", "", "fast", "0.3414 at -40 °C", "-0.1414", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "oxide_stress", "≤ 1.65", "V", "tt", "1.399 at -40 °C", "+0.2514", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "oxide_stress", "≤ 1.65", "V", "slow", "1.382 at -40 °C", "+0.2682", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "oxide_stress", "≤ 1.65", "V", "fast", "1.407 at -40 °C", "+0.2426", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "iq_error", "≤ 4", "deg", "tt", "11.19, 20 of 30 over 4", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "iq_error", "≤ 4", "deg", "slow", "no sample of 30 settles", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "iq_error", "≤ 4", "deg", "fast", "7.924, 15 of 30 over 4", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "phase_order", "≤ 0", "", "tt", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "phase_order", "≤ 0", "", "slow", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "phase_order", "≤ 0", "", "fast", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "order_exercised", "≥ 1", "", "tt", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "order_exercised", "≥ 1", "", "slow", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "order_exercised", "≥ 1", "", "fast", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "jitter", "≤ 1.5", "ps rms", "tt", "0.7434", "+0.7566", "model (fitted to the extracted qd_vco_core)", "met"
+   "jitter_stretch", "≤ 1.2", "ps rms", "tt", "0.7434", "+0.4566", "model (fitted to the extracted qd_vco_core)", "met, stretch"
+   "spur", "≤ -40", "dBc", "slow", "-102.9", "+62.9", "model (fitted to the extracted qd_vco_core)", "met"
+   "spur_stretch", "≤ -45", "dBc", "slow", "-102.9", "+57.9", "model (fitted to the extracted qd_vco_core)", "met, stretch"
+   "bandwidth_low", "≥ 1", "MHz", "tt", "1.272", "+0.2724", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_low", "≥ 1", "MHz", "slow", "1.121", "+0.1208", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_low", "≥ 1", "MHz", "fast", "1.463", "+0.463", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "tt", "1.407", "+0.5926", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "slow", "1.286", "+0.7138", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "fast", "1.621", "+0.3789", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "tt", "63.87", "+8.875", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "slow", "64.12", "+9.117", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "fast", "63.26", "+8.258", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_time", "≤ 40", "us", "tt", "27.88", "+12.12", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_time", "≤ 40", "us", "slow", "26.24", "+13.76", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_time", "≤ 40", "us", "fast", "27.88", "+12.12", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "tt", "123.8", "+123.8", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "slow", "96.39", "+96.39", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "fast", "145.7", "+145.7", "model (fitted to the extracted qd_vco_core)", "met"
+   "ramp_slips", "≤ 0", "", "tt", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
+   "ramp_slips", "≤ 0", "", "slow", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
+   "ramp_slips", "≤ 0", "", "fast", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_typical", "≥ 1", "", "tt", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "lock_corners", "≥ 1", "", "tt", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "lock_corners", "≥ 1", "", "slow", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "lock_corners", "≥ 1", "", "fast", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "model_agreement", "≤ 20", "%", "tt", "661.1", "-641.1", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "model_agreement", "≤ 20", "%", "slow", "140.5", "-120.5", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "model_agreement", "≤ 20", "%", "fast", "193.5", "-173.5", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "power", "≤ 36", "mW", "tt", "25.39", "+10.61", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "logic_bench", "≤ 0", "", "tt", "0", "+0", "RTL", "met"
+   "logic_cal_fail", "≥ 1", "", "tt", "1", "+0", "RTL", "met"
+   "logic_reset", "≤ 0", "", "tt", "0", "+0", "RTL", "met"
+   "flow_setup", "≥ 0", "ns", "tt", "1.137", "+1.137", "RTL", "met"
+   "flow_hold", "≥ 0", "ns", "tt", "0.0568", "+0.0568", "RTL", "met"
+   "flow_violations", "≤ 0", "", "tt", "0", "+0", "RTL", "met"
+   "osc_start", "≤ 2000", "ns", "tt", "117 at -40 °C", "+1883", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "osc_start", "≤ 2000", "ns", "slow", "164.7 at -40 °C", "+1835", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "osc_start", "≤ 2000", "ns", "fast", "83.15 at -40 °C", "+1917", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "varactor_copy", "≤ 0.1", "%", "tt", "0", "+0.1", "schematic", "met"
+   "varactor_copy_current", "≤ 0.01", "nA", "tt", "0", "+0.01", "schematic", "met"
+   "clock_high", "≥ 0.9", "vdd", "tt", "1.027 at 125 °C", "+0.1274", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_high", "≥ 0.9", "vdd", "slow", "0.5024 at -40 °C", "-0.3976", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "clock_high", "≥ 0.9", "vdd", "fast", "1.033 at 125 °C", "+0.1326", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_low", "≤ 0.1", "vdd", "tt", "-0.02235 at 125 °C", "+0.1224", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_low", "≤ 0.1", "vdd", "slow", "0.1104 at 125 °C", "-0.01041", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "clock_low", "≤ 0.1", "vdd", "fast", "-0.02468 at 125 °C", "+0.1247", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_min", "≥ 45", "%", "tt", "52.3 at -40 °C", "+7.295", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_min", "≥ 45", "%", "slow", "5.946 at -40 °C", "-39.05", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "clock_duty_min", "≥ 45", "%", "fast", "52.89 at -40 °C", "+7.886", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "tt", "53.83 at 125 °C", "+1.168", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "slow", "51.44 at 125 °C", "+3.556", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "fast", "54.18 at 125 °C", "+0.8182", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "div2_count", "1 to 1", "", "tt", "1 at -40 °C", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "div2_count", "1 to 1", "", "slow", "0 at -40 °C", "-1", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "div2_count", "1 to 1", "", "fast", "1 at -40 °C", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
+
+Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 018a885.
 
 .. end of rows
 
@@ -363,6 +460,60 @@ report at the typical corner of the Liberty (1.2 V, 25 °C) with the flow's
 default switching activity, and it is an estimate.
 
 .. generated power
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Power (mW)
+     - Source
+   * - qd_vco_core
+     - 1
+     - 4.296
+     - vco bench, vosc rail, mean of -40 and 125 °C
+   * - qd_outbuf
+     - 4
+     - 16.784
+     - blk_outbuf bench, signoff sim at commit 6cb0de0, schematic
+   * - qd_div2
+     - 1
+     - 1.477
+     - blk_div2 bench, signoff sim at commit 6cb0de0, schematic
+   * - qd_div16
+     - 1
+     - 0.107
+     - blk_div16 bench, signoff sim at commit 6cb0de0, schematic
+   * - qd_pfd
+     - 1
+     - 0.050
+     - blk_pfd bench, signoff sim at commit 6cb0de0, schematic
+   * - qd_cp
+     - 1
+     - 0.542
+     - blk_cp bench, signoff sim at commit 6cb0de0, schematic
+   * - qd_bias
+     - 1
+     - 0.438
+     - blk_bias bench, signoff sim at commit 6cb0de0, schematic
+   * - Sum of the analog blocks
+     -
+     - 23.69
+     - estimate, blocks alone
+   * - Whole loop on transistors
+     -
+     - 25.39
+     - loop bench transistor run, both rails (row power)
+   * - qd_ctrl
+     - 1
+     - 2.899
+     - flow bench, the flow's power report at typical
+   * - Macro
+     -
+     - 28.29
+     - whole loop and qd_ctrl
+
+Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 018a885 and the block benches.
 
 .. end of power
 
@@ -380,6 +531,36 @@ review, R5-13). The following table gives the share of each source.
 
 .. generated noise
 
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt (fs rms)
+     - slow (fs rms)
+     - fast (fs rms)
+   * - qd_cp, pump current noise
+     - 530
+     - 687
+     - 386
+   * - qd_filter, R1
+     - 87
+     - 105
+     - 74
+   * - qd_filter, R3
+     - 42
+     - 51
+     - 35
+   * - qd_vco_core with qd_coils
+     - 512
+     - 455
+     - 247
+   * - Total (row jitter)
+     - 743
+     - 832
+     - 465
+
+Generated by ``python3 -m quelldrift.datasheet`` from the model bench of the whole run of .ci/run at commit 018a885.
+
 .. end of noise
 
 The phase noise by source at tt is plotted in doc/plots/phase_noise.png.
@@ -395,6 +576,60 @@ outputs. The distribution by corner is given below. A sample that did not
 settle within its run gives no figure.
 
 .. generated iq
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Settled
+     - 0 to 1°
+     - 1 to 2°
+     - 2 to 4°
+     - 4 to 8°
+     - 8 to 16°
+     - over 16°
+     - Over 4°
+     - Median
+     - Worst
+   * - tt
+     - 30
+     - 30
+     - 1
+     - 1
+     - 8
+     - 17
+     - 3
+     - 0
+     - 20
+     - 4.97°
+     - 11.19°
+   * - slow
+     - 30
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - none
+     - none
+   * - fast
+     - 30
+     - 30
+     - 0
+     - 4
+     - 11
+     - 15
+     - 0
+     - 0
+     - 15
+     - 4.34°
+     - 7.92°
+
+Generated by ``python3 -m quelldrift.datasheet`` from the iq bench of the whole run of .ci/run at commit 018a885.
 
 .. end of iq
 
@@ -412,6 +647,60 @@ gives each block.
 
 .. generated area
 
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Instances
+     - Area (µm²)
+     - Source
+   * - qd_vco_core
+     - 1
+     - 36,875
+     - drawn layout, the tool's lvs figure
+   * - qd_outbuf
+     - 4
+     - 1,532
+     - device and capacitor area of the schematic
+   * - qd_order_flop
+     - 1
+     - 81
+     - device and capacitor area of the schematic
+   * - qd_div2
+     - 1
+     - 321
+     - device and capacitor area of the schematic
+   * - qd_div16
+     - 1
+     - 36
+     - device and capacitor area of the schematic
+   * - qd_pfd
+     - 1
+     - 51
+     - device and capacitor area of the schematic
+   * - qd_cp
+     - 1
+     - 1,657
+     - device and capacitor area of the schematic
+   * - qd_filter
+     - 1
+     - 38,782
+     - device and capacitor area of the schematic
+   * - qd_bias
+     - 1
+     - 7,612
+     - device and capacitor area of the schematic
+   * - qd_ctrl
+     - 1
+     - 66,817
+     - routed block, the flow's report
+   * - Total
+     -
+     - 153,764
+     - sum of the lines above, no routing between blocks
+
+Generated by ``python3 -m quelldrift.datasheet`` from circuits/ and the whole run of .ci/run at commit 018a885.
+
 .. end of area
 
 10. Open rows and estimates
@@ -428,7 +717,10 @@ capacitance, and the agreement of the model's step response with the
 transistor run. The sign-off tool can't read the core's varicap copy, so the
 core's LVS, extraction and swing rows stand as tool rows there, with the
 netgen match of the project's own extraction and the vco bench's swing on it
-in their place.
+in their place. A release allows no open item, so ``signoff run --release``
+ends SIGNOFF FAIL on both configurations, on the core's three tool items and
+on the seven missed rows of the PLL (run on a clean clone at commit
+018a885).
 
 11. Plots
 ---------
@@ -450,3 +742,15 @@ run and by layout/plot.py from the drawn core.
      - phase noise by source at tt, from the model bench
    * - layout.png
      - the drawn oscillator core
+
+.. image:: plots/tuning.png
+   :width: 80%
+
+.. image:: plots/lock.png
+   :width: 80%
+
+.. image:: plots/phase_noise.png
+   :width: 80%
+
+.. image:: plots/layout.png
+   :width: 40%

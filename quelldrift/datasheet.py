@@ -3,14 +3,13 @@
 # ============================================================================
 
 import argparse
-import csv
 import json
 import re
 import sys
 from pathlib import Path
 
 from quelldrift.measure import MeasureError
-from quelldrift.results import CORNERS, netlists, read_pending, rows_of
+from quelldrift.results import CORNERS, netlists, read_pending, read_points, rows_of
 
 IQ_LIMIT_DEG = 4.0
 IQ_BINS_DEG  = (1, 2, 4, 8, 16)
@@ -77,26 +76,6 @@ def source_text(source):
 
 def csv_line(cells):
     return "   " + ", ".join('"' + str(cell).replace('"', '""') + '"' for cell in cells)
-
-
-def read_points(path):
-    """Figures by row and corner from signoff's values.csv, each with its condition."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no values table")
-    points = {}
-    with open(path, newline="") as table:
-        reader = csv.DictReader(table)
-        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path}: not a values table")
-        for line in reader:
-            corner, _, condition = (line["where"] or "").partition(" ")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise MeasureError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from None
-            points.setdefault(line["row"], {}).setdefault(corner, []).append((value, condition))
-    return points
 
 
 def condition_text(condition):

@@ -60,24 +60,30 @@ def netlists(config):
     return sources
 
 
-def read_values(path):
-    """Figures by row and corner from signoff's values.csv."""
+def read_points(path):
+    """Figures by row and corner from signoff's values.csv, each with its condition."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no values table")
-    values = {}
+    points = {}
     with open(path, newline="") as table:
         reader = csv.DictReader(table)
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise MeasureError(f"{path}: not a values table")
         for line in reader:
-            corner = line["where"].split()[0] if line["where"] else ""
+            corner, _, condition = (line["where"] or "").partition(" ")
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):
-                raise MeasureError(f"{path}: value {line['value']!r} of {line['row']} is not a number")
-            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
-    return values
+                raise MeasureError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from None
+            points.setdefault(line["row"], {}).setdefault(corner, []).append((value, condition))
+    return points
+
+
+def read_values(path):
+    """Figures by row and corner from signoff's values.csv."""
+    return {row: {corner: [value for value, _ in found] for corner, found in corners.items()}
+            for row, corners in read_points(path).items()}
 
 
 def read_status(path):

@@ -2,26 +2,29 @@
 
 The project holds `.ci/run` within 75 minutes on 8 cores, the whole `signoff run` within 7 CPU-hours and each bench within 30 minutes. Every ngspice run is single-threaded, with fixed seeds, and every run ends by count, never by a time limit. The time of a run is read from its run folder (from its command file to its last output file), and the CPU time of a whole run is the user and system time of `.ci/run` from /usr/bin/time.
 
-## 1. Whole run at commit 663dd65
+## 1. Whole run at commit 018a885
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 663dd65 took 25 min 46 s from install to verdict, and its processes used 126.6 CPU-minutes of user time and 1.4 of system time (2.1 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN in about 18 s with its layout fault, after `make lvs-core` in about 4 s) and then the PLL's, which ended SIGNOFF OPEN with spec 25 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1023 s and the faults check 422 s. Every bench that holds the oscillator core ran it as its own extraction, and the results table equals that of the run at commit 9dd4082 line for line. The table below gives each bench's runs.
+The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 018a885 took 27 min 2 s from install to verdict, and its processes used 136.6 CPU-minutes of user time and 1.6 of system time (2.3 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 28 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1097 s and the faults check 421 s. Against the run at commit 663dd65 (25 min 46 s, 2.1 CPU-hours) it added the flow bench, 3.3 minutes on 4 cores, and the results table is the same line for line but for the three flow rows. The table below gives each bench's runs.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
-| loop | 3 corners | 27.7 min | 9.4 min (slow) | ngspice CPU 616 s at tt, 600 s at slow, 630 s at fast |
-| iq | 90 samples | 16.0 min | 0.2 min | 2.3 ns a sample from the settled state |
-| model | 3 corners | 13.7 min | 4.6 min (tt) | two workers |
-| order | 3 corners | 12.3 min | 4.4 min (tt) | eight starts a corner |
-| tuning | 6 | 9.2 min | 1.6 min | |
-| vco | 6 | 8.9 min | 1.6 min | |
-| startup | 6 | 6.8 min | 1.2 min | |
-| outbuf | 6 | 5.4 min | 0.9 min | |
+| loop | 3 corners | 30.2 min | 10.3 min (tt) | |
+| iq | 90 samples | 16.5 min | 0.2 min | 2.3 ns a sample from the settled state |
+| model | 3 corners | 14.6 min | 5.0 min (slow) | two workers |
+| order | 3 corners | 13.0 min | 4.5 min (fast) | eight starts a corner |
+| vco | 6 | 9.3 min | 1.7 min | |
+| tuning | 6 | 9.1 min | 1.6 min | |
+| startup | 6 | 8.5 min | 1.6 min | |
+| outbuf | 6 | 5.8 min | 1.1 min | |
+| flow | 1 | 3.3 min | | ORFS on 4 cores |
 | logic | 1 | 0.4 min | | |
-| fault pump_up_width | model bench at 3 corners | 10.6 min | 3.6 min | |
-| fault coil_loss_at_dc | vco bench at 6 points | 8.8 min | 1.6 min | |
+| fault pump_up_width | model bench at 3 corners | 7.0 min | | |
+| fault coil_loss_at_dc | vco bench at 6 points | 4.5 min | | |
 | fault q_invert_unreset | logic bench | 0.3 min | | |
 
-Against the whole run at commit f2a68d9 on the schematic (41 min 40 s, 3.5 CPU-hours, loop bench 17.2 min at tt with 1067 to 1118 s of ngspice CPU a corner), the run took 38% less wall time on the same machine. The loop bench's ngspice time fell by nearly half and the other oscillator benches by a quarter to a third. Between the two runs the core became its extraction, with rhigh in place of the 96 µm rppd bias resistors and the estimated wire capacitors gone, and the coils became 6% smaller. Which of these changes saved the time was not traced. The loop bench's transistor runs, the iq samples and the order starts remain the largest costs.
+The integration model's test runs in the unit tests, in about 17 s.
+
+The run at commit 663dd65, on the extracted core, had taken 38% less wall time than the last run on the schematic (commit f2a68d9, 41 min 40 s, 3.5 CPU-hours). Between the two the core became its extraction, with rhigh in place of the 96 µm rppd bias resistors and the estimated wire capacitors gone, and the coils became 6% smaller. Which of these changes saved the time was not traced. The loop bench's transistor runs, the iq samples and the order starts remain the largest costs.
 
 ## 2. Cost of each bench
 
@@ -38,6 +41,7 @@ Every ngspice run is single-threaded, and signoff runs up to eight at once. The 
 | loop | 3 corners | still runs of 4.4 ns in two or three bands, a 12 ns sweep, an 11.2 ns hold fit, the settling run (1.2 to 1.6 µs), pump, detector and filter runs, the 68.5 ns transistor run | 10 to 11 s/ns for the oscillator runs, 0.22 s/ns for the settling run, 12.4 to 13.4 s/ns for the transistor run (10.1 to 11.0 in section 1) | commit 0c70b06 |
 | model | 3 corners, two workers | core runs of 15 ns in two to six bands, 10.4 ns of kicks, two 9 ns drift runs, 9.8 and 5.3 ns of dividers, 29.8 ns of detector, noise runs, then the two cocotb cases in Verilator (16.54 ms ramp) | 4.2 to 7.8 s/ns for the core runs (section 1), 4.2 to 4.7 s per simulated ms for the ramp | commit d712d8e and section 1 |
 | logic | 1 | Icarus reset test and twelve cocotb cases | about 1 minute | |
+| flow | 1 | qd_ctrl through ORFS (1757 cells), then the typical power report | 2 min 24 s on 4 cores, 2 min 56 s on 2 | `signoff sim` on the work tree at commit 6cb0de0 |
 
 The loop bench's transistor runs, the iq samples and the order starts are the largest costs. The faults add a second run of the benches that their rows name: the coil fault runs the vco bench at all six points and the pump fault the model bench at every corner.
 
