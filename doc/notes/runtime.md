@@ -2,24 +2,24 @@
 
 The project holds `.ci/run` within 75 minutes on 8 cores, the whole `signoff run` within 7 CPU-hours and each bench within 30 minutes. Every ngspice run is single-threaded, with fixed seeds, and every run ends by count, never by a time limit. The time of a run is read from its run folder (from its command file to its last output file), and the CPU time of a whole run is the user and system time of `.ci/run` from /usr/bin/time.
 
-## 1. Whole run at commit 018a885
+## 1. Whole run at commit c1b5171
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit 018a885 took 27 min 2 s from install to verdict, and its processes used 136.6 CPU-minutes of user time and 1.6 of system time (2.3 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 28 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1097 s and the faults check 421 s. Against the run at commit 663dd65 (25 min 46 s, 2.1 CPU-hours) it added the flow bench, 3.3 minutes on 4 cores, and the results table is the same line for line but for the three flow rows. The table below gives each bench's runs.
+The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit c1b5171 took 25 min 55 s from install to verdict, and its processes used 130.8 CPU-minutes of user time and 1.5 of system time (2.2 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 28 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1055 s and the faults check 393 s. The run at commit 018a885, the first with the flow bench, took 27 min 2 s and 2.3 CPU-hours with the same results table, and the run at commit 663dd65 before the flow 25 min 46 s and 2.1 CPU-hours. The table below gives each bench's runs at commit c1b5171.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
-| loop | 3 corners | 30.2 min | 10.3 min (tt) | |
-| iq | 90 samples | 16.5 min | 0.2 min | 2.3 ns a sample from the settled state |
-| model | 3 corners | 14.6 min | 5.0 min (slow) | two workers |
-| order | 3 corners | 13.0 min | 4.5 min (fast) | eight starts a corner |
+| loop | 3 corners | 28.7 min | 9.7 min (tt) | |
+| iq | 90 samples | 15.3 min | 0.2 min | 2.3 ns a sample from the settled state |
+| model | 3 corners | 13.8 min | 4.8 min (fast) | two workers |
+| order | 3 corners | 12.5 min | 4.3 min (tt) | eight starts a corner |
+| tuning | 6 | 9.7 min | 1.7 min | |
 | vco | 6 | 9.3 min | 1.7 min | |
-| tuning | 6 | 9.1 min | 1.6 min | |
-| startup | 6 | 8.5 min | 1.6 min | |
-| outbuf | 6 | 5.8 min | 1.1 min | |
-| flow | 1 | 3.3 min | | ORFS on 4 cores |
+| startup | 6 | 8.2 min | 1.6 min | |
+| outbuf | 6 | 5.6 min | 1.1 min | |
+| flow | 1 | 3.1 min | | ORFS on 4 cores |
 | logic | 1 | 0.4 min | | |
-| fault pump_up_width | model bench at 3 corners | 7.0 min | | |
-| fault coil_loss_at_dc | vco bench at 6 points | 4.5 min | | |
+| fault pump_up_width | model bench at 3 corners | 6.5 min | | |
+| fault coil_loss_at_dc | vco bench at 6 points | 4.2 min | | |
 | fault q_invert_unreset | logic bench | 0.3 min | | |
 
 The integration model's test runs in the unit tests, in about 17 s.
