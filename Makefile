@@ -2,19 +2,36 @@
 # Makefile      Lock, tests, sign-off and plots of quelldrift
 # ============================================================================
 
-SHELL  := /bin/bash
-PYTHON ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
-CONFIG := signoff/quelldrift.toml
+SHELL       := /bin/bash
+BASE_PYTHON ?= /usr/bin/python3
+PYTHON_EXE  ?= /opt/eda/bin/python3
+VENV        := $(CURDIR)/build/venv
+VENV_READY  := $(VENV)/installed
+PYTHON      := $(VENV)/bin/python
+CONFIG      := signoff/quelldrift.toml
 CORE_CONFIG := signoff/qd_vco_core.toml
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all lock test signoff loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot blocks datasheet integration flow clean
+# The venv goes first on PATH because signoff runs the post scripts as
+# python3 -m quelldrift..., and the caches stay in build so that HOME is
+# never read.
+export PATH           := $(VENV)/bin:$(PATH)
+export PIP_CACHE_DIR  := $(CURDIR)/build/cache/pip
+export MPLCONFIGDIR   := $(CURDIR)/build/cache/matplotlib
+export XDG_CACHE_HOME := $(CURDIR)/build/cache
+
+.PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot blocks datasheet integration flow clean
 
 # typical lock on transistors
 all: lock
 
-lock:
+# python environment, remade when requirements.txt changes
+$(VENV_READY): requirements.txt
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+lock: $(VENV_READY)
 	signoff sim $(CONFIG) loop --corner tt
 
 # generic synthesis of the control logic, log in build/synth.log
@@ -24,15 +41,15 @@ synth:
 	@grep -E "^ +[0-9]+ cells$$" build/synth_stat.txt | tail -1
 
 # synthesis check, reset test, directed cases and the bench's pieces
-logic-test:
+logic-test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py tests/test_bench_flow.py
 
 # control logic through ORFS to a routed block, and its figures
-flow:
+flow: $(VENV_READY)
 	$(PYTHON) -m quelldrift.bench.flow
 
 # unit tests, the drawn core and its match, then both sign-offs whole
-test:
+test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) lvs-core
 	@echo "---- signoff/pending ----"
@@ -41,47 +58,47 @@ test:
 	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
-signoff:
+signoff: $(VENV_READY)
 	signoff run $(CONFIG)
 
 # README results table from the last whole run
-results:
+results: $(VENV_READY)
 	$(PYTHON) -m quelldrift.results $(CONFIG) signoff/pending build/signoff/quelldrift/spec
 
 # settled start of the iq bench, after any change to the circuits
-iq-state:
+iq-state: $(VENV_READY)
 	rm -f benches/iq_state/*.txt
 	signoff sim $(CONFIG) iq_state --corner tt,slow,fast --samples 0 -j 2
 
 # full transistor loop, over 30 minutes a corner
-loop-full:
+loop-full: $(VENV_READY)
 	signoff sim $(CONFIG) loop_full --corner tt
 
 # behavioural loop, then one block swapped for transistors at a time
-swaps:
+swaps: $(VENV_READY)
 	signoff sim $(CONFIG) loop_swaps --corner tt
 
 # tuning curves and lock transient, from fresh runs at tt
-plots:
+plots: $(VENV_READY)
 	signoff sim $(CONFIG) tuning --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m quelldrift.plots
 
 # macro model against the loop model's lock time
-integration:
+integration: $(VENV_READY)
 	$(PYTHON) -m quelldrift.bench.integration
 
 # block benches at tt, for the datasheet's power by block
 BLOCK_BENCHES := blk_bias blk_cp blk_pfd blk_div16 blk_div2 blk_outbuf
-blocks:
+blocks: $(VENV_READY)
 	for bench in $(BLOCK_BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt -j 1 --out build/blocks/$$bench || exit 1; \
 	done
 
 # datasheet tables from the last whole run of both configurations and the
 # block benches, e.g. make datasheet RUN="whole run at commit abc1234"
-datasheet:
+datasheet: $(VENV_READY)
 	test -n "$(RUN)" || { echo "make datasheet needs RUN=..." >&2; exit 1; }
 	$(PYTHON) -m quelldrift.datasheet $(CONFIG) signoff/pending build/signoff/quelldrift/spec \
 		--core-report build/signoff/qd_vco_core/report.json --blocks build/blocks \
@@ -101,7 +118,7 @@ extract: layout
 layout-plot: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/qd_vco_core.gds -rd png=doc/plots/layout.png
 
-lvs-core: extract
+lvs-core: extract $(VENV_READY)
 	$(PYTHON) layout/lvs.py build/layout/qd_vco_core.ext.spice circuits/qd_vco_core.sp build/layout/lvs
 
 clean:

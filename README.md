@@ -111,7 +111,7 @@ qd_ctrl runs on clk_ctrl (78.125 MHz), and its fdiv domain holds only the Gray c
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT (its PSP and varactor models compiled for ngspice), OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME (default /opt/orfs/flow), Magic and Netgen with the kit's set-up files, a Python with KLayout's klayout module at $PYTHON_EXE (default /opt/eda/bin/python3) and the klayout program, Icarus Verilog 13, Verilator 5 with --timing and a C++ compiler, Yosys with read_slang, Python 3 with numpy, scipy, numba, matplotlib, pytest and cocotb (requirements.txt), and the sign-off command `signoff`, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line reads SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
-Two commands do all the set-up and checking:
+Two commands do all the set-up and checking, as in the table below. Each of them first builds the Python environment in build/venv from requirements.txt when it is missing or older than that file, then runs every Python step in it with the pip and matplotlib caches in build/cache.
 
 | Command | What it runs |
 |---|---|
