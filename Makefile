@@ -31,7 +31,9 @@ $(VENV_READY): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-lock: $(VENV_READY)
+# Benches holding the core simulate its own extraction, which a fresh clone
+# lacks, so their targets remake it first.
+lock: extract $(VENV_READY)
 	signoff sim $(CONFIG) loop --corner tt
 
 # generic synthesis of the control logic, log in build/synth.log
@@ -58,7 +60,7 @@ test: $(VENV_READY)
 	signoff run $(CORE_CONFIG) 2>&1 | tee build/signoff-core.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 
-signoff: $(VENV_READY)
+signoff: extract $(VENV_READY)
 	signoff run $(CONFIG)
 
 # README results table from the last whole run
@@ -66,20 +68,20 @@ results: $(VENV_READY)
 	$(PYTHON) -m quelldrift.results $(CONFIG) signoff/pending build/signoff/quelldrift/spec
 
 # settled start of the iq bench, after any change to the circuits
-iq-state: $(VENV_READY)
+iq-state: extract $(VENV_READY)
 	rm -f benches/iq_state/*.txt
 	signoff sim $(CONFIG) iq_state --corner tt,slow,fast --samples 0 -j 2
 
 # full transistor loop, over 30 minutes a corner
-loop-full: $(VENV_READY)
+loop-full: extract $(VENV_READY)
 	signoff sim $(CONFIG) loop_full --corner tt
 
 # behavioural loop, then one block swapped for transistors at a time
-swaps: $(VENV_READY)
+swaps: extract $(VENV_READY)
 	signoff sim $(CONFIG) loop_swaps --corner tt
 
 # tuning curves and lock transient, from fresh runs at tt
-plots: $(VENV_READY)
+plots: extract $(VENV_READY)
 	signoff sim $(CONFIG) tuning --corner tt
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) model --corner tt
