@@ -12,9 +12,11 @@ The plan was reviewed by reading and arithmetic before any circuit was
 written (DR-1 to DR-10), and a second reading added six cases (R2-1 to
 R2-6). The first loop on transistors was then reviewed from its netlists,
 benches, notes and runs (R3-1 to R3-11), and the plan as changed for it was
-read once more (P4-1 to P4-5). Each fault below was shown with a failing case, and the plan was
-changed for it. The table gives the case, its severity, the fix, and the
-bench or run that covers it. Where the covering row is still missed, it
+read once more (P4-1 to P4-5). The design at a later stage was then read for
+the logic, the model and the corners (R5-1 to R5-13), and the changed plan
+once more (P6-1 to P6-5). Each fault below was shown with a failing case, and
+the plan was changed for it. The table gives the case, its severity, the fix,
+and the bench or run that covers it. Where the covering row is still missed, it
 stands in signoff/pending with its reason, and the table says so.
 
 .. list-table::
@@ -311,3 +313,179 @@ stands in signoff/pending with its reason, and the table says so.
      - loop bench: step_error_pct compares the model with the settling run and
        with the ten-cycle transistor run from its fourth reference edge (row
        model_agreement, pending on the phase step).
+   * - R5-1
+     - At ss, 1.14 V, -40 C the interpolator's fighting inverters swing only
+       0.12 to 0.89 V, so clk0 peaks at 0.70 V and is high for 16% of the
+       cycle.
+     - blocker
+     - A differential front end on inp - inn (AC-coupled NMOS pair, rppd
+       loads, select by two pairs sharing them), then self-biased inverters
+       and a taper.
+     - outbuf bench: clock_high, clock_low, clock_duty_min, clock_duty_max
+       and div2_count at every corner and both temperatures.
+   * - R5-2
+     - The loop decks preset qd_div2 and run slow at 125 C only, so no loop
+       run sees the slice at slow and cold, and the outbuf bench's miss at
+       slow, 125 C is a start artefact.
+     - major
+     - qd_div2 is judged in the outbuf bench once its start has settled, on
+       its real load.
+     - outbuf bench: div2_count, counted after the start has settled, from a
+       small imposed split, with qd_div16's input as the load.
+   * - R5-3
+     - The slices spread 2.6 deg rms and the core alone reaches 4.65 deg at
+       fast, where 4 deg in all 30 samples needs about 1.3 deg rms in all.
+     - major
+     - A shorter slice chain with more area in its first stages, a larger top
+       inductor for stronger coupling, and matched slice input capacitance.
+     - Later work. The new slice of R5-1 is not in place yet, and the top
+       inductor is still twice the primary (2.256 nH). iq_error stands in
+       pending.
+   * - R5-4
+     - With Cgd counted the 168 um switch gives 0.33 to 0.36, and no switch
+       of three attempts met that and the swing. Cgs alone is 0.166 to 0.182.
+     - ruling
+     - The 0.20 limit stays on Cgs to source and ground, as the specification
+       names it, with Cgd and the whole gate node printed beside it.
+     - Later work. The row's text counts Cgs only, but the vco bench's
+       cgs_ratio still counts the whole gate node, with Cgd
+       (gate_drain_cap_ff) beside it. cgs_share stands in pending.
+   * - R5-5
+     - The transistor run starts while vg, tank, filter and dividers still
+       settle, so its phase step (+0.06 ps a cycle) sums the loop's correction
+       (+1.75 ps) and a drift of the same size.
+     - blocker
+     - The ±N differenced step: runs stepped by +N and -N are compared on
+       their difference, which cancels the start's drift but follows Kvco.
+     - Later work. The loop bench still compares the phase step per cycle of
+       one transistor run from its fourth reference edge. model_agreement
+       stands in pending.
+   * - R5-6
+     - dn runs 28 to 30 ps a cycle wider than up and every run starts with
+       fdiv early, so the sign check passes on a constant error. At slow a run
+       that moved away from zero printed locked = 1.
+     - major
+     - The half-difference of the ±N pair must shrink toward zero by at least
+       half the model's correction, with a unit test that fails on a dead
+       loop.
+     - Later work. lock_typical and lock_corners still take the sign of one
+       run (tr_correction_ok), whose unit test passes a constant -50 ps error.
+       Neither row stands in pending.
+   * - R5-7
+     - Over the eight compared edges the largest difference scores 7.0% at
+       half Kvco, 13.5% at twice and 14.1% with no loop, and the net pulse
+       moves 3.5% for a dead loop.
+     - major
+     - The differenced correction replaces these figures, and the documents
+       stop quoting them as agreement.
+     - Later work. The README and the notes on the loop (section 3.3) still
+       quote the settling-run, net-pulse and vtune-step figures as agreement.
+       model_agreement stands in pending.
+   * - R5-8
+     - spur_dbc comes from the model with the net switching charge (0.33 fC)
+       spread as a leakage, so a zero-net doublet over the 294 ps overlap is
+       never measured.
+     - major
+     - A detector, pump and filter transistor run at slow at lock, with the
+       fref line of vtune by FFT times the local Kvco.
+     - Later work. spur still comes from the model with the switching charge
+       as a leakage (-102.9 dBc at slow). The row is met on that figure and
+       does not stand in pending.
+   * - R5-9
+     - A tank 676 MHz low in search mode ends the search with cal_fail, yet
+       lock rises 34 us after release, because a loop 1 MHz off slips only
+       once every 19 windows.
+     - high
+     - A window counts toward lock only with qd_pfd's phase_ok high
+       throughout, the count alone judges once locked, and a failed search
+       keeps lock low.
+     - Later work. qd_ctrl has no phase_ok input, and the logic bench puts the
+       tank only 300 MHz beyond each end of the bank. No row stands in
+       pending.
+   * - R5-10
+     - Power-down written 2 us into SEARCH leaves the search running with
+       fdiv stopped, so it ends at code 31 with cal_fail set. order_fail has
+       the same path from ORDER_CHECK.
+     - medium
+     - A restart aborts the search, and each cause is latched only in its own
+       state.
+     - Later work. A mode write sends qd_sequencer to OFF, but qd_band_search
+       has no abort and no logic bench case writes the mode during a search.
+       No row stands in pending.
+   * - R5-11
+     - The README claimed lock on transistors at every corner where lock
+       comes from the two-run form, and the pending text gave the oscillator
+       offset as 0.25 MHz where the notes give 0.25 to 0.80 MHz.
+     - major
+     - Every sentence takes its figures from one named run, and the lock is
+       stated in its two-run form.
+     - Later work. The README and the datasheet now give the lock in its
+       two-run form, but the model_agreement entry in signoff/pending still
+       gives the 0.25 MHz offset.
+   * - R5-12
+     - The iq samples start from benches/lib/iq_state.sp, another bench's
+       settled state that goes stale silently, and are read from 1.6 ns while
+       the quadrature still settles.
+     - major
+     - Each sample settles in its own run, reads about two time constants
+       and extrapolates the exponential. signoff/crossings.toml moves beside
+       the benches.
+     - Later work. The iq bench still starts every sample from the committed
+       state and reads from 1.6 ns, and signoff/crossings.toml is still in
+       signoff/. iq_error stands in pending.
+   * - R5-13
+     - The coils' baseband noise (about 150 pA/sqrt(Hz) at 1 MHz) enters the
+       held node as tank current and sets the printed -102.2 dBc/Hz at 1 MHz,
+       though in the circuit the coil carries it to the supply.
+     - major
+     - Noise near the carrier through the sensitivity, noise at the offset
+       through the measured pushing of vosc, vg and vtune, and the phase noise
+       at 1 and 3 MHz with its figure of merit.
+     - Later work. The model bench still takes the offset noise through the
+       sensitivity (osc_phase_noise_1mhz_dbc_hz), with no pushing term. jitter
+       is met on it and does not stand in pending.
+   * - P6-1
+     - The slice's 2.60 deg rms splits over every stage, so tripling the area
+       of the front stages leaves 1.78 deg, against about 0.7 deg allowed to
+       the slice.
+     - major
+     - The I/Q budget split stage by stage, a taper near fanout 2 with edges
+       of 40 ps or less at slow, and a tail that stays saturated through the
+       common-mode dip.
+     - Notes on the output slice: the slice's I/Q share by stage, from
+       mismatch seeds on the slice alone driven by the core's tank waveforms.
+   * - P6-2
+     - For a 1:1 transformer at k = 0.9 the two modes lie at least 4.36 times
+       apart, so a second-resonance row at four times f0 passes at any width.
+     - major
+     - No such row. cgs_share counts Cgs as named, with Cgd and the whole gate
+       node printed beside it.
+     - The limits hold no second-resonance row. The rest is later work with
+       R5-4, and cgs_share stands in pending.
+   * - P6-3
+     - At slow a search one count off leaves up to 32 MHz, 0.24 V from vmid,
+       beyond the comparator's 0.19 V, so a window veto would turn a good
+       start into cal_fail.
+     - major
+     - Lock qualified by the detector's phase_ok flag instead (R5-9).
+     - Later work with R5-9. qd_lock_detect judges the count alone, with
+       neither phase_ok nor a window veto. No row stands in pending.
+   * - P6-4
+     - The start's drift (1.69 ps a cycle) is as large as the correction
+       (1.75 ps a cycle), so one run of the ±N pair can move away from zero
+       in a working loop.
+     - major
+     - The sign is judged on the half-difference, which must shrink by at
+       least half the model's correction.
+     - Later work with R5-6. The ±N pair is not built, and the loop bench
+       still judges the sign on one run.
+   * - P6-5
+     - Settling every iq sample to 0.1 deg takes 2.7 to 4.0 CPU-hours for 90
+       samples and brings the whole run to 8.4 to 9.6 CPU-hours.
+     - major
+     - The time constant measured per corner, each sample read over about
+       two of them and extrapolated, a corner's samples in several workers,
+       and a budget of 7 CPU-hours and 75 minutes.
+     - Later work. The notes on run time set the 7 CPU-hour and 75-minute
+       budget, and the last whole run took 2.2 CPU-hours. The settled samples
+       of R5-12 are not built.
