@@ -431,8 +431,7 @@ stands in signoff/pending with its reason, and the table says so.
        and extrapolates the exponential. signoff/crossings.toml moves beside
        the benches.
      - Later work. The iq bench still starts every sample from the committed
-       state and reads from 1.6 ns, and signoff/crossings.toml is still in
-       signoff/. iq_error stands in pending.
+       state and reads from 1.6 ns. iq_error stands in pending.
    * - R5-13
      - The coils' baseband noise (about 150 pA/sqrt(Hz) at 1 MHz) enters the
        held node as tank current and sets the printed -102.2 dBc/Hz at 1 MHz,
