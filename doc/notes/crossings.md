@@ -4,7 +4,7 @@ The sign-off corners pair slow devices with the high-resistance, high-capacitanc
 
 ## 1. Runs
 
-The passives crossings use two extra corners in signoff/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). Each was run with `signoff sim signoff/crossings.toml BENCH --corner slow_bcs,fast_wcs` at commit 1f960f1 (schematic), partly beside the last runs of a whole run. The vco bench runs both temperatures at each of them. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
+The passives crossings use two extra corners in benches/crossings.toml, which includes the sign-off configuration and adds slow_bcs (ss devices, bcs passives, 1.14 V, 125 °C, vosc 0.38 V, qcoil 10) and fast_wcs (ff devices, wcs passives, 1.26 V, −40 °C, vosc 0.42 V, qcoil 12). The configuration is kept out of signoff/ because CI runs every configuration there whole. Each bench was run on it at commit 1f960f1 (schematic), when it still stood in signoff/, partly beside the last runs of a whole run. The same runs are now made with `signoff sim benches/crossings.toml BENCH --corner slow_bcs,fast_wcs`. The vco bench runs both temperatures at each of the two corners. The oscillator at low supply was run with `signoff sim signoff/quelldrift.toml vco --corner fast --at temp=125 --at vdd=1.14` at the same commit.
 
 | Bench | Corner | Wall time |
 |---|---|---|
@@ -43,7 +43,7 @@ The divider bench divides at both crossings, with a duty cycle of 50.9% at slow_
 
 ## 4. Loop model
 
-The model bench was run at both passives crossings (`signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs`, model fitted to schematic runs). The cap_cmim and rppd parts move the band plan, so the loop locks in band 9 at slow_bcs and band 22 at fast_wcs, against bands 17 and 15 at the sign-off corners. The rows are given in the following table, first at commit 1f960f1 (R1 11.4 kΩ, first staircase level read 3 ns after the kick), then on the sources of commit 772e465 (R1 13 kΩ, first level read after 8 ns), and last at commit 0aec53b, with the model fitted to runs of the drawn core's extraction and the coils re-centred (lock in band 8 at slow_bcs and band 21 at fast_wcs).
+The model bench was run at both passives crossings on the crossings configuration (now `signoff sim benches/crossings.toml model --corner slow_bcs,fast_wcs`, model fitted to schematic runs). The cap_cmim and rppd parts move the band plan, so the loop locks in band 9 at slow_bcs and band 22 at fast_wcs, against bands 17 and 15 at the sign-off corners. The rows are given in the following table, first at commit 1f960f1 (R1 11.4 kΩ, first staircase level read 3 ns after the kick), then on the sources of commit 772e465 (R1 13 kΩ, first level read after 8 ns), and last at commit 0aec53b, with the model fitted to runs of the drawn core's extraction and the coils re-centred (lock in band 8 at slow_bcs and band 21 at fast_wcs).
 
 | Row | slow_bcs, 1f960f1 | fast_wcs, 1f960f1 | slow_bcs, 772e465 | fast_wcs, 772e465 | slow_bcs, 0aec53b | fast_wcs, 0aec53b |
 |---|---|---|---|---|---|---|

@@ -271,7 +271,7 @@ Both extremes came from the first step of the staircase, which was read while th
 
 ### 8.2 Figures at R1 13 kΩ
 
-The model bench printed the figures in the next table (`signoff sim signoff/quelldrift.toml model --corner tt,slow,fast -D model_workers=1` and `signoff sim signoff/crossings.toml model --corner slow_bcs,fast_wcs` on the sources of commit 772e465, model fitted to schematic runs).
+The model bench printed the figures in the next table (`signoff sim signoff/quelldrift.toml model --corner tt,slow,fast -D model_workers=1`, and the same bench at slow_bcs and fast_wcs on the crossings configuration now in benches/crossings.toml, on the sources of commit 772e465, model fitted to schematic runs).
 
 | Figure | tt | slow | fast | slow_bcs | fast_wcs | Limit |
 |---|---|---|---|---|---|---|
