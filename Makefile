@@ -12,13 +12,14 @@ CONFIG      := signoff/quelldrift.toml
 CORE_CONFIG := signoff/qd_vco_core.toml
 export PDK_ROOT ?= /opt/pdk
 
-# The venv goes first on PATH because signoff runs the post scripts as
-# python3 -m quelldrift..., and the caches stay in build so that HOME is
-# never read.
+# The venv goes first on PATH because signoff runs the post scripts with
+# python3 -m. The caches and Yosys's command history stay in build so that
+# HOME is never read.
 export PATH           := $(VENV)/bin:$(PATH)
 export PIP_CACHE_DIR  := $(CURDIR)/build/cache/pip
 export MPLCONFIGDIR   := $(CURDIR)/build/cache/matplotlib
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
+export XDG_STATE_HOME := $(CURDIR)/build/cache/state
 
 .PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot blocks datasheet integration flow clean
 
