@@ -21,7 +21,7 @@ export MPLCONFIGDIR   := $(CURDIR)/build/cache/matplotlib
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
 export XDG_STATE_HOME := $(CURDIR)/build/cache/state
 
-.PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state layout extract lvs-core layout-plot blocks datasheet integration flow clean
+.PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state slice-split layout extract lvs-core layout-plot blocks datasheet integration flow clean
 
 # typical lock on transistors
 all: lock
@@ -72,6 +72,11 @@ results: $(VENV_READY)
 iq-state: extract $(VENV_READY)
 	rm -f benches/iq_state/*.txt
 	signoff sim $(CONFIG) iq_state --corner tt,slow,fast --samples 0 -j 2
+
+# slices' delay spread by stage, from mismatch samples of the outbuf bench
+slice-split: extract $(VENV_READY)
+	signoff sim $(CONFIG) outbuf --corner tt,slow,fast --samples 12 -j 8 --out build/slice_split
+	$(PYTHON) -m quelldrift.bench.slice_split build/slice_split --corner tt --corner slow --corner fast
 
 # full transistor loop, over 30 minutes a corner
 loop-full: extract $(VENV_READY)

@@ -10,7 +10,7 @@ quelldrift core bench
 * The post reads the sweep with the timing of quelldrift/bench/vco.py, so
 * start, dwell and move must stay equal to those of vco.sp.
 .param fine   = 8
-.param cslice = 46f
+.param cslice = 55f
 .param start  = 7n
 .param dwell  = 0.7n
 .param move   = 2.5n

@@ -45,10 +45,10 @@ xcoils ip in qp qn gip gin gqp gqn vg vosc vss qd_coils
 vbuf_en buf_en   vss {vdd}
 vq_inv  q_invert vss 0
 
-xbuf0   ip in vss      buf_en clk0   vdd vss qd_outbuf
-xbuf180 in ip vss      buf_en clk180 vdd vss qd_outbuf
-xbuf90  qp qn q_invert buf_en clk90  vdd vss qd_outbuf
-xbuf270 qn qp q_invert buf_en clk270 vdd vss qd_outbuf
+xbuf0   ip in vss      buf_en vbn clk0   vdd vss qd_outbuf
+xbuf180 in ip vss      buf_en vbn clk180 vdd vss qd_outbuf
+xbuf90  qp qn q_invert buf_en vbn clk90  vdd vss qd_outbuf
+xbuf270 qn qp q_invert buf_en vbn clk270 vdd vss qd_outbuf
 
 cser0   clk0   vss 100f
 cser90  clk90  vss 100f

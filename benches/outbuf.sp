@@ -8,6 +8,7 @@ quelldrift outbuf bench
 .include ../circuits/qd_outbuf.sp
 .include ../circuits/qd_order_flop.sp
 .include ../circuits/qd_div2.sp
+.include ../circuits/qd_div16.sp
 .include lib/codes.sp
 
 .param band    = 16
@@ -68,10 +69,10 @@ ikickq qp qn pwl(0 30m 50p 30m 52p 0)
 * Slices and loads, as in the top level
 * ----------------------------------------------------------------------------
 
-xbuf0   tap_ip tap_in vss      buf_en clk0   vdd_dut vss qd_outbuf
-xbuf180 tap_in tap_ip vss      buf_en clk180 vdd vss qd_outbuf
-xbuf90  tap_qp tap_qn q_invert buf_en clk90  vdd vss qd_outbuf
-xbuf270 tap_qn tap_qp q_invert buf_en clk270 vdd vss qd_outbuf
+xbuf0   tap_ip tap_in vss      buf_en vbn clk0   vdd_dut vss qd_outbuf
+xbuf180 tap_in tap_ip vss      buf_en vbn clk180 vdd vss qd_outbuf
+xbuf90  tap_qp tap_qn q_invert buf_en vbn clk90  vdd vss qd_outbuf
+xbuf270 tap_qn tap_qp q_invert buf_en vbn clk270 vdd vss qd_outbuf
 
 cser0   clk0   vss 100f
 cser90  clk90  vss 100f
@@ -81,8 +82,24 @@ cser270 clk270 vss 100f
 xorder clk0 clk90 clk180 clk270 order vdd vss qd_order_flop
 corder order vss 5f
 
-xdiv2 clk0 clk180 clk90 clk270 vbn div2 vdd vss qd_div2
-cdiv2 div2 vss 5f
+xdiv2  clk0 clk180 clk90 clk270 vbn div2 vdd vss qd_div2
+xdiv16 div2 fdiv vdd vss qd_div16
+cfdiv  fdiv vss 5f
+
+* A 50 uA sink on one master output for the first 0.5 ns splits qd_div2 by
+* 50 mV, so it starts from a known side but must be carried on by the clocks
+* alone. Without it the divider waits in its balanced state, and its count
+* would judge the start rather than the division.
+isplit xdiv2.mn vss pwl(0 50u 0.5n 50u 0.52n 0)
+
+* qd_div16 has no static state, and without a preset the operating point
+* fails gmin and source stepping. Every stage starts with t high and its
+* output low, as in the loop decks.
+.ic v(xdiv16.t1)={vdd} v(xdiv16.x1)=0 v(xdiv16.y1)={vdd} v(xdiv16.a1)={vdd} v(xdiv16.b1)=0 v(xdiv16.c1)=0
+.ic v(xdiv16.t2)={vdd} v(xdiv16.x2)=0 v(xdiv16.y2)={vdd} v(xdiv16.a2)={vdd} v(xdiv16.b2)=0 v(xdiv16.c2)=0
+.ic v(xdiv16.t3)={vdd} v(xdiv16.x3)=0 v(xdiv16.y3)={vdd} v(xdiv16.a3)={vdd} v(xdiv16.b3)=0 v(xdiv16.c3)=0
+.ic v(xdiv16.t4)={vdd} v(xdiv16.x4)=0 v(xdiv16.y4)={vdd} v(xdiv16.a4)={vdd} v(xdiv16.b4)=0 v(xdiv16.c4)=0
+.ic v(xdiv16.d2)=0 v(xdiv16.d4)=0 v(xdiv16.d8)=0 v(xdiv16.q16)=0 v(xdiv16.q16b)={vdd}
 
 * On the extracted core the operating point at slow and -40 C ran into
 * NaN through gmin and source stepping. A 1 Tohm shunt on every node lets it
@@ -93,18 +110,20 @@ cdiv2 div2 vss 5f
 * Run
 * ----------------------------------------------------------------------------
 * 2 ps steps, 100 a cycle, as in the oscillator benches. One run for each
-* setting of q_invert.
+* setting of q_invert. The first run also keeps the stage nodes of every
+* slice, for the split of the slices' delay spread by stage.
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 2p 6.6n 0.6n
-wrdata outbuf_0.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.rx_a) v(xbuf0.rx_b) v(xbuf0.pick) v(xbuf0.drive) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
+wrdata outbuf_0.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.t) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
++ v(xbuf0.op) v(xbuf0.on) v(xbuf0.x1p) v(xbuf0.x2p) v(xbuf0.x3) v(xbuf0.x4) v(xbuf90.op) v(xbuf90.on) v(xbuf90.x1p) v(xbuf90.x2p) v(xbuf90.x3) v(xbuf90.x4) v(xbuf180.op) v(xbuf180.on) v(xbuf180.x1p) v(xbuf180.x2p) v(xbuf180.x3) v(xbuf180.x4) v(xbuf270.op) v(xbuf270.on) v(xbuf270.x1p) v(xbuf270.x2p) v(xbuf270.x3) v(xbuf270.x4)
 
 alterparam invert = 1
 reset
 tran 2p 6.6n 0.6n
-wrdata outbuf_1.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.rx_a) v(xbuf0.rx_b) v(xbuf0.pick) v(xbuf0.drive) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
+wrdata outbuf_1.txt v(ip) v(in) v(qp) v(qn) i(vtap_ip) i(vtap_in) i(vtap_qp) i(vtap_qn) v(buf_en) v(q_invert) v(clk0) v(clk90) v(clk180) v(clk270) v(div2) i(vvdd_dut) v(xbuf0.t) v(vbn) v(xdiv2.mp) v(xdiv2.mn) v(xdiv2.sp) v(xdiv2.sn)
 .endc
 
 .end

@@ -28,7 +28,7 @@ quelldrift tuning bench
 .param dwell       = 1.2n
 .param level_dwell = 2.5n
 .param edge        = 100p
-.param load        = 46f
+.param load        = 55f
 
 * Band lines and the staircase are tanh edges centred one edge time after
 * each code or level ends, with no breakpoints.

@@ -7,7 +7,7 @@ quelldrift vco bench
 .include ../circuits/qd_coils.sp
 
 .param fine    = 8
-.param cslice  = 46f
+.param cslice  = 55f
 .param start   = 7n
 .param dwell   = 0.7n
 .param move    = 2.5n

@@ -2,18 +2,22 @@
 * qd_outbuf.sp      Output slice into the serializer load
 * ============================================================================
 
-.subckt qd_outbuf inp inn sel en out vdd vss
+.subckt qd_outbuf inp inn sel en vbn out vdd vss
 
 * ----------------------------------------------------------------------------
 * Select and enable
 * ----------------------------------------------------------------------------
-* Static only. own and opp power one pair of interpolator halves each, and a
-* low en powers neither and holds pick low, so out is low.
+* Static only. own is en and not sel, opp is en and sel, and en_n is neither.
+* Each closes one switch that steers the single tail, so vbn never sees a
+* tail gate switch. While en is low the tail runs through a pair that splits
+* it equally into op and on, which keeps the coupling capacitors after the
+* loads at their running bias, and x2p is held high, so out is low. The first
+* edge after en rises is then a whole one.
 
+xmenn   en_n     en       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
+xmenp   en_n     en       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
 xmseln  sel_n    sel      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ static
 xmselp  sel_n    sel      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmenn   en_n     en       vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ static
-xmenp   en_n     en       vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 
 xmowp1  own_n    en       vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 xmowp2  own_n    sel_n    vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
@@ -29,86 +33,110 @@ xmopn2  opp_m    sel      vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p 
 xmoppn  opp      opp_n    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 xmoppp  opp      opp_n    vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
 
-cw_own   own      vss  1f        $ wire, 10 um
+cw_own   own      vss  2f        $ wire, 20 um to the tail switch
+cw_opp   opp      vss  2f        $ wire, 20 um to the tail switch
+cw_en_n  en_n     vss  2f        $ wire, 20 um to the tail switch
 cw_own_n own_n    vss  1f        $ wire, 10 um
-cw_opp   opp      vss  1f        $ wire, 10 um
 cw_opp_n opp_n    vss  1f        $ wire, 10 um
 
 * ----------------------------------------------------------------------------
-* Receivers
+* Differential front end
 * ----------------------------------------------------------------------------
-* Each tank node drives a self-biased inverter. On a half sine the inverter
-* switches where the node crosses its own mean, about 19 degrees inside the
-* half period at either end, and its rising and falling delays differ. The
-* interpolator below cancels both, so neither is trimmed here.
+* inp - inn is a full sine with no common-mode dip, so the pair switches on
+* the differential crossing. Each gate sits on vdd through 10 kOhm and carries
+* one half sine less its mean, so the common mode dips by about 0.3 V right
+* at the crossing. With the gates biased at vdd, the tail device keeps at
+* least 0.18 V through the dip at slow and -40 C, where its current is within
+* 5 % of that at 0.25 V. Both pairs share the loads, with their inputs
+* swapped, and the select steers the tail, so no select device is in the
+* signal path.
 
-xccp    inp      gate_p   cap_cmim w=8.5u l=8.5u                      $ 108 fF, 2.5 times the receiver gate with Miller
-xccn    inn      gate_n   cap_cmim w=8.5u l=8.5u                      $ as xccp
-xrbp    gate_p   rx_a     vss  rppd w=0.5u l=19u                     $ 10 k, corner near 100 MHz
-xrbn    gate_n   rx_b     vss  rppd w=0.5u l=19u                     $ as xrbp
+xccp    inp      gp       cap_cmim w=9u l=9u                         $ 122 fF, about 0.8 of the half sine on the gate
+xccn    inn      gn       cap_cmim w=9u l=9u                         $ as xccp
+xrbp    gp       vdd      vss  rppd w=0.5u l=19u                     $ 10 k, corner near 130 MHz
+xrbn    gn       vdd      vss  rppd w=0.5u l=19u                     $ as xrbp
 
-xmrxan  rx_a     gate_p   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ fanout near 1.3 into inv_a and two halves
-xmrxap  rx_a     gate_p   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ twice n
-xmrxbn  rx_b     gate_n   vss      vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmrxan
-xmrxbp  rx_b     gate_n   vdd      vdd  sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ as xmrxap
+xmpa1   on       gn       s_own    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ own pair, 75 uA/um at the crossing; 14 um bought 20 mV of tail for 11 fF more on each tank node
+xmpa2   op       gp       s_own    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ as xmpa1
+xmpb1   on       gp       s_opp    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ opposite pair, inputs swapped
+xmpb2   op       gn       s_opp    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ as xmpb1
+xmoffp  op       vdd      s_off    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u         $ split pair, half the tail into each load
+xmoffn  on       vdd      s_off    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u         $ as xmoffp
+xmsown  s_own    own      t        vss  sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u   $ tail switch, about 15 mV at 1.5 mA
+xmsopp  s_opp    opp      t        vss  sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u   $ as xmsown
+xmsoff  s_off    en_n     t        vss  sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u      $ tail switch while en is low
+xmtail  t        vbn      vss      vss  sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u        $ 75 units of the vbn diode, 1.5 mA
 
-xminan  inv_a    rx_a     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ drives one interpolator half
-xminap  inv_a    rx_a     vdd      vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ twice n
-xminbn  inv_b    rx_b     vss      vss  sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ as xminan
-xminbp  inv_b    rx_b     vdd      vdd  sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xminap
-
-cw_gate_p gate_p  vss  0.5f      $ wire
-cw_gate_n gate_n  vss  0.5f      $ wire
-cw_rx_a  rx_a     vss  1f        $ wire, 10 um
-cw_rx_b  rx_b     vss  1f        $ wire, 10 um
-cw_inv_a inv_a    vss  1f        $ wire, 10 um
-cw_inv_b inv_b    vss  1f        $ wire, 10 um
-
-* ----------------------------------------------------------------------------
-* Interpolator
-* ----------------------------------------------------------------------------
-* Two equal inverters share pick. For the own phase one takes rx_a and the
-* other inv_b, so each edge of pick averages a rising edge of one receiver
-* with a falling edge of the other, one stage later. The offset from the
-* mean crossing and the rise-fall difference of the receivers cancel in the
-* average, and the extra stage only delays both edges alike. The opposite
-* phase swaps the roles of rx_a and rx_b.
-
-xmt1n   pick     rx_a     foot_own vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ half of the own pair
-xmt1p   pick     rx_a     head_own vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ 2.3 times n, pick centred on the trip of the predriver
-xmt2n   pick     inv_b    foot_own vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmt1n
-xmt2p   pick     inv_b    head_own vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
-xmt3n   pick     rx_b     foot_opp vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ half of the opposite pair
-xmt3p   pick     rx_b     head_opp vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
-xmt4n   pick     inv_a    foot_opp vss  sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u       $ as xmt3n
-xmt4p   pick     inv_a    head_opp vdd  sg13_lv_pmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ as xmt1p
-
-xmfown  foot_own own      vss      vss  sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ twice both halves, small drop
-xmhown  head_own own_n    vdd      vdd  sg13_lv_pmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u   $ twice both halves, small drop
-xmfopp  foot_opp opp      vss      vss  sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ as xmfown
-xmhopp  head_opp opp_n    vdd      vdd  sg13_lv_pmos w=48u l=0.13u ng=16 as=10.02p ad=9.12p ps=60.68u pd=54.08u   $ as xmhown
-xmhold  pick     en_n     vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ holds pick, and out, low while en is low
-
-cw_pick  pick     vss  1f        $ wire, 10 um across the four halves
-cw_foot_own foot_own vss 1f      $ wire
-cw_head_own head_own vss 1f      $ wire
-cw_foot_opp foot_opp vss 1f      $ wire
-cw_head_opp head_opp vss 1f      $ wire
-
-* ----------------------------------------------------------------------------
-* Predriver and driver
-* ----------------------------------------------------------------------------
-* The load is 100 fF of serializer plus the order flop, the divider input
-* and the own drains, about 150 fF.
-
-xmpren  drive    pick     vss      vss  sg13_lv_nmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u     $ fanout near 1.3 into the driver
-xmprep  drive    pick     vdd      vdd  sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u     $ twice n
-xmdrn   out      drive    vss      vss  sg13_lv_nmos w=14u l=0.13u ng=5 as=3.08p ad=3.08p ps=19u pd=19u           $ 130 ohm into 150 fF
-xmdrp   out      drive    vdd      vdd  sg13_lv_pmos w=28u l=0.13u ng=9 as=5.787p ad=5.787p ps=34.83u pd=34.83u   $ twice n
+xrlp    vdd      op       vss  rppd w=2u l=3.85u                       $ 500 ohm, 0.75 V, so the on side takes the whole tail above its triode drop
+xrln    vdd      on       vss  rppd w=2u l=3.85u                       $ as xrlp
 
 cw_inp   inp      vss  2f        $ wire, 20 um from the tank
 cw_inn   inn      vss  2f        $ wire, 20 um from the tank
-cw_drive drive    vss  1.5f      $ wire, 15 um across the driver fingers
-cw_out   out      vss  2f        $ wire, 20 um to the slice edge
+cw_gp    gp       vss  1f        $ wire
+cw_gn    gn       vss  1f        $ wire
+cw_s_own s_own    vss  1f        $ wire
+cw_s_opp s_opp    vss  1f        $ wire
+cw_s_off s_off    vss  1f        $ wire
+cw_t     t        vss  2f        $ wire, 20 um along the switches
+cw_op    op       vss  2f        $ wire, 20 um to the inverters
+cw_on    on       vss  2f        $ wire, 20 um to the inverters
+
+* ----------------------------------------------------------------------------
+* Self-biased inverters
+* ----------------------------------------------------------------------------
+* Each inverter sits at its own trip point behind its coupling capacitor, so
+* its threshold and its mismatch drop out of the duty cycle. The small
+* cross-coupled pair holds x1p and x1n complementary. x2n only matches the
+* load of x1n to that of x1p.
+
+xc1p    op       g1p      cap_cmim w=11u l=11u                       $ 182 fF, about 0.8 of the pair swing on the gate
+xc1n    on       g1n      cap_cmim w=11u l=11u                       $ as xc1p
+xrfp    g1p      x1p      vss  rppd w=0.5u l=19u                     $ 10 k
+xrfn    g1n      x1n      vss  rppd w=0.5u l=19u                     $ as xrfp
+
+xm1pn   x1p      g1p      vss      vss  sg13_lv_nmos w=8u l=0.13u ng=3 as=1.92p ad=1.92p ps=12.11u pd=12.11u      $ fanout near 1, since its input swings only 0.6 V
+xm1pp   x1p      g1p      vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=6 as=3.84p ad=3.04p ps=24.21u pd=18.28u     $ twice n
+xm1nn   x1n      g1n      vss      vss  sg13_lv_nmos w=8u l=0.13u ng=3 as=1.92p ad=1.92p ps=12.11u pd=12.11u      $ as xm1pn
+xm1np   x1n      g1n      vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=6 as=3.84p ad=3.04p ps=24.21u pd=18.28u     $ as xm1pp
+
+xml1an  x1n      x1p      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ latch, a sixteenth of the inverter
+xml1ap  x1n      x1p      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ latch
+xml1bn  x1p      x1n      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ latch
+xml1bp  x1p      x1n      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ latch
+
+xm2pn   x2p      x1p      vss      vss  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u        $ fanout 1.7 into x3
+xm2pp   x2p      x1p      vdd      vdd  sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u      $ twice n
+xm2nn   x2n      x1n      vss      vss  sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u        $ load copy of xm2pn
+xm2np   x2n      x1n      vdd      vdd  sg13_lv_pmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u      $ load copy of xm2pp
+xmhp    x2p      en       vdd      vdd  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ hold, static, against xm2pn near its trip
+xmhn    x2n      en       vdd      vdd  sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        $ load copy of xmhp
+
+cw_g1p   g1p      vss  0.5f      $ wire
+cw_g1n   g1n      vss  0.5f      $ wire
+cw_x1p   x1p      vss  1f        $ wire, 10 um
+cw_x1n   x1n      vss  1f        $ wire, 10 um
+cw_x2p   x2p      vss  1f        $ wire, 10 um
+cw_x2n   x2n      vss  1f        $ wire, 10 um
+
+* ----------------------------------------------------------------------------
+* Taper and driver
+* ----------------------------------------------------------------------------
+* The load is 100 fF of serializer plus the order flop, the divider input and
+* the own drains, about 160 fF. Stages are near a fanout of 1.6, because at
+* slow and -40 C a fanout of 2 already loses the rails at 5 GHz. The devices
+* on the path of a falling out (n of x3, p of x4, n of the driver) are about
+* a tenth stronger than a ratio of two, because with equal ratios that path
+* was the slower one at slow and held the duty cycle near 60 %.
+
+xm3n    x3       x2p      vss      vss  sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u     $ fanout 1.6 into x4
+xm3p    x3       x2p      vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=6 as=3.84p ad=3.04p ps=24.21u pd=18.28u     $ 1.8 times n, n favoured
+xm4n    x4       x3       vss      vss  sg13_lv_nmos w=13u l=0.13u ng=5 as=2.86p ad=2.86p ps=17.8u pd=17.8u       $ fanout 1.5 into the driver
+xm4p    x4       x3       vdd      vdd  sg13_lv_pmos w=28u l=0.13u ng=11 as=5.702p ad=5.702p ps=35.03u pd=35.03u  $ 2.15 times n, p favoured
+xmdn    out      x4       vss      vss  sg13_lv_nmos w=21u l=0.13u ng=8 as=4.778p ad=3.99p ps=29.89u pd=24.04u    $ 1.9 times n, n favoured
+xmdp    out      x4       vdd      vdd  sg13_lv_pmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u     $ about 80 ohm
+
+cw_x3    x3       vss  2f        $ wire, 20 um
+cw_x4    x4       vss  2f        $ wire, 20 um across the driver fingers
+cw_out   out      vss  3f        $ wire, 30 um to the slice edge
 
 .ends qd_outbuf

@@ -19,10 +19,10 @@ xcore ip in qp qn gip gin gqp gqn vtune vdd vss band0 band1 band2 band3 band4
 xcoils ip in qp qn gip gin gqp gqn vg vosc vss qd_coils
 
 * output slices, the Q pair through the polarity select
-xbuf0   ip in vss      buf_en clk0   vdd vss qd_outbuf
-xbuf180 in ip vss      buf_en clk180 vdd vss qd_outbuf
-xbuf90  qp qn q_invert buf_en clk90  vdd vss qd_outbuf
-xbuf270 qn qp q_invert buf_en clk270 vdd vss qd_outbuf
+xbuf0   ip in vss      buf_en vbn clk0   vdd vss qd_outbuf
+xbuf180 in ip vss      buf_en vbn clk180 vdd vss qd_outbuf
+xbuf90  qp qn q_invert buf_en vbn clk90  vdd vss qd_outbuf
+xbuf270 qn qp q_invert buf_en vbn clk270 vdd vss qd_outbuf
 xorder  clk0 clk90 clk180 clk270 order vdd vss qd_order_flop
 
 * feedback divider

@@ -12,15 +12,17 @@ PERIOD = 200e-12
 STEP = 1e-12
 
 
-def clock(t, duty=0.6, delay=0.0, vdd=1.2, low=0.0, edge=20e-12):
+def clock(t, duty=0.6, delay=0.0, vdd=1.2, low=0.0, edge=20e-12, fall=None):
     """Clock of period PERIOD with linear edges and the given duty cycle at half level."""
     phase = (t - delay) % PERIOD
     width = duty * PERIOD
-    return np.interp(phase, [0, edge, width, width + edge, PERIOD],
+    fall = edge if fall is None else fall
+    return np.interp(phase, [0, edge, width, width + fall, PERIOD],
                      [low, vdd, vdd, low, low]) if edge else np.where(phase < width, vdd, low)
 
 
-def table(path, setting=0, levels=None, stop_divider_at=None, extra_divider_edge=None):
+def table(path, setting=0, levels=None, stop_divider_at=None, extra_divider_edge=None, divider_from=None,
+          edges=None, tail=0.3):
     """A bench table of one run, with buf_en high and q_invert at setting."""
     vdd = 1.2
     t = np.arange(0.0, 6.6e-9, STEP)
@@ -28,7 +30,8 @@ def table(path, setting=0, levels=None, stop_divider_at=None, extra_divider_edge
     columns = {"time": t}
     for k, name in enumerate(outbuf.CLOCKS):
         high, low, duty = levels.get(name, (vdd, 0.0, 0.5))
-        columns[f"v({name})"] = clock(t, duty, k * PERIOD / 4, high, low)
+        rise, fall = (edges or {}).get(name, (20e-12, 20e-12))
+        columns[f"v({name})"] = clock(t, duty, k * PERIOD / 4, high, low, rise, fall)
     for k, node in enumerate(outbuf.TANK):
         phase = 2 * np.pi * (t / PERIOD - k / 4)
         columns[f"v({node})"] = 0.5 + 0.5 * np.sin(phase)
@@ -40,11 +43,14 @@ def table(path, setting=0, levels=None, stop_divider_at=None, extra_divider_edge
                         [0, vdd, vdd, 0, 0])
     if stop_divider_at is not None:
         divider = np.where(t > stop_divider_at, divider[np.searchsorted(t, stop_divider_at)], divider)
+    if divider_from is not None:
+        divider = np.where(t < divider_from, 0.0, divider)
     if extra_divider_edge is not None:
         glitch = (t > extra_divider_edge) & (t < extra_divider_edge + 60e-12)
         divider = np.where(glitch, vdd - divider, divider)
     columns["v(div2)"] = divider
     columns["i(vvdd_dut)"] = np.full_like(t, -2.5e-3)
+    columns["v(xbuf0.t)"] = tail + 0.05 * np.sin(4 * np.pi * t / PERIOD)
     names = list(columns)
     data = np.column_stack([columns[name] for name in names])
     np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
@@ -154,6 +160,38 @@ def test_figures_divider_stops_in_the_second_run(tmp_path):
 
 def test_figures_divider_extra_edge_in_the_first_run(tmp_path):
     result = outbuf.figures(tables(tmp_path, first={"extra_divider_edge": 4.05e-9}))
+    assert result["div2_count_ok"] == 0
+
+
+def test_edge_times_of_linear_edges():
+    t = np.arange(0.0, 3e-9, STEP)
+    rise, fall = outbuf.edge_times(t, clock(t, 0.5, 0.0, 1.2, 0.0, 20e-12, 40e-12), 1.2, 0.5e-9, 2.5e-9)
+    assert rise == pytest.approx(12e-12, abs=1e-12)
+    assert fall == pytest.approx(24e-12, abs=1e-12)
+
+
+def test_edge_times_of_a_stuck_clock():
+    t = np.arange(0.0, 3e-9, STEP)
+    assert outbuf.edge_times(t, np.full_like(t, 1.2), 1.2, 0.5e-9, 2.5e-9) == pytest.approx((2e-9, 2e-9))
+
+
+@pytest.mark.parametrize("slow_run, fast_run", [("first", "second"), ("second", "first")])
+def test_figures_pick_the_slowest_edges(tmp_path, slow_run, fast_run):
+    settings = {slow_run: {"edges": {"clk180": (50e-12, 30e-12), "clk90": (30e-12, 60e-12)}, "tail": 0.25},
+                fast_run: {"edges": {"clk180": (40e-12, 45e-12)}, "tail": 0.35}}
+    result = outbuf.figures(tables(tmp_path, **settings))
+    assert result["rise_max_ps"] == pytest.approx(30.0, abs=1)
+    assert result["fall_max_ps"] == pytest.approx(36.0, abs=1)
+    assert result["tail_min_v"] == pytest.approx(0.20, abs=0.002)
+
+
+def test_figures_divider_counted_after_its_start(tmp_path):
+    late = outbuf.figures(tables(tmp_path, first={"divider_from": 3.6e-9, "extra_divider_edge": 3.2e-9}))
+    assert late["div2_count_ok"] == 1
+
+
+def test_figures_divider_starting_in_the_count_window_fails(tmp_path):
+    result = outbuf.figures(tables(tmp_path, second={"divider_from": 4.8e-9}))
     assert result["div2_count_ok"] == 0
 
 

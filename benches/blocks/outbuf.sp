@@ -58,10 +58,10 @@ rqn qn_src qn {rtank}
 * Slices
 * ----------------------------------------------------------------------------
 
-xbuf0   ip in 0   en clk0   vdd_dut 0 qd_outbuf
-xbuf180 in ip 0   en clk180 vdd     0 qd_outbuf
-xbuf90  qp qn 0   en clk90  vdd     0 qd_outbuf
-xbuf270 qp qn vdd en clk270 vdd     0 qd_outbuf
+xbuf0   ip in 0   en vbn clk0   vdd_dut 0 qd_outbuf
+xbuf180 in ip 0   en vbn clk180 vdd     0 qd_outbuf
+xbuf90  qp qn 0   en vbn clk90  vdd     0 qd_outbuf
+xbuf270 qp qn vdd en vbn clk270 vdd     0 qd_outbuf
 
 * ----------------------------------------------------------------------------
 * Loads
@@ -98,7 +98,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata outbuf.txt v(ip) v(in) v(qp) v(qn) v(en) i(vtap_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_dut) v(xbuf0.pick)
+wrdata outbuf.txt v(ip) v(in) v(qp) v(qn) v(en) i(vtap_ip) v(clk0) v(clk90) v(clk180) v(clk270) i(vdd_dut) v(xbuf0.x2p)
 .endc
 
 .end

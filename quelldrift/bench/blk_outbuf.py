@@ -103,7 +103,7 @@ def wrap_deg(angle):
 # ----------------------------------------------------------------------------
 
 def figures(run_dir):
-    names = ["v(ip)", "v(in)", "v(en)", "i(vdd_dut)", "i(vtap_ip)", "v(xbuf0.pick)"]
+    names = ["v(ip)", "v(in)", "v(en)", "i(vdd_dut)", "i(vtap_ip)", "v(xbuf0.x2p)"]
     names += [f"v({clock})" for clock in CLOCKS]
     table = measure.read_wrdata(Path(run_dir) / "outbuf.txt", names)
     t = table["time"]
@@ -129,7 +129,7 @@ def figures(run_dir):
 
     # delay from the differential zero crossing at the slice pins
     difference = table["v(ip)"] - table["v(in)"]
-    delay = delay_through(t, [difference, table["v(xbuf0.pick)"], clk0], [0.0, half, half], t_from)
+    delay = delay_through(t, [difference, table["v(xbuf0.x2p)"], clk0], [0.0, half, half], t_from)
 
     # own against opposite path, both on the Q pair
     swap = wrap_deg(measure.lag_deg(t, clocks["clk90"], clocks["clk270"], half, half, t_from) - 180.0)

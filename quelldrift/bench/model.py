@@ -226,10 +226,10 @@ vmtune vtune vtune_core 0
 {core_with_bias('vtune_core')}
 
 * output slices into the serializer loads
-xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
-xbuf180 in ip 0 vdd clk180 vdd 0 qd_outbuf
-xbuf90  qp qn 0 vdd clk90  vdd 0 qd_outbuf
-xbuf270 qn qp 0 vdd clk270 vdd 0 qd_outbuf
+xbuf0   ip in 0 vdd vbn clk0   vdd 0 qd_outbuf
+xbuf180 in ip 0 vdd vbn clk180 vdd 0 qd_outbuf
+xbuf90  qp qn 0 vdd vbn clk90  vdd 0 qd_outbuf
+xbuf270 qn qp 0 vdd vbn clk270 vdd 0 qd_outbuf
 cl0   clk0   0 {CLOCK_LOAD}
 cl90  clk90  0 {CLOCK_LOAD}
 cl180 clk180 0 {CLOCK_LOAD}

@@ -10,15 +10,17 @@ from pathlib import Path
 import numpy as np
 
 from quelldrift import measure
-from quelldrift.bench.blk_outbuf import phasor
+from quelldrift.bench.blk_outbuf import phasor, transition_times
 from quelldrift.measure import MeasureError, duty_cycle, edges_between, mean_over
 
 CLOCKS = ("clk0", "clk90", "clk180", "clk270")
 TANK = ("ip", "in", "qp", "qn")
 
-# The receivers are AC-coupled with a 1 ns bias time constant, so each run
-# is measured from 3 ns on.
+# The inverters are AC-coupled with a 1 ns bias time constant, so each run
+# is measured from 3 ns on. qd_div2 leaves its imposed start split within
+# about 1.5 ns of the first full clocks at slow, so its count starts at 4 ns.
 SETTLE = 3.0e-9
+DIVIDER_FROM = 4.0e-9
 MINIMUM_CYCLES = 8
 SETTINGS = (0, 1)
 
@@ -61,6 +63,21 @@ def clock_figures(t, v, level, t0, t1):
         return v[inside].max(), v[inside].min(), above
 
 
+def edge_times(t, v, vdd, t0, t1):
+    """Mean 20 to 80 % rise and fall time of a clock over [t0, t1].
+
+    A clock without a whole edge of either kind in the window reads as one
+    edge spanning the whole window, the slowest that the run can show."""
+    inside = t <= t1
+    times = []
+    for edge in ("rise", "fall"):
+        try:
+            times.append(float(np.mean(transition_times(t[inside], v[inside], 0.2 * vdd, 0.8 * vdd, edge, t0))))
+        except MeasureError:
+            times.append(t1 - t0)
+    return tuple(times)
+
+
 def divider_count_right(clock_edges, divider_edges, t0, t1):
     """True when the divider rises exactly once every two clock rises over [t0, t1].
 
@@ -99,7 +116,7 @@ def run_figures(path, setting):
     """Worst levels, duty cycles and divider count of one run, with its clk0 table."""
     names = [f"v({clock})" for clock in CLOCKS] + [f"v({node})" for node in TANK]
     names += [f"i(vtap_{node})" for node in TANK]
-    names += ["v(buf_en)", "v(q_invert)", "v(div2)", "i(vvdd_dut)"]
+    names += ["v(buf_en)", "v(q_invert)", "v(div2)", "i(vvdd_dut)", "v(xbuf0.t)"]
     table = measure.read_wrdata(path, names)
     t = table["time"]
     vdd = float(np.median(table["v(buf_en)"]))
@@ -107,22 +124,25 @@ def run_figures(path, setting):
         raise MeasureError(f"{path.name}: buf_en is not held at vdd")
     half = 0.5 * vdd
     t0, t1 = SETTLE, float(t[-1])
-    if t1 - t0 < 1e-9:
-        raise MeasureError(f"{path.name}: run ends at {t1:.3g} s, less than 1 ns after settling")
+    if t1 - DIVIDER_FROM < 1e-9:
+        raise MeasureError(f"{path.name}: run ends at {t1:.3g} s, less than 1 ns into the divider count")
     select = np.median(table["v(q_invert)"][t >= t0]) > half
     if select != bool(setting):
         raise MeasureError(f"{path.name}: q_invert is not {setting}")
 
-    highs, lows, duties = [], [], []
+    highs, lows, duties, edges = [], [], [], []
     for clock in CLOCKS:
         high, low, duty = clock_figures(t, table[f"v({clock})"], half, t0, t1)
         highs.append(high)
         lows.append(low)
         duties.append(duty)
+        edges.append(edge_times(t, table[f"v({clock})"], vdd, t0, t1))
     clock_edges = measure.crossings(t, table["v(clk0)"], half, "rise")
     divider_edges = measure.crossings(t, table["v(div2)"], half, "rise")
-    counted = divider_count_right(clock_edges, divider_edges, t0, t1)
+    counted = divider_count_right(clock_edges, divider_edges, DIVIDER_FROM, t1)
+    tail = float(np.min(table["v(xbuf0.t)"][t >= t0]))
     return {"vdd": vdd, "highs": highs, "lows": lows, "duties": duties, "counted": counted,
+            "rises": [edge[0] for edge in edges], "falls": [edge[1] for edge in edges], "tail": tail,
             "table": table, "window": (t0, t1), "clock_edges": clock_edges}
 
 
@@ -132,6 +152,8 @@ def figures(run_dir):
     highs = [high for run in runs for high in run["highs"]]
     lows = [low for run in runs for low in run["lows"]]
     duties = [duty for run in runs for duty in run["duties"]]
+    rises = [rise for run in runs for rise in run["rises"]]
+    falls = [fall for run in runs for fall in run["falls"]]
 
     # loads and supply over whole clk0 periods of the first run
     first = runs[0]
@@ -150,6 +172,9 @@ def figures(run_dir):
         "duty_min_pct": 100 * min(duties),
         "duty_max_pct": 100 * max(duties),
         "div2_count_ok": 1 if all(run["counted"] for run in runs) else 0,
+        "rise_max_ps": max(rises) * 1e12,
+        "fall_max_ps": max(falls) * 1e12,
+        "tail_min_v": min(run["tail"] for run in runs),
         "power_mw": power * 1e3,
     }
     for node in TANK:
