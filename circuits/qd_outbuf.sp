@@ -7,37 +7,28 @@
 * ----------------------------------------------------------------------------
 * Select and enable
 * ----------------------------------------------------------------------------
-* Static only. own is en and not sel, opp is en and sel, and en_n is neither.
-* Each closes one switch that steers the single tail, so vbn never sees a
-* tail gate switch. While en is low the tail runs through a pair that splits
-* it equally into op and on, which keeps the coupling capacitors after the
-* loads at their running bias, and x2p is held high, so out is low. The first
-* edge after en rises is then a whole one.
+* Static only. own closes the own pair's tail switch and opp the opposite
+* pair's, from one tail, so vbn never sees a tail gate switch. sel picks one
+* pair while en is high. While en is low both pairs share the tail, and their
+* swapped inputs cancel, so op and on carry half the tail each, the coupling
+* capacitors after the loads stay at their running bias, and the first edge
+* after en rises is a whole one. x2p is held high meanwhile, so out is low.
 
-xmenn   en_n     en       vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmenp   en_n     en       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
 xmseln  sel_n    sel      vss      vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       $ static
 xmselp  sel_n    sel      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 
-xmowp1  own_n    en       vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmowp2  own_n    sel_n    vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmown1  own_n    en       own_m    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmown2  own_m    sel_n    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmownn  own      own_n    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmownp  own      own_n    vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
+xmowp1  own      en       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static, own is not en and sel
+xmowp2  own      sel      vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
+xmown1  own      en       own_m    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
+xmown2  own_m    sel      vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 
-xmopp1  opp_n    en       vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmopp2  opp_n    sel      vdd      vdd  sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmopn1  opp_n    en       opp_m    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmopn2  opp_m    sel      vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmoppn  opp      opp_n    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
-xmoppp  opp      opp_n    vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
+xmopp1  opp      en       vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static, opp is not en and sel_n
+xmopp2  opp      sel_n    vdd      vdd  sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ static
+xmopn1  opp      en       opp_m    vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
+xmopn2  opp_m    sel_n    vss      vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static
 
 cw_own   own      vss  2f        $ wire, 20 um to the tail switch
 cw_opp   opp      vss  2f        $ wire, 20 um to the tail switch
-cw_en_n  en_n     vss  2f        $ wire, 20 um to the tail switch
-cw_own_n own_n    vss  1f        $ wire, 10 um
-cw_opp_n opp_n    vss  1f        $ wire, 10 um
 
 * ----------------------------------------------------------------------------
 * Differential front end
@@ -60,11 +51,8 @@ xmpa1   on       gn       s_own    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p 
 xmpa2   op       gp       s_own    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ as xmpa1
 xmpb1   on       gp       s_opp    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ opposite pair, inputs swapped
 xmpb2   op       gn       s_opp    vss  sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u       $ as xmpb1
-xmoffp  op       vdd      s_off    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u         $ split pair, half the tail into each load
-xmoffn  on       vdd      s_off    vss  sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u         $ as xmoffp
 xmsown  s_own    own      t        vss  sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u   $ tail switch, about 15 mV at 1.5 mA
 xmsopp  s_opp    opp      t        vss  sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u   $ as xmsown
-xmsoff  s_off    en_n     t        vss  sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u      $ tail switch while en is low
 xmtail  t        vbn      vss      vss  sg13_lv_nmos w=150u l=0.5u ng=30 as=30p ad=28.5p ps=172u pd=161.4u        $ 75 units of the vbn diode, 1.5 mA
 
 xrlp    vdd      op       vss  rppd w=2u l=3.85u                       $ 500 ohm, 0.75 V, so the on side takes the whole tail above its triode drop
@@ -76,7 +64,6 @@ cw_gp    gp       vss  1f        $ wire
 cw_gn    gn       vss  1f        $ wire
 cw_s_own s_own    vss  1f        $ wire
 cw_s_opp s_opp    vss  1f        $ wire
-cw_s_off s_off    vss  1f        $ wire
 cw_t     t        vss  2f        $ wire, 20 um along the switches
 cw_op    op       vss  2f        $ wire, 20 um to the inverters
 cw_on    on       vss  2f        $ wire, 20 um to the inverters
