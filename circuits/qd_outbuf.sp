@@ -115,8 +115,8 @@ cw_x2n   x2n      vss  1f        $ wire, 10 um
 * a tenth stronger than a ratio of two, because with equal ratios that path
 * was the slower one at slow and held the duty cycle near 60 %.
 
-xm3n    x3       x2p      vss      vss  sg13_lv_nmos w=9.5u l=0.13u ng=4 as=2.518p ad=1.805p ps=16.37u pd=11.02u  $ fanout 1.6 into x4, n favoured
-xm3p    x3       x2p      vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=6 as=3.84p ad=3.04p ps=24.21u pd=18.28u     $ 1.7 times n
+xm3n    x3       x2p      vss      vss  sg13_lv_nmos w=9u l=0.13u ng=4 as=2.385p ad=1.71p ps=15.62u pd=10.52u     $ fanout 1.6 into x4, n favoured; 9.5 um stopped the clock after an unmute at slow
+xm3p    x3       x2p      vdd      vdd  sg13_lv_pmos w=16u l=0.13u ng=6 as=3.84p ad=3.04p ps=24.21u pd=18.28u     $ 1.8 times n
 xm4n    x4       x3       vss      vss  sg13_lv_nmos w=13u l=0.13u ng=5 as=2.86p ad=2.86p ps=17.8u pd=17.8u       $ fanout 1.5 into the driver
 xm4p    x4       x3       vdd      vdd  sg13_lv_pmos w=28u l=0.13u ng=11 as=5.702p ad=5.702p ps=35.03u pd=35.03u  $ 2.15 times n, p favoured
 xmdn    out      x4       vss      vss  sg13_lv_nmos w=22u l=0.13u ng=8 as=5.005p ad=4.18p ps=31.14u pd=25.04u    $ n favoured, also against bcs passives at slow and -40 C
