@@ -242,9 +242,9 @@ stands in signoff/pending with its reason, and the table says so.
        put 36 to 40 fF.
      - major
      - The slices' measured load in every oscillator bench.
-     - tuning and vco benches load each tank node with 46 fF, the slices'
-       measured load at tt, at every corner (the slices measure 41.5 fF at
-       slow and 51.8 fF at fast). The outbuf, iq, order and loop benches
+     - tuning and vco benches load each tank node with 55 fF, the slices'
+       measured load at tt, at every corner (the slices measure 51.0 fF at
+       slow and 54.4 fF at fast). The outbuf, iq, order and loop benches
        run the slices themselves on the tank.
    * - R3-9
      - The replica current follows rppd, 51 uA/um at slow and 70 uA/um at
@@ -259,8 +259,8 @@ stands in signoff/pending with its reason, and the table says so.
        61.9% duty at fast, 125 C, 1.14 V.
      - margin
      - qd_div2 counts the slices' own clocks in the outbuf bench.
-     - outbuf bench: qd_div2 counts the slices' own clocks (div2_count). It
-       does not count at slow, where the slices give no full clock (pending).
+     - outbuf bench: qd_div2 counts the slices' own clocks (div2_count), met
+       at every corner and both temperatures.
    * - R3-11
      - The power row leaves out the logic.
      - margin
@@ -322,7 +322,9 @@ stands in signoff/pending with its reason, and the table says so.
        loads, select by two pairs sharing them), then self-biased inverters
        and a taper.
      - outbuf bench: clock_high, clock_low, clock_duty_min, clock_duty_max
-       and div2_count at every corner and both temperatures.
+       and div2_count, met at every corner and both temperatures (duty
+       48.0 to 51.4 %, lowest high 1.030 of vdd). The order bench runs the
+       select and the enable.
    * - R5-2
      - The loop decks preset qd_div2 and run slow at 125 C only, so no loop
        run sees the slice at slow and cold, and the outbuf bench's miss at
@@ -330,8 +332,9 @@ stands in signoff/pending with its reason, and the table says so.
      - major
      - qd_div2 is judged in the outbuf bench once its start has settled, on
        its real load.
-     - outbuf bench: div2_count, counted after the start has settled, from a
-       small imposed split, with qd_div16's input as the load.
+     - outbuf bench: div2_count, counted from 4 ns after a 50 mV split of the
+       master, with qd_div16 as the load (met at every corner); unit tests
+       of the count window in tests/test_bench_outbuf.py.
    * - R5-3
      - The slices spread 2.6 deg rms and the core alone reaches 4.65 deg at
        fast, where 4 deg in all 30 samples needs about 1.3 deg rms in all.
@@ -428,8 +431,8 @@ stands in signoff/pending with its reason, and the table says so.
        the quadrature still settles.
      - major
      - Each sample settles in its own run, reads about two time constants
-       and extrapolates the exponential. signoff/crossings.toml moves beside
-       the benches.
+       and extrapolates the exponential. The crossings configuration moves
+       beside the benches (benches/crossings.toml).
      - Later work. The iq bench still starts every sample from the committed
        state and reads from 1.6 ns. iq_error stands in pending.
    * - R5-13

@@ -2,7 +2,7 @@
 
 quelldrift is a 5 GHz quadrature clock PLL on IHP SG13G2. It multiplies a 156.25 MHz reference by 32 and drives four phases at 1.2 V CMOS levels into a quarter-rate 20 Gb/s serializer. The oscillator is an enhanced-swing class-D quadrature VCO on a 0.4 V rail: two transformer-coupled class-D cells whose gate bias is set apart from the drain supply, joined by one top inductor whose second-harmonic current pulls them into quadrature. Its fine control is the kit's accumulation varactor. Everything else runs from 1.2 V.
 
-This release holds the whole loop on first-cut transistors, hand-written in SPICE with junction areas and estimated wire loads, the oscillator core drawn and simulated as its own extraction, the control logic qd_ctrl in SystemVerilog and routed by the kit's stock OpenROAD flow, a sampled loop model in Python that is fitted to block runs at each corner, and an integration model of the whole macro for the chip team's simulations. The datasheet (doc/datasheet.rst) gives every row of the specification at every corner with its source and run, the ports, registers, start-up sequence and modes, power, noise, I/Q error and area. The output slices at slow, the I/Q error, the switch gate load and the model's agreement with the transistor run are still open, as are the core's LVS, extraction and swing rows in the sign-off tool, which can't read the core's varactor copy, and their rows stand in signoff/pending.
+This release holds the whole loop on first-cut transistors, hand-written in SPICE with junction areas and estimated wire loads, the oscillator core drawn and simulated as its own extraction, the control logic qd_ctrl in SystemVerilog and routed by the kit's stock OpenROAD flow, a sampled loop model in Python that is fitted to block runs at each corner, and an integration model of the whole macro for the chip team's simulations. The datasheet (doc/datasheet.rst) gives every row of the specification at every corner with its source and run, the ports, registers, start-up sequence and modes, power, noise, I/Q error and area. The I/Q error, the switch gate load and the model's agreement with the transistor run are still open, as are the core's LVS, extraction and swing rows in the sign-off tool, which can't read the core's varactor copy, and their rows stand in signoff/pending.
 
 ## 1. Block diagram
 
@@ -115,10 +115,10 @@ Two commands do all the set-up and checking, as in the table below. Each of them
 
 | Command | What it runs |
 |---|---|
-| `make` | the drawn core's own extraction (`make extract`), then the loop bench at the typical corner, which prints `locked` |
+| `make` | the drawn core's own extraction (`make extract`), then the loop bench at the typical corner, which prints `locked`; it exits non-zero while a row that the loop bench prints stands in signoff/pending (model_agreement today) |
 | `make test` | the unit tests, the drawn core with its extraction and netgen match (`make lvs-core`), then `signoff run` whole on signoff/qd_vco_core.toml and signoff/quelldrift.toml, and prints signoff/pending |
 
-Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench or to the drawn core), `make layout` (the drawn core in build/layout/qd_vco_core.gds), `make extract` (its own extraction, which every bench simulates), `make layout-plot` (doc/plots/layout.png), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test, directed cases and the flow bench's report readers), `make flow` (the logic through ORFS to a routed block in build/flow, with its figures), `make integration` (the integration model's testbench and its lock time against the loop model's), `make results` (the results table of section 2 from the last whole run), `make blocks` (the block benches at tt, for the datasheet's power by block) and `make datasheet RUN="..."` (the datasheet's tables from the last whole run of both configurations and the block benches).
+Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench or to the drawn core), `make slice-split` (the output slices' delay spread by stage, from twelve mismatch samples of the outbuf bench at each corner), `make layout` (the drawn core in build/layout/qd_vco_core.gds), `make extract` (its own extraction, which every bench simulates), `make layout-plot` (doc/plots/layout.png), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test, directed cases and the flow bench's report readers), `make flow` (the logic through ORFS to a routed block in build/flow, with its figures), `make integration` (the integration model's testbench and its lock time against the loop model's), `make results` (the results table of section 2 from the last whole run), `make blocks` (the block benches at tt, for the datasheet's power by block) and `make datasheet RUN="..."` (the datasheet's tables from the last whole run of both configurations and the block benches).
 
 The loop model uses numba. The logic bench and its reset test run cocotb on Icarus, and the model bench runs its two cocotb cases (lock_time and ramp_slips) on Verilator, which simulates qd_ctrl about twenty times faster.
 
@@ -132,7 +132,7 @@ The repository is laid out as in this table.
 | rtl/ | the control logic qd_ctrl in SystemVerilog, one module a file |
 | flow/ | the script and configuration that take qd_ctrl through ORFS |
 | integration/ | the integration model of the macro in SystemVerilog |
-| benches/ | ngspice decks of the oscillator, slice and iq benches, block benches, behavioural blocks, logic and integration testbenches |
+| benches/ | ngspice decks of the oscillator, slice and iq benches, block benches, behavioural blocks, logic and integration testbenches, and the configuration of the corner crossings (benches/crossings.toml), run outside CI |
 | quelldrift/ | measurement code, bench scripts, the loop model (quelldrift.model) and its cocotb harness (quelldrift.cosim) |
 | layout/ | the layout script of the oscillator core, its own extraction and netgen match, and its picture |
 | signoff/ | sign-off configurations of the PLL and of the drawn core, the locked limits and the pending list |

@@ -15,6 +15,7 @@ The passives crossings use two extra corners in benches/crossings.toml, which in
 | vco | fast, 125 °C, 1.14 V | 4 min 43 s |
 | blk_cp | slow_bcs, fast_wcs | 1 min 25 s, 1 min 28 s |
 | blk_outbuf | slow_bcs, fast_wcs | 1 min 19 s, 1 min 17 s |
+| outbuf, commit c30883c | slow_bcs and fast_wcs at −40 and 125 °C, fast at 125 °C and 1.14 V | 70 to 82 s each |
 | blk_bias | slow_bcs, fast_wcs | 5 s each |
 | blk_div2 | slow_bcs, fast_wcs | 1 min 40 s for both, side by side |
 | model | slow_bcs, fast_wcs | 9 min 55 s for both, side by side, two workers each |
@@ -37,7 +38,7 @@ swing and oxide_stress hold at every crossing, with the lowest swing at fast_wcs
 
 ## 3. Pump, bias and slice
 
-The pump's current mismatch stays within 3.97% at slow_bcs and 2.55% at fast_wcs, under the 6.1% and 6.8% of the temperature crossings (notes on the charge pump). Its reference current is 19.9 µA and 20.3 µA. qd_bias holds ICP times R1 within 0.6% (icp_r1_norm 1.004 and 0.994), because the reference and the filter's R1 are the same rppd, and vmid settles in 826 ns and 739 ns. The slice block bench gives a duty cycle of 48.5% at slow_bcs and 53.0% at fast_wcs, with five runts after enable at slow_bcs, which the slow corner's weak slices also show on the core (notes on the output slice, section 3).
+The pump's current mismatch stays within 3.97% at slow_bcs and 2.55% at fast_wcs, under the 6.1% and 6.8% of the temperature crossings (notes on the charge pump). Its reference current is 19.9 µA and 20.3 µA. qd_bias holds ICP times R1 within 0.6% (icp_r1_norm 1.004 and 0.994), because the reference and the filter's R1 are the same rppd, and vmid settles in 826 ns and 739 ns. The block bench of the slice before the differential front end gave a duty cycle of 48.5% at slow_bcs and 53.0% at fast_wcs, with five runts after enable at slow_bcs. The present slice was run at the crossings on the core itself, in the outbuf bench at commit c30883c, and holds every clock row there, with duty cycles of 47.9 to 55.0 %, the highest at slow_bcs and −40 °C by 0.02 % (notes on the output slice, section 1.5).
 
 The divider bench divides at both crossings, with a duty cycle of 50.9% at slow_bcs and 57.4% at fast_wcs and 21.2 to 22.9 fF on each clock pin.
 
@@ -54,5 +55,7 @@ The model bench was run at both passives crossings on the crossings configuratio
 | lock_time (µs) | 27.37 | 27.37 | 26.24 | 27.88 | 27.88 | 27.88 |
 | window_margin (mV) | 115.3 | 128.9 | 112.4 | 130.3 | 113.2 | 130.3 |
 | ramp_slips | 0 | 0 | 0 | 0 | 0 | 0 |
+
+With the output slices on the differential front end (sources of commit 4f9fd0e, model fitted to runs of the extracted core, 9 min at one worker a corner, side by side) every row holds again: bandwidth 1.118 to 1.242 MHz at slow_bcs and 1.454 to 1.634 MHz at fast_wcs, phase margin 61.7° and 63.4°, spur −103.8 and −96.8 dBc, lock time 27.88 µs, window margin 113.4 and 130.3 mV and no slip. The jitter estimate at slow_bcs rose from 0.759 to 1.248 ps rms, under the 1.5 ps row (which holds at tt) but over the 1.2 ps stretch; its source split was not read.
 
 At commit 1f960f1 bandwidth_low missed at slow_bcs, 0.935 MHz against 1.0, on a local gain of 110 MHz/V in band 9. That slope was the first step of the model bench's staircase, read while the kicked tank still rang by 3 to 5 MHz. Read after 8 ns, band 9 gives 128 to 140 MHz/V across the window, and with R1 back at 13 kΩ every row holds at both crossings (notes on the loop model, section 8).

@@ -119,5 +119,7 @@ The outbuf bench runs qd_div2 on the four slices and the oscillator core, and it
 
 The first divider edge was read from the run's tables only at slow, where both temperatures ran side by side in one call. At slow and 125 °C the divider divides by exactly 2 from 4.01 ns to the end of both runs, six output periods each. Before about 2.4 ns the slice outputs there are no clock (clk0 and clk180 sit high together from 1.0 to 1.6 ns and low together from 1.8 to 2.2 ns), so both latches lose their state, and from the balanced start the master difference grows by 5 to 9 a cycle from 0.03 mV to full swing in about 1.2 ns, and the converter follows 0.3 ns later. The row is therefore missed by about 0.5 ns of start, on the slices' late start, not on the division. The third cut of qd_div2 gave no edge at all in the same bench.
 
+The outbuf bench now starts qd_div2 from a 50 mV split of its master (a 50 µA sink for the first 0.5 ns), loads it with qd_div16's input, and counts its division from 4 ns, so div2_count judges the division and not the start. On the differential slice it divides by exactly 2 at every corner and both temperatures, and at the corner crossings (notes on the output slice, sections 1.3 and 1.5, commit c30883c).
+
 
 A loop bench run at slow (`signoff sim signoff/quelldrift.toml loop --corner slow`, commit 88c26d4, dummies still at 6.25 µm) found the first fdiv edge at 6.54 ns in its first-edge run, where the third cut gave none in 10 ns. Its fit and settling run took 11 min and the first-edge run 2 min. The transistor run of 72 ns then stopped at 10.5 ns when the command ended after 16 min 34 s with no output and no figure, so that run gave no lock result.
