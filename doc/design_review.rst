@@ -454,8 +454,12 @@ stands in signoff/pending with its reason, and the table says so.
      - The I/Q budget split stage by stage, a taper near fanout 2 with edges
        of 40 ps or less at slow, and a tail that stays saturated through the
        common-mode dip.
-     - Notes on the output slice: the slice's I/Q share by stage, from
-       mismatch seeds on the slice alone driven by the core's tank waveforms.
+     - make slice-split: twelve mismatch samples of the outbuf bench a corner,
+       each slice timed stage by stage from its own tank crossing (notes on
+       the output slice, section 1.4). The slice spreads 2.57 deg rms at tt
+       and 5.27 deg at slow against 0.7 deg, about 1 deg a stage, so
+       iq_error stays pending. Edges are 31.6 ps or less at slow and the tail
+       keeps 0.20 V through the dip.
    * - P6-2
      - For a 1:1 transformer at k = 0.9 the two modes lie at least 4.36 times
        apart, so a second-resonance row at four times f0 passes at any width.

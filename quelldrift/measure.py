@@ -126,11 +126,11 @@ def frequency(t, v, level, t_from=0.0):
     return (times.size - 1) / (times[-1] - times[0])
 
 
-def lag_deg(t, a, b, level_a, level_b, t_from=0.0):
-    """Mean angle in degrees, in (-180, 180], by which b lags a."""
+def lag_deg(t, a, b, level_a, level_b, t_from=0.0, edge_b="rise"):
+    """Mean angle in degrees, in (-180, 180], from each rising edge of a to the next edge_b of b."""
     edges_a = crossings(t, a, level_a, "rise")
     edges_a = edges_a[edges_a >= t_from]
-    edges_b = crossings(t, b, level_b, "rise")
+    edges_b = crossings(t, b, level_b, edge_b)
     if edges_a.size < 3:
         raise MeasureError(f"only {edges_a.size} rising edges of the reference after {t_from}")
     period = (edges_a[-1] - edges_a[0]) / (edges_a.size - 1)

@@ -25,16 +25,19 @@ def table(path, delays_ps=None, q_invert=0.0):
         stage = delays_ps.get(output, [20, 40, 60, 80, 95, 120])
         start = phase[plus]
 
-        def square(delay, low=0.0, high=VDD):
+        def square(delay, edge="rise", low=0.0, high=VDD):
+            # a square whose given edge comes delay ps after the input's rising crossing
+            if edge == "fall":
+                delay -= 0.5 * PERIOD * 1e12
             return np.where(np.sin(2 * np.pi * ((t - delay * 1e-12) / PERIOD - start)) > 0, high, low)
 
-        columns[f"v({instance}.op)"] = square(stage[0], 0.3, 1.1)
-        columns[f"v({instance}.on)"] = square(stage[0] + 0.5 * PERIOD * 1e12, 0.3, 1.1)
-        columns[f"v({instance}.x1p)"] = square(stage[1], 0.2, 0.9)
-        columns[f"v({instance}.x2p)"] = square(stage[2])
-        columns[f"v({instance}.x3)"] = square(stage[3])
-        columns[f"v({instance}.x4)"] = square(stage[4])
-        columns[f"v({output})"] = square(stage[5])
+        columns[f"v({instance}.op)"] = square(stage[0], "fall", 0.3, 1.1)
+        columns[f"v({instance}.on)"] = square(stage[0], "rise", 0.3, 1.1)
+        columns[f"v({instance}.x1p)"] = square(stage[1], "rise", 0.2, 0.9)
+        columns[f"v({instance}.x2p)"] = square(stage[2], "fall")
+        columns[f"v({instance}.x3)"] = square(stage[3], "rise")
+        columns[f"v({instance}.x4)"] = square(stage[4], "fall")
+        columns[f"v({output})"] = square(stage[5], "rise")
     names = list(columns)
     np.savetxt(path / "outbuf_0.txt", np.column_stack([columns[name] for name in names]),
                header=" ".join(names), comments="", fmt="%.9e")
@@ -45,6 +48,22 @@ def test_stage_lags_of_known_delays(tmp_path):
     lags = slice_split.read_run(table(tmp_path, {"clk90": [10, 30, 50, 75, 90, 130]}))
     assert lags["clk90"] == pytest.approx([18.0, 54.0, 90.0, 135.0, 162.0, -126.0], abs=1.0)
     assert lags["clk0"] == pytest.approx([36.0, 72.0, 108.0, 144.0, 171.0, -144.0], abs=1.0)
+
+
+def test_stage_lags_follow_one_edge(tmp_path):
+    folder = table(tmp_path, {"clk0": [20, 40, 60, 80, 95, 120]})
+    text = (folder / "outbuf_0.txt").read_text().splitlines()
+    names = text[0].split()
+    data = np.loadtxt(folder / "outbuf_0.txt", skiprows=1)
+    # widen the high phase of x3 by 10 ps: its falling edge moves, its rising edge does not
+    column = names.index("v(xbuf0.x3)")
+    t = data[:, 0]
+    high = data[:, column] > 0.5 * VDD
+    later = np.interp(t - 10e-12, t, high.astype(float)) > 0.5
+    data[:, column] = np.where(high | later, VDD, 0.0)
+    np.savetxt(folder / "outbuf_0.txt", data, header=" ".join(names), comments="", fmt="%.9e")
+    lags = slice_split.read_run(folder)
+    assert lags["clk0"][3] == pytest.approx(144.0, abs=1.0)
 
 
 def test_stage_lags_need_q_invert_low(tmp_path):

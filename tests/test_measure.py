@@ -99,6 +99,14 @@ def test_lag_sign_and_size():
     assert measure.lag_deg(t, i, late, 0.0, 0.0) == pytest.approx(30.0, abs=0.01)
 
 
+def test_lag_to_a_falling_edge():
+    t, i = sine(5e9)
+    _, late = sine(5e9, phase_deg=30.0)
+    # the falling zero crossing of late comes half a turn after its rising one
+    assert measure.lag_deg(t, i, late, 0.0, 0.0, edge_b="fall") == pytest.approx(-150.0, abs=0.01)
+    assert measure.lag_deg(t, i, late, 0.0, 0.0, edge_b="rise") == pytest.approx(30.0, abs=0.01)
+
+
 def test_lag_near_half_turn():
     t, i = sine(5e9)
     _, opposite = sine(5e9, phase_deg=180.0)

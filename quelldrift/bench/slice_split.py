@@ -21,6 +21,9 @@ SLICES = (
     ("xbuf270", "clk270", "qn", "qp"),
 )
 STAGES = ("pair", "inverter", "second", "taper", "predriver", "driver")
+# the edge of each stage node that carries a rising input crossing to a
+# rising output, so that every stage is timed on the same physical edge
+EDGES = ("fall", "rise", "fall", "rise", "fall", "rise")
 READ_FROM = 3.0e-9          # after the coupling capacitors have settled
 MINIMUM_SAMPLES = 3
 
@@ -34,8 +37,7 @@ def stage_lags(table, vdd):
 
     The pair is read at the zero crossing of op - on, the AC-coupled first
     inverter at its own mean, and the DC-coupled stages and the output at half
-    vdd. Each lag is taken on rising edges, so inverting stages add about 180
-    degrees, which is the same in every run."""
+    vdd, each on the edge that the rising input crossing makes there."""
     t = table["time"]
     window = t >= READ_FROM
     lags = {}
@@ -49,7 +51,8 @@ def stage_lags(table, vdd):
             (table[f"v({instance}.x4)"], 0.5 * vdd),
             (table[f"v({output})"], 0.5 * vdd),
         ]
-        lags[output] = [measure.lag_deg(t, reference, node, 0.0, level, READ_FROM) for node, level in nodes]
+        lags[output] = [measure.lag_deg(t, reference, node, 0.0, level, READ_FROM, edge)
+                        for (node, level), edge in zip(nodes, EDGES)]
     return lags
 
 

@@ -54,7 +54,20 @@ The block bench (`signoff sim signoff/quelldrift.toml blk_outbuf --corner tt,slo
 
 ### 1.4 Share of the I/Q error by stage
 
-SPLIT
+4° in all 30 iq samples allows about 1.3° rms of I/Q error, of which about 0.7° rms for the delay of one slice. `make slice-split` runs the outbuf bench with twelve mismatch samples at each corner (seeds 1 to 12, mismatch on every device, the core's included) and times every stage of every slice from that slice's own tank crossing, on the edge that the crossing carries through the chain (falling at op − on, rising at the first inverter, and so on). The core's mismatch therefore changes only the waveform that a slice receives, not its delay. Each slice position keeps its own mean, and the standard deviation of each stage's own increment over the 48 slices of a corner is given below, in degrees at the clock (1° is 0.56 ps), from the runs at commit c30883c (12 samples a corner, 3 to 4 runs side by side, about 100 s a run).
+
+| Stage | tt (°) | slow (°) | fast (°) |
+|---|---|---|---|
+| pair | 0.54 | 0.46 | 0.70 |
+| first inverter | 1.02 | 0.82 | 1.01 |
+| second inverter | 1.04 | 1.60 | 0.88 |
+| taper | 0.95 | 1.62 | 0.80 |
+| predriver | 0.54 | 2.02 | 0.42 |
+| driver | 0.92 | 1.01 | 0.73 |
+| whole slice | 2.57 | 5.27 | 2.18 |
+| clk90 against clk0 | 2.32 | 6.59 | 1.90 |
+
+The slice misses its share by 3.7 times at tt and 7.5 times at slow. The pair, with 0.5° from 10 µm devices on a 25 mV/ps differential slope, is within its part. Every inverter stage adds about 1° at tt, although the first one sits at its own trip point, because the threshold and current-factor mismatch of a stage of 5 to 22 µm devices moves its edge by about 0.5 ps rms at edges of 20 to 30 ps. The stage deviations add with a positive correlation (the whole slice is 2.57° against 2.11° for the root sum of the stages), and at slow the slower edges double the taper's and predriver's share. Meeting 0.7° needs each of the five inverter stages near 0.3°, about ten times the present area of the chain at the same edges, or a shorter chain in which the differential signal stays differential to the driver. Neither was built here, so iq_error stays in signoff/pending with these figures. The same samples spread the duty cycle to 42.9 to 56.6 % at slow (0.58 % rms at tt), which the clock rows, judged without mismatch, do not see.
 
 ### 1.5 Corner crossings
 
