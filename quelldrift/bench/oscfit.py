@@ -153,10 +153,10 @@ xpdiode iref iref vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=
 {gate}
 
 * output slices, order flop and dividers
-xbuf0   ip in 0 vdd clk0   vdd 0 qd_outbuf
-xbuf180 in ip 0 vdd clk180 vdd 0 qd_outbuf
-xbuf90  qp qn 0 vdd clk90  vdd 0 qd_outbuf
-xbuf270 qn qp 0 vdd clk270 vdd 0 qd_outbuf
+xbuf0   ip in 0 vdd vbn clk0   vdd 0 qd_outbuf
+xbuf180 in ip 0 vdd vbn clk180 vdd 0 qd_outbuf
+xbuf90  qp qn 0 vdd vbn clk90  vdd 0 qd_outbuf
+xbuf270 qn qp 0 vdd vbn clk270 vdd 0 qd_outbuf
 xorder  clk0 clk90 clk180 clk270 order vdd 0 qd_order_flop
 xdiv2   clk0 clk180 clk90 clk270 vbn_div div2 vdd 0 qd_div2
 xdiv16  div2 fdiv vdd 0 qd_div16
