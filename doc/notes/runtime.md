@@ -2,25 +2,24 @@
 
 The project holds `.ci/run` within 75 minutes on 8 cores, the whole `signoff run` within 7 CPU-hours and each bench within 30 minutes. Every ngspice run is single-threaded, with fixed seeds, and every run ends by count, never by a time limit. The time of a run is read from its run folder (from its command file to its last output file), and the CPU time of a whole run is the user and system time of `.ci/run` from /usr/bin/time.
 
-## 1. Whole run at commit c1b5171
+## 1. Whole run at commit 0046c1f
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set, nothing else running on the 8 cores) at commit c1b5171 took 25 min 55 s from install to verdict, and its processes used 130.8 CPU-minutes of user time and 1.5 of system time (2.2 CPU-hours, including about 1 minute of unit tests). It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 28 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1055 s and the faults check 393 s. The run at commit 018a885, the first with the flow bench, took 27 min 2 s and 2.3 CPU-hours with the same results table, and the run at commit 663dd65 before the flow 25 min 46 s and 2.1 CPU-hours. The table below gives each bench's runs at commit c1b5171.
+The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 0046c1f took 36 min 2 s from install to verdict, and its processes used 167.6 CPU-minutes of user time and 2.0 of system time (2.8 CPU-hours, including about 1.5 minutes of unit tests, 685 passed). A `make slice-split` run (42 outbuf runs) shared the machine for its first minutes. It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 32 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1555 s and the faults check 460 s. The run at commit 1ba4889 before it failed on the loop bench, whose fit decks still called the slice without vbn. The table below gives each bench's runs at commit 0046c1f, from the first to the last file of each run folder.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
-| loop | 3 corners | 28.7 min | 9.7 min (tt) | |
-| iq | 90 samples | 15.3 min | 0.2 min | 2.3 ns a sample from the settled state |
-| model | 3 corners | 13.8 min | 4.8 min (fast) | two workers |
-| order | 3 corners | 12.5 min | 4.3 min (tt) | eight starts a corner |
-| tuning | 6 | 9.7 min | 1.7 min | |
-| vco | 6 | 9.3 min | 1.7 min | |
-| startup | 6 | 8.2 min | 1.6 min | |
-| outbuf | 6 | 5.6 min | 1.1 min | |
-| flow | 1 | 3.1 min | | ORFS on 4 cores |
-| logic | 1 | 0.4 min | | |
-| fault pump_up_width | model bench at 3 corners | 6.5 min | | |
-| fault coil_loss_at_dc | vco bench at 6 points | 4.2 min | | |
-| fault q_invert_unreset | logic bench | 0.3 min | | |
+| loop | 3 corners | 37.8 min | 14.0 min | |
+| iq | 90 samples | 31.3 min | 0.6 min | 2.3 ns a sample from the settled state |
+| model | 3 corners | 20.4 min | 6.9 min | two workers |
+| order | 3 corners | 20.2 min | 7.0 min | eight starts a corner |
+| tuning | 6 | 20.2 min | 3.5 min | |
+| vco | 6 | 18.5 min | 3.5 min | |
+| startup | 6 | 8.9 min | 1.6 min | |
+| outbuf | 6 | 8.5 min | 1.9 min | |
+| flow | 1 | 3.5 min | | ORFS on 4 cores |
+| logic | 1 | 0.3 min | | |
+
+The differential output slice took the whole run from 2.2 to 2.8 CPU-hours. Its front end and longer taper make every bench that holds the slices slower by about a third (loop 28.7 to 37.8 min, iq 15.3 to 31.3, order 12.5 to 20.2). `make slice-split` (twelve samples at each corner, 42 runs of about 100 s) is outside CI.
 
 The integration model's test runs in the unit tests, in about 17 s.
 
@@ -35,7 +34,7 @@ Every ngspice run is single-threaded, and signoff runs up to eight at once. The 
 | tuning | 3 corners at −40 and 125 °C | 90.6 ns (1.2 ns a band code, 21 ns staircase) | 1.8 to 2.4 s/ns | commit 9d875a6 and after |
 | vco | 3 corners at −40 and 125 °C | 54.3 ns sweep, gain run of 6 ns and 7 ns for each band at 5 GHz, 16 AC probes, 4 ps steps | 1.8 to 2.1 s/ns | after commit 9d875a6 |
 | startup | 3 corners at −40 and 125 °C | 112 to 199 ns from rest at 8 ps steps, stopped once settled | 0.77 to 0.89 s/ns | after commit 9d875a6 |
-| outbuf | 3 corners at −40 and 125 °C | two transients of 6.6 ns | 7 to 15 s/ns | commit 5843538 |
+| outbuf | 3 corners at −40 and 125 °C | two transients of 6.6 ns | about 10 s/ns with five to eight runs side by side | commit c30883c |
 | iq | 30 samples at each of 3 corners | 2.3 ns from the settled state, with 909 .ic lines | 11 s/ns, about 5 s of it the operating point | after commit 9d875a6 |
 | order | 8 starts at each of 3 corners | 10.4 ns from rest at 4 ps steps | 4.7 to 7.7 s/ns | commit 515fb9a |
 | loop | 3 corners | still runs of 4.4 ns in two or three bands, a 12 ns sweep, an 11.2 ns hold fit, the settling run (1.2 to 1.6 µs), pump, detector and filter runs, the 68.5 ns transistor run | 10 to 11 s/ns for the oscillator runs, 0.22 s/ns for the settling run, 12.4 to 13.4 s/ns for the transistor run (10.1 to 11.0 in section 1) | commit 0c70b06 |
