@@ -358,55 +358,55 @@ the project's own rows.
    :header: "Row", "Limit", "Unit", "Corner", "Figure", "Margin", "Source", "Status"
    :widths: 14 10 6 6 12 9 28 15
 
-   "range_low", "≤ 4.88", "GHz", "tt", "4.731 at 125 °C", "+0.1493", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_low", "≤ 4.88", "GHz", "slow", "4.65 at 125 °C", "+0.2302", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_low", "≤ 4.88", "GHz", "fast", "4.811 at 125 °C", "+0.06917", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_high", "≥ 5.12", "GHz", "tt", "5.235 at -40 °C", "+0.1149", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_high", "≥ 5.12", "GHz", "slow", "5.201 at -40 °C", "+0.08068", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_high", "≥ 5.12", "GHz", "fast", "5.266 at -40 °C", "+0.1461", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "band_overlap", "≥ 5", "MHz", "tt", "29.04 at 125 °C", "+24.04", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "band_overlap", "≥ 5", "MHz", "slow", "21.31 at 125 °C", "+16.31", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "band_overlap", "≥ 5", "MHz", "fast", "36.35 at 125 °C", "+31.35", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "range_div31", "≤ 4.82", "GHz", "tt", "4.731 at 125 °C", "+0.08931", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
-   "range_div31", "≤ 4.82", "GHz", "slow", "4.65 at 125 °C", "+0.1702", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
-   "range_div31", "≤ 4.82", "GHz", "fast", "4.811 at 125 °C", "+0.00917", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
-   "swing", "0.75 to 1.1", "", "tt", "0.7803 at 125 °C", "+0.03034", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "swing", "0.75 to 1.1", "", "slow", "0.7633 at 125 °C", "+0.01332", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "swing", "0.75 to 1.1", "", "fast", "0.7913 at 125 °C", "+0.04135", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "cgs_share", "≤ 0.2", "", "tt", "0.3302 at -40 °C", "-0.1302", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "cgs_share", "≤ 0.2", "", "slow", "0.3215 at -40 °C", "-0.1215", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "cgs_share", "≤ 0.2", "", "fast", "0.3414 at -40 °C", "-0.1414", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "oxide_stress", "≤ 1.65", "V", "tt", "1.399 at -40 °C", "+0.2514", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "oxide_stress", "≤ 1.65", "V", "slow", "1.382 at -40 °C", "+0.2682", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "oxide_stress", "≤ 1.65", "V", "fast", "1.407 at -40 °C", "+0.2426", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "iq_error", "≤ 4", "deg", "tt", "11.19, 20 of 30 over 4", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "range_low", "≤ 4.88", "GHz", "tt", "4.718 at 125 °C", "+0.1623", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_low", "≤ 4.88", "GHz", "slow", "4.638 at 125 °C", "+0.2424", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_low", "≤ 4.88", "GHz", "fast", "4.797 at 125 °C", "+0.0829", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "tt", "5.217 at -40 °C", "+0.09694", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "slow", "5.183 at -40 °C", "+0.063", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_high", "≥ 5.12", "GHz", "fast", "5.247 at -40 °C", "+0.1272", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "tt", "28.29 at 125 °C", "+23.29", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "slow", "21.28 at 125 °C", "+16.28", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "band_overlap", "≥ 5", "MHz", "fast", "36.46 at 125 °C", "+31.46", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "range_div31", "≤ 4.82", "GHz", "tt", "4.718 at 125 °C", "+0.1023", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "range_div31", "≤ 4.82", "GHz", "slow", "4.638 at 125 °C", "+0.1824", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "range_div31", "≤ 4.82", "GHz", "fast", "4.797 at 125 °C", "+0.0229", "extracted layout (qd_vco_core), other blocks schematic", "met, stretch"
+   "swing", "0.75 to 1.1", "", "tt", "0.779 at 125 °C", "+0.02902", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "swing", "0.75 to 1.1", "", "slow", "0.7626 at 125 °C", "+0.01255", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "swing", "0.75 to 1.1", "", "fast", "0.7901 at 125 °C", "+0.04009", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "cgs_share", "≤ 0.2", "", "tt", "0.3308 at -40 °C", "-0.1308", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "cgs_share", "≤ 0.2", "", "slow", "0.3195 at -40 °C", "-0.1195", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "cgs_share", "≤ 0.2", "", "fast", "0.3419 at -40 °C", "-0.1419", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "oxide_stress", "≤ 1.65", "V", "tt", "1.396 at -40 °C", "+0.2539", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "oxide_stress", "≤ 1.65", "V", "slow", "1.38 at -40 °C", "+0.2702", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "oxide_stress", "≤ 1.65", "V", "fast", "1.408 at -40 °C", "+0.2415", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "iq_error", "≤ 4", "deg", "tt", "9.698, 19 of 30 over 4, 3 unsettled", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
    "iq_error", "≤ 4", "deg", "slow", "no sample of 30 settles", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "iq_error", "≤ 4", "deg", "fast", "7.924, 15 of 30 over 4", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "iq_error", "≤ 4", "deg", "fast", "9.816, 16 of 30 over 4", "", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
    "phase_order", "≤ 0", "", "tt", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "phase_order", "≤ 0", "", "slow", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "phase_order", "≤ 0", "", "fast", "0", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "order_exercised", "≥ 1", "", "tt", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "order_exercised", "≥ 1", "", "slow", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "order_exercised", "≥ 1", "", "fast", "4", "+3", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "jitter", "≤ 1.5", "ps rms", "tt", "0.7434", "+0.7566", "model (fitted to the extracted qd_vco_core)", "met"
-   "jitter_stretch", "≤ 1.2", "ps rms", "tt", "0.7434", "+0.4566", "model (fitted to the extracted qd_vco_core)", "met, stretch"
-   "spur", "≤ -40", "dBc", "slow", "-102.9", "+62.9", "model (fitted to the extracted qd_vco_core)", "met"
-   "spur_stretch", "≤ -45", "dBc", "slow", "-102.9", "+57.9", "model (fitted to the extracted qd_vco_core)", "met, stretch"
-   "bandwidth_low", "≥ 1", "MHz", "tt", "1.272", "+0.2724", "model (fitted to the extracted qd_vco_core)", "met"
-   "bandwidth_low", "≥ 1", "MHz", "slow", "1.121", "+0.1208", "model (fitted to the extracted qd_vco_core)", "met"
-   "bandwidth_low", "≥ 1", "MHz", "fast", "1.463", "+0.463", "model (fitted to the extracted qd_vco_core)", "met"
-   "bandwidth_high", "≤ 2", "MHz", "tt", "1.407", "+0.5926", "model (fitted to the extracted qd_vco_core)", "met"
-   "bandwidth_high", "≤ 2", "MHz", "slow", "1.286", "+0.7138", "model (fitted to the extracted qd_vco_core)", "met"
-   "bandwidth_high", "≤ 2", "MHz", "fast", "1.621", "+0.3789", "model (fitted to the extracted qd_vco_core)", "met"
-   "phase_margin", "≥ 55", "deg", "tt", "63.87", "+8.875", "model (fitted to the extracted qd_vco_core)", "met"
-   "phase_margin", "≥ 55", "deg", "slow", "64.12", "+9.117", "model (fitted to the extracted qd_vco_core)", "met"
-   "phase_margin", "≥ 55", "deg", "fast", "63.26", "+8.258", "model (fitted to the extracted qd_vco_core)", "met"
-   "lock_time", "≤ 40", "us", "tt", "27.88", "+12.12", "model (fitted to the extracted qd_vco_core)", "met"
-   "lock_time", "≤ 40", "us", "slow", "26.24", "+13.76", "model (fitted to the extracted qd_vco_core)", "met"
+   "jitter", "≤ 1.5", "ps rms", "tt", "0.7424", "+0.7576", "model (fitted to the extracted qd_vco_core)", "met"
+   "jitter_stretch", "≤ 1.2", "ps rms", "tt", "0.7424", "+0.4576", "model (fitted to the extracted qd_vco_core)", "met, stretch"
+   "spur", "≤ -40", "dBc", "slow", "-102.9", "+62.92", "model (fitted to the extracted qd_vco_core)", "met"
+   "spur_stretch", "≤ -45", "dBc", "slow", "-102.9", "+57.92", "model (fitted to the extracted qd_vco_core)", "met, stretch"
+   "bandwidth_low", "≥ 1", "MHz", "tt", "1.27", "+0.2698", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_low", "≥ 1", "MHz", "slow", "1.108", "+0.108", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_low", "≥ 1", "MHz", "fast", "1.458", "+0.4579", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "tt", "1.415", "+0.5853", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "slow", "1.222", "+0.7779", "model (fitted to the extracted qd_vco_core)", "met"
+   "bandwidth_high", "≤ 2", "MHz", "fast", "1.643", "+0.3575", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "tt", "63.82", "+8.818", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "slow", "64.15", "+9.152", "model (fitted to the extracted qd_vco_core)", "met"
+   "phase_margin", "≥ 55", "deg", "fast", "63.14", "+8.142", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_time", "≤ 40", "us", "tt", "26.24", "+13.76", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_time", "≤ 40", "us", "slow", "27.37", "+12.63", "model (fitted to the extracted qd_vco_core)", "met"
    "lock_time", "≤ 40", "us", "fast", "27.88", "+12.12", "model (fitted to the extracted qd_vco_core)", "met"
-   "lock_in_window", "≥ 0", "mV", "tt", "123.8", "+123.8", "model (fitted to the extracted qd_vco_core)", "met"
-   "lock_in_window", "≥ 0", "mV", "slow", "96.39", "+96.39", "model (fitted to the extracted qd_vco_core)", "met"
-   "lock_in_window", "≥ 0", "mV", "fast", "145.7", "+145.7", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "tt", "122.9", "+122.9", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "slow", "94.19", "+94.19", "model (fitted to the extracted qd_vco_core)", "met"
+   "lock_in_window", "≥ 0", "mV", "fast", "146.1", "+146.1", "model (fitted to the extracted qd_vco_core)", "met"
    "ramp_slips", "≤ 0", "", "tt", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
    "ramp_slips", "≤ 0", "", "slow", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
    "ramp_slips", "≤ 0", "", "fast", "0", "+0", "model (fitted to the extracted qd_vco_core)", "met"
@@ -414,10 +414,10 @@ the project's own rows.
    "lock_corners", "≥ 1", "", "tt", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "lock_corners", "≥ 1", "", "slow", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "lock_corners", "≥ 1", "", "fast", "1", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "model_agreement", "≤ 20", "%", "tt", "661.1", "-641.1", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "model_agreement", "≤ 20", "%", "slow", "140.5", "-120.5", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "model_agreement", "≤ 20", "%", "fast", "193.5", "-173.5", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "power", "≤ 36", "mW", "tt", "25.39", "+10.61", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "model_agreement", "≤ 20", "%", "tt", "326.2", "-306.2", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "model_agreement", "≤ 20", "%", "slow", "189.4", "-169.4", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "model_agreement", "≤ 20", "%", "fast", "1314", "-1294", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "power", "≤ 36", "mW", "tt", "33.69", "+2.306", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "logic_bench", "≤ 0", "", "tt", "0", "+0", "RTL", "met"
    "logic_cal_fail", "≥ 1", "", "tt", "1", "+0", "RTL", "met"
    "logic_reset", "≤ 0", "", "tt", "0", "+0", "RTL", "met"
@@ -429,23 +429,23 @@ the project's own rows.
    "osc_start", "≤ 2000", "ns", "fast", "83.15 at -40 °C", "+1917", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "varactor_copy", "≤ 0.1", "%", "tt", "0", "+0.1", "schematic", "met"
    "varactor_copy_current", "≤ 0.01", "nA", "tt", "0", "+0.01", "schematic", "met"
-   "clock_high", "≥ 0.9", "vdd", "tt", "1.027 at 125 °C", "+0.1274", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_high", "≥ 0.9", "vdd", "slow", "0.5024 at -40 °C", "-0.3976", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "clock_high", "≥ 0.9", "vdd", "fast", "1.033 at 125 °C", "+0.1326", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_low", "≤ 0.1", "vdd", "tt", "-0.02235 at 125 °C", "+0.1224", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_low", "≤ 0.1", "vdd", "slow", "0.1104 at 125 °C", "-0.01041", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "clock_low", "≤ 0.1", "vdd", "fast", "-0.02468 at 125 °C", "+0.1247", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_duty_min", "≥ 45", "%", "tt", "52.3 at -40 °C", "+7.295", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_duty_min", "≥ 45", "%", "slow", "5.946 at -40 °C", "-39.05", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
-   "clock_duty_min", "≥ 45", "%", "fast", "52.89 at -40 °C", "+7.886", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_duty_max", "≤ 55", "%", "tt", "53.83 at 125 °C", "+1.168", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_duty_max", "≤ 55", "%", "slow", "51.44 at 125 °C", "+3.556", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "clock_duty_max", "≤ 55", "%", "fast", "54.18 at 125 °C", "+0.8182", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_high", "≥ 0.9", "vdd", "tt", "1.046 at 125 °C", "+0.1461", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_high", "≥ 0.9", "vdd", "slow", "1.03 at 125 °C", "+0.1299", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_high", "≥ 0.9", "vdd", "fast", "1.046 at 125 °C", "+0.146", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_low", "≤ 0.1", "vdd", "tt", "-0.03372 at 125 °C", "+0.1337", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_low", "≤ 0.1", "vdd", "slow", "-0.03479 at 125 °C", "+0.1348", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_low", "≤ 0.1", "vdd", "fast", "-0.02956 at 125 °C", "+0.1296", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_min", "≥ 45", "%", "tt", "48.08 at 125 °C", "+3.075", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_min", "≥ 45", "%", "slow", "48.85 at 125 °C", "+3.853", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_min", "≥ 45", "%", "fast", "48.04 at 125 °C", "+3.044", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "tt", "48.79 at -40 °C", "+6.209", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "slow", "51.43 at -40 °C", "+3.575", "extracted layout (qd_vco_core), other blocks schematic", "met"
+   "clock_duty_max", "≤ 55", "%", "fast", "48.63 at -40 °C", "+6.367", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "div2_count", "1 to 1", "", "tt", "1 at -40 °C", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
-   "div2_count", "1 to 1", "", "slow", "0 at -40 °C", "-1", "extracted layout (qd_vco_core), other blocks schematic", "missed, pending"
+   "div2_count", "1 to 1", "", "slow", "1 at -40 °C", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
    "div2_count", "1 to 1", "", "fast", "1 at -40 °C", "+0", "extracted layout (qd_vco_core), other blocks schematic", "met"
 
-Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 018a885.
+Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 0046c1f.
 
 .. end of rows
 
@@ -470,39 +470,39 @@ default switching activity, and it is an estimate.
      - Source
    * - qd_vco_core
      - 1
-     - 4.296
+     - 4.299
      - vco bench, vosc rail, mean of -40 and 125 °C
    * - qd_outbuf
      - 4
-     - 16.784
-     - blk_outbuf bench, signoff sim at commit 6cb0de0, schematic
+     - 24.955
+     - blk_outbuf bench, make blocks at commit c30883c
    * - qd_div2
      - 1
      - 1.477
-     - blk_div2 bench, signoff sim at commit 6cb0de0, schematic
+     - blk_div2 bench, make blocks at commit c30883c
    * - qd_div16
      - 1
      - 0.107
-     - blk_div16 bench, signoff sim at commit 6cb0de0, schematic
+     - blk_div16 bench, make blocks at commit c30883c
    * - qd_pfd
      - 1
      - 0.050
-     - blk_pfd bench, signoff sim at commit 6cb0de0, schematic
+     - blk_pfd bench, make blocks at commit c30883c
    * - qd_cp
      - 1
      - 0.542
-     - blk_cp bench, signoff sim at commit 6cb0de0, schematic
+     - blk_cp bench, make blocks at commit c30883c
    * - qd_bias
      - 1
      - 0.438
-     - blk_bias bench, signoff sim at commit 6cb0de0, schematic
+     - blk_bias bench, make blocks at commit c30883c
    * - Sum of the analog blocks
      -
-     - 23.69
+     - 31.87
      - estimate, blocks alone
    * - Whole loop on transistors
      -
-     - 25.39
+     - 33.69
      - loop bench transistor run, both rails (row power)
    * - qd_ctrl
      - 1
@@ -510,10 +510,10 @@ default switching activity, and it is an estimate.
      - flow bench, the flow's power report at typical
    * - Macro
      -
-     - 28.29
+     - 36.59
      - whole loop and qd_ctrl
 
-Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 018a885 and the block benches.
+Generated by ``python3 -m quelldrift.datasheet`` from the whole run of .ci/run at commit 0046c1f and the block benches.
 
 .. end of power
 
@@ -540,26 +540,26 @@ review, R5-13). The following table gives the share of each source.
      - fast (fs rms)
    * - qd_cp, pump current noise
      - 530
-     - 687
-     - 386
+     - 688
+     - 385
    * - qd_filter, R1
      - 87
      - 105
-     - 74
+     - 73
    * - qd_filter, R3
      - 42
      - 51
      - 35
    * - qd_vco_core with qd_coils
-     - 512
-     - 455
-     - 247
+     - 511
+     - 1029
+     - 260
    * - Total (row jitter)
-     - 743
-     - 832
-     - 465
+     - 742
+     - 1243
+     - 472
 
-Generated by ``python3 -m quelldrift.datasheet`` from the model bench of the whole run of .ci/run at commit 018a885.
+Generated by ``python3 -m quelldrift.datasheet`` from the model bench of the whole run of .ci/run at commit 0046c1f.
 
 .. end of noise
 
@@ -594,16 +594,16 @@ settle within its run gives no figure.
      - Worst
    * - tt
      - 30
-     - 30
-     - 1
-     - 1
-     - 8
-     - 17
-     - 3
+     - 27
      - 0
-     - 20
-     - 4.97°
-     - 11.19°
+     - 1
+     - 7
+     - 15
+     - 4
+     - 0
+     - 19
+     - 4.89°
+     - 9.70°
    * - slow
      - 30
      - 0
@@ -620,16 +620,16 @@ settle within its run gives no figure.
      - 30
      - 30
      - 0
-     - 4
-     - 11
+     - 2
+     - 12
      - 15
+     - 1
      - 0
-     - 0
-     - 15
-     - 4.34°
-     - 7.92°
+     - 16
+     - 4.42°
+     - 9.82°
 
-Generated by ``python3 -m quelldrift.datasheet`` from the iq bench of the whole run of .ci/run at commit 018a885.
+Generated by ``python3 -m quelldrift.datasheet`` from the iq bench of the whole run of .ci/run at commit 0046c1f.
 
 .. end of iq
 
@@ -660,7 +660,7 @@ gives each block.
      - drawn layout, the tool's lvs figure
    * - qd_outbuf
      - 4
-     - 1,532
+     - 3,386
      - device and capacitor area of the schematic
    * - qd_order_flop
      - 1
@@ -696,10 +696,10 @@ gives each block.
      - routed block, the flow's report
    * - Total
      -
-     - 153,764
+     - 155,618
      - sum of the lines above, no routing between blocks
 
-Generated by ``python3 -m quelldrift.datasheet`` from circuits/ and the whole run of .ci/run at commit 018a885.
+Generated by ``python3 -m quelldrift.datasheet`` from circuits/ and the whole run of .ci/run at commit 0046c1f.
 
 .. end of area
 
@@ -711,16 +711,14 @@ other model row (the loop model fitted to block runs), the power split by
 block and the logic's power (section 6), and the area of the blocks that
 are not drawn (section 9). The rows that the design misses stand in the
 project's pending list with their reasons and three recorded attempts each.
-They are the output slices at the slow corner (clock_high, clock_low,
-clock_duty_min, div2_count), the I/Q error, the share of the switches' gate
-capacitance, and the agreement of the model's step response with the
-transistor run. The sign-off tool can't read the core's varicap copy, so the
-core's LVS, extraction and swing rows stand as tool rows there, with the
-netgen match of the project's own extraction and the vco bench's swing on it
-in their place. A release allows no open item, so ``signoff run --release``
-ends SIGNOFF FAIL on both configurations, on the core's three tool items and
-on the seven missed rows of the PLL (run on a clean clone at commit
-018a885).
+They are the I/Q error, the share of the switches' gate capacitance, and the
+agreement of the model's step response with the transistor run. The sign-off
+tool can't read the core's varicap copy, so the core's LVS, extraction and
+swing rows stand as tool rows there, with the netgen match of the project's
+own extraction and the vco bench's swing on it in their place. A release
+allows no open item, so ``signoff run --release`` ends SIGNOFF FAIL on both
+configurations. It was last run on a clean clone at commit 018a885, when the
+output slice rows were still open, and was not rerun after them.
 
 11. Plots
 ---------
