@@ -47,9 +47,11 @@ synth:
 logic-test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py tests/test_bench_flow.py
 
-# control logic through ORFS to a routed block, and its figures
+# control logic through ORFS to a routed block, and its figures; the loop
+# bench adds the block's typical power from the committed copy
 flow: $(VENV_READY)
 	$(PYTHON) -m quelldrift.bench.flow
+	cp build/flow/qd_ctrl_power.toml flow/qd_ctrl_power.toml
 
 # unit tests, the drawn core and its match, then both sign-offs whole
 test: $(VENV_READY)

@@ -13,5 +13,12 @@ read_sdc  $::env(RESULTS_DIR)/6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 set_propagated_clock [all_clocks]
 
-set_power_activity -input -activity 0.1 -duty 0.5
-report_power -digits 4 > $::env(REPORTS_DIR)/6_power_typ.rpt
+set input_activity 0.1
+set input_duty     0.5
+set_power_activity -input -activity $input_activity -duty $input_duty
+
+# The report names the activity that it assumes on its first line.
+set report [open $::env(REPORTS_DIR)/6_power_typ.rpt w]
+puts $report "Activity: inputs $input_activity toggles per fdiv cycle at duty $input_duty, clock inputs every cycle, propagated"
+close $report
+report_power -digits 4 >> $::env(REPORTS_DIR)/6_power_typ.rpt

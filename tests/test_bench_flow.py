@@ -5,6 +5,7 @@
 import json
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -172,6 +173,25 @@ def test_power_garbled(text):
         flow.typical_power_uw(text)
 
 
+ACTIVITY = "inputs 0.1 toggles per fdiv cycle at duty 0.5, clock inputs every cycle, propagated"
+
+
+def test_power_activity_known():
+    assert flow.power_activity(POWER_TEXT) == ACTIVITY
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    POWER_TEXT.split("\n", 1)[1],
+    POWER_TEXT.split("\n", 1)[1] + POWER_TEXT.split("\n", 1)[0] + "\n",
+    POWER_TEXT + POWER_TEXT.split("\n", 1)[0] + "\n",
+    garble(POWER_TEXT, ACTIVITY, ""),
+])
+def test_power_activity_garbled(text):
+    with pytest.raises(FlowBenchError):
+        flow.power_activity(text)
+
+
 # ----------------------------------------------------------------------------
 # Whole bench on a finished run
 # ----------------------------------------------------------------------------
@@ -188,6 +208,23 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert lines["area_um2"] == "66817.1"
     assert lines["cell_area_um2"] == "29458.6"
     assert lines["utilisation_pct"] == "60.2"
+
+
+def test_main_writes_the_power_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(lay_out(tmp_path)))
+    flow.main(["--no-run"])
+    written = tomllib.loads((tmp_path / flow.POWER_FILE).read_text())
+    assert written == {"power_uw": 2899.3, "activity": ACTIVITY}
+
+
+def test_main_fails_on_a_power_report_without_activity(tmp_path, monkeypatch):
+    lay_out(tmp_path)
+    report = tmp_path / LAYOUT["power_typ.rpt"]
+    report.write_text(report.read_text().split("\n", 1)[1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="activity"):
+        flow.main(["--no-run"])
+    assert not (tmp_path / flow.POWER_FILE).exists()
 
 
 @pytest.mark.parametrize("name", sorted(LAYOUT))

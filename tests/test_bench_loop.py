@@ -397,7 +397,8 @@ def test_transistor_run_early_fdiv():
     assert figures["tr_first_error_ps"] == pytest.approx(-50, abs=1)
     assert figures["tr_net_pulse_ps"] == pytest.approx(-50 * 10, rel=0.01)
     assert figures["tr_correction_ok"] == 1
-    assert figures["power_mw"] == pytest.approx(1.2 * 10 + 0.4 * 5, rel=1e-6)
+    assert figures["analog_power_mw"] == pytest.approx(1.2 * 10 + 0.4 * 5, rel=1e-6)
+    assert "power_mw" not in figures
 
 
 def test_transistor_run_wrong_sign():
@@ -536,3 +537,41 @@ def test_band_search_with_falling_bands_fails(tmp_path):
     run, _ = fake_sweeps(lambda band: 5.0e9 - 40e6 * (band - 15))
     with pytest.raises(MeasureError, match="does not rise"):
         oscfit.sweep(FIT_CORNER, tmp_path, run)
+
+
+# ----------------------------------------------------------------------------
+# Power of the macro
+# ----------------------------------------------------------------------------
+
+POWER_FILE = 'power_uw = 2899.3\nactivity = "inputs 0.1 toggles per fdiv cycle"\n'
+
+
+def test_ctrl_power_known(tmp_path):
+    path = tmp_path / "power.toml"
+    path.write_text(POWER_FILE)
+    assert loop.ctrl_power_mw(path) == (pytest.approx(2.8993, abs=1e-9), "inputs 0.1 toggles per fdiv cycle")
+
+
+def test_macro_power_adds_the_logic_at_typical_only():
+    figures = loop.macro_power(33.6, (2.9, "inputs 0.1"))
+    assert figures == {"ctrl_power_mw": 2.9, "power_mw": pytest.approx(36.5, abs=1e-9)}
+    assert loop.macro_power(33.6, None) == {}
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "power_uw = 2899.3\n",
+    'activity = "inputs 0.1"\n',
+    'power_uw = -2899.3\nactivity = "inputs 0.1"\n',
+    'power_uw = nan\nactivity = "inputs 0.1"\n',
+    'power_uw = "2899.3"\nactivity = "inputs 0.1"\n',
+    'power_uw = 2899.3\nactivity = ""\n',
+    'power_uw = 2899.3\nactivity = "inputs 0.1\n',
+])
+def test_ctrl_power_garbled(tmp_path, text):
+    path = tmp_path / "power.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(MeasureError):
+        loop.ctrl_power_mw(path)

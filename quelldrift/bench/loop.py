@@ -3,10 +3,13 @@
 # ============================================================================
 
 import argparse
+import math
 import resource
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -33,6 +36,8 @@ WORKERS = 2                 # ngspice runs at once
 LOAD = "100f"               # serializer clock input and wire
 
 BEHAVIOURAL = ROOT / "benches" / "behavioural"
+CTRL_POWER = ROOT / "flow" / "qd_ctrl_power.toml"
+TYPICAL = "tt"
 BLOCKS = ["pfd", "cp", "filter", "bias"]
 
 
@@ -378,8 +383,31 @@ def transistor_figures(table, c, cycles):
         "tr_vtune_step_mv": vtune_step * 1e3,
         "tr_correction_ok": int(corrected),
         "tr_error_max_ps": float(np.max(np.abs(errors))) * 1e12,
-        "power_mw": -current * 1e3,
+        "analog_power_mw": -current * 1e3,
     }
+
+
+def ctrl_power_mw(path=CTRL_POWER):
+    """qd_ctrl's power at typical and the activity it assumes, from make flow."""
+    try:
+        figures = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"qd_ctrl power: {error}") from None
+    power, activity = figures.get("power_uw"), figures.get("activity")
+    if isinstance(power, bool) or not isinstance(power, (int, float)) or not math.isfinite(power) or power <= 0:
+        raise MeasureError(f"{path}: power_uw {power!r} is not a positive number")
+    if not isinstance(activity, str) or not activity.strip():
+        raise MeasureError(f"{path}: no activity named")
+    return power * 1e-3, activity
+
+
+def macro_power(analog_mw, ctrl):
+    """Both rails of the transistor loop with qd_ctrl beside it, which has a figure at typical only."""
+    if ctrl is None:
+        return {}
+    ctrl_mw, activity = ctrl
+    print(f"note: qd_ctrl {ctrl_mw:.3f} mW from the routed block at typical, activity: {activity}")
+    return {"ctrl_power_mw": ctrl_mw, "power_mw": analog_mw + ctrl_mw}
 
 
 def full(c, fit, folder, stop, run=spice.run):
@@ -527,6 +555,7 @@ def bench(c, folder, args, run):
     else:
         # The transistor run starts from the hold fit's lock voltage and
         # first fdiv edge, and runs beside the settling run.
+        ctrl = ctrl_power_mw() if c["name"] == TYPICAL else None
         swept, fit = fitted(c, folder, run)
         with ThreadPoolExecutor(WORKERS) as pool:
             on_transistors = pool.submit(transistor, c, fit, folder / "transistor", args.cycles, run)
@@ -535,6 +564,7 @@ def bench(c, folder, args, run):
             on_transistors = on_transistors.result()
         figures.update(settle_figures(settled))
         figures.update({name: value for name, value in on_transistors.items() if name != "tr_late_errors"})
+        figures.update(macro_power(on_transistors["analog_power_mw"], ctrl))
         figures["locked"] = int(settled["locked"] and on_transistors["tr_count_ok"]
                                 and on_transistors["tr_correction_ok"])
         figures.update(model_agreement(fit, fitted_blocks, settled, on_transistors))
