@@ -262,14 +262,11 @@ stands in signoff/pending with its reason, and the table says so.
      - outbuf bench: qd_div2 counts the slices' own clocks (div2_count), met
        at every corner and both temperatures.
    * - R3-11
-     - The power row leaves out the logic.
-     - margin
-     - The logic's share from the flow's power report is added in the
-       datasheet, named as such.
-     - flow bench: power_uw, the routed logic's power from the flow's
-       report at the typical Liberty corner; the datasheet's power table
-       (section 6) adds it to the loop bench's power row and names both
-       runs.
+     - The power row left out qd_ctrl, 2.90 mW at the default activity, so
+       the macro took 36.59 mW.
+     - major
+     - Clock gates, one Gray register and a buf_2 tree, 0.88 mW in lock.
+     - loop bench: power_mw with the flow bench's figure, held by rebuilt.
    * - P4-1
      - The plan had the tuning gain follow the half sine's time density, so
        it predicted the most gain at the crest, where a step moves the

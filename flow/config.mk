@@ -11,7 +11,9 @@ export PLATFORM    = ihp-sg13g2
 export NUM_CORES ?= 4
 export OR_SEED    = 1
 
-export VERILOG_FILES = $(sort $(wildcard $(REPO_DIR)/rtl/*.sv))
+# The behavioural clock gate of rtl/ gives way to the kit's gating cell.
+export VERILOG_FILES = $(filter-out %/qd_clock_gate.sv,$(sort $(wildcard $(REPO_DIR)/rtl/*.sv))) \
+                       $(FLOW_DIR)/qd_clock_gate.v
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 
 # ----------------------------------------------------------------------------
@@ -45,10 +47,12 @@ export MAKE_TRACKS      = $(FLOW_DIR)/tracks.tcl
 # ----------------------------------------------------------------------------
 
 # Liberty's fanout limit of 8 binds the clock tree as well. Left to itself
-# the tree builder drives each cluster of 8 with sg13g2_buf_16.
+# the tree builder drives each cluster of 8 with sg13g2_buf_16, and given
+# sg13g2_buf_4 and sg13g2_buf_8 it takes buf_8 throughout. At 78 and 156 MHz
+# buf_2 holds every slew and slack at half the tree's power.
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
-export CTS_BUF_LIST      = sg13g2_buf_4 sg13g2_buf_8
+export CTS_BUF_LIST      = sg13g2_buf_2
 export HOLD_SLACK_MARGIN = 0.05
 
 # Port delays count from the built tree, so timing is repaired only after

@@ -55,8 +55,8 @@ set_input_delay  0.0 -clock clk_ctrl $level_inputs
 # one count, and leaves the rest of the half period to the difference of
 # the two clock insertion delays.
 set_max_delay 1.6 -ignore_clock_latency \
-    -from [get_cells {counter.gray_copy*}] -to [get_pins {gray_sync.meta*/D}]
-set_false_path -hold -from [get_cells {counter.gray_copy*}] -to [get_pins {gray_sync.meta*/D}]
+    -from [get_cells {counter.gray*}] -to [get_pins {gray_sync.meta*/D}]
+set_false_path -hold -from [get_cells {counter.gray*}] -to [get_pins {gray_sync.meta*/D}]
 
 # The heartbeat flop toggles every clk_ctrl cycle. The watchdog reads it
 # through two flops on fdiv and finds its edges with a third, so a bit that

@@ -50,6 +50,9 @@ module qd_band_search #(
     logic [WIDTH-1:0] low_error;
     logic [WIDTH-1:0] high_error;
 
+    logic             busy;
+    logic             clk_search;
+
     assign measured = count - start_count;
 
     function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] value);
@@ -59,7 +62,16 @@ module qd_band_search #(
     assign low_error  = distance(low_count);
     assign high_error = distance(high_count);
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Idle with no pulse to clear, nothing below moves
+    assign busy = load || start || phase != IDLE || done || fail;
+
+    qd_clock_gate gate (
+        .clk    (clk),
+        .enable (busy),
+        .gated  (clk_search)
+    );
+
+    always_ff @(posedge clk_search or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
             timer       <= '0;

@@ -78,7 +78,7 @@ module qd_ctrl (
     logic             heartbeat;
     logic             ref_lost;
     logic             ref_lost_seen;
-    logic [WIDTH-1:0] gray_copy;
+    logic [WIDTH-1:0] gray_count;
     logic [WIDTH-1:0] gray_seen;
     logic [WIDTH-1:0] count;
 
@@ -108,6 +108,10 @@ module qd_ctrl (
     logic [3:0]       fine;
     logic [30:0]      band_lines;
     logic [14:0]      fine_lines;
+    logic [30:0]      band_decoded;
+    logic [14:0]      fine_decoded;
+    logic             lines_moved;
+    logic             clk_lines;
 
     // ------------------------------------------------------------------------
     // fdiv domain
@@ -122,7 +126,7 @@ module qd_ctrl (
     qd_gray_counter #(.WIDTH(WIDTH)) counter (
         .fdiv      (fdiv),
         .rst_n     (rst_fdiv_n),
-        .gray_copy (gray_copy)
+        .gray      (gray_count)
     );
 
     qd_ref_watchdog watchdog (
@@ -150,7 +154,7 @@ module qd_ctrl (
     qd_sync #(.WIDTH(WIDTH)) gray_sync (
         .clk   (clk_ctrl),
         .rst_n (rst_ctrl_n),
-        .d     (gray_copy),
+        .d     (gray_count),
         .q     (gray_seen)
     );
 
@@ -262,13 +266,26 @@ module qd_ctrl (
     // ------------------------------------------------------------------------
 
     // Thermometer lines are registered, so a code step never glitches a cell.
-    always_ff @(posedge clk_ctrl or negedge rst_ctrl_n) begin
+    always_comb begin
+        for (int k = 0; k < 31; k++) band_decoded[k] = 6'(k) < 6'd31 - 6'(band);
+        for (int k = 0; k < 15; k++) fine_decoded[k] = 5'(k) < 5'd15 - 5'(fine);
+    end
+
+    assign lines_moved = band_decoded != band_lines || fine_decoded != fine_lines;
+
+    qd_clock_gate lines_gate (
+        .clk    (clk_ctrl),
+        .enable (lines_moved),
+        .gated  (clk_lines)
+    );
+
+    always_ff @(posedge clk_lines or negedge rst_ctrl_n) begin
         if (!rst_ctrl_n) begin
             band_lines <= 31'h0000_7fff;
             fine_lines <= 15'h007f;
         end else begin
-            for (int k = 0; k < 31; k++) band_lines[k] <= 6'(k) < 6'd31 - 6'(band);
-            for (int k = 0; k < 15; k++) fine_lines[k] <= 5'(k) < 5'd15 - 5'(fine);
+            band_lines <= band_decoded;
+            fine_lines <= fine_decoded;
         end
     end
 

@@ -7,31 +7,24 @@ module qd_gray_counter #(
 ) (
     input  logic             fdiv,
     input  logic             rst_n,
-    output logic [WIDTH-1:0] gray_copy
+    output logic [WIDTH-1:0] gray
 );
 
     logic [WIDTH-1:0] binary;
-    logic [WIDTH-1:0] gray;
     logic [WIDTH-1:0] next;
+
+    always_comb begin
+        for (int k = 0; k < WIDTH; k++) binary[k] = ^(gray >> k);
+    end
 
     assign next = binary + 1'b1;
 
-    always_ff @(posedge fdiv or negedge rst_n) begin
-        if (!rst_n) begin
-            binary <= '0;
-            gray   <= '0;
-        end else begin
-            binary <= next;
-            gray   <= next ^ (next >> 1);
-        end
-    end
-
-    // The copy moves on the falling edge, half a reference period away from
+    // The count moves on the falling edge, half a reference period away from
     // the locked rising edge on which clk_ctrl samples, so a locked loop
     // never counts on the sampling edge.
     always_ff @(negedge fdiv or negedge rst_n) begin
-        if (!rst_n) gray_copy <= '0;
-        else        gray_copy <= gray;
+        if (!rst_n) gray <= '0;
+        else        gray <= next ^ (next >> 1);
     end
 
 endmodule

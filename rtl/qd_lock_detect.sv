@@ -30,12 +30,30 @@ module qd_lock_detect #(
     logic [3:0]       windows;
     logic             armed;
     logic             exact;
+    logic             window_end;
+    logic             update;
+    logic             clk_window;
 
-    assign exact = count - start_count == TARGET_COUNT;
+    assign exact      = count - start_count == TARGET_COUNT;
+    assign window_end = timer == '0;
 
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                                 timer <= WINDOW_LAST;
+        else if (!enable || ref_lost || window_end) timer <= WINDOW_LAST;
+        else                                        timer <= timer - 1'b1;
+    end
+
+    // Inside a window of a closed loop only the timer moves
+    assign update = !enable || ref_lost || window_end || slip || timeout;
+
+    qd_clock_gate gate (
+        .clk    (clk),
+        .enable (update),
+        .gated  (clk_window)
+    );
+
+    always_ff @(posedge clk_window or negedge rst_n) begin
         if (!rst_n) begin
-            timer       <= WINDOW_LAST;
             start_count <= '0;
             good        <= '0;
             windows     <= '0;
@@ -49,7 +67,6 @@ module qd_lock_detect #(
 
             // open loop
             if (!enable) begin
-                timer       <= WINDOW_LAST;
                 start_count <= count;
                 good        <= '0;
                 windows     <= '0;
@@ -58,19 +75,13 @@ module qd_lock_detect #(
 
             // reference back after a stop, windows start afresh
             end else if (ref_lost) begin
-                timer       <= WINDOW_LAST;
                 start_count <= count;
                 good        <= '0;
                 lock        <= 1'b0;
 
-            end else if (timer != '0) begin
-                timer <= timer - 1'b1;
-
             // end of a window
-            end else begin
-                timer       <= WINDOW_LAST;
+            end else if (window_end) begin
                 start_count <= count;
-
                 if (exact) begin
                     if (good != GOOD_LAST + 1'b1) good <= good + 1'b1;
                     if (good == GOOD_LAST)        lock <= 1'b1;

@@ -50,6 +50,8 @@ module qd_regs (
     logic [3:0] cause_clear;
     logic       lol_clear;
     logic       cal_fail;
+    logic       flagged;
+    logic       clk_flags;
 
     assign cause_set   = {order_fail, tracker_end, lock_timeout, search_fail};
     assign cause_clear = reg_wr && reg_addr == ADDR_CAUSE ? reg_wdata[3:0] : 4'b0;
@@ -80,7 +82,15 @@ module qd_regs (
     // Sticky flags, cleared at each start or by writing 1
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign flagged = start || slip || ref_lost || reg_wr || cause_set != '0;
+
+    qd_clock_gate flag_gate (
+        .clk    (clk),
+        .enable (flagged),
+        .gated  (clk_flags)
+    );
+
+    always_ff @(posedge clk_flags or negedge rst_n) begin
         if (!rst_n) begin
             lol   <= 1'b0;
             cause <= '0;

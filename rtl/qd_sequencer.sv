@@ -66,6 +66,8 @@ module qd_sequencer #(
     logic       next_buf;
     logic       next_invert;
     logic       next_preset;
+    logic       idle;
+    logic       clk_sequencer;
 
     assign expired   = timer == '0;
     assign calibrate = mode != MODE_FROZEN;
@@ -168,7 +170,18 @@ module qd_sequencer #(
     // Registers
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Tracking, holding or powered down with the timer run out, nothing moves
+    // until a restart.
+    assign idle = !restart && expired
+               && (state == TRACK || state == HOLD || (state == OFF && mode == MODE_POWER_DOWN));
+
+    qd_clock_gate gate (
+        .clk    (clk),
+        .enable (!idle),
+        .gated  (clk_sequencer)
+    );
+
+    always_ff @(posedge clk_sequencer or negedge rst_n) begin
         if (!rst_n) begin
             state         <= OFF;
             timer         <= REST_LAST;

@@ -21,8 +21,20 @@ module qd_tracker #(
     logic [6:0] held;
     logic       held_high;
     logic       stopped;
+    logic       active;
+    logic       clk_tracker;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Settled in the window, or stopped, nothing below moves
+    assign active = load || at_end || held != '0 || held_high != vt_hi
+                 || (enable && !stopped && vt_hi != vt_lo);
+
+    qd_clock_gate gate (
+        .clk    (clk),
+        .enable (active),
+        .gated  (clk_tracker)
+    );
+
+    always_ff @(posedge clk_tracker or negedge rst_n) begin
         if (!rst_n) begin
             fine      <= 4'd8;
             held      <= '0;

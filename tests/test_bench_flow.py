@@ -21,6 +21,7 @@ LAYOUT = {
     "corners_setup_slow.rpt": Path("reports") / flow.BLOCK / "6_corners.rpt",
     "route_drc.rpt": Path("reports") / flow.BLOCK / "5_route_drc.rpt",
     "power_typ.rpt": Path("reports") / flow.BLOCK / "6_power_typ.rpt",
+    "power_typ_default.rpt": Path("reports") / flow.BLOCK / "6_power_typ_default.rpt",
     "route.json": Path("logs") / flow.BLOCK / "5_2_route.json",
     "report.json": Path("logs") / flow.BLOCK / "6_report.json",
 }
@@ -153,11 +154,13 @@ def test_metrics_not_json(tmp_path):
 # Power at the typical corner
 # ----------------------------------------------------------------------------
 
-POWER_TEXT = (CASES / "power_typ.rpt").read_text()
+POWER_TEXT = (CASES / "power_typ_default.rpt").read_text()
+LOCK_POWER_TEXT = (CASES / "power_typ.rpt").read_text()
 
 
 def test_power_known():
     assert flow.typical_power_uw(POWER_TEXT) == pytest.approx(2899.3, abs=0.05)
+    assert flow.typical_power_uw(LOCK_POWER_TEXT) == pytest.approx(822.8, abs=0.05)
 
 
 @pytest.mark.parametrize("text", [
@@ -174,10 +177,12 @@ def test_power_garbled(text):
 
 
 ACTIVITY = "inputs 0.1 toggles per fdiv cycle at duty 0.5, clock inputs every cycle, propagated"
+LOCK_ACTIVITY = "lock run of the routed netlist, 1024 clk_ctrl cycles in lock (flow/lock_tb.sv)"
 
 
 def test_power_activity_known():
     assert flow.power_activity(POWER_TEXT) == ACTIVITY
+    assert flow.power_activity(LOCK_POWER_TEXT) == LOCK_ACTIVITY
 
 
 @pytest.mark.parametrize("text", [
@@ -203,7 +208,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert lines["setup_slack_ns"] == "1.1375"
     assert lines["hold_slack_ns"] == "0.0568"
     assert lines["violations"] == "3"
-    assert lines["power_uw"] == "2899.3"
+    assert lines["power_uw"] == "822.8"
+    assert lines["power_default_uw"] == "2899.3"
     assert lines["cells"] == "1757"
     assert lines["area_um2"] == "66817.1"
     assert lines["cell_area_um2"] == "29458.6"
@@ -214,7 +220,7 @@ def test_main_writes_the_power_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(lay_out(tmp_path)))
     flow.main(["--no-run"])
     written = tomllib.loads((tmp_path / flow.POWER_FILE).read_text())
-    assert written == {"power_uw": 2899.3, "activity": ACTIVITY}
+    assert written == {"power_uw": 822.8, "activity": LOCK_ACTIVITY}
 
 
 def test_main_fails_on_a_power_report_without_activity(tmp_path, monkeypatch):

@@ -172,12 +172,14 @@ def figures(work):
     antenna = metric(route, "detailedroute__antenna__violating__nets", int)
 
     power = typical_power_uw(read_text(reports / "6_power_typ.rpt"))
+    power_default = typical_power_uw(read_text(reports / "6_power_typ_default.rpt"))
 
     values = {
         "setup_slack_ns": f"{setup:.4f}",
         "hold_slack_ns": f"{hold:.4f}",
         "violations": f"{drc + antenna}",
         "power_uw": f"{power:.1f}",
+        "power_default_uw": f"{power_default:.1f}",
     }
     for corner in CORNERS:
         for check in CHECKS:

@@ -14,11 +14,14 @@ The logic is built from the units in this table.
 | qd_lock_detect | clk_ctrl | lock, slip and lock timeout from 128-cycle windows |
 | qd_tracker | clk_ctrl | fine code steps from vt_hi and vt_lo |
 | qd_regs | clk_ctrl | mode, frozen codes, status and failure cause |
-| qd_gray_counter | fdiv | 12-bit Gray count with a copy on the falling edge |
+| qd_gray_counter | fdiv | 12-bit Gray count on the falling edge |
+| qd_clock_gate | either | latch-based clock gate, the kit's sg13g2_lgcp_1 in the flow |
 | qd_ref_watchdog | fdiv | flags a clk_ctrl that has stopped for 64 fdiv cycles |
 | qd_sync, qd_reset_sync | either | two-flop synchronisers of data and reset |
 
 The analog pins follow the top netlist (quelldrift top level). Band code B drives bandK high for K < 31 − B, and fine code F drives fineK high for K < 15 − F, so the frequency rises with either code. Both sets of lines are registered, so that a code step switches only the lines that change. icp_trim is held at its nominal code 01 (trim1 low, trim0 high).
+
+Six groups of flops sit behind clock gates, because in lock almost none of them moves and the clock pins are most of the block's power (notes on the control logic layout, section 4). Each gate opens only on the cycles in which its group can change, so every flop takes exactly the values it would take on the free clock. The groups and their enables are the band search (searching, loading, or a done or fail pulse to clear), the thermometer lines (decoded code differs from the lines), the lock detector's window registers (loop open, reference lost, window end, or a slip or timeout pulse to clear), the sticky flags (start, slip, ref_lost, a failure cause or a register write), the tracker (loading, a pulse to clear, a count under way or the comparator outside the window) and the sequencer (all but a run-out timer in TRACK, HOLD or power-down with no restart). The writable registers stay on the free clock, because with them gated the lock case in Verilator did not lock in one of its two orders, while Icarus locked in both, and the cause was not traced.
 
 ## 2. Start-up sequence
 
@@ -53,7 +56,7 @@ Every step uses the full 512-cycle window. A window of N reference cycles cannot
 
 ## 4. Lock detection and watchdog
 
-The Gray counter counts rising edges of fdiv, and a copy of it is loaded on the falling edge. clk_ctrl samples the copy through a two-flop synchroniser, half a reference period away from the locked fdiv edge, so a locked loop reads the count without a sampling error. This relies on clk_ctrl rising shortly after a rising edge of ref_in, as the divider in qd_pfd does (its slave latches on the rising edge), and on the clock insertion delays of the two domains differing by well under the 3 ns between the two edges. Lock detection runs from loop closure in windows of 128 clk_ctrl cycles (256 reference cycles) whose target is 256. Lock is set after four consecutive windows of exactly 256. Any window off by one count or more clears lock and, if lock was set, sets lol. A loop that has not locked by the end of the tenth window after closure raises cal_fail (fail_cause bit 1).
+The Gray counter is a single 12-bit register that counts falling edges of fdiv. clk_ctrl samples it through a two-flop synchroniser, half a reference period away from the locked fdiv edge, so a locked loop reads the count without a sampling error. This relies on clk_ctrl rising shortly after a rising edge of ref_in, as the divider in qd_pfd does (its slave latches on the rising edge), and on the clock insertion delays of the two domains differing by well under the 3 ns between the two edges. Lock detection runs from loop closure in windows of 128 clk_ctrl cycles (256 reference cycles) whose target is 256. Lock is set after four consecutive windows of exactly 256. Any window off by one count or more clears lock and, if lock was set, sets lol. A loop that has not locked by the end of the tenth window after closure raises cal_fail (fail_cause bit 1).
 
 The watchdog counts fdiv cycles since the last edge of a clk_ctrl heartbeat (a flop that toggles every clk_ctrl cycle). After 64 silent fdiv cycles (410 ns at 156.25 MHz) it sets ref_lost, which takes the lock output low and the lol output high through gates outside clk_ctrl, because a stopped reference also stops the clock of the lock register. ref_lost stays set until the heartbeat has toggled 8 times, so the clk_ctrl domain sees it through its synchroniser. It then sets lol, clears lock and restarts the windows, so lock returns only after four good windows. Register writes need the reference, and rst_n recovers from any state.
 
@@ -103,8 +106,7 @@ The flow must know the paths in this table, which are not single-cycle paths of 
 
 | Path | Reason |
 |---|---|
-| Gray register (fdiv rising) to its copy (fdiv falling) | half-cycle path by design, 3.2 ns |
-| Gray copy to the clk_ctrl synchroniser | asynchronous, Gray coded, one bit changes at a time |
+| Gray register (fdiv falling) to the clk_ctrl synchroniser | asynchronous, Gray coded, one bit changes at a time |
 | heartbeat (clk_ctrl) to the watchdog synchroniser | asynchronous |
 | ref_lost (fdiv) to the lock and lol outputs, and to the clk_ctrl synchroniser | asynchronous, output gates without a clock |
 | order, vt_hi, vt_lo to their synchronisers | asynchronous analog inputs |
@@ -112,7 +114,7 @@ The flow must know the paths in this table, which are not single-cycle paths of 
 
 ## 9. Verification
 
-Synthesis with Yosys (`make synth`, read_slang with -Wextra and -Wconversion, `synth -top qd_ctrl`, `check -assert`) gives 1366 generic cells, of which 303 are flops, with no warning. The pytest test tests/test_rtl.py runs it and fails on any warning line except ABC's note that the network handed to its scorr step is combinational, which Yosys prints for every design.
+Synthesis with Yosys (`make synth`, read_slang with -Wextra and -Wconversion, `synth -top qd_ctrl`, `check -assert`) gives 1535 generic cells, of which 278 are flops and 6 are the latches of the clock gates, with no warning. The pytest test tests/test_rtl.py runs it and fails on any warning line except ABC's note that the network handed to its scorr step is combinational, which Yosys prints for every design.
 
 The sign-off bench logic runs the reset testbench in Icarus (benches/logic, because it is a bench of the sign-off configuration). The testbench drives rst_n low with clk_ctrl and fdiv running, releases it after 16 cycles, reads every register address, and counts every output bit of qd_ctrl that is x or z at any falling edge of clk_ctrl from the first cycle of reset to 400 cycles after release. The last run printed reset_unknowns = 0 (Icarus 13, no analog corner). With the reset of q_invert removed from a copy of the logic, it counts exactly one unknown bit, which pytest checks.
 

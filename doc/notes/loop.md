@@ -47,7 +47,7 @@ The loop bench (quelldrift.bench.loop) fits the oscillator and the dividers on t
 1. The sweep: the transistor core, coils, qd_bias, the four output slices into 100 fF each, qd_order_flop, qd_div2 and qd_div16, as they are joined in circuits/quelldrift.sp, with vtune forced through 100 Ω. vtune sits at mid window while the dividers make their first fdiv edge, then ramps from 10% below the window to 10% above it. The window is read from the comparator thresholds (vref_lo, vref_hi) that qd_bias makes in the same run, so it follows the varactor. Each cycle gives one point of the tuning curve. The varactors follow vtune about 0.35 ns late, so the ramped curve lies 20 to 25 mV high, and it is moved onto the static point that the still part at mid window gives. The band search reads only the still part. It runs bands 16 and 15 at once for 4.4 ns, then any band that the step between them points to, and keeps the band nearest 5 GHz at mid window. Only that band is then swept across the window, and its curve gives the lock voltage where it meets 5 GHz. A band that meets 5 GHz only outside the window fails the bench. The sweep also gives the start level of vg for the later runs (section 3.5).
 2. The hold fit: the same deck at that band, with vg started at the level that the sweep gives (section 3.5) and vtune held 20 mV below and then above the sweep's lock voltage. It gives f0, the local Kvco, the vtune capacitance and the fitted lock voltage. After the frequency windows, a series source steps the oscillator's gate port (vg) and the dividers' tail port (vbn) by 20 mV, and the charge that each port takes over the step gives its load. The run also gives the dividers' delay, from the clk0 or clk180 edge that turns the qd_div2 slave to the fdiv edge that follows, traced back stage by stage through qd_div16, and fdiv's first edge from the set state.
 3. The settling run: qd_pfd, qd_cp, qd_filter and qd_bias on transistors, the oscillator and dividers behavioural with the hold fit's f0, Kvco, vtune capacitance and divider delay, and the measured gate and tail loads on vg and vbn. It starts from the preset (vtune at vmid) with the reference 1 ns after fdiv. The run pauses about every 0.2 µs (4400 output points) and stops once the phase error at each of the last 40 reference edges lies within 2% of a period, which is twice the 20 cycles that the lock decision reads. A loop that never holds the band runs on to 6 µs and fails in the measure. Note that the run then ends while the error is still falling inside the band, so settle_error_ps is the mean of the last 20 cycles at the stop and not a static error.
-4. The transistor run: circuits/quelldrift.sp whole, with the filter at the hold fit's lock voltage, vg started as in the hold fit, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the hold fit measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and power_mw over whole reference cycles.
+4. The transistor run: circuits/quelldrift.sp whole, with the filter at the hold fit's lock voltage, vg started as in the hold fit, the tanks kicked to full amplitude in quadrature and the dividers set, for ten reference cycles. The reference comes 1% of its period after fdiv's first edge as the hold fit measured it. The run prints the edge counts, the clk0 edges in each fdiv period, the first phase error, the phase step per cycle (least-squares slope of fdiv − ref over the cycles), the net up minus dn pulse, the vtune step and analog_power_mw, both rails over whole reference cycles. At tt it also prints ctrl_power_mw, qd_ctrl's typical power from flow/qd_ctrl_power.toml (notes on the control logic layout, section 4), and power_mw, their sum, which the power row takes. The logic has a power figure at typical only, so power_mw is printed at tt alone.
 5. The block runs for the model: the pump, detector and filter decks of the model bench (quelldrift.bench.model), about 80 s in all after the settling run. They give the pump currents and leakage at the lock voltage, the comparator's load on vtune, the detector's reset pulse and the filter's R and C at the corner.
 
 The transistor run needs only the sweep and the hold fit, so it starts as soon as the hold fit ends and runs beside the settling run and the block runs. At most two ngspice runs are active at once.
