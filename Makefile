@@ -21,7 +21,7 @@ export MPLCONFIGDIR   := $(CURDIR)/build/cache/matplotlib
 export XDG_CACHE_HOME := $(CURDIR)/build/cache
 export XDG_STATE_HOME := $(CURDIR)/build/cache/state
 
-.PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state slice-split layout extract lvs-core layout-plot blocks datasheet integration flow clean
+.PHONY: all lock test signoff results loop-full swaps plots synth logic-test iq-state slice-split layout extract lvs-core layout-plot blocks datasheet integration routed flow clean
 
 # typical lock on transistors
 all: lock
@@ -47,16 +47,21 @@ synth:
 logic-test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_bench_logic.py tests/test_cosim.py tests/test_bench_flow.py
 
-# control logic through ORFS to a routed block, and its figures; the loop
-# bench adds the block's typical power from the committed copy
-flow: $(VENV_READY)
+# control logic through ORFS to a routed block in build/flow, and its figures
+routed: $(VENV_READY)
 	$(PYTHON) -m quelldrift.bench.flow
+
+# the same, with the block's typical power copied to flow/, where the loop
+# bench reads it and the sign-off holds it to a fresh make routed
+flow: routed
 	cp build/flow/qd_ctrl_power.toml flow/qd_ctrl_power.toml
 
-# unit tests, the drawn core and its match, then both sign-offs whole
+# unit tests, the drawn core and its match, the routed logic, then both
+# sign-offs whole
 test: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) lvs-core
+	$(MAKE) routed
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
 	@mkdir -p build

@@ -118,7 +118,7 @@ Two commands do all the set-up and checking, as in the table below. Each of them
 | `make` | the drawn core's own extraction (`make extract`), then the loop bench at the typical corner, which prints `locked`; it exits non-zero while a row that the loop bench prints stands in signoff/pending (model_agreement today) |
 | `make test` | the unit tests, the drawn core with its extraction and netgen match (`make lvs-core`), then `signoff run` whole on signoff/qd_vco_core.toml and signoff/quelldrift.toml, and prints signoff/pending |
 
-Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench or to the drawn core), `make slice-split` (the output slices' delay spread by stage, from twelve mismatch samples of the outbuf bench at each corner), `make layout` (the drawn core in build/layout/qd_vco_core.gds), `make extract` (its own extraction, which every bench simulates), `make layout-plot` (doc/plots/layout.png), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test, directed cases and the flow bench's report readers), `make flow` (the logic through ORFS to a routed block in build/flow, with its figures), `make integration` (the integration model's testbench and its lock time against the loop model's), `make results` (the results table of section 2 from the last whole run), `make blocks` (the block benches at tt, for the datasheet's power by block) and `make datasheet RUN="..."` (the datasheet's tables from the last whole run of both configurations and the block benches).
+Longer runs are make targets whose results are recorded in doc/notes: `make loop-full` (the whole loop on transistors from the preset), `make swaps` (the loop closed on behavioural blocks, then each block swapped in), `make plots` (doc/plots/tuning.png, lock.png and phase_noise.png, from fresh runs at tt), `make iq-state` (the settled start of the iq bench in benches/lib/iq_state.sp, to be remade after any change to a block in that bench or to the drawn core), `make slice-split` (the output slices' delay spread by stage, from twelve mismatch samples of the outbuf bench at each corner), `make layout` (the drawn core in build/layout/qd_vco_core.gds), `make extract` (its own extraction, which every bench simulates), `make layout-plot` (doc/plots/layout.png), `make synth` (the logic through Yosys), `make logic-test` (the logic's synthesis check, reset test, directed cases and the flow bench's report readers), `make routed` (the logic through ORFS to a routed block in build/flow, with its figures, which `make test` runs before the sign-off), `make flow` (the same, with the block's typical power copied to flow/qd_ctrl_power.toml for the loop bench), `make integration` (the integration model's testbench and its lock time against the loop model's), `make results` (the results table of section 2 from the last whole run), `make blocks` (the block benches at tt, for the datasheet's power by block) and `make datasheet RUN="..."` (the datasheet's tables from the last whole run of both configurations and the block benches).
 
 The loop model uses numba. The logic bench and its reset test run cocotb on Icarus, and the model bench runs its two cocotb cases (lock_time and ramp_slips) on Verilator, which simulates qd_ctrl about twenty times faster.
 

@@ -54,7 +54,7 @@ Every crossing keeps a bound on its data delay alone (set_max_delay -ignore_cloc
 
 ## 4. Power
 
-Power is reported on the final database with its extracted parasitics and the typical Liberty (1.2 V, 25 °C), twice. The report that the power row takes (6_power_typ.rpt) uses the switching activity of the lock run: flow/lock_tb.sv runs the routed netlist in Icarus, with cell models that Yosys writes from the typical Liberty and the flow's own model of sg13g2_lgcp_1, whose Liberty entry is a state table. fdiv runs at 156.25 MHz and clk_ctrl at half of it, rising 0.3 ns after every other fdiv edge, with order, vt_hi and vt_lo low and the register port idle. The run starts from reset, searches, locks (29.1 µs after reset) and dumps 1024 clk_ctrl cycles in lock, whose activity read_vcd puts on every pin of the block. The second report (6_power_typ_default.rpt) uses OpenSTA's default guess, inputs toggling 0.1 times per fdiv cycle at a duty of 0.5 and the flops and gates taking the activity propagated from these. Each report names its activity on its first line. The flow bench writes the first report's total and activity to qd_ctrl_power.toml, which `make flow` copies into flow/ for the loop bench.
+Power is reported on the final database with its extracted parasitics and the typical Liberty (1.2 V, 25 °C), twice. The report that the power row takes (6_power_typ.rpt) uses the switching activity of the lock run: flow/lock_tb.sv runs the routed netlist in Icarus, with cell models that Yosys writes from the typical Liberty and the flow's own model of sg13g2_lgcp_1, whose Liberty entry is a state table. fdiv runs at 156.25 MHz and clk_ctrl at half of it, rising 0.3 ns after every other fdiv edge, with order, vt_hi and vt_lo low and the register port idle. The run starts from reset, searches, locks (29.1 µs after reset) and dumps 1024 clk_ctrl cycles in lock, whose activity read_vcd puts on every pin of the block. The second report (6_power_typ_default.rpt) uses OpenSTA's default guess, inputs toggling 0.1 times per fdiv cycle at a duty of 0.5 and the flops and gates taking the activity propagated from these. Each report names its activity on its first line. The flow bench writes the first report's total and activity to qd_ctrl_power.toml, which `make flow` copies into flow/ for the loop bench. `make test` runs the flow in build/flow before the sign-off (`make routed`), and the sign-off's rebuilt check holds the committed copy equal to that one.
 
 The figures before and after the clocks were gated are given in the next table. The block before the gating is the routed block of commit bb146a1 (`make flow`), taken through the lock run and power.tcl of the gating commit by hand. The block after it is the one of section 1.
 
