@@ -301,7 +301,8 @@ The mode register selects one of four modes, given in the following table.
      - Operation
    * - 0
      - power-down
-     - bias, oscillator and slices off, outputs low, preset held
+     - bias and oscillator off, outputs held low, preset held; the output
+       slices stay biased and draw supply current
    * - 1
      - search
      - band search at every start, then codes held after lock
@@ -327,7 +328,16 @@ SerDes tile. It carries the ports of section 2 and instantiates qd_ctrl from
 rtl/ unchanged, around a behavioural oscillator, dividers and loop with the
 lock timing of the loop model at tt. Its own Icarus testbench runs a cold
 start in each phase order, a mode change, a stopped reference and a tank
-beyond the bank (notes on the integration model).
+beyond the bank (notes on the integration model). The model's band step
+(30 MHz at band 16), window (0.35 and 0.85 V), vmid (0.6 V) and oscillator
+start (1 µs after bias_en) are the typed-in values of the logic's bench, not
+the circuit's. The circuit has a band step of 21.5 MHz at tt (the model
+bench's fit to the extracted core, signoff sim at tt on the work tree of
+commit 5ff0c75), a window at 15/48 and 31/48 of vdd (0.375 and 0.775 V at
+1.2 V), vmid at 23/48 of vdd (0.575 V) and a start of 83 to 165 ns
+(osc_start, section 5). Band codes at
+lock and the timing of tracker steps in the model therefore need not match
+the circuit's.
 
 5. Electrical characteristics
 -----------------------------

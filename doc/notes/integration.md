@@ -12,7 +12,7 @@ The ports are those of the macro's layout. The supplies (vdd, vosc, vss) are ino
 | TANK_OFFSET_HZ | 0 | offset of the whole tank |
 | CLOCK_DIVIDE | 1 | the four phases at the oscillator frequency divided by 1, 2, 4, 8 or 16 |
 
-The tank is the typed-in tt bank of the bench around the loop model (notes on the control logic, section 10.1), in closed form within 5 kHz of that bank's curves. The pump and filter take their design values (notes on the loop model, section 4). The comparator thresholds, the pump's stops on vcp and the oscillator's start 1 µs after bias_en are those of the same bench.
+The tank is the typed-in tt bank of the bench around the loop model (notes on the control logic, section 10.1), in closed form within 5 kHz of that bank's curves. The pump and filter take their design values (notes on the loop model, section 4). The comparator thresholds, the pump's stops on vcp and the oscillator's start 1 µs after bias_en are those of the same bench. The band step (30 MHz at band 16), window (0.35 and 0.85 V), vmid (0.6 V) and start time (1 µs) are therefore that bench's typed-in values and not the circuit's, which has a step of 21.5 MHz at tt (band_step_mhz of the model bench, fitted to the extracted core, `signoff sim` at tt on the work tree of commit 5ff0c75), a window at 15/48 and 31/48 of vdd, vmid at 23/48 of vdd (notes on the bias) and a start of 83 to 165 ns (osc_start in the datasheet). Band codes at lock and the timing of tracker steps in the model need not match the circuit's.
 
 ## 2. Model
 

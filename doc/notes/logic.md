@@ -152,19 +152,19 @@ The model is stepped between reference edges by a resumable copy of the model's 
 | clk_ctrl | reference divided by 2, 0.1 ns after a rising reference edge |
 | fdiv | rises one divider delay after the model's oscillator counts 32 cycles and falls 16 cycles later. No edge comes while the oscillator is stopped or buf_en is low |
 | order | raw order of the start XOR q_invert, held while buf_en is low |
-| vt_hi, vt_lo | the model's vtune against the window (0.35 and 0.85 V) with 13 mV of hysteresis (notes on the charge pump, tt) |
+| vt_hi, vt_lo | the model's vtune against a typed-in window (0.35 and 0.85 V) with 13 mV of hysteresis; the circuit's comparator trips at 15/48 and 31/48 of vdd, 0.375 and 0.775 V at 1.2 V (notes on the bias) |
 | reg_addr, reg_wdata, reg_wr | driven at a wake, half a clk_ctrl period before the edge that takes them |
 
-The model runs with the band and fine codes of the logic. While preset is asserted the filter rests at vmid and the pump is off. The oscillator starts 1 µs after bias_en rises, with its divider at zero. The pump stops at 0.1 and 1.1 V on vcp, because the model has no compliance and a stopped reference would otherwise pump vtune without bound. An injected slip makes the divider miss one count of 32. A counter in the top level counts every change of q_invert while buf_en is high outside reset, and every case checks that it stays at zero.
+The model runs with the band and fine codes of the logic. While preset is asserted the pump is off and the filter rests at vmid, typed in as 0.6 V, the middle of the typed-in window (the circuit's vmid is 23/48 of vdd, 0.575 V). The oscillator starts 1 µs after bias_en rises, with its divider at zero, a typed-in wait against the startup bench's 83 to 165 ns (osc_start in the datasheet). The pump stops at 0.1 and 1.1 V on vcp, because the model has no compliance and a stopped reference would otherwise pump vtune without bound. An injected slip makes the divider miss one count of 32. A counter in the top level counts every change of q_invert while buf_en is high outside reset, and every case checks that it stays at zero.
 
-The oscillator frequency is the tuning curve of the band in use at fine code 8, plus a third of the band's coarse step at vmid for each step of the fine code from 8, plus a tank offset, plus a drift in MHz per degree from the temperature of the curves. A band without a curve of its own follows the tank's law, in which 1/f² moves by the same amount at every band step (notes on the loop model, section 7.7). The bench runs on typed-in tt parameters, which the next table lists. The pump, filter and detector are at their design values (notes on the loop model, section 4).
+The oscillator frequency is the tuning curve of the band in use at fine code 8, plus a third of the band's coarse step at vmid for each step of the fine code from 8, plus a tank offset, plus a drift in MHz per degree from the temperature of the curves. A band without a curve of its own follows the tank's law, in which 1/f² moves by the same amount at every band step (notes on the loop model, section 7.7). The bench runs on typed-in tt parameters, which the next table lists. They predate the extracted core and the present window, so several differ from the circuit, as the source column says. The pump, filter and detector are at their design values (notes on the loop model, section 4).
 
 | Value | Typed in | Source |
 |---|---|---|
 | band 16 at vmid, fine code 8 | 4.988 GHz | vco bench, tt, schematic |
-| coarse step at band 16 | 30 MHz, equal capacitance a band (4.568 to 5.510 GHz at vmid from band 0 to 31) | tuning bench, tt, 28 to 36 MHz a step |
+| coarse step at band 16 | 30 MHz, equal capacitance a band (4.568 to 5.510 GHz at vmid from band 0 to 31) | typed in; the circuit's step is 21.5 MHz at tt (band_step_mhz of the model bench, fitted to the extracted core, `signoff sim` at tt on the work tree of commit 5ff0c75) |
 | slope across the window | 190 to 115 MHz/V, scaled as f³ with the band | the 0.6 ratio of the accumulation varactor, quelldrift architecture, section 4 |
-| fine step | a third of the coarse step, 10 MHz at band 16 | quelldrift architecture, section 3 |
+| fine step | a third of the coarse step, 10 MHz at band 16 | typed in; the circuit's fine cell is a third of a coarse cell in capacitance (quelldrift architecture, section 3) |
 | temperature drift | +0.35 MHz per degree | tuning bench, tt, band ends at −40 and 125 °C |
 
 ### 10.2 Cases
