@@ -2,28 +2,24 @@
 
 The project holds `.ci/run` within 75 minutes on 8 cores, the whole `signoff run` within 7 CPU-hours and each bench within 30 minutes. Every ngspice run is single-threaded, with fixed seeds, and every run ends by count, never by a time limit. The time of a run is read from its run folder (from its command file to its last output file), and the CPU time of a whole run is the user and system time of `.ci/run` from /usr/bin/time.
 
-## 1. Whole run at commit 0046c1f
+## 1. Whole run at commit 1ffd3f7
 
-The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 0046c1f took 36 min 2 s from install to verdict, and its processes used 167.6 CPU-minutes of user time and 2.0 of system time (2.8 CPU-hours, including about 1.5 minutes of unit tests, 685 passed). A `make slice-split` run (42 outbuf runs) shared the machine for its first minutes. It ran the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 32 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1555 s and the faults check 460 s. The run at commit 1ba4889 before it failed on the loop bench, whose fit decks still called the slice without vbn. The table below gives each bench's runs at commit 0046c1f, from the first to the last file of each run folder.
+The whole `.ci/run` on a clean clone (empty HOME, CI set) at commit 1ffd3f7 took 30 min 43 s from install to verdict, and its processes used 146.5 CPU-minutes of user time and 1.9 of system time (2.5 CPU-hours, including 76 s of unit tests, 724 passed). Nothing else ran on the machine. Before the sign-off, `make routed` takes qd_ctrl through the flow in build/flow (about 2.5 minutes on 4 cores), whose power file the rebuilt check compares with the committed one. The run took the core's configuration first (SIGNOFF OPEN with its layout fault caught) and then the PLL's, which ended SIGNOFF OPEN with spec 32 of 35 items passed and every failure on the pending list, and faults 3 of 3 caught. The spec check took 1148 s and the faults check 443 s. The table below gives each bench's runs, from the first to the last file of each run folder.
 
 | Bench | Runs | Wall time, all runs | Longest run | Note |
 |---|---|---|---|---|
-| loop | 3 corners | 37.8 min | 14.0 min | |
-| iq | 90 samples | 31.3 min | 0.6 min | 2.3 ns a sample from the settled state |
-| model | 3 corners | 20.4 min | 6.9 min | two workers |
-| order | 3 corners | 20.2 min | 7.0 min | eight starts a corner |
-| tuning | 6 | 20.2 min | 3.5 min | |
-| vco | 6 | 18.5 min | 3.5 min | |
-| startup | 6 | 8.9 min | 1.6 min | |
-| outbuf | 6 | 8.5 min | 1.9 min | |
-| flow | 1 | 3.5 min | | ORFS on 4 cores |
+| loop | 3 corners | 14.6 min | 11.3 min | |
+| model | 3 corners | 4.9 min | 4.9 min | two workers |
+| order | 3 corners | 4.8 min | 4.8 min | eight starts a corner |
+| flow | 1 | 3.3 min | | ORFS on 4 cores, the lock run and both power reports |
+| vco | 6 | 3.2 min | 1.6 min | |
+| iq | 90 samples | 3.0 min | 0.3 min | 2.3 ns a sample from the settled state |
+| startup | 6 | 2.8 min | 1.5 min | |
+| outbuf | 6 | 2.7 min | 1.6 min | |
+| tuning | 6 | 1.6 min | 1.6 min | |
 | logic | 1 | 0.3 min | | |
 
-The differential output slice took the whole run from 2.2 to 2.8 CPU-hours. Its front end and longer taper make every bench that holds the slices slower by about a third (loop 28.7 to 37.8 min, iq 15.3 to 31.3, order 12.5 to 20.2). `make slice-split` (twelve samples at each corner, 42 runs of about 100 s) is outside CI.
-
-The integration model's test runs in the unit tests, in about 17 s.
-
-The run at commit 663dd65, on the extracted core, had taken 38% less wall time than the last run on the schematic (commit f2a68d9, 41 min 40 s, 3.5 CPU-hours). Between the two the core became its extraction, with rhigh in place of the 96 µm rppd bias resistors and the estimated wire capacitors gone, and the coils became 6% smaller. Which of these changes saved the time was not traced. The loop bench's transistor runs, the iq samples and the order starts remain the largest costs.
+Every bench ran in less wall time than in the whole run at commit 0046c1f (36 min 2 s, 2.8 CPU-hours), where a `make slice-split` run of 42 outbuf runs shared the machine and the longest loop run took 14.0 minutes. The benches' circuits did not change between the two runs, and the difference was not traced beyond that other load. The integration model's test runs in the unit tests, in about 17 s.
 
 ## 2. Cost of each bench
 
@@ -40,7 +36,7 @@ Every ngspice run is single-threaded, and signoff runs up to eight at once. The 
 | loop | 3 corners | still runs of 4.4 ns in two or three bands, a 12 ns sweep, an 11.2 ns hold fit, the settling run (1.2 to 1.6 µs), pump, detector and filter runs, the 68.5 ns transistor run | 10 to 11 s/ns for the oscillator runs, 0.22 s/ns for the settling run, 12.4 to 13.4 s/ns for the transistor run (10.1 to 11.0 in section 1) | commit 0c70b06 |
 | model | 3 corners, two workers | core runs of 15 ns in two to six bands, 10.4 ns of kicks, two 9 ns drift runs, 9.8 and 5.3 ns of dividers, 29.8 ns of detector, noise runs, then the two cocotb cases in Verilator (16.54 ms ramp) | 4.2 to 7.8 s/ns for the core runs (section 1), 4.2 to 4.7 s per simulated ms for the ramp | commit d712d8e and section 1 |
 | logic | 1 | Icarus reset test and twelve cocotb cases | about 1 minute | |
-| flow | 1 | qd_ctrl through ORFS (1757 cells), then the typical power report | 2 min 24 s on 4 cores, 2 min 56 s on 2 | `signoff sim` on the work tree at commit 6cb0de0 |
+| flow | 1 | qd_ctrl through ORFS (1873 cells), a lock run of the routed netlist in Icarus (about 2 s), then both typical power reports | 3 min 4 s on 4 cores | `signoff sim` on the work tree of commit 5ff0c75 |
 
 The loop bench's transistor runs, the iq samples and the order starts are the largest costs. The faults add a second run of the benches that their rows name: the coil fault runs the vco bench at all six points and the pump fault the model bench at every corner.
 
